@@ -1,0 +1,143 @@
+import os
+import pathlib
+import re
+import shutil
+import subprocess
+import sys
+import tomllib
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+PDK_ROOT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+OSDI = PDK_ROOT / "asap7/models/osdi/bsimcmg.osdi"
+
+# LEAF CELLS, IN SIGNOFF ORDER
+LEAF_CELLS = [
+    "ring_vco", "cml2cmos", "prescaler23", "divider", "cal_counter",
+    "pfd", "charge_pump", "loop_filter", "bias_gen",
+]
+
+FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s|$)")
+
+# Lines that void a run. ngspice exits 0 after a timestep abort, so the log is read.
+FATAL = [
+    re.compile(p, re.IGNORECASE) for p in (
+        r"timestep too small", r"simulation\(s\) aborted", r"\berror\b", r"singular matrix",
+        r"could not find", r"unknown (model|subckt|parameter)", r"no such vector",
+        r"measure .* failed", r"iteration limit reached", r"gmin stepping failed",
+        r"source stepping failed", r"fatal",
+    )
+]
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+def corners():
+    with open(ROOT / "signoff/pll.limits.toml", "rb") as handle:
+        return {c["name"]: c for c in tomllib.load(handle)["corner"]}
+
+
+def header_text(corner_name, overrides=None):
+    corner = corners()[corner_name]
+    params = dict(corner["params"])
+    params.update(overrides or {})
+    lines = [
+        f"* {corner_name}",
+        f".include {PDK_ROOT}/asap7/models/ngspice/7nm_{corner['process'].upper()}.pm",
+        ".option seed=1 method=trap",
+        f".temp {corner['temp']}",
+        f".param vdd={corner['vdd']}",
+    ]
+    lines += [f".param {key}={value}" for key, value in params.items()]
+    return "\n".join(lines) + "\n"
+
+
+def cells_text(cells=None):
+    parts = []
+    for name in cells or LEAF_CELLS:
+        path = ROOT / "circuits" / f"{name}.sp"
+        if path.exists():
+            parts.append(path.read_text())
+    return "\n".join(parts)
+
+
+def environment(corner_name):
+    """Header and netlist from signoff when it runs us, else made here for the named corner."""
+    if os.environ.get("SIGNOFF_HEADER") and os.environ.get("SIGNOFF_NETLIST"):
+        return (pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text(),
+                pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text(),
+                os.environ.get("SIGNOFF_CORNER", corner_name))
+    return header_text(corner_name), cells_text(), corner_name
+
+
+def prepare(folder, header, netlist, extra=()):
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "header.spice").write_text(header)
+    (folder / "cells.spice").write_text(netlist)
+    (folder / ".spiceinit").write_text(f"osdi {OSDI}\nset num_threads=1\n")
+    for path in extra:
+        shutil.copy(ROOT / path, folder / pathlib.Path(path).name)
+    return folder
+
+
+def parse_figures(text):
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE_LINE.match(line)
+        if match:
+            figures[match.group(1).lower()] = float(match.group(2))
+    return figures
+
+
+def check_log(text):
+    for line in text.splitlines():
+        for pattern in FATAL:
+            if pattern.search(line):
+                raise SpiceError(f"ngspice: {line.strip()}")
+
+
+def run(deck, folder, params=None, extra=(), name=None):
+    """Run one bench deck in its own folder, with params.spice holding the run's parameters."""
+    folder = pathlib.Path(folder)
+    deck = pathlib.Path(deck)
+    name = name or deck.stem
+    text = (ROOT / deck).read_text() if not deck.is_absolute() else deck.read_text()
+    (folder / f"{name}.sp").write_text(text)
+    params = params or {}
+    (folder / "params.spice").write_text(
+        "".join(f".param {key}={value}\n" for key, value in params.items()) or "* none\n")
+    for path in extra:
+        shutil.copy(ROOT / path, folder / pathlib.Path(path).name)
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder,
+                            capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    if result.returncode != 0:
+        raise SpiceError(f"ngspice exit {result.returncode} on {name}, log in {folder}")
+    check_log(log)
+    return parse_figures(result.stdout), log
+
+
+def main(argv):
+    import argparse
+    parser = argparse.ArgumentParser(description="run one bench deck at one corner")
+    parser.add_argument("deck")
+    parser.add_argument("--corner", default="tt", choices=sorted(corners()))
+    parser.add_argument("--folder")
+    parser.add_argument("--param", action="append", default=[], help="NAME=VALUE")
+    parser.add_argument("--extra", action="append", default=[], help="file copied beside the deck")
+    args = parser.parse_args(argv)
+    deck = pathlib.Path(args.deck)
+    folder = pathlib.Path(args.folder or ROOT / "build/run" / deck.stem / args.corner)
+    header, netlist, _ = environment(args.corner)
+    prepare(folder, header, netlist)
+    params = dict(item.split("=", 1) for item in args.param)
+    figures, _ = run(deck, folder, params, extra=args.extra)
+    for key, value in figures.items():
+        print(f"{key} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])
