@@ -1,0 +1,50 @@
+PYTHON_BASE ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+CORNER ?= tt
+DECK ?= benches/ring_vco_tb.sp
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+export PATH := $(abspath $(VENV))/bin:$(PATH)
+export PIP_DISABLE_PIP_VERSION_CHECK := 1
+export PIP_NO_CACHE_DIR := 1
+
+.PHONY: lock check test signoff pending blocks bench slice plots clean
+
+# MAIN JOB
+lock: $(PYTHON)
+	$(PYTHON) scripts/measure.py loop --corner tt
+	$(PYTHON) scripts/plots.py --corner tt
+
+# TESTS AND SIGN-OFF
+check: test signoff pending
+
+test: $(PYTHON)
+	$(PYTHON) -m pytest -q tests
+
+signoff: $(PYTHON)
+	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+
+pending:
+	@echo "signoff/pending:"; cat signoff/pending
+
+# DESIGN RUNS
+blocks: $(PYTHON)
+	$(PYTHON) scripts/measure.py blocks --corner $(CORNER)
+
+bench: $(PYTHON)
+	$(PYTHON) scripts/spicerun.py $(DECK) --corner $(CORNER)
+
+slice: $(PYTHON)
+	for corner in tt ss ff; do $(PYTHON) scripts/measure.py loop --corner $$corner --stop 5e-9 --timed || exit 1; done
+
+plots: $(PYTHON)
+	$(PYTHON) scripts/plots.py --corner $(CORNER)
+
+# PYTHON ENVIRONMENT
+$(PYTHON):
+	$(PYTHON_BASE) -m venv $(VENV)
+	$(PYTHON) -m pip install -q numpy pytest matplotlib
+
+clean:
+	rm -rf build

@@ -1,0 +1,70 @@
+cml2cmos output buffer testbench
+.include header.spice
+.include cells.spice
+
+.param freq=5g swing=0.4 common={vdd/2} rsource=2k edge=20p cycles=24 hold=0.2n
+.include params.spice
+
+.param period={1/freq} tstop={hold+cycles*period}
+.csparam period={period}
+.csparam tstop={tstop}
+.csparam supply={vdd}
+
+* SUPPLY AND BIAS
+Vsupply vdd 0 {vdd}
+Ibias vdd ibias 100u
+
+* RING OUTPUT IMITATION
+* The pair starts held at one side for the hold time, as the ring sits before it is enabled.
+Vdrive_p drive_p 0 pulse({common-swing/2} {common+swing/2} {hold} {edge} {edge} {period/2-edge} {period})
+Vdrive_n drive_n 0 pulse({common+swing/2} {common-swing/2} {hold} {edge} {edge} {period/2-edge} {period})
+Rsource_p drive_p in_p {rsource}
+Rsource_n drive_n in_n {rsource}
+
+* BUFFER AND LOADS
+Xbuffer vdd 0 in_p in_n ibias clk_out clk_div cml2cmos
+Cload_out clk_out 0 10f
+Xprescaler vdd 0 clk_div mode cal prescaler_q prescaler23
+Vmode mode 0 0
+Vcal cal 0 {vdd}
+Cload_prescaler prescaler_q 0 1f
+
+* The prescaler's stacked latches find no operating point below about -20 C at ff.
+* A 100 MOhm shunt on every node cures it and moves no bias here by more than 0.5 mV.
+.option rshunt=1e8 gminsteps=0
+
+* The mirror, the slicers and the cross-coupled stages give Newton a singular first step from
+* zero volts, so it starts from their expected levels with the latches on one side.
+.nodeset v(ibias)={vdd/2} v(xbuffer.slice_p)={vdd/2} v(xbuffer.slice_n)={vdd/2} v(xbuffer.stage1_p)={vdd/2} v(xbuffer.stage1_n)={vdd/2}
+.nodeset v(xbuffer.stage2_p)=0 v(xbuffer.stage2_n)={vdd} v(xbuffer.stage3_p)=0 v(xbuffer.stage3_n)={vdd}
+.tran 0.5p {tstop} 0 1p
+
+.control
+run
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata cml2cmos_wave.dat v(vdd) v(in_p) v(in_n) v(clk_out) v(clk_div) i(vsupply)
+
+* LAST WHOLE CYCLES
+let half = supply/2
+let start = tstop - 4*period
+let difference = v(in_p) - v(in_n)
+meas tran out_rise when v(clk_out)=$&half rise=1 td=$&start
+meas tran out_fall when v(clk_out)=$&half fall=1 td=$&out_rise
+meas tran out_next when v(clk_out)=$&half rise=1 td=$&out_fall
+meas tran div_rise when v(clk_div)=$&half rise=1 td=$&start
+meas tran div_fall when v(clk_div)=$&half fall=1 td=$&div_rise
+meas tran div_next when v(clk_div)=$&half rise=1 td=$&div_fall
+meas tran in_cross when difference=0 rise=1 td=$&start
+meas tran out_after when v(clk_out)=$&half rise=1 td=$&in_cross
+meas tran supply_current avg i(vsupply) from=$&start to=$&tstop
+
+let duty_out = (out_fall - out_rise)/(out_next - out_rise)
+let duty_div = (div_fall - div_rise)/(div_next - div_rise)
+let delay_ps = (out_after - in_cross)*1e12
+let power_mw = -supply_current*supply*1e3
+print duty_out duty_div delay_ps power_mw
+.endc
+
+.end

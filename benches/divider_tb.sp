@@ -1,0 +1,65 @@
+* Prescaler and divider counters, cycles between divided edges
+.include header.spice
+.include cells.spice
+.param freq=4.75g ratio=19 release=1.013n periods=3 cload=0.5f points=50
+.include params.spice
+.param pcount={floor(ratio/2)}
+.param swallow={ratio-2*pcount}
+.param tstop={release+(periods+1)*ratio/freq+0.3n}
+
+* SUPPLIES
+Vdd vdd 0 {vdd}
+Vdut vdd_dut 0 {vdd}
+Vss vss 0 0
+Vmid mid 0 {vdd/2}
+
+* RING CLOCK THROUGH A TWO-INVERTER BUFFER
+Vclk src 0 pulse(0 {vdd} 0 20p 20p {0.5/freq-20p} {1/freq})
+Nbuf1p clkb src vdd vdd pmos_rvt l=20n nfin=3
+Nbuf1n clkb src vss vss nmos_rvt l=20n nfin=3
+Nbuf2p clk clkb vdd vdd pmos_rvt l=20n nfin=6
+Nbuf2n clk clkb vss vss nmos_rvt l=20n nfin=6
+Cw_clkb clkb vss {cwire}
+Cw_clk clk vss {cwire}
+
+* CONTROL, CAL AND RST RELEASED TOGETHER AS AT CLOSE
+Vrst rst_src 0 pwl(0 {vdd} {release} {vdd} {release+20p} 0)
+Rrst rst_src rst {1k*rscale}
+Vcal cal_src 0 pwl(0 {vdd} {release} {vdd} {release+20p} 0)
+Rcal cal_src cal {1k*rscale}
+Vp3 p3 0 {vdd*floor(pcount/8)}
+Vp2 p2 0 {vdd*(floor(pcount/4)-2*floor(pcount/8))}
+Vp1 p1 0 {vdd*(floor(pcount/2)-2*floor(pcount/4))}
+Vp0 p0 0 {vdd*(pcount-2*floor(pcount/2))}
+Vs s 0 {vdd*swallow}
+Ven en 0 0
+Vclr clr 0 0
+
+* PRESCALER, COUNTERS AND DISABLED CAL COUNTER, AS IN THE CORE
+Xpre vdd_dut vss clk mc cal q prescaler23
+Xdiv vdd_dut vss q rst p3 p2 p1 p0 s div_clk mc divider
+Xcal vdd_dut vss q en clr cnt9 cnt8 cnt7 cnt6 cnt5 cnt4 cnt3 cnt2 cnt1 cnt0 cal_counter
+Cload div_clk vss {cload*cscale}
+
+.tran {1/(points*freq)} {tstop} uic
+.meas tran edge1 when v(div_clk)=v(mid) rise=1 td={release}
+.meas tran edge2 when v(div_clk)=v(mid) rise=2 td={release}
+.meas tran edge3 when v(div_clk)=v(mid) rise=3 td={release}
+.meas tran fall2 when v(div_clk)=v(mid) fall=2 td={release}
+.meas tran first_cycles param='(edge1-release)*freq'
+.meas tran cycles_a param='(edge2-edge1)*freq'
+.meas tran cycles_b param='(edge3-edge2)*freq'
+.meas tran cycles_min param='min(cycles_a,cycles_b)'
+.meas tran cycles_max param='max(cycles_a,cycles_b)'
+.meas tran duty param='(fall2-edge2)/(edge3-edge2)'
+.meas tran supply avg i(Vdut) from={release+1.5*ratio/freq} to={release+2.5*ratio/freq}
+.meas tran power_mw param='-supply*vdd*1000'
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata divider_tb.dat v(mid) v(clk) v(q) v(mc) v(rst) v(div_clk)
+quit
+.endc
+.end

@@ -1,0 +1,200 @@
+.subckt charge_pump vdd vss up upb dn dnb iref icp4 icp3 icp2 icp1 icp0 en vctrl
+
+* REFERENCE MIRROR
+* The iref node sits one gate-source voltage above vss. Its cascode holds the bottom
+* device at the same drain voltage as the output sinks, so the mirror ratio holds at low vctrl.
+Nnrefc iref vcasn refs vss nmos_rvt l=20n nfin=20 $ 10 uA at 0.5 uA a fin, as every sink
+Nnrefs refs iref vss vss nmos_rvt l=20n nfin=20 $ five units of 2 uA
+
+* CASCODE BIAS
+* Each cascode gate is one matched gate-source voltage plus 2 uA x 50k above the
+* source rail, so the device under it keeps 100 mV of drain voltage at every corner.
+Nnbp vcasp iref vss vss nmos_rvt l=20n nfin=4 $ one unit, 2 uA
+Rbp vcasp pdiode {50k*rscale}
+Npbd pdiode pdiode vdd vdd pmos_rvt l=20n nfin=4 $ density of the pmos cascodes
+Npbn vcasn pdiode vdd vdd pmos_rvt l=20n nfin=4 $ one unit, 2 uA
+Rbn vcasn ndiode {50k*rscale}
+Nnbd ndiode ndiode vss vss nmos_rvt l=20n nfin=4 $ density of the nmos cascodes
+Cd_vcasp vcasp vdd {50f*cscale}
+Cd_vcasn vcasn vss {50f*cscale}
+
+* REPLICA AMPLIFIER
+* The pair steers an 8 uA tail. Its vctrl side feeds the diode that sets vbp, so the loop
+* is a single pole at the replica node. The diode takes half the tail at balance, which
+* leaves room for a 2x offset between it and the pmos sources.
+Nntail tail iref vss vss nmos_rvt l=20n nfin=16 $ four units, 8 uA tail
+Nnampr ampload vrep tail vss nmos_slvt l=20n nfin=16 $ wide slvt, works down to vctrl 0.2 V
+Nnampc vbp vctrl tail vss nmos_slvt l=20n nfin=16 $ matches Nnampr
+Npampr ampload ampload vdd vdd pmos_slvt l=20n nfin=8 $ mirror image of Npvbp for pair balance
+Npvbp vbp vbp vdd vdd pmos_slvt l=20n nfin=8 $ 0.5 uA a fin at balance, as every pmos source
+
+* REPLICA BRANCH
+* The replica is a full copy of the code-16 pump, because its threshold offsets reach the
+* up current directly and set the static phase error.
+Nprs prep1 vbp vdd vdd pmos_slvt l=20n nfin=100 $ 25 units, as the code-16 pump
+Nprc prep2 vcasp prep1 vdd pmos_rvt l=20n nfin=100 $ cascode, 25 units
+Nprw vrep vss prep2 vdd pmos_slvt l=20n nfin=16 $ always-on copy of Npswu
+Nnrw vrep vdd nrep2 vss nmos_slvt l=20n nfin=16 $ always-on copy of Nnswd
+Nnrc nrep2 vcasn nrep1 vss nmos_rvt l=20n nfin=100 $ cascode, 25 units
+Nnrs nrep1 iref vss vss nmos_rvt l=20n nfin=100 $ 25 units, 50 uA
+Crep vrep vss {1p*cscale} $ dominant pole, 1.3 ns settling with no overshoot
+
+* CODE AND ENABLE
+Npen enb en vdd vdd pmos_rvt l=20n nfin=1 $ static
+Nnen enb en vss vss nmos_rvt l=20n nfin=1 $ static
+Npn4a selb4 icp4 vdd vdd pmos_rvt l=20n nfin=1 $ static nand
+Npn4b selb4 en vdd vdd pmos_rvt l=20n nfin=1 $ static nand
+Nnn4a selb4 icp4 n4 vss nmos_rvt l=20n nfin=1 $ static nand
+Nnn4b n4 en vss vss nmos_rvt l=20n nfin=1 $ static nand
+Npi4 sel4 selb4 vdd vdd pmos_rvt l=20n nfin=1 $ static
+Nni4 sel4 selb4 vss vss nmos_rvt l=20n nfin=1 $ static
+Npn3a selb3 icp3 vdd vdd pmos_rvt l=20n nfin=1 $ static nand
+Npn3b selb3 en vdd vdd pmos_rvt l=20n nfin=1 $ static nand
+Nnn3a selb3 icp3 n3 vss nmos_rvt l=20n nfin=1 $ static nand
+Nnn3b n3 en vss vss nmos_rvt l=20n nfin=1 $ static nand
+Npi3 sel3 selb3 vdd vdd pmos_rvt l=20n nfin=1 $ static
+Nni3 sel3 selb3 vss vss nmos_rvt l=20n nfin=1 $ static
+Npn2a selb2 icp2 vdd vdd pmos_rvt l=20n nfin=1 $ static nand
+Npn2b selb2 en vdd vdd pmos_rvt l=20n nfin=1 $ static nand
+Nnn2a selb2 icp2 n2 vss nmos_rvt l=20n nfin=1 $ static nand
+Nnn2b n2 en vss vss nmos_rvt l=20n nfin=1 $ static nand
+Npi2 sel2 selb2 vdd vdd pmos_rvt l=20n nfin=1 $ static
+Nni2 sel2 selb2 vss vss nmos_rvt l=20n nfin=1 $ static
+Npn1a selb1 icp1 vdd vdd pmos_rvt l=20n nfin=1 $ static nand
+Npn1b selb1 en vdd vdd pmos_rvt l=20n nfin=1 $ static nand
+Nnn1a selb1 icp1 n1 vss nmos_rvt l=20n nfin=1 $ static nand
+Nnn1b n1 en vss vss nmos_rvt l=20n nfin=1 $ static nand
+Npi1 sel1 selb1 vdd vdd pmos_rvt l=20n nfin=1 $ static
+Nni1 sel1 selb1 vss vss nmos_rvt l=20n nfin=1 $ static
+Npn0a selb0 icp0 vdd vdd pmos_rvt l=20n nfin=1 $ static nand
+Npn0b selb0 en vdd vdd pmos_rvt l=20n nfin=1 $ static nand
+Nnn0a selb0 icp0 n0 vss nmos_rvt l=20n nfin=1 $ static nand
+Nnn0b n0 en vss vss nmos_rvt l=20n nfin=1 $ static nand
+Npi0 sel0 selb0 vdd vdd pmos_rvt l=20n nfin=1 $ static
+Nni0 sel0 selb0 vss vss nmos_rvt l=20n nfin=1 $ static
+
+* CASCODE GATE SELECT
+* A segment is turned off at its cascode gates, so the code costs no series headroom.
+Nngn9 gn9 en vcasn vss nmos_rvt l=20n nfin=1 $ static pass, gate charge only
+Nnzn9 gn9 enb vss vss nmos_rvt l=20n nfin=1 $ static pull-off
+Npgp9 gp9 enb vcasp vdd pmos_rvt l=20n nfin=1 $ static pass, gate charge only
+Npzp9 gp9 en vdd vdd pmos_rvt l=20n nfin=1 $ static pull-off
+Nngn4 gn4 sel4 vcasn vss nmos_rvt l=20n nfin=1 $ static pass, gate charge only
+Nnzn4 gn4 selb4 vss vss nmos_rvt l=20n nfin=1 $ static pull-off
+Npgp4 gp4 selb4 vcasp vdd pmos_rvt l=20n nfin=1 $ static pass, gate charge only
+Npzp4 gp4 sel4 vdd vdd pmos_rvt l=20n nfin=1 $ static pull-off
+Nngn3 gn3 sel3 vcasn vss nmos_rvt l=20n nfin=1 $ static pass, gate charge only
+Nnzn3 gn3 selb3 vss vss nmos_rvt l=20n nfin=1 $ static pull-off
+Npgp3 gp3 selb3 vcasp vdd pmos_rvt l=20n nfin=1 $ static pass, gate charge only
+Npzp3 gp3 sel3 vdd vdd pmos_rvt l=20n nfin=1 $ static pull-off
+Nngn2 gn2 sel2 vcasn vss nmos_rvt l=20n nfin=1 $ static pass, gate charge only
+Nnzn2 gn2 selb2 vss vss nmos_rvt l=20n nfin=1 $ static pull-off
+Npgp2 gp2 selb2 vcasp vdd pmos_rvt l=20n nfin=1 $ static pass, gate charge only
+Npzp2 gp2 sel2 vdd vdd pmos_rvt l=20n nfin=1 $ static pull-off
+Nngn1 gn1 sel1 vcasn vss nmos_rvt l=20n nfin=1 $ static pass, gate charge only
+Nnzn1 gn1 selb1 vss vss nmos_rvt l=20n nfin=1 $ static pull-off
+Npgp1 gp1 selb1 vcasp vdd pmos_rvt l=20n nfin=1 $ static pass, gate charge only
+Npzp1 gp1 sel1 vdd vdd pmos_rvt l=20n nfin=1 $ static pull-off
+Nngn0 gn0 sel0 vcasn vss nmos_rvt l=20n nfin=1 $ static pass, gate charge only
+Nnzn0 gn0 selb0 vss vss nmos_rvt l=20n nfin=1 $ static pull-off
+Npgp0 gp0 selb0 vcasp vdd pmos_rvt l=20n nfin=1 $ static pass, gate charge only
+Npzp0 gp0 sel0 vdd vdd pmos_rvt l=20n nfin=1 $ static pull-off
+
+* UP SOURCES
+Npus9 ua9 vbp vdd vdd pmos_slvt l=20n nfin=36 $ base, 9 units
+Npuc9 pup gp9 ua9 vdd pmos_rvt l=20n nfin=36 $ cascode, 9 units
+Npus4 ua4 vbp vdd vdd pmos_slvt l=20n nfin=64 $ bit 4, 16 units
+Npuc4 pup gp4 ua4 vdd pmos_rvt l=20n nfin=64 $ cascode, 16 units
+Npus3 ua3 vbp vdd vdd pmos_slvt l=20n nfin=32 $ bit 3, 8 units
+Npuc3 pup gp3 ua3 vdd pmos_rvt l=20n nfin=32 $ cascode, 8 units
+Npus2 ua2 vbp vdd vdd pmos_slvt l=20n nfin=16 $ bit 2, 4 units
+Npuc2 pup gp2 ua2 vdd pmos_rvt l=20n nfin=16 $ cascode, 4 units
+Npus1 ua1 vbp vdd vdd pmos_slvt l=20n nfin=8 $ bit 1, 2 units
+Npuc1 pup gp1 ua1 vdd pmos_rvt l=20n nfin=8 $ cascode, 2 units
+Npus0 ua0 vbp vdd vdd pmos_slvt l=20n nfin=4 $ bit 0, 1 unit
+Npuc0 pup gp0 ua0 vdd pmos_rvt l=20n nfin=4 $ cascode, 1 unit
+
+* DOWN SINKS
+Nnds9 da9 iref vss vss nmos_rvt l=20n nfin=36 $ base, 9 units
+Nndc9 ndn gn9 da9 vss nmos_rvt l=20n nfin=36 $ cascode, 9 units
+Nnds4 da4 iref vss vss nmos_rvt l=20n nfin=64 $ bit 4, 16 units
+Nndc4 ndn gn4 da4 vss nmos_rvt l=20n nfin=64 $ cascode, 16 units
+Nnds3 da3 iref vss vss nmos_rvt l=20n nfin=32 $ bit 3, 8 units
+Nndc3 ndn gn3 da3 vss nmos_rvt l=20n nfin=32 $ cascode, 8 units
+Nnds2 da2 iref vss vss nmos_rvt l=20n nfin=16 $ bit 2, 4 units
+Nndc2 ndn gn2 da2 vss nmos_rvt l=20n nfin=16 $ cascode, 4 units
+Nnds1 da1 iref vss vss nmos_rvt l=20n nfin=8 $ bit 1, 2 units
+Nndc1 ndn gn1 da1 vss nmos_rvt l=20n nfin=8 $ cascode, 2 units
+Nnds0 da0 iref vss vss nmos_rvt l=20n nfin=4 $ bit 0, 1 unit
+Nndc0 ndn gn0 da0 vss nmos_rvt l=20n nfin=4 $ cascode, 1 unit
+
+* SWITCHES
+* The sources are steered, never stopped, so their inner nodes and vbp see no kick. The
+* idle currents meet at the dump node, which a diode pair holds near mid-supply.
+Npswu vctrl upb pup vdd pmos_slvt l=20n nfin=16 $ 40 mV drop at 50 uA
+Npdmu dump up pup vdd pmos_slvt l=20n nfin=16 $ matches Npswu
+Nnswd vctrl dn ndn vss nmos_slvt l=20n nfin=16 $ 40 mV drop at 50 uA
+Nndmd dump dnb ndn vss nmos_slvt l=20n nfin=16 $ matches Nnswd
+Npdump dump dump vdd vdd pmos_slvt l=20n nfin=3 $ takes a one-sided 80 uA within 0.2 V
+Nndump dump dump vss vss nmos_slvt l=20n nfin=3 $ takes a one-sided 80 uA within 0.2 V
+
+* WIRE LOAD
+Cw_vctrl vctrl vss {cwire}
+Cw_refs refs vss {cwire}
+Cw_vpc vcasp vss {cwire}
+Cw_vpd pdiode vss {cwire}
+Cw_vnc vcasn vss {cwire}
+Cw_vnd ndiode vss {cwire}
+Cw_tail tail vss {cwire}
+Cw_ampr ampload vss {cwire}
+Cw_vbp vbp vss {cwire}
+Cw_prep1 prep1 vss {cwire}
+Cw_prep2 prep2 vss {cwire}
+Cw_vrep vrep vss {cwire}
+Cw_nrep2 nrep2 vss {cwire}
+Cw_nrep1 nrep1 vss {cwire}
+Cw_enb enb vss {cwire}
+Cw_selb4 selb4 vss {cwire}
+Cw_selb3 selb3 vss {cwire}
+Cw_selb2 selb2 vss {cwire}
+Cw_selb1 selb1 vss {cwire}
+Cw_selb0 selb0 vss {cwire}
+Cw_sel4 sel4 vss {cwire}
+Cw_sel3 sel3 vss {cwire}
+Cw_sel2 sel2 vss {cwire}
+Cw_sel1 sel1 vss {cwire}
+Cw_sel0 sel0 vss {cwire}
+Cw_n4 n4 vss {cwire}
+Cw_n3 n3 vss {cwire}
+Cw_n2 n2 vss {cwire}
+Cw_n1 n1 vss {cwire}
+Cw_n0 n0 vss {cwire}
+Cw_gn9 gn9 vss {cwire}
+Cw_gn4 gn4 vss {cwire}
+Cw_gn3 gn3 vss {cwire}
+Cw_gn2 gn2 vss {cwire}
+Cw_gn1 gn1 vss {cwire}
+Cw_gn0 gn0 vss {cwire}
+Cw_gp9 gp9 vss {cwire}
+Cw_gp4 gp4 vss {cwire}
+Cw_gp3 gp3 vss {cwire}
+Cw_gp2 gp2 vss {cwire}
+Cw_gp1 gp1 vss {cwire}
+Cw_gp0 gp0 vss {cwire}
+Cw_ua9 ua9 vss {cwire}
+Cw_ua4 ua4 vss {cwire}
+Cw_ua3 ua3 vss {cwire}
+Cw_ua2 ua2 vss {cwire}
+Cw_ua1 ua1 vss {cwire}
+Cw_ua0 ua0 vss {cwire}
+Cw_da9 da9 vss {cwire}
+Cw_da4 da4 vss {cwire}
+Cw_da3 da3 vss {cwire}
+Cw_da2 da2 vss {cwire}
+Cw_da1 da1 vss {cwire}
+Cw_da0 da0 vss {cwire}
+Cw_pup pup vss {cwire}
+Cw_ndn ndn vss {cwire}
+Cw_dump dump vss {cwire}
+
+.ends charge_pump

@@ -1,0 +1,106 @@
+.subckt pfd vdd vss ref div rst up upb dn dnb
+
+* REFERENCE FLOP
+* The flop is TSPC with its data input tied high. Every dynamic node has a weak keeper,
+* because a node left floating for a 2 ns half period leaks away at 125 C.
+Npra1 ra1 reset vdd vdd pmos_rvt l=20n nfin=2 $ arms x while ref is low
+Npra2 rx ref ra1 vdd pmos_rvt l=20n nfin=2 $ arms x while ref is low
+Nnrxc rx reset vss vss nmos_rvt l=20n nfin=1 $ clears x, no fight since Npra1 is off
+Nprxi rxb rx vdd vdd pmos_rvt l=20n nfin=1 $ staticizer sense, minimum
+Nnrxi rxb rx vss vss nmos_rvt l=20n nfin=1 $ staticizer sense, minimum
+Nprxk rx rxb vdd vdd pmos_rvt l=100n nfin=1 $ staticizer, weak against the clear
+Nnrxk rx rxb vss vss nmos_rvt l=100n nfin=1 $ staticizer, weak against the arm
+Nprpc ry ref vdd vdd pmos_rvt l=20n nfin=1 $ precharge, one half period to finish
+Nnre1 ry rx re vss nmos_rvt l=20n nfin=3 $ evaluate, sets the clock-to-up delay
+Nnre2 re ref vss vss nmos_rvt l=20n nfin=3 $ evaluate, sets the clock-to-up delay
+Nprys ry resetb vdd vdd pmos_rvt l=20n nfin=3 $ reset, beats the evaluate stack until x falls
+Npryk ry ro vdd vdd pmos_rvt l=100n nfin=1 $ keeper, holds y high while idle
+Nnryk ry ro vss vss nmos_rvt l=100n nfin=1 $ keeper, holds y low while up is high
+Npro ro ry vdd vdd pmos_rvt l=20n nfin=3 $ drives up high, matches Nnro1 and Nnro2
+Nnro1 ro ref ro1 vss nmos_rvt l=20n nfin=3 $ clears up after reset while ref is high
+Nnro2 ro1 ry vss vss nmos_rvt l=20n nfin=3 $ clears up after reset while ref is high
+Nnroc ro reset vss vss nmos_rvt l=20n nfin=2 $ clears up while ref is low
+Nprob rob ro vdd vdd pmos_rvt l=20n nfin=3 $ drives the output pair
+Nnrob rob ro vss vss nmos_rvt l=20n nfin=3 $ drives the output pair
+Nprok ro rob vdd vdd pmos_rvt l=100n nfin=1 $ staticizer, weak
+Nnrok ro rob vss vss nmos_rvt l=100n nfin=1 $ staticizer, weak
+
+* DIVIDER FLOP
+Npda1 da1 reset vdd vdd pmos_rvt l=20n nfin=2 $ arms x while div is low
+Npda2 dx div da1 vdd pmos_rvt l=20n nfin=2 $ arms x while div is low
+Nndxc dx reset vss vss nmos_rvt l=20n nfin=1 $ clears x, no fight since Npda1 is off
+Npdxi dxb dx vdd vdd pmos_rvt l=20n nfin=1 $ staticizer sense, minimum
+Nndxi dxb dx vss vss nmos_rvt l=20n nfin=1 $ staticizer sense, minimum
+Npdxk dx dxb vdd vdd pmos_rvt l=100n nfin=1 $ staticizer, weak against the clear
+Nndxk dx dxb vss vss nmos_rvt l=100n nfin=1 $ staticizer, weak against the arm
+Npdpc dy div vdd vdd pmos_rvt l=20n nfin=1 $ precharge, one half period to finish
+Nnde1 dy dx de vss nmos_rvt l=20n nfin=3 $ evaluate, sets the clock-to-dn delay
+Nnde2 de div vss vss nmos_rvt l=20n nfin=3 $ evaluate, sets the clock-to-dn delay
+Npdys dy resetb vdd vdd pmos_rvt l=20n nfin=3 $ reset, beats the evaluate stack until x falls
+Npdyk dy do vdd vdd pmos_rvt l=100n nfin=1 $ keeper, holds y high while idle
+Nndyk dy do vss vss nmos_rvt l=100n nfin=1 $ keeper, holds y low while dn is high
+Npdo do dy vdd vdd pmos_rvt l=20n nfin=3 $ drives dn high, matches Nndo1 and Nndo2
+Nndo1 do div do1 vss nmos_rvt l=20n nfin=3 $ clears dn after reset while div is high
+Nndo2 do1 dy vss vss nmos_rvt l=20n nfin=3 $ clears dn after reset while div is high
+Nndoc do reset vss vss nmos_rvt l=20n nfin=2 $ clears dn while div is low
+Npdob dob do vdd vdd pmos_rvt l=20n nfin=3 $ drives the output pair
+Nndob dob do vss vss nmos_rvt l=20n nfin=3 $ drives the output pair
+Npdok do dob vdd vdd pmos_rvt l=100n nfin=1 $ staticizer, weak
+Nndok do dob vss vss nmos_rvt l=100n nfin=1 $ staticizer, weak
+
+* RESET PATH
+Npand1 both_b ro vdd vdd pmos_rvt l=20n nfin=1 $ nand, minimum load on ro
+Npand2 both_b do vdd vdd pmos_rvt l=20n nfin=1 $ nand, minimum load on do
+Nnand1 both_b ro nand vss nmos_rvt l=20n nfin=2 $ nand, two in series
+Nnand2 nand do vss vss nmos_rvt l=20n nfin=2 $ nand, two in series
+Npboth both both_b vdd vdd pmos_rvt l=20n nfin=1 $ reset delay stage
+Nnboth both both_b vss vss nmos_rvt l=20n nfin=1 $ reset delay stage
+Npnr1 nor1 both vdd vdd pmos_rvt l=20n nfin=2 $ nor, two in series
+Npnr2 resetb rst nor1 vdd pmos_rvt l=20n nfin=2 $ nor, two in series
+Nnnr1 resetb both vss vss nmos_rvt l=20n nfin=1 $ nor
+Nnnr2 resetb rst vss vss nmos_rvt l=20n nfin=1 $ nor
+Nprst reset resetb vdd vdd pmos_rvt l=20n nfin=3 $ drives both flops' clear devices
+Nnrst reset resetb vss vss nmos_rvt l=20n nfin=3 $ drives both flops' clear devices
+
+* OUTPUTS
+* The true output comes through an inverter and the complement through an always-on
+* transmission gate, so both see one stage of delay after the staticized node. All four
+* drive equal pump switches.
+Npup up rob vdd vdd pmos_rvt l=20n nfin=3 $ drives a 10-fin pump switch
+Nnup up rob vss vss nmos_rvt l=20n nfin=3 $ drives a 10-fin pump switch
+Nnupb upb vdd rob vss nmos_rvt l=20n nfin=1 $ pass, sized to the inverter delay
+Npupb upb vss rob vdd pmos_rvt l=20n nfin=1 $ pass, sized to the inverter delay
+Npdn dn dob vdd vdd pmos_rvt l=20n nfin=3 $ drives a 10-fin pump switch
+Nndn dn dob vss vss nmos_rvt l=20n nfin=3 $ drives a 10-fin pump switch
+Nndnb dnb vdd dob vss nmos_rvt l=20n nfin=1 $ pass, sized to the inverter delay
+Npdnb dnb vss dob vdd pmos_rvt l=20n nfin=1 $ pass, sized to the inverter delay
+
+* WIRE LOAD
+Cw_ra1 ra1 vss {cwire}
+Cw_rx rx vss {cwire}
+Cw_rxb rxb vss {cwire}
+Cw_ry ry vss {cwire}
+Cw_re re vss {cwire}
+Cw_ro ro vss {cwire}
+Cw_ro1 ro1 vss {cwire}
+Cw_rob rob vss {cwire}
+Cw_da1 da1 vss {cwire}
+Cw_dx dx vss {cwire}
+Cw_dxb dxb vss {cwire}
+Cw_dy dy vss {cwire}
+Cw_de de vss {cwire}
+Cw_do do vss {cwire}
+Cw_do1 do1 vss {cwire}
+Cw_dob dob vss {cwire}
+Cw_both_b both_b vss {cwire}
+Cw_nand nand vss {cwire}
+Cw_both both vss {cwire}
+Cw_nor1 nor1 vss {cwire}
+Cw_resetb resetb vss {cwire}
+Cw_reset reset vss {cwire}
+Cw_up up vss {cwire}
+Cw_upb upb vss {cwire}
+Cw_dn dn vss {cwire}
+Cw_dnb dnb vss {cwire}
+
+.ends pfd

@@ -1,0 +1,145 @@
+Design review
+=============
+
+The plan was broken down before any circuit was drawn, by readers who had only the
+specification and the plan. Each finding below was worked through a concrete case, and
+the plan now carries its fix. No limit was eased. A test that is not built yet is named
+as such and stands in ``signoff/pending`` under the key given.
+
+First round
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The bottom band misses 2.5 GHz at ff. Band 31 is mostly ideal switched
+       capacitance, which shrinks with cscale, so a typical low end of 1.8 GHz lands near
+       2.7 GHz at the fast corner.
+     - high
+     - The typical range reaches 1.6 GHz or lower. Corner factors are taken from the
+       ring's own band 0 and band 31 with cscale applied.
+     - Ring bench in bench ``blocks`` at every corner (``range_low``).
+   * - R2
+     - The lock detector stays armed through a channel change. Under Hold the prescaler
+       divides by 2, the window counts 35 against 32, loss of lock is set and the
+       calibration restarts for ever.
+     - high
+     - The detector is held in reset from the channel write until Close and starts on a
+       fresh window. Only a detector that has seen lock sets the sticky bit or restarts.
+     - Logic bench around the model, not built yet (``logic``).
+   * - R3
+     - At ss band 0's middle-tap count (156.5) is under the target (160) on channel 10,
+       so the plan set cal_fail although the high tap reaches 5.16 GHz.
+     - high
+     - cal_fail only for a target above band 0's high-tap count, below band 31's low-tap
+       count, or a trim difference under 2.8 N.
+     - Logic bench with the slow-corner band table, not built yet (``logic``).
+   * - R4
+     - Nothing drove the prescaler's cal pin or the divider's restart. At N = 11 the
+       count reads 80 against 88 and the search picks a band 10% fast.
+     - medium
+     - pll_ctrl drives cal and div_rst. The ring has an enable pin.
+     - ``tests/test_core_ports.py`` fails on any leaf input left undriven in
+       ``pll_core.sp``. The model bench over all channels is not built yet (``model``).
+   * - R5
+     - The loop closed at a random divider phase. A 3.8 ns DN pulse moves vctrl by
+       0.35 V, out of the pump's compliance, and sel was left at the high tap.
+     - medium
+     - sel returns to the middle tap in the pump-code step, the divider restarts in phase
+       at Close, settling is budgeted at 140 cycles, and ring and pump are fitted over
+       the whole vctrl range.
+     - Divider bench (first edge N cycles after release). The model settling bench is
+       not built yet (``model``).
+   * - R6
+     - The transistor loop needs 1 to 1.5 ps steps, so 400 ns of the whole deck took 42
+       to 60 minutes a corner.
+     - high
+     - The run is 250 ns, the loop bench fits only the 5.0 GHz band, and each corner is
+       timed on a 5 ns slice.
+     - ``make slice``, recorded in the datasheet.
+   * - R7
+     - A 5 mV preset error moves time to peak by 38%, so the comparison with the model
+       would measure the preset, not the model.
+     - high
+     - The model starts from the frequency and phase error that the transistor run
+       shows in its first cycles. Figures are taken on the response less its final mean.
+     - Model comparison in bench ``loop``, not built yet (``model``).
+   * - R8
+     - Equal capacitor steps give a top band step of 8% against a 4% mean, which needs
+       more fine span than 0.5/V gives over the slow corner's window.
+     - medium
+     - The bank is weighted for steps even in log frequency, and the ring bench prints
+       the local gain against the chord near the middle tap.
+     - Ring bench (``band_overlap`` and the gain linearity figure).
+   * - R9
+     - A fixed trim floor of 30 counts rejects channel 0 at ss with 0.4/V and passes a
+       dead band at channel 10.
+     - low
+     - The floor is 2.8 N counts.
+     - Logic bench, not built yet (``logic``).
+   * - R10
+     - A CML pair at 0.7 V cannot centre its output on an inverter threshold, so the duty
+       cycle at 5 GHz is 35/65.
+     - medium
+     - The pair is AC-coupled into inverters self-biased by resistive feedback.
+     - Buffer bench in bench ``blocks`` (duty cycle of both outputs at every corner).
+
+Second round
+------------
+
+These cases came from a second reading of the plan, after the first blocks were drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - All ring nodes start near equal and ring_en rises. The in-phase modes grow at
+       least as fast as the differential one, so the outputs can swing together and the
+       buffer sees no clock. The loop run starts from presets and never shows it.
+     - high
+     - Each stage has a weak cross-coupled pair, and ring_en low parks the ring in a
+       differential state.
+     - Ring start-up deck from near-equal nodes at both ends of vctrl, own row
+       ``ring_startup`` at every corner.
+   * - S2
+     - During calibration the PFD sees reference edges with the divider held, so UP is
+       set when cp_en rises at Close and the loop starts a full cycle out.
+     - high
+     - The PFD has a reset input tied to div_rst, released on a reference edge with the
+       divider's first edge due N ring cycles later.
+     - PFD bench (reset clears both outputs). The Close sequence on the model is not
+       built yet (``logic``).
+   * - S3
+     - No row exercised divide-by-3. A late mc at 4.75 GHz divides by 18 and the loop
+       locks at 4.5 GHz, where the lock detector sees a perfect count.
+     - high
+     - Own rows run buffer-fed prescaler and counters as transistors at 4.75 GHz with
+       N = 19 at every corner.
+     - Divider bench, rows ``divide_19_min`` and ``divide_19_max``.
+   * - S4
+     - A lasting frequency error below 1/32 never makes a window differ by two, so lock
+       is never lost, and at 0.5% four equal windows can set it.
+     - medium
+     - The detector carries the count difference across windows, clears lock when the
+       running difference reaches two, and needs a longer slip-free run to set lock.
+     - Logic not built yet; the rule stands in the ``logic`` row of the pending list.
+   * - S5
+     - The plan dropped the whole transistor loop at 20 minutes at ss for every corner,
+       where the specification allows it only past 30 minutes a corner.
+     - medium
+     - The threshold is 30 minutes, judged at each corner on its own. A corner under it
+       keeps the whole transistor run.
+     - ``make slice`` at every corner, recorded in the datasheet.

@@ -1,0 +1,171 @@
+import math
+import pathlib
+import sys
+
+import numpy as np
+
+import spicerun
+import waveform
+
+DECK = "benches/cml2cmos_tb.sp"
+WAVE = "cml2cmos_wave.dat"
+COLUMNS = ["time", "v(vdd)", "v(in_p)", "v(in_n)", "v(clk_out)", "v(clk_div)", "i(vsupply)"]
+
+# The fast corner's top band sets the highest frequency at every corner.
+FREQUENCIES_GHZ = (2.5, 5.0, 10.3)
+POWER_GHZ = 5.0
+
+HOLD_NS = 0.2
+SETTLE_NS = 6.0
+WINDOW_CYCLES = 16
+DRIFT_LIMIT = 0.005
+BAND = 0.05
+
+
+class MeasureError(RuntimeError):
+    pass
+
+
+def cycle_duties(time, value, level):
+    """Start time and high share of every whole period, from rising edge to rising edge."""
+    rise = waveform.crossings(time, value, level, rising=True)
+    fall = waveform.crossings(time, value, level, rising=False)
+    if rise.size < 2:
+        raise MeasureError(f"{rise.size} rising edges, need at least 2")
+    starts, shares = [], []
+    for start, stop in zip(rise[:-1], rise[1:]):
+        inside = fall[(fall > start) & (fall < stop)]
+        if inside.size != 1:
+            raise MeasureError(f"{inside.size} falling edges in the period at {start:.4g} s")
+        starts.append(start)
+        shares.append((inside[0] - start) / (stop - start))
+    return np.array(starts), np.array(shares)
+
+
+def settled_duty(shares, window=WINDOW_CYCLES, drift_limit=DRIFT_LIMIT):
+    """Mean share over the last window, after checking that it no longer moves."""
+    shares = np.asarray(shares, dtype=float)
+    if shares.size < 2 * window:
+        raise MeasureError(f"{shares.size} periods, need {2 * window}")
+    last = shares[-window:].mean()
+    before = shares[-2 * window:-window].mean()
+    if abs(last - before) > drift_limit:
+        raise MeasureError(f"duty still moving, {before:.4f} then {last:.4f}")
+    return float(last)
+
+
+def settle_time(starts, shares, origin, band=BAND):
+    """Time from origin until every later period stays within band of one half."""
+    starts = np.asarray(starts, dtype=float)
+    shares = np.asarray(shares, dtype=float)
+    if starts.size == 0 or starts.shape != shares.shape:
+        raise MeasureError("no periods to judge settling")
+    outside = np.nonzero(np.abs(shares - 0.5) > band)[0]
+    if outside.size == 0:
+        return float(starts[0] - origin)
+    if outside[-1] == shares.size - 1:
+        return math.inf
+    return float(starts[outside[-1] + 1] - origin)
+
+
+def worst_duty(values):
+    """The duty farthest from one half."""
+    values = [float(v) for v in values]
+    if not values or not all(math.isfinite(v) for v in values):
+        raise MeasureError(f"no usable duty in {values}")
+    return max(values, key=lambda v: abs(v - 0.5))
+
+
+def mean_power(time, current, voltage, start, stop):
+    """Mean power drawn from a supply over [start, stop], with current into its positive pin."""
+    time, current = waveform.check_trace(time, current)
+    _, voltage = waveform.check_trace(time, voltage)
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"window {start:.4g} to {stop:.4g} s outside the trace")
+    grid = np.linspace(start, stop, 20001)
+    power = -np.interp(grid, time, current) * np.interp(grid, time, voltage)
+    return float(np.trapezoid(power, grid) / (stop - start))
+
+
+def mean_delay(time, difference, output, level, window):
+    """Mean delay from the rising differential input crossing to the next rising output edge."""
+    start = waveform.crossings(time, difference, 0.0, rising=True)[-window - 1:-1]
+    edges = waveform.crossings(time, output, level, rising=True)
+    if start.size < window:
+        raise MeasureError(f"{start.size} input edges, need {window}")
+    delays = []
+    for t in start:
+        later = edges[edges > t]
+        if later.size == 0:
+            raise MeasureError(f"no output edge after the input edge at {t:.4g} s")
+        delays.append(later[0] - t)
+    return float(np.mean(delays))
+
+
+def analyse(table, freq, hold):
+    vdd = float(np.mean(table["v(vdd)"]))
+    level = vdd / 2
+    time = table["time"]
+    figures = {}
+
+    # DUTY AND SETTLING
+    for name in ("out", "div"):
+        starts, shares = cycle_duties(time, table[f"v(clk_{name})"], level)
+        figures[f"duty_{name}"] = settled_duty(shares)
+        figures[f"settle_{name}_s"] = settle_time(starts, shares, hold)
+
+    # DELAY AND POWER
+    difference = table["v(in_p)"] - table["v(in_n)"]
+    figures["delay_s"] = mean_delay(time, difference, table["v(clk_out)"], level, WINDOW_CYCLES)
+    stop = waveform.crossings(time, difference, 0.0, rising=True)[-1]
+    start = stop - WINDOW_CYCLES / freq
+    figures["power_w"] = mean_power(time, table["i(vsupply)"], table["v(vdd)"], start, stop)
+    return figures
+
+
+def run_frequency(base, header, netlist, ghz):
+    freq = ghz * 1e9
+    cycles = math.ceil((SETTLE_NS * 1e-9) * freq) + 2 * WINDOW_CYCLES
+    folder = spicerun.prepare(pathlib.Path(base) / f"f{ghz:g}ghz", header, netlist)
+    params = {"freq": f"{freq:.6g}", "cycles": cycles, "hold": f"{HOLD_NS}n"}
+    spicerun.run(DECK, folder, params)
+    table = waveform.read_table(folder / WAVE, COLUMNS)
+    return analyse(table, freq, HOLD_NS * 1e-9)
+
+
+def measure(base_folder, header, netlist, corner):
+    results = {ghz: run_frequency(base_folder, header, netlist, ghz) for ghz in FREQUENCIES_GHZ}
+    figures = {}
+    for ghz, result in results.items():
+        tag = f"{ghz:g}".replace(".", "p")
+        figures[f"duty_out_pct_{tag}ghz"] = 100 * result["duty_out"]
+        figures[f"duty_div_pct_{tag}ghz"] = 100 * result["duty_div"]
+        figures[f"settle_ns_{tag}ghz"] = 1e9 * max(result["settle_out_s"], result["settle_div_s"])
+
+    for name in ("out", "div"):
+        worst = worst_duty(result[f"duty_{name}"] for result in results.values())
+        figures[f"duty_{name}_pct"] = 100 * worst
+        figures[f"duty_{name}_deviation_pct"] = 100 * abs(worst - 0.5)
+
+    figures["settle_ns"] = 1e9 * max(max(result["settle_out_s"], result["settle_div_s"])
+                                     for result in results.values())
+    figures["delay_ps"] = 1e12 * results[POWER_GHZ]["delay_s"]
+    figures["buffer_power_mw"] = 1e3 * results[POWER_GHZ]["power_w"]
+    return figures
+
+
+def main(argv):
+    import argparse
+    parser = argparse.ArgumentParser(description="cml2cmos buffer figures at one corner")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--folder")
+    args = parser.parse_args(argv)
+    header, netlist, corner = spicerun.environment(args.corner)
+    folder = pathlib.Path(args.folder or spicerun.ROOT / "build/run/buffer" / corner)
+    figures = measure(folder, header, netlist, corner)
+    for key, value in figures.items():
+        print(f"{key} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])

@@ -1,0 +1,273 @@
+import pathlib
+import re
+import sys
+
+import numpy as np
+
+import spicerun
+import waveform
+
+REFERENCE_PERIOD = 4e-9
+FIRST_EDGE = 1e-9
+NOMINAL_CODE = 16
+PUMP_UNIT = 2e-6  # Icp = PUMP_UNIT * (code + 9)
+WINDOW_MARGIN = 0.20  # control window is vdd/2 +- (vdd/2 - margin)
+
+# PFD BENCH SCHEDULE
+ZERO_CYCLES = (1, 10)
+SWEEP_CYCLES = (1, 2, 3, 4, 5, 6, 7)
+HELD_CYCLE = 8  # ref edge with no div edge, then rst
+RST_CLEAR_LIMIT = 1e-9
+
+# MISMATCH
+SEEDS = range(1, 17)
+SIGMA_ONE_FIN = 0.015
+
+PFD_COLUMNS = ["time", "v(ref)", "v(div)", "v(rst)", "v(up)", "v(upb)", "v(dn)", "v(dnb)", "pump"]
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def finite(value, name):
+    value = float(value)
+    if not np.isfinite(value):
+        raise MeasureError(f"{name} is not finite")
+    return value
+
+
+def worst(values):
+    """Index and value of the largest entry. Equal entries keep the first."""
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size == 0:
+        raise MeasureError("nothing to pick a worst from")
+    if not np.all(np.isfinite(values)):
+        raise MeasureError("a candidate for the worst is not finite")
+    index = int(np.argmax(values))
+    return index, float(values[index])
+
+
+# PFD PULSES
+def pulse(time, value, level, start, stop):
+    """First rising crossing in [start, stop) and the falling crossing after it."""
+    rises = waveform.crossings(time, value, level, rising=True)
+    rises = rises[(rises >= start) & (rises < stop)]
+    if rises.size == 0:
+        return None
+    falls = waveform.crossings(time, value, level, rising=False)
+    falls = falls[falls > rises[0]]
+    if falls.size == 0:
+        raise MeasureError(f"pulse rising at {rises[0]:.4e} s never falls")
+    return float(rises[0]), float(falls[0])
+
+
+def cycle_window(cycle):
+    start = FIRST_EDGE + cycle * REFERENCE_PERIOD - REFERENCE_PERIOD / 4
+    return start, start + REFERENCE_PERIOD / 2
+
+
+def cycle_pulses(table, level, cycle):
+    start, stop = cycle_window(cycle)
+    time = table["time"]
+    found = {name: pulse(time, table[f"v({name})"], level, start, stop) for name in ("ref", "div", "up", "dn")}
+    for name, edges in found.items():
+        if edges is None:
+            raise MeasureError(f"no {name} pulse in cycle {cycle}")
+    return found
+
+
+def overlap(up, dn):
+    """Time both pulses are high, from (rise, fall) pairs."""
+    width = min(up[1], dn[1]) - max(up[0], dn[0])
+    if width <= 0:
+        raise MeasureError("up and dn never overlap")
+    return width
+
+
+def net_width(up, dn):
+    return (up[1] - up[0]) - (dn[1] - dn[0])
+
+
+def dead_zone(offsets, widths, zero_offset, zero_width):
+    """Worst gap between the net width and the phase offset, both taken from the zero-offset cycle.
+
+    A dead zone of D shows as a gap near D at every offset smaller than D, so the worst gap
+    over small offsets gives its size, and a linear detector gives the solver's noise only.
+    """
+    offsets = np.asarray(offsets, dtype=float) - zero_offset
+    widths = np.asarray(widths, dtype=float) - zero_width
+    if offsets.shape != widths.shape or offsets.size < 4:
+        raise MeasureError("dead zone needs at least four offsets with one width each")
+    if np.count_nonzero(offsets > 0) < 2 or np.count_nonzero(offsets < 0) < 2:
+        raise MeasureError("dead zone needs two offsets on each side of zero")
+    _, gap = worst(np.abs(widths - offsets))
+    return gap
+
+
+def pfd_figures(table, vdd):
+    level = vdd / 2
+    pulses = {cycle: cycle_pulses(table, level, cycle) for cycle in set(ZERO_CYCLES) | set(SWEEP_CYCLES)}
+    resets = [overlap(pulses[c]["up"], pulses[c]["dn"]) for c in ZERO_CYCLES]
+    zero = pulses[ZERO_CYCLES[0]]
+    offsets = [pulses[c]["div"][0] - pulses[c]["ref"][0] for c in SWEEP_CYCLES]
+    widths = [net_width(pulses[c]["up"], pulses[c]["dn"]) for c in SWEEP_CYCLES]
+    zone = dead_zone(offsets, widths, zero["div"][0] - zero["ref"][0], net_width(zero["up"], zero["dn"]))
+    up_delay = zero["up"][0] - zero["ref"][0]
+    dn_delay = zero["dn"][0] - zero["div"][0]
+
+    # RST CLEARS A HELD UP
+    time = table["time"]
+    start, _ = cycle_window(HELD_CYCLE)
+    rst_rise, rst_fall = pulse(time, table["v(rst)"], level, start, start + 2 * REFERENCE_PERIOD) or (None, None)
+    if rst_rise is None:
+        raise MeasureError("rst never rises")
+    held = pulse(time, table["v(up)"], level, start, rst_rise)
+    if held is None:
+        raise MeasureError("up was not set before rst")
+    clear = held[1] - rst_rise
+    if not 0 < clear < RST_CLEAR_LIMIT:
+        raise MeasureError(f"rst did not clear up ({clear:.3e} s)")
+    edges = 0
+    for name in ("up", "dn"):
+        rises = waveform.crossings(time, table[f"v({name})"], level, rising=True)
+        edges += int(np.count_nonzero((rises > rst_rise) & (rises < rst_fall)))
+    return {
+        "pfd_reset_ps": max(resets) * 1e12,
+        "pfd_reset_spread_ps": (max(resets) - min(resets)) * 1e12,
+        "pfd_dead_zone_ps": zone * 1e12,
+        "pfd_up_delay_ps": up_delay * 1e12,
+        "pfd_dn_delay_ps": dn_delay * 1e12,
+        "pfd_rst_clear_ps": clear * 1e12,
+        "pfd_rst_edges": edges,
+    }
+
+
+# PUMP CURRENTS
+def window_figures(vctrl, i_up, i_dn, nominal, low, high):
+    """Worst deviation from nominal and worst up-down mismatch inside [low, high], in percent."""
+    vctrl = np.asarray(vctrl, dtype=float)
+    i_up = np.asarray(i_up, dtype=float)
+    i_dn = np.asarray(i_dn, dtype=float)
+    if not (vctrl.shape == i_up.shape == i_dn.shape) or vctrl.ndim != 1:
+        raise MeasureError("vctrl, up and down currents differ in shape")
+    if nominal <= 0 or not low < high:
+        raise MeasureError("nominal current or window is not sensible")
+    inside = (vctrl >= low - 1e-9) & (vctrl <= high + 1e-9)
+    if np.count_nonzero(inside) < 3 or vctrl[inside].min() > low + 0.011 or vctrl[inside].max() < high - 0.011:
+        raise MeasureError("sweep does not cover the control window")
+    deviation = np.concatenate([np.abs(i_up[inside] - nominal), np.abs(i_dn[inside] - nominal)]) / nominal
+    mismatch = np.abs(i_up[inside] - i_dn[inside]) / nominal
+    return {"compliance_pct": worst(deviation)[1] * 100, "icp_mismatch_pct": worst(mismatch)[1] * 100}
+
+
+def static_phase_error(reset_width, i_up, i_dn, i_leak, period=REFERENCE_PERIOD):
+    """Locked phase offset t_reset |Iup - Idn| / Icp + |Ileak| Tref / Icp, with Icp the mean of up and down."""
+    i_up = np.asarray(i_up, dtype=float)
+    i_dn = np.asarray(i_dn, dtype=float)
+    i_leak = np.asarray(i_leak, dtype=float)
+    if not (i_up.shape == i_dn.shape == i_leak.shape):
+        raise MeasureError("currents differ in shape")
+    if reset_width <= 0 or period <= 0:
+        raise MeasureError("reset width and period must be positive")
+    if not (np.all(np.isfinite(i_up)) and np.all(np.isfinite(i_dn)) and np.all(np.isfinite(i_leak))):
+        raise MeasureError("a current is not finite")
+    if np.any(i_up <= 0) or np.any(i_dn <= 0):
+        raise MeasureError("up and down currents must both be positive")
+    icp = (i_up + i_dn) / 2
+    return reset_width * np.abs(i_up - i_dn) / icp + np.abs(i_leak) * period / icp
+
+
+# MISMATCH NETLIST
+def mismatch_netlist(netlist, subcircuit, seed, sigma=SIGMA_ONE_FIN):
+    """Netlist with a random threshold offset on every device of one subcircuit."""
+    rng = np.random.default_rng(seed)
+    lines = netlist.splitlines()
+    inside, count = False, 0
+    for i, line in enumerate(lines):
+        words = line.split()
+        if words[:2] == [".subckt", subcircuit]:
+            inside = True
+            continue
+        if inside and words and words[0].lower() == ".ends":
+            inside = False
+            continue
+        if inside and words and words[0][0] in "Nn":
+            match = re.search(r"\bnfin\s*=\s*(\d+)", line)
+            if not match or "delvtrand" in line.lower():
+                raise MeasureError(f"device line without a plain nfin: {line}")
+            body, _, comment = line.partition("$")
+            offset = rng.normal(0.0, sigma / np.sqrt(int(match.group(1))))
+            lines[i] = f"{body.rstrip()} delvtrand={offset:.6e}" + (f" ${comment}" if comment else "")
+            count += 1
+    if count == 0:
+        raise MeasureError(f"no devices found in subcircuit {subcircuit}")
+    return "\n".join(lines) + "\n"
+
+
+# RUNS
+def pump_sweep(folder, header, netlist, code=NOMINAL_CODE):
+    spicerun.prepare(folder, header, netlist)
+    figures, _ = spicerun.run("benches/charge_pump_tb.sp", folder, {"code": code})
+    up = waveform.read_table(folder / "up.dat", ["v-sweep", "iup"])
+    down = waveform.read_table(folder / "down.dat", ["v-sweep", "idn"])
+    leak = waveform.read_table(folder / "leak.dat", ["v-sweep", "ileak"])
+    vctrl = up["v-sweep"]
+    if not (np.allclose(vctrl, down["v-sweep"]) and np.allclose(vctrl, leak["v-sweep"])):
+        raise MeasureError("pump sweeps differ in vctrl")
+    return figures, vctrl, up["iup"], down["idn"], leak["ileak"]
+
+
+def measure(base_folder, header, netlist, corner):
+    base = pathlib.Path(base_folder)
+    figures = {}
+
+    # PFD
+    folder = base / "pfd"
+    spicerun.prepare(folder, header, netlist)
+    printed, _ = spicerun.run("benches/pfd_tb.sp", folder)
+    vdd = finite(printed["supply_v"], "supply")
+    figures.update(pfd_figures(waveform.read_table(folder / "pfd.dat", PFD_COLUMNS), vdd))
+    reset_width = figures["pfd_reset_ps"] * 1e-12
+
+    # PUMP, NOMINAL
+    printed, vctrl, i_up, i_dn, i_leak = pump_sweep(base / "pump", header, netlist)
+    nominal = PUMP_UNIT * (NOMINAL_CODE + 9)
+    low, high = WINDOW_MARGIN, vdd - WINDOW_MARGIN
+    figures["icp_up_ua"] = float(np.interp(vdd / 2, vctrl, i_up)) * 1e6
+    figures["icp_dn_ua"] = float(np.interp(vdd / 2, vctrl, i_dn)) * 1e6
+    figures.update(window_figures(vctrl, i_up, i_dn, nominal, low, high))
+    for name in ("pump_leak_na", "pump_off_na", "pump_noise_pa", "dac0_ua", "dac15_ua", "dac31_ua"):
+        figures[name] = finite(printed[name], name)
+    figures["icp_code0_ua"] = figures.pop("dac0_ua")
+    figures["icp_code31_ua"] = figures.pop("dac31_ua")
+    figures["icp_step_pct"] = (figures["icp_up_ua"] - figures.pop("dac15_ua")) / figures["icp_up_ua"] * 100
+    inside = (vctrl >= low - 1e-9) & (vctrl <= high + 1e-9)
+    figures["spe_nominal_ps"] = worst(static_phase_error(
+        reset_width, i_up[inside], i_dn[inside], i_leak[inside]))[1] * 1e12
+
+    # PUMP, MISMATCH SEEDS
+    errors, mismatches = [], []
+    for seed in SEEDS:
+        varied = mismatch_netlist(netlist, "charge_pump", seed)
+        _, vctrl, i_up, i_dn, i_leak = pump_sweep(base / f"pump_seed{seed}", header, varied)
+        inside = (vctrl >= low - 1e-9) & (vctrl <= high + 1e-9)
+        errors.append(worst(static_phase_error(reset_width, i_up[inside], i_dn[inside], i_leak[inside]))[1])
+        mismatches.append(window_figures(vctrl, i_up, i_dn, nominal, low, high)["icp_mismatch_pct"])
+    seed_index, spe = worst(errors)
+    figures["spe_ps"] = spe * 1e12
+    figures["spe_seed"] = SEEDS[seed_index]
+    figures["icp_mismatch_seed_pct"] = worst(mismatches)[1]
+    return figures
+
+
+def main(argv):
+    corner = argv[0] if argv else "tt"
+    header, netlist, corner = spicerun.environment(corner)
+    base = spicerun.ROOT / "build/run/pump" / f"measure_{corner}"
+    for key, value in measure(base, header, netlist, corner).items():
+        print(f"{key} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])

@@ -1,0 +1,360 @@
+import concurrent.futures
+import pathlib
+import re
+import resource
+
+import numpy as np
+
+import spicerun
+
+BAND_COUNT = 32
+WINDOW_MARGIN = 0.20
+FINE_BANDS = (0, 15, 31)
+FINE_DIVISIONS = 16
+TARGET_GHZ = 5.0
+COUNT_ERROR = 0.0125
+PROCESSES = 2
+RING_DECK = "benches/ring_vco_tb.sp"
+START_DECK = "benches/ring_start_tb.sp"
+
+# Longest expected periods of band 0 and band 31 over the whole vctrl range.
+# The decks size their runs in cycles of these, so a ring slower than this by
+# more than a fifth gives too few edges and the run fails.
+PERIODS = {
+    "tt": ("160p", "1000p"),
+    "ss": ("240p", "1500p"),
+    "ff": ("120p", "560p"),
+}
+SLOWEST = PERIODS["ss"]
+
+START_THRESHOLD = 0.6
+START_SETTLED = 0.10
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# PURE PARTS
+
+def supply_voltage(header):
+    match = re.search(r"^\s*\.param\s+vdd\s*=\s*([-+0-9.eE]+)\s*$", header, re.MULTILINE | re.IGNORECASE)
+    if not match:
+        raise BenchError("corner header sets no vdd")
+    return float(match.group(1))
+
+
+def window(vdd):
+    return WINDOW_MARGIN, vdd - WINDOW_MARGIN
+
+
+def band_mask(bands):
+    mask = 0
+    for band in bands:
+        if not 0 <= band < BAND_COUNT or int(band) != band:
+            raise BenchError(f"band {band} is not a code 0..{BAND_COUNT - 1}")
+        mask |= 1 << int(band)
+    return mask
+
+
+def records_from_figures(figures, fields=("band", "vctrl", "freq_ghz", "swing_v", "current_ua")):
+    """One record a point from the indexed lines the decks print."""
+    if "points" in figures:
+        count = figures["points"]
+    elif "cases" in figures:
+        count = figures["cases"]
+    else:
+        raise BenchError("deck printed no point count")
+    if count < 1 or count != int(count):
+        raise BenchError(f"deck printed a point count of {count}")
+    records = []
+    for index in range(int(count)):
+        record = {}
+        for field in fields:
+            key = f"{field}_{index}"
+            if key not in figures:
+                raise BenchError(f"deck printed no {key}")
+            value = figures[key]
+            if not np.isfinite(value):
+                raise BenchError(f"{key} is not finite")
+            record[field] = value
+        records.append(record)
+    return records
+
+
+def assemble(records, bands, vctrls, field="freq_ghz", tolerance=1e-6):
+    """Table of one field, a row a band and a column a vctrl, each cell filled exactly once."""
+    table = np.full((len(bands), len(vctrls)), np.nan)
+    for record in records:
+        rows = [i for i, band in enumerate(bands) if band == record["band"]]
+        columns = [j for j, vctrl in enumerate(vctrls) if abs(vctrl - record["vctrl"]) < tolerance]
+        if not rows or not columns:
+            raise BenchError(f"point at band {record['band']}, vctrl {record['vctrl']} was not asked for")
+        for i in rows:
+            for j in columns:
+                if not np.isnan(table[i, j]):
+                    raise BenchError(f"band {bands[i]}, vctrl {vctrls[j]} measured twice")
+                table[i, j] = record[field]
+    if np.isnan(table).any():
+        i, j = np.argwhere(np.isnan(table))[0]
+        raise BenchError(f"band {bands[i]}, vctrl {vctrls[j]} was not measured")
+    if field == "freq_ghz" and (table <= 0).any():
+        raise BenchError("a point has no oscillation")
+    return table
+
+
+def check_table(bands, table):
+    table = np.asarray(table, dtype=float)
+    if table.ndim != 2 or table.shape[0] != len(bands) or table.shape[1] < 2:
+        raise BenchError(f"band table of shape {table.shape} for {len(bands)} bands")
+    if not np.all(np.isfinite(table)) or (table <= 0).any():
+        raise BenchError("band table holds a missing or non-positive frequency")
+    if len(set(bands)) != len(bands):
+        raise BenchError("a band appears twice in the table")
+    return table
+
+
+def band_ranges(bands, table):
+    """Lowest and highest frequency of each band inside the window, in band-code order."""
+    table = check_table(bands, table)
+    order = np.argsort(bands)
+    return np.asarray(bands)[order], table.min(axis=1)[order], table.max(axis=1)[order]
+
+
+def f_low(bands, table):
+    return float(band_ranges(bands, table)[1].min())
+
+
+def f_high(bands, table):
+    return float(band_ranges(bands, table)[2].max())
+
+
+def overlap_pct(bands, table):
+    """Least overlap of neighbouring band codes, as a share of the narrower band."""
+    codes, low, high = band_ranges(bands, table)
+    if codes.size < 2:
+        raise BenchError("overlap needs two bands")
+    worst = np.inf
+    for k in range(codes.size - 1):
+        narrower = min(high[k] - low[k], high[k + 1] - low[k + 1])
+        if narrower <= 0:
+            raise BenchError(f"band {codes[k]} or {codes[k + 1]} does not tune")
+        shared = min(high[k], high[k + 1]) - max(low[k], low[k + 1])
+        worst = min(worst, 100.0 * shared / narrower)
+    return float(worst)
+
+
+def steps_and_spans(bands, table, middle):
+    """Relative step from each band to the next code and each band's fine span, in percent."""
+    codes, low, high = band_ranges(bands, table)
+    table = check_table(bands, table)
+    centre = table[np.argsort(bands), middle]
+    spans = 100.0 * (high / low - 1.0)
+    steps = 100.0 * np.abs(np.diff(np.log(centre)))
+    return codes, steps, spans
+
+
+def chord_gain(vctrls, freqs, vdd):
+    """Relative gain between the vdd/3 and 2vdd/3 taps, in 1/V."""
+    low, high = (np.interp(vdd * k / 3, vctrls, freqs) for k in (1, 2))
+    return float((high - low) / (np.interp(vdd / 2, vctrls, freqs) * vdd / 3))
+
+
+def linearity_pct(vctrls, freqs, vdd, reach):
+    """Worst local gain against the chord of the outer taps, where the frequency lies within
+    reach (a share) of the middle-tap frequency."""
+    vctrls = np.asarray(vctrls, dtype=float)
+    freqs = np.asarray(freqs, dtype=float)
+    if vctrls.size < 5 or np.any(np.diff(vctrls) <= 0) or not np.all(np.isfinite(freqs)):
+        raise BenchError("gain linearity needs an increasing vctrl sweep of five points or more")
+    chord = (np.interp(2 * vdd / 3, vctrls, freqs) - np.interp(vdd / 3, vctrls, freqs)) / (vdd / 3)
+    if chord == 0:
+        raise BenchError("band does not tune")
+    middle = np.interp(vdd / 2, vctrls, freqs)
+    local = np.gradient(freqs, vctrls)
+    near = np.abs(freqs / middle - 1.0) <= reach
+    near[0] = near[-1] = False
+    if not near.any():
+        raise BenchError("no sweep point near the middle tap")
+    return float(100.0 * np.max(np.abs(local[near] / chord - 1.0)))
+
+
+def crossing(vctrls, freqs, target):
+    """vctrl at which a monotonic sweep passes the target frequency."""
+    vctrls = np.asarray(vctrls, dtype=float)
+    freqs = np.asarray(freqs, dtype=float)
+    rising = freqs[-1] > freqs[0]
+    order = np.argsort(freqs)
+    if not (np.all(np.diff(freqs) > 0) or np.all(np.diff(freqs) < 0)):
+        raise BenchError("sweep is not monotonic")
+    if not freqs.min() <= target <= freqs.max():
+        raise BenchError(f"{target} GHz is outside the sweep")
+    value = float(np.interp(target, freqs[order], vctrls[order]))
+    return value, rising
+
+
+def pick_band(bands, table, target, middle):
+    """Band holding the target whose middle-tap frequency lies nearest it."""
+    codes, low, high = band_ranges(bands, table)
+    table = check_table(bands, table)
+    centre = table[np.argsort(bands), middle]
+    holding = [k for k in range(codes.size) if low[k] <= target <= high[k]]
+    if not holding:
+        raise BenchError(f"no band holds {target} GHz")
+    best = min(holding, key=lambda k: abs(np.log(centre[k] / target)))
+    return int(codes[best])
+
+
+def start_verdict(case, vdd):
+    """1 when a case shows a settled differential oscillation of full amplitude, else 0."""
+    threshold = START_THRESHOLD * vdd
+    early = min(case["early_high"], -case["early_low"])
+    final = min(case["final_high"], -case["final_low"])
+    if final < threshold or early < threshold:
+        return 0
+    if abs(early - final) > START_SETTLED * final:
+        return 0
+    return 1
+
+
+# RUNS
+
+def _periods(corner):
+    return PERIODS.get(corner, SLOWEST)
+
+
+def _run_jobs(jobs):
+    """Run (deck, folder, params) jobs, PROCESSES at a time, and return their figures in order."""
+    with concurrent.futures.ThreadPoolExecutor(max_workers=PROCESSES) as pool:
+        futures = [pool.submit(spicerun.run, deck, folder, params) for deck, folder, params in jobs]
+        return [future.result()[0] for future in futures]
+
+
+def sweep(base, header, netlist, corner, bands, vctrls, name="bands"):
+    """Records of every (band, vctrl) point, split over PROCESSES runs."""
+    bands = [int(band) for band in bands]
+    vctrls = [float(vctrl) for vctrl in vctrls]
+    band_mask(bands)
+    if not vctrls:
+        raise BenchError("no vctrl asked for")
+    steps = np.diff(vctrls)
+    if len(vctrls) == 1 or np.allclose(steps, steps[0], rtol=0, atol=1e-9):
+        ramps = [(vctrls[0], float(steps[0]) if len(vctrls) > 1 else 0.0, len(vctrls))]
+    else:
+        ramps = [(vctrl, 0.0, 1) for vctrl in vctrls]
+    fast, slow = _periods(corner)
+
+    jobs = []
+    groups = [bands[k::PROCESSES] for k in range(PROCESSES)]
+    for g, group in enumerate(group for group in groups if group):
+        for r, (first, step, count) in enumerate(ramps):
+            folder = pathlib.Path(base) / f"{name}_{g}_{r}"
+            spicerun.prepare(folder, header, netlist)
+            params = {"band_mask": band_mask(group), "vctrl": first, "vctrl_step": step,
+                      "vctrl_count": count, "period_fast": fast, "period_slow": slow}
+            jobs.append((RING_DECK, folder, params))
+    records = []
+    for figures in _run_jobs(jobs):
+        records += records_from_figures(figures)
+    return records
+
+
+def band_table(base, header, netlist, corner, bands, vctrls):
+    records = sweep(base, header, netlist, corner, bands, vctrls, name="table")
+    return assemble(records, list(bands), list(vctrls))
+
+
+def start_cases(base, header, netlist, corner):
+    vdd = supply_voltage(header)
+    low, high = window(vdd)
+    fast, slow = _periods(corner)
+    folder = spicerun.prepare(pathlib.Path(base) / "start", header, netlist)
+    params = {"vctrl_low": low, "vctrl_high": high, "period_fast": fast, "period_slow": slow}
+    figures = _run_jobs([(START_DECK, folder, params)])[0]
+    return records_from_figures(figures, fields=(
+        "band", "vctrl", "en_high", "imbalance",
+        "early_high", "early_low", "final_high", "final_low"))
+
+
+def measure(base, header, netlist, corner):
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    vdd = supply_voltage(header)
+    low, high = window(vdd)
+    bands = list(range(BAND_COUNT))
+    taps = [low, vdd / 2, high]
+    figures = {}
+
+    # EVERY BAND AT THE WINDOW ENDS AND MIDDLE
+    records = sweep(base, header, netlist, corner, bands, taps, name="window")
+    table = assemble(records, bands, taps)
+    ends = table[:, [0, 2]]
+    figures["f_low_ghz"] = f_low(bands, ends)
+    figures["f_high_ghz"] = f_high(bands, ends)
+    figures["overlap_pct"] = overlap_pct(bands, ends)
+    codes, steps, spans = steps_and_spans(bands, table, middle=1)
+    figures["band_step_max_pct"] = float(steps.max())
+    figures["fine_span_min_pct"] = float(spans.min())
+    figures["span_margin_min_pct"] = float(np.min(spans[:-1] - steps))
+    gains = np.log(ends[:, 1] / ends[:, 0]) / (high - low)
+    figures["gain_rel_min_per_v"] = float(np.min(np.abs(gains)))
+
+    # FINE SWEEPS
+    middle_band = pick_band(bands, table, TARGET_GHZ, middle=1)
+    fine_bands = sorted(set(FINE_BANDS) | {middle_band})
+    fine_vctrls = [vdd * k / FINE_DIVISIONS for k in range(FINE_DIVISIONS + 1)]
+    fine = sweep(base, header, netlist, corner, fine_bands, fine_vctrls, name="fine")
+    fine_freq = assemble(fine, fine_bands, fine_vctrls)
+    fine_current = assemble(fine, fine_bands, fine_vctrls, field="current_ua")
+
+    worst = 0.0
+    for i, band in enumerate(fine_bands):
+        k = bands.index(band)
+        neighbours = steps[max(k - 1, 0):k + 1] / 100.0
+        reach = neighbours.max() / 2 + COUNT_ERROR
+        worst = max(worst, linearity_pct(fine_vctrls, fine_freq[i], vdd, reach))
+        if band in FINE_BANDS:
+            figures[f"gain_rel_band{band}_per_v"] = chord_gain(fine_vctrls, fine_freq[i], vdd)
+        if band == middle_band:
+            figures["gain_rel_5g_per_v"] = chord_gain(fine_vctrls, fine_freq[i], vdd)
+    figures["gain_linearity_pct"] = worst
+
+    # LOCK POINT AT 5 GHZ
+    i = fine_bands.index(middle_band)
+    inside = [j for j, vctrl in enumerate(fine_vctrls) if low - 1e-9 <= vctrl <= high + 1e-9]
+    inside = [inside[0] - 1] + inside + [inside[-1] + 1]
+    vctrl_lock, rising = crossing(np.take(fine_vctrls, inside), fine_freq[i, inside], TARGET_GHZ)
+    slope = np.gradient(fine_freq[i], fine_vctrls)
+    figures["band_5g"] = middle_band
+    figures["vctrl_5g"] = vctrl_lock
+    figures["kvco_sign"] = 1.0 if rising else -1.0
+    figures["kvco_5g_ghz_per_v"] = float(np.interp(vctrl_lock, fine_vctrls, slope))
+    figures["kvco_5g_rel_per_v"] = figures["kvco_5g_ghz_per_v"] / TARGET_GHZ
+    current = float(np.interp(vctrl_lock, fine_vctrls, fine_current[i]))
+    figures["power_5g_mw"] = current * vdd * 1e-3
+
+    # START-UP
+    cases = start_cases(base, header, netlist, corner)
+    verdicts = [start_verdict(case, vdd) for case in cases]
+    figures["startup_ok"] = float(min(verdicts))
+    figures["startup_cases"] = float(len(verdicts))
+
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures["cpu_s"] = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    return figures
+
+
+def main(argv):
+    import argparse
+    parser = argparse.ArgumentParser(description="ring VCO figures at one corner")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--folder")
+    args = parser.parse_args(argv)
+    header, netlist, corner = spicerun.environment(args.corner)
+    base = pathlib.Path(args.folder or spicerun.ROOT / "build/run/ring" / corner)
+    for key, value in measure(base, header, netlist, corner).items():
+        print(f"{key} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    import sys
+    main(sys.argv[1:])

@@ -1,0 +1,69 @@
+import argparse
+import pathlib
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+import loop_figures
+import spicerun
+import waveform
+
+ROOT = spicerun.ROOT
+PLOTS = ROOT / "doc/plots"
+
+
+def lock_transient(corner):
+    folder = ROOT / "build/run/measure/loop" / corner
+    table = waveform.read_table(folder / "loop.txt",
+                                ["time", "v(ref_clk)", "v(div_clk)", "v(xcore.vctrl)"])
+    vdd = spicerun.corners()[corner]["vdd"]
+    time = table["time"]
+    ref = waveform.crossings(time, table["v(ref_clk)"], vdd / 2)
+    div = waveform.crossings(time, table["v(div_clk)"], vdd / 2)
+    errors = loop_figures.phase_errors_ps(ref, div, ref[0], ref[-1])
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(6, 4.5), sharex=True)
+    upper.plot(time * 1e9, table["v(xcore.vctrl)"], linewidth=0.6)
+    upper.set_ylabel("vctrl (V)")
+    lower.plot(ref * 1e9, errors, ".-", markersize=3)
+    lower.set_ylabel("div - ref (ps)")
+    lower.set_xlabel("time (ns)")
+    figure.suptitle(f"Lock at 5.0 GHz on transistors, {corner} (make lock)", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(PLOTS / f"lock_{corner}.png", dpi=90)
+
+
+def tuning_curves(corner):
+    import bench_ring
+    header, netlist, corner = spicerun.environment(corner)
+    vdd = spicerun.corners()[corner]["vdd"]
+    vctrls = np.linspace(0.0, vdd, 8)
+    bands = [0, 15, 31]
+    base = ROOT / "build/run/plots" / corner
+    table = bench_ring.band_table(base, header, netlist, corner, bands, vctrls)
+    figure, axis = plt.subplots(figsize=(6, 3.5))
+    for band, row in zip(bands, table):
+        axis.plot(vctrls, row / 1e9, "o-", markersize=3, label=f"band {band}")
+    axis.axvspan(0.2, vdd - 0.2, color="0.9")
+    axis.axhspan(2.5, 5.0, color="0.95")
+    axis.set_xlabel("vctrl (V)")
+    axis.set_ylabel("frequency (GHz)")
+    axis.legend(fontsize=8)
+    axis.set_title(f"Ring tuning curves, {corner}, schematic (make plots)", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(PLOTS / f"tuning_{corner}.png", dpi=90)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="datasheet plots from the last runs")
+    parser.add_argument("--corner", default="tt")
+    args = parser.parse_args()
+    PLOTS.mkdir(parents=True, exist_ok=True)
+    lock_transient(args.corner)
+    tuning_curves(args.corner)
+
+
+if __name__ == "__main__":
+    main()

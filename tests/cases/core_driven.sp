@@ -1,0 +1,3 @@
+.subckt toy_core vdd vss ref_clk div_clk div_rst
+Xpfd vdd vss ref_clk div_clk div_rst up upb dn dnb pfd
+.ends toy_core

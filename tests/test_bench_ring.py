@@ -1,0 +1,169 @@
+import numpy as np
+import pytest
+
+import bench_ring
+from bench_ring import BenchError
+
+
+def ladder(bands, low, high):
+    """Band table whose band k spans low[k]..high[k] between the two window ends."""
+    return np.array([[low[k], high[k]] for k in range(len(bands))])
+
+
+# OVERLAP
+
+def test_overlap_known_answer():
+    bands = [0, 1, 2]
+    table = ladder(bands, [5.0, 4.6, 4.0], [6.0, 5.2, 4.8])
+    # bands 0 and 1 share 5.0..5.2 of a narrower 0.6, bands 1 and 2 share 4.6..4.8 of 0.6
+    assert bench_ring.overlap_pct(bands, table) == pytest.approx(100 * 0.2 / 0.6)
+
+
+def test_overlap_same_in_both_orders():
+    bands = [0, 1, 2]
+    table = ladder(bands, [5.0, 4.7, 4.0], [6.0, 5.2, 4.8])
+    forward = bench_ring.overlap_pct(bands, table)
+    backward = bench_ring.overlap_pct(bands[::-1], table[::-1])
+    swapped_ends = bench_ring.overlap_pct(bands, table[:, ::-1])
+    assert forward == pytest.approx(100 * 0.1 / 0.5)
+    assert backward == pytest.approx(forward)
+    assert swapped_ends == pytest.approx(forward)
+
+
+def test_overlap_picks_the_worst_pair_either_way():
+    bands = [0, 1, 2]
+    wide_first = ladder(bands, [5.0, 4.5, 4.0], [6.0, 5.5, 4.6])
+    wide_last = ladder(bands, [5.0, 4.9, 4.0], [6.0, 5.5, 5.5])
+    # pair 1-2 is worst in the first (0.1 of 0.6), pair 0-1 in the second (0.5 of 0.6)
+    assert bench_ring.overlap_pct(bands, wide_first) == pytest.approx(100 * 0.1 / 0.6)
+    assert bench_ring.overlap_pct(bands, wide_last) == pytest.approx(100 * 0.5 / 0.6)
+
+
+def test_gap_gives_negative_overlap():
+    bands = [0, 1]
+    table = ladder(bands, [5.0, 4.0], [6.0, 4.5])
+    assert bench_ring.overlap_pct(bands, table) == pytest.approx(-100.0)
+
+
+# RANGE
+
+def test_range_ends():
+    bands = [3, 0, 31]
+    table = np.array([[4.0, 5.0], [7.0, 8.1], [1.4, 1.9]])
+    assert bench_ring.f_low(bands, table) == pytest.approx(1.4)
+    assert bench_ring.f_high(bands, table) == pytest.approx(8.1)
+    assert bench_ring.f_low(bands, table[:, ::-1]) == pytest.approx(1.4)
+    assert bench_ring.f_high(bands, table[:, ::-1]) == pytest.approx(8.1)
+
+
+# GARBLED INPUT
+
+@pytest.mark.parametrize("table", [
+    np.array([[5.0, 6.0], [np.nan, 5.5]]),
+    np.array([[5.0, 6.0], [0.0, 5.5]]),
+    np.array([[5.0, 6.0]]),
+    np.array([5.0, 6.0]),
+])
+def test_garbled_table_fails(table):
+    with pytest.raises(BenchError):
+        bench_ring.overlap_pct([0, 1], table)
+
+
+def test_repeated_band_fails():
+    with pytest.raises(BenchError):
+        bench_ring.f_low([1, 1], np.array([[5.0, 6.0], [4.0, 5.0]]))
+
+
+def test_records_need_every_field():
+    figures = {"points": 2.0, "band_0": 0, "vctrl_0": 0.2, "freq_ghz_0": 6.0, "swing_v_0": 1.2,
+               "current_ua_0": 120.0, "band_1": 0, "vctrl_1": 0.5, "swing_v_1": 1.1,
+               "current_ua_1": 121.0}
+    with pytest.raises(BenchError, match="freq_ghz_1"):
+        bench_ring.records_from_figures(figures)
+    with pytest.raises(BenchError, match="point count"):
+        bench_ring.records_from_figures({"band_0": 0})
+
+
+def test_assemble_fills_each_cell_once():
+    records = [{"band": b, "vctrl": v, "freq_ghz": 5.0 + b - v} for b in (0, 1) for v in (0.2, 0.5)]
+    table = bench_ring.assemble(records, [1, 0], [0.5, 0.2])
+    assert table[0, 0] == pytest.approx(5.5)
+    assert table[1, 1] == pytest.approx(4.8)
+    with pytest.raises(BenchError, match="not measured"):
+        bench_ring.assemble(records[:-1], [0, 1], [0.2, 0.5])
+    with pytest.raises(BenchError, match="twice"):
+        bench_ring.assemble(records + records[:1], [0, 1], [0.2, 0.5])
+    with pytest.raises(BenchError, match="no oscillation"):
+        bench_ring.assemble(records[:-1] + [dict(records[-1], freq_ghz=0.0)], [0, 1], [0.2, 0.5])
+
+
+# GAIN AND LOCK POINT
+
+def test_linear_sweep_has_no_gain_error():
+    vdd = 0.7
+    vctrls = np.linspace(0, vdd, 17)
+    freqs = 4.0 + 2.0 * vctrls
+    assert bench_ring.linearity_pct(vctrls, freqs, vdd, reach=0.05) == pytest.approx(0.0, abs=1e-9)
+    middle = 4.0 + 2.0 * vdd / 2
+    assert bench_ring.chord_gain(vctrls, freqs, vdd) == pytest.approx(2.0 / middle)
+
+
+def test_curved_sweep_gain_error_sign_free():
+    vdd = 0.6
+    vctrls = np.linspace(0, vdd, 61)
+    rising = 5.0 + (vctrls - vdd / 2) + 2.0 * (vctrls - vdd / 2) ** 2
+    falling = 5.0 - (vctrls - vdd / 2) - 2.0 * (vctrls - vdd / 2) ** 2
+    # The chord of a parabola has the slope at the middle. A reach of 2% of 5 GHz ends 0.13 V
+    # below the middle, where the local slope is 1 - 4 * 0.13 against a chord of 1.
+    up = bench_ring.linearity_pct(vctrls, rising, vdd, reach=0.02)
+    down = bench_ring.linearity_pct(vctrls, falling, vdd, reach=0.02)
+    assert up == pytest.approx(52.0, abs=0.5)
+    assert down == pytest.approx(52.0, abs=0.5)
+
+
+def test_crossing_both_signs():
+    vctrls = np.array([0.2, 0.3, 0.4, 0.5])
+    value, rising = bench_ring.crossing(vctrls, np.array([4.0, 4.5, 5.0, 5.5]), 4.75)
+    assert value == pytest.approx(0.35) and rising
+    value, rising = bench_ring.crossing(vctrls, np.array([5.5, 5.0, 4.5, 4.0]), 4.75)
+    assert value == pytest.approx(0.35) and not rising
+    with pytest.raises(BenchError):
+        bench_ring.crossing(vctrls, np.array([4.0, 4.5, 5.0, 5.5]), 6.0)
+    with pytest.raises(BenchError):
+        bench_ring.crossing(vctrls, np.array([4.0, 4.6, 4.5, 5.5]), 4.75)
+
+
+def test_pick_band_nearest_middle():
+    bands = [2, 0, 1]
+    table = np.array([[4.0, 4.4, 4.8], [5.0, 5.6, 6.2], [4.6, 5.1, 5.6]])
+    assert bench_ring.pick_band(bands, table, 5.0, middle=1) == 1
+    with pytest.raises(BenchError):
+        bench_ring.pick_band(bands, table, 7.0, middle=1)
+
+
+# START-UP
+
+def test_start_verdict():
+    vdd = 0.7
+    good = {"early_high": 0.55, "early_low": -0.55, "final_high": 0.56, "final_low": -0.56}
+    latched = {"early_high": 0.55, "early_low": 0.50, "final_high": 0.55, "final_low": 0.50}
+    common = {"early_high": 0.01, "early_low": -0.01, "final_high": 0.01, "final_low": -0.01}
+    growing = {"early_high": 0.43, "early_low": -0.43, "final_high": 0.56, "final_low": -0.56}
+    assert bench_ring.start_verdict(good, vdd) == 1
+    assert bench_ring.start_verdict(latched, vdd) == 0
+    assert bench_ring.start_verdict(common, vdd) == 0
+    assert bench_ring.start_verdict(growing, vdd) == 0
+
+
+# HEADER
+
+def test_supply_voltage():
+    assert bench_ring.supply_voltage("* ss\n.param vdd=0.665\n.param rscale=1.2\n") == pytest.approx(0.665)
+    with pytest.raises(BenchError):
+        bench_ring.supply_voltage("* nokit\n.param rscale=1.0\n")
+
+
+def test_band_mask():
+    assert bench_ring.band_mask([0, 15, 31]) == 1 + (1 << 15) + (1 << 31)
+    with pytest.raises(BenchError):
+        bench_ring.band_mask([32])
