@@ -2,7 +2,7 @@ cml2cmos output buffer testbench
 .include header.spice
 .include cells.spice
 
-.param freq=5g swing=0.4 common={vdd/2} rsource=2k edge=20p cycles=24 hold=0.2n
+.param freq=5g swing=0.4 common={vdd/2} rsource=2k edge=20p cycles=24 hold=0.2n balanced=0
 .include params.spice
 
 .param period={1/freq} tstop={hold+cycles*period}
@@ -15,28 +15,36 @@ Vsupply vdd 0 {vdd}
 Ibias vdd ibias 100u
 
 * RING OUTPUT IMITATION
-* The pair starts held at one side for the hold time, as the ring sits before it is enabled.
-Vdrive_p drive_p 0 pulse({common-swing/2} {common+swing/2} {hold} {edge} {edge} {period/2-edge} {period})
-Vdrive_n drive_n 0 pulse({common+swing/2} {common-swing/2} {hold} {edge} {edge} {period/2-edge} {period})
+* The pair is held at one side until the first edge, as the ring sits before it is enabled.
+* With balanced=1 both sides wait at the common mode instead, so the coupling nodes start settled.
+Vdrive_p drive_p start_p pulse({common-swing/2} {common+swing/2} {hold} {edge} {edge} {period/2-edge} {period})
+Vdrive_n drive_n start_n pulse({common+swing/2} {common-swing/2} {hold} {edge} {edge} {period/2-edge} {period})
+Vstart_p start_p 0 pulse({balanced*swing/2} 0 {hold} {edge} {edge} 1 2)
+Vstart_n start_n 0 pulse({-balanced*swing/2} 0 {hold} {edge} {edge} 1 2)
 Rsource_p drive_p in_p {rsource}
 Rsource_n drive_n in_n {rsource}
 
 * BUFFER AND LOADS
 Xbuffer vdd 0 in_p in_n ibias clk_out clk_div cml2cmos
 Cload_out clk_out 0 10f
-Xprescaler vdd 0 clk_div mode cal prescaler_q prescaler23
+
+* The prescaler's stacked latches find no operating point at the cold corners, so its supply
+* ramps up from zero after the operating point. Its current stays out of the buffer's power.
+Vprescaler vdd_prescaler 0 pulse(0 {vdd} 0 50p 50p 1 2)
+Xprescaler vdd_prescaler 0 clk_div mode cal prescaler_q prescaler23
 Vmode mode 0 0
-Vcal cal 0 {vdd}
+Vcal cal 0 pulse(0 {vdd} 0 50p 50p 1 2)
 Cload_prescaler prescaler_q 0 1f
 
-* The prescaler's stacked latches find no operating point below about -20 C at ff.
-* A 100 MOhm shunt on every node cures it and moves no bias here by more than 0.5 mV.
-.option rshunt=1e8 gminsteps=0
-
-* The mirror, the slicers and the cross-coupled stages give Newton a singular first step from
-* zero volts, so it starts from their expected levels with the latches on one side.
-.nodeset v(ibias)={vdd/2} v(xbuffer.slice_p)={vdd/2} v(xbuffer.slice_n)={vdd/2} v(xbuffer.stage1_p)={vdd/2} v(xbuffer.stage1_n)={vdd/2}
+* The mirror and the balanced cross-coupled stages give Newton a singular first step from zero
+* volts, so it starts with the mirror at vdd/2 and the latches on one side.
+.nodeset v(ibias)={vdd/2}
 .nodeset v(xbuffer.stage2_p)=0 v(xbuffer.stage2_n)={vdd} v(xbuffer.stage3_p)=0 v(xbuffer.stage3_n)={vdd}
+
+* At -40 C the off devices leave some nodes with almost no conductance. A 1 GOhm shunt on every
+* node keeps the matrix usable and moves no bias here by more than 0.1 mV. Gmin stepping fails
+* for some mismatch seeds where source stepping succeeds, so it is off.
+.option rshunt=1e9 gminsteps=0
 .tran 0.5p {tstop} 0 1p
 
 .control

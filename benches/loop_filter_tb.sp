@@ -42,9 +42,9 @@ Xlf vdd vss vctrl vset hold loop_filter
 
 * IDEAL COPY FED WITH THE MEASURED PUMP CURRENT
 Fideal vss ideal Vpump 1
-Rideal ideal idealzero {10.6k*rscale}
-C1ideal idealzero vss {6.9p*cscale}
-C2ideal ideal vss {0.34p*cscale}
+Rideal ideal idealzero {5.36k*rscale}
+C1ideal idealzero vss {13.6p*cscale}
+C2ideal ideal vss {0.68p*cscale}
 
 .ic v(vctrl)=0 v(xlf.zero)=0 v(ideal)=0 v(idealzero)=0
 .tran 20p {tpulse+100n} 0 50p uic

@@ -54,5 +54,41 @@ run
 echo "supply_v = $&supply"
 let pump = i(vhold)
 wrdata pfd.dat v(ref) v(div) v(rst) v(up) v(upb) v(dn) v(dnb) pump
+
+* WIDTHS BY CYCLE
+let half = supply/2
+foreach k 1 2 3 4 5 6 7
+  let start = (4*$k)*1e-9
+  meas tran ref_rise when v(ref)=$&half rise=1 td=$&start
+  meas tran div_rise when v(div)=$&half rise=1 td=$&start
+  meas tran up_rise when v(up)=$&half rise=1 td=$&start
+  meas tran up_fall when v(up)=$&half fall=1 td=$&start
+  meas tran dn_rise when v(dn)=$&half rise=1 td=$&start
+  meas tran dn_fall when v(dn)=$&half fall=1 td=$&start
+  let offset = (div_rise-ref_rise)*1e12
+  let up_width = (up_fall-up_rise)*1e12
+  let dn_width = (dn_fall-dn_rise)*1e12
+  echo "offset_ps_$k = $&offset"
+  echo "up_width_ps_$k = $&up_width"
+  echo "dn_width_ps_$k = $&dn_width"
+end
+
+* OVERLAP AT ZERO OFFSET
+meas tran up_rise when v(up)=$&half rise=1 td=4n
+meas tran up_fall when v(up)=$&half fall=1 td=4n
+meas tran dn_rise when v(dn)=$&half rise=1 td=4n
+meas tran dn_fall when v(dn)=$&half fall=1 td=4n
+let overlap = ((up_fall+dn_fall-abs(up_fall-dn_fall))/2-(up_rise+dn_rise+abs(up_rise-dn_rise))/2)*1e12
+echo "reset_overlap_ps = $&overlap"
+
+* CLEAR BY RST
+meas tran rst_rise when v(rst)=$&half rise=1 td=30n
+meas tran up_clear when v(up)=$&half fall=1 td=33.5n
+meas tran up_held max v(up) from=34.3n to=40.4n
+meas tran dn_held max v(dn) from=34.3n to=40.4n
+let clear = (up_clear-rst_rise)*1e12
+echo "rst_clear_ps = $&clear"
+echo "up_max_under_rst_v = $&up_held"
+echo "dn_max_under_rst_v = $&dn_held"
 .endc
 .end

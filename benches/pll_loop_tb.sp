@@ -5,8 +5,8 @@ Cacora closed loop on transistors, locked at one channel
 
 * RUN PARAMETERS
 .param band_code=8 icp_code=16 p_code=10 s_bit=0 vpre=0.35
-.param t_release=10n t_ref=13.9n t_stop=250n t_max=2p
-.param ref_period=4n vnode_c1={vpre}
+.param t_release=10n t_ref=13.9n t_stop=250n t_max=4p
+.param ref_period=4n vnode_c1={vpre} pump_on=1
 .include params.spice
 
 * SUPPLY AND TILE LOAD
@@ -56,7 +56,7 @@ Vhold hold_src 0 0
 Vsel1 sel1_src 0 0
 Vsel0 sel0_src 0 {vdd}
 Vcal cal_src 0 0
-Vcpen cpen_src 0 {vdd}
+Vcpen cpen_src 0 {vdd*pump_on}
 Vcnten cnten_src 0 0
 Vcntclr cntclr_src 0 {vdd}
 Vbiasen biasen_src 0 {vdd}
@@ -86,7 +86,6 @@ Xcore vdd vss ref_clk clk_out div_clk
 * the dynamic flops of the divider have no operating point that Newton finds reliably.
 .ic v(xcore.vctrl)={vpre} v(xcore.xlf.zero)={vnode_c1}
 
-* A 4 ps step limit lets trap stall on the buffer's stiff nodes, so the limit is 2 ps.
 .tran {t_max} {t_stop} 0 {t_max} uic
 
 .control

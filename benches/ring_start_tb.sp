@@ -88,9 +88,9 @@ while mode < 4
     let late = (cycles - late_cycles) * period
     let middle = (cycles - late_cycles / 2) * period
 
-    let end = 0
-    while end < 2
-      let control = vctrl_low + end * (vctrl_high - vctrl_low)
+    let side = 0
+    while side < 2
+      let control = vctrl_low + side * (vctrl_high - vctrl_low)
       alter vband4 dc = $&level4
       alter vband3 dc = $&level3
       alter vband2 dc = $&level2
@@ -113,7 +113,7 @@ while mode < 4
       echo "final_low_$&case = $&final_low"
       destroy all
       let case = case + 1
-      let end = end + 1
+      let side = side + 1
     end
     let corner_band = corner_band + 1
   end

@@ -9,7 +9,7 @@
 
 .csparam band={band}
 .csparam vctrl={vctrl}
-.csparam en={en}
+.csparam enable={en}
 .csparam band_mask={band_mask}
 .csparam vctrl_step={vctrl_step}
 .csparam vctrl_count={vctrl_count}
@@ -94,7 +94,7 @@ while code < 32
       alter vvctrl dc = $&control
       tran $&tmax $&tstop 0 $&tmax uic
       let diff = v(out_p) - v(out_n)
-      if en > 0
+      if enable > 0
         meas tran edge_first when diff=0 rise=1 td=$&tsettle
         meas tran edge_last when diff=0 rise=5 td=$&tsettle
         meas tran diff_high max diff from=$&edge_first to=$&edge_last

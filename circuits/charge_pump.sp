@@ -10,13 +10,13 @@ Nnrefs refs iref vss vss nmos_rvt l=20n nfin=20 $ five units of 2 uA
 * Each cascode gate is one matched gate-source voltage plus 2 uA x 50k above the
 * source rail, so the device under it keeps 100 mV of drain voltage at every corner.
 Nnbp vcasp iref vss vss nmos_rvt l=20n nfin=4 $ one unit, 2 uA
-Rbp vcasp pdiode {50k*rscale}
+Rbp vcasp pdiode {50k*rscale} $ 100 mV of source drain voltage at 2 uA
 Npbd pdiode pdiode vdd vdd pmos_rvt l=20n nfin=4 $ density of the pmos cascodes
 Npbn vcasn pdiode vdd vdd pmos_rvt l=20n nfin=4 $ one unit, 2 uA
-Rbn vcasn ndiode {50k*rscale}
+Rbn vcasn ndiode {50k*rscale} $ 100 mV of sink drain voltage at 2 uA
 Nnbd ndiode ndiode vss vss nmos_rvt l=20n nfin=4 $ density of the nmos cascodes
-Cd_vcasp vcasp vdd {50f*cscale}
-Cd_vcasn vcasn vss {50f*cscale}
+Cd_vcasp vcasp vdd {50f*cscale} $ holds the cascode gates through switching
+Cd_vcasn vcasn vss {50f*cscale} $ holds the cascode gates through switching
 
 * REPLICA AMPLIFIER
 * The pair steers an 8 uA tail. Its vctrl side feeds the diode that sets vbp, so the loop
@@ -40,65 +40,65 @@ Nnrs nrep1 iref vss vss nmos_rvt l=20n nfin=100 $ 25 units, 50 uA
 Crep vrep vss {1p*cscale} $ dominant pole, 1.3 ns settling with no overshoot
 
 * CODE AND ENABLE
-Npen enb en vdd vdd pmos_rvt l=20n nfin=1 $ static
-Nnen enb en vss vss nmos_rvt l=20n nfin=1 $ static
-Npn4a selb4 icp4 vdd vdd pmos_rvt l=20n nfin=1 $ static nand
-Npn4b selb4 en vdd vdd pmos_rvt l=20n nfin=1 $ static nand
-Nnn4a selb4 icp4 n4 vss nmos_rvt l=20n nfin=1 $ static nand
-Nnn4b n4 en vss vss nmos_rvt l=20n nfin=1 $ static nand
-Npi4 sel4 selb4 vdd vdd pmos_rvt l=20n nfin=1 $ static
-Nni4 sel4 selb4 vss vss nmos_rvt l=20n nfin=1 $ static
-Npn3a selb3 icp3 vdd vdd pmos_rvt l=20n nfin=1 $ static nand
-Npn3b selb3 en vdd vdd pmos_rvt l=20n nfin=1 $ static nand
-Nnn3a selb3 icp3 n3 vss nmos_rvt l=20n nfin=1 $ static nand
-Nnn3b n3 en vss vss nmos_rvt l=20n nfin=1 $ static nand
-Npi3 sel3 selb3 vdd vdd pmos_rvt l=20n nfin=1 $ static
-Nni3 sel3 selb3 vss vss nmos_rvt l=20n nfin=1 $ static
-Npn2a selb2 icp2 vdd vdd pmos_rvt l=20n nfin=1 $ static nand
-Npn2b selb2 en vdd vdd pmos_rvt l=20n nfin=1 $ static nand
-Nnn2a selb2 icp2 n2 vss nmos_rvt l=20n nfin=1 $ static nand
-Nnn2b n2 en vss vss nmos_rvt l=20n nfin=1 $ static nand
-Npi2 sel2 selb2 vdd vdd pmos_rvt l=20n nfin=1 $ static
-Nni2 sel2 selb2 vss vss nmos_rvt l=20n nfin=1 $ static
-Npn1a selb1 icp1 vdd vdd pmos_rvt l=20n nfin=1 $ static nand
-Npn1b selb1 en vdd vdd pmos_rvt l=20n nfin=1 $ static nand
-Nnn1a selb1 icp1 n1 vss nmos_rvt l=20n nfin=1 $ static nand
-Nnn1b n1 en vss vss nmos_rvt l=20n nfin=1 $ static nand
-Npi1 sel1 selb1 vdd vdd pmos_rvt l=20n nfin=1 $ static
-Nni1 sel1 selb1 vss vss nmos_rvt l=20n nfin=1 $ static
-Npn0a selb0 icp0 vdd vdd pmos_rvt l=20n nfin=1 $ static nand
-Npn0b selb0 en vdd vdd pmos_rvt l=20n nfin=1 $ static nand
-Nnn0a selb0 icp0 n0 vss nmos_rvt l=20n nfin=1 $ static nand
-Nnn0b n0 en vss vss nmos_rvt l=20n nfin=1 $ static nand
-Npi0 sel0 selb0 vdd vdd pmos_rvt l=20n nfin=1 $ static
-Nni0 sel0 selb0 vss vss nmos_rvt l=20n nfin=1 $ static
+Npen enb en vdd vdd pmos_rvt l=20n nfin=1 $ minimum, static code logic
+Nnen enb en vss vss nmos_rvt l=20n nfin=1 $ minimum, static code logic
+Npn4a selb4 icp4 vdd vdd pmos_rvt l=20n nfin=1 $ minimum, static code logic
+Npn4b selb4 en vdd vdd pmos_rvt l=20n nfin=1 $ minimum, static code logic
+Nnn4a selb4 icp4 n4 vss nmos_rvt l=20n nfin=1 $ minimum, static code logic
+Nnn4b n4 en vss vss nmos_rvt l=20n nfin=1 $ minimum, static code logic
+Npi4 sel4 selb4 vdd vdd pmos_rvt l=20n nfin=1 $ minimum, static code logic
+Nni4 sel4 selb4 vss vss nmos_rvt l=20n nfin=1 $ minimum, static code logic
+Npn3a selb3 icp3 vdd vdd pmos_rvt l=20n nfin=1 $ minimum, static code logic
+Npn3b selb3 en vdd vdd pmos_rvt l=20n nfin=1 $ minimum, static code logic
+Nnn3a selb3 icp3 n3 vss nmos_rvt l=20n nfin=1 $ minimum, static code logic
+Nnn3b n3 en vss vss nmos_rvt l=20n nfin=1 $ minimum, static code logic
+Npi3 sel3 selb3 vdd vdd pmos_rvt l=20n nfin=1 $ minimum, static code logic
+Nni3 sel3 selb3 vss vss nmos_rvt l=20n nfin=1 $ minimum, static code logic
+Npn2a selb2 icp2 vdd vdd pmos_rvt l=20n nfin=1 $ minimum, static code logic
+Npn2b selb2 en vdd vdd pmos_rvt l=20n nfin=1 $ minimum, static code logic
+Nnn2a selb2 icp2 n2 vss nmos_rvt l=20n nfin=1 $ minimum, static code logic
+Nnn2b n2 en vss vss nmos_rvt l=20n nfin=1 $ minimum, static code logic
+Npi2 sel2 selb2 vdd vdd pmos_rvt l=20n nfin=1 $ minimum, static code logic
+Nni2 sel2 selb2 vss vss nmos_rvt l=20n nfin=1 $ minimum, static code logic
+Npn1a selb1 icp1 vdd vdd pmos_rvt l=20n nfin=1 $ minimum, static code logic
+Npn1b selb1 en vdd vdd pmos_rvt l=20n nfin=1 $ minimum, static code logic
+Nnn1a selb1 icp1 n1 vss nmos_rvt l=20n nfin=1 $ minimum, static code logic
+Nnn1b n1 en vss vss nmos_rvt l=20n nfin=1 $ minimum, static code logic
+Npi1 sel1 selb1 vdd vdd pmos_rvt l=20n nfin=1 $ minimum, static code logic
+Nni1 sel1 selb1 vss vss nmos_rvt l=20n nfin=1 $ minimum, static code logic
+Npn0a selb0 icp0 vdd vdd pmos_rvt l=20n nfin=1 $ minimum, static code logic
+Npn0b selb0 en vdd vdd pmos_rvt l=20n nfin=1 $ minimum, static code logic
+Nnn0a selb0 icp0 n0 vss nmos_rvt l=20n nfin=1 $ minimum, static code logic
+Nnn0b n0 en vss vss nmos_rvt l=20n nfin=1 $ minimum, static code logic
+Npi0 sel0 selb0 vdd vdd pmos_rvt l=20n nfin=1 $ minimum, static code logic
+Nni0 sel0 selb0 vss vss nmos_rvt l=20n nfin=1 $ minimum, static code logic
 
 * CASCODE GATE SELECT
 * A segment is turned off at its cascode gates, so the code costs no series headroom.
-Nngn9 gn9 en vcasn vss nmos_rvt l=20n nfin=1 $ static pass, gate charge only
-Nnzn9 gn9 enb vss vss nmos_rvt l=20n nfin=1 $ static pull-off
-Npgp9 gp9 enb vcasp vdd pmos_rvt l=20n nfin=1 $ static pass, gate charge only
-Npzp9 gp9 en vdd vdd pmos_rvt l=20n nfin=1 $ static pull-off
-Nngn4 gn4 sel4 vcasn vss nmos_rvt l=20n nfin=1 $ static pass, gate charge only
-Nnzn4 gn4 selb4 vss vss nmos_rvt l=20n nfin=1 $ static pull-off
-Npgp4 gp4 selb4 vcasp vdd pmos_rvt l=20n nfin=1 $ static pass, gate charge only
-Npzp4 gp4 sel4 vdd vdd pmos_rvt l=20n nfin=1 $ static pull-off
-Nngn3 gn3 sel3 vcasn vss nmos_rvt l=20n nfin=1 $ static pass, gate charge only
-Nnzn3 gn3 selb3 vss vss nmos_rvt l=20n nfin=1 $ static pull-off
-Npgp3 gp3 selb3 vcasp vdd pmos_rvt l=20n nfin=1 $ static pass, gate charge only
-Npzp3 gp3 sel3 vdd vdd pmos_rvt l=20n nfin=1 $ static pull-off
-Nngn2 gn2 sel2 vcasn vss nmos_rvt l=20n nfin=1 $ static pass, gate charge only
-Nnzn2 gn2 selb2 vss vss nmos_rvt l=20n nfin=1 $ static pull-off
-Npgp2 gp2 selb2 vcasp vdd pmos_rvt l=20n nfin=1 $ static pass, gate charge only
-Npzp2 gp2 sel2 vdd vdd pmos_rvt l=20n nfin=1 $ static pull-off
-Nngn1 gn1 sel1 vcasn vss nmos_rvt l=20n nfin=1 $ static pass, gate charge only
-Nnzn1 gn1 selb1 vss vss nmos_rvt l=20n nfin=1 $ static pull-off
-Npgp1 gp1 selb1 vcasp vdd pmos_rvt l=20n nfin=1 $ static pass, gate charge only
-Npzp1 gp1 sel1 vdd vdd pmos_rvt l=20n nfin=1 $ static pull-off
-Nngn0 gn0 sel0 vcasn vss nmos_rvt l=20n nfin=1 $ static pass, gate charge only
-Nnzn0 gn0 selb0 vss vss nmos_rvt l=20n nfin=1 $ static pull-off
-Npgp0 gp0 selb0 vcasp vdd pmos_rvt l=20n nfin=1 $ static pass, gate charge only
-Npzp0 gp0 sel0 vdd vdd pmos_rvt l=20n nfin=1 $ static pull-off
+Nngn9 gn9 en vcasn vss nmos_rvt l=20n nfin=1 $ minimum, passes gate charge only
+Nnzn9 gn9 enb vss vss nmos_rvt l=20n nfin=1 $ minimum, holds the gate off
+Npgp9 gp9 enb vcasp vdd pmos_rvt l=20n nfin=1 $ minimum, passes gate charge only
+Npzp9 gp9 en vdd vdd pmos_rvt l=20n nfin=1 $ minimum, holds the gate off
+Nngn4 gn4 sel4 vcasn vss nmos_rvt l=20n nfin=1 $ minimum, passes gate charge only
+Nnzn4 gn4 selb4 vss vss nmos_rvt l=20n nfin=1 $ minimum, holds the gate off
+Npgp4 gp4 selb4 vcasp vdd pmos_rvt l=20n nfin=1 $ minimum, passes gate charge only
+Npzp4 gp4 sel4 vdd vdd pmos_rvt l=20n nfin=1 $ minimum, holds the gate off
+Nngn3 gn3 sel3 vcasn vss nmos_rvt l=20n nfin=1 $ minimum, passes gate charge only
+Nnzn3 gn3 selb3 vss vss nmos_rvt l=20n nfin=1 $ minimum, holds the gate off
+Npgp3 gp3 selb3 vcasp vdd pmos_rvt l=20n nfin=1 $ minimum, passes gate charge only
+Npzp3 gp3 sel3 vdd vdd pmos_rvt l=20n nfin=1 $ minimum, holds the gate off
+Nngn2 gn2 sel2 vcasn vss nmos_rvt l=20n nfin=1 $ minimum, passes gate charge only
+Nnzn2 gn2 selb2 vss vss nmos_rvt l=20n nfin=1 $ minimum, holds the gate off
+Npgp2 gp2 selb2 vcasp vdd pmos_rvt l=20n nfin=1 $ minimum, passes gate charge only
+Npzp2 gp2 sel2 vdd vdd pmos_rvt l=20n nfin=1 $ minimum, holds the gate off
+Nngn1 gn1 sel1 vcasn vss nmos_rvt l=20n nfin=1 $ minimum, passes gate charge only
+Nnzn1 gn1 selb1 vss vss nmos_rvt l=20n nfin=1 $ minimum, holds the gate off
+Npgp1 gp1 selb1 vcasp vdd pmos_rvt l=20n nfin=1 $ minimum, passes gate charge only
+Npzp1 gp1 sel1 vdd vdd pmos_rvt l=20n nfin=1 $ minimum, holds the gate off
+Nngn0 gn0 sel0 vcasn vss nmos_rvt l=20n nfin=1 $ minimum, passes gate charge only
+Nnzn0 gn0 selb0 vss vss nmos_rvt l=20n nfin=1 $ minimum, holds the gate off
+Npgp0 gp0 selb0 vcasp vdd pmos_rvt l=20n nfin=1 $ minimum, passes gate charge only
+Npzp0 gp0 sel0 vdd vdd pmos_rvt l=20n nfin=1 $ minimum, holds the gate off
 
 * UP SOURCES
 Npus9 ua9 vbp vdd vdd pmos_slvt l=20n nfin=36 $ base, 9 units
@@ -130,13 +130,22 @@ Nndc0 ndn gn0 da0 vss nmos_rvt l=20n nfin=4 $ cascode, 1 unit
 
 * SWITCHES
 * The sources are steered, never stopped, so their inner nodes and vbp see no kick. The
-* idle currents meet at the dump node, which a diode pair holds near mid-supply.
+* idle currents meet at the dump node, which a follower holds at vctrl, so each drain node
+* sits at the same voltage in both states and no charge is lost at a switch-over.
 Npswu vctrl upb pup vdd pmos_slvt l=20n nfin=16 $ 40 mV drop at 50 uA
 Npdmu dump up pup vdd pmos_slvt l=20n nfin=16 $ matches Npswu
 Nnswd vctrl dn ndn vss nmos_slvt l=20n nfin=16 $ 40 mV drop at 50 uA
 Nndmd dump dnb ndn vss nmos_slvt l=20n nfin=16 $ matches Nnswd
-Npdump dump dump vdd vdd pmos_slvt l=20n nfin=3 $ takes a one-sided 80 uA within 0.2 V
-Nndump dump dump vss vss nmos_slvt l=20n nfin=3 $ takes a one-sided 80 uA within 0.2 V
+
+* DUMP FOLLOWER
+* The follower only carries the idle up-down mismatch. Cdump takes the charge of a one-sided
+* pulse, 80 uA for 1 ns moves it by 40 mV.
+Nnftail ftail iref vss vss nmos_rvt l=20n nfin=32 $ eight units, 16 uA covers a 30% mismatch
+Nnfin fload vctrl ftail vss nmos_slvt l=20n nfin=32 $ wide slvt, works down to vctrl 0.2 V
+Nnfout dump dump ftail vss nmos_slvt l=20n nfin=32 $ matches Nnfin
+Npfload fload fload vdd vdd pmos_slvt l=20n nfin=16 $ mirror, 0.5 uA a fin
+Npfout dump fload vdd vdd pmos_slvt l=20n nfin=16 $ mirror, 0.5 uA a fin
+Cdump dump vss {2p*cscale} $ dominant pole, near 20 MHz
 
 * WIRE LOAD
 Cw_vctrl vctrl vss {cwire}
@@ -196,5 +205,7 @@ Cw_da0 da0 vss {cwire}
 Cw_pup pup vss {cwire}
 Cw_ndn ndn vss {cwire}
 Cw_dump dump vss {cwire}
+Cw_ftail ftail vss {cwire}
+Cw_fload fload vss {cwire}
 
 .ends charge_pump

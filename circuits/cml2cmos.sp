@@ -2,12 +2,12 @@
 
 * TAIL MIRROR
 Nbias ibias ibias vss vss nmos_slvt l=20n nfin=8 $ 12.5 uA a fin, gate near 0.35 V
-Ntail tail ibias vss vss nmos_slvt l=20n nfin=8 $ 1:1 mirror, 100 uA tail
+Ntail tail ibias vss vss nmos_slvt l=20n nfin=8 $ 1:1 mirror, runs near 45 uA in triode at a 0.35 V input common mode
 
 * INPUT PAIR
 Npair_p load_n in_p tail vss nmos_slvt l=20n nfin=3 $ the three-fin load the ring expects, slvt for headroom at 0.35 V
 Npair_n load_p in_n tail vss nmos_slvt l=20n nfin=3 $ matches Npair_p
-Rload_p vdd load_p {1.5k*rscale} $ 0.15 V swing at 100 uA, a small swing settles faster
+Rload_p vdd load_p {1.5k*rscale} $ below 0.15 V of swing, so the coupling nodes settle fast
 Rload_n vdd load_n {1.5k*rscale} $ matches Rload_p
 
 * AC COUPLING
@@ -15,7 +15,7 @@ Ccouple_p load_p slice_p {40f*cscale} $ high-pass corner near 0.34 GHz at tt
 Ccouple_n load_n slice_n {40f*cscale} $ matches Ccouple_p
 
 * SELF-BIASED SLICERS
-Nslice_p_down stage1_n slice_p vss vss nmos_rvt l=20n nfin=6 $ small input load on the coupling cap
+Nslice_p_down stage1_n slice_p vss vss nmos_rvt l=20n nfin=6 $ 6 mV offset sigma, small against the 40 fF coupling cap
 Nslice_p_up stage1_n slice_p vdd vdd pmos_rvt l=20n nfin=6 $ equal fins, threshold near vdd/2
 Rfeed_p stage1_n slice_p {100k*rscale} $ duty settles within 3 ns of the ring starting
 Nslice_n_down stage1_p slice_n vss vss nmos_rvt l=20n nfin=6 $ matches Nslice_p_down
@@ -23,7 +23,7 @@ Nslice_n_up stage1_p slice_n vdd vdd pmos_rvt l=20n nfin=6 $ matches Nslice_p_up
 Rfeed_n stage1_p slice_n {100k*rscale} $ matches Rfeed_p
 
 * SECOND STAGE
-Nstage2_p_down stage2_p stage1_n vss vss nmos_rvt l=20n nfin=6 $ restores full swing
+Nstage2_p_down stage2_p stage1_n vss vss nmos_rvt l=20n nfin=6 $ sees the slicer's slow edge, sized for offset
 Nstage2_p_up stage2_p stage1_n vdd vdd pmos_rvt l=20n nfin=6 $ equal fins, balanced edges
 Nstage2_n_down stage2_n stage1_p vss vss nmos_rvt l=20n nfin=6 $ matches Nstage2_p_down
 Nstage2_n_up stage2_n stage1_p vdd vdd pmos_rvt l=20n nfin=6 $ matches Nstage2_p_up
@@ -35,7 +35,7 @@ Ncross2_n_down stage2_n stage2_p vss vss nmos_rvt l=20n nfin=3 $ matches Ncross2
 Ncross2_n_up stage2_n stage2_p vdd vdd pmos_rvt l=20n nfin=3 $ matches Ncross2_p_up
 
 * THIRD STAGE
-Nstage3_p_down stage3_p stage2_n vss vss nmos_rvt l=20n nfin=12 $ fanout near 4 into the drivers
+Nstage3_p_down stage3_p stage2_n vss vss nmos_rvt l=20n nfin=12 $ fanout near 2 into the drivers and latch
 Nstage3_p_up stage3_p stage2_n vdd vdd pmos_rvt l=20n nfin=12 $ equal fins
 Nstage3_n_down stage3_n stage2_p vss vss nmos_rvt l=20n nfin=12 $ matches Nstage3_p_down
 Nstage3_n_up stage3_n stage2_p vdd vdd pmos_rvt l=20n nfin=12 $ matches Nstage3_p_up
@@ -53,8 +53,8 @@ Ndiv_down clk_div stage3_p vss vss nmos_rvt l=20n nfin=4 $ prescaler clock input
 Ndiv_up clk_div stage3_p vdd vdd pmos_rvt l=20n nfin=4 $ equal fins
 
 * Stage3_p carries this dummy so both third-stage nets see the same gate load.
-Nbalance_down balance stage3_p vss vss nmos_rvt l=20n nfin=16 $ makes up 20 fins with Ndiv_down
-Nbalance_up balance stage3_p vdd vdd pmos_rvt l=20n nfin=16 $ makes up 20 fins with Ndiv_up
+Nbalance_down vss stage3_p vss vss nmos_rvt l=20n nfin=16 $ makes up 20 fins with Ndiv_down, gate load only
+Nbalance_up vdd stage3_p vdd vdd pmos_rvt l=20n nfin=16 $ makes up 20 fins with Ndiv_up, gate load only
 
 * WIRE LOADS
 Cw_tail tail vss {cwire}
@@ -68,7 +68,6 @@ Cw_stage2_p stage2_p vss {cwire}
 Cw_stage2_n stage2_n vss {cwire}
 Cw_stage3_p stage3_p vss {cwire}
 Cw_stage3_n stage3_n vss {cwire}
-Cw_balance balance vss {cwire}
 Cw_clk_out clk_out vss {cwire}
 Cw_clk_div clk_div vss {cwire}
 

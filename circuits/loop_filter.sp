@@ -1,17 +1,17 @@
 .subckt loop_filter vdd vss vctrl vset hold
 
 * FILTER
-R1 vctrl zero {10.6k*rscale} $ zero near 2.2 MHz with C1
-C1 zero vss {6.9p*cscale} $ sets the 10 MHz crossover at Icp = 50 uA
-C2 vctrl vss {0.34p*cscale} $ C1/20, ripple pole near 46 MHz
+R1 vctrl zero {5.36k*rscale} $ 10 MHz crossover at Icp = 50 uA for the measured 4.9 GHz/V
+C1 zero vss {13.6p*cscale} $ zero near 2.2 MHz, a quarter of the crossover
+C2 vctrl vss {0.68p*cscale} $ C1/20, ripple pole near 46 MHz
 
 * HOLD CONTROL
 Nhi holdb hold vss vss nmos_rvt l=20n nfin=2 $ drives the switch gates in well under 1 ns
 Nhp holdb hold vdd vdd pmos_rvt l=20n nfin=4 $ 2x pull-up for equal edges
 
 * HOLD SWITCHES
-Nzn zero hold vset vss nmos_lvt l=20n nfin=192 $ about 70 ohm at mid-rail at ss, small beside the tap string, lvt leaks 2 nA at 125 C
-Nzp zero holdb vset vdd pmos_lvt l=20n nfin=192 $ matched to the NMOS so their channel charge cancels at release
+Nzn zero hold vset vss nmos_lvt l=20n nfin=384 $ about 35 ohm at mid-rail at ss for the 13.6 pF C1, lvt leaks 4 nA at 125 C
+Nzp zero holdb vset vdd pmos_lvt l=20n nfin=384 $ matched to the NMOS so their channel charge cancels at release
 Ncn vctrl hold vset vss nmos_lvt l=20n nfin=4 $ C2 only, the C1 switch settles vctrl through R1
 Ncp vctrl holdb vset vdd pmos_lvt l=20n nfin=4 $ matched to the NMOS
 

@@ -2,7 +2,7 @@
 
 * REFERENCE FLOP
 * The flop is TSPC with its data input tied high. Every dynamic node has a weak keeper,
-* because a node left floating for a 2 ns half period leaks away at 125 C.
+* because a node left floating for a 2 ns half period can leak away at 125 C.
 Npra1 ra1 reset vdd vdd pmos_rvt l=20n nfin=2 $ arms x while ref is low
 Npra2 rx ref ra1 vdd pmos_rvt l=20n nfin=2 $ arms x while ref is low
 Nnrxc rx reset vss vss nmos_rvt l=20n nfin=1 $ clears x, no fight since Npra1 is off
@@ -49,12 +49,13 @@ Npdok do dob vdd vdd pmos_rvt l=100n nfin=1 $ staticizer, weak
 Nndok do dob vss vss nmos_rvt l=100n nfin=1 $ staticizer, weak
 
 * RESET PATH
+* The overlap of up and dn is the delay of this path, 48 ps at tt.
 Npand1 both_b ro vdd vdd pmos_rvt l=20n nfin=1 $ nand, minimum load on ro
 Npand2 both_b do vdd vdd pmos_rvt l=20n nfin=1 $ nand, minimum load on do
 Nnand1 both_b ro nand vss nmos_rvt l=20n nfin=2 $ nand, two in series
 Nnand2 nand do vss vss nmos_rvt l=20n nfin=2 $ nand, two in series
-Npboth both both_b vdd vdd pmos_rvt l=20n nfin=1 $ reset delay stage
-Nnboth both both_b vss vss nmos_rvt l=20n nfin=1 $ reset delay stage
+Npboth both both_b vdd vdd pmos_rvt l=20n nfin=1 $ completes the and, minimum
+Nnboth both both_b vss vss nmos_rvt l=20n nfin=1 $ completes the and, minimum
 Npnr1 nor1 both vdd vdd pmos_rvt l=20n nfin=2 $ nor, two in series
 Npnr2 resetb rst nor1 vdd pmos_rvt l=20n nfin=2 $ nor, two in series
 Nnnr1 resetb both vss vss nmos_rvt l=20n nfin=1 $ nor

@@ -95,3 +95,65 @@ Blocks
    * - Bias generator
      - bias_gen.sp
      - Iref = Vref/R, tail bias, start-up branch, vset taps
+
+Loop
+----
+
+The loop is an integer-N charge-pump loop with a second-order passive filter. The ring
+gain at the 5.0 GHz lock point is positive, so UP raises vctrl. The filter was refitted to
+the measured ring gain for a 10 MHz crossover at 50 µA with C1/C2 = 20.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Value
+   * - R, C1, C2
+     - 5.36 kΩ, 13.6 pF, 0.68 pF, ideal, times rscale and cscale
+   * - Pump current
+     - Iref (code + 9) / 5, 18 to 80 µA, 50 µA at code 16
+   * - Ring gain at 5.0 GHz
+     - 4.9 GHz/V at tt (band 7), 5.5 to 6.7 GHz/V at ss (bands 0 and 1), 4.1 GHz/V at ff
+       (band 17), from the ring bench
+   * - PFD reset pulse
+     - 48 ps at tt, 66 ps at ss, 36 ps at ff, with no dead zone
+
+The closed-loop run in bench ``loop`` picks the band whose middle-tap frequency lies nearest
+5.0 GHz and the vctrl that gives 5.0 GHz on that band's curve, from short ring runs. It then
+runs the whole core free for 15 ns with the pump off to correct the preset, because the
+ring bench loads the ring with the buffer's input stage alone. The pump code is set for a
+10 MHz crossover from the measured ring gain. The run starts from a supply ramp with the two
+filter nodes preset, releases the divider at 10 ns with the first reference edge about
+100 ps ahead of the first divider edge, and lasts 250 ns. The lock figures are taken over
+the last 20 reference cycles.
+
+Run time of the transistor loop
+-------------------------------
+
+A 5 ns slice of the whole deck was timed at each corner by ``make slice``, on this 8-core
+machine while other benches ran. Every corner is well under the 30 minutes that would call
+for the specification's two-run scheme, so each corner keeps the whole transistor run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Steps in 5 ns
+     - CPU time of the slice
+     - Extrapolated to 250 ns
+   * - tt
+     - 1270
+     - 18.8 s
+     - 15.7 min
+   * - ss
+     - 1270
+     - 18.7 s
+     - 15.6 min
+   * - ff
+     - 1270
+     - 22.0 s
+     - 18.3 min
+
+The step limit is 4 ps, 50 steps a cycle at 5.0 GHz, and ngspice takes shorter steps at the
+edges as it needs. The whole core holds 845 transistors, of which the divider and the
+calibration counter take 430.

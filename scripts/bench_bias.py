@@ -1,5 +1,4 @@
 import pathlib
-import sys
 
 import numpy as np
 
@@ -164,15 +163,3 @@ def measure(base, header, netlist, corner):
     spicerun.run("benches/loop_filter_tb.sp", folder, {k: spice_number(v) for k, v in FILTER_TIMING.items()})
     figures.update(filter_figures(waveform.read_table(folder / "filter_trace.txt", FILTER_COLUMNS)))
     return figures
-
-
-def main(argv):
-    corner = argv[0] if argv else "tt"
-    header, netlist, corner = spicerun.environment(corner)
-    base = spicerun.ROOT / "build/run/filter"
-    for key, value in measure(base, header, netlist, corner).items():
-        print(f"{key} = {value:.6g}")
-
-
-if __name__ == "__main__":
-    main(sys.argv[1:])

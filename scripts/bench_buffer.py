@@ -1,6 +1,6 @@
 import math
 import pathlib
-import sys
+import re
 
 import numpy as np
 
@@ -20,6 +20,13 @@ SETTLE_NS = 6.0
 WINDOW_CYCLES = 16
 DRIFT_LIMIT = 0.005
 BAND = 0.05
+
+# MISMATCH
+MISMATCH_GHZ = 10.3
+MISMATCH_SEEDS = range(16)
+SIGMA_ONE_FIN = 0.015
+MISMATCH_SETTLE_NS = 2.5  # balanced start, the coupling nodes begin settled
+MISMATCH_WINDOW = 8
 
 
 class MeasureError(RuntimeError):
@@ -102,7 +109,32 @@ def mean_delay(time, difference, output, level, window):
     return float(np.mean(delays))
 
 
-def analyse(table, freq, hold):
+def with_mismatch(netlist, seed, sigma=SIGMA_ONE_FIN):
+    """The netlist with a threshold offset of sigma/sqrt(nfin) on every device of cml2cmos."""
+    pattern = r"^\.subckt\s+cml2cmos\s.*?^\.ends\b[^\n]*"
+    match = re.search(pattern, netlist, flags=re.M | re.S | re.I)
+    if not match:
+        raise MeasureError("no cml2cmos subcircuit in the netlist")
+    rng = np.random.default_rng(seed)
+    count = 0
+
+    def offset(device):
+        nonlocal count
+        count += 1
+        nfin = int(device.group(2))
+        shift = rng.normal(0.0, sigma / math.sqrt(nfin))
+        return f"{device.group(1)}nfin={nfin} delvtrand={shift:.6f}"
+
+    block = match.group(0)
+    if "delvtrand" in block.lower():
+        raise MeasureError("cml2cmos already carries delvtrand")
+    varied = re.sub(r"^(N\S+\s[^$\n]*?)nfin=(\d+)", offset, block, flags=re.M | re.I)
+    if count == 0:
+        raise MeasureError("no devices with nfin in cml2cmos")
+    return netlist[:match.start()] + varied + netlist[match.end():]
+
+
+def analyse(table, freq, hold, window=WINDOW_CYCLES):
     vdd = float(np.mean(table["v(vdd)"]))
     level = vdd / 2
     time = table["time"]
@@ -111,61 +143,65 @@ def analyse(table, freq, hold):
     # DUTY AND SETTLING
     for name in ("out", "div"):
         starts, shares = cycle_duties(time, table[f"v(clk_{name})"], level)
-        figures[f"duty_{name}"] = settled_duty(shares)
+        figures[f"duty_{name}"] = settled_duty(shares, window)
         figures[f"settle_{name}_s"] = settle_time(starts, shares, hold)
 
     # DELAY AND POWER
     difference = table["v(in_p)"] - table["v(in_n)"]
-    figures["delay_s"] = mean_delay(time, difference, table["v(clk_out)"], level, WINDOW_CYCLES)
+    figures["delay_s"] = mean_delay(time, difference, table["v(clk_out)"], level, window)
     stop = waveform.crossings(time, difference, 0.0, rising=True)[-1]
-    start = stop - WINDOW_CYCLES / freq
+    start = stop - window / freq
     figures["power_w"] = mean_power(time, table["i(vsupply)"], table["v(vdd)"], start, stop)
     return figures
 
 
-def run_frequency(base, header, netlist, ghz):
+def run_frequency(folder, header, netlist, ghz, balanced=False, settle_ns=SETTLE_NS,
+                  window=WINDOW_CYCLES):
     freq = ghz * 1e9
-    cycles = math.ceil((SETTLE_NS * 1e-9) * freq) + 2 * WINDOW_CYCLES
-    folder = spicerun.prepare(pathlib.Path(base) / f"f{ghz:g}ghz", header, netlist)
-    params = {"freq": f"{freq:.6g}", "cycles": cycles, "hold": f"{HOLD_NS}n"}
+    cycles = math.ceil((settle_ns * 1e-9) * freq) + 2 * window
+    folder = spicerun.prepare(folder, header, netlist)
+    params = {"freq": f"{freq:.6g}", "cycles": cycles, "hold": f"{HOLD_NS}n",
+              "balanced": int(balanced)}
     spicerun.run(DECK, folder, params)
     table = waveform.read_table(folder / WAVE, COLUMNS)
-    return analyse(table, freq, HOLD_NS * 1e-9)
+    return analyse(table, freq, HOLD_NS * 1e-9, window)
+
+
+def run_mismatch(base, header, netlist):
+    results = []
+    for seed in MISMATCH_SEEDS:
+        folder = pathlib.Path(base) / f"seed{seed}"
+        results.append(run_frequency(folder, header, with_mismatch(netlist, seed), MISMATCH_GHZ,
+                                     balanced=True, settle_ns=MISMATCH_SETTLE_NS,
+                                     window=MISMATCH_WINDOW))
+    return results
 
 
 def measure(base_folder, header, netlist, corner):
-    results = {ghz: run_frequency(base_folder, header, netlist, ghz) for ghz in FREQUENCIES_GHZ}
+    base = pathlib.Path(base_folder)
+    results = {ghz: run_frequency(base / f"f{ghz:g}ghz", header, netlist, ghz)
+               for ghz in FREQUENCIES_GHZ}
+    seeds = run_mismatch(base / "mismatch", header, netlist)
     figures = {}
     for ghz, result in results.items():
         tag = f"{ghz:g}".replace(".", "p")
         figures[f"duty_out_pct_{tag}ghz"] = 100 * result["duty_out"]
         figures[f"duty_div_pct_{tag}ghz"] = 100 * result["duty_div"]
-        figures[f"settle_ns_{tag}ghz"] = 1e9 * max(result["settle_out_s"], result["settle_div_s"])
+        settle = max(result["settle_out_s"], result["settle_div_s"])
+        figures[f"buffer_settle_ns_{tag}ghz"] = 1e9 * settle
 
     for name in ("out", "div"):
         worst = worst_duty(result[f"duty_{name}"] for result in results.values())
         figures[f"duty_{name}_pct"] = 100 * worst
         figures[f"duty_{name}_deviation_pct"] = 100 * abs(worst - 0.5)
 
-    figures["settle_ns"] = 1e9 * max(max(result["settle_out_s"], result["settle_div_s"])
-                                     for result in results.values())
-    figures["delay_ps"] = 1e12 * results[POWER_GHZ]["delay_s"]
+    for name in ("out", "div"):
+        worst = worst_duty(result[f"duty_{name}"] for result in seeds)
+        figures[f"duty_{name}_mismatch_pct"] = 100 * worst
+        figures[f"duty_{name}_mismatch_deviation_pct"] = 100 * abs(worst - 0.5)
+
+    figures["buffer_settle_ns"] = 1e9 * max(max(result["settle_out_s"], result["settle_div_s"])
+                                            for result in results.values())
+    figures["buffer_delay_ps"] = 1e12 * results[POWER_GHZ]["delay_s"]
     figures["buffer_power_mw"] = 1e3 * results[POWER_GHZ]["power_w"]
     return figures
-
-
-def main(argv):
-    import argparse
-    parser = argparse.ArgumentParser(description="cml2cmos buffer figures at one corner")
-    parser.add_argument("--corner", default="tt")
-    parser.add_argument("--folder")
-    args = parser.parse_args(argv)
-    header, netlist, corner = spicerun.environment(args.corner)
-    folder = pathlib.Path(args.folder or spicerun.ROOT / "build/run/buffer" / corner)
-    figures = measure(folder, header, netlist, corner)
-    for key, value in figures.items():
-        print(f"{key} = {value:.6g}")
-
-
-if __name__ == "__main__":
-    main(sys.argv[1:])

@@ -1,7 +1,4 @@
-import argparse
 import pathlib
-import resource
-import sys
 
 import numpy as np
 
@@ -14,7 +11,7 @@ class MeasureError(RuntimeError):
 
 
 # CORNER RATES
-TOP_GHZ = {"tt": 7.5, "ss": 6.0, "ff": 10.0}  # ring maximum, rounded up
+TOP_GHZ = {"tt": 9.5, "ss": 7.5, "ff": 14.0}  # ring maximum with margin
 DIV19_GHZ = 4.75
 POWER_GHZ = 5.0
 
@@ -228,20 +225,3 @@ def measure(base_folder, header, netlist, corner):
     figures["prescaler_cal_ok"] = 1 if held else 0
     figures["cal_count_error"] = cal_error(base / "cal", header, netlist, top / 2)
     return figures
-
-
-def main(argv):
-    parser = argparse.ArgumentParser(description="measure the prescaler, divider and cal counter")
-    parser.add_argument("--corner", default="tt", choices=sorted(spicerun.corners()))
-    parser.add_argument("--folder", default=str(spicerun.ROOT / "build/run/divider"))
-    args = parser.parse_args(argv)
-    header, netlist, corner = spicerun.environment(args.corner)
-    figures = measure(pathlib.Path(args.folder) / corner, header, netlist, corner)
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    for key, value in figures.items():
-        print(f"{key} = {value:.6g}")
-    print(f"ngspice_cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
-
-
-if __name__ == "__main__":
-    main(sys.argv[1:])

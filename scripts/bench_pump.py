@@ -1,6 +1,5 @@
 import pathlib
 import re
-import sys
 
 import numpy as np
 
@@ -132,7 +131,10 @@ def pfd_figures(table, vdd):
     for name in ("up", "dn"):
         rises = waveform.crossings(time, table[f"v({name})"], level, rising=True)
         edges += int(np.count_nonzero((rises > rst_rise) & (rises < rst_fall)))
+    charges = [cycle_charge(table, c) for c in SWEEP_CYCLES]
     return {
+        "charge_offsets": offsets,
+        "charges": charges,
         "pfd_reset_ps": max(resets) * 1e12,
         "pfd_reset_spread_ps": (max(resets) - min(resets)) * 1e12,
         "pfd_dead_zone_ps": zone * 1e12,
@@ -141,6 +143,30 @@ def pfd_figures(table, vdd):
         "pfd_rst_clear_ps": clear * 1e12,
         "pfd_rst_edges": edges,
     }
+
+
+def cycle_charge(table, cycle):
+    """Charge into vctrl over one cycle window, positive when the pump sources."""
+    start, stop = cycle_window(cycle)
+    time, current = waveform.check_trace(table["time"], table["pump"])
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"cycle {cycle} lies outside the trace")
+    inside = (time >= start) & (time <= stop)
+    return float(np.trapezoid(current[inside], time[inside]))
+
+
+def charge_line(offsets, charges, icp):
+    """Slope of charge against phase offset as a share of Icp, and the offset that gives no charge."""
+    offsets = np.asarray(offsets, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if offsets.shape != charges.shape or offsets.size < 3 or np.ptp(offsets) <= 0:
+        raise MeasureError("charge line needs three or more distinct offsets with one charge each")
+    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(charges))) or icp <= 0:
+        raise MeasureError("charge line inputs are not sensible")
+    slope, intercept = np.polyfit(offsets, charges, 1)
+    if slope <= 0:
+        raise MeasureError("pump charge does not rise with the phase offset")
+    return slope / icp, -intercept / slope
 
 
 # PUMP CURRENTS
@@ -186,7 +212,7 @@ def mismatch_netlist(netlist, subcircuit, seed, sigma=SIGMA_ONE_FIN):
     inside, count = False, 0
     for i, line in enumerate(lines):
         words = line.split()
-        if words[:2] == [".subckt", subcircuit]:
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == subcircuit.lower():
             inside = True
             continue
         if inside and words and words[0].lower() == ".ends":
@@ -206,16 +232,40 @@ def mismatch_netlist(netlist, subcircuit, seed, sigma=SIGMA_ONE_FIN):
 
 
 # RUNS
-def pump_sweep(folder, header, netlist, code=NOMINAL_CODE):
+def pump_sweep(folder, header, netlist, code=NOMINAL_CODE, pulses=1):
     spicerun.prepare(folder, header, netlist)
-    figures, _ = spicerun.run("benches/charge_pump_tb.sp", folder, {"code": code})
-    up = waveform.read_table(folder / "up.dat", ["v-sweep", "iup"])
-    down = waveform.read_table(folder / "down.dat", ["v-sweep", "idn"])
-    leak = waveform.read_table(folder / "leak.dat", ["v-sweep", "ileak"])
-    vctrl = up["v-sweep"]
-    if not (np.allclose(vctrl, down["v-sweep"]) and np.allclose(vctrl, leak["v-sweep"])):
+    figures, _ = spicerun.run("benches/charge_pump_tb.sp", folder, {"code": code, "pulses": pulses})
+    folder = pathlib.Path(folder)
+    up_low = waveform.read_table(folder / "up_low.dat", ["v-sweep", "iup"])
+    up_high = waveform.read_table(folder / "up_high.dat", ["v-sweep", "iup"])
+    both_low = waveform.read_table(folder / "both_low.dat", ["v-sweep", "inet"])
+    both_high = waveform.read_table(folder / "both_high.dat", ["v-sweep", "inet"])
+    if not (np.allclose(up_low["v-sweep"], both_low["v-sweep"]) and np.allclose(up_high["v-sweep"], both_high["v-sweep"])):
         raise MeasureError("pump sweeps differ in vctrl")
-    return figures, vctrl, up["iup"], down["idn"], leak["ileak"]
+    vctrl = joined(up_low["v-sweep"], up_high["v-sweep"])
+    i_up = joined(up_low["iup"], up_high["iup"])
+    i_dn = joined(up_low["iup"] - both_low["inet"], -both_high["inet"])
+    if np.any(np.diff(vctrl) <= 0):
+        raise MeasureError("pump sweep is not an increasing vctrl")
+    return figures, vctrl, i_up, i_dn
+
+
+def joined(low, high):
+    """One increasing sweep from a half that runs down and a half that runs up from one start."""
+    low, high = np.asarray(low, dtype=float), np.asarray(high, dtype=float)
+    if low.ndim != 1 or high.ndim != 1 or low.size < 2 or high.size < 2:
+        raise MeasureError("sweep halves are too short")
+    return np.concatenate([low[::-1], high[1:]])
+
+
+def leak_on(vctrl, swept, current):
+    """Leakage on the current sweep's points, not a number outside the leakage sweep."""
+    swept = np.asarray(swept, dtype=float)
+    if swept.ndim != 1 or swept.size < 2 or np.any(np.diff(swept) <= 0):
+        raise MeasureError("leakage sweep is not an increasing vctrl")
+    vctrl = np.asarray(vctrl, dtype=float)
+    inside = (vctrl >= swept[0] - 1e-9) & (vctrl <= swept[-1] + 1e-9)
+    return np.where(inside, np.interp(vctrl, swept, current), np.nan)
 
 
 def measure(base_folder, header, netlist, corner):
@@ -226,31 +276,53 @@ def measure(base_folder, header, netlist, corner):
     folder = base / "pfd"
     spicerun.prepare(folder, header, netlist)
     printed, _ = spicerun.run("benches/pfd_tb.sp", folder)
+    if "supply_v" not in printed:
+        raise MeasureError("PFD bench printed no supply_v")
     vdd = finite(printed["supply_v"], "supply")
     figures.update(pfd_figures(waveform.read_table(folder / "pfd.dat", PFD_COLUMNS), vdd))
     reset_width = figures["pfd_reset_ps"] * 1e-12
+    offsets, charges = figures.pop("charge_offsets"), figures.pop("charges")
 
     # PUMP, NOMINAL
-    printed, vctrl, i_up, i_dn, i_leak = pump_sweep(base / "pump", header, netlist)
+    printed, vctrl, i_up, i_dn = pump_sweep(base / "pump", header, netlist)
     nominal = PUMP_UNIT * (NOMINAL_CODE + 9)
     low, high = WINDOW_MARGIN, vdd - WINDOW_MARGIN
     figures["icp_up_ua"] = float(np.interp(vdd / 2, vctrl, i_up)) * 1e6
     figures["icp_dn_ua"] = float(np.interp(vdd / 2, vctrl, i_dn)) * 1e6
     figures.update(window_figures(vctrl, i_up, i_dn, nominal, low, high))
-    for name in ("pump_leak_na", "pump_off_na", "pump_noise_pa", "dac0_ua", "dac15_ua", "dac31_ua"):
+    names = ("pump_off_na", "pump_noise_pa", "dac0_ua", "dac15_ua", "dac31_ua",
+             "zero_charge_low_fc", "zero_charge_mid_fc", "zero_charge_high_fc",
+             "leak_low_na", "leak_mid_na", "leak_high_na")
+    for name in names:
+        if name not in printed:
+            raise MeasureError(f"pump bench printed no {name}")
         figures[name] = finite(printed[name], name)
     figures["icp_code0_ua"] = figures.pop("dac0_ua")
     figures["icp_code31_ua"] = figures.pop("dac31_ua")
     figures["icp_step_pct"] = (figures["icp_up_ua"] - figures.pop("dac15_ua")) / figures["icp_up_ua"] * 100
+    zero = []
+    for name, at in (("zero_charge_low_fc", low), ("zero_charge_mid_fc", vdd / 2), ("zero_charge_high_fc", high)):
+        icp = (np.interp(at, vctrl, i_up) + np.interp(at, vctrl, i_dn)) / 2
+        zero.append(abs(figures.pop(name)) * 1e-15 / icp)
+    figures["pump_zero_charge_ps"] = worst(zero)[1] * 1e12
+    leak_points = [figures.pop(name) * 1e-9 for name in ("leak_low_na", "leak_mid_na", "leak_high_na")]
+    figures["pump_leak_na"] = leak_points[1] * 1e9
+    i_leak = leak_on(vctrl, [low, vdd / 2, high], leak_points)
+    gain, offset = charge_line(offsets, charges, (figures["icp_up_ua"] + figures["icp_dn_ua"]) / 2 * 1e-6)
+    figures["pfd_charge_gain"] = gain
+    figures["pfd_charge_offset_ps"] = offset * 1e12
     inside = (vctrl >= low - 1e-9) & (vctrl <= high + 1e-9)
     figures["spe_nominal_ps"] = worst(static_phase_error(
         reset_width, i_up[inside], i_dn[inside], i_leak[inside]))[1] * 1e12
 
     # PUMP, MISMATCH SEEDS
+    # Seeds reuse the nominal leakage, which is three orders below the mismatch term.
     errors, mismatches = [], []
     for seed in SEEDS:
         varied = mismatch_netlist(netlist, "charge_pump", seed)
-        _, vctrl, i_up, i_dn, i_leak = pump_sweep(base / f"pump_seed{seed}", header, varied)
+        _, seed_vctrl, i_up, i_dn = pump_sweep(base / f"pump_seed{seed}", header, varied, pulses=0)
+        if not np.allclose(seed_vctrl, vctrl):
+            raise MeasureError(f"seed {seed} sweep differs in vctrl")
         inside = (vctrl >= low - 1e-9) & (vctrl <= high + 1e-9)
         errors.append(worst(static_phase_error(reset_width, i_up[inside], i_dn[inside], i_leak[inside]))[1])
         mismatches.append(window_figures(vctrl, i_up, i_dn, nominal, low, high)["icp_mismatch_pct"])
@@ -259,15 +331,3 @@ def measure(base_folder, header, netlist, corner):
     figures["spe_seed"] = SEEDS[seed_index]
     figures["icp_mismatch_seed_pct"] = worst(mismatches)[1]
     return figures
-
-
-def main(argv):
-    corner = argv[0] if argv else "tt"
-    header, netlist, corner = spicerun.environment(corner)
-    base = spicerun.ROOT / "build/run/pump" / f"measure_{corner}"
-    for key, value in measure(base, header, netlist, corner).items():
-        print(f"{key} = {value:.6g}")
-
-
-if __name__ == "__main__":
-    main(sys.argv[1:])

@@ -144,13 +144,12 @@ def overlap_pct(bands, table):
     return float(worst)
 
 
-def steps_and_spans(bands, table, middle):
-    """Relative step from each band to the next code and each band's fine span, in percent."""
+def steps_and_spans(bands, table):
+    """Relative step from each band to the next code and each band's fine span, in percent.
+    A band's position is the geometric mean of its ends."""
     codes, low, high = band_ranges(bands, table)
-    table = check_table(bands, table)
-    centre = table[np.argsort(bands), middle]
     spans = 100.0 * (high / low - 1.0)
-    steps = 100.0 * np.abs(np.diff(np.log(centre)))
+    steps = 100.0 * np.abs(np.diff(0.5 * np.log(low * high)))
     return codes, steps, spans
 
 
@@ -193,15 +192,13 @@ def crossing(vctrls, freqs, target):
     return value, rising
 
 
-def pick_band(bands, table, target, middle):
-    """Band holding the target whose middle-tap frequency lies nearest it."""
+def pick_band(bands, table, target):
+    """Band holding the target nearest the geometric mean of its ends."""
     codes, low, high = band_ranges(bands, table)
-    table = check_table(bands, table)
-    centre = table[np.argsort(bands), middle]
     holding = [k for k in range(codes.size) if low[k] <= target <= high[k]]
     if not holding:
         raise BenchError(f"no band holds {target} GHz")
-    best = min(holding, key=lambda k: abs(np.log(centre[k] / target)))
+    best = min(holding, key=lambda k: abs(np.log(low[k] * high[k] / target ** 2)))
     return int(codes[best])
 
 
@@ -281,17 +278,15 @@ def measure(base, header, netlist, corner):
     vdd = supply_voltage(header)
     low, high = window(vdd)
     bands = list(range(BAND_COUNT))
-    taps = [low, vdd / 2, high]
     figures = {}
 
-    # EVERY BAND AT THE WINDOW ENDS AND MIDDLE
-    records = sweep(base, header, netlist, corner, bands, taps, name="window")
-    table = assemble(records, bands, taps)
-    ends = table[:, [0, 2]]
+    # EVERY BAND AT THE WINDOW ENDS
+    records = sweep(base, header, netlist, corner, bands, [low, high], name="window")
+    ends = assemble(records, bands, [low, high])
     figures["f_low_ghz"] = f_low(bands, ends)
     figures["f_high_ghz"] = f_high(bands, ends)
     figures["overlap_pct"] = overlap_pct(bands, ends)
-    codes, steps, spans = steps_and_spans(bands, table, middle=1)
+    _, steps, spans = steps_and_spans(bands, ends)
     figures["band_step_max_pct"] = float(steps.max())
     figures["fine_span_min_pct"] = float(spans.min())
     figures["span_margin_min_pct"] = float(np.min(spans[:-1] - steps))
@@ -299,7 +294,7 @@ def measure(base, header, netlist, corner):
     figures["gain_rel_min_per_v"] = float(np.min(np.abs(gains)))
 
     # FINE SWEEPS
-    middle_band = pick_band(bands, table, TARGET_GHZ, middle=1)
+    middle_band = pick_band(bands, ends, TARGET_GHZ)
     fine_bands = sorted(set(FINE_BANDS) | {middle_band})
     fine_vctrls = [vdd * k / FINE_DIVISIONS for k in range(FINE_DIVISIONS + 1)]
     fine = sweep(base, header, netlist, corner, fine_bands, fine_vctrls, name="fine")
@@ -321,7 +316,7 @@ def measure(base, header, netlist, corner):
     # LOCK POINT AT 5 GHZ
     i = fine_bands.index(middle_band)
     inside = [j for j, vctrl in enumerate(fine_vctrls) if low - 1e-9 <= vctrl <= high + 1e-9]
-    inside = [inside[0] - 1] + inside + [inside[-1] + 1]
+    inside = list(range(max(inside[0] - 1, 0), min(inside[-1] + 2, len(fine_vctrls))))
     vctrl_lock, rising = crossing(np.take(fine_vctrls, inside), fine_freq[i, inside], TARGET_GHZ)
     slope = np.gradient(fine_freq[i], fine_vctrls)
     figures["band_5g"] = middle_band
@@ -330,7 +325,7 @@ def measure(base, header, netlist, corner):
     figures["kvco_5g_ghz_per_v"] = float(np.interp(vctrl_lock, fine_vctrls, slope))
     figures["kvco_5g_rel_per_v"] = figures["kvco_5g_ghz_per_v"] / TARGET_GHZ
     current = float(np.interp(vctrl_lock, fine_vctrls, fine_current[i]))
-    figures["power_5g_mw"] = current * vdd * 1e-3
+    figures["ring_power_5g_mw"] = current * vdd * 1e-3
 
     # START-UP
     cases = start_cases(base, header, netlist, corner)
@@ -339,22 +334,5 @@ def measure(base, header, netlist, corner):
     figures["startup_cases"] = float(len(verdicts))
 
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figures["cpu_s"] = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    figures["ring_cpu_s"] = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
     return figures
-
-
-def main(argv):
-    import argparse
-    parser = argparse.ArgumentParser(description="ring VCO figures at one corner")
-    parser.add_argument("--corner", default="tt")
-    parser.add_argument("--folder")
-    args = parser.parse_args(argv)
-    header, netlist, corner = spicerun.environment(args.corner)
-    base = pathlib.Path(args.folder or spicerun.ROOT / "build/run/ring" / corner)
-    for key, value in measure(base, header, netlist, corner).items():
-        print(f"{key} = {value:.6g}")
-
-
-if __name__ == "__main__":
-    import sys
-    main(sys.argv[1:])

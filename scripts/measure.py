@@ -20,7 +20,7 @@ REF_HZ = 250e6
 DIVIDE = 20
 PRESET_LEAD = 100e-12
 LAST_CYCLES = 20
-FILTER_R = 10.6e3
+FILTER_R = 5.36e3
 PUMP_UNIT = 2e-6  # Icp = PUMP_UNIT * (code + PUMP_OFFSET)
 PUMP_OFFSET = 9
 
@@ -40,18 +40,23 @@ def block_measure(name, base, header, netlist, corner):
 
 
 # BLOCKS
-def blocks(corner, workers):
+def blocks(corner, workers, only=None):
     header, netlist, corner = spicerun.environment(corner)
     base = base_folder("blocks", corner)
     figures, failures = {}, []
     with concurrent.futures.ProcessPoolExecutor(max_workers=workers) as pool:
         jobs = {pool.submit(block_measure, name, base, header, netlist, corner): name
-                for name in BLOCK_MODULES}
+                for name in (only or BLOCK_MODULES)}
         for job in concurrent.futures.as_completed(jobs):
             try:
-                figures.update(job.result())
+                result = job.result()
             except Exception:
                 failures.append(f"{jobs[job]}:\n{traceback.format_exc()}")
+                continue
+            clash = sorted(set(result) & set(figures))
+            if clash:
+                failures.append(f"{jobs[job]}: figure names already taken: {', '.join(clash)}")
+            figures.update(result)
     return figures, failures
 
 
@@ -93,23 +98,49 @@ def pump_code(kvco_hz_per_v, crossover_hz=10e6):
     return min(max(code, 0), 31)
 
 
+def free_running(base, params, vdd, start=5e-9, stop=15e-9):
+    """Output frequency of the whole core with the pump off and vctrl held at its preset."""
+    trial = dict(params, pump_on=0, t_release=f"{2 * stop:.4e}", t_stop=f"{stop:.4e}")
+    spicerun.run("benches/pll_loop_tb.sp", base, trial)
+    table = waveform.read_table(base / "loop.txt", ["time", "v(clk_out)"])
+    edges = waveform.crossings(table["time"], table["v(clk_out)"], vdd / 2)
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if edges.size < 10:
+        raise waveform.WaveformError(f"{edges.size} output edges in the free-running run")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
 def loop(corner, stop, timed=False):
     header, netlist, corner = spicerun.environment(corner)
     base = base_folder("loop", corner)
     spicerun.prepare(base, header, netlist, extra=["circuits/pll_core.sp"])
+    vdd = spicerun_vdd(header)
     band, vpre, kvco = lock_point(base, header, netlist, corner)
     code = pump_code(kvco)
     release = 10e-9
-    first_div = release + DIVIDE / TARGET_HZ
+    # The prescaler runs free through the divider's reset, so the first divider edge comes
+    # 0.7 ring cycles early on average (divider bench at tt).
+    first_div = release + (DIVIDE - 0.7) / TARGET_HZ
     params = {
         "band_code": band, "icp_code": code, "p_code": DIVIDE // 2, "s_bit": DIVIDE % 2,
         "vpre": f"{vpre:.5f}", "t_release": f"{release:.4e}",
         "t_ref": f"{first_div - PRESET_LEAD:.4e}", "t_stop": f"{stop:.4e}",
     }
+    figures = {"band": band, "icp_code": code, "kvco_ghz_per_v": kvco / 1e9}
+
+    # The ring bench loads the ring with a copy of the buffer's input alone, so its curve sits
+    # a few tenths of a percent off the core's. One free-running run of the core corrects
+    # the preset, as the calibration's counts do in the product.
+    if not timed:
+        measured = free_running(base, params, vdd)
+        figures["preset_error_ppm"] = (measured / TARGET_HZ - 1) * 1e6
+        vpre += (TARGET_HZ - measured) / kvco
+        params["vpre"] = f"{vpre:.5f}"
+    figures["vpre_v"] = vpre
+
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     figures_run, log = spicerun.run("benches/pll_loop_tb.sp", base, params)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-    figures = {"band": band, "icp_code": code, "vpre_v": vpre, "kvco_ghz_per_v": kvco / 1e9}
     if "points" not in figures_run:
         raise spicerun.SpiceError("the loop run printed no point count")
     figures["steps"] = figures_run["points"]
@@ -119,7 +150,6 @@ def loop(corner, stop, timed=False):
         return figures
     table = waveform.read_table(base / "loop.txt",
                                 ["time", "v(ref_clk)", "v(div_clk)", "v(clk_out)", "v(xcore.vctrl)", "i(vdd)"])
-    vdd = spicerun_vdd(header)
     time = table["time"]
     ref = waveform.crossings(time, table["v(ref_clk)"], vdd / 2)
     div = waveform.crossings(time, table["v(div_clk)"], vdd / 2)
@@ -129,6 +159,7 @@ def loop(corner, stop, timed=False):
     figures["freq_error_ppm"] = ppm
     figures["f_out_ghz"] = mean / 1e9
     figures["phase_error_ps"] = loop_figures.worst_phase_error_ps(ref, div, start, end)
+    figures["initial_phase_error_ps"] = float(loop_figures.phase_errors_ps(ref, div, ref[0], ref[0])[0])
     figures["power_mw"] = loop_figures.mean_power_mw(time, table["i(vdd)"], vdd, start, end)
     figures["spur_dbc"] = loop_figures.reference_spur_dbc(out, REF_HZ, start, end)
     figures["vctrl_final_v"] = float(np.interp(end, time, table["v(xcore.vctrl)"]))
@@ -141,11 +172,12 @@ def main(argv):
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--stop", type=float, default=250e-9, help="loop run length in seconds")
     parser.add_argument("--workers", type=int, default=2)
+    parser.add_argument("--only", action="append", choices=BLOCK_MODULES, help="one block module")
     parser.add_argument("--timed", action="store_true", help="time a short slice, no lock figures")
     args = parser.parse_args(argv)
     failures = []
     if args.mode == "blocks":
-        figures, failures = blocks(args.corner, args.workers)
+        figures, failures = blocks(args.corner, args.workers, args.only)
     else:
         figures = loop(args.corner, args.stop, args.timed)
     for key in sorted(figures):

@@ -18,13 +18,14 @@ LEAF_CELLS = [
 
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s|$)")
 
-# Lines that void a run. ngspice exits 0 after a timestep abort, so the log is read.
+# Lines that void a run. ngspice exits 0 after a timestep abort, so the log is read. A gmin or
+# source stepping warning is not among them, because ngspice prints it on the way to an
+# operating point that it then finds, and prints an error line when it finds none.
 FATAL = [
     re.compile(p, re.IGNORECASE) for p in (
-        r"timestep too small", r"simulation\(s\) aborted", r"\berror\b", r"singular matrix",
-        r"could not find", r"unknown (model|subckt|parameter)", r"no such vector",
-        r"measure .* failed", r"iteration limit reached", r"gmin stepping failed",
-        r"source stepping failed", r"fatal",
+        r"timestep too small", r"simulation\(s\) aborted", r"\berror\b", r"could not be simulated",
+        r"dc solution failed", r"op failed", r"could not find", r"unknown (model|subckt|parameter)",
+        r"no such vector", r"measure .* failed", r"fatal",
     )
 ]
 

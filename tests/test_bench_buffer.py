@@ -121,7 +121,8 @@ def test_mean_delay_known_shift():
     time, clock = square(5e9, 0.5)
     difference = clock - 0.35
     _, late = square(5e9, 0.5, delay=30e-12)
-    assert bench_buffer.mean_delay(time, difference, late, 0.35, 8) == pytest.approx(30e-12, abs=1e-12)
+    delay = bench_buffer.mean_delay(time, difference, late, 0.35, 8)
+    assert delay == pytest.approx(30e-12, abs=1e-12)
 
 
 def test_mean_delay_inverted_output_is_half_period_later():
@@ -149,3 +150,53 @@ def test_wave_file_without_output_column_fails(tmp_path):
     path.write_text("time v(vdd)\n0 0.7\n1e-12 0.7\n")
     with pytest.raises(waveform.WaveformError):
         waveform.read_table(path, bench_buffer.COLUMNS)
+
+
+# MISMATCH NETLIST
+
+NETLIST = """.subckt other vdd vss a y
+Nkeep y a vss vss nmos_rvt l=20n nfin=2
+.ends other
+.subckt cml2cmos vdd vss in_p in_n ibias clk_out clk_div
+Nwide a b vss vss nmos_rvt l=20n nfin=16 $ wide device
+Nnarrow c d vss vss nmos_rvt l=20n nfin=1 $ narrow device
+Cw_a a vss {cwire}
+.ends cml2cmos
+"""
+
+
+def offsets(netlist):
+    return {line.split()[0]: float(line.split("delvtrand=")[1].split()[0])
+            for line in netlist.splitlines() if "delvtrand=" in line}
+
+
+def test_with_mismatch_touches_only_the_buffer():
+    varied = bench_buffer.with_mismatch(NETLIST, 1)
+    assert set(offsets(varied)) == {"Nwide", "Nnarrow"}
+    assert "Nkeep y a vss vss nmos_rvt l=20n nfin=2\n" in varied
+    assert "$ wide device" in varied and "Cw_a a vss {cwire}" in varied
+
+
+def test_with_mismatch_is_fixed_by_seed():
+    assert bench_buffer.with_mismatch(NETLIST, 4) == bench_buffer.with_mismatch(NETLIST, 4)
+    assert bench_buffer.with_mismatch(NETLIST, 4) != bench_buffer.with_mismatch(NETLIST, 5)
+
+
+def test_with_mismatch_sigma_falls_with_fin_count():
+    wide, narrow = [], []
+    for seed in range(400):
+        values = offsets(bench_buffer.with_mismatch(NETLIST, seed))
+        wide.append(values["Nwide"])
+        narrow.append(values["Nnarrow"])
+    assert np.std(narrow) == pytest.approx(0.015, rel=0.1)
+    assert np.std(wide) == pytest.approx(0.015 / 4, rel=0.1)
+
+
+def test_with_mismatch_without_buffer_fails():
+    with pytest.raises(bench_buffer.MeasureError):
+        bench_buffer.with_mismatch(".subckt other a\nN1 a a 0 0 nmos_rvt nfin=1\n.ends other\n", 0)
+
+
+def test_with_mismatch_twice_fails():
+    with pytest.raises(bench_buffer.MeasureError):
+        bench_buffer.with_mismatch(bench_buffer.with_mismatch(NETLIST, 0), 1)

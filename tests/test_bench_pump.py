@@ -166,3 +166,30 @@ def test_mismatch_missing_subcircuit_fails():
 def test_mismatch_device_without_fins_fails():
     with pytest.raises(bench_pump.MeasureError):
         bench_pump.mismatch_netlist(".subckt charge_pump a\nNn1 a a 0 0 nmos_rvt l=20n\n.ends\n", "charge_pump", 1)
+
+
+# PUMP CHARGE
+def test_charge_line_gain_and_offset():
+    offsets = np.array([0, 2, -2, 5, -5, 10, -10]) * 1e-12
+    charges = 0.9 * 50e-6 * (offsets - 3e-12)
+    gain, offset = bench_pump.charge_line(offsets, charges, 50e-6)
+    assert gain == pytest.approx(0.9)
+    assert offset == pytest.approx(3e-12)
+    gain, offset = bench_pump.charge_line(offsets[::-1], charges[::-1], 50e-6)
+    assert gain == pytest.approx(0.9)
+
+
+def test_charge_line_falling_or_flat_fails():
+    offsets = np.array([0, 5, -5]) * 1e-12
+    with pytest.raises(bench_pump.MeasureError):
+        bench_pump.charge_line(offsets, -offsets * 50e-6, 50e-6)
+    with pytest.raises(bench_pump.MeasureError):
+        bench_pump.charge_line(np.zeros(3), np.zeros(3), 50e-6)
+
+
+def test_leak_outside_its_sweep_is_not_a_number():
+    leak = bench_pump.leak_on(np.array([0.1, 0.2, 0.3, 0.6]), np.array([0.2, 0.4]), np.array([1e-9, 3e-9]))
+    assert np.isnan(leak[0]) and np.isnan(leak[3])
+    assert leak[1] == pytest.approx(1e-9) and leak[2] == pytest.approx(2e-9)
+    with pytest.raises(bench_pump.MeasureError):
+        bench_pump.static_phase_error(50e-12, np.full(4, 5e-5), np.full(4, 5e-5), leak)

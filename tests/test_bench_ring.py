@@ -133,12 +133,22 @@ def test_crossing_both_signs():
         bench_ring.crossing(vctrls, np.array([4.0, 4.6, 4.5, 5.5]), 4.75)
 
 
-def test_pick_band_nearest_middle():
+def test_pick_band_nearest_centre():
     bands = [2, 0, 1]
-    table = np.array([[4.0, 4.4, 4.8], [5.0, 5.6, 6.2], [4.6, 5.1, 5.6]])
-    assert bench_ring.pick_band(bands, table, 5.0, middle=1) == 1
+    table = np.array([[4.0, 4.8], [5.0, 6.2], [4.6, 5.6]])
+    assert bench_ring.pick_band(bands, table, 5.0) == 1
+    assert bench_ring.pick_band(bands, table[:, ::-1], 5.0) == 1
     with pytest.raises(BenchError):
-        bench_ring.pick_band(bands, table, 7.0, middle=1)
+        bench_ring.pick_band(bands, table, 7.0)
+
+
+def test_steps_and_spans():
+    bands = [1, 0]
+    table = np.array([[4.5, 5.5], [5.0, 6.0]])
+    codes, steps, spans = bench_ring.steps_and_spans(bands, table)
+    assert list(codes) == [0, 1]
+    assert steps[0] == pytest.approx(100 * 0.5 * np.log(30.0 / 24.75))
+    assert spans == pytest.approx([20.0, 100 * (5.5 / 4.5 - 1)])
 
 
 # START-UP

@@ -4,4 +4,4 @@ The first three-threshold equalizer used a 200 nm rvt pair with no resistor for 
 
 Once its channel forms, the long device adds its gate capacitance to both outputs, and above 0.6 V that slows the ring faster than the extra equalization speeds it. A loop that overshoots past the peak would then see the gain change sign.
 
-We replaced it with a 60 nm rvt pair behind 100 kOhm. The curve now rises up to about 0.6 V and falls by less than 1% from there to vdd in bands 0 and 31 at tt. The lock-point search uses only the points inside the window.
+We replaced it with a 60 nm rvt pair behind a resistor. The tt run of bench_ring with the final cell rises up to about 0.65 V and then falls by at most 0.5% to vdd. At ss the peak sits near 0.58 V and the fall to vdd reaches 2.3% in band 31, so a loop driven more than 0.1 V above the window still meets a small gain of the wrong sign there. The lock-point search uses only the points inside the window.
