@@ -1,10 +1,10 @@
 Design review
 =============
 
-The plan was broken down before any circuit was drawn, by readers who had only the
-specification and the plan. Each finding below was worked through a concrete case, and
-the plan now carries its fix. No limit was eased. A test that is not built yet is named
-as such and stands in ``signoff/pending`` under the key given.
+Each finding below is a concrete case in which the plan failed, worked through from the
+specification and the plan alone before any circuit was drawn. The plan now carries each
+fix, and no limit was eased. A test that is not built yet is named as such and stands in
+``signoff/pending`` under the key given.
 
 First round
 -----------
@@ -94,7 +94,11 @@ First round
 Second round
 ------------
 
-These cases came from a second reading of the plan, after the first blocks were drawn.
+These cases came from a second reading of the plan, and each holds for the plan as it
+stood. S1 and S3 were run on the first-cut circuits (ring decks, where the first delay
+cell fell into a common-mode ring at high vctrl, and the divider bench at N = 19).
+S2 follows from the sequence and was not simulated. S4 waits for the logic. S5 is a rule of
+the run scheme, and the timed slices apply it.
 
 .. list-table::
    :header-rows: 1
@@ -120,8 +124,10 @@ These cases came from a second reading of the plan, after the first blocks were 
      - high
      - The PFD has a reset input tied to div_rst, released on a reference edge with the
        divider's first edge due N ring cycles later.
-     - PFD bench (reset clears both outputs). The Close sequence on the model is not
-       built yet (``logic``).
+     - PFD bench (rst clears a held UP, and no edge passes while rst is high). The Close
+       sequence is not built yet (``logic``). The prescaler runs free through the reset, so
+       the first divider edge comes 18.3 to 20.1 ring cycles after release at N = 20
+       (``divider-restart``).
    * - S3
      - No row exercised divide-by-3. A late mc at 4.75 GHz divides by 18 and the loop
        locks at 4.5 GHz, where the lock detector sees a perfect count.

@@ -98,16 +98,22 @@ def pump_code(kvco_hz_per_v, crossover_hz=10e6):
     return min(max(code, 0), 31)
 
 
-def free_running(base, params, vdd, start=5e-9, stop=15e-9):
-    """Output frequency of the whole core with the pump off and vctrl held at its preset."""
-    trial = dict(params, pump_on=0, t_release=f"{2 * stop:.4e}", t_stop=f"{stop:.4e}")
+def free_running(base, params, vdd, release, start=4e-9):
+    """Whole core with the pump off and vctrl held at its preset: output frequency, and the
+    first divider edge after release."""
+    stop = release + 1.2 * DIVIDE / TARGET_HZ
+    trial = dict(params, pump_on=0, t_stop=f"{stop:.4e}")
     spicerun.run("benches/pll_loop_tb.sp", base, trial)
-    table = waveform.read_table(base / "loop.txt", ["time", "v(clk_out)"])
+    table = waveform.read_table(base / "loop.txt", ["time", "v(clk_out)", "v(div_clk)"])
     edges = waveform.crossings(table["time"], table["v(clk_out)"], vdd / 2)
     edges = edges[(edges >= start) & (edges <= stop)]
     if edges.size < 10:
         raise waveform.WaveformError(f"{edges.size} output edges in the free-running run")
-    return (edges.size - 1) / (edges[-1] - edges[0])
+    divided = waveform.crossings(table["time"], table["v(div_clk)"], vdd / 2)
+    divided = divided[divided > release]
+    if divided.size == 0:
+        raise waveform.WaveformError("no divider edge after release in the free-running run")
+    return (edges.size - 1) / (edges[-1] - edges[0]), divided[0]
 
 
 def loop(corner, stop, timed=False):
@@ -118,24 +124,24 @@ def loop(corner, stop, timed=False):
     band, vpre, kvco = lock_point(base, header, netlist, corner)
     code = pump_code(kvco)
     release = 10e-9
-    # The prescaler runs free through the divider's reset, so the first divider edge comes
-    # 0.7 ring cycles early on average (divider bench at tt).
-    first_div = release + (DIVIDE - 0.7) / TARGET_HZ
     params = {
         "band_code": band, "icp_code": code, "p_code": DIVIDE // 2, "s_bit": DIVIDE % 2,
         "vpre": f"{vpre:.5f}", "t_release": f"{release:.4e}",
-        "t_ref": f"{first_div - PRESET_LEAD:.4e}", "t_stop": f"{stop:.4e}",
+        "t_ref": f"{release + DIVIDE / TARGET_HZ - PRESET_LEAD:.4e}", "t_stop": f"{stop:.4e}",
     }
     figures = {"band": band, "icp_code": code, "kvco_ghz_per_v": kvco / 1e9}
 
     # The ring bench loads the ring with a copy of the buffer's input alone, so its curve sits
-    # a few tenths of a percent off the core's. One free-running run of the core corrects
-    # the preset, as the calibration's counts do in the product.
+    # a few tenths of a percent off the core's. One free-running run of the core corrects the
+    # preset, as the calibration's counts do in the product. The prescaler runs free through
+    # the divider's reset, so the same run also gives the first divider edge, and the
+    # reference is placed ahead of it by the preset lead.
     if not timed:
-        measured = free_running(base, params, vdd)
+        measured, first_divided = free_running(base, params, vdd, release)
         figures["preset_error_ppm"] = (measured / TARGET_HZ - 1) * 1e6
         vpre += (TARGET_HZ - measured) / kvco
         params["vpre"] = f"{vpre:.5f}"
+        params["t_ref"] = f"{first_divided - PRESET_LEAD:.5e}"
     figures["vpre_v"] = vpre
 
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime

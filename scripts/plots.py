@@ -40,12 +40,12 @@ def tuning_curves(corner):
     header, netlist, corner = spicerun.environment(corner)
     vdd = spicerun.corners()[corner]["vdd"]
     vctrls = np.linspace(0.0, vdd, 8)
-    bands = [0, 15, 31]
+    bands = [0, 7, 15, 23, 31]
     base = ROOT / "build/run/plots" / corner
     table = bench_ring.band_table(base, header, netlist, corner, bands, vctrls)
     figure, axis = plt.subplots(figsize=(6, 3.5))
     for band, row in zip(bands, table):
-        axis.plot(vctrls, row / 1e9, "o-", markersize=3, label=f"band {band}")
+        axis.plot(vctrls, row, "o-", markersize=3, label=f"band {band}")
     axis.axvspan(0.2, vdd - 0.2, color="0.9")
     axis.axhspan(2.5, 5.0, color="0.95")
     axis.set_xlabel("vctrl (V)")
