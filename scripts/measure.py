@@ -132,15 +132,18 @@ def loop(corner, stop, timed=False):
     figures = {"band": band, "icp_code": code, "kvco_ghz_per_v": kvco / 1e9}
 
     # The ring bench loads the ring with a copy of the buffer's input alone, so its curve sits
-    # a few tenths of a percent off the core's. One free-running run of the core corrects the
-    # preset, as the calibration's counts do in the product. The prescaler runs free through
-    # the divider's reset, so the same run also gives the first divider edge, and the
-    # reference is placed ahead of it by the preset lead.
+    # up to about 1% off the core's. A free-running run of the core corrects the preset, as
+    # the calibration's counts do in the product. The prescaler runs free through the
+    # divider's reset, so the first divider edge depends on the ring's phase at release. A
+    # second run at the corrected preset, whose history up to release is the lock run's,
+    # gives that edge, and the reference is placed ahead of it by the preset lead.
     if not timed:
-        measured, first_divided = free_running(base, params, vdd, release)
+        measured, _ = free_running(base, params, vdd, release)
         figures["preset_error_ppm"] = (measured / TARGET_HZ - 1) * 1e6
         vpre += (TARGET_HZ - measured) / kvco
         params["vpre"] = f"{vpre:.5f}"
+        measured, first_divided = free_running(base, params, vdd, release)
+        figures["preset_residual_ppm"] = (measured / TARGET_HZ - 1) * 1e6
         params["t_ref"] = f"{first_divided - PRESET_LEAD:.5e}"
     figures["vpre_v"] = vpre
 

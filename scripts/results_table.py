@@ -58,7 +58,8 @@ def results_markdown(run, config):
         "|---|---|---|---|---|---|---|",
     ]
     for spec in rows(config):
-        source = spec.get("about", "").split(":", 1)[0]
+        about = spec.get("about", "")
+        source = about.split(":", 1)[0] if ":" in about else spec["figure"].split(".", 1)[0] + " bench"
         cells = []
         for corner in CORNERS:
             if (spec["name"], corner) not in found:
