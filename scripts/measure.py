@@ -98,12 +98,31 @@ def pump_code(kvco_hz_per_v, crossover_hz=10e6):
     return min(max(code, 0), 31)
 
 
+def run_loop_deck(base, params):
+    """The loop deck at a 4 ps step limit, or at 2 ps where trap stalls at 4 ps.
+
+    The buffer's regenerative stages can stall trap at a 4 ps limit while the ring starts,
+    and a finer limit is always allowed, so a timestep abort is run again at 2 ps. The limit
+    that served is kept in params, so every later run of the corner has the same history.
+    """
+    steps = [step for step in (4e-12, 2e-12) if step <= float(params.get("t_max", 4e-12))]
+    for step in steps:
+        params["t_max"] = f"{step:.0e}"
+        try:
+            return spicerun.run("benches/pll_loop_tb.sp", base, params)[0]
+        except spicerun.SpiceError:
+            log = (base / "pll_loop_tb.log").read_text()
+            if "timestep too small" not in log.lower() or step == steps[-1]:
+                raise
+
+
 def free_running(base, params, vdd, release, start=4e-9):
     """Whole core with the pump off and vctrl held at its preset: output frequency, and the
     first divider edge after release."""
     stop = release + 1.2 * DIVIDE / TARGET_HZ
     trial = dict(params, pump_on=0, t_stop=f"{stop:.4e}")
-    spicerun.run("benches/pll_loop_tb.sp", base, trial)
+    run_loop_deck(base, trial)
+    params["t_max"] = trial["t_max"]
     table = waveform.read_table(base / "loop.txt", ["time", "v(clk_out)", "v(div_clk)"])
     edges = waveform.crossings(table["time"], table["v(clk_out)"], vdd / 2)
     edges = edges[(edges >= start) & (edges <= stop)]
@@ -148,8 +167,9 @@ def loop(corner, stop, timed=False):
     figures["vpre_v"] = vpre
 
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    figures_run, log = spicerun.run("benches/pll_loop_tb.sp", base, params)
+    figures_run = run_loop_deck(base, params)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    figures["step_limit_ps"] = float(params["t_max"]) * 1e12
     if "points" not in figures_run:
         raise spicerun.SpiceError("the loop run printed no point count")
     figures["steps"] = figures_run["points"]
