@@ -15,8 +15,8 @@ ROOT = spicerun.ROOT
 PLOTS = ROOT / "doc/plots"
 
 
-def lock_transient(corner):
-    folder = ROOT / "build/run/measure/loop" / corner
+def lock_transient(corner, folder=None):
+    folder = pathlib.Path(folder) if folder else ROOT / "build/run/measure/loop" / corner
     table = waveform.read_table(folder / "loop.txt",
                                 ["time", "v(ref_clk)", "v(div_clk)", "v(xcore.vctrl)"])
     vdd = spicerun.corners()[corner]["vdd"]
@@ -30,7 +30,7 @@ def lock_transient(corner):
     lower.plot(ref * 1e9, errors, ".-", markersize=3)
     lower.set_ylabel("div - ref (ps)")
     lower.set_xlabel("time (ns)")
-    figure.suptitle(f"Lock at 5.0 GHz on transistors, {corner} (make lock)", fontsize=9)
+    figure.suptitle(f"Lock at 5.0 GHz on transistors, {corner}, bench loop", fontsize=9)
     figure.tight_layout()
     figure.savefig(PLOTS / f"lock_{corner}.png", dpi=90)
 
@@ -59,9 +59,10 @@ def tuning_curves(corner):
 def main():
     parser = argparse.ArgumentParser(description="datasheet plots from the last runs")
     parser.add_argument("--corner", default="tt")
+    parser.add_argument("--loop-folder", help="folder of the loop run, default the last make lock")
     args = parser.parse_args()
     PLOTS.mkdir(parents=True, exist_ok=True)
-    lock_transient(args.corner)
+    lock_transient(args.corner, args.loop_folder)
     tuning_curves(args.corner)
 
 
