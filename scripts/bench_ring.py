@@ -1,6 +1,5 @@
 import concurrent.futures
 import pathlib
-import re
 import resource
 
 import numpy as np
@@ -36,13 +35,6 @@ class BenchError(RuntimeError):
 
 
 # PURE PARTS
-
-def supply_voltage(header):
-    match = re.search(r"^\s*\.param\s+vdd\s*=\s*([-+0-9.eE]+)\s*$", header, re.MULTILINE | re.IGNORECASE)
-    if not match:
-        raise BenchError("corner header sets no vdd")
-    return float(match.group(1))
-
 
 def window(vdd):
     return WINDOW_MARGIN, vdd - WINDOW_MARGIN
@@ -262,7 +254,7 @@ def band_table(base, header, netlist, corner, bands, vctrls):
 
 
 def start_cases(base, header, netlist, corner):
-    vdd = supply_voltage(header)
+    vdd = spicerun.supply_voltage(header)
     low, high = window(vdd)
     fast, slow = _periods(corner)
     folder = spicerun.prepare(pathlib.Path(base) / "start", header, netlist)
@@ -275,7 +267,7 @@ def start_cases(base, header, netlist, corner):
 
 def measure(base, header, netlist, corner):
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    vdd = supply_voltage(header)
+    vdd = spicerun.supply_voltage(header)
     low, high = window(vdd)
     bands = list(range(BAND_COUNT))
     figures = {}

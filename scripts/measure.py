@@ -1,6 +1,7 @@
 import argparse
 import concurrent.futures
 import importlib
+import os
 import pathlib
 import resource
 import sys
@@ -26,7 +27,6 @@ PUMP_OFFSET = 9
 
 
 def base_folder(mode, corner):
-    import os
     if os.environ.get("SIGNOFF_DIR"):
         return pathlib.Path(os.environ["SIGNOFF_DIR"])
     return ROOT / "build/run/measure" / mode / corner
@@ -64,7 +64,7 @@ def blocks(corner, workers, only=None):
 def lock_point(base, header, netlist, corner):
     """Band whose middle-tap frequency lies nearest the target, and the vctrl that gives the target."""
     import bench_ring
-    vdd = spicerun_vdd(header)
+    vdd = spicerun.supply_voltage(header)
     bands = list(range(32))
     middle = bench_ring.band_table(base / "bands", header, netlist, corner, bands, [vdd / 2])[:, 0] * 1e9
     band = int(np.argmin(np.abs(middle - TARGET_HZ)))
@@ -79,14 +79,6 @@ def lock_point(base, header, netlist, corner):
     return band, vpre, kvco
 
 
-def spicerun_vdd(header):
-    for line in header.splitlines():
-        words = line.replace("=", " ").split()
-        if len(words) == 3 and words[0] == ".param" and words[1] == "vdd":
-            return float(words[2])
-    raise spicerun.SpiceError("no vdd in the corner header")
-
-
 def pump_code(kvco_hz_per_v, crossover_hz=10e6):
     """Pump code for the crossover, from fc = Icp R Kvco / (2 pi N).
 
@@ -94,8 +86,8 @@ def pump_code(kvco_hz_per_v, crossover_hz=10e6):
     so Icp R holds over rscale and the nominal values serve at every corner.
     """
     current = 2 * np.pi * DIVIDE * crossover_hz / (FILTER_R * abs(kvco_hz_per_v))
-    code = int(round(current / PUMP_UNIT - PUMP_OFFSET))
-    return min(max(code, 0), 31)
+    wanted = int(round(current / PUMP_UNIT - PUMP_OFFSET))
+    return min(max(wanted, 0), 31), wanted
 
 
 def run_loop_deck(base, params):
@@ -139,16 +131,16 @@ def loop(corner, stop, timed=False):
     header, netlist, corner = spicerun.environment(corner)
     base = base_folder("loop", corner)
     spicerun.prepare(base, header, netlist, extra=["circuits/pll_core.sp"])
-    vdd = spicerun_vdd(header)
+    vdd = spicerun.supply_voltage(header)
     band, vpre, kvco = lock_point(base, header, netlist, corner)
-    code = pump_code(kvco)
+    code, wanted = pump_code(kvco)
     release = 10e-9
     params = {
         "band_code": band, "icp_code": code, "p_code": DIVIDE // 2, "s_bit": DIVIDE % 2,
         "vpre": f"{vpre:.5f}", "t_release": f"{release:.4e}",
         "t_ref": f"{release + DIVIDE / TARGET_HZ - PRESET_LEAD:.4e}", "t_stop": f"{stop:.4e}",
     }
-    figures = {"band": band, "icp_code": code, "kvco_ghz_per_v": kvco / 1e9}
+    figures = {"band": band, "icp_code": code, "icp_code_wanted": wanted, "kvco_ghz_per_v": kvco / 1e9}
 
     # The ring bench loads the ring with a copy of the buffer's input alone, so its curve sits
     # up to about 1% off the core's. A free-running run of the core corrects the preset, as

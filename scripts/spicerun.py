@@ -54,6 +54,13 @@ def header_text(corner_name, overrides=None):
     return "\n".join(lines) + "\n"
 
 
+def supply_voltage(header):
+    match = re.search(r"^\s*\.param\s+vdd\s*=\s*([-+0-9.eE]+)\s*$", header, re.MULTILINE | re.IGNORECASE)
+    if not match:
+        raise SpiceError("corner header sets no vdd")
+    return float(match.group(1))
+
+
 def cells_text(cells=None):
     parts = []
     for name in cells or LEAF_CELLS:

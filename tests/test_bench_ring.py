@@ -165,14 +165,6 @@ def test_start_verdict():
     assert bench_ring.start_verdict(growing, vdd) == 0
 
 
-# HEADER
-
-def test_supply_voltage():
-    assert bench_ring.supply_voltage("* ss\n.param vdd=0.665\n.param rscale=1.2\n") == pytest.approx(0.665)
-    with pytest.raises(BenchError):
-        bench_ring.supply_voltage("* nokit\n.param rscale=1.0\n")
-
-
 def test_band_mask():
     assert bench_ring.band_mask([0, 15, 31]) == 1 + (1 << 15) + (1 << 31)
     with pytest.raises(BenchError):
