@@ -102,7 +102,9 @@ Loop
 
 The loop is an integer-N charge-pump loop with a second-order passive filter. The ring
 gain at the 5.0 GHz lock point is positive, so UP raises vctrl. The filter was refitted to
-the measured ring gain for a 10 MHz crossover at 50 µA with C1/C2 = 20.
+the measured ring gain for a 10 MHz crossover at 50 µA with C1/C2 = 20. Unless a run is
+named, the figures in this datasheet come from benches blocks and loop of the signoff run
+that the README names (commit 9e36f6c, schematic), and ``doc/figures.md`` lists them all.
 
 .. list-table::
    :header-rows: 1
