@@ -1,0 +1,377 @@
+// Parameters of the analog blocks, read from the file of one corner, and their curves.
+`timescale 1s / 1fs
+
+package analog_params;
+
+  localparam int BANDS       = 32;
+  localparam int RING_POINTS = 7;
+  localparam int PUMP_POINTS = 15;
+  localparam int CODE_MAX    = 31;
+  localparam int MAX_VALUES  = 15;
+  localparam real FIRST_EDGE_RATIO = 20.0;  // divider_first_cycles is measured at N = 20
+
+  // KEYS
+  // Keys 0 to 20 are the scalar and table keys, key 21 + b is ring_hz_<b>.
+  localparam int FIXED_KEYS = 21;
+  localparam int KEYS       = FIXED_KEYS + BANDS;
+
+  // PARAMETERS
+  real vdd_v;
+  real ref_hz;
+  real ring_vctrl_v [0:RING_POINTS-1];
+  real ring_hz [0:BANDS-1][0:RING_POINTS-1];
+  real ring_tangent [0:BANDS-1][0:RING_POINTS-1];  // Hz/V at each grid point
+  real pump_vctrl_v [0:PUMP_POINTS-1];
+  real pump_up_a [0:PUMP_POINTS-1];
+  real pump_dn_a [0:PUMP_POINTS-1];
+  real pump_nominal_code;
+  real pump_code0_a;
+  real pump_code31_a;
+  real pump_leak_a;
+  real pump_compliance_v [0:1];
+  real pfd_up_delay_s;
+  real pfd_dn_delay_s;
+  real pfd_reset_s;
+  real filter_r_ohm;
+  real filter_c1_f;
+  real filter_c2_f;
+  real hold_tau_s;
+  real vset_v [0:2];
+  real divider_first_cycles [0:1];
+  real buffer_delay_s;
+  bit  loaded;
+
+  // ASSERTIONS
+  int assertion_failures;
+
+  task automatic fail(input string message);
+    assertion_failures++;
+    $display("assertion failed at %.6e s: %s", $realtime, message);
+  endtask
+
+  // FILE READER STATE
+  string source;
+  int    line_number;
+  real   values [0:MAX_VALUES-1];
+  bit    seen [0:KEYS-1];
+
+  function automatic string key_name(input int id);
+    case (id)
+      0:  return "vdd_v";
+      1:  return "ref_hz";
+      2:  return "ring_vctrl_v";
+      3:  return "pump_vctrl_v";
+      4:  return "pump_up_a";
+      5:  return "pump_dn_a";
+      6:  return "pump_nominal_code";
+      7:  return "pump_code0_a";
+      8:  return "pump_code31_a";
+      9:  return "pump_leak_a";
+      10: return "pump_compliance_v";
+      11: return "pfd_up_delay_s";
+      12: return "pfd_dn_delay_s";
+      13: return "pfd_reset_s";
+      14: return "filter_r_ohm";
+      15: return "filter_c1_f";
+      16: return "filter_c2_f";
+      17: return "hold_tau_s";
+      18: return "vset_v";
+      19: return "divider_first_cycles";
+      20: return "buffer_delay_s";
+      default: return $sformatf("ring_hz_%0d", id - FIXED_KEYS);
+    endcase
+  endfunction
+
+  function automatic int key_count(input int id);
+    case (id)
+      2:          return RING_POINTS;
+      3, 4, 5:    return PUMP_POINTS;
+      10:         return 2;
+      18:         return 3;
+      19:         return 2;
+      default:    return id >= FIXED_KEYS ? RING_POINTS : 1;
+    endcase
+  endfunction
+
+  function automatic int key_id(input string key);
+    for (int id = 0; id < KEYS; id++)
+      if (key == key_name(id))
+        return id;
+    return -1;
+  endfunction
+
+  function automatic bit is_space(input byte c);
+    return c == 8'd32 || c == 8'd9 || c == 8'd13 || c == 8'd10;  // space, tab, CR, LF
+  endfunction
+
+  function automatic bit is_digit(input byte c);
+    return c >= "0" && c <= "9";
+  endfunction
+
+  // A decimal real with an optional exponent, nothing else.
+  function automatic bit is_number(input string text);
+    int i, digits;
+    i = 0;
+    digits = 0;
+    if (i < text.len() && (text[i] == "+" || text[i] == "-")) i++;
+    while (i < text.len() && is_digit(text[i])) begin i++; digits++; end
+    if (i < text.len() && text[i] == ".") begin
+      i++;
+      while (i < text.len() && is_digit(text[i])) begin i++; digits++; end
+    end
+    if (digits == 0) return 0;
+    if (i < text.len() && (text[i] == "e" || text[i] == "E")) begin
+      i++;
+      digits = 0;
+      if (i < text.len() && (text[i] == "+" || text[i] == "-")) i++;
+      while (i < text.len() && is_digit(text[i])) begin i++; digits++; end
+      if (digits == 0) return 0;
+    end
+    return i == text.len();
+  endfunction
+
+  task automatic stop(input string key, input string reason);
+    if (line_number > 0)
+      $fatal(1, "parameter file %s line %0d: key %s %s", source, line_number, key, reason);
+    else
+      $fatal(1, "parameter file %s: key %s %s", source, key, reason);
+  endtask
+
+  // ONE LINE
+  task automatic read_line(input string line);
+    string key, token;
+    int start, i, count, id;
+
+    i = 0;
+    while (i < line.len() && is_space(line[i])) i++;
+    if (i == line.len() || line[i] == "#") return;
+
+    start = i;
+    while (i < line.len() && !is_space(line[i])) i++;
+    key = line.substr(start, i - 1);
+    id = key_id(key);
+    if (id < 0) stop(key, "is unknown");
+    if (seen[id]) stop(key, "is repeated");
+    seen[id] = 1;
+
+    count = 0;
+    forever begin
+      while (i < line.len() && is_space(line[i])) i++;
+      if (i == line.len()) break;
+      start = i;
+      while (i < line.len() && !is_space(line[i])) i++;
+      token = line.substr(start, i - 1);
+      if (!is_number(token)) stop(key, $sformatf("has a value '%s' that is not a number", token));
+      if (count == MAX_VALUES) stop(key, "has too many values");
+      values[count] = token.atoreal();
+      count++;
+    end
+    if (count != key_count(id))
+      stop(key, $sformatf("has %0d values, not %0d", count, key_count(id)));
+
+    store(id, key);
+  endtask
+
+  task automatic store(input int id, input string key);
+    case (id)
+      0:  vdd_v = values[0];
+      1:  ref_hz = values[0];
+      2:  for (int k = 0; k < RING_POINTS; k++) ring_vctrl_v[k] = values[k];
+      3:  for (int k = 0; k < PUMP_POINTS; k++) pump_vctrl_v[k] = values[k];
+      4:  for (int k = 0; k < PUMP_POINTS; k++) pump_up_a[k] = values[k];
+      5:  for (int k = 0; k < PUMP_POINTS; k++) pump_dn_a[k] = values[k];
+      6:  pump_nominal_code = values[0];
+      7:  pump_code0_a = values[0];
+      8:  pump_code31_a = values[0];
+      9:  pump_leak_a = values[0];
+      10: for (int k = 0; k < 2; k++) pump_compliance_v[k] = values[k];
+      11: pfd_up_delay_s = values[0];
+      12: pfd_dn_delay_s = values[0];
+      13: pfd_reset_s = values[0];
+      14: filter_r_ohm = values[0];
+      15: filter_c1_f = values[0];
+      16: filter_c2_f = values[0];
+      17: hold_tau_s = values[0];
+      18: for (int k = 0; k < 3; k++) vset_v[k] = values[k];
+      19: for (int k = 0; k < 2; k++) divider_first_cycles[k] = values[k];
+      20: buffer_delay_s = values[0];
+      default:
+        for (int k = 0; k < RING_POINTS; k++) begin
+          if (values[k] <= 0.0) stop(key, "has a frequency that is not positive");
+          ring_hz[id - FIXED_KEYS][k] = values[k];
+        end
+    endcase
+  endtask
+
+  // RANGE CHECKS
+  task automatic check_values;
+    line_number = 0;
+    if (vdd_v <= 0.0) stop("vdd_v", "is not positive");
+    if (ref_hz <= 0.0) stop("ref_hz", "is not positive");
+    for (int k = 1; k < RING_POINTS; k++)
+      if (ring_vctrl_v[k] <= ring_vctrl_v[k-1]) stop("ring_vctrl_v", "is not increasing");
+    for (int k = 1; k < PUMP_POINTS; k++)
+      if (pump_vctrl_v[k] <= pump_vctrl_v[k-1]) stop("pump_vctrl_v", "is not increasing");
+    if (pump_nominal_code < 0.0 || pump_nominal_code > CODE_MAX)
+      stop("pump_nominal_code", "is outside the code range");
+    if (pump_code0_a <= 0.0) stop("pump_code0_a", "is not positive");
+    if (pump_code31_a <= 0.0) stop("pump_code31_a", "is not positive");
+    if (pump_compliance_v[1] <= pump_compliance_v[0]) stop("pump_compliance_v", "is not increasing");
+    if (pfd_up_delay_s < 0.0) stop("pfd_up_delay_s", "is negative");
+    if (pfd_dn_delay_s < 0.0) stop("pfd_dn_delay_s", "is negative");
+    if (pfd_reset_s <= 0.0) stop("pfd_reset_s", "is not positive");
+    if (filter_r_ohm <= 0.0) stop("filter_r_ohm", "is not positive");
+    if (filter_c1_f <= 0.0) stop("filter_c1_f", "is not positive");
+    if (filter_c2_f <= 0.0) stop("filter_c2_f", "is not positive");
+    if (hold_tau_s <= 0.0) stop("hold_tau_s", "is not positive");
+    if (divider_first_cycles[0] <= 0.0 || divider_first_cycles[1] < divider_first_cycles[0])
+      stop("divider_first_cycles", "is not a positive least and most");
+    if (buffer_delay_s < 0.0) stop("buffer_delay_s", "is negative");
+  endtask
+
+  // FILE
+  task automatic load(input string path);
+    int fd;
+    string line;
+
+    if (loaded) return;
+    source = path;
+    fd = $fopen(path, "r");
+    if (fd == 0) $fatal(1, "parameter file %s cannot be opened", path);
+    for (int id = 0; id < KEYS; id++) seen[id] = 0;
+
+    line_number = 0;
+    while ($fgets(line, fd)) begin
+      line_number++;
+      read_line(line);
+    end
+    $fclose(fd);
+
+    line_number = 0;
+    for (int id = 0; id < KEYS; id++)
+      if (!seen[id]) stop(key_name(id), "is missing");
+
+    check_values();
+    for (int b = 0; b < BANDS; b++) fit_tangents(b);
+    loaded = 1;
+  endtask
+
+  // RING CURVES
+  // Monotone cubic (Fritsch-Carlson) through the band's seven points.
+  task automatic fit_tangents(input int b);
+    real secant [0:RING_POINTS-2];
+    real alpha, beta, norm;
+
+    for (int k = 0; k < RING_POINTS - 1; k++)
+      secant[k] = (ring_hz[b][k+1] - ring_hz[b][k]) / (ring_vctrl_v[k+1] - ring_vctrl_v[k]);
+
+    ring_tangent[b][0] = secant[0];
+    ring_tangent[b][RING_POINTS-1] = secant[RING_POINTS-2];
+    for (int k = 1; k < RING_POINTS - 1; k++)
+      ring_tangent[b][k] = secant[k-1] * secant[k] <= 0.0 ? 0.0 : 0.5 * (secant[k-1] + secant[k]);
+
+    for (int k = 0; k < RING_POINTS - 1; k++) begin
+      if (secant[k] == 0.0) begin
+        ring_tangent[b][k] = 0.0;
+        ring_tangent[b][k+1] = 0.0;
+      end else begin
+        alpha = ring_tangent[b][k] / secant[k];
+        beta  = ring_tangent[b][k+1] / secant[k];
+        norm  = alpha * alpha + beta * beta;
+        if (norm > 9.0) begin
+          ring_tangent[b][k]   = 3.0 / $sqrt(norm) * alpha * secant[k];
+          ring_tangent[b][k+1] = 3.0 / $sqrt(norm) * beta * secant[k];
+        end
+      end
+    end
+  endtask
+
+  function automatic real clamp(input real x, input real low, input real high);
+    return x < low ? low : x > high ? high : x;
+  endfunction
+
+  function automatic int ring_interval(input real v);
+    int k;
+    k = 0;
+    while (k < RING_POINTS - 2 && v > ring_vctrl_v[k+1]) k++;
+    return k;
+  endfunction
+
+  function automatic real ring_frequency(input int b, input real vctrl);
+    real v, h, t;
+    int k;
+    v = clamp(vctrl, 0.0, vdd_v);
+    v = clamp(v, ring_vctrl_v[0], ring_vctrl_v[RING_POINTS-1]);
+    k = ring_interval(v);
+    h = ring_vctrl_v[k+1] - ring_vctrl_v[k];
+    t = (v - ring_vctrl_v[k]) / h;
+    return (2.0*t*t*t - 3.0*t*t + 1.0) * ring_hz[b][k]
+         + (t*t*t - 2.0*t*t + t) * h * ring_tangent[b][k]
+         + (-2.0*t*t*t + 3.0*t*t) * ring_hz[b][k+1]
+         + (t*t*t - t*t) * h * ring_tangent[b][k+1];
+  endfunction
+
+  function automatic real ring_gain(input int b, input real vctrl);
+    real v, h, t;
+    int k;
+    v = clamp(vctrl, 0.0, vdd_v);
+    v = clamp(v, ring_vctrl_v[0], ring_vctrl_v[RING_POINTS-1]);
+    k = ring_interval(v);
+    h = ring_vctrl_v[k+1] - ring_vctrl_v[k];
+    t = (v - ring_vctrl_v[k]) / h;
+    return ((6.0*t*t - 6.0*t) * ring_hz[b][k]
+          + (3.0*t*t - 4.0*t + 1.0) * h * ring_tangent[b][k]
+          + (-6.0*t*t + 6.0*t) * ring_hz[b][k+1]
+          + (3.0*t*t - 2.0*t) * h * ring_tangent[b][k+1]) / h;
+  endfunction
+
+  // The vctrl at which band b runs at a frequency, by bisection of the rising curve.
+  function automatic real ring_vctrl_for(input int b, input real frequency);
+    real low, high, middle;
+    low  = ring_vctrl_v[0];
+    high = ring_vctrl_v[RING_POINTS-1];
+    if (frequency < ring_frequency(b, low) || frequency > ring_frequency(b, high))
+      $fatal(1, "band %0d does not reach %.6e Hz", b, frequency);
+    for (int i = 0; i < 60; i++) begin
+      middle = 0.5 * (low + high);
+      if (ring_frequency(b, middle) < frequency) low = middle;
+      else high = middle;
+    end
+    return 0.5 * (low + high);
+  endfunction
+
+  // PUMP CURVES
+  function automatic real pump_table(input bit down, input real vctrl);
+    real v, share;
+    int k;
+    v = clamp(vctrl, pump_vctrl_v[0], pump_vctrl_v[PUMP_POINTS-1]);
+    k = 0;
+    while (k < PUMP_POINTS - 2 && v > pump_vctrl_v[k+1]) k++;
+    share = (v - pump_vctrl_v[k]) / (pump_vctrl_v[k+1] - pump_vctrl_v[k]);
+    return down ? pump_dn_a[k] + share * (pump_dn_a[k+1] - pump_dn_a[k])
+                : pump_up_a[k] + share * (pump_up_a[k+1] - pump_up_a[k]);
+  endfunction
+
+  function automatic real code_current(input real code);
+    return pump_code0_a + (pump_code31_a - pump_code0_a) * code / CODE_MAX;
+  endfunction
+
+  function automatic real code_scale(input int code);
+    return code_current(code) / code_current(pump_nominal_code);
+  endfunction
+
+  function automatic real pump_up(input int code, input real vctrl);
+    return code_scale(code) * pump_table(0, vctrl);
+  endfunction
+
+  function automatic real pump_dn(input int code, input real vctrl);
+    return code_scale(code) * pump_table(1, vctrl);
+  endfunction
+
+  // TAPS
+  // sel 00 is the low tap, 10 the high tap, and either code with sel[0] set the middle tap.
+  function automatic real tap_voltage(input logic [1:0] sel);
+    return sel[0] ? vset_v[1] : sel[1] ? vset_v[2] : vset_v[0];
+  endfunction
+
+endpackage
