@@ -3,13 +3,14 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CORNER ?= tt
 DECK ?= benches/ring_vco_tb.sp
+PARAMS ?= tests/cases/model_tt.params
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 export PIP_NO_CACHE_DIR := 1
 
-.PHONY: lock check test signoff pending blocks bench slice plots clean
+.PHONY: lock check test signoff pending blocks bench slice plots logic model crossings clean
 
 # MAIN JOB
 lock: $(PYTHON)
@@ -40,6 +41,17 @@ slice: $(PYTHON)
 
 plots: $(PYTHON)
 	$(PYTHON) scripts/plots.py --corner $(CORNER)
+
+# LOGIC AND MODEL
+logic: $(PYTHON)
+	$(PYTHON) scripts/logic_bench.py
+
+model: $(PYTHON)
+	$(PYTHON) scripts/model_run.py sweep --params $(PARAMS)
+
+# CROSSINGS OF THE RANGES, OUTSIDE CI
+crossings: $(PYTHON)
+	$(PYTHON) scripts/crossings.py
 
 # PYTHON ENVIRONMENT
 $(PYTHON):

@@ -24,16 +24,15 @@ Rs0 s0 sel0 1k
 Vbiassupply vdd vddbias 0
 Xbias vddbias vss en iref ibias vset sel1 sel0 bias_gen
 
-* PUMP AND BUFFER AS LOADS
+* PUMP AND BUFFER TAIL AS LOADS
+* Ibias sees only the buffer's tail diode and the gate of its tail device, so these stand in
+* for the buffer. A whole buffer with both inputs on one bias lost its latch state when
+* ibias fell at disable, and trap stalled on the balanced latch at ff with slow passives.
 Viref iref pumpref 0
 Xcp vdd vss vss vdd vss vdd pumpref vdd vss vss vss vss vdd vctrl charge_pump
 Vibias ibias bufbias 0
-Rin_p vmid in_p 1k
-Rin_n vmid in_n 1k
-Vmid vmid 0 PWL(0 0 {ramp} {vdd/2})
-Xbuf vdd vss in_p in_n bufbias clk_out clk_div cml2cmos
-Cout clk_out vss 1f
-Cdiv clk_div vss 1f
+Nbufdiode bufbias bufbias vss vss nmos_slvt l=20n nfin=8
+Nbuftail vss bufbias vss vss nmos_slvt l=20n nfin=8
 
 * FILTER ON THE TAP, HELD
 Vhold h 0 PWL(0 0 {ramp} {vdd})

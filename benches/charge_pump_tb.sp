@@ -4,7 +4,9 @@ Charge pump bench: currents against vctrl, leakage and output noise
 .param code=16 iref_ua=10 vhold=0.35 pulses=1
 .include params.spice
 * A 1 Tohm shunt on every node keeps gmin stepping clear of singular steps, at under 1 pA.
-.option rshunt=1e12
+* Operating points go straight to gmin stepping, because a plain Newton start from zero left
+* some mismatch seeds in a state that no stepping recovered from.
+.option rshunt=1e12 noopiter
 .csparam supply={vdd}
 .csparam hold={vhold}
 .csparam pulses_on={pulses}
@@ -19,26 +21,31 @@ Charge pump bench: currents against vctrl, leakage and output noise
 
 * FIXTURE
 * The DC analyses use the dc values. The transient puts a 48 ps pulse on both switches at
-* vctrl = 0.2 V, vdd/2 and vdd - 0.2 V, 20 ns apart for the dump follower to settle, reads
-* the leakage 8 ns after each pulse, then holds both on and drops en at 64 ns.
+* vctrl = 0.2 V, vdd/2 and vdd - 0.2 V, reads the leakage 8 ns after each pulse, then holds
+* both on and drops en at 124 ns. Each step of vctrl comes 40 ns ahead of its pulse, because
+* the dump follower slews near 3 mV/ns at ss and -40 C and a lagging dump node adds charge.
 Vsupply vdd 0 {vdd}
 Iref vdd iref {iref_ua*1u}
-Vup up 0 dc 0 pwl(0 0 10n 0 10.01n {vdd} 10.048n {vdd} 10.058n 0 30n 0 30.01n {vdd} 30.048n {vdd}
-+ 30.058n 0 50n 0 50.01n {vdd} 50.048n {vdd} 50.058n 0 62n 0 62.01n {vdd})
-Vupb upb 0 dc {vdd} pwl(0 {vdd} 10n {vdd} 10.01n 0 10.048n 0 10.058n {vdd} 30n {vdd} 30.01n 0 30.048n 0
-+ 30.058n {vdd} 50n {vdd} 50.01n 0 50.048n 0 50.058n {vdd} 62n {vdd} 62.01n 0)
-Vdn dn 0 dc 0 pwl(0 0 10n 0 10.01n {vdd} 10.048n {vdd} 10.058n 0 30n 0 30.01n {vdd} 30.048n {vdd}
-+ 30.058n 0 50n 0 50.01n {vdd} 50.048n {vdd} 50.058n 0 62n 0 62.01n {vdd})
-Vdnb dnb 0 dc {vdd} pwl(0 {vdd} 10n {vdd} 10.01n 0 10.048n 0 10.058n {vdd} 30n {vdd} 30.01n 0 30.048n 0
-+ 30.058n {vdd} 50n {vdd} 50.01n 0 50.048n 0 50.058n {vdd} 62n {vdd} 62.01n 0)
-Ven en 0 dc {vdd} pwl(0 {vdd} 64n {vdd} 64.02n 0)
+* The bias generator's mirror can't lift iref above vdd, and this clamp gives the ideal source
+* the same bound. Without it Newton drove iref far out and lost the operating point of
+* mismatch seeds at ff and at -40 C. It leaks 0.7 nA at ff and 125 C.
+Nclamp iref iref vdd vss nmos_rvt l=20n nfin=1
+Vup up 0 dc 0 pwl(0 0 10n 0 10.01n {vdd} 10.048n {vdd} 10.058n 0 60n 0 60.01n {vdd} 60.048n {vdd}
++ 60.058n 0 110n 0 110.01n {vdd} 110.048n {vdd} 110.058n 0 122n 0 122.01n {vdd})
+Vupb upb 0 dc {vdd} pwl(0 {vdd} 10n {vdd} 10.01n 0 10.048n 0 10.058n {vdd} 60n {vdd} 60.01n 0 60.048n 0
++ 60.058n {vdd} 110n {vdd} 110.01n 0 110.048n 0 110.058n {vdd} 122n {vdd} 122.01n 0)
+Vdn dn 0 dc 0 pwl(0 0 10n 0 10.01n {vdd} 10.048n {vdd} 10.058n 0 60n 0 60.01n {vdd} 60.048n {vdd}
++ 60.058n 0 110n 0 110.01n {vdd} 110.048n {vdd} 110.058n 0 122n 0 122.01n {vdd})
+Vdnb dnb 0 dc {vdd} pwl(0 {vdd} 10n {vdd} 10.01n 0 10.048n 0 10.058n {vdd} 60n {vdd} 60.01n 0 60.048n 0
++ 60.058n {vdd} 110n {vdd} 110.01n 0 110.048n 0 110.058n {vdd} 122n {vdd} 122.01n 0)
+Ven en 0 dc {vdd} pwl(0 {vdd} 124n {vdd} 124.02n 0)
 V4 icp4 0 {b4*vdd}
 V3 icp3 0 {b3*vdd}
 V2 icp2 0 {b2*vdd}
 V1 icp1 0 {b1*vdd}
 V0 icp0 0 {b0*vdd}
-Vhold vctrl 0 dc {vhold} ac 1 pwl(0 0.2 20n 0.2 20.1n {vdd/2} 40n {vdd/2} 40.1n {vdd-0.2} 60n {vdd-0.2}
-+ 60.1n {vdd/2})
+Vhold vctrl 0 dc {vhold} ac 1 pwl(0 0.2 20n 0.2 20.1n {vdd/2} 70n {vdd/2} 70.1n {vdd-0.2} 120n {vdd-0.2}
++ 120.1n {vdd/2})
 Hsense sense 0 Vhold 1
 Xpump vdd 0 up upb dn dnb iref icp4 icp3 icp2 icp1 icp0 en vctrl charge_pump
 
@@ -67,8 +74,9 @@ let iup = i(vhold)
 wrdata up_high.dat iup
 
 * DOWN CURRENT
-* Below vhold the down current is the up current less the net current with both on. Above
-* it the up side is switched fully off and the net current is the down current alone.
+* The down current is the up current less the net current with both on. A sweep with the
+* up side switched fully off leaves pup to leakage alone, and its operating point failed
+* for one mismatch seed at ff with slow passives.
 reset
 alter vup dc = $&supply
 alter vupb dc = 0
@@ -80,7 +88,7 @@ wrdata both_low.dat inet
 
 reset
 alter vup dc = $&supply
-alter vupb dc = $&supply
+alter vupb dc = 0
 alter vdn dc = $&supply
 alter vdnb dc = 0
 dc vhold $&hold $&supply 0.01
@@ -88,7 +96,7 @@ let inet = i(vhold)
 wrdata both_high.dat inet
 
 * NOMINAL ONLY
-* Mismatch runs skip the code ends and the transient.
+* Mismatch runs skip the code ends, the transient and the noise.
 if $&pulses_on > 0
 
 
@@ -133,14 +141,14 @@ if $&pulses_on > 0
   alter v2 dc = $&bit2
   alter v1 dc = $&bit1
   alter v0 dc = $&bit0
-  tran 5p 67n 0 20p
+  tran 5p 127n 0 20p
   meas tran charge_low integ i(vhold) from=9.9n to=12n
-  meas tran charge_mid integ i(vhold) from=29.9n to=32n
-  meas tran charge_high integ i(vhold) from=49.9n to=52n
+  meas tran charge_mid integ i(vhold) from=59.9n to=62n
+  meas tran charge_high integ i(vhold) from=109.9n to=112n
   meas tran leak_low avg i(vhold) from=18n to=19.9n
-  meas tran leak_mid avg i(vhold) from=38n to=39.9n
-  meas tran leak_high avg i(vhold) from=58n to=59.9n
-  meas tran off_current avg i(vhold) from=66n to=67n
+  meas tran leak_mid avg i(vhold) from=68n to=69.9n
+  meas tran leak_high avg i(vhold) from=118n to=119.9n
+  meas tran off_current avg i(vhold) from=126n to=127n
   let leak_low_na = leak_low*1e9
   let leak_mid_na = leak_mid*1e9
   let leak_high_na = leak_high*1e9
@@ -158,13 +166,15 @@ if $&pulses_on > 0
 end
 
 * NOISE, BOTH ON
-alter vup dc = $&supply
-alter vupb dc = 0
-alter vdn dc = $&supply
-alter vdnb dc = 0
-alter ven dc = $&supply
-noise v(sense) vhold lin 1 1meg 1meg
-let noise_pa = onoise_spectrum*1e12
-echo "pump_noise_pa = $&noise_pa"
+if $&pulses_on > 0
+  alter vup dc = $&supply
+  alter vupb dc = 0
+  alter vdn dc = $&supply
+  alter vdnb dc = 0
+  alter ven dc = $&supply
+  noise v(sense) vhold lin 1 1meg 1meg
+  let noise_pa = onoise_spectrum*1e12
+  echo "pump_noise_pa = $&noise_pa"
+end
 .endc
 .end

@@ -6,7 +6,7 @@ Cacora closed loop on transistors, locked at one channel
 * RUN PARAMETERS
 .param band_code=8 icp_code=16 p_code=10 s_bit=0 vpre=0.35
 .param t_release=10n t_ref=13.9n t_stop=250n t_max=4p
-.param ref_period=4n vnode_c1={vpre} pump_on=1
+.param ref_period=4n vnode_c1={vpre}
 .include params.spice
 
 * SUPPLY AND TILE LOAD
@@ -56,7 +56,7 @@ Vhold hold_src 0 0
 Vsel1 sel1_src 0 0
 Vsel0 sel0_src 0 {vdd}
 Vcal cal_src 0 0
-Vcpen cpen_src 0 {vdd*pump_on}
+Vcpen cpen_src 0 {vdd}
 Vcnten cnten_src 0 0
 Vcntclr cntclr_src 0 {vdd}
 Vbiasen biasen_src 0 {vdd}
@@ -82,10 +82,17 @@ Xcore vdd vss ref_clk clk_out div_clk
 + cnt9 cnt8 cnt7 cnt6 cnt5 cnt4 cnt3 cnt2 cnt1 cnt0 pll_core
 
 * PRESET
-* The run starts from a supply ramp with every node at zero but the two filter nodes, because
-* the dynamic flops of the divider have no operating point that Newton finds reliably.
-.ic v(xcore.vctrl)={vpre} v(xcore.xlf.zero)={vnode_c1}
+* The run starts from a supply ramp with every node at zero but the preset ones, because
+* the dynamic flops of the divider have no operating point that Newton finds reliably. The
+* bias divider node is preset too, since its 10 ns time constant would otherwise hold the
+* pump well below its current for tens of ns after the divider is released.
+.ic v(xcore.vctrl)={vpre} v(xcore.xlf.zero)={vnode_c1} v(xcore.xbias.vref)={vdd/2}
 
+* Trap crossed the buffer's 6 ps output edges in single 4 ps steps, because the default
+* charge tolerance of 10 fC exceeds the charge of the node, and its overshoot and ringing
+* around the rail stalled Newton on clk_out as the buffer made its first edges. The tighter
+* tolerance shortens the steps at those edges, and a mu just under one half damps the ringing.
+.option chgtol=1e-15 xmu=0.49
 .tran {t_max} {t_stop} 0 {t_max} uic
 
 .control
@@ -93,6 +100,9 @@ save v(ref_clk) v(div_clk) v(clk_out) v(xcore.vctrl) i(vdd)
 run
 set wr_singlescale
 set wr_vecnames
+* A run can end on a step too short for the default eight digits, which would repeat its
+* last time stamp.
+set numdgt=15
 wrdata loop.txt v(ref_clk) v(div_clk) v(clk_out) v(xcore.vctrl) i(vdd)
 let points = length(time)
 print points

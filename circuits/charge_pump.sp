@@ -3,13 +3,13 @@
 * REFERENCE MIRROR
 * The iref node sits one gate-source voltage above vss. Its cascode holds the bottom
 * device at the same drain voltage as the output sinks, so the mirror ratio holds at low vctrl.
-Nnrefc iref vcasn refs vss nmos_rvt l=20n nfin=20 $ 10 uA at 0.5 uA a fin, as every sink
-Nnrefs refs iref vss vss nmos_rvt l=20n nfin=20 $ five units of 2 uA
+Nnrefc iref vcasn refs vss nmos_rvt l=20n nfin=20 $ 10 uA at 0.5 uA a fin, as every cascode
+Nnrefs refs iref vss vss nmos_rvt l=20n nfin=80 $ five units of 2 uA at 0.125 uA a fin, as every sink
 
 * CASCODE BIAS
 * Each cascode gate is one matched gate-source voltage plus 2 uA x 50k above the
 * source rail, so the device under it keeps 100 mV of drain voltage at every corner.
-Nnbp vcasp iref vss vss nmos_rvt l=20n nfin=4 $ one unit, 2 uA
+Nnbp vcasp iref vss vss nmos_rvt l=20n nfin=16 $ one unit, 2 uA
 Rbp vcasp pdiode {50k*rscale} $ 100 mV of source drain voltage at 2 uA
 Npbd pdiode pdiode vdd vdd pmos_rvt l=20n nfin=4 $ density of the pmos cascodes
 Npbn vcasn pdiode vdd vdd pmos_rvt l=20n nfin=4 $ one unit, 2 uA
@@ -19,24 +19,38 @@ Cd_vcasp vcasp vdd {50f*cscale} $ holds the cascode gates through switching
 Cd_vcasn vcasn vss {50f*cscale} $ holds the cascode gates through switching
 
 * REPLICA AMPLIFIER
-* The pair steers an 8 uA tail. Its vctrl side feeds the diode that sets vbp, so the loop
-* is a single pole at the replica node. The diode takes half the tail at balance, which
-* leaves room for a 2x offset between it and the pmos sources.
-Nntail tail iref vss vss nmos_rvt l=20n nfin=16 $ four units, 8 uA tail
-Nnampr ampload vrep tail vss nmos_slvt l=20n nfin=16 $ wide slvt, works down to vctrl 0.2 V
-Nnampc vbp vctrl tail vss nmos_slvt l=20n nfin=16 $ matches Nnampr
-Npampr ampload ampload vdd vdd pmos_slvt l=20n nfin=8 $ mirror image of Npvbp for pair balance
-Npvbp vbp vbp vdd vdd pmos_slvt l=20n nfin=8 $ 0.5 uA a fin at balance, as every pmos source
+* Complementary pairs share one 16 uA tail, so the amplifier works over the whole window.
+* Above ndiode the nmos pair takes the tail, below it the switch hands the tail to the pmos
+* pair through a mirror. With an nmos pair alone the up current fell 23% at vctrl = 0.2 V
+* at ss and -40 C.
+* Each pair is ratioed 1:3, so its vbp side takes a quarter of the tail with no input
+* difference. The vbp diode then has four times its balance current in reach, which covers
+* the threshold offsets between it and the replica at -40 C. The vctrl side pulls on vbp,
+* so the loop is a single pole at the replica node.
+Nntail tail iref vss vss nmos_rvt l=20n nfin=128 $ eight units, 16 uA
+Nnswitch pswitch ndiode tail vss nmos_slvt l=20n nfin=64 $ as strong as the pair, crossover near vctrl = ndiode
+Npswitch pswitch pswitch vdd vdd pmos_rvt l=20n nfin=32 $ 16 uA, 0.5 uA a fin
+Nptail ptail pswitch vdd vdd pmos_rvt l=20n nfin=32 $ mirrors the switch current into the pmos pair
+Nnampc vbp vctrl tail vss nmos_slvt l=20n nfin=16 $ one part, slvt covers vctrl from ndiode to vdd - 0.2 V
+Nnampr ampload vrep tail vss nmos_slvt l=20n nfin=48 $ three parts
+Nppampr pampr vrep ptail vdd pmos_slvt l=20n nfin=16 $ one part, slvt covers vctrl from 0.2 V to ndiode
+Nppampc pampc vctrl ptail vdd pmos_slvt l=20n nfin=48 $ three parts
+Nnpampr pampr pampr vss vss nmos_slvt l=20n nfin=8 $ slvt diode keeps the pmos pair saturated at vctrl 0.2 V
+Nnpampc pampc pampc vss vss nmos_slvt l=20n nfin=24 $ density of Nnpampr
+Nnfoldc vbp pampr vss vss nmos_slvt l=20n nfin=8 $ vrep side of the pmos pair pulls on vbp
+Nnfoldr ampload pampc vss vss nmos_slvt l=20n nfin=24 $ density of Nnfoldc
+Npampr ampload ampload vdd vdd pmos_slvt l=20n nfin=96 $ density of Npvbp
+Npvbp vbp vbp vdd vdd pmos_slvt l=20n nfin=32 $ 0.125 uA a fin at balance, as every pmos source
 
 * REPLICA BRANCH
 * The replica is a full copy of the code-16 pump, because its threshold offsets reach the
 * up current directly and set the static phase error.
-Nprs prep1 vbp vdd vdd pmos_slvt l=20n nfin=100 $ 25 units, as the code-16 pump
+Nprs prep1 vbp vdd vdd pmos_slvt l=20n nfin=400 $ 25 units, as the code-16 pump
 Nprc prep2 vcasp prep1 vdd pmos_rvt l=20n nfin=100 $ cascode, 25 units
 Nprw vrep vss prep2 vdd pmos_slvt l=20n nfin=16 $ always-on copy of Npswu
 Nnrw vrep vdd nrep2 vss nmos_slvt l=20n nfin=16 $ always-on copy of Nnswd
 Nnrc nrep2 vcasn nrep1 vss nmos_rvt l=20n nfin=100 $ cascode, 25 units
-Nnrs nrep1 iref vss vss nmos_rvt l=20n nfin=100 $ 25 units, 50 uA
+Nnrs nrep1 iref vss vss nmos_rvt l=20n nfin=400 $ 25 units, 50 uA
 Crep vrep vss {1p*cscale} $ dominant pole, 1.3 ns settling with no overshoot
 
 * CODE AND ENABLE
@@ -101,31 +115,31 @@ Npgp0 gp0 selb0 vcasp vdd pmos_rvt l=20n nfin=1 $ minimum, passes gate charge on
 Npzp0 gp0 sel0 vdd vdd pmos_rvt l=20n nfin=1 $ minimum, holds the gate off
 
 * UP SOURCES
-Npus9 ua9 vbp vdd vdd pmos_slvt l=20n nfin=36 $ base, 9 units
+Npus9 ua9 vbp vdd vdd pmos_slvt l=20n nfin=144 $ base, 9 units
 Npuc9 pup gp9 ua9 vdd pmos_rvt l=20n nfin=36 $ cascode, 9 units
-Npus4 ua4 vbp vdd vdd pmos_slvt l=20n nfin=64 $ bit 4, 16 units
+Npus4 ua4 vbp vdd vdd pmos_slvt l=20n nfin=256 $ bit 4, 16 units
 Npuc4 pup gp4 ua4 vdd pmos_rvt l=20n nfin=64 $ cascode, 16 units
-Npus3 ua3 vbp vdd vdd pmos_slvt l=20n nfin=32 $ bit 3, 8 units
+Npus3 ua3 vbp vdd vdd pmos_slvt l=20n nfin=128 $ bit 3, 8 units
 Npuc3 pup gp3 ua3 vdd pmos_rvt l=20n nfin=32 $ cascode, 8 units
-Npus2 ua2 vbp vdd vdd pmos_slvt l=20n nfin=16 $ bit 2, 4 units
+Npus2 ua2 vbp vdd vdd pmos_slvt l=20n nfin=64 $ bit 2, 4 units
 Npuc2 pup gp2 ua2 vdd pmos_rvt l=20n nfin=16 $ cascode, 4 units
-Npus1 ua1 vbp vdd vdd pmos_slvt l=20n nfin=8 $ bit 1, 2 units
+Npus1 ua1 vbp vdd vdd pmos_slvt l=20n nfin=32 $ bit 1, 2 units
 Npuc1 pup gp1 ua1 vdd pmos_rvt l=20n nfin=8 $ cascode, 2 units
-Npus0 ua0 vbp vdd vdd pmos_slvt l=20n nfin=4 $ bit 0, 1 unit
+Npus0 ua0 vbp vdd vdd pmos_slvt l=20n nfin=16 $ bit 0, 1 unit
 Npuc0 pup gp0 ua0 vdd pmos_rvt l=20n nfin=4 $ cascode, 1 unit
 
 * DOWN SINKS
-Nnds9 da9 iref vss vss nmos_rvt l=20n nfin=36 $ base, 9 units
+Nnds9 da9 iref vss vss nmos_rvt l=20n nfin=144 $ base, 9 units
 Nndc9 ndn gn9 da9 vss nmos_rvt l=20n nfin=36 $ cascode, 9 units
-Nnds4 da4 iref vss vss nmos_rvt l=20n nfin=64 $ bit 4, 16 units
+Nnds4 da4 iref vss vss nmos_rvt l=20n nfin=256 $ bit 4, 16 units
 Nndc4 ndn gn4 da4 vss nmos_rvt l=20n nfin=64 $ cascode, 16 units
-Nnds3 da3 iref vss vss nmos_rvt l=20n nfin=32 $ bit 3, 8 units
+Nnds3 da3 iref vss vss nmos_rvt l=20n nfin=128 $ bit 3, 8 units
 Nndc3 ndn gn3 da3 vss nmos_rvt l=20n nfin=32 $ cascode, 8 units
-Nnds2 da2 iref vss vss nmos_rvt l=20n nfin=16 $ bit 2, 4 units
+Nnds2 da2 iref vss vss nmos_rvt l=20n nfin=64 $ bit 2, 4 units
 Nndc2 ndn gn2 da2 vss nmos_rvt l=20n nfin=16 $ cascode, 4 units
-Nnds1 da1 iref vss vss nmos_rvt l=20n nfin=8 $ bit 1, 2 units
+Nnds1 da1 iref vss vss nmos_rvt l=20n nfin=32 $ bit 1, 2 units
 Nndc1 ndn gn1 da1 vss nmos_rvt l=20n nfin=8 $ cascode, 2 units
-Nnds0 da0 iref vss vss nmos_rvt l=20n nfin=4 $ bit 0, 1 unit
+Nnds0 da0 iref vss vss nmos_rvt l=20n nfin=16 $ bit 0, 1 unit
 Nndc0 ndn gn0 da0 vss nmos_rvt l=20n nfin=4 $ cascode, 1 unit
 
 * SWITCHES
@@ -139,12 +153,20 @@ Nndmd dump dnb ndn vss nmos_slvt l=20n nfin=16 $ matches Nnswd
 
 * DUMP FOLLOWER
 * The follower only carries the idle up-down mismatch. Cdump takes the charge of a one-sided
-* pulse, 80 uA for 1 ns moves it by 40 mV.
-Nnftail ftail iref vss vss nmos_rvt l=20n nfin=32 $ eight units, 16 uA covers a 30% mismatch
-Nnfin fload vctrl ftail vss nmos_slvt l=20n nfin=32 $ wide slvt, works down to vctrl 0.2 V
+* pulse, 80 uA for 1 ns moves it by 40 mV. Its complementary pairs share one tail through a
+* switch, as in the replica amplifier.
+Nnftail ftail iref vss vss nmos_rvt l=20n nfin=128 $ eight units, 16 uA covers a 30% mismatch
+Nnfswitch pfswitch ndiode ftail vss nmos_slvt l=20n nfin=64 $ as strong as the pair
+Npfswitch pfswitch pfswitch vdd vdd pmos_rvt l=20n nfin=32 $ 16 uA, 0.5 uA a fin
+Npftail pftail pfswitch vdd vdd pmos_rvt l=20n nfin=32 $ mirrors the switch current into the pmos pair
+Nnfin fload vctrl ftail vss nmos_slvt l=20n nfin=32 $ slvt covers vctrl from ndiode to vdd - 0.2 V
 Nnfout dump dump ftail vss nmos_slvt l=20n nfin=32 $ matches Nnfin
 Npfload fload fload vdd vdd pmos_slvt l=20n nfin=16 $ mirror, 0.5 uA a fin
-Npfout dump fload vdd vdd pmos_slvt l=20n nfin=16 $ mirror, 0.5 uA a fin
+Npfmirror dump fload vdd vdd pmos_slvt l=20n nfin=16 $ mirror, 0.5 uA a fin
+Npfin nfload vctrl pftail vdd pmos_slvt l=20n nfin=32 $ slvt covers vctrl from 0.2 V to ndiode
+Npfout dump dump pftail vdd pmos_slvt l=20n nfin=32 $ matches Npfin
+Nnfload nfload nfload vss vss nmos_slvt l=20n nfin=16 $ mirror, 0.5 uA a fin
+Nnfmirror dump nfload vss vss nmos_slvt l=20n nfin=16 $ mirror, 0.5 uA a fin
 Cdump dump vss {2p*cscale} $ dominant pole, near 20 MHz
 
 * WIRE LOAD
@@ -155,6 +177,10 @@ Cw_vpd pdiode vss {cwire}
 Cw_vnc vcasn vss {cwire}
 Cw_vnd ndiode vss {cwire}
 Cw_tail tail vss {cwire}
+Cw_ptail ptail vss {cwire}
+Cw_pampr pampr vss {cwire}
+Cw_pampc pampc vss {cwire}
+Cw_pswitch pswitch vss {cwire}
 Cw_ampr ampload vss {cwire}
 Cw_vbp vbp vss {cwire}
 Cw_prep1 prep1 vss {cwire}
@@ -207,5 +233,8 @@ Cw_ndn ndn vss {cwire}
 Cw_dump dump vss {cwire}
 Cw_ftail ftail vss {cwire}
 Cw_fload fload vss {cwire}
+Cw_pftail pftail vss {cwire}
+Cw_nfload nfload vss {cwire}
+Cw_pfswitch pfswitch vss {cwire}
 
 .ends charge_pump

@@ -58,6 +58,96 @@ drives them as static levels through 1 kΩ.
      - out
      - calibration count of fvco/2 edges
 
+Control logic
+-------------
+
+The control logic ``pll_ctrl`` (``rtl/``) runs on the reference clock. Its lock detector
+counts the divided clock in a small counter of its own. Reset is asynchronous, with a
+synchronous release.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Register
+     - Access
+     - Bits
+   * - 0
+     - CHANNEL
+     - read, write
+     - [3:0] channel c, f = 2.5 + 0.25c GHz and N = 10 + c. A write of 0 to 10 starts a
+       calibration. A larger value sets channel_error and leaves the channel in use.
+   * - 1
+     - CONTROL
+     - read, write
+     - [0] relock_en, [1] band_force, [2] icp_force
+   * - 2
+     - STATUS
+     - read, write 1 to clear
+     - [0] locked, [1] cal_fail, [2] lock_lost (sticky), [3] calibrating, [4]
+       channel_error (sticky)
+   * - 3
+     - BAND
+     - read
+     - band in use
+   * - 4
+     - ICP
+     - read
+     - pump code in use
+   * - 5
+     - BAND_FORCE
+     - read, write
+     - band used in place of the search while band_force is set (the trim still runs)
+   * - 6
+     - ICP_FORCE
+     - read, write
+     - pump code used in place of the trim's while icp_force is set
+
+Read data appears one cycle after reg_sel. After reset the logic enables the bias
+generator, waits 12 cycles, enables the ring, waits 4 cycles and calibrates channel 0, or
+the channel written meanwhile. Each calibration runs the steps below with the loop open,
+and a write during a calibration starts it again.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Action
+     - Reference cycles
+   * - Hold
+     - cp_en low, cal high, divider and PFD held, vctrl held at the middle tap
+     - 14
+   * - Band search
+     - five binary steps from the top bit, then one count of the other neighbour; each
+       count is 16 cycles of fvco/2 after 2 cycles of settling, and the band whose count
+       lies nearest 8N is kept
+     - about 120
+   * - Gain trim
+     - 64-cycle counts at the low tap and at the high tap, 14 cycles of settling each
+     - about 160
+   * - Pump code
+     - icp = 175 N / (count difference) - 9 by a 12-cycle divide, while vctrl returns to
+       the middle tap
+     - 14
+   * - Close
+     - divider released on a reference edge, hold and cal low, cp_en high
+     - 1
+
+A calibration takes 300 cycles (1.2 µs) from the write to Close. Each settling time comes
+from a slow-corner figure of the blocks: the hold switches settle C1 to 1 mV of a tap in
+50 ns at ss, and the bias generator starts in 30 ns. cal_fail is set, and the loop stays
+open with vctrl at the middle tap, only if band 0's high-tap count is below the target,
+band 31's low-tap count is above it, or the count difference is under 2.8 N, which is a
+band that does not tune.
+
+The lock detector starts two cycles after Close. It counts divided-clock edges over
+windows of 32 reference cycles and carries the running difference from one window to the
+next. Lock is set after 8 windows in a row with no change of that difference (256 cycles),
+which is longer than the 200 cycles between slips at a lasting 0.5% error. Once locked, a
+running difference of two clears locked and sets lock_lost, and with relock_en the
+channel is calibrated again. The divided-clock count is sampled on the falling reference
+edge, because a locked divider's edges sit on the rising one.
+
 Blocks
 ------
 

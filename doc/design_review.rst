@@ -33,21 +33,26 @@ First round
      - high
      - The detector is held in reset from the channel write until Close and starts on a
        fresh window. Only a detector that has seen lock sets the sticky bit or restarts.
-     - Logic bench around the model, not built yet (``logic``).
+     - Logic bench (``benches/pll_ctrl_tb.sv``, row ``logic_bench``): locked channel
+       changes with relock enabled, one calibration each and the sticky bit clear, and a
+       frequency jump after lock that sets it.
    * - R3
      - At ss band 0's middle-tap count (156.5) is under the target (160) on channel 10,
        so the plan set cal_fail although the high tap reaches 5.16 GHz.
      - high
      - cal_fail only for a target above band 0's high-tap count, below band 31's low-tap
        count, or a trim difference under 2.8 N.
-     - Logic bench with the slow-corner band table, not built yet (``logic``).
+     - Logic bench: band 0 just under the target at the middle tap locks with no
+       cal_fail, and a ring table that misses the target ends in cal_fail with the loop
+       open. The model sweep at ss calibrates channel 10 on band 1 with no cal_fail.
    * - R4
      - Nothing drove the prescaler's cal pin or the divider's restart. At N = 11 the
        count reads 80 against 88 and the search picks a band 10% fast.
      - medium
      - pll_ctrl drives cal and div_rst. The ring has an enable pin.
      - ``tests/test_core_ports.py`` fails on any leaf input left undriven in
-       ``pll_core.sp``. The model bench over all channels is not built yet (``model``).
+       ``pll_core.sp``. The model sweep in bench ``blocks`` calibrates all 11 channels
+       at every corner through pll_ctrl's cal and div_rst.
    * - R5
      - The loop closed at a random divider phase. A 3.8 ns DN pulse moves vctrl by
        0.35 V, out of the pump's compliance, and sel was left at the high tap.
@@ -55,8 +60,10 @@ First round
      - sel returns to the middle tap in the pump-code step, the divider restarts in phase
        at Close, settling is budgeted at 140 cycles, and ring and pump are fitted over
        the whole vctrl range.
-     - Divider bench (first edge N cycles after release). The model settling bench is
-       not built yet (``model``).
+     - The model sweep in bench ``blocks`` runs every change at both ends of the
+       divider's measured first-edge spread, with the pump's compliance asserted while
+       the loop is closed (row ``settling``, figure ``model_assertions``). The logic bench
+       fails if sel is left off the middle tap at Close.
    * - R6
      - The transistor loop needs 1 to 1.5 ps steps, so 400 ns of the whole deck took 42
        to 60 minutes a corner.
@@ -70,7 +77,9 @@ First round
      - high
      - The model starts from the frequency and phase error that the transistor run
        shows in its first cycles. Figures are taken on the response less its final mean.
-     - Model comparison in bench ``loop``, not built yet (``model``).
+     - Bench ``loop`` starts the model's phase step from the transistor run's first
+       cycles and compares the responses less their final means (row
+       ``model_agreement``).
    * - R8
      - Equal capacitor steps give a top band step of 8% against a 4% mean, which needs
        more fine span than 0.5/V gives over the slow corner's window.
@@ -83,7 +92,8 @@ First round
        dead band at channel 10.
      - low
      - The floor is 2.8 N counts.
-     - Logic bench, not built yet (``logic``).
+     - Logic bench: a band at 0.45/V on channel 0 passes and one at 0.25/V on channel 10
+       fails.
    * - R10
      - A CML pair at 0.7 V cannot centre its output on an inverter threshold, so the duty
        cycle at 5 GHz is 35/65.
@@ -124,10 +134,11 @@ the run scheme, and the timed slices apply it.
      - high
      - The PFD has a reset input tied to div_rst, released on a reference edge with the
        divider's first edge due N ring cycles later.
-     - PFD bench (rst clears a held UP, and no edge passes while rst is high). The Close
-       sequence is not built yet (``logic``). The prescaler runs free through the reset, so
-       the first divider edge comes 18.3 to 20.1 ring cycles after release at N = 20
-       (``divider-restart``).
+     - PFD bench (rst clears a held UP, and no edge passes while rst is high). pll_ctrl
+       releases div_rst on a reference edge at Close. The prescaler still runs free
+       through the reset, so the first divider edge comes 18.4 to 20.1 ring cycles after
+       release at N = 20; the divider bench measures that spread and the model sweep runs
+       every change at both of its ends.
    * - S3
      - No row exercised divide-by-3. A late mc at 4.75 GHz divides by 18 and the loop
        locks at 4.5 GHz, where the lock detector sees a perfect count.
@@ -141,7 +152,8 @@ the run scheme, and the timed slices apply it.
      - medium
      - The detector carries the count difference across windows, clears lock when the
        running difference reaches two, and needs a longer slip-free run to set lock.
-     - Logic not built yet; the rule stands in the ``logic`` row of the pending list.
+     - Logic bench: a steady 2% error clears lock, and a steady 0.5% error never sets it.
+       Lock needs 8 windows with no change of the running difference.
    * - S5
      - The plan dropped the whole transistor loop at 20 minutes at ss for every corner,
        where the specification allows it only past 30 minutes a corner.

@@ -1,7 +1,9 @@
+import math
 import pathlib
 
 import numpy as np
 
+import bench_ring
 import spicerun
 import waveform
 
@@ -10,8 +12,8 @@ class MeasureError(RuntimeError):
     pass
 
 
-# CORNER RATES
-TOP_GHZ = {"tt": 9.5, "ss": 7.5, "ff": 14.0}  # ring maximum with margin
+# RATES
+TOP_MARGIN = 0.05  # over band 0 at the top of the window
 DIV19_GHZ = 4.75
 POWER_GHZ = 5.0
 
@@ -26,6 +28,10 @@ SETTLE_EDGES = 3
 MINIMUM_PERIODS = 8
 
 CAL_EDGES = 37
+
+# FIRST EDGE AFTER RELEASE
+FIRST_EDGE_RUNS = 6
+FIRST_EDGE_RATIO = 20
 
 
 def cycles_between(input_edges, output_edges):
@@ -123,6 +129,26 @@ def divider_case(folder, header, netlist, freq_ghz, ratio, periods):
     return counts, first_cycles, figures
 
 
+def release_instants(freq_ghz, runs=FIRST_EDGE_RUNS, first=RELEASE):
+    """Release times spread evenly over one prescaler period, two input cycles while cal holds it at 2."""
+    if runs < 2 or freq_ghz <= 0:
+        raise MeasureError("first-edge spread needs two runs or more at a positive rate")
+    period = 2 / (freq_ghz * 1e9)
+    return [first + k * period / runs for k in range(runs)]
+
+
+def first_edge_spread(base, header, netlist, freq_ghz=POWER_GHZ, ratio=FIRST_EDGE_RATIO):
+    """Least and most input cycles from release to the first divided edge over the release instants."""
+    firsts = []
+    for k, release in enumerate(release_instants(freq_ghz)):
+        folder = pathlib.Path(base) / f"first_edge{k}"
+        params = {"freq": f"{freq_ghz}e9", "ratio": ratio, "release": f"{release:.6e}", "periods": 2}
+        run_deck(folder, header, netlist, "benches/divider_tb.sp", params)
+        _, first = divider_counts(folder / "divider_tb.dat", freq_ghz, release, 3)
+        firsts.append(first)
+    return extremes(firsts)
+
+
 # PRESCALER STEPS
 def prescaler_counts(path):
     """Clock cycles between output edges once the first few output edges have passed."""
@@ -192,12 +218,24 @@ def cal_error(folder, header, netlist, freq_ghz):
     return counted - applied
 
 
+# TOP RATE
+def top_rate(ring_ghz, margin=TOP_MARGIN):
+    """Highest input rate, the ring's fastest point with a margin, rounded up to 0.1 GHz."""
+    if not np.isfinite(ring_ghz) or ring_ghz <= 0:
+        raise MeasureError(f"ring rate of {ring_ghz} GHz")
+    return math.ceil(round(10 * ring_ghz * (1 + margin), 6)) / 10
+
+
+def ring_top_ghz(folder, header, netlist):
+    """Band 0 at the top of the control window, from one ring run at the header's corner."""
+    _, high = bench_ring.window(spicerun.supply_voltage(header))
+    return float(bench_ring.probe(folder, header, netlist, [0], high)[0])
+
+
 def measure(base_folder, header, netlist, corner):
-    if corner not in TOP_GHZ:
-        raise MeasureError(f"no ring rate known for corner {corner}")
     base = pathlib.Path(base_folder)
-    top = TOP_GHZ[corner]
-    figures = {}
+    top = top_rate(ring_top_ghz(base / "ring_top", header, netlist))
+    figures = {"div_top_ghz": top}
 
     # DIVIDE BY 19
     counts, _, _ = divider_case(base / "div19", header, netlist, DIV19_GHZ, 19, periods=3)
@@ -219,6 +257,8 @@ def measure(base_folder, header, netlist, corner):
     figures["divider_power_mw"] = deck["power_mw"]
     figures["div_duty_pct"] = 100 * deck["duty"]
     figures["first_edge_offset_cycles"] = first_cycles - 20
+    figures["first_edge_min_cycles"], figures["first_edge_max_cycles"] = first_edge_spread(
+        base / "first_edge", header, netlist)
 
     figures["prescaler_fmax_ghz"] = prescaler_fmax(base, header, netlist)
     held = prescaler_passes(base / "prescaler_cal", header, netlist, 1.2 * top, mc=1, cal=1)

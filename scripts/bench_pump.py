@@ -3,6 +3,7 @@ import re
 
 import numpy as np
 
+import model_params
 import spicerun
 import waveform
 
@@ -21,6 +22,12 @@ RST_CLEAR_LIMIT = 1e-9
 # MISMATCH
 SEEDS = range(1, 17)
 SIGMA_ONE_FIN = 0.015
+
+# TEMPERATURE RANGE
+COLD_C = -40.0
+HOT_C = 125.0
+TEMP_LINE = re.compile(r"^([ \t]*\.temp[ \t]+)(\S+)[ \t]*$", re.IGNORECASE | re.MULTILINE)
+TEMP_OPTION = re.compile(r"^([ \t]*\.options?\b[^\n]*?\btemp[ \t]*=[ \t]*)([^\s,]+)", re.IGNORECASE | re.MULTILINE)
 
 PFD_COLUMNS = ["time", "v(ref)", "v(div)", "v(rst)", "v(up)", "v(upb)", "v(dn)", "v(dnb)", "pump"]
 
@@ -244,7 +251,7 @@ def pump_sweep(folder, header, netlist, code=NOMINAL_CODE, pulses=1):
         raise MeasureError("pump sweeps differ in vctrl")
     vctrl = joined(up_low["v-sweep"], up_high["v-sweep"])
     i_up = joined(up_low["iup"], up_high["iup"])
-    i_dn = joined(up_low["iup"] - both_low["inet"], -both_high["inet"])
+    i_dn = joined(up_low["iup"] - both_low["inet"], up_high["iup"] - both_high["inet"])
     if np.any(np.diff(vctrl) <= 0):
         raise MeasureError("pump sweep is not an increasing vctrl")
     return figures, vctrl, i_up, i_dn
@@ -268,13 +275,64 @@ def leak_on(vctrl, swept, current):
     return np.where(inside, np.interp(vctrl, swept, current), np.nan)
 
 
+def other_temperature(header):
+    """The end of the temperature range the header is not at, and the header moved there.
+
+    A corner above the cold end goes to the cold end, and a corner at the cold end to the hot end.
+    """
+    found = [m.group(2) for m in TEMP_LINE.finditer(header)] + [m.group(2) for m in TEMP_OPTION.finditer(header)]
+    if len(found) != 1:
+        raise MeasureError(f"header sets the temperature {len(found)} times, not once")
+    try:
+        temp = finite(found[0], "header temperature")
+    except ValueError:
+        raise MeasureError(f"header temperature {found[0]!r} is not a number") from None
+    other = HOT_C if temp <= COLD_C else COLD_C
+    moved = TEMP_LINE.sub(lambda m: f"{m.group(1)}{other:g}", header)
+    moved = TEMP_OPTION.sub(lambda m: f"{m.group(1)}{other:g}", moved)
+    return other, moved
+
+
+def pulse_figures(printed, vctrl, i_up, i_dn, low, mid, high):
+    """Worst zero-phase charge as time at Icp, and leakage at the three pulse points."""
+    points = (low, mid, high)
+    values = {}
+    for name in ("zero_charge_low_fc", "zero_charge_mid_fc", "zero_charge_high_fc",
+                 "leak_low_na", "leak_mid_na", "leak_high_na"):
+        if name not in printed:
+            raise MeasureError(f"pump bench printed no {name}")
+        values[name] = finite(printed[name], name)
+    zero = []
+    for name, at in zip(("zero_charge_low_fc", "zero_charge_mid_fc", "zero_charge_high_fc"), points):
+        icp = (np.interp(at, vctrl, i_up) + np.interp(at, vctrl, i_dn)) / 2
+        zero.append(abs(values[name]) * 1e-15 / icp)
+    leak = [values[name] * 1e-9 for name in ("leak_low_na", "leak_mid_na", "leak_high_na")]
+    return worst(zero)[1], leak, leak_on(vctrl, points, leak)
+
+
+def seed_errors(base, header, netlist, vctrl, reset_width, i_leak, nominal, low, high):
+    """Worst static phase error and worst up-down mismatch of each seed inside the window."""
+    errors, mismatches = [], []
+    inside = (vctrl >= low - 1e-9) & (vctrl <= high + 1e-9)
+    for seed in SEEDS:
+        varied = mismatch_netlist(netlist, "charge_pump", seed)
+        _, seed_vctrl, i_up, i_dn = pump_sweep(pathlib.Path(f"{base}_seed{seed}"), header, varied, pulses=0)
+        if not np.allclose(seed_vctrl, vctrl):
+            raise MeasureError(f"seed {seed} sweep differs in vctrl")
+        errors.append(worst(static_phase_error(reset_width, i_up[inside], i_dn[inside], i_leak[inside]))[1])
+        mismatches.append(window_figures(vctrl, i_up, i_dn, nominal, low, high)["icp_mismatch_pct"])
+    return errors, mismatches
+
+
 def measure(base_folder, header, netlist, corner):
     base = pathlib.Path(base_folder)
     figures = {}
 
     # PFD
+    # The operating point goes straight to gmin stepping, as in the pump bench. A plain Newton
+    # start lost it at ss and -40 C, with the PFD alone as with the pump on it.
     folder = base / "pfd"
-    spicerun.prepare(folder, header, netlist)
+    spicerun.prepare(folder, header + ".option noopiter\n", netlist)
     printed, _ = spicerun.run("benches/pfd_tb.sp", folder)
     if "supply_v" not in printed:
         raise MeasureError("PFD bench printed no supply_v")
@@ -285,14 +343,14 @@ def measure(base_folder, header, netlist, corner):
 
     # PUMP, NOMINAL
     printed, vctrl, i_up, i_dn = pump_sweep(base / "pump", header, netlist)
+    figures["compliance_low_v"], figures["compliance_high_v"] = model_params.write_pump_table(
+        base / model_params.PUMP_TABLE, vdd, vctrl, i_up, i_dn)
     nominal = PUMP_UNIT * (NOMINAL_CODE + 9)
     low, high = WINDOW_MARGIN, vdd - WINDOW_MARGIN
     figures["icp_up_ua"] = float(np.interp(vdd / 2, vctrl, i_up)) * 1e6
     figures["icp_dn_ua"] = float(np.interp(vdd / 2, vctrl, i_dn)) * 1e6
     figures.update(window_figures(vctrl, i_up, i_dn, nominal, low, high))
-    names = ("pump_off_na", "pump_noise_pa", "dac0_ua", "dac15_ua", "dac31_ua",
-             "zero_charge_low_fc", "zero_charge_mid_fc", "zero_charge_high_fc",
-             "leak_low_na", "leak_mid_na", "leak_high_na")
+    names = ("pump_off_na", "pump_noise_pa", "dac0_ua", "dac15_ua", "dac31_ua")
     for name in names:
         if name not in printed:
             raise MeasureError(f"pump bench printed no {name}")
@@ -300,14 +358,9 @@ def measure(base_folder, header, netlist, corner):
     figures["icp_code0_ua"] = figures.pop("dac0_ua")
     figures["icp_code31_ua"] = figures.pop("dac31_ua")
     figures["icp_step_pct"] = (figures["icp_up_ua"] - figures.pop("dac15_ua")) / figures["icp_up_ua"] * 100
-    zero = []
-    for name, at in (("zero_charge_low_fc", low), ("zero_charge_mid_fc", vdd / 2), ("zero_charge_high_fc", high)):
-        icp = (np.interp(at, vctrl, i_up) + np.interp(at, vctrl, i_dn)) / 2
-        zero.append(abs(figures.pop(name)) * 1e-15 / icp)
-    figures["pump_zero_charge_ps"] = worst(zero)[1] * 1e12
-    leak_points = [figures.pop(name) * 1e-9 for name in ("leak_low_na", "leak_mid_na", "leak_high_na")]
+    zero, leak_points, i_leak = pulse_figures(printed, vctrl, i_up, i_dn, low, vdd / 2, high)
+    figures["pump_zero_charge_ps"] = zero * 1e12
     figures["pump_leak_na"] = leak_points[1] * 1e9
-    i_leak = leak_on(vctrl, [low, vdd / 2, high], leak_points)
     gain, offset = charge_line(offsets, charges, (figures["icp_up_ua"] + figures["icp_dn_ua"]) / 2 * 1e-6)
     figures["pfd_charge_gain"] = gain
     figures["pfd_charge_offset_ps"] = offset * 1e12
@@ -317,17 +370,25 @@ def measure(base_folder, header, netlist, corner):
 
     # PUMP, MISMATCH SEEDS
     # Seeds reuse the nominal leakage, which is three orders below the mismatch term.
-    errors, mismatches = [], []
-    for seed in SEEDS:
-        varied = mismatch_netlist(netlist, "charge_pump", seed)
-        _, seed_vctrl, i_up, i_dn = pump_sweep(base / f"pump_seed{seed}", header, varied, pulses=0)
-        if not np.allclose(seed_vctrl, vctrl):
-            raise MeasureError(f"seed {seed} sweep differs in vctrl")
-        inside = (vctrl >= low - 1e-9) & (vctrl <= high + 1e-9)
-        errors.append(worst(static_phase_error(reset_width, i_up[inside], i_dn[inside], i_leak[inside]))[1])
-        mismatches.append(window_figures(vctrl, i_up, i_dn, nominal, low, high)["icp_mismatch_pct"])
+    errors, mismatches = seed_errors(base / "pump", header, netlist, vctrl, reset_width, i_leak, nominal, low, high)
     seed_index, spe = worst(errors)
     figures["spe_ps"] = spe * 1e12
     figures["spe_seed"] = SEEDS[seed_index]
     figures["icp_mismatch_seed_pct"] = worst(mismatches)[1]
+
+    # PUMP, OTHER END OF THE TEMPERATURE RANGE
+    # The PFD bench is not run again, so the static phase error there keeps the corner's reset width.
+    temp, moved = other_temperature(header)
+    printed, vctrl, i_up, i_dn = pump_sweep(base / "pump_other", moved, netlist)
+    figures["other_temp_c"] = temp
+    window = window_figures(vctrl, i_up, i_dn, nominal, low, high)
+    figures["compliance_other_temp_pct"] = window["compliance_pct"]
+    figures["icp_mismatch_other_temp_pct"] = window["icp_mismatch_pct"]
+    zero, _, i_leak = pulse_figures(printed, vctrl, i_up, i_dn, low, vdd / 2, high)
+    figures["pump_zero_charge_other_temp_ps"] = zero * 1e12
+    errors, mismatches = seed_errors(base / "pump_other", moved, netlist, vctrl, reset_width, i_leak, nominal, low, high)
+    seed_index, spe = worst(errors)
+    figures["spe_other_temp_ps"] = spe * 1e12
+    figures["spe_other_temp_seed"] = SEEDS[seed_index]
+    figures["icp_mismatch_seed_other_temp_pct"] = worst(mismatches)[1]
     return figures

@@ -4,6 +4,7 @@ import resource
 
 import numpy as np
 
+import model_params
 import spicerun
 
 BAND_COUNT = 32
@@ -16,15 +17,14 @@ PROCESSES = 2
 RING_DECK = "benches/ring_vco_tb.sp"
 START_DECK = "benches/ring_start_tb.sp"
 
-# Longest expected periods of band 0 and band 31 over the whole vctrl range.
-# The decks size their runs in cycles of these, so a ring slower than this by
-# more than a fifth gives too few edges and the run fails.
-PERIODS = {
-    "tt": ("160p", "1000p"),
-    "ss": ("240p", "1500p"),
-    "ff": ("120p", "560p"),
-}
-SLOWEST = PERIODS["ss"]
+# EXPECTED PERIODS
+# The decks size their runs in cycles of the longest periods of band 0 and band 31, so a ring
+# slower than these by more than a fifth gives too few edges and the run fails. A probe of
+# both bands at vctrl = 0, the slow end of every band, measures them at the run's own corner.
+# The probe itself is sized for a ring twice as slow as any corner's, with a finer step.
+PROBE_PERIODS = ("500p", "3000p")
+PROBE_STEPS = 100
+PERIOD_MARGIN = 0.05
 
 START_THRESHOLD = 0.6
 START_SETTLED = 0.10
@@ -208,8 +208,36 @@ def start_verdict(case, vdd):
 
 # RUNS
 
-def _periods(corner):
-    return PERIODS.get(corner, SLOWEST)
+def deck_periods(band0_ghz, band31_ghz, margin=PERIOD_MARGIN):
+    """Deck periods of band 0 and band 31, in seconds, from their slowest frequencies."""
+    periods = []
+    for freq in (band0_ghz, band31_ghz):
+        if not np.isfinite(freq) or freq <= 0:
+            raise BenchError(f"probed frequency of {freq} GHz")
+        periods.append(f"{(1 + margin) / (freq * 1e9):.4e}")
+    return tuple(periods)
+
+
+def probe(folder, header, netlist, bands, vctrl):
+    """Frequency in GHz of each band at one vctrl, from one short run sized for a slow ring."""
+    spicerun.prepare(folder, header, netlist)
+    params = {"band_mask": band_mask(bands), "vctrl": vctrl, "vctrl_count": 1,
+              "period_fast": PROBE_PERIODS[0], "period_slow": PROBE_PERIODS[1],
+              "cycle_steps": PROBE_STEPS}
+    figures, _ = spicerun.run(RING_DECK, folder, params)
+    return assemble(records_from_figures(figures), list(bands), [vctrl])[:, 0]
+
+
+_PROBED = {}
+
+
+def _periods(base, header, netlist):
+    """Expected periods at the header's corner, probed once for each header and netlist."""
+    key = (header, netlist)
+    if key not in _PROBED:
+        slowest = probe(pathlib.Path(base) / "probe", header, netlist, [0, BAND_COUNT - 1], 0.0)
+        _PROBED[key] = deck_periods(*slowest)
+    return _PROBED[key]
 
 
 def _run_jobs(jobs):
@@ -231,7 +259,7 @@ def sweep(base, header, netlist, corner, bands, vctrls, name="bands"):
         ramps = [(vctrls[0], float(steps[0]) if len(vctrls) > 1 else 0.0, len(vctrls))]
     else:
         ramps = [(vctrl, 0.0, 1) for vctrl in vctrls]
-    fast, slow = _periods(corner)
+    fast, slow = _periods(base, header, netlist)
 
     jobs = []
     groups = [bands[k::PROCESSES] for k in range(PROCESSES)]
@@ -256,7 +284,7 @@ def band_table(base, header, netlist, corner, bands, vctrls):
 def start_cases(base, header, netlist, corner):
     vdd = spicerun.supply_voltage(header)
     low, high = window(vdd)
-    fast, slow = _periods(corner)
+    fast, slow = _periods(base, header, netlist)
     folder = spicerun.prepare(pathlib.Path(base) / "start", header, netlist)
     params = {"vctrl_low": low, "vctrl_high": high, "period_fast": fast, "period_slow": slow}
     figures = _run_jobs([(START_DECK, folder, params)])[0]
@@ -272,9 +300,13 @@ def measure(base, header, netlist, corner):
     bands = list(range(BAND_COUNT))
     figures = {}
 
-    # EVERY BAND AT THE WINDOW ENDS
-    records = sweep(base, header, netlist, corner, bands, [low, high], name="window")
-    ends = assemble(records, bands, [low, high])
+    # EVERY BAND OVER THE MODEL'S GRID
+    # The window ends are points of the grid, so the window figures come from the same table.
+    grid = model_params.ring_grid(vdd)
+    records = sweep(base, header, netlist, corner, bands, grid, name="grid")
+    table = assemble(records, bands, grid)
+    model_params.write_ring_table(pathlib.Path(base) / model_params.RING_TABLE, vdd, bands, grid, table)
+    ends = table[:, [grid.index(low), grid.index(high)]]
     figures["f_low_ghz"] = f_low(bands, ends)
     figures["f_high_ghz"] = f_high(bands, ends)
     figures["overlap_pct"] = overlap_pct(bands, ends)

@@ -69,3 +69,131 @@ def mean_power_mw(time, supply_current, vdd, start, stop):
         raise waveform.WaveformError("too few points in the power window")
     energy = np.trapezoid(-current[inside] * vdd, time[inside])
     return energy / (time[inside][-1] - time[inside][0]) * 1e3
+
+
+# PRESET
+def next_preset(points, target_hz, gain_hz_per_v):
+    """vctrl for the next free-running run, from the (vctrl, frequency) pairs measured so far.
+
+    The first step uses the predicted gain, and each later one the secant through the last two
+    runs. A secant of the other sign than the prediction is noise on two close runs, so the
+    prediction is kept then.
+    """
+    if not points:
+        raise waveform.WaveformError("no free-running run to step from")
+    if not np.isfinite(gain_hz_per_v) or gain_hz_per_v == 0:
+        raise waveform.WaveformError(f"gain of {gain_hz_per_v} Hz/V")
+    vctrl, frequency = points[-1]
+    slope = gain_hz_per_v
+    if len(points) > 1:
+        (v0, f0), (v1, f1) = points[-2:]
+        if v1 != v0 and (f1 - f0) / (v1 - v0) * gain_hz_per_v > 0:
+            slope = (f1 - f0) / (v1 - v0)
+    return vctrl + (target_hz - frequency) / slope
+
+
+def fitted_frequency(edges, start, stop):
+    """Frequency of the edges in [start, stop] from a straight line through their times against
+    their count, which weighs every edge and not only the two at the ends."""
+    edges = window_edges(edges, start, stop)
+    if edges.size < 10:
+        raise waveform.WaveformError(f"{edges.size} edges in the window, need 10")
+    periods = np.diff(edges)
+    typical = np.median(periods)
+    if typical <= 0 or np.any(np.abs(periods - typical) > 0.5 * typical):
+        raise waveform.WaveformError("an edge is missing or doubled in the window")
+    return 1.0 / np.polyfit(np.arange(edges.size), edges, 1)[0]
+
+
+# PHASE-STEP RESPONSE
+STEP_LAST_CYCLES = 20
+SETTLE_SHARE = 0.10
+STEP_FIGURES = ("peak", "peak_time", "settle_time")
+
+
+def phase_series(ref_edges, div_edges):
+    """Reference edge times and divider-minus-reference offsets in seconds, for every reference
+    edge that divider edges surround, each with its nearest divider edge."""
+    refs = np.asarray(ref_edges, dtype=float)
+    divs = np.asarray(div_edges, dtype=float)
+    if refs.size < 3 or divs.size == 0:
+        raise waveform.WaveformError(f"{refs.size} reference and {divs.size} divider edges")
+    half = np.median(np.diff(refs)) / 2
+    refs = refs[(refs >= divs[0] - half) & (refs <= divs[-1] + half)]
+    if refs.size == 0:
+        raise waveform.WaveformError("no reference edge among the divider edges")
+    offsets = divs[np.abs(divs[None, :] - refs[:, None]).argmin(axis=1)] - refs
+    if np.any(np.abs(offsets) >= half):
+        raise waveform.WaveformError("a reference edge has no divider edge within half a period")
+    return refs, offsets
+
+
+def step_response(times, offsets, last=STEP_LAST_CYCLES, share=SETTLE_SHARE):
+    """Peak, time to peak and settling time of a phase-step response sampled once a cycle.
+
+    The response is taken less its mean over the last cycles, so the step is its first sample.
+    The peak is that of the divider's phase as it follows the step, the step plus the
+    overshoot, located on a parabola through the three samples around the largest one. The
+    settling time is the last time the response lies outside share of the step, interpolated
+    between samples. Times count from the first sample.
+    """
+    times, offsets = waveform.check_trace(times, offsets)
+    if times.size < last + 3:
+        raise waveform.WaveformError(f"{times.size} cycles of response, need {last + 3}")
+    response = offsets - offsets[-last:].mean()
+    step = response[0]
+    if step == 0:
+        raise waveform.WaveformError("the response shows no step")
+    follow = (step - response) * np.sign(step)
+    k = int(np.argmax(follow))
+    if k == 0 or k == follow.size - 1:
+        raise waveform.WaveformError("the response peaks at an end of the record")
+    y0, y1, y2 = follow[k - 1:k + 2]
+    t0, t1, t2 = times[k - 1:k + 2]
+    curvature = y0 - 2 * y1 + y2
+    shift = 0.5 * (y0 - y2) / curvature if curvature < 0 else 0.0
+    peak = y1 - 0.25 * (y0 - y2) * shift
+    peak_time = t1 + shift * ((t2 - t0) / 2)
+
+    band = share * abs(step)
+    outside = np.nonzero(np.abs(response) > band)[0]
+    j = outside[-1]
+    if j == response.size - 1:
+        raise waveform.WaveformError("the response has not settled by the end of the record")
+    a, b = abs(response[j]), abs(response[j + 1])
+    settle = times[j] + (a - band) / (a - b) * (times[j + 1] - times[j])
+    return {"step": abs(step), "peak": peak, "peak_time": peak_time - times[0],
+            "settle_time": settle - times[0]}
+
+
+def step_comparison(transistor, model):
+    """Worst relative difference in percent of the model's step figures against the transistors'."""
+    worst = None
+    for name in STEP_FIGURES:
+        if name not in transistor or name not in model:
+            raise waveform.WaveformError(f"no {name} to compare")
+        if transistor[name] <= 0:
+            raise waveform.WaveformError(f"transistor {name} of {transistor[name]:.3g} is not positive")
+        error = abs(model[name] - transistor[name]) / transistor[name] * 100
+        if worst is None or error > worst[1]:
+            worst = (name, error)
+    return worst
+
+
+def step_figures(transistor, model, ref_hz):
+    """Step figures of both runs, in ps and ns, and the model's worst relative error, from
+    (times, offsets) pairs. The model's run is cut to the transistor run's count of cycles."""
+    times, offsets = (np.asarray(x, dtype=float) for x in model)
+    count = len(transistor[0])
+    if times.shape != offsets.shape or times.size < count:
+        raise waveform.WaveformError(f"the model's step run gave {times.size} cycles, not {count}")
+    if np.any(np.abs(offsets[:count]) >= 0.5 / ref_hz):
+        raise waveform.WaveformError("the model's step run has a cycle without a divider edge")
+    ours = step_response(*transistor)
+    theirs = step_response(times[:count], offsets[:count])
+    figures = {"model_error_pct": step_comparison(ours, theirs)[1]}
+    for prefix, result in (("step", ours), ("model_step", theirs)):
+        figures[f"{prefix}_peak_ps"] = result["peak"] * 1e12
+        figures[f"{prefix}_peak_time_ns"] = result["peak_time"] * 1e9
+        figures[f"{prefix}_settle_ns"] = result["settle_time"] * 1e9
+    return figures

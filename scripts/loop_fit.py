@@ -51,8 +51,11 @@ def open_loop(frequency, kvco, n, icp, r, c1, c2):
     return icp * gain * impedance / s
 
 
-def margins(kvco, n, icp, r, c1, c2, reference=REFERENCE, points=4000):
-    """Crossover (Hz) and phase margin with the sampling lag (degrees) of a given filter."""
+def margins(kvco, n, icp, r, c1, c2, reference=REFERENCE, delay=0.0, points=4000):
+    """Crossover (Hz) and phase margin with the sampling lag (degrees) of a given filter.
+    A pure loop delay in seconds, such as the PFD's, costs its own phase at the crossover."""
+    if not (isinstance(delay, (int, float)) and math.isfinite(delay) and delay >= 0):
+        raise ValueError(f"delay must be a number of seconds, got {delay!r}")
     low, high = 1e4, reference / 2
     previous = None
     for k in range(points + 1):
@@ -63,7 +66,8 @@ def margins(kvco, n, icp, r, c1, c2, reference=REFERENCE, points=4000):
             share = math.log(m0) / (math.log(m0) - math.log(magnitude))
             crossover = f0 * (frequency / f0) ** share
             phase = math.degrees(cmath.phase(open_loop(crossover, kvco, n, icp, r, c1, c2)))
-            return crossover, 180 + phase - sampling_lag(crossover, reference)
+            lag = sampling_lag(crossover, reference) + 360 * crossover * delay
+            return crossover, 180 + phase - lag
         previous = (frequency, magnitude)
     raise ValueError("no unity-gain crossing below half the reference")
 

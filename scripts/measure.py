@@ -1,6 +1,7 @@
 import argparse
 import concurrent.futures
 import importlib
+import json
 import os
 import pathlib
 import resource
@@ -10,6 +11,8 @@ import traceback
 import numpy as np
 
 import loop_figures
+import model_params
+import model_run
 import spicerun
 import waveform
 
@@ -19,11 +22,9 @@ BLOCK_MODULES = ["bench_ring", "bench_buffer", "bench_divider", "bench_pump", "b
 TARGET_HZ = 5.0e9
 REF_HZ = 250e6
 DIVIDE = 20
+CHANNEL = DIVIDE - 10
 PRESET_LEAD = 100e-12
 LAST_CYCLES = 20
-FILTER_R = 5.36e3
-PUMP_UNIT = 2e-6  # Icp = PUMP_UNIT * (code + PUMP_OFFSET)
-PUMP_OFFSET = 9
 
 
 def base_folder(mode, corner):
@@ -57,90 +58,136 @@ def blocks(corner, workers, only=None):
             if clash:
                 failures.append(f"{jobs[job]}: figure names already taken: {', '.join(clash)}")
             figures.update(result)
+    if only:
+        return figures, failures
+    if failures:
+        return figures, failures + ["model: not run, since a block module failed"]
+    try:
+        params = write_params(base, header, netlist, figures, f"bench blocks at {corner}")
+        figures.update(model_run.sweep(base / "model", params))
+    except (model_params.ParamsError, model_run.ModelError) as err:
+        failures.append(f"model: {err}")
     return figures, failures
 
 
+# MODEL
+def write_params(base, header, netlist, figures, run):
+    """The model's parameter file in the run folder, from the figures and tables of its blocks."""
+    spicerun.prepare(base, header, netlist)
+    (base / model_params.FIGURES).write_text(json.dumps(figures, indent=1, sort_keys=True) + "\n")
+    path = base / model_params.PARAMS
+    path.write_text(model_params.folder_text(base, [f"scripts/model_params.py from {run}"]))
+    return path
+
+
 # LOOP
-def lock_point(base, header, netlist, corner):
-    """Band whose middle-tap frequency lies nearest the target, and the vctrl that gives the target."""
+def loop_blocks(base, header, netlist, corner):
+    """What the model needs at the corner, in the folders and names of bench blocks: every band
+    over the grid, the PFD and the nominal pump, the taps and hold, the divider's first edge
+    and the buffer's delay."""
+    import bench_bias
+    import bench_buffer
+    import bench_divider
+    import bench_pump
     import bench_ring
     vdd = spicerun.supply_voltage(header)
-    bands = list(range(32))
-    middle = bench_ring.band_table(base / "bands", header, netlist, corner, bands, [vdd / 2])[:, 0] * 1e9
-    band = int(np.argmin(np.abs(middle - TARGET_HZ)))
-    vctrls = np.linspace(0.15, vdd - 0.15, 9)
-    curve = bench_ring.band_table(base / "curve", header, netlist, corner, [band], vctrls)[0] * 1e9
-    order = np.argsort(curve)
-    if not curve.min() <= TARGET_HZ <= curve.max():
-        raise waveform.WaveformError(f"band {band} spans {curve.min():.3e} to {curve.max():.3e} Hz")
-    vpre = float(np.interp(TARGET_HZ, curve[order], vctrls[order]))
-    slope = np.gradient(curve, vctrls)
-    kvco = float(np.interp(vpre, vctrls, slope))
-    return band, vpre, kvco
+    figures = {}
 
+    # RING
+    folder = base / "bench_ring"
+    grid = model_params.ring_grid(vdd)
+    bands = list(range(bench_ring.BAND_COUNT))
+    table = bench_ring.band_table(folder, header, netlist, corner, bands, grid)
+    model_params.write_ring_table(folder / model_params.RING_TABLE, vdd, bands, grid, table)
 
-def pump_code(kvco_hz_per_v, crossover_hz=10e6):
-    """Pump code for the crossover, from fc = Icp R Kvco / (2 pi N).
+    # PFD AND NOMINAL PUMP
+    folder = base / "bench_pump"
+    pfd = spicerun.prepare(folder / "pfd", header, netlist)
+    spicerun.run("benches/pfd_tb.sp", pfd)
+    printed = bench_pump.pfd_figures(waveform.read_table(pfd / "pfd.dat", bench_pump.PFD_COLUMNS), vdd)
+    for name in ("pfd_up_delay_ps", "pfd_dn_delay_ps", "pfd_reset_ps"):
+        figures[name] = printed[name]
+    printed, vctrl, i_up, i_dn = bench_pump.pump_sweep(folder / "pump", header, netlist)
+    for name, figure in (("dac0_ua", "icp_code0_ua"), ("dac31_ua", "icp_code31_ua"), ("leak_mid_na", "pump_leak_na")):
+        if name not in printed:
+            raise spicerun.SpiceError(f"pump bench printed no {name}")
+        figures[figure] = printed[name]
+    figures["compliance_low_v"], figures["compliance_high_v"] = model_params.write_pump_table(
+        folder / model_params.PUMP_TABLE, vdd, vctrl, i_up, i_dn)
 
-    Iref is a bandgap-free Vref/R through the same kind of resistor as the filter's,
-    so Icp R holds over rscale and the nominal values serve at every corner.
-    """
-    current = 2 * np.pi * DIVIDE * crossover_hz / (FILTER_R * abs(kvco_hz_per_v))
-    wanted = int(round(current / PUMP_UNIT - PUMP_OFFSET))
-    return min(max(wanted, 0), 31), wanted
+    # TAPS, HOLD, FIRST EDGE AND BUFFER
+    printed = bench_bias.measure(base / "bench_bias", header, netlist, corner)
+    for name in ("vset_low_v", "vset_mid_v", "vset_high_v", "hold_settle_ns"):
+        figures[name] = printed[name]
+    figures["first_edge_min_cycles"], figures["first_edge_max_cycles"] = bench_divider.first_edge_spread(
+        base / "bench_divider", header, netlist)
+    delay = bench_buffer.run_frequency(base / "bench_buffer", header, netlist, bench_buffer.POWER_GHZ)["delay_s"]
+    figures["buffer_delay_ps"] = delay * 1e12
+    return figures
 
 
 def run_loop_deck(base, params):
-    """The loop deck at a 4 ps step limit, or at 2 ps where trap stalls at 4 ps.
+    """The loop deck at the 4 ps step limit that every corner shares. A timestep abort fails
+    the run, because a finer limit would nearly double the time of the lock run."""
+    params["t_max"] = "4e-12"
+    return spicerun.run("benches/pll_loop_tb.sp", base, params)[0]
 
-    The buffer's regenerative stages can stall trap at a 4 ps limit while the ring starts,
-    and a finer limit is always allowed, so a timestep abort is run again at 2 ps. The limit
-    that served is kept in params, so every later run of the corner has the same history.
+
+def free_running(base, params, vdd, release, lead=4e-9):
+    """Output frequency of the core running free, fitted from lead ahead of release up to the
+    first divider edge after it, and that edge.
+
+    The reference is parked beyond the end of the run and the pump stays enabled, so up to the
+    lock run's first reference edge the run repeats the lock run's own history.
     """
-    steps = [step for step in (4e-12, 2e-12) if step <= float(params.get("t_max", 4e-12))]
-    for step in steps:
-        params["t_max"] = f"{step:.0e}"
-        try:
-            return spicerun.run("benches/pll_loop_tb.sp", base, params)[0]
-        except spicerun.SpiceError:
-            log = (base / "pll_loop_tb.log").read_text()
-            if "timestep too small" not in log.lower() or step == steps[-1]:
-                raise
-
-
-def free_running(base, params, vdd, release, start=4e-9):
-    """Whole core with the pump off and vctrl held at its preset: output frequency, and the
-    first divider edge after release."""
     stop = release + 1.2 * DIVIDE / TARGET_HZ
-    trial = dict(params, pump_on=0, t_stop=f"{stop:.4e}")
-    run_loop_deck(base, trial)
-    params["t_max"] = trial["t_max"]
+    run_loop_deck(base, dict(params, t_stop=f"{stop:.4e}", t_ref=f"{2 * stop:.4e}"))
     table = waveform.read_table(base / "loop.txt", ["time", "v(clk_out)", "v(div_clk)"])
-    edges = waveform.crossings(table["time"], table["v(clk_out)"], vdd / 2)
-    edges = edges[(edges >= start) & (edges <= stop)]
-    if edges.size < 10:
-        raise waveform.WaveformError(f"{edges.size} output edges in the free-running run")
     divided = waveform.crossings(table["time"], table["v(div_clk)"], vdd / 2)
     divided = divided[divided > release]
     if divided.size == 0:
         raise waveform.WaveformError("no divider edge after release in the free-running run")
-    return (edges.size - 1) / (edges[-1] - edges[0]), divided[0]
+    edges = waveform.crossings(table["time"], table["v(clk_out)"], vdd / 2)
+    return loop_figures.fitted_frequency(edges, release - lead, divided[0]), divided[0]
 
 
-def loop(corner, stop, timed=False):
+def correct_preset(base, params, vdd, release, kvco, tolerance=20e-6, runs=4):
+    """Free-running runs, each at the vpre that the runs before it predict, until the frequency
+    lies within tolerance of the target or the runs are spent.
+
+    params keeps the last run's vpre, whose first divider edge the lock run shares. Returns
+    every run's (vpre, frequency) and that edge.
+    """
+    points = []
+    while True:
+        measured, first_divided = free_running(base, params, vdd, release)
+        points.append((float(params["vpre"]), measured))
+        if abs(measured / TARGET_HZ - 1) <= tolerance or len(points) == runs:
+            return points, first_divided
+        params["vpre"] = f"{loop_figures.next_preset(points, TARGET_HZ, kvco):.6f}"
+
+
+def loop(corner, stop, timed=False, calibration_only=False):
     header, netlist, corner = spicerun.environment(corner)
     base = base_folder("loop", corner)
     spicerun.prepare(base, header, netlist, extra=["circuits/pll_core.sp"])
     vdd = spicerun.supply_voltage(header)
-    band, vpre, kvco = lock_point(base, header, netlist, corner)
-    code, wanted = pump_code(kvco)
+
+    # MODEL CALIBRATION
+    inputs = loop_blocks(base, header, netlist, corner)
+    params_path = write_params(base, header, netlist, inputs, f"bench loop at {corner}")
+    case, _ = model_run.calibrate(base / "model", params_path, CHANNEL)
+    band, code, vpre, kvco = case["band"], case["icp"], case["vlock_v"], case["kvco_hz_per_v"]
+    figures = {"band": band, "icp_code": code, "kvco_ghz_per_v": kvco / 1e9, "model_vlock_v": vpre}
+    figures.update(inputs)
+    if calibration_only:
+        return figures
     release = 10e-9
     params = {
         "band_code": band, "icp_code": code, "p_code": DIVIDE // 2, "s_bit": DIVIDE % 2,
         "vpre": f"{vpre:.5f}", "t_release": f"{release:.4e}",
         "t_ref": f"{release + DIVIDE / TARGET_HZ - PRESET_LEAD:.4e}", "t_stop": f"{stop:.4e}",
     }
-    figures = {"band": band, "icp_code": code, "icp_code_wanted": wanted, "kvco_ghz_per_v": kvco / 1e9}
 
     # The ring bench loads the ring with a copy of the buffer's input alone, so its curve sits
     # up to about 1% off the core's. A free-running run of the core corrects the preset, as
@@ -184,6 +231,18 @@ def loop(corner, stop, timed=False):
     figures["power_mw"] = loop_figures.mean_power_mw(time, table["i(vdd)"], vdd, start, end)
     figures["spur_dbc"] = loop_figures.reference_spur_dbc(out, REF_HZ, start, end)
     figures["vctrl_final_v"] = float(np.interp(end, time, table["v(xcore.vctrl)"]))
+
+    # PHASE STEP AGAINST THE MODEL
+    # The ring runs free before the first reference edge, so the reference period ahead of it
+    # gives the frequency that the loop starts from; later cycles already carry its correction.
+    times, offsets = loop_figures.phase_series(ref, div)
+    fout0 = loop_figures.frequency_error_ppm(out, TARGET_HZ, times[0] - 1 / REF_HZ, times[0])[1]
+    figures["step_fout0_ppm"] = (fout0 / TARGET_HZ - 1) * 1e6
+    figures["step_phase0_ps"] = offsets[0] * 1e12
+    length = times[-1] - times[0] + 0.5 / REF_HZ
+    *model, failures = model_run.step(base / "model", params_path, band, code, fout0, offsets[0], length)
+    figures["model_step_assertions"] = failures
+    figures.update(loop_figures.step_figures((times, offsets), model, REF_HZ))
     return figures
 
 
@@ -195,12 +254,14 @@ def main(argv):
     parser.add_argument("--workers", type=int, default=2)
     parser.add_argument("--only", action="append", choices=BLOCK_MODULES, help="one block module")
     parser.add_argument("--timed", action="store_true", help="time a short slice, no lock figures")
+    parser.add_argument("--calibration-only", action="store_true",
+                        help="stop bench loop after the model's calibration, before the transistor run")
     args = parser.parse_args(argv)
     failures = []
     if args.mode == "blocks":
         figures, failures = blocks(args.corner, args.workers, args.only)
     else:
-        figures = loop(args.corner, args.stop, args.timed)
+        figures = loop(args.corner, args.stop, args.timed, args.calibration_only)
     for key in sorted(figures):
         print(f"{key} = {figures[key]:.6g}")
     for failure in failures:

@@ -40,9 +40,17 @@ def corners():
 
 
 def header_text(corner_name, overrides=None):
-    corner = corners()[corner_name]
+    """Corner header, with overrides of process, vdd, temp or any corner param."""
+    table = corners()
+    corner = dict(table[corner_name])
     params = dict(corner["params"])
-    params.update(overrides or {})
+    for key, value in (overrides or {}).items():
+        if key in ("process", "vdd", "temp"):
+            corner[key] = value
+        else:
+            params[key] = value
+    if corner["process"] not in {other["process"] for other in table.values()}:
+        raise SpiceError(f"no corner uses process {corner['process']}")
     lines = [
         f"* {corner_name}",
         f".include {PDK_ROOT}/asap7/models/ngspice/7nm_{corner['process'].upper()}.pm",

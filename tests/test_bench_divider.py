@@ -163,3 +163,34 @@ def test_divider_without_edges_fails(tmp_path):
                        "v(clk)": clock(time, 200e-12), "v(div_clk)": np.zeros_like(time)})
     with pytest.raises(bench_divider.MeasureError):
         bench_divider.divider_counts(path, 5.0, 0.5e-9, 2)
+
+
+# TOP RATE
+def test_top_rate_from_the_ring():
+    assert bench_divider.top_rate(9.17, margin=0.05) == pytest.approx(9.7)
+    assert bench_divider.top_rate(13.7, margin=0.05) == pytest.approx(14.4)
+    assert bench_divider.top_rate(10.0, margin=0.0) == pytest.approx(10.0)
+    assert bench_divider.top_rate(4.0, margin=0.05) < bench_divider.top_rate(9.17, margin=0.05)
+
+
+@pytest.mark.parametrize("ring_ghz", [0.0, -9.0, float("nan"), float("inf")])
+def test_top_rate_of_a_dead_ring_fails(ring_ghz):
+    with pytest.raises(bench_divider.MeasureError):
+        bench_divider.top_rate(ring_ghz)
+
+
+# FIRST EDGE RELEASES
+def test_release_instants_cover_one_prescaler_period():
+    releases = bench_divider.release_instants(5.0, runs=4, first=1e-9)
+    assert releases == pytest.approx([1.0e-9, 1.1e-9, 1.2e-9, 1.3e-9])
+    assert bench_divider.release_instants(2.5, runs=4, first=1e-9)[1] == pytest.approx(1.2e-9)
+
+
+def test_release_instants_need_two_runs():
+    with pytest.raises(bench_divider.MeasureError):
+        bench_divider.release_instants(5.0, runs=1)
+
+
+def test_first_edge_extremes_of_floats_in_both_orders():
+    assert bench_divider.extremes([19.3, 18.3, 19.9]) == (18.3, 19.9)
+    assert bench_divider.extremes([19.9, 18.3, 19.3]) == (18.3, 19.9)

@@ -193,3 +193,73 @@ def test_leak_outside_its_sweep_is_not_a_number():
     assert leak[1] == pytest.approx(1e-9) and leak[2] == pytest.approx(2e-9)
     with pytest.raises(bench_pump.MeasureError):
         bench_pump.static_phase_error(50e-12, np.full(4, 5e-5), np.full(4, 5e-5), leak)
+
+
+# OTHER END OF THE TEMPERATURE RANGE
+HEADER = "* tt\n.option seed=1 method=trap\n.temp 25\n.param vdd=0.7\n"
+
+
+def test_other_temperature_goes_cold_then_hot():
+    temp, moved = bench_pump.other_temperature(HEADER)
+    assert temp == -40
+    assert ".temp -40\n" in moved and ".temp 25" not in moved
+    assert moved.replace(".temp -40", ".temp 25") == HEADER
+    temp, moved = bench_pump.other_temperature(HEADER.replace(".temp 25", ".temp -40"))
+    assert temp == 125 and ".temp 125\n" in moved
+    assert bench_pump.other_temperature(HEADER.replace(".temp 25", ".temp 125"))[0] == -40
+
+
+def test_other_temperature_in_option_line():
+    temp, moved = bench_pump.other_temperature(".option seed=1 temp=125 method=trap\n.param vdd=0.665\n")
+    assert temp == -40
+    assert moved == ".option seed=1 temp=-40 method=trap\n.param vdd=0.665\n"
+
+
+@pytest.mark.parametrize("header", [
+    "* tt\n.param vdd=0.7\n",
+    HEADER + ".temp 25\n",
+    HEADER.replace(".temp 25", ".temp hot"),
+    HEADER.replace(".option seed=1", ".option seed=1 temp=25"),
+])
+def test_other_temperature_missing_twice_or_garbled_fails(header):
+    with pytest.raises(bench_pump.MeasureError):
+        bench_pump.other_temperature(header)
+
+
+# PULSE FIGURES
+PULSES = {"zero_charge_low_fc": -0.1, "zero_charge_mid_fc": 0.25, "zero_charge_high_fc": -0.05,
+          "leak_low_na": 1.0, "leak_mid_na": -2.0, "leak_high_na": 3.0}
+
+
+def test_pulse_figures_known_answer():
+    vctrl = np.linspace(0, 0.7, 71)
+    current = np.full_like(vctrl, 50e-6)
+    zero, leak, on_grid = bench_pump.pulse_figures(PULSES, vctrl, current, current, 0.2, 0.35, 0.5)
+    assert zero == pytest.approx(5e-12)
+    assert leak == pytest.approx([1e-9, -2e-9, 3e-9])
+    assert on_grid[20] == pytest.approx(1e-9) and on_grid[35] == pytest.approx(-2e-9)
+    assert on_grid[40] == pytest.approx(-1e-9 / 3)
+    assert np.isnan(on_grid[10]) and np.isnan(on_grid[60])
+
+
+def test_pulse_figures_worst_in_both_orders():
+    vctrl = np.linspace(0, 0.7, 71)
+    current = np.full_like(vctrl, 50e-6)
+    swapped = dict(PULSES, zero_charge_low_fc=0.25, zero_charge_mid_fc=-0.1)
+    assert bench_pump.pulse_figures(swapped, vctrl, current, current, 0.2, 0.35, 0.5)[0] == pytest.approx(5e-12)
+    halved = current / 2
+    assert bench_pump.pulse_figures(PULSES, vctrl, halved, halved, 0.2, 0.35, 0.5)[0] == pytest.approx(10e-12)
+
+
+@pytest.mark.parametrize("change", [{"leak_mid_na": None}, {"zero_charge_high_fc": float("nan")}])
+def test_pulse_figures_missing_or_garbled_fails(change):
+    printed = dict(PULSES)
+    for name, value in change.items():
+        if value is None:
+            del printed[name]
+        else:
+            printed[name] = value
+    vctrl = np.linspace(0, 0.7, 71)
+    current = np.full_like(vctrl, 50e-6)
+    with pytest.raises(bench_pump.MeasureError):
+        bench_pump.pulse_figures(printed, vctrl, current, current, 0.2, 0.35, 0.5)

@@ -169,3 +169,20 @@ def test_band_mask():
     assert bench_ring.band_mask([0, 15, 31]) == 1 + (1 << 15) + (1 << 31)
     with pytest.raises(BenchError):
         bench_ring.band_mask([32])
+
+
+# EXPECTED PERIODS
+
+def test_deck_periods_from_the_probe():
+    fast, slow = bench_ring.deck_periods(6.25, 1.0, margin=0.05)
+    assert float(fast) == pytest.approx(168e-12, rel=1e-4)
+    assert float(slow) == pytest.approx(1.05e-9, rel=1e-4)
+    slow, fast = bench_ring.deck_periods(1.0, 6.25, margin=0.05)
+    assert float(fast) == pytest.approx(168e-12, rel=1e-4)
+    assert float(slow) == pytest.approx(1.05e-9, rel=1e-4)
+
+
+@pytest.mark.parametrize("freqs", [(0.0, 1.0), (6.0, -1.0), (np.nan, 1.0), (6.0, np.inf)])
+def test_deck_periods_of_a_dead_probe_fail(freqs):
+    with pytest.raises(BenchError):
+        bench_ring.deck_periods(*freqs)

@@ -74,3 +74,172 @@ def test_garbled_inputs_fail():
     with pytest.raises(waveform.WaveformError):
         flat = edge_train(OUT, 401)
         loop_figures.reference_spur_dbc(flat[:5], REF, flat[0], flat[-1])
+
+
+# PRESET
+def bent_curve(slope=4.0e9, bend=-8.0e9, lock=0.40):
+    """A tuning curve through 5 GHz at the lock vctrl, its gain falling 6% over 15 mV."""
+    return lambda vctrl: OUT + slope * (vctrl - lock) + bend * (vctrl - lock) ** 2
+
+
+def test_next_preset_first_step_on_predicted_gain():
+    curve = bent_curve()
+    start = 0.415
+    step = loop_figures.next_preset([(start, curve(start))], OUT, 4.4e9)
+    assert step == pytest.approx(start + (OUT - curve(start)) / 4.4e9, abs=1e-12)
+    assert step < start
+
+
+@pytest.mark.parametrize("slope", [4.0e9, -4.0e9])
+def test_next_preset_secant_converges_either_gain_sign(slope):
+    curve = bent_curve(slope=slope)
+    points = [(0.415, curve(0.415))]
+    for _ in range(2):
+        vctrl = loop_figures.next_preset(points, OUT, 1.1 * slope)
+        points.append((vctrl, curve(vctrl)))
+    errors = [abs(f / OUT - 1) * 1e6 for _, f in points]
+    assert errors[0] > 10000
+    assert 500 < errors[1] < 1500
+    assert errors[2] < errors[1] / 20
+
+
+def test_next_preset_keeps_prediction_on_a_reversed_secant():
+    points = [(0.400, 5.0010e9), (0.401, 5.0009e9)]
+    step = loop_figures.next_preset(points, OUT, 4.0e9)
+    assert step == pytest.approx(0.401 - 0.9e6 / 4.0e9, abs=1e-12)
+
+
+def test_next_preset_garbled_inputs_fail():
+    with pytest.raises(waveform.WaveformError):
+        loop_figures.next_preset([], OUT, 4e9)
+    for gain in (0.0, float("nan")):
+        with pytest.raises(waveform.WaveformError):
+            loop_figures.next_preset([(0.4, OUT)], OUT, gain)
+
+
+def test_fitted_frequency_known_offset():
+    edges = edge_train(OUT * (1 + 50e-6), 200, start=3e-9)
+    fitted = loop_figures.fitted_frequency(edges, edges[0], edges[-1])
+    assert fitted == pytest.approx(OUT * (1 + 50e-6), rel=1e-8)
+    slow = edge_train(OUT * (1 - 80e-6), 200)
+    assert loop_figures.fitted_frequency(slow, slow[0], slow[-1]) == pytest.approx(OUT * (1 - 80e-6), rel=1e-8)
+
+
+def test_fitted_frequency_spreads_an_end_error():
+    edges = edge_train(OUT, 200)
+    edges[-1] += 1e-12
+    ends = loop_figures.frequency_error_ppm(edges, OUT, edges[0], edges[-1])[0]
+    fitted = abs(loop_figures.fitted_frequency(edges, edges[0], edges[-1]) / OUT - 1) * 1e6
+    assert ends == pytest.approx(25.1, abs=0.2)
+    assert fitted < ends / 10
+
+
+def test_fitted_frequency_missing_or_few_edges_fail():
+    edges = edge_train(OUT, 100)
+    with pytest.raises(waveform.WaveformError):
+        loop_figures.fitted_frequency(np.delete(edges, 50), edges[0], edges[-1])
+    with pytest.raises(waveform.WaveformError):
+        loop_figures.fitted_frequency(edges[:5], edges[0], edges[-1])
+
+
+# PHASE-STEP RESPONSE
+def damped(step, tau=20e-9, period=100e-9, final=0.0, cycles=60):
+    times = 14e-9 + np.arange(cycles) / REF
+    t = times - times[0]
+    return times, final + step * np.exp(-t / tau) * np.cos(2 * np.pi * t / period)
+
+
+def dense_answer(step, tau=20e-9, period=100e-9):
+    omega = 2 * np.pi / period
+    peak_time = (np.pi - np.arctan(1 / (omega * tau))) / omega
+    peak = abs(step) * (1 + np.exp(-peak_time / tau) * abs(np.cos(omega * peak_time)))
+    t = np.linspace(0, 300e-9, 3_000_001)
+    outside = np.abs(np.exp(-t / tau) * np.cos(omega * t)) > 0.1
+    return peak, peak_time, t[np.nonzero(outside)[0][-1]]
+
+
+@pytest.mark.parametrize("step", [100e-12, -100e-12])
+def test_step_response_damped_cosine(step):
+    times, offsets = damped(step, final=-7e-12)
+    figures = loop_figures.step_response(times, offsets)
+    peak, peak_time, settle = dense_answer(step)
+    assert figures["step"] == pytest.approx(100e-12, rel=1e-3)
+    assert figures["peak"] == pytest.approx(peak, rel=0.005)
+    assert figures["peak_time"] == pytest.approx(peak_time, rel=0.02)
+    assert figures["settle_time"] == pytest.approx(settle, rel=0.02)
+
+
+def test_step_response_follows_the_loop():
+    fast = loop_figures.step_response(*damped(100e-12, tau=10e-9, period=50e-9))
+    slow = loop_figures.step_response(*damped(100e-12, tau=20e-9, period=100e-9))
+    assert slow["peak_time"] == pytest.approx(2 * fast["peak_time"], rel=0.05)
+    assert slow["settle_time"] == pytest.approx(2 * fast["settle_time"], rel=0.05)
+
+
+def test_step_response_missing_or_unsettled_fails():
+    times, offsets = damped(100e-12)
+    with pytest.raises(waveform.WaveformError):
+        loop_figures.step_response(times[:15], offsets[:15])
+    with pytest.raises(waveform.WaveformError):
+        loop_figures.step_response(times, np.zeros_like(offsets))
+    with pytest.raises(waveform.WaveformError):
+        loop_figures.step_response(times, np.where(times > 100e-9, np.nan, offsets))
+    growing = 100e-12 * np.exp((times - times[0]) / 50e-9)
+    with pytest.raises(waveform.WaveformError):
+        loop_figures.step_response(times, growing)
+
+
+def test_phase_series_pairs_and_drops_unpaired_ends():
+    ref = 14e-9 + np.arange(10) / REF
+    div = ref[:8] + np.linspace(100e-12, -30e-12, 8)
+    times, offsets = loop_figures.phase_series(ref, div)
+    assert times == pytest.approx(ref[:8])
+    assert offsets[0] == pytest.approx(100e-12)
+    assert offsets[-1] == pytest.approx(-30e-12)
+    with pytest.raises(waveform.WaveformError):
+        loop_figures.phase_series(ref, np.delete(div, 4))
+    with pytest.raises(waveform.WaveformError):
+        loop_figures.phase_series(ref, [])
+
+
+TRANSISTOR = {"peak": 115e-12, "peak_time": 50e-9, "settle_time": 80e-9}
+
+
+@pytest.mark.parametrize("model, name, error", [
+    ({"peak": 126.5e-12, "peak_time": 53e-9, "settle_time": 84e-9}, "peak", 10.0),
+    ({"peak": 103.5e-12, "peak_time": 47e-9, "settle_time": 84e-9}, "peak", 10.0),
+    ({"peak": 118e-12, "peak_time": 40e-9, "settle_time": 84e-9}, "peak_time", 20.0),
+    ({"peak": 118e-12, "peak_time": 52e-9, "settle_time": 120e-9}, "settle_time", 50.0),
+    ({"peak": 118e-12, "peak_time": 52e-9, "settle_time": 64e-9}, "settle_time", 20.0),
+])
+def test_step_comparison_worst_either_way(model, name, error):
+    worst = loop_figures.step_comparison(TRANSISTOR, model)
+    assert worst[0] == name
+    assert worst[1] == pytest.approx(error)
+
+
+def test_step_comparison_missing_figure_fails():
+    with pytest.raises(waveform.WaveformError):
+        loop_figures.step_comparison(TRANSISTOR, {"peak": 1e-10, "peak_time": 5e-8})
+    with pytest.raises(waveform.WaveformError):
+        loop_figures.step_comparison(dict(TRANSISTOR, peak_time=0.0), TRANSISTOR)
+
+
+def test_step_figures_against_a_slower_model():
+    times, offsets = damped(100e-12)
+    model_times, model_offsets = damped(100e-12, tau=24e-9, period=120e-9, cycles=70)
+    figures = loop_figures.step_figures((times, offsets), (model_times - times[0], model_offsets), REF)
+    _, peak_time, settle = dense_answer(100e-12)
+    assert figures["step_peak_time_ns"] == pytest.approx(peak_time * 1e9, rel=0.02)
+    assert figures["model_step_peak_time_ns"] == pytest.approx(1.2 * peak_time * 1e9, rel=0.02)
+    assert figures["model_error_pct"] == pytest.approx(20.0, abs=1.0)
+
+
+def test_step_figures_short_or_slipping_model_fails():
+    times, offsets = damped(100e-12)
+    with pytest.raises(waveform.WaveformError):
+        loop_figures.step_figures((times, offsets), (times[:40], offsets[:40]), REF)
+    slipped = offsets.copy()
+    slipped[30] = -3e-9
+    with pytest.raises(waveform.WaveformError):
+        loop_figures.step_figures((times, offsets), (times, slipped), REF)

@@ -61,3 +61,12 @@ def test_bad_input_raises(args):
 def test_no_crossing_raises():
     with pytest.raises(ValueError):
         loop_fit.margins(2.5e9, 20, 1e-15, **FIRST_SET)
+
+
+def test_loop_delay_costs_its_phase():
+    crossover, margin = loop_fit.margins(2.5e9, 20, 50e-6, **FIRST_SET)
+    delayed, late = loop_fit.margins(2.5e9, 20, 50e-6, **FIRST_SET, delay=1e-9)
+    assert delayed == pytest.approx(crossover)
+    assert margin - late == pytest.approx(360 * crossover * 1e-9)
+    with pytest.raises(ValueError):
+        loop_fit.margins(2.5e9, 20, 50e-6, **FIRST_SET, delay=-1e-9)

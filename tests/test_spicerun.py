@@ -30,3 +30,31 @@ def test_failed_operating_point_voids_the_run():
 def test_stepping_warning_before_a_found_operating_point_passes():
     log = "Warning: Dynamic gmin stepping failed\nNote: Starting source stepping\nNote: Source stepping completed\n"
     spicerun.check_log(log)
+
+
+def test_header_overrides_process_supply_temperature_and_passives():
+    header = spicerun.header_text("ss", {"temp": -40, "rscale": 0.8, "cscale": 0.9})
+    assert "7nm_SS.pm" in header
+    assert ".temp -40\n" in header and ".temp 125" not in header
+    assert ".param rscale=0.8\n" in header and ".param rscale=1.2" not in header
+    assert ".param cscale=0.9\n" in header
+    assert spicerun.supply_voltage(header) == pytest.approx(0.665)
+
+    header = spicerun.header_text("tt", {"process": "ff", "vdd": 0.665, "temp": 125})
+    assert "7nm_FF.pm" in header and "7nm_TT.pm" not in header
+    assert ".temp 125\n" in header
+    assert header.count(".param vdd=") == 1
+    assert spicerun.supply_voltage(header) == pytest.approx(0.665)
+
+
+def test_header_without_overrides_keeps_the_corner():
+    header = spicerun.header_text("ff")
+    assert "7nm_FF.pm" in header and ".temp -40\n" in header and ".param rscale=0.8\n" in header
+    assert spicerun.supply_voltage(header) == pytest.approx(0.735)
+
+
+def test_header_of_an_unknown_process_fails():
+    with pytest.raises(spicerun.SpiceError):
+        spicerun.header_text("tt", {"process": "nokit"})
+    with pytest.raises(KeyError):
+        spicerun.header_text("nokit")

@@ -1,0 +1,288 @@
+import argparse
+import json
+import math
+import pathlib
+import re
+import sys
+
+import numpy as np
+
+BAND_COUNT = 32
+PUMP_POINTS = 15
+NOMINAL_CODE = 16
+REF_HZ = 250e6
+WINDOW_MARGIN = 0.20
+COMPLIANCE_SHARE = 0.10
+HOLD_BAND = 1e-3  # settling band of the filter bench
+GRID_TOLERANCE = 1e-6
+SWEEP_REACH = 0.011  # the pump's 10 mV sweep may stop one step short of a rail
+
+RING_TABLE = "ring_table.json"
+PUMP_TABLE = "pump_table.json"
+FIGURES = "figures.json"
+PARAMS = "model.params"
+
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
+
+
+class ParamsError(ValueError):
+    pass
+
+
+def finite(value, name):
+    try:
+        value = float(value)
+    except (TypeError, ValueError):
+        raise ParamsError(f"{name} is not a number: {value!r}") from None
+    if not math.isfinite(value):
+        raise ParamsError(f"{name} is not finite")
+    return value
+
+
+# RING TABLE
+def ring_grid(vdd):
+    return [0.0, WINDOW_MARGIN, vdd / 3, vdd / 2, 2 * vdd / 3, vdd - WINDOW_MARGIN, vdd]
+
+
+def write_ring_table(path, vdd, bands, vctrls, table_ghz):
+    table = np.asarray(table_ghz, dtype=float)
+    record = {"vdd_v": float(vdd), "bands": [int(band) for band in bands],
+              "vctrl_v": [float(v) for v in vctrls], "freq_ghz": table.tolist()}
+    check_ring(record)
+    pathlib.Path(path).write_text(json.dumps(record, indent=1) + "\n")
+
+
+def check_ring(record):
+    """Ring table with every band once and every point positive, on the model's grid."""
+    try:
+        vdd = finite(record["vdd_v"], "ring table vdd_v")
+        bands = [int(band) for band in record["bands"]]
+        vctrls = np.asarray(record["vctrl_v"], dtype=float)
+        table = np.asarray(record["freq_ghz"], dtype=float)
+    except (KeyError, TypeError, ValueError) as err:
+        raise ParamsError(f"ring table garbled: {err}") from None
+    if sorted(bands) != list(range(BAND_COUNT)):
+        raise ParamsError(f"ring table holds bands {bands}, not 0..{BAND_COUNT - 1} once each")
+    grid = ring_grid(vdd)
+    if vctrls.shape != (len(grid),) or np.max(np.abs(vctrls - grid)) > GRID_TOLERANCE:
+        raise ParamsError(f"ring table vctrl {vctrls.tolist()} is not the grid {grid}")
+    if table.shape != (BAND_COUNT, len(grid)):
+        raise ParamsError(f"ring table of shape {table.shape}, not {(BAND_COUNT, len(grid))}")
+    if not np.all(np.isfinite(table)) or np.any(table <= 0):
+        raise ParamsError("ring table holds a missing or non-positive frequency")
+    order = np.argsort(bands)
+    return vdd, grid, table[order] * 1e9
+
+
+def read_json(path):
+    path = pathlib.Path(path)
+    if not path.exists():
+        raise ParamsError(f"{path}: missing")
+    try:
+        return json.loads(path.read_text())
+    except json.JSONDecodeError as err:
+        raise ParamsError(f"{path}: garbled ({err})") from None
+
+
+# PUMP TABLE
+def compliance_range(vctrl, up, dn, vdd, share=COMPLIANCE_SHARE):
+    """Lowest and highest vctrl around vdd/2 at which both currents stay within share of their
+    vdd/2 values, interpolated between sweep points."""
+    vctrl, up, dn = pump_arrays(vctrl, up, dn)
+    error = np.zeros(vctrl.size)
+    for current in (up, dn):
+        middle = np.interp(vdd / 2, vctrl, current)
+        if middle <= 0:
+            raise ParamsError("pump current at vdd/2 is not positive")
+        error = np.maximum(error, np.abs(current / middle - 1.0))
+    inside = error <= share
+    centre = int(np.argmin(np.abs(vctrl - vdd / 2)))
+    if not inside[centre]:
+        raise ParamsError("pump current is out of compliance at vdd/2")
+
+    def edge(step):
+        k = centre
+        while 0 <= k + step < vctrl.size and inside[k + step]:
+            k += step
+        if not 0 <= k + step < vctrl.size:
+            return float(vctrl[k])
+        out = k + step
+        share_of_step = (share - error[k]) / (error[out] - error[k])
+        return float(vctrl[k] + share_of_step * (vctrl[out] - vctrl[k]))
+
+    return edge(-1), edge(1)
+
+
+def pump_arrays(vctrl, up, dn):
+    try:
+        vctrl, up, dn = (np.asarray(x, dtype=float) for x in (vctrl, up, dn))
+    except (TypeError, ValueError) as err:
+        raise ParamsError(f"pump table garbled: {err}") from None
+    if vctrl.ndim != 1 or vctrl.size < 3 or not vctrl.shape == up.shape == dn.shape:
+        raise ParamsError("pump vctrl, up and down currents differ in shape")
+    if not (np.all(np.isfinite(vctrl)) and np.all(np.isfinite(up)) and np.all(np.isfinite(dn))):
+        raise ParamsError("pump table holds a value that is not finite")
+    if np.any(np.diff(vctrl) <= 0):
+        raise ParamsError("pump sweep is not an increasing vctrl")
+    return vctrl, up, dn
+
+
+def write_pump_table(path, vdd, vctrl, up, dn):
+    """Nominal pump sweep with its compliance range; returns the range."""
+    low, high = compliance_range(vctrl, up, dn, vdd)
+    record = {"vdd_v": float(vdd), "vctrl_v": [float(v) for v in vctrl], "up_a": [float(i) for i in up],
+              "dn_a": [float(i) for i in dn], "compliance_v": [low, high]}
+    pathlib.Path(path).write_text(json.dumps(record, indent=1) + "\n")
+    return low, high
+
+
+def check_pump(record, vdd):
+    """Pump currents resampled on the model's grid, and the compliance range."""
+    try:
+        vctrl, up, dn = pump_arrays(record["vctrl_v"], record["up_a"], record["dn_a"])
+        low, high = (finite(v, "pump compliance") for v in record["compliance_v"])
+    except (KeyError, TypeError) as err:
+        raise ParamsError(f"pump table garbled: {err}") from None
+    if vctrl[0] > SWEEP_REACH or vctrl[-1] < vdd - SWEEP_REACH:
+        raise ParamsError(f"pump sweep {vctrl[0]:.3f} to {vctrl[-1]:.3f} V does not reach both rails")
+    # Both currents fall to zero at their rail and may cross it by solver noise, so only the
+    # value at vdd/2 is held to a sign.
+    if np.interp(vdd / 2, vctrl, up) <= 0 or np.interp(vdd / 2, vctrl, dn) <= 0:
+        raise ParamsError("pump current at vdd/2 is not positive")
+    if not vctrl[0] <= low < vdd / 2 < high <= vctrl[-1]:
+        raise ParamsError(f"pump compliance {low:.3f} to {high:.3f} V does not hold vdd/2")
+    grid = np.linspace(0.0, vdd, PUMP_POINTS)
+    return grid, np.interp(grid, vctrl, up), np.interp(grid, vctrl, dn), (low, high)
+
+
+# FILTER
+def spice_value(text):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumkgt])?", text.strip(), re.I)
+    if not match:
+        raise ParamsError(f"value {text!r} is not a SPICE number")
+    return float(match.group(1)) * SUFFIXES.get((match.group(2) or "").lower(), 1.0)
+
+
+def header_param(header, name):
+    """A .param value of the corner header; a line may set several."""
+    found = []
+    for line in header.splitlines():
+        if line.strip().lower().startswith(".param"):
+            found += re.findall(rf"\b{name}\s*=\s*([-+0-9.eE]+)", line, re.I)
+    if len(found) != 1:
+        raise ParamsError(f"corner header sets {name} {len(found)} times, not once")
+    return finite(found[0], name)
+
+
+def filter_values(netlist, header):
+    """R1, C1 and C2 of loop_filter at the corner: netlist value times rscale or cscale."""
+    body = re.search(r"^\s*\.subckt\s+loop_filter\b(.*?)^\s*\.ends\b", netlist, re.I | re.M | re.S)
+    if not body:
+        raise ParamsError("netlist holds no loop_filter")
+    scales = {name: header_param(header, name) for name in ("rscale", "cscale")}
+    values = {}
+    for element, scale in (("R1", "rscale"), ("C1", "cscale"), ("C2", "cscale")):
+        pattern = rf"^\s*{element}\s+\S+\s+\S+\s+\{{\s*(\S+?)\s*\*\s*{scale}\s*\}}"
+        match = re.findall(pattern, body.group(1), re.I | re.M)
+        if len(match) != 1:
+            raise ParamsError(f"loop_filter has no single {element} scaled by {scale}")
+        values[element] = spice_value(match[0]) * scales[scale]
+    return values["R1"], values["C1"], values["C2"]
+
+
+# PARAMETER TEXT
+def figure(figures, name, scale=1.0):
+    if name not in figures:
+        raise ParamsError(f"block figures hold no {name}")
+    return finite(figures[name], name) * scale
+
+
+def params_text(figures, ring, pump, filter_rc, comments=(), ring_scale=1.0):
+    """Parameter file text of the model from the block figures, the two tables and the filter.
+    ring_scale multiplies every ring frequency, for a case that no band can hold."""
+    vdd, grid, ring_hz = check_ring(ring)
+    ring_hz = ring_hz * finite(ring_scale, "ring scale")
+    pump_grid, up, dn, compliance = check_pump(pump, vdd)
+    if abs(finite(pump["vdd_v"], "pump table vdd_v") - vdd) > GRID_TOLERANCE:
+        raise ParamsError("ring and pump tables were taken at different supplies")
+    r, c1, c2 = (finite(v, name) for v, name in zip(filter_rc, ("filter R", "filter C1", "filter C2")))
+    first = (figure(figures, "first_edge_min_cycles"), figure(figures, "first_edge_max_cycles"))
+    if first[0] > first[1]:
+        raise ParamsError("first divider edge range runs backwards")
+
+    # The hold pulls vctrl to the tap along an exponential, so the bench's time to the 1 mV band
+    # from its largest step, vdd/2 from zero, gives the time constant as t / ln(step / band).
+    hold_tau = figure(figures, "hold_settle_ns", 1e-9) / math.log(vdd / 2 / HOLD_BAND)
+
+    lines = [("vdd_v", [vdd]), ("ref_hz", [REF_HZ]), ("ring_vctrl_v", grid)]
+    lines += [(f"ring_hz_{band}", ring_hz[band]) for band in range(BAND_COUNT)]
+    lines += [
+        ("pump_vctrl_v", pump_grid), ("pump_up_a", up), ("pump_dn_a", dn),
+        ("pump_nominal_code", [NOMINAL_CODE]),
+        ("pump_code0_a", [figure(figures, "icp_code0_ua", 1e-6)]),
+        ("pump_code31_a", [figure(figures, "icp_code31_ua", 1e-6)]),
+        ("pump_leak_a", [figure(figures, "pump_leak_na", 1e-9)]),
+        ("pump_compliance_v", compliance),
+        ("pfd_up_delay_s", [figure(figures, "pfd_up_delay_ps", 1e-12)]),
+        ("pfd_dn_delay_s", [figure(figures, "pfd_dn_delay_ps", 1e-12)]),
+        ("pfd_reset_s", [figure(figures, "pfd_reset_ps", 1e-12)]),
+        ("filter_r_ohm", [r]), ("filter_c1_f", [c1]), ("filter_c2_f", [c2]),
+        ("hold_tau_s", [hold_tau]),
+        ("vset_v", [figure(figures, name) for name in ("vset_low_v", "vset_mid_v", "vset_high_v")]),
+        ("divider_first_cycles", first),
+        ("buffer_delay_s", [figure(figures, "buffer_delay_ps", 1e-12)]),
+    ]
+    text = [f"# {comment}" for comment in comments]
+    text += [f"{key} " + " ".join(f"{float(v):.9g}" for v in values) for key, values in lines]
+    return "\n".join(text) + "\n"
+
+
+def read_params(text):
+    """Key to values of a parameter text, for the scripts that read the model's own inputs."""
+    params = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        key, *values = line.split()
+        if key in params:
+            raise ParamsError(f"line {number}: {key} repeated")
+        params[key] = [finite(v, f"{key} on line {number}") for v in values]
+        if not values:
+            raise ParamsError(f"line {number}: {key} has no value")
+    return params
+
+
+# RUN FOLDER
+def folder_text(base, comments=(), ring_scale=1.0):
+    """Parameter text from a finished blocks run: its figures, tables, header and netlist."""
+    base = pathlib.Path(base)
+    for name in ("header.spice", "cells.spice"):
+        if not (base / name).exists():
+            raise ParamsError(f"{base / name}: missing")
+    figures = read_json(base / FIGURES)
+    ring = read_json(base / "bench_ring" / RING_TABLE)
+    pump = read_json(base / "bench_pump" / PUMP_TABLE)
+    filter_rc = filter_values((base / "cells.spice").read_text(), (base / "header.spice").read_text())
+    return params_text(figures, ring, pump, filter_rc, comments, ring_scale)
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(description="model parameter file from a finished blocks run")
+    parser.add_argument("folder", help="run folder of bench blocks")
+    parser.add_argument("--out", help="file to write, default model.params in the folder")
+    parser.add_argument("--comment", action="append", default=[], help="comment line at the top")
+    parser.add_argument("--ring-scale", type=float, default=1.0, help="factor on every ring frequency")
+    args = parser.parse_args(argv)
+    out = pathlib.Path(args.out or pathlib.Path(args.folder) / PARAMS)
+    try:
+        text = folder_text(args.folder, args.comment, args.ring_scale)
+    except ParamsError as err:
+        print(f"model_params: {err}", file=sys.stderr)
+        return 1
+    out.write_text(text)
+    print(f"wrote {out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

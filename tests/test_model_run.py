@@ -1,0 +1,148 @@
+import pathlib
+
+import pytest
+
+import loop_fit
+import model_run
+from model_run import ModelError
+
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
+OUTPUT = (CASES / "model_sweep.out").read_text()
+LOOP = {"filter_r_ohm": [10.6e3], "filter_c1_f": [6.9e-12], "filter_c2_f": [0.34e-12], "ref_hz": [250e6],
+        "pfd_up_delay_s": [30e-12], "pfd_dn_delay_s": [50e-12]}
+FILTER = {"r": 10.6e3, "c1": 6.9e-12, "c2": 0.34e-12}
+
+
+def figures(text):
+    cases, failures = model_run.parse_output(text)
+    return model_run.sweep_figures(cases, failures, LOOP)
+
+
+def case_lines(text):
+    return [line for line in text.splitlines() if line.startswith("case ")]
+
+
+def reordered(text):
+    lines = text.splitlines()
+    cases = case_lines(text)
+    return "\n".join(cases[::-1] + [line for line in lines if line not in cases]) + "\n"
+
+
+# KNOWN ANSWER
+def test_sweep_known_answer():
+    result = figures(OUTPUT)
+    # Every held case but two has kvco / N = 125 MHz/V, which puts the crossover at 10 MHz;
+    # the 40 ps mean PFD delay costs 0.144 degrees there.
+    fast, fast_margin = loop_fit.margins(2 * 1.25e8 * 20, 20, 50e-6, **FILTER, delay=40e-12)
+    slow, slow_margin = loop_fit.margins(0.5 * 1.25e8 * 10, 10, 50e-6, **FILTER, delay=40e-12)
+    assert 0.4 < slow / 10e6 < 0.75 and 1.3 < fast / 10e6 < 2.0
+    assert result["bw_min_mhz"] == pytest.approx(slow / 1e6)
+    assert result["bw_max_mhz"] == pytest.approx(fast / 1e6)
+    assert result["pm_min_deg"] == pytest.approx(min(slow_margin, fast_margin))
+    assert result["settle_us"] == pytest.approx(1.9)
+    assert result["model_assertions"] == 2
+    assert result["model_cases"] == 44
+    assert result["model_band_ch3"] == 17 and result["model_icp_ch3"] == 16
+    assert result["model_band_ch10"] == 10
+
+
+def test_nominal_case_crosses_at_10_mhz():
+    cases, _ = model_run.parse_output(OUTPUT)
+    cold = next(case for case in cases if case["kind"] == "cold" and case["channel"] == 10)
+    crossover, margin = model_run.case_margins(cold, model_run.loop_values(LOOP))
+    assert crossover == pytest.approx(10e6, rel=0.02)
+    assert margin == pytest.approx(58.2 - 0.144, abs=0.5)
+
+
+def test_failed_neighbour_is_left_out():
+    # The failed neighbour of channel 5 has ten times the gain; held, it would be the widest.
+    held = OUTPUT.replace("channel=5 band=16 icp=15 cal_fail=1", "channel=5 band=16 icp=15 cal_fail=0")
+    assert figures(held)["bw_max_mhz"] > 2 * figures(OUTPUT)["bw_max_mhz"]
+
+
+# WORSTS IN BOTH ORDERS
+def test_worsts_do_not_depend_on_order():
+    forward, backward = figures(OUTPUT), figures(reordered(OUTPUT))
+    for key in ("bw_min_mhz", "bw_max_mhz", "pm_min_deg", "settle_us"):
+        assert backward[key] == pytest.approx(forward[key])
+
+
+@pytest.mark.parametrize("kind, channel", [("cold", 0), ("from0", 10), ("from10", 5)])
+def test_settling_worst_either_end(kind, channel):
+    old = f"case kind={kind} channel={channel} "
+    line = next(line for line in case_lines(OUTPUT) if line.startswith(old))
+    slow = OUTPUT.replace(line, line.replace("settle_s=1.2e-06", "settle_s=1.95e-06"))
+    assert figures(slow)["settle_us"] == pytest.approx(1.95)
+    assert figures(reordered(slow))["settle_us"] == pytest.approx(1.95)
+
+
+def test_neighbour_settling_does_not_count():
+    line = next(line for line in case_lines(OUTPUT) if line.startswith("case kind=neighbour channel=2 "))
+    slow = OUTPUT.replace(line, line.replace("settle_s=1.2e-06", "settle_s=3e-06"))
+    assert figures(slow)["settle_us"] == pytest.approx(1.9)
+
+
+# GARBLED OR MISSING LINES
+@pytest.mark.parametrize("old, new", [
+    ("channel=4 band=16 icp=16", "channel=4 band=sixteen icp=16"),
+    ("channel=4 band=16 icp=16", "channel=4 band=16 icp=16 extra=1"),
+    ("channel=4 band=16 icp=16", "channel=4 icp=16"),
+    ("channel=4 band=16 icp=16", "channel=4 band=40 icp=16"),
+    ("kind=from0 channel=6", "kind=from5 channel=6"),
+    ("settle_s=1.9e-06", "settle_s=nan"),
+    ("assertion_failures = 2", "assertion_failures = two"),
+    ("cases = 44", "cases = 45"),
+])
+def test_garbled_line_fails(old, new):
+    assert old in OUTPUT
+    with pytest.raises(ModelError):
+        figures(OUTPUT.replace(old, new, 1))
+
+
+@pytest.mark.parametrize("line", ["assertion_failures = 2", "cases = 44"])
+def test_missing_summary_fails(line):
+    with pytest.raises(ModelError):
+        figures(OUTPUT.replace(line + "\n", ""))
+
+
+def test_missing_case_fails():
+    line = next(line for line in case_lines(OUTPUT) if line.startswith("case kind=neighbour channel=8 "))
+    with pytest.raises(ModelError, match="neighbour 8"):
+        figures(OUTPUT.replace(line + "\n", "").replace("cases = 44", "cases = 43"))
+
+
+def test_failed_calibration_fails():
+    line = next(line for line in case_lines(OUTPUT) if line.startswith("case kind=from10 channel=9 "))
+    with pytest.raises(ModelError, match="from10 channel 9"):
+        figures(OUTPUT.replace(line, line.replace("cal_fail=0", "cal_fail=1")))
+
+
+def test_fatal_line_fails():
+    with pytest.raises(ModelError, match="stopped"):
+        figures(OUTPUT + "FATAL: model/analog_params.sv:80: key vset_v has 2 values\n")
+
+
+def test_missing_filter_value_fails():
+    cases, failures = model_run.parse_output(OUTPUT)
+    with pytest.raises(ModelError, match="filter_c2_f"):
+        model_run.sweep_figures(cases, failures, {k: v for k, v in LOOP.items() if k != "filter_c2_f"})
+
+
+# STEP FILE
+def test_step_file(tmp_path):
+    path = tmp_path / "step.txt"
+    path.write_text("0 1.0e-10\n4.0e-09 8.25e-11\n")
+    assert model_run.read_step(path) == ([0.0, 4e-9], [1e-10, 8.25e-11])
+    path.write_text("0 1.0e-10\n4.0e-09 x\n")
+    with pytest.raises(ModelError):
+        model_run.read_step(path)
+    with pytest.raises(ModelError):
+        model_run.read_step(tmp_path / "none.txt")
+
+
+def test_first_cold_case_gives_the_codes():
+    line = next(line for line in case_lines(OUTPUT) if line.startswith("case kind=cold channel=3 "))
+    other = line.replace("band=17 icp=16", "band=18 icp=12")
+    both = OUTPUT.replace(line, line + "\n" + other).replace("cases = 44", "cases = 45")
+    assert figures(both)["model_band_ch3"] == 17
+    assert figures(both)["model_icp_ch3"] == 16

@@ -1,0 +1,15 @@
+# Loop run closed with the pump current still rising
+
+The loop deck starts every node at zero but the two filter nodes, and the bias generator's reference divider (50 kOhm Thevenin, 0.2 pF) charges with a time constant of 7 to 13 ns over the corners. The pump current follows vref, since Iref is vref over Rref. In a 12 ns run at ff (schematic, preset 0.403 V), the node on Rref stood at 0.25 V when the divider was released at 10 ns, 70% of its settled 0.365 V, and it was still at 76% at 12 ns. The loop thus closed with 70% of its pump current and a crossover that rose through the first tens of ns of the phase-step response.
+
+The product closes the loop long after the bias is up. The sequencer waits 12 reference cycles after bias_en before ring_en, and the calibration takes about 260 more.
+
+The deck now presets vref to vdd/2, its settled value to within 0.5%. The node on Rref then reached its settled value at release to within these shares:
+
+| Corner | Without the preset | With the preset |
+|---|---|---|
+| ff | 70% | 99.8% |
+| tt | not run | 92% |
+| ss | not run | 66%, 80% at 16 ns |
+
+At ss the reference loop itself is slow. Its start-up branch lets go near 7 ns, and pbias, which carries the 0.5 pF compensation capacitor, then settles over tens of ns. The ss lock run still closes with the pump current rising. Presetting pbias as well needs its settled value at each corner, which the deck does not have.
