@@ -11,8 +11,8 @@ Pins
 ----
 
 The analog core is ``pll_core`` in ``circuits/pll_core.sp``. The control pins are driven
-by the control logic at the reference rate, which is not built yet, so the loop bench
-drives them as static levels through 1 kΩ.
+by the control logic at the reference rate. The transistor loop bench has no logic acting
+during its run, so it drives them as static levels through 1 kΩ.
 
 .. list-table::
    :header-rows: 1
@@ -211,15 +211,90 @@ that the README names (commit 9e36f6c, schematic), and ``doc/figures.md`` lists 
    * - PFD reset pulse
      - 48 ps at tt, 66 ps at ss, 36 ps at ff, with no dead zone
 
-The closed-loop run in bench ``loop`` picks the band whose middle-tap frequency lies nearest
-5.0 GHz and the vctrl that gives 5.0 GHz on that band's curve, from short ring runs. It then
-runs the whole core free with the pump off to correct the preset, because the ring bench
-loads the ring with the buffer's input stage alone, and runs it free once more at the
-corrected preset to find the first divider edge after release. The pump code is set for a
-10 MHz crossover from the measured ring gain. The run starts from a supply ramp with the two
-filter nodes preset, releases the divider at 10 ns with the first reference edge 100 ps
-ahead of the first divider edge, and lasts 250 ns. The lock figures are taken over
-the last 20 reference cycles.
+The closed-loop run in bench ``loop`` takes its band, pump code and vctrl preset from a
+calibration of channel 10 that pll_ctrl runs in the model at the same corner. Bench loop
+first measures what the model needs: every band over the seven-point vctrl grid, the PFD,
+the nominal pump, the taps and hold, the divider's first edge and the buffer's delay. It
+then runs the whole core free with the pump enabled and no reference, up to four times,
+each at the preset that the runs before it predict, until the output lies within 20 ppm
+of 5.0 GHz, because the ring bench loads the ring with the buffer's input stage alone. The
+last free run also gives the first divider edge after release. The lock run starts from a
+supply ramp with the two filter nodes and the bias divider preset, releases the divider
+at 10 ns with the first reference edge 100 ps ahead of the first divider edge, and lasts
+250 ns. The lock figures are taken over the last 20 reference cycles, and
+``settle_margin_ns`` is the time from the phase error's last exit from 10% of its step to
+the end of the run.
+
+Real-number model
+-----------------
+
+The model (``model/``) is SystemVerilog with real numbers around the same ``pll_ctrl``.
+Each block is a module of its own and follows its equation.
+
+- The ring's frequency comes from the band-by-vctrl table through a monotone cubic, and
+  its phase is integrated edge by edge.
+- The divider counts ring edges. Under cal the calibration counter counts fvco/2, and after
+  div_rst the first divider edge comes at a measured number of ring cycles.
+- The PFD has its measured delays and reset pulse.
+- The pump's UP and DN currents follow the measured sweep over vctrl from 0 to vdd, scaled
+  by the code.
+- The filter's R, C1 and C2 are solved exactly between events, and the hold switches pull
+  both nodes to the tap with the measured time constant.
+
+Every parameter is measured at the corner by the bench that runs the model, written into
+its run folder by ``scripts/model_params.py``, and read at start. A missing, repeated or
+garbled parameter stops the model with its name. Immediate assertions flag vctrl outside
+the pump's compliance while the loop is closed, an unknown logic output after reset, a
+calibration count outside the counter's range, and a write on a channel that calibrates
+but does not settle within 2 µs.
+
+Bench ``blocks`` runs the model's channel sweep at each corner: every channel from a cold
+start, from channel 0 and from channel 10, each at both ends of the divider's measured
+first-edge spread, and a forced calibration on the other neighbour band of every channel.
+That is 77 calibrations, which took 156 s of CPU in Icarus at tt and at ss. The crossover
+and phase margin of every chosen and neighbour band come from the linear loop equations
+with the model's local ring gain at its lock point, its pump current, the corner's filter
+values, and the sampling lag ωc·T/2 with the PFD's delay.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - Limit
+   * - Least crossover (bw_min_mhz)
+     - 9.30
+     - 10.94
+     - ≥ 7
+   * - Largest crossover (bw_max_mhz)
+     - 10.10
+     - 12.22
+     - ≤ 14
+   * - Least phase margin (pm_min_deg)
+     - 58.0
+     - 53.9
+     - ≥ 50
+   * - Worst settling to 100 ppm (settle_us)
+     - 1.55
+     - 1.64
+     - ≤ 2
+   * - Model assertions
+     - 0
+     - 0
+     -
+
+These figures are from ``measure.py blocks`` runs at tt and ss on commit 516429a with the
+working tree that became ae3499d. The README's table gives every corner from the CI run.
+The locked flag follows settling by about 0.7 µs, because it needs 8 clean windows.
+
+The logic bench (``benches/pll_ctrl_tb.sv``) closes pll_ctrl's loops around the model at
+the typical corner's parameters, from ``tests/cases/model_tt.params``. It took 50 s of CPU
+in Icarus. The reset test (``benches/pll_ctrl_reset_tb.sv``) counts unknown output bits
+after reset and after a reset during a calibration.
+
+The model's phase step does not yet agree with the transistors within 20% (row
+``model_agreement``). The design note on the model's phase step gives the figures and the three attempts.
 
 Run time of the transistor loop
 -------------------------------
@@ -248,16 +323,13 @@ for the specification's two-run scheme, so each corner keeps the whole transisto
      - 22.0 s
      - 18.3 min
 
-In the CI run that made the README's table, the 250 ns lock runs took 18.4 minutes at tt
-and 17.7 minutes at ss on a 4 ps limit, with the other corners and benches running beside
-them. At ff a free-running run stalled at 4 ps, so that corner ran at 2 ps and its lock run
-took 31.5 minutes, just over the 30 minutes after which the specification's two runs would
-serve. That corner stands in the pending list.
-
-The step limit is 4 ps, 50 steps a cycle at 5.0 GHz, and ngspice takes shorter steps at the
-edges as it needs. A deck that aborts on a timestep at 4 ps is run again at 2 ps, which
-doubles its steps, and bench loop prints the limit that served as step_limit_ps. The whole core holds 845 transistors, of which the divider and the
-calibration counter take 430.
+The step limit is 4 ps at every corner, 50 steps a cycle at 5.0 GHz, and ngspice takes
+shorter steps at the edges as it needs. A timestep abort fails the run. Trap once stalled
+at ff on the buffer's first output edges, so the deck sets a charge tolerance of 1 fC and
+xmu = 0.49, as the design note on that stall gives. Lock runs of the whole deck at 4 ps
+took 63,270 steps at tt and 64,703 at ff, on this machine with up to three other
+simulations running. The whole core holds 845 transistors, of which the divider and the calibration
+counter take 430.
 
 Results
 -------
@@ -275,8 +347,114 @@ five bands of the ring bench.
 
 Power at 5.0 GHz is the whole core's supply current over the last 20 reference cycles of
 the locked transistor run. It is far under the plan's budget because the ring draws
-0.18 mW, and the jitter estimate may call for a stronger ring. The control logic's power is
-not included, since the logic is not built yet. The reference is taken as noiseless.
+0.18 mW, and the jitter estimate may call for a stronger ring. The control logic's power
+comes from its OpenROAD flow, which has not been run yet, so it is not included. The
+reference is taken as noiseless.
+
+Crossings of the ranges
+-----------------------
+
+Each block's bench was run once at the four crossings that the specification's ranges
+allow, outside CI, by ``make crossings`` (``scripts/crossings.py``) on the circuits and
+block benches of commit ae3499d. The run took 50 minutes on 3 cores (145 CPU minutes).
+Every bench ran, and no figure missed a row of ``signoff/pll.limits.toml`` or
+``signoff/pll.toml``. The pump was repaired before this run, because the landed pump lost
+its replica range at slow and cold (compliance 23% and a static phase error of 36 ps).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss, 0.665 V, -40 °C
+     - ff, 0.665 V, 125 °C
+     - ss, fast passives
+     - ff, slow passives
+   * - f_low_ghz (≤ 2.5)
+     - 0.80
+     - 1.48
+     - 0.82
+     - 1.78
+   * - f_high_ghz (≥ 5.0)
+     - 7.16
+     - 9.80
+     - 6.78
+     - 12.21
+   * - overlap_pct (≥ 10)
+     - 70.2
+     - 69.5
+     - 79.1
+     - 48.3
+   * - gain_linearity_pct (plan 10)
+     - 13.0
+     - 9.1
+     - 196
+     - 41.0
+   * - kvco_5g_ghz_per_v
+     - 6.50
+     - 4.49
+     - 9.39
+     - 2.74
+   * - spe_ps (≤ 40)
+     - 4.8
+     - 3.0
+     - 3.9
+     - 3.2
+   * - spe_other_temp_ps (≤ 40)
+     - 3.7
+     - 4.2
+     - 5.6
+     - 2.7
+   * - compliance_pct
+     - 0.54
+     - 2.21
+     - 1.92
+     - 0.46
+   * - icp_mismatch_seed_pct
+     - 8.0
+     - 6.0
+     - 5.6
+     - 8.4
+   * - duty_out_deviation_pct (≤ 5)
+     - 1.26
+     - 0.57
+     - 1.68
+     - 0.15
+   * - duty_div_deviation_pct (≤ 5)
+     - 0.24
+     - 0.17
+     - 0.07
+     - 0.19
+   * - div19 cycles (= 19), div_ok_max
+     - 19, 1
+     - 19, 1
+     - 19, 1
+     - 19, 1
+   * - first divider edge, ring cycles at N = 20
+     - 18.37 to 20.04
+     - 18.30 to 19.97
+     - 18.41 to 20.07
+     - 18.24 to 19.90
+   * - hold_settle_ns
+     - 49.2
+     - 27.9
+     - 30.8
+     - 46.3
+   * - ring_startup
+     - 1
+     - 1
+     - 1
+     - 1
+
+"Fast passives" is rscale 0.8 and cscale 0.9 at the ss corner's supply and temperature,
+and "slow passives" is rscale 1.2 and cscale 1.1 at the ff corner's. The ring's tuning
+curve changes shape across the passive crossings, because its equalizers sit behind ideal
+resistors that spread against the transistors. With fast passives band 0 peaks at
+7.04 GHz near 0.54 V and falls 14% towards vdd, and the local gain near 5 GHz is 9.4 GHz/V.
+With slow passives the gain there is 2.7 GHz/V. The gain trim reads the chord between the
+outer taps, so such a curve moves the bandwidth. These crossings stand in
+``signoff/pending`` as ``ring-curve-crossings``, and the ring was not resized. The buffer's
+duty cycle is measured up to 10.3 GHz, below the ring's top band at ff (13.7 GHz) and with
+slow passives (12.2 GHz).
 
 Known misses
 ------------
@@ -287,8 +465,10 @@ These are misses of the plan's own budgets, not of the specification's rows. Eac
 - The ring's local gain departs from the chord between the outer taps by 11.5% at tt,
   11.0% at ss and 18.7% at ff near the middle tap, against 10%.
 - The PFD's reset pulse is 66 ps at ss and 36 ps at ff, outside 40 to 60 ps.
-- The prescaler runs free through the divider's reset, so the first divider edge comes
-  18.3 to 20.1 ring cycles after release at N = 20, not exactly N.
-- With the refitted C1 the hold settles to the tap in 38 ns at tt and 50 ns at ss, longer
-  than the 32 ns of the Hold step.
 - The bias generator draws 0.41 mW at tt, mostly in the vset string, which must settle C1.
+
+The prescaler runs free through the divider's reset, so the first divider edge comes 18.3
+to 20.1 ring cycles after release at N = 20, not exactly N. The divider bench measures that
+spread at each corner, and the model's settling sweep runs every change at both of its
+ends. The hold settles to the tap in 38 ns at tt and 50 ns at ss, so the logic's Hold and
+tap steps last 14 cycles (56 ns).

@@ -161,3 +161,63 @@ the run scheme, and the timed slices apply it.
      - The threshold is 30 minutes, judged at each corner on its own. A corner under it
        keeps the whole transistor run.
      - ``make slice`` at every corner, recorded in the datasheet.
+
+Review of the first loop
+------------------------
+
+These cases came from running the landed benches at the crossings of the specification's
+ranges and from reading the netlists of the first closed loop.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - At ss, 0.665 V and -40 °C the pump's replica amplifier and dump follower ran out
+       of range: compliance 23.4%, mismatch 22.7%, static phase error 35.8 ps, and the
+       worst mismatch seed 57%. Its mirrors ran near 0.5 µA a fin.
+     - high
+     - Complementary input pairs on one tail from iref, the replica's pairs ratioed 1:3,
+       and every mirror device at four times the fins.
+     - Bench ``blocks`` runs the pump again at the other end of the temperature range,
+       own rows ``static_phase_error_other_temp`` and ``pump_compliance_other_temp``.
+   * - L2
+     - The ring bench's run lengths and the divider's top rate were tables keyed by the
+       corner's name, so the ring bench aborted at ff, 0.665 V and 125 °C.
+     - medium
+     - Both come from short ring runs inside the bench at the same corner.
+     - ``make crossings``, recorded in the datasheet.
+   * - L3
+     - At ff with slow passives the bias bench stalled at 521 ns and one pump seed lost
+       its operating point.
+     - medium
+     - Both were the decks' faults: the bias bench now loads ibias with the buffer's tail
+       alone, and the pump deck clamps iref and skips the plain Newton start.
+     - ``make crossings`` (both benches ran at all four crossings).
+   * - L4
+     - Trap stalled at ff on the buffer's first output edges at a 4 ps limit, so ff ran at
+       2 ps and took 31.5 minutes.
+     - medium
+     - A charge tolerance of 1 fC and xmu = 0.49 in the loop deck. Every corner runs at
+       4 ps, and a timestep abort fails the run.
+     - Bench ``loop`` (``step_limit_ps``) at every corner.
+   * - L5
+     - The free-running correction left the preset 71 to 1236 ppm off, and a fixed
+       250 ns could cut off the filter zero's slow tail.
+     - medium
+     - Up to four free-running runs, each at the preset that the runs before it predict,
+       until the output lies within 20 ppm. The run prints the margin from the phase
+       error's settling to its end.
+     - Bench ``loop`` (``preset_residual_ppm``, ``settle_margin_ns``).
+   * - L6
+     - The prescaler runs free through div_rst, so the first divider edge comes 18.3 to
+       20.1 ring cycles after release, not exactly N.
+     - low
+     - Not mended in the circuit. The divider bench measures the spread, and the model
+       runs every change at both of its ends.
+     - Row ``settling`` at every corner.

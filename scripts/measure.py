@@ -190,19 +190,18 @@ def loop(corner, stop, timed=False, calibration_only=False):
     }
 
     # The ring bench loads the ring with a copy of the buffer's input alone, so its curve sits
-    # up to about 1% off the core's. A free-running run of the core corrects the preset, as
-    # the calibration's counts do in the product. The prescaler runs free through the
-    # divider's reset, so the first divider edge depends on the ring's phase at release. A
-    # second run at the corrected preset, whose history up to release is the lock run's,
-    # gives that edge, and the reference is placed ahead of it by the preset lead.
+    # up to about 1% off the core's. Free-running runs of the core correct the preset, as the
+    # calibration's counts do in the product. The prescaler runs free through the divider's
+    # reset, so the first divider edge depends on the ring's phase at release; the last run,
+    # whose history up to release is the lock run's, gives that edge, and the reference is
+    # placed ahead of it by the preset lead.
     if not timed:
-        measured, _ = free_running(base, params, vdd, release)
-        figures["preset_error_ppm"] = (measured / TARGET_HZ - 1) * 1e6
-        vpre += (TARGET_HZ - measured) / kvco
-        params["vpre"] = f"{vpre:.5f}"
-        measured, first_divided = free_running(base, params, vdd, release)
-        figures["preset_residual_ppm"] = (measured / TARGET_HZ - 1) * 1e6
+        points, first_divided = correct_preset(base, params, vdd, release, kvco)
+        figures["preset_error_ppm"] = (points[0][1] / TARGET_HZ - 1) * 1e6
+        figures["preset_residual_ppm"] = (points[-1][1] / TARGET_HZ - 1) * 1e6
+        figures["preset_runs"] = len(points)
         params["t_ref"] = f"{first_divided - PRESET_LEAD:.5e}"
+        vpre = float(params["vpre"])
     figures["vpre_v"] = vpre
 
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
@@ -239,10 +238,18 @@ def loop(corner, stop, timed=False, calibration_only=False):
     fout0 = loop_figures.frequency_error_ppm(out, TARGET_HZ, times[0] - 1 / REF_HZ, times[0])[1]
     figures["step_fout0_ppm"] = (fout0 / TARGET_HZ - 1) * 1e6
     figures["step_phase0_ps"] = offsets[0] * 1e12
-    length = times[-1] - times[0] + 0.5 / REF_HZ
-    *model, failures = model_run.step(base / "model", params_path, band, code, fout0, offsets[0], length)
-    figures["model_step_assertions"] = failures
-    figures.update(loop_figures.step_figures((times, offsets), model, REF_HZ))
+
+    # A response that cannot be measured leaves its figures unprinted, so the model's row
+    # fails, while the lock rows of the transistor run are still judged.
+    try:
+        settled = loop_figures.step_response(times, offsets)["settle_time"]
+        figures["settle_margin_ns"] = (times[-1] - times[0] - settled) * 1e9
+        length = times[-1] - times[0] + 0.5 / REF_HZ
+        *model, failures = model_run.step(base / "model", params_path, band, code, fout0, offsets[0], length)
+        figures["model_step_assertions"] = failures
+        figures.update(loop_figures.step_figures((times, offsets), model, REF_HZ))
+    except (model_run.ModelError, waveform.WaveformError) as error:
+        print(f"model comparison failed: {error}", file=sys.stderr)
     return figures
 
 

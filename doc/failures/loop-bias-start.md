@@ -13,3 +13,5 @@ The deck now presets vref to vdd/2, its settled value to within 0.5%. The node o
 | ss | not run | 66%, 80% at 16 ns |
 
 At ss the reference loop itself is slow. Its start-up branch lets go near 7 ns, and pbias, which carries the 0.5 pF compensation capacitor, then settles over tens of ns. The ss lock run still closes with the pump current rising. Presetting pbias as well needs its settled value at each corner, which the deck does not have.
+
+The ring's frequency also drifts while the bias rises, most likely through the buffer's input pair, which loads the ring and whose tail current follows ibias. In the tt lock run with the preset (schematic, vpre 0.367165 V), the output frequency less the part that vctrl explains fell from +1047 ppm over 5.2 to 6.4 ns to -572 ppm over 12.4 to 13.6 ns. The free-running runs fit the frequency from 6 ns to the first divider edge, so they put that window's mean on 5.0 GHz (-9 ppm), while the reference period ahead of the first reference edge ran at -322 ppm. At ff, where the bias has settled by release, the same two figures were +11 ppm and -70 ppm.

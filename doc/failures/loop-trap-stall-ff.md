@@ -28,3 +28,15 @@ The loop deck sets a charge tolerance of 1 fC, so the truncation-error test shor
 The damping alone left 2 stalls in 31 (at 2.89 and 3.05 ns, on clk_out), and a third at 0.403 V in the first free-running run at ff. The tolerance of 1 fC adds about 1% to the steps. In a run at ff with both, 26 steps after 2.5 ns were shorter than the limit, at a median of 6 ps from an edge of clk_out, against one such step with the damping alone. A tolerance of 0.1 fC also ran the first 21 presets, but it took 24% more steps in steady running.
 
 The damping also moves the ring's simulated frequency toward the fine-step answer. With the first deck at ff and a preset of 0.403 V, the output over 4 to 9 ns ran at 5.06100 GHz with plain trap at 4 ps, 5.06794 GHz with xmu 0.49 and 5.06689 GHz with plain trap at 1 ps.
+
+## Run time
+
+Slices of 5 ns at the 4 ps limit, schematic, on a shared 8-core machine with other benches running:
+
+| Corner | Steps | CPU time | First deck, same slice |
+|---|---|---|---|
+| tt | 1273 | 41.8 s | 1273 steps, 44.8 s wall |
+| ss | 1273 | 48.7 s | not run |
+| ff | 1286 | 48.7 s | 1288 steps, 50.3 s wall |
+
+The full 250 ns lock runs on that machine took 63270 steps and 37.5 CPU minutes at tt and 64703 steps and 43.2 CPU minutes at ff, both at the 4 ps limit. The CI run of commit 9e36f6c took 18.4 minutes for 63240 steps at tt, so this machine ran about twice as slow, and the ff lock run would take about 21 minutes in CI against 31.5 at 2 ps.
