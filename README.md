@@ -65,20 +65,25 @@ built yet. The datasheet (`doc/datasheet.rst`) gives the design and the run time
 ## Use
 
 Two commands do all the set-up on a fresh machine with the image's tools (ngspice 45 with
-OSDI, the ASAP7 kit under `$PDK_ROOT`, and `signoff`):
+OSDI, the ASAP7 kit under `$PDK_ROOT`, Icarus Verilog 13 and `signoff`):
 
 | Command | What it does |
 |---|---|
 | `make lock` | runs the closed loop on transistors at the typical corner, prints its figures, and writes the lock transient and tuning-curve plots to `doc/plots/` |
 | `make check` | runs the tests, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending`; `.ci/run` calls it |
 
-`make blocks CORNER=ss` prints every block figure at one corner, and
-`make bench DECK=benches/ring_vco_tb.sp CORNER=ff` runs one bench deck.
-`make slice` times a 5 ns slice of the whole transistor loop at each corner.
+`make blocks CORNER=ss` prints every block figure at one corner, including the model's
+channel sweep, and `make bench DECK=benches/ring_vco_tb.sp CORNER=ff` runs one bench deck.
+`make logic` runs the control logic's bench around the model and its reset test in Icarus,
+and `make model PARAMS=tests/cases/model_tt.params` runs the model's channel sweep on a
+parameter file. `make crossings` runs each block's bench at the four crossings of the
+specification's ranges, outside CI. `make slice` times a 5 ns slice of the whole
+transistor loop at each corner.
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command of this flow, installed on the machine.
+The project needs `signoff`, the sign-off command of this flow, installed on the machine,
+and Icarus Verilog (`iverilog`, `vvp`) for the model and the logic.
 `signoff run signoff/pll.toml` runs the benches at the three corners of the locked limits
 and holds each figure to the specification. Its last line is the verdict, and only
 SIGNOFF PASS is signed off. A verdict of SIGNOFF OPEN means that everything that failed is
@@ -89,7 +94,9 @@ listed, with its reason, in `signoff/pending`, which `make check` prints.
 | Folder | Contents |
 |---|---|
 | circuits/ | one SPICE subcircuit a block, and `pll_core.sp`, which places them |
-| benches/ | plain ngspice decks, one or more a block, and the loop decks |
+| rtl/ | the control logic `pll_ctrl`, one SystemVerilog module a file |
+| model/ | the real-number SystemVerilog model of the loop around `pll_ctrl`, and its harness |
+| benches/ | plain ngspice decks, one or more a block, the loop decks, and the logic's benches |
 | scripts/ | the measurement code that runs the decks and turns waveforms into figures |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | tests of the measurement code, with their inputs in tests/cases/ |
