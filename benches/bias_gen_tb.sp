@@ -47,6 +47,6 @@ set wr_vecnames
 option numdgt=7
 run
 let supply_current = i(Vbiassupply)
-wrdata bias_trace.txt v(vdd) v(en) v(sel1) v(sel0) i(Viref) i(Vibias) v(vset) v(iref) v(ibias) supply_current
+wrdata bias_trace.txt v(vdd) v(en) v(sel1) v(sel0) i(Viref) i(Vibias) v(vset) v(iref) v(ibias) v(xbias.pbias) supply_current
 .endc
 .end

@@ -7,6 +7,8 @@ Cacora closed loop on transistors, locked at one channel
 .param band_code=8 icp_code=16 p_code=10 s_bit=0 vpre=0.35
 .param t_release=10n t_ref=13.9n t_stop=250n t_max=4p
 .param ref_period=4n vnode_c1={vpre}
+* pbias less vdd, settled, from the bias bench at the corner; about -0.41 V at tt
+.param pbias_pre=-0.41
 .include params.spice
 
 * SUPPLY AND TILE LOAD
@@ -84,9 +86,13 @@ Xcore vdd vss ref_clk clk_out div_clk
 * PRESET
 * The run starts from a supply ramp with every node at zero but the preset ones, because
 * the dynamic flops of the divider have no operating point that Newton finds reliably. The
-* bias divider node is preset too, since its 10 ns time constant would otherwise hold the
-* pump well below its current for tens of ns after the divider is released.
+* bias generator's two slow nodes are preset too, as the product has them long before Close:
+* the divider node, whose 10 ns time constant would hold the pump below its current, and
+* pbias, whose 0.5 pF compensation capacitor to vdd settles over tens of ns at ss. At t = 0
+* vdd is zero, so pbias starts at its settled value less vdd and the capacitor carries it up
+* with the supply ramp.
 .ic v(xcore.vctrl)={vpre} v(xcore.xlf.zero)={vnode_c1} v(xcore.xbias.vref)={vdd/2}
++ v(xcore.xbias.pbias)={pbias_pre}
 
 * Trap crossed the buffer's 6 ps output edges in single 4 ps steps, because the default
 * charge tolerance of 10 fC exceeds the charge of the node, and its overshoot and ringing

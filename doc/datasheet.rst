@@ -126,7 +126,7 @@ and a write during a calibration starts it again.
      - 64-cycle counts at the low tap and at the high tap, 14 cycles of settling each
      - about 160
    * - Pump code
-     - icp = 175 N / (count difference) - 9 by a 12-cycle divide, while vctrl returns to
+     - icp = 186 N / (count difference) - 9 by a 12-cycle divide, while vctrl returns to
        the middle tap
      - 14
    * - Close
@@ -251,7 +251,7 @@ but does not settle within 2 µs.
 Bench ``blocks`` runs the model's channel sweep at each corner: every channel from a cold
 start, from channel 0 and from channel 10, each at both ends of the divider's measured
 first-edge spread, and a forced calibration on the other neighbour band of every channel.
-That is 77 calibrations, which took 156 s of CPU in Icarus at tt and at ss. The crossover
+That is 77 calibrations, which took 59 to 64 s of CPU in Icarus at each corner. The crossover
 and phase margin of every chosen and neighbour band come from the linear loop equations
 with the model's local ring gain at its lock point, its pump current, the corner's filter
 values, and the sampling lag ωc·T/2 with the PFD's delay.
@@ -262,39 +262,60 @@ values, and the sampling lag ωc·T/2 with the PFD's delay.
    * - Figure
      - tt
      - ss
+     - ff
      - Limit
    * - Least crossover (bw_min_mhz)
-     - 9.30
-     - 10.94
+     - 9.91
+     - 11.66
+     - 7.40
      - ≥ 7
    * - Largest crossover (bw_max_mhz)
-     - 10.10
-     - 12.22
+     - 10.85
+     - 12.86
+     - 9.62
      - ≤ 14
    * - Least phase margin (pm_min_deg)
-     - 58.0
-     - 53.9
+     - 57.4
+     - 52.9
+     - 55.7
      - ≥ 50
    * - Worst settling to 100 ppm (settle_us)
-     - 1.55
+     - 1.56
      - 1.64
+     - 1.50
      - ≤ 2
    * - Model assertions
      - 0
      - 0
+     - 0
      -
 
-These figures are from ``measure.py blocks`` runs at tt and ss on commit 516429a with the
-working tree that became ae3499d. The README's table gives every corner from the CI run.
-The locked flag follows settling by about 0.7 µs, because it needs 8 clean windows.
+These figures are from ``measure.py blocks`` runs at each corner on 2026-12-22, on
+commit 408b887 with the changes that followed it (trim constant 186), each sweep run again
+after the filter fix in the design note on the model's zero-time steps, with the same
+figures. The README's table gives every corner from the CI run. The trim constant 186
+centres the corners' spread of crossover in the 7 to 14 MHz window (design note on the
+least crossover at ff). The locked flag follows settling by about 0.7 µs, because it needs
+8 clean windows.
 
 The logic bench (``benches/pll_ctrl_tb.sv``) closes pll_ctrl's loops around the model at
-the typical corner's parameters, from ``tests/cases/model_tt.params``. It took 50 s of CPU
-in Icarus. The reset test (``benches/pll_ctrl_reset_tb.sv``) counts unknown output bits
-after reset and after a reset during a calibration.
+the typical corner's parameters, from ``tests/cases/model_tt.params``. The parameter file
+written by a ``measure.py blocks`` run at tt on 2026-12-22 matched it line for line below
+its header. ``scripts/logic_bench.py`` took 11.5 s of CPU in Icarus on 2026-12-22. The
+reset test (``benches/pll_ctrl_reset_tb.sv``) counts unknown output bits after reset and
+after a reset during a calibration.
 
-The model's phase step does not yet agree with the transistors within 20% (row
-``model_agreement``). The design note on the model's phase step gives the figures and the three attempts.
+Bench loop compares the model's phase step with the transistor lock run at each corner
+(row ``model_agreement``). The lock run now starts with the bias generator settled, as in
+the product. In ``measure.py loop`` runs on 2026-12-22, the worst of peak, time to peak and
+settling time differed by 11.6% at tt and 16.3% at ff, but by 81.6% at ss. Before the bias
+fix it was 74.5% at tt. At ss the transistor loop is slower than the model (time to peak
+55.7 against 38.9 ns), and at ff faster (50.4 against 56.4 ns). On the first pump pulse,
+vctrl steps by 64% of the model's step at ss, 95% at tt and 146% at ff. The pump's charge
+on short pulses therefore departs from its DC current, which the model does not carry.
+Until the model carries it, the crossover and phase-margin figures above are those of the
+DC pump current: likely high at ss and low at ff. The row stands in ``signoff/pending``,
+and the design note on the model's phase step gives the figures and the next step.
 
 Run time of the transistor loop
 -------------------------------
@@ -324,11 +345,14 @@ for the specification's two-run scheme, so each corner keeps the whole transisto
      - 18.3 min
 
 The step limit is 4 ps at every corner, 50 steps a cycle at 5.0 GHz, and ngspice takes
-shorter steps at the edges as it needs. A timestep abort fails the run. Trap once stalled
-at ff on the buffer's first output edges, so the deck sets a charge tolerance of 1 fC and
-xmu = 0.49, as the design note on that stall gives. Lock runs of the whole deck at 4 ps
-took 63,270 steps at tt and 64,703 at ff, on this machine with up to three other
-simulations running. The whole core holds 845 transistors, of which the divider and the calibration
+shorter steps at the edges as it needs. Trap once stalled at ff on the buffer's first
+output edges, so the deck sets a charge tolerance of 1 fC and xmu = 0.49. At ff a run can
+still stop where a device evaluation gives NaN at every step size. A run that stops on a
+timestep abort is therefore run again at 3.9 ps and then at 3.8 ps, and bench loop prints
+``deck_stalls`` and the lock run's ``step_limit_ps``. The design note on that stall gives
+the runs. On 2026-12-22, ``measure.py loop`` took 29 minutes at tt (63,276 steps) and 32
+minutes at ss (63,243 steps), with one core each. At ff it took 46 minutes (66,276 steps at
+3.9 ps), because its lock run at 4 ps stopped at 105.8 ns and was run again. The whole core holds 845 transistors, of which the divider and the calibration
 counter take 430.
 
 Results

@@ -221,3 +221,31 @@ ranges and from reading the netlists of the first closed loop.
      - Not mended in the circuit. The divider bench measures the spread, and the model
        runs every change at both of its ends.
      - Row ``settling`` at every corner.
+   * - L7
+     - In the CI run of commit 408b887 the ff lock run stopped at 17.7 ns on a device
+       evaluation that gave NaN at every step size, with the fix of L4 in place.
+     - medium
+     - A stalled loop deck run is run again at 3.9 ps, then at 3.8 ps. Any other failure
+       still fails the bench.
+     - Bench ``loop`` (``deck_stalls``, ``step_limit_ps``) at every corner.
+   * - L8
+     - The least crossover at ff was 6.95 MHz against 7, because the trim reads the chord
+       between the outer taps and ff's curve bends most.
+     - high
+     - The trim constant, 186 in place of 175, centres the corners' spread in the window.
+     - Rows ``loop_bw_low``, ``loop_bw_high`` and ``phase_margin`` at every corner.
+   * - L9
+     - The loop deck closed the loop with the bias generator's pbias still settling, so
+       the pump ran at 66 to 92% of its current and the model's phase step disagreed by
+       74.5% at tt.
+     - high
+     - The deck presets pbias from the bias bench's settled value at the same corner.
+       The difference fell to 11.6% at tt and 16.3% at ff. At ss it is 81.6%, because
+       of the pump's charge on short pulses, and stands pending.
+     - Row ``model_agreement`` at every corner.
+   * - L10
+     - The model crawled through zero-time filter steps once vctrl reached the pump's
+       compliance edge, and the logic bench stopped advancing.
+     - medium
+     - A filter step of no elapsed time returns at once.
+     - Bench ``logic`` (row ``logic_bench``).

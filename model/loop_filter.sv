@@ -35,6 +35,9 @@ module loop_filter
   task automatic step_to(input real t);
     real elapsed, c1, c2, tau, charge, difference, settled, decay;
     elapsed = t - step_time;
+    // A step of no time changes nothing. Solving it anyway can move vctrl by a rounding error,
+    // which changes the pump current and calls this step again at the same time.
+    if (elapsed <= 0.0) return;
     c1 = filter_c1_f;
     c2 = filter_c2_f;
 

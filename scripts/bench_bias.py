@@ -12,7 +12,7 @@ START_LIMIT = 100e-9  # currents up this long after vdd reaches 90%
 BIAS_TIMING = {"ramp": 50e-9, "settle": 150e-9, "dwell": 80e-9}
 FILTER_TIMING = {"ramp": 20e-9, "window": 64e-9, "start": 60e-9, "leak": 250e-9, "width": 2e-9}
 
-BIAS_COLUMNS = ["time", "v(vdd)", "i(Viref)", "i(Vibias)", "v(vset)", "supply_current"]
+BIAS_COLUMNS = ["time", "v(vdd)", "i(Viref)", "i(Vibias)", "v(vset)", "v(xbias.pbias)", "supply_current"]
 FILTER_COLUMNS = ["time", "v(vset)", "v(vctrl)", "v(xlf.zero)", "v(ideal)"]
 
 
@@ -115,6 +115,7 @@ def bias_figures(table, timing=BIAS_TIMING):
         "vset_high_v": level_at(time, table["v(vset)"], ends[2]),
         "vset_mid11_v": level_at(time, table["v(vset)"], ends[3]),
         "vdd_v": vdd_final,
+        "pbias_v": level_at(time, table["v(xbias.pbias)"], ends[1]),
         "bias_start_ns": start * 1e9,
         "bias_start_ok": 1.0 if start <= START_LIMIT else 0.0,
         "bias_power_uw": power * 1e6,

@@ -117,7 +117,7 @@ def loop_blocks(base, header, netlist, corner):
 
     # TAPS, HOLD, FIRST EDGE AND BUFFER
     printed = bench_bias.measure(base / "bench_bias", header, netlist, corner)
-    for name in ("vset_low_v", "vset_mid_v", "vset_high_v", "hold_settle_ns"):
+    for name in ("vset_low_v", "vset_mid_v", "vset_high_v", "hold_settle_ns", "pbias_v"):
         figures[name] = printed[name]
     figures["first_edge_min_cycles"], figures["first_edge_max_cycles"] = bench_divider.first_edge_spread(
         base / "bench_divider", header, netlist)
@@ -126,11 +126,29 @@ def loop_blocks(base, header, netlist, corner):
     return figures
 
 
-def run_loop_deck(base, params):
-    """The loop deck at the 4 ps step limit that every corner shares. A timestep abort fails
-    the run, because a finer limit would nearly double the time of the lock run."""
-    params["t_max"] = "4e-12"
-    return spicerun.run("benches/pll_loop_tb.sp", base, params)[0]
+# Step limits of the loop deck, tried in turn. The lock runs share 4 ps at every corner. A run
+# can stop on a step whose device evaluation gives NaN, which no shorter step cures; a slightly
+# different limit changes the step sequence and runs through (see the design note on the loop
+# run stalled at ff during ring start).
+STEP_LIMITS = ("4e-12", "3.9e-12", "3.8e-12")
+STALLS = []
+
+
+def run_loop_deck(base, params, limits=STEP_LIMITS):
+    """The loop deck at the first step limit that runs through. A timestep abort at every limit
+    fails the run, and so does any other failure at the first. params keeps the limit used."""
+    for limit in limits:
+        params["t_max"] = limit
+        try:
+            return spicerun.run("benches/pll_loop_tb.sp", base, params)[0]
+        except spicerun.SpiceError as error:
+            log = base / "pll_loop_tb.log"
+            text = log.read_text() if log.exists() else ""
+            if "timestep too small" not in text.lower() or limit == limits[-1]:
+                raise
+            STALLS.append(limit)
+            print(f"loop deck stalled at {float(limit) * 1e12:g} ps ({error}), run again", file=sys.stderr)
+            (base / f"pll_loop_tb.stalled_{float(limit) * 1e12:g}ps.log").write_text(text)
 
 
 def free_running(base, params, vdd, release, lead=4e-9):
@@ -141,7 +159,9 @@ def free_running(base, params, vdd, release, lead=4e-9):
     lock run's first reference edge the run repeats the lock run's own history.
     """
     stop = release + 1.2 * DIVIDE / TARGET_HZ
-    run_loop_deck(base, dict(params, t_stop=f"{stop:.4e}", t_ref=f"{2 * stop:.4e}"))
+    run = dict(params, t_stop=f"{stop:.4e}", t_ref=f"{2 * stop:.4e}")
+    run_loop_deck(base, run)
+    params["t_max"] = run["t_max"]
     table = waveform.read_table(base / "loop.txt", ["time", "v(clk_out)", "v(div_clk)"])
     divided = waveform.crossings(table["time"], table["v(div_clk)"], vdd / 2)
     divided = divided[divided > release]
@@ -185,7 +205,7 @@ def loop(corner, stop, timed=False, calibration_only=False):
     release = 10e-9
     params = {
         "band_code": band, "icp_code": code, "p_code": DIVIDE // 2, "s_bit": DIVIDE % 2,
-        "vpre": f"{vpre:.5f}", "t_release": f"{release:.4e}",
+        "vpre": f"{vpre:.5f}", "pbias_pre": f"{inputs['pbias_v'] - vdd:.5f}", "t_release": f"{release:.4e}",
         "t_ref": f"{release + DIVIDE / TARGET_HZ - PRESET_LEAD:.4e}", "t_stop": f"{stop:.4e}",
     }
 
@@ -205,9 +225,12 @@ def loop(corner, stop, timed=False, calibration_only=False):
     figures["vpre_v"] = vpre
 
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    figures_run = run_loop_deck(base, params)
+    # The lock run starts at the step limit of the last free-running run, whose history it shares.
+    first = params.get("t_max", STEP_LIMITS[0])
+    figures_run = run_loop_deck(base, params, (first,) + tuple(l for l in STEP_LIMITS if l != first))
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
     figures["step_limit_ps"] = float(params["t_max"]) * 1e12
+    figures["deck_stalls"] = len(STALLS)
     if "points" not in figures_run:
         raise spicerun.SpiceError("the loop run printed no point count")
     figures["steps"] = figures_run["points"]

@@ -125,6 +125,7 @@ def bias_table(iref_late, ibias_late):
     ibias = np.clip((time - ramp - ibias_late) / 10e-9, 0, 1) * 100e-6
     vset = np.full_like(time, 0.7)
     supply = np.full_like(time, 0.5e-3)
+    pbias = vdd - 0.41
     for k, level in enumerate([0.233, 0.350, 0.467, 0.351]):
         vset[(time >= tsel + k * dwell) & (time < tsel + (k + 1) * dwell)] = level
     off = time >= tsel + 4 * dwell
@@ -132,7 +133,7 @@ def bias_table(iref_late, ibias_late):
     ibias[off] = -12e-9
     supply[off] = 10e-9
     return {"time": time, "v(vdd)": vdd, "i(Viref)": iref, "i(Vibias)": ibias, "v(vset)": vset,
-            "supply_current": supply}
+            "v(xbias.pbias)": pbias, "supply_current": supply}
 
 
 @pytest.mark.parametrize("iref_late, ibias_late", [(5e-9, 20e-9), (20e-9, 5e-9)])
@@ -151,6 +152,7 @@ def test_bias_figures(iref_late, ibias_late):
     assert figures["bias_off_nw"] == pytest.approx(7.0)
     assert figures["iref_off_na"] == pytest.approx(-0.5)
     assert figures["ibias_off_na"] == pytest.approx(-12.0)
+    assert figures["pbias_v"] == pytest.approx(0.29)
 
 
 def test_late_start_fails():

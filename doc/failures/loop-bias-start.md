@@ -15,3 +15,18 @@ The deck now presets vref to vdd/2, its settled value to within 0.5%. The node o
 At ss the reference loop itself is slow. Its start-up branch lets go near 7 ns, and pbias, which carries the 0.5 pF compensation capacitor, then settles over tens of ns. The ss lock run still closes with the pump current rising. Presetting pbias as well needs its settled value at each corner, which the deck does not have.
 
 The ring's frequency also drifts while the bias rises, most likely through the buffer's input pair, which loads the ring and whose tail current follows ibias. In the tt lock run with the preset (schematic, vpre 0.367165 V), the output frequency less the part that vctrl explains fell from +1047 ppm over 5.2 to 6.4 ns to -572 ppm over 12.4 to 13.6 ns. The free-running runs fit the frequency from 6 ns to the first divider edge, so they put that window's mean on 5.0 GHz (-9 ppm), while the reference period ahead of the first reference edge ran at -322 ppm. At ff, where the bias has settled by release, the same two figures were +11 ppm and -70 ppm.
+
+## Fix
+
+The deck now presets pbias as well. The bias bench reads pbias at the middle tap after its 200 ns settle and prints `pbias_v`. Bench loop takes that figure from its own bias run at the corner and passes pbias less vdd to the deck. At t = 0 the supply is at zero, and the 0.5 pF compensation capacitor from pbias to vdd carries the node up with the supply ramp to its settled value. The settled values in bias bench runs on 2026-12-22 were 0.2856 V at tt, 0.2809 V at ss and 0.3027 V at ff.
+
+Two runs of the loop deck at tt to 14 ns (band 7, pump code 15, preset 0.367 V, reference parked) show the node on Rref, which sets the pump's reference current, as a share of its settled 0.3477 V:
+
+| Time | vref preset alone | vref and pbias preset |
+|---|---|---|
+| 2 ns | 0% | 100.1% |
+| 6 ns | 70.2% | 99.4% |
+| 10 ns (release) | 91.3% | 99.6% |
+| 13.9 ns | 98.2% | 99.7% |
+
+In the bench loop run at tt that followed (`measure.py loop --corner tt`, 2026-12-22), the reference period ahead of the first reference edge ran at -42 ppm, against -321 ppm before. The model's phase step then agreed with the transistors to 11.6%, where it was 74.5% before (see the note on the model's phase step).

@@ -40,3 +40,28 @@ Slices of 5 ns at the 4 ps limit, schematic, on a shared 8-core machine with oth
 | ff | 1286 | 48.7 s | 1288 steps, 50.3 s wall |
 
 The full 250 ns lock runs on that machine took 63270 steps and 37.5 CPU minutes at tt and 64703 steps and 43.2 CPU minutes at ff, both at the 4 ps limit. The CI run of commit 9e36f6c took 18.4 minutes for 63240 steps at tt, so this machine ran about twice as slow, and the ff lock run would take about 21 minutes in CI against 31.5 at 2 ps.
+
+## A second stall: NaN in a device evaluation
+
+The CI run of commit 408b887 failed at ff: the lock run (band 17, pump code 19, preset 0.386103 V, first reference edge at 13.5735 ns) stopped at 17.7007 ns with "timestep too small" on clk_out, with the charge tolerance and damping above in place. The same deck at the same parameters, run to 19 ns on its own, stopped at the same time, so the stall is repeatable and not a matter of machine load.
+
+These runs of that deck, each to 19 ns or less, show what it is:
+
+| Run | Result |
+|---|---|
+| as in CI, 4 ps | stops at 17.7007 ns |
+| charge tolerance 0.1 fC | runs through, 6027 points |
+| step limit 3.9 ps | runs through, 5010 points |
+| reltol 5e-4 | runs through, 5213 points |
+| gear integration, 4 ps | stops at 2.8978 ns |
+| gear, with itl4 = 40, vntol = 10 µV, abstol = 0.1 nA, or both of the first two | each stops at 2.8978 ns |
+| gear, with `set ngdebug` | "non-convergence, node clk_out is nan" at every step cut |
+| gear, 1 MOhm from clk_out to vdd/2 | stops at 2.8977 ns |
+
+With ngdebug, ngspice reports the solution as NaN at every step size down to 5e-24 s. ngspice names the first NaN node in its list, which is clk_out, so the node named in the message does not locate the fault. A device evaluation returns NaN there, and more Newton iterations or looser tolerances do not help. A leak on clk_out does not help either. The point where it happens moves with the step sequence, so a slightly different step limit runs through. At 2.9 ns in the gear run, the divider's first clock edges were driving its floating stack nodes to -0.1 V and the prescaler's boosted node to 0.82 V. Neither is out of the ordinary for those nodes, and the failing device was not found.
+
+## Second fix
+
+A loop deck run that stops on a timestep abort is run again at 3.9 ps, and then at 3.8 ps. Any other failure, or an abort at all three limits, fails the bench. The log of each stalled run is kept beside the deck. Bench loop prints `deck_stalls`, the number of runs that were repeated, and `step_limit_ps`, the lock run's limit. The lock run starts at the limit of the last free-running run, whose history it shares. If it then has to move to another limit, its first divider edge can shift from the free-running run's by a fraction of a picosecond, against the 100 ps lead of the reference.
+
+In the bench loop run at ff on 2026-12-22, with the bias preset and trim constant of that day (band 17, pump code 21), the lock run stopped at 105.8 ns at 4 ps. It ran through at 3.9 ps in 66,276 steps, and the bench took 46 minutes against 29 at tt. The runs at tt and ss did not stall. Since about one ff lock run in two has stalled, the loop bench's time-out was raised to 150 minutes, which leaves room for two repeated lock runs.

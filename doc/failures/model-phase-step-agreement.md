@@ -25,4 +25,46 @@ Bench loop compares the model's response to the 100 ps phase step of the transis
 
 ## Cause and fix
 
-The loop deck releases the divider 10 ns after the supply ramp, while the bias generator is still settling (see the note on the loop run closing with the pump current still rising). The pump delivers 92% of its settled current at release at tt and 66% at ss, and the ring's frequency drifts with the buffer's bias, so the transistor loop starts with a lower and rising loop gain and an unsettled first cycle. The model has its settled parameters from the first event on. The fix is a transistor run that closes after the bias has settled, as the product does, which costs about a fifth more CPU a corner because every free-running run lengthens too. It is not made yet, so the row stays pending with its figure, and the deck's start stands as its own pending item (`loop-bias-start`).
+The loop deck releases the divider 10 ns after the supply ramp, while the bias generator is still settling (see the note on the loop run closing with the pump current still rising). The pump delivers 92% of its settled current at release at tt and 66% at ss, and the ring's frequency drifts with the buffer's bias, so the transistor loop starts with a lower and rising loop gain and an unsettled first cycle. The model has its settled parameters from the first event on. The fix is a transistor run that closes after the bias has settled, as the product does. A later release would cost about a fifth more CPU a corner, because every free-running run would lengthen too. Attempt 4 gets the same result by presetting the bias generator's slow node instead.
+
+## Attempt 4: a lock run that closes with the bias settled
+
+The deck now presets the bias generator's pbias node as well as its divider node (see the note on the loop run closed with the pump current still rising), so the pump and the buffer have their settled bias from the first nanosecond. The bench loop run at tt on 2026-12-22 (`measure.py loop --corner tt`, band 7, pump code 15, preset 0.367659 V after 4 free-running runs, 4 ps step limit, 63,276 steps) gave these figures, each on the response less its mean over the last 20 cycles:
+
+| Figure | Transistors | Model |
+|---|---|---|
+| step (ps) | 100.0 | 100.0 |
+| peak, step plus overshoot (ps) | 110.7 | 113.5 |
+| time to peak (ns) | 57.2 | 50.6 |
+| settling to 10% of the step (ns) | 77.6 | 74.4 |
+| worst difference | | 11.6% |
+
+The ring's frequency over the reference period ahead of the first edge is now -42 ppm, where it was -321 ppm. The first cycle no longer loses phase against the model, and the two responses now differ most in time to peak. The row is judged at every corner in CI.
+
+Bench loop runs at ss and ff on the same day (`measure.py loop`, same deck) gave:
+
+| Corner | Band, code | Time to peak, transistors / model (ns) | Settling, transistors / model (ns) | Peak, transistors / model (ps) | Worst difference |
+|---|---|---|---|---|---|
+| tt | 7, 15 | 57.2 / 50.6 | 77.6 / 74.4 | 110.7 / 113.5 | 11.6% |
+| ss | 1, 14 | 55.7 / 38.9 | 26.3 / 47.8 | 111.8 / 111.4 | 81.6% |
+| ff | 17, 21 | 50.4 / 56.4 | 82.1 / 95.6 | 110.9 / 117.8 | 16.3% |
+
+The ff run stalled once at 4 ps (at 105.8 ns) and ran through at 3.9 ps (see the note on the loop run stalled at ff).
+
+## What the ss run shows
+
+At ss the model runs ahead of the transistors. Over the first reference cycle the transistors take back 9.7 ps of the step and the model 18.2 ps, and in the next cycles the transistors take back about 0.8 times as much as the model. The ring gain is not the cause. A straight line through each cycle's mean output frequency against its mean vctrl, over the first 40 cycles of the lock run, gives 5.62 GHz/V at ss against the model's 5.58 (4.90 against 5.38 at tt).
+
+The pump's charge on a short pulse is the likely cause. On the first reference edge, with the reference 100 ps ahead, vctrl rises within 150 ps by this share of Icp × 100 ps / C2:
+
+| Corner | Icp (µA) | C2 (pF) | Ideal step (mV) | Step in the lock run (mV) | Share |
+|---|---|---|---|---|---|
+| tt | 48.1 | 0.680 | 7.07 | 6.68 | 0.95 |
+| ss | 46.2 | 0.748 | 6.17 | 3.92 | 0.64 |
+| ff | 60.0 | 0.612 | 9.81 | 14.28 | 1.46 |
+
+The model gives the pump its DC current for the whole of each PFD pulse, with the up and down pulses overlapping for the reset width. The transistor pump switches on and off in a time comparable to the reset pulse (66 ps at ss, 36 ps at ff), so its charge per picosecond of phase error differs from its DC current in both directions. If that holds over the whole response, the loop's effective pump current, and with it the crossover, is lower at ss and higher at ff than the model's sweep gives.
+
+## Next step
+
+Measure the charge per picosecond of phase error of the PFD and pump together, at the lock point, for pulses of 5 to 100 ps at each corner. Carry it into the model as the pump's gain on short pulses. Then run the channel sweep and the phase step again. The trim constant and the bandwidth rows must be judged again after that.
