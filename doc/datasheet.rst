@@ -352,7 +352,9 @@ timestep abort is therefore run again at 3.9 ps and then at 3.8 ps, and bench lo
 ``deck_stalls`` and the lock run's ``step_limit_ps``. The design note on that stall gives
 the runs. On 2026-12-22, ``measure.py loop`` took 29 minutes at tt (63,276 steps) and 32
 minutes at ss (63,243 steps), with one core each. At ff it took 46 minutes (66,276 steps at
-3.9 ps), because its lock run at 4 ps stopped at 105.8 ns and was run again. The whole core holds 845 transistors, of which the divider and the calibration
+3.9 ps), because its lock run at 4 ps stopped at 105.8 ns and was run again. ``.ci/run`` on a
+clean clone of commit e4ffb2b, with an empty HOME, took 3141 s on this 8-core machine and
+ended SIGNOFF OPEN. Its ff lock run stopped at the same 105.8 ns and ran through at 3.9 ps. The whole core holds 845 transistors, of which the divider and the calibration
 counter take 430.
 
 Results
