@@ -344,18 +344,19 @@ for the specification's two-run scheme, so each corner keeps the whole transisto
      - 22.0 s
      - 18.3 min
 
-The step limit is 4 ps at every corner, 50 steps a cycle at 5.0 GHz, and ngspice takes
+Every corner starts at a 4 ps step limit, 50 steps a cycle at 5.0 GHz, and ngspice takes
 shorter steps at the edges as it needs. Trap once stalled at ff on the buffer's first
 output edges, so the deck sets a charge tolerance of 1 fC and xmu = 0.49. At ff a run can
 still stop where a device evaluation gives NaN at every step size. A run that stops on a
 timestep abort is therefore run again at 3.9 ps and then at 3.8 ps, and bench loop prints
 ``deck_stalls`` and the lock run's ``step_limit_ps``. The design note on that stall gives
 the runs. On 2026-12-22, ``measure.py loop`` took 29 minutes at tt (63,276 steps) and 32
-minutes at ss (63,243 steps), with one core each. At ff it took 46 minutes (66,276 steps at
-3.9 ps), because its lock run at 4 ps stopped at 105.8 ns and was run again. ``.ci/run`` on a
-clean clone of commit e4ffb2b, with an empty HOME, took 3141 s on this 8-core machine and
-ended SIGNOFF OPEN. Its ff lock run stopped at the same 105.8 ns and ran through at 3.9 ps. The whole core holds 845 transistors, of which the divider and the calibration
-counter take 430.
+minutes at ss (63,243 steps), with one core each. At ff it took 46 minutes (66,276 steps
+at 3.9 ps), because its lock run at 4 ps stopped at 105.8 ns and was run again.
+``.ci/run`` on a clean clone of commit e4ffb2b, with an empty HOME, took 3141 s on this
+8-core machine and ended SIGNOFF OPEN. Its ff lock run stopped at the same 105.8 ns and ran
+through at 3.9 ps. The whole core holds 845 transistors, of which the divider and the
+calibration counter take 430.
 
 Results
 -------

@@ -8,7 +8,7 @@ The gain trim sets the pump code from the count difference between the low and t
 
 ## Attempt 1: centre the constant
 
-Raising G scales every corner's crossover by nearly the same factor, up to the rounding of the pump code. The factor that leaves equal margins at both ends of the window is the square root of (7 × 14) / (6.95 × 12.22), or 1.074, which gives G = 188. Each value below is a model sweep (77 cases) on the parameter files of `measure.py blocks` runs made on 2026-12-22 on the tree of commit 408b887 with the changes that followed it:
+Raising G scales every corner's crossover by nearly the same factor, up to the rounding of the pump code. The factor that leaves equal margins at both ends of the window is the square root of (7 × 14) / (6.95 × 12.22), or 1.074, which gives G = 188. Each value below is a model sweep (77 cases). The ff and ss sweeps use the parameter files of `measure.py blocks` runs made on 2026-12-22 on the tree of commit 408b887 with the changes that followed it. The tt sweeps use `tests/cases/model_tt.params`, which the tt run of that day matched line for line below its header:
 
 | G | ff bw_min (MHz) | ss bw_max (MHz) | ss pm_min (deg) | tt bw (MHz) | tt pm_min (deg) |
 |---|---|---|---|---|---|
