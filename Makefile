@@ -10,7 +10,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 export PIP_NO_CACHE_DIR := 1
 
-.PHONY: lock check test signoff pending blocks bench slice plots logic model crossings clean
+.PHONY: lock check test signoff pending blocks bench slice plots logic model crossings wireload clean
 
 # MAIN JOB
 lock: $(PYTHON)
@@ -52,6 +52,10 @@ model: $(PYTHON)
 # CROSSINGS OF THE RANGES, OUTSIDE CI
 crossings: $(PYTHON)
 	$(PYTHON) scripts/crossings.py
+
+# WIRE LOADS DOUBLED AT THE SLOW CORNER, OUTSIDE CI
+wireload: $(PYTHON)
+	$(PYTHON) scripts/wireload.py
 
 # PYTHON ENVIRONMENT
 $(PYTHON):

@@ -1,85 +1,87 @@
 .subckt ring_vco_stage vdd vss en en_b vctrl in_p in_n skew_p skew_n out_p out_n band4 band3 band2 band1 band0
 
 * DELAY CELL
-Nn_p out_p in_p vss vss nmos_rvt l=40n nfin=6 $ pull-down from stage i-1, 2x length for flicker
-Nn_n out_n in_n vss vss nmos_rvt l=40n nfin=6 $ pull-down from stage i-1, 2x length for flicker
-Np_p out_p skew_n vdd vdd pmos_rvt l=40n nfin=6 $ pull-up from stage i-2, matched to the pull-down
-Np_n out_n skew_p vdd vdd pmos_rvt l=40n nfin=6 $ pull-up from stage i-2, matched to the pull-down
+Nn_p out_p in_p vss vss nmos_rvt l=40n nfin=12 $ pull-down from stage i-1, 2x length for flicker, width for white noise
+Nn_n out_n in_n vss vss nmos_rvt l=40n nfin=12 $ pull-down from stage i-1, 2x length for flicker, width for white noise
+Np_p out_p skew_n vdd vdd pmos_rvt l=40n nfin=12 $ pull-up from stage i-2, matched to the pull-down
+Np_n out_n skew_p vdd vdd pmos_rvt l=40n nfin=12 $ pull-up from stage i-2, matched to the pull-down
 
 * EQUALIZERS
 * Three pairs with staggered thresholds, so their sum tunes near linearly over the window.
 * Each sits behind a resistor that caps its conductance, so the ring keeps its differential
 * mode up to vctrl = vdd. A long rvt with no resistor loads the outputs with its gate once
 * it turns on and folds the curve back above the window.
-Res_p out_p eqs_p {125k*rscale} $ caps the slvt pair near 8 uS
-Nes_p eqs_p vctrl out_n vss nmos_slvt l=20n nfin=2 $ slvt, turns on below the window
-Res_n out_n eqs_n {125k*rscale} $ caps the slvt pair near 8 uS
-Nes_n eqs_n vctrl out_p vss nmos_slvt l=20n nfin=2 $ slvt, turns on below the window
-Rel_p out_p eql_p {150k*rscale} $ caps the lvt pair near 7 uS
-Nel_p eql_p vctrl out_n vss nmos_lvt l=20n nfin=2 $ lvt, carries the middle of the window
-Rel_n out_n eql_n {150k*rscale} $ caps the lvt pair near 7 uS
-Nel_n eql_n vctrl out_p vss nmos_lvt l=20n nfin=2 $ lvt, carries the middle of the window
-Rer_p out_p eqr_p {50k*rscale} $ caps the rvt pair near 20 uS
-Ner_p eqr_p vctrl out_n vss nmos_rvt l=60n nfin=2 $ rvt at 3x length, carries the top of the window
-Rer_n out_n eqr_n {50k*rscale} $ caps the rvt pair near 20 uS
-Ner_n eqr_n vctrl out_p vss nmos_rvt l=60n nfin=2 $ rvt at 3x length, carries the top of the window
+Res_p out_p eqs_p {62.5k*rscale} $ caps the slvt pair near 16 uS
+Nes_p eqs_p vctrl out_n vss nmos_slvt l=20n nfin=4 $ slvt, turns on below the window
+Res_n out_n eqs_n {62.5k*rscale} $ caps the slvt pair near 16 uS
+Nes_n eqs_n vctrl out_p vss nmos_slvt l=20n nfin=4 $ slvt, turns on below the window
+Rel_p out_p eql_p {75k*rscale} $ caps the lvt pair near 13 uS
+Nel_p eql_p vctrl out_n vss nmos_lvt l=20n nfin=4 $ lvt, carries the middle of the window
+Rel_n out_n eql_n {75k*rscale} $ caps the lvt pair near 13 uS
+Nel_n eql_n vctrl out_p vss nmos_lvt l=20n nfin=4 $ lvt, carries the middle of the window
+Rer_p out_p eqr_p {25k*rscale} $ caps the rvt pair near 40 uS
+Ner_p eqr_p vctrl out_n vss nmos_rvt l=60n nfin=4 $ rvt at 3x length, carries the top of the window
+Rer_n out_n eqr_n {25k*rscale} $ caps the rvt pair near 40 uS
+Ner_n eqr_n vctrl out_p vss nmos_rvt l=60n nfin=4 $ rvt at 3x length, carries the top of the window
 
 * CROSS-COUPLED PAIR
-Nx_p out_p out_n vss vss nmos_rvt l=20n nfin=4 $ 2/3 of the pull-down, wins over a common-mode ring without latching
-Nx_n out_n out_p vss vss nmos_rvt l=20n nfin=4 $ 2/3 of the pull-down, wins over a common-mode ring without latching
+Nx_p out_p out_n vss vss nmos_rvt l=20n nfin=8 $ 2/3 of the pull-down, wins over a common-mode ring without latching
+Nx_n out_n out_p vss vss nmos_rvt l=20n nfin=8 $ 2/3 of the pull-down, wins over a common-mode ring without latching
 
 * PARK
-Nk_p out_p en_b vss vss nmos_rvt l=20n nfin=4 $ half the length of the pull-up it overrides
-Nk_n out_n en vdd vdd pmos_rvt l=20n nfin=4 $ half the length of the pull-down it overrides
-Nkd_p out_p vdd vdd vdd pmos_rvt l=20n nfin=4 $ off, same drain load as Nk_n
-Nkd_n out_n vss vss vss nmos_rvt l=20n nfin=4 $ off, same drain load as Nk_p
+Nk_p out_p en_b vss vss nmos_rvt l=20n nfin=8 $ half the length of the pull-up it overrides
+Nk_n out_n en vdd vdd pmos_rvt l=20n nfin=8 $ half the length of the pull-down it overrides
+Nkd_p out_p vdd vdd vdd pmos_rvt l=20n nfin=8 $ off, same drain load as Nk_n
+Nkd_n out_n vss vss vss nmos_rvt l=20n nfin=8 $ off, same drain load as Nk_p
 
 * FIXED LOAD
-Cf_p out_p vss {0.75f*cscale} $ sets band 0 near 8 GHz at tt
-Cf_n out_n vss {0.75f*cscale} $ sets band 0 near 8 GHz at tt
+Cf_p out_p vss {3.5f*cscale} $ sets band 0 near 8.7 GHz at tt
+Cf_n out_n vss {3.5f*cscale} $ sets band 0 near 8.7 GHz at tt
 
 * BAND CAPACITORS
 * Bit 4 adds the top capacitor and widens bits 0 to 3 through a second bank in series with
 * their switches, so the steps above band 16 are about the same share of the frequency as
-* those below it. The values allow for the 0.23 fF on each bottom node, which takes most of
-* a small capacitor's weight while its switch is off.
-Cb0_p out_p lo0_p {0.58f*cscale} $ bit 0 below band 16
-Nsw0_p lo0_p band0 vss vss nmos_rvt l=20n nfin=2 $ RC under 8 ps with bit 0 and its extra
-Cb1_p out_p lo1_p {1.03f*cscale} $ bit 1 below band 16
-Nsw1_p lo1_p band1 vss vss nmos_rvt l=20n nfin=2 $ RC under 8 ps with bit 1 and its extra
-Cb2_p out_p lo2_p {1.88f*cscale} $ bit 2 below band 16
-Nsw2_p lo2_p band2 vss vss nmos_rvt l=20n nfin=4 $ RC under 8 ps with bit 2 and its extra
-Cb3_p out_p lo3_p {3.57f*cscale} $ bit 3 below band 16
-Nsw3_p lo3_p band3 vss vss nmos_rvt l=20n nfin=8 $ RC under 8 ps with bit 3 and its extra
-Ce0_p out_p hi0_p {0.82f*cscale} $ widens bit 0 from band 16 up
-Nse0_p hi0_p band4 lo0_p vss nmos_rvt l=20n nfin=2 $ in series with Nsw0_p, sized like it
-Ce1_p out_p hi1_p {1.49f*cscale} $ widens bit 1 from band 16 up
-Nse1_p hi1_p band4 lo1_p vss nmos_rvt l=20n nfin=2 $ in series with Nsw1_p, sized like it
-Ce2_p out_p hi2_p {2.79f*cscale} $ widens bit 2 from band 16 up
-Nse2_p hi2_p band4 lo2_p vss nmos_rvt l=20n nfin=4 $ in series with Nsw2_p, sized like it
-Ce3_p out_p hi3_p {5.37f*cscale} $ widens bit 3 from band 16 up
-Nse3_p hi3_p band4 lo3_p vss nmos_rvt l=20n nfin=6 $ in series with Nsw3_p, sized like it
-Cm_p out_p msb_p {7.3f*cscale} $ bit 4, one band step above band 15
-Nsm_p msb_p band4 vss vss nmos_rvt l=20n nfin=8 $ RC under 8 ps, as the other switches
+* those below it. The weights were set at half these sizes, allowing for the 0.23 fF on each
+* bottom node, which takes most of a small capacitor's weight while its switch is off. The
+* whole stage was then doubled for white noise, and the fixed load takes up the wire and
+* bottom-node parasitics that did not double.
+Cb0_p out_p lo0_p {1.16f*cscale} $ bit 0 below band 16
+Nsw0_p lo0_p band0 vss vss nmos_rvt l=20n nfin=4 $ RC under 8 ps with bit 0 and its extra
+Cb1_p out_p lo1_p {2.06f*cscale} $ bit 1 below band 16
+Nsw1_p lo1_p band1 vss vss nmos_rvt l=20n nfin=4 $ RC under 8 ps with bit 1 and its extra
+Cb2_p out_p lo2_p {3.76f*cscale} $ bit 2 below band 16
+Nsw2_p lo2_p band2 vss vss nmos_rvt l=20n nfin=8 $ RC under 8 ps with bit 2 and its extra
+Cb3_p out_p lo3_p {7.14f*cscale} $ bit 3 below band 16
+Nsw3_p lo3_p band3 vss vss nmos_rvt l=20n nfin=16 $ RC under 8 ps with bit 3 and its extra
+Ce0_p out_p hi0_p {1.64f*cscale} $ widens bit 0 from band 16 up
+Nse0_p hi0_p band4 lo0_p vss nmos_rvt l=20n nfin=4 $ in series with Nsw0_p, sized like it
+Ce1_p out_p hi1_p {2.98f*cscale} $ widens bit 1 from band 16 up
+Nse1_p hi1_p band4 lo1_p vss nmos_rvt l=20n nfin=4 $ in series with Nsw1_p, sized like it
+Ce2_p out_p hi2_p {5.58f*cscale} $ widens bit 2 from band 16 up
+Nse2_p hi2_p band4 lo2_p vss nmos_rvt l=20n nfin=8 $ in series with Nsw2_p, sized like it
+Ce3_p out_p hi3_p {10.74f*cscale} $ widens bit 3 from band 16 up
+Nse3_p hi3_p band4 lo3_p vss nmos_rvt l=20n nfin=12 $ in series with Nsw3_p, sized like it
+Cm_p out_p msb_p {14.6f*cscale} $ bit 4, one band step above band 15
+Nsm_p msb_p band4 vss vss nmos_rvt l=20n nfin=16 $ RC under 8 ps, as the other switches
 
-Cb0_n out_n lo0_n {0.58f*cscale} $ bit 0 below band 16
-Nsw0_n lo0_n band0 vss vss nmos_rvt l=20n nfin=2 $ RC under 8 ps with bit 0 and its extra
-Cb1_n out_n lo1_n {1.03f*cscale} $ bit 1 below band 16
-Nsw1_n lo1_n band1 vss vss nmos_rvt l=20n nfin=2 $ RC under 8 ps with bit 1 and its extra
-Cb2_n out_n lo2_n {1.88f*cscale} $ bit 2 below band 16
-Nsw2_n lo2_n band2 vss vss nmos_rvt l=20n nfin=4 $ RC under 8 ps with bit 2 and its extra
-Cb3_n out_n lo3_n {3.57f*cscale} $ bit 3 below band 16
-Nsw3_n lo3_n band3 vss vss nmos_rvt l=20n nfin=8 $ RC under 8 ps with bit 3 and its extra
-Ce0_n out_n hi0_n {0.82f*cscale} $ widens bit 0 from band 16 up
-Nse0_n hi0_n band4 lo0_n vss nmos_rvt l=20n nfin=2 $ in series with Nsw0_n, sized like it
-Ce1_n out_n hi1_n {1.49f*cscale} $ widens bit 1 from band 16 up
-Nse1_n hi1_n band4 lo1_n vss nmos_rvt l=20n nfin=2 $ in series with Nsw1_n, sized like it
-Ce2_n out_n hi2_n {2.79f*cscale} $ widens bit 2 from band 16 up
-Nse2_n hi2_n band4 lo2_n vss nmos_rvt l=20n nfin=4 $ in series with Nsw2_n, sized like it
-Ce3_n out_n hi3_n {5.37f*cscale} $ widens bit 3 from band 16 up
-Nse3_n hi3_n band4 lo3_n vss nmos_rvt l=20n nfin=6 $ in series with Nsw3_n, sized like it
-Cm_n out_n msb_n {7.3f*cscale} $ bit 4, one band step above band 15
-Nsm_n msb_n band4 vss vss nmos_rvt l=20n nfin=8 $ RC under 8 ps, as the other switches
+Cb0_n out_n lo0_n {1.16f*cscale} $ bit 0 below band 16
+Nsw0_n lo0_n band0 vss vss nmos_rvt l=20n nfin=4 $ RC under 8 ps with bit 0 and its extra
+Cb1_n out_n lo1_n {2.06f*cscale} $ bit 1 below band 16
+Nsw1_n lo1_n band1 vss vss nmos_rvt l=20n nfin=4 $ RC under 8 ps with bit 1 and its extra
+Cb2_n out_n lo2_n {3.76f*cscale} $ bit 2 below band 16
+Nsw2_n lo2_n band2 vss vss nmos_rvt l=20n nfin=8 $ RC under 8 ps with bit 2 and its extra
+Cb3_n out_n lo3_n {7.14f*cscale} $ bit 3 below band 16
+Nsw3_n lo3_n band3 vss vss nmos_rvt l=20n nfin=16 $ RC under 8 ps with bit 3 and its extra
+Ce0_n out_n hi0_n {1.64f*cscale} $ widens bit 0 from band 16 up
+Nse0_n hi0_n band4 lo0_n vss nmos_rvt l=20n nfin=4 $ in series with Nsw0_n, sized like it
+Ce1_n out_n hi1_n {2.98f*cscale} $ widens bit 1 from band 16 up
+Nse1_n hi1_n band4 lo1_n vss nmos_rvt l=20n nfin=4 $ in series with Nsw1_n, sized like it
+Ce2_n out_n hi2_n {5.58f*cscale} $ widens bit 2 from band 16 up
+Nse2_n hi2_n band4 lo2_n vss nmos_rvt l=20n nfin=8 $ in series with Nsw2_n, sized like it
+Ce3_n out_n hi3_n {10.74f*cscale} $ widens bit 3 from band 16 up
+Nse3_n hi3_n band4 lo3_n vss nmos_rvt l=20n nfin=12 $ in series with Nsw3_n, sized like it
+Cm_n out_n msb_n {14.6f*cscale} $ bit 4, one band step above band 15
+Nsm_n msb_n band4 vss vss nmos_rvt l=20n nfin=16 $ RC under 8 ps, as the other switches
 
 * WIRE LOADS
 Cw_out_p out_p vss {cwire}
@@ -113,8 +115,8 @@ Cw_msb_n msb_n vss {cwire}
 .subckt ring_vco vdd vss en vctrl band4 band3 band2 band1 band0 out_p out_n
 
 * ENABLE
-Nen_p en_b en vdd vdd pmos_rvt l=20n nfin=4 $ drives the four park NMOS gates
-Nen_n en_b en vss vss nmos_rvt l=20n nfin=4 $ drives the four park NMOS gates
+Nen_p en_b en vdd vdd pmos_rvt l=20n nfin=8 $ drives the four park NMOS gates
+Nen_n en_b en vss vss nmos_rvt l=20n nfin=8 $ drives the four park NMOS gates
 
 * RING
 * Stages 2 and 4 are mirrored, so en low parks the ring at p1 = 0, p2 = 1, p3 = 0, out_p = 1.

@@ -10,6 +10,7 @@ import traceback
 
 import numpy as np
 
+import jitter
 import loop_figures
 import model_params
 import model_run
@@ -27,7 +28,9 @@ PRESET_LEAD = 100e-12
 LAST_CYCLES = 20
 
 
-def base_folder(mode, corner):
+def base_folder(mode, corner, folder=None):
+    if folder:
+        return pathlib.Path(folder).resolve()
     if os.environ.get("SIGNOFF_DIR"):
         return pathlib.Path(os.environ["SIGNOFF_DIR"])
     return ROOT / "build/run/measure" / mode / corner
@@ -41,9 +44,9 @@ def block_measure(name, base, header, netlist, corner):
 
 
 # BLOCKS
-def blocks(corner, workers, only=None):
-    header, netlist, corner = spicerun.environment(corner)
-    base = base_folder("blocks", corner)
+def blocks(corner, workers, only=None, overrides=None, folder=None):
+    header, netlist, corner = spicerun.environment(corner, overrides)
+    base = base_folder("blocks", corner, folder)
     figures, failures = {}, []
     with concurrent.futures.ProcessPoolExecutor(max_workers=workers) as pool:
         jobs = {pool.submit(block_measure, name, base, header, netlist, corner): name
@@ -67,7 +70,59 @@ def blocks(corner, workers, only=None):
         figures.update(model_run.sweep(base / "model", params))
     except (model_params.ParamsError, model_run.ModelError) as err:
         failures.append(f"model: {err}")
+        return figures, failures + ["noise: not run, since the model failed"]
+    try:
+        figures.update(noise(base, header, netlist, params, figures))
+    except Exception:
+        failures.append(f"noise:\n{traceback.format_exc()}")
     return figures, failures
+
+
+# NOISE
+def noise_job(name, *args):
+    module = importlib.import_module(name)
+    return module.measure(*args)
+
+
+def conduction_share(figures):
+    """Share of each reference period in which the pump conducts in lock: the PFD's reset pulse,
+    stretched on one side by the worst seed's up-down mismatch."""
+    for name in ("pfd_reset_ps", "icp_mismatch_seed_pct"):
+        if name not in figures or not np.isfinite(figures[name]) or figures[name] < 0:
+            raise jitter.JitterError(f"bench blocks printed no usable {name}")
+    width = figures["pfd_reset_ps"] * 1e-12 * (1 + figures["icp_mismatch_seed_pct"] / 100)
+    return width * REF_HZ
+
+
+def noise(base, header, netlist, params_path, figures):
+    """Jitter at 5.0 GHz from the ring's sensitivity and device noise and the pump's noise, at the
+    band, pump code and lock point of the model's calibration, through the linear loop."""
+    case, _ = model_run.calibrate(base / "model", params_path, CHANNEL)
+    band, code, vlock = case["band"], case["icp"], case["vlock_v"]
+    with concurrent.futures.ProcessPoolExecutor(max_workers=2) as pool:
+        ring_job = pool.submit(noise_job, "ring_noise", base / "noise_ring", header, netlist, band, vlock)
+        pump_job = pool.submit(noise_job, "pump_noise", base / "noise_pump", header, netlist, code, vlock)
+        ring, (pump, spectra) = ring_job.result(), pump_job.result()
+
+    values = model_run.loop_values(model_run.read_param_file(params_path))
+    loop = {"kvco": case["kvco_hz_per_v"], "n": DIVIDE, "icp": case["icp_a"],
+            "r": values["filter_r_ohm"], "c1": values["filter_c1_f"], "c2": values["filter_c2_f"],
+            "ref_hz": values["ref_hz"], "delay_s": (values["pfd_up_delay_s"] + values["pfd_dn_delay_s"]) / 2}
+    share = conduction_share(figures)
+    coefficients = (ring["ring_pn_white_rad2hz"], ring["ring_pn_flicker_rad2hz2"])
+    printed, frequency, output = jitter.estimate(loop, coefficients, spectra, share, spicerun.temperature(header),
+                                                 TARGET_HZ)
+    printed.update(ring)
+    printed.update(pump)
+    printed.update({"noise_band": band, "noise_icp_code": code, "noise_vctrl_v": vlock,
+                    "pump_conduction_pct": share * 100})
+
+    # The plot of phase noise by source reads this table.
+    columns = ["frequency_hz", "ring_free_rad2hz"] + [f"{name}_rad2hz" for name in jitter.SOURCES]
+    table = np.column_stack([frequency, jitter.ring_psd(frequency, *coefficients)]
+                            + [output[name] for name in jitter.SOURCES])
+    np.savetxt(base / "phase_noise.txt", table, header=" ".join(columns), fmt="%.6e")
+    return printed
 
 
 # MODEL
@@ -187,9 +242,9 @@ def correct_preset(base, params, vdd, release, kvco, tolerance=20e-6, runs=4):
         params["vpre"] = f"{loop_figures.next_preset(points, TARGET_HZ, kvco):.6f}"
 
 
-def loop(corner, stop, timed=False, calibration_only=False):
-    header, netlist, corner = spicerun.environment(corner)
-    base = base_folder("loop", corner)
+def loop(corner, stop, timed=False, calibration_only=False, overrides=None, folder=None):
+    header, netlist, corner = spicerun.environment(corner, overrides)
+    base = base_folder("loop", corner, folder)
     spicerun.prepare(base, header, netlist, extra=["circuits/pll_core.sp"])
     vdd = spicerun.supply_voltage(header)
 
@@ -286,12 +341,21 @@ def main(argv):
     parser.add_argument("--timed", action="store_true", help="time a short slice, no lock figures")
     parser.add_argument("--calibration-only", action="store_true",
                         help="stop bench loop after the model's calibration, before the transistor run")
+    parser.add_argument("--at", action="append", default=[], metavar="NAME=VALUE",
+                        help="a corner parameter, supply or temperature moved from its corner value")
+    parser.add_argument("--folder", help="run folder in place of the default")
     args = parser.parse_args(argv)
+    overrides = {}
+    for item in args.at:
+        name, sign, value = item.partition("=")
+        if not sign or not name:
+            parser.error(f"--at takes NAME=VALUE, got {item!r}")
+        overrides[name] = value
     failures = []
     if args.mode == "blocks":
-        figures, failures = blocks(args.corner, args.workers, args.only)
+        figures, failures = blocks(args.corner, args.workers, args.only, overrides, args.folder)
     else:
-        figures = loop(args.corner, args.stop, args.timed, args.calibration_only)
+        figures = loop(args.corner, args.stop, args.timed, args.calibration_only, overrides, args.folder)
     for key in sorted(figures):
         print(f"{key} = {figures[key]:.6g}")
     for failure in failures:

@@ -56,14 +56,45 @@ def tuning_curves(corner):
     figure.savefig(PLOTS / f"tuning_{corner}.png", dpi=90)
 
 
+def phase_noise(corner, folder=None):
+    folder = pathlib.Path(folder) if folder else ROOT / "build/run/measure/blocks" / corner
+    path = folder / "phase_noise.txt"
+    if not path.exists():
+        raise SystemExit(f"{path}: missing, run bench blocks first")
+    names = path.read_text().splitlines()[0].lstrip("# ").split()
+    table = np.loadtxt(path)
+    if table.ndim != 2 or table.shape[1] != len(names):
+        raise SystemExit(f"{path}: {table.shape} does not match its header")
+    columns = dict(zip(names, table.T))
+    frequency = columns.pop("frequency_hz")
+    free = columns.pop("ring_free_rad2hz")
+    figure, axis = plt.subplots(figsize=(6, 3.8))
+    axis.semilogx(frequency, 10 * np.log10(free / 2), "k:", linewidth=1, label="ring, free-running")
+    for name, psd in columns.items():
+        axis.semilogx(frequency, 10 * np.log10(np.maximum(psd, 1e-30) / 2), linewidth=1,
+                      label=name.removesuffix("_rad2hz"))
+    total = sum(columns.values())
+    axis.semilogx(frequency, 10 * np.log10(total / 2), "k", linewidth=1.5, label="total")
+    axis.set_ylim(-200, max(-60, 10 * np.log10(free.max() / 2) + 5))
+    axis.set_xlabel("offset from 5.0 GHz (Hz)")
+    axis.set_ylabel("phase noise (dBc/Hz)")
+    axis.legend(fontsize=7, ncol=2)
+    axis.grid(True, which="major", linewidth=0.3)
+    axis.set_title(f"Output phase noise by source, {corner}, estimate from bench blocks", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(PLOTS / f"phase_noise_{corner}.png", dpi=90)
+
+
 def main():
     parser = argparse.ArgumentParser(description="datasheet plots from the last runs")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--loop-folder", help="folder of the loop run, default the last make lock")
+    parser.add_argument("--blocks-folder", help="folder of the blocks run, default the last make blocks")
     args = parser.parse_args()
     PLOTS.mkdir(parents=True, exist_ok=True)
     lock_transient(args.corner, args.loop_folder)
     tuning_curves(args.corner)
+    phase_noise(args.corner, args.blocks_folder)
 
 
 if __name__ == "__main__":

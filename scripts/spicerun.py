@@ -47,8 +47,10 @@ def header_text(corner_name, overrides=None):
     for key, value in (overrides or {}).items():
         if key in ("process", "vdd", "temp"):
             corner[key] = value
-        else:
+        elif key in params:
             params[key] = value
+        else:
+            raise SpiceError(f"corner {corner_name} has no parameter {key}")
     if corner["process"] not in {other["process"] for other in table.values()}:
         raise SpiceError(f"no corner uses process {corner['process']}")
     lines = [
@@ -69,6 +71,13 @@ def supply_voltage(header):
     return float(match.group(1))
 
 
+def temperature(header):
+    match = re.search(r"^\s*\.temp\s+([-+0-9.eE]+)\s*$", header, re.MULTILINE | re.IGNORECASE)
+    if not match:
+        raise SpiceError("corner header sets no temperature")
+    return float(match.group(1))
+
+
 def cells_text(cells=None):
     parts = []
     for name in cells or LEAF_CELLS:
@@ -78,13 +87,15 @@ def cells_text(cells=None):
     return "\n".join(parts)
 
 
-def environment(corner_name):
+def environment(corner_name, overrides=None):
     """Header and netlist from signoff when it runs us, else made here for the named corner."""
     if os.environ.get("SIGNOFF_HEADER") and os.environ.get("SIGNOFF_NETLIST"):
+        if overrides:
+            raise SpiceError("a corner override cannot apply to the header that signoff gives")
         return (pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text(),
                 pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text(),
                 os.environ.get("SIGNOFF_CORNER", corner_name))
-    return header_text(corner_name), cells_text(), corner_name
+    return header_text(corner_name, overrides), cells_text(), corner_name
 
 
 def prepare(folder, header, netlist, extra=()):

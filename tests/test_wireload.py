@@ -1,0 +1,46 @@
+import pytest
+
+import wireload
+
+MAX_ROW = {"name": "jitter", "figure": "blocks.jitter_ps", "max": 4.0, "unit": "ps"}
+MIN_ROW = {"name": "overlap", "figure": "blocks.overlap_pct", "min": 10, "unit": "%"}
+BOTH_ROW = {"name": "window", "figure": "loop.vctrl_final_v", "min": 0.2, "max": 0.5}
+TT_ROW = {"name": "power", "figure": "loop.power_mw", "max": 20, "corners": ["tt"]}
+LOGIC_ROW = {"name": "logic", "figure": "logic.failures", "max": 0}
+
+
+def test_margin_of_each_kind_of_limit():
+    assert wireload.margin(MAX_ROW, 3.0) == pytest.approx(1.0)
+    assert wireload.margin(MAX_ROW, 5.0) == pytest.approx(-1.0)
+    assert wireload.margin(MIN_ROW, 48.0) == pytest.approx(38.0)
+    assert wireload.margin(MIN_ROW, 8.0) == pytest.approx(-2.0)
+
+
+def test_two_sided_row_takes_the_nearer_limit_either_way():
+    assert wireload.margin(BOTH_ROW, 0.25) == pytest.approx(0.05)
+    assert wireload.margin(BOTH_ROW, 0.45) == pytest.approx(0.05)
+    assert wireload.margin(BOTH_ROW, 0.47) == pytest.approx(0.03)
+    assert wireload.margin(BOTH_ROW, 0.23) == pytest.approx(0.03)
+
+
+def test_bad_figure_or_row_fails():
+    with pytest.raises(wireload.WireloadError):
+        wireload.margin(MAX_ROW, float("nan"))
+    with pytest.raises(wireload.WireloadError):
+        wireload.margin({"name": "bare", "figure": "blocks.x"}, 1.0)
+
+
+def test_rows_at_the_slow_corner_only():
+    rows = wireload.corner_rows([MAX_ROW, TT_ROW, LOGIC_ROW, BOTH_ROW])
+    assert [row["name"] for row in rows] == ["jitter", "window"]
+
+
+def test_table_movement_and_missing_figures():
+    figures = {
+        ("blocks", "0.15e-15"): {"jitter_ps": 3.0, "overlap_pct": 40.0},
+        ("blocks", "0.30e-15"): {"jitter_ps": 3.5},
+    }
+    text, missing = wireload.render([MAX_ROW, MIN_ROW], figures, "scripts/wireload.py", "abc1234")
+    assert "-0.5" in text
+    assert missing == ["overlap at cwire 0.30e-15"]
+    assert "not printed" in text
