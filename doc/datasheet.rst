@@ -126,7 +126,7 @@ and a write during a calibration starts it again.
      - 64-cycle counts at the low tap and at the high tap, 14 cycles of settling each
      - about 160
    * - Pump code
-     - icp = 186 N / (count difference) - 9 by a 12-cycle divide, while vctrl returns to
+     - icp = 196 N / (count difference) - 9 by a 12-cycle divide, while vctrl returns to
        the middle tap
      - 14
    * - Close
@@ -161,7 +161,8 @@ Blocks
      - ring_vco.sp
      - four differential stages, PMOS pull-up from stage i-2, NMOS from stage i-1,
        three equalizer pairs on vctrl each behind a series resistor, cross-coupled pair,
-       en parks the ring in a differential state, two-segment 5-bit capacitor bank
+       en parks the ring in a differential state, two-segment 5-bit capacitor bank,
+       sized for white phase noise
    * - Output buffer
      - cml2cmos.sp
      - NMOS pair, AC-coupled into self-biased inverters, clk_out and clk_div
@@ -194,7 +195,7 @@ The loop is an integer-N charge-pump loop with a second-order passive filter. Th
 gain at the 5.0 GHz lock point is positive, so UP raises vctrl. The filter was refitted to
 the measured ring gain for a 10 MHz crossover at 50 µA with C1/C2 = 20. Unless a run is
 named, the figures in this datasheet come from benches blocks and loop of the signoff run
-that the README names (commit 9e36f6c, schematic), and ``doc/figures.md`` lists them all.
+that the README names (commit 5a36966, schematic), and ``doc/figures.md`` lists them all.
 
 .. list-table::
    :header-rows: 1
@@ -206,8 +207,8 @@ that the README names (commit 9e36f6c, schematic), and ``doc/figures.md`` lists 
    * - Pump current
      - Iref (code + 9) / 5, 18 to 80 µA, 50 µA at code 16
    * - Ring gain at 5.0 GHz
-     - 4.9 GHz/V at tt (band 7), 5.5 to 6.7 GHz/V at ss (bands 0 and 1), 4.1 GHz/V at ff
-       (band 17), from the ring bench
+     - 5.0 GHz/V at tt (band 6), 5.8 GHz/V at ss (band 0), 3.7 GHz/V at ff (band 16),
+       from the ring bench
    * - PFD reset pulse
      - 48 ps at tt, 66 ps at ss, 36 ps at ff, with no dead zone
 
@@ -251,7 +252,7 @@ but does not settle within 2 µs.
 Bench ``blocks`` runs the model's channel sweep at each corner: every channel from a cold
 start, from channel 0 and from channel 10, each at both ends of the divider's measured
 first-edge spread, and a forced calibration on the other neighbour band of every channel.
-That is 77 calibrations, which took 59 to 64 s of CPU in Icarus at each corner. The crossover
+That is 77 calibrations, which took 52 to 56 s of CPU in Icarus at each corner. The crossover
 and phase margin of every chosen and neighbour band come from the linear loop equations
 with the model's local ring gain at its lock point, its pump current, the corner's filter
 values, and the sampling lag ωc·T/2 with the PFD's delay.
@@ -265,24 +266,24 @@ values, and the sampling lag ωc·T/2 with the PFD's delay.
      - ff
      - Limit
    * - Least crossover (bw_min_mhz)
-     - 9.91
-     - 11.66
-     - 7.40
+     - 10.30
+     - 12.31
+     - 7.21
      - ≥ 7
    * - Largest crossover (bw_max_mhz)
-     - 10.85
-     - 12.86
-     - 9.62
+     - 11.43
+     - 13.75
+     - 10.21
      - ≤ 14
    * - Least phase margin (pm_min_deg)
-     - 57.4
-     - 52.9
-     - 55.7
+     - 56.8
+     - 51.4
+     - 55.5
      - ≥ 50
    * - Worst settling to 100 ppm (settle_us)
      - 1.56
-     - 1.64
-     - 1.50
+     - 1.62
+     - 1.47
      - ≤ 2
    * - Model assertions
      - 0
@@ -290,25 +291,27 @@ values, and the sampling lag ωc·T/2 with the PFD's delay.
      - 0
      -
 
-These figures are from ``measure.py blocks`` runs at each corner on 2026-12-22, on
-commit 408b887 with the changes that followed it (trim constant 186), each sweep run again
-after the filter fix in the design note on the model's zero-time steps, with the same
-figures. The README's table gives every corner from the CI run. The trim constant 186
-centres the corners' spread of crossover in the 7 to 14 MHz window (design note on the
-least crossover at ff). The locked flag follows settling by about 0.7 µs, because it needs
+These figures are from bench ``blocks`` in the ``.ci/run`` of commit 5a36966 on a clean
+clone, with the ring doubled for noise. The trim constant 196 centres the corners' spread
+of crossover in the 7 to 14 MHz window, with about 3% to spare at each end (design note on
+the least crossover at ff). The locked flag follows settling by about 0.7 µs, because it needs
 8 clean windows.
 
 The logic bench (``benches/pll_ctrl_tb.sv``) closes pll_ctrl's loops around the model at
-the typical corner's parameters, from ``tests/cases/model_tt.params``. The parameter file
-written by a ``measure.py blocks`` run at tt on 2026-12-22 matched it line for line below
-its header. ``scripts/logic_bench.py`` took 11.5 s of CPU in Icarus on 2026-12-22. The
+the typical corner's parameters, from ``tests/cases/model_tt.params``. That file was
+written again from a ``measure.py blocks`` run at tt on the circuits of commit 5a36966,
+after the ring was doubled. The ``.ci/run`` of that commit still read the earlier file.
+``scripts/logic_bench.py`` on the new file gave no failures in 14.8 s of CPU in Icarus,
+run outside CI on 2026-12-22. The
 reset test (``benches/pll_ctrl_reset_tb.sv``) counts unknown output bits after reset and
 after a reset during a calibration.
 
 Bench loop compares the model's phase step with the transistor lock run at each corner
 (row ``model_agreement``). The lock run now starts with the bias generator settled, as in
-the product. In ``measure.py loop`` runs on 2026-12-22, the worst of peak, time to peak and
-settling time differed by 11.6% at tt and 16.3% at ff, but by 81.6% at ss. Before the bias
+the product. In the ``.ci/run`` of commit 5a36966, with the ring doubled for noise, the
+worst of peak, time to peak and settling time differed by 15.2% at tt, 60.5% at ss and
+43.9% at ff. In ``measure.py loop`` runs on the first-cut ring on 2026-12-22, they
+differed by 11.6% at tt and 16.3% at ff, but by 81.6% at ss. Before the bias
 fix it was 74.5% at tt. At ss the transistor loop is slower than the model (time to peak
 55.7 against 38.9 ns), and at ff faster (50.4 against 56.4 ns). On the first pump pulse,
 vctrl steps by 64% of the model's step at ss, 95% at tt and 146% at ff. The pump's charge
@@ -316,6 +319,125 @@ on short pulses therefore departs from its DC current, which the model does not 
 Until the model carries it, the crossover and phase-margin figures above are those of the
 DC pump current: likely high at ss and low at ff. The row stands in ``signoff/pending``,
 and the design note on the model's phase step gives the figures and the next step.
+
+Jitter
+------
+
+The jitter figure is an estimate from simulated sensitivities and device noise, because
+ngspice has no periodic noise analysis and its devices are silent in transient. The
+reference clock is taken as noiseless, and so are the divider, the PFD and the output
+buffer. Bench ``blocks`` makes the estimate at every corner, at the band, pump code and
+lock point that the model's calibration of channel 10 (5.0 GHz) picks at that corner, and
+integrates the output phase noise from 10 kHz to 100 MHz.
+
+- Ring (``scripts/ring_noise.py``). The impulse sensitivity comes from 32 charge kicks of
+  about 1.4% of the node's capacitance times its swing into out_p, spread over one cycle
+  of one transient at 200 steps a cycle. The other seven stage outputs take out_p's
+  sensitivity shifted by their delay, and the bench stops if a node's waveform departs
+  from out_p's by more than 2% of the swing. The device noise comes from ``.noise`` at 32
+  frozen points through one cycle, each with the eight stage outputs held at their
+  transient voltages. The white part is the sensitivity-weighted sum of the node
+  currents, which keeps the correlation of a device that reaches two nodes. The 1/f³
+  part is summed over devices, each with its own cycle mean, and rests on BSIM-CMG's
+  default flicker coefficients, since the kit's model cards carry none.
+- Charge pump and bias generator (``scripts/pump_noise.py``). ``.noise`` of the pump fed
+  by the bias generator, with vctrl held at the lock point, once with UP and DN both on
+  and once with both off, split by device into pump and bias generator. In lock the pump
+  conducts for the PFD's reset pulse, stretched by the worst seed's up-down mismatch, and
+  the gate's Fourier weights fold the noise to baseband (white noise by the duty, flicker
+  by its square).
+- Loop filter. The resistor's thermal noise reaches vctrl through C2.
+- Loop. Each source is folded through the linear loop with the model's Kvco and pump
+  current at the lock point, the corner's filter, the half-period sample and the PFD's
+  delay (``scripts/jitter.py``). The sources are taken as uncorrelated.
+
+The figures below are from bench ``blocks`` in the ``.ci/run`` of commit 5a36966 on a clean clone. The ring's noise bench took 184 to 207 s of CPU at each corner, and the pump's under 2 s.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - Jitter, 10 kHz to 100 MHz (ps)
+     - 1.96
+     - 2.64
+     - 1.57
+     - ≤ 4 (stretch 3.5)
+   * - Ring (ps)
+     - 1.71
+     - 2.42
+     - 1.32
+     - plan 2
+   * - Charge pump (ps)
+     - 0.67
+     - 0.59
+     - 0.69
+     - 
+   * - Bias generator (ps)
+     - 0.21
+     - 0.19
+     - 0.22
+     - 
+   * - Filter resistor (ps)
+     - 0.66
+     - 0.87
+     - 0.44
+     - 
+   * - Pump off, into vctrl (ps)
+     - 0.008
+     - 0.015
+     - 0.003
+     - 
+   * - Free-running ring at 1 MHz (dBc/Hz)
+     - -80.8
+     - -78.0
+     - -83.6
+     - 
+   * - Ring's 1/f³ corner (kHz)
+     - 229
+     - 111
+     - 454
+     - 
+   * - Band, pump code
+     - 6, 16
+     - 0, 13
+     - 16, 21
+     - 
+   * - Lock point (V)
+     - 0.363
+     - 0.352
+     - 0.335
+     - 
+   * - Pump conducting (% of a period)
+     - 1.27
+     - 1.74
+     - 0.97
+     - 
+   * - Pump noise on, at 1 MHz (pA/√Hz)
+     - 8.2
+     - 6.4
+     - 11.5
+     - 
+   * - Ring power at 5.0 GHz (mW)
+     - 0.36
+     - 0.21
+     - 0.65
+     - 
+
+The ring's share is under the plan's 2 ps at tt and ff and 2.42 ps at ss, and the
+pump, bias generator and filter together give 0.96, 1.07 and 0.84 ps against the
+plan's 1.5 ps. The first-cut ring drew 0.18 mW and gave an estimate of 3.8 ps at ss, so
+the ring was doubled for white noise (design note on the ring's phase noise). The
+stretch row of 3.5 ps is printed and gates nothing.
+
+The estimate leaves out the rise of the ring's node noise above the carrier and noise
+folded from harmonics of the carrier above 10 GHz. The kick bench's numerical error is
+about 3% of the sensitivity a kick, and kicks of two sizes agreed within it.
+
+.. image:: plots/phase_noise_tt.png
 
 Run time of the transistor loop
 -------------------------------
@@ -355,7 +477,11 @@ minutes at ss (63,243 steps), with one core each. At ff it took 46 minutes (66,2
 at 3.9 ps), because its lock run at 4 ps stopped at 105.8 ns and was run again.
 ``.ci/run`` on a clean clone of commit e4ffb2b, with an empty HOME, took 3141 s on this
 8-core machine and ended SIGNOFF OPEN. Its ff lock run stopped at the same 105.8 ns and ran
-through at 3.9 ps. The whole core holds 845 transistors, of which the divider and the
+through at 3.9 ps. With the ring doubled for noise, ``.ci/run`` on a clean clone of commit
+5a36966, with an empty HOME, took 2859 s and ended SIGNOFF OPEN, while ``make wireload``
+ran beside it for its first 44 minutes. No loop deck stalled in that run, and every lock
+run held 4 ps. Bench blocks now also runs the noise benches, which add about 3.5 minutes
+of CPU at each corner. The whole core holds 845 transistors, of which the divider and the
 calibration counter take 430.
 
 Results
@@ -366,15 +492,16 @@ figure that the benches print is in ``doc/figures.md``. Both are generated by
 ``scripts/results_table.py`` from the signoff run named at their head. The lock transient
 in ``doc/plots/`` is bench loop's run at tt in that same signoff run, drawn by
 ``scripts/plots.py --loop-folder``. The tuning curves are ``scripts/plots.py`` at tt, from
-five bands of the ring bench.
+five bands of the ring bench, and the phase noise by source in the jitter section is
+``scripts/plots.py --blocks-folder`` on bench blocks' run at tt in the same signoff run.
 
 .. image:: plots/lock_tt.png
 
 .. image:: plots/tuning_tt.png
 
 Power at 5.0 GHz is the whole core's supply current over the last 20 reference cycles of
-the locked transistor run. It is far under the plan's budget because the ring draws
-0.18 mW, and the jitter estimate may call for a stronger ring. The control logic's power
+the locked transistor run, 1.03 mW at tt. It is far under the plan's budget, although the ring was
+doubled for the jitter estimate and now draws 0.36 mW at tt. The control logic's power
 comes from its OpenROAD flow, which has not been run yet, so it is not included. The
 reference is taken as noiseless.
 
@@ -478,10 +605,45 @@ curve changes shape across the passive crossings, because its equalizers sit beh
 resistors that spread against the transistors. With fast passives band 0 peaks at
 7.04 GHz near 0.54 V and falls 14% towards vdd, and the local gain near 5 GHz is 9.4 GHz/V.
 With slow passives the gain there is 2.7 GHz/V. The gain trim reads the chord between the
-outer taps, so such a curve moves the bandwidth. These crossings stand in
-``signoff/pending`` as ``ring-curve-crossings``, and the ring was not resized. The buffer's
+outer taps, so such a curve moves the bandwidth. Three attempts replaced the resistors
+with device caps, so that the equalizers' current follows the ring's own devices. They
+made the curve keep its shape at both crossings, but folded the band that holds 5 GHz at
+ff by 0.35% near vdd, lowered Kvco there to 2.9 GHz/V and stalled the ring bench's probe
+at ff, so none was adopted (design notes on the curve shape at the crossings and on the
+equalizer caps). These crossings stand in ``signoff/pending`` as
+``ring-curve-crossings``. They were run before the ring was doubled for noise, which keeps
+the ratios that set the curve's shape, and were not run again. The buffer's
 duty cycle is measured up to 10.3 GHz, below the ring's top band at ff (13.7 GHz) and with
 slow passives (12.2 GHz).
+
+Wire loads
+----------
+
+Nothing analog is drawn on ASAP7, so a study of wire loads stands in for layout. Every
+local net of the schematics carries an estimated 0.15 fF. ``make wireload``
+(``scripts/wireload.py``) runs benches blocks and loop at the slow corner with that
+estimate and with every wire load doubled to 0.30 fF, and writes the table below from
+their figures and the rows of ``signoff/pll.limits.toml`` and ``signoff/pll.toml`` that
+hold at ss. It is not part of CI.
+
+The four runs were made by ``make wireload`` on commit 5a36966 on 2026-12-22, while that
+commit's ``.ci/run`` ran beside them. The table below was then written from their logs by
+``scripts/wireload.py --from-logs``, after the script learned to keep the figures of a
+bench that stops part way, so its own line names the working tree of that commit.
+
+With every wire load doubled, band 0 at ss reaches 4.93 GHz at the top of the control
+window, against 5.69 GHz at 0.15 fF (bench loop's band table in each run), while band 31
+at the bottom of the window moves from 0.655 to 0.651 GHz. Band 0's load is mostly fixed
+capacitance, wire and the bottom nodes of the switched-off bank, and it carries 13 wire
+loads a node, so it moves by 13.5% where band 31 moves by 0.6%. The range then misses
+5.0 GHz (row ``range_high``), no band holds channel 10, and both the ring's bench in bench
+blocks and bench loop's calibration stop there, so the rows that rest on them are not
+printed at 0.30 fF. The divider, buffer and pump rows, which ran, move by less than 2 ps
+and 0.1% of duty cycle. The miss stands in ``signoff/pending`` as
+``wireload-range-high``. A lower fixed load on the ring would mend it, but would also raise
+the ring's top band at ff, so it was not made in this round.
+
+.. include:: wireload.rst
 
 Known misses
 ------------
@@ -489,8 +651,8 @@ Known misses
 These are misses of the plan's own budgets, not of the specification's rows. Each stands in
 ``signoff/pending``.
 
-- The ring's local gain departs from the chord between the outer taps by 11.5% at tt,
-  11.0% at ss and 18.7% at ff near the middle tap, against 10%.
+- The ring's local gain departs from the chord between the outer taps by 11.8% at tt and
+  14.2% at ff near the middle tap, against 10% (9.8% at ss).
 - The PFD's reset pulse is 66 ps at ss and 36 ps at ff, outside 40 to 60 ps.
 - The bias generator draws 0.41 mW at tt, mostly in the vset string, which must settle C1.
 

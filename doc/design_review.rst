@@ -249,3 +249,62 @@ ranges and from reading the netlists of the first closed loop.
      - medium
      - A filter step of no elapsed time returns at once.
      - Bench ``logic`` (row ``logic_bench``).
+
+Review of the noise estimate
+----------------------------
+
+These cases came from the first jitter estimate, from the equalizer attempts at the
+crossings and from the bench runs that followed them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - The first-cut ring draws 0.18 mW at 5 GHz and gave -74.0 dBc/Hz at 1 MHz at ss.
+       Folded through the loop, the estimate was 3.8 ps at ss, of which the ring took
+       3.7 ps, against a limit of 4 ps and the plan's ring share of 2 ps.
+     - high
+     - Every width and capacitor of the delay stage doubled, the equalizers' resistors
+       halved, and the fixed load raised to 3.5 fF to hold band 0 near 8.7 GHz at tt.
+     - Row ``jitter`` (and ``jitter_stretch``, printed) at every corner, bench ``blocks``.
+   * - N2
+     - The noise budget splits 2 ps to the ring and 1.5 ps to the pump and filter. The
+       estimate gives the ring 1.71, 2.42 and 1.32 ps at tt, ss and ff, and the pump, bias generator and filter
+       together 0.96, 1.07 and 0.84 ps (the .ci/run of commit 5a36966).
+     - medium
+     - Not mended. The total holds 25% margin on 4 ps at every corner, so the budget's
+       split is not pursued further.
+     - Figures ``jitter_ring_ps``, ``jitter_pump_ps``, ``jitter_bias_ps``,
+       ``jitter_filter_ps`` of bench ``blocks`` at every corner.
+   * - N3
+     - The equalizers sit behind ideal resistors that spread ±20% against the
+       transistors, so with fast passives at ss the gain linearity figure is 196% and
+       band 0 falls 14% above 0.54 V, and with slow passives at ff the gain at 5 GHz is
+       2.7 GHz/V.
+     - medium
+     - Three attempts with device caps in place of the resistors made the curve follow
+       the transistors at both crossings, but folded the 5 GHz band at ff by 0.35% and
+       lowered Kvco there to 2.9 GHz/V, so they were not adopted.
+     - ``make crossings`` (not run again on the doubled ring); listed in
+       ``signoff/pending`` as ``ring-curve-crossings``.
+   * - N4
+     - The doubled ring's Kvco at the ff lock point fell from 4.1 to 3.7 GHz/V, and the
+       least crossover at ff fell to 6.78 MHz with the trim constant at 186.
+     - high
+     - Trim constant 196, which puts the corners' spread (1.91 against the window's 2.0)
+       at the window's centre.
+     - Rows ``loop_bw_low``, ``loop_bw_high`` and ``phase_margin`` at every corner.
+   * - N5
+     - Taking each node's 1/f current as one source let the pull-up and pull-down halves
+       of the cycle cancel, and understated the ring's flicker term five-fold at tt.
+     - medium
+     - The flicker term is summed over devices, each with its own cycle mean. The
+       per-node figure and an upper bound are printed beside it.
+     - ``tests/test_ring_noise.py``; figures ``ring_pn_flicker_nodes_rad2hz2`` and
+       ``ring_pn_flicker_bound_rad2hz2`` of bench ``blocks``.

@@ -56,9 +56,8 @@ def tuning_curves(corner):
     figure.savefig(PLOTS / f"tuning_{corner}.png", dpi=90)
 
 
-def phase_noise(corner, folder=None):
-    folder = pathlib.Path(folder) if folder else ROOT / "build/run/measure/blocks" / corner
-    path = folder / "phase_noise.txt"
+def phase_noise(corner, folder):
+    path = pathlib.Path(folder) / "phase_noise.txt"
     if not path.exists():
         raise SystemExit(f"{path}: missing, run bench blocks first")
     names = path.read_text().splitlines()[0].lstrip("# ").split()
@@ -89,12 +88,15 @@ def main():
     parser = argparse.ArgumentParser(description="datasheet plots from the last runs")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--loop-folder", help="folder of the loop run, default the last make lock")
-    parser.add_argument("--blocks-folder", help="folder of the blocks run, default the last make blocks")
+    parser.add_argument("--blocks-folder", help="folder of a blocks run at the corner, for the phase noise plot")
     args = parser.parse_args()
     PLOTS.mkdir(parents=True, exist_ok=True)
     lock_transient(args.corner, args.loop_folder)
     tuning_curves(args.corner)
-    phase_noise(args.corner, args.blocks_folder)
+    if args.blocks_folder:
+        phase_noise(args.corner, args.blocks_folder)
+    else:
+        print("phase noise plot not drawn: no --blocks-folder given")
 
 
 if __name__ == "__main__":

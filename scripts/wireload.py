@@ -48,19 +48,40 @@ def corner_rows(specs, corner=CORNER):
 
 
 # RUNS
+def folder_of(mode, load):
+    return RUN / f"{mode}_cwire_{load}"
+
+
+def read_log(mode, load):
+    """Figures that a bench printed, and its failure or None. A bench that stopped part way
+    keeps the figures it printed, and a missing or empty log is a failure. A log that ends
+    without its exit line (from a run before the line was written) fails when it holds a
+    traceback."""
+    log = folder_of(mode, load) / "measure.log"
+    if not log.exists() or not log.read_text().strip():
+        return {}, f"bench {mode} at cwire {load} left no log"
+    text = log.read_text()
+    lines = text.rstrip().splitlines()
+    figures = spicerun.parse_figures(text)
+    failed = lines[-1] != "exit 0" if lines[-1].startswith("exit ") else "Traceback" in text
+    if failed:
+        reason = next((line for line in reversed(lines) if "Error" in line), lines[-1])
+        return figures, f"bench {mode} at cwire {load} failed: {reason.strip()}"
+    if not figures:
+        return figures, f"bench {mode} at cwire {load} printed no figure"
+    return figures, None
+
+
 def run(mode, load, workers):
-    folder = RUN / f"{mode}_cwire_{load}"
+    folder = folder_of(mode, load)
     folder.mkdir(parents=True, exist_ok=True)
     command = [sys.executable, "scripts/measure.py", mode, "--corner", CORNER, "--at", f"cwire={load}",
                "--folder", str(folder)]
     if mode == "blocks":
         command += ["--workers", str(workers)]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    (folder / "measure.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise WireloadError(f"bench {mode} at cwire {load} exited {result.returncode}, "
-                            f"log in {folder / 'measure.log'}")
-    return spicerun.parse_figures(result.stdout)
+    (folder / "measure.log").write_text(result.stdout + result.stderr + f"\nexit {result.returncode}\n")
+    return read_log(mode, load)
 
 
 # TABLE
@@ -110,21 +131,23 @@ def main(argv):
     parser = argparse.ArgumentParser(description="benches blocks and loop at the slow corner with doubled wire loads")
     parser.add_argument("--workers", type=int, default=2, help="block workers in each bench blocks run")
     parser.add_argument("--out", default="doc/wireload.rst")
+    parser.add_argument("--from-logs", action="store_true", help="table from the logs of the last runs")
     args = parser.parse_args(argv)
     specs = corner_rows(results_table.rows(CONFIG))
     jobs = [(mode, load) for mode in MODES for load in LOADS]
     figures, failures = {}, []
     with concurrent.futures.ThreadPoolExecutor(max_workers=len(jobs)) as pool:
-        futures = {pool.submit(run, mode, load, args.workers): (mode, load) for mode, load in jobs}
+        task = read_log if args.from_logs else (lambda mode, load: run(mode, load, args.workers))
+        futures = {pool.submit(task, mode, load): (mode, load) for mode, load in jobs}
         for future in concurrent.futures.as_completed(futures):
-            try:
-                figures[futures[future]] = future.result()
-            except WireloadError as error:
-                failures.append(str(error))
-                figures[futures[future]] = {}
+            figures[futures[future]], failure = future.result()
+            if failure:
+                failures.append(failure)
     commit = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True,
                             text=True).stdout.strip() or "unknown"
     text, missing = render(specs, figures, " ".join(["scripts/wireload.py"] + argv), commit)
+    text += "\n" + "\n".join(["Failed benches:", ""] + [f"- {line}" for line in sorted(failures)]
+                             if failures else ["Every bench ran through."]) + "\n"
     (ROOT / args.out).write_text(text)
     print(text)
     for line in failures + [f"not printed: {item}" for item in missing]:

@@ -44,3 +44,35 @@ def test_table_movement_and_missing_figures():
     assert "-0.5" in text
     assert missing == ["overlap at cwire 0.30e-15"]
     assert "not printed" in text
+
+
+def write_log(tmp_path, monkeypatch, text):
+    monkeypatch.setattr(wireload, "RUN", tmp_path)
+    folder = tmp_path / "blocks_cwire_0.30e-15"
+    folder.mkdir()
+    (folder / "measure.log").write_text(text)
+
+
+def test_log_of_a_bench_that_ran_through(tmp_path, monkeypatch):
+    write_log(tmp_path, monkeypatch, "jitter_ps = 2.5\noverlap_pct = 40\n\nexit 0\n")
+    figures, failure = wireload.read_log("blocks", "0.30e-15")
+    assert failure is None and figures["jitter_ps"] == 2.5
+
+
+def test_log_of_a_bench_that_stopped_keeps_its_figures(tmp_path, monkeypatch):
+    write_log(tmp_path, monkeypatch, "overlap_pct = 40\nbench_ring.BenchError: no band holds 5.0 GHz\n\nexit 1\n")
+    figures, failure = wireload.read_log("blocks", "0.30e-15")
+    assert figures == {"overlap_pct": 40.0}
+    assert "no band holds" in failure
+
+
+def test_missing_empty_or_silent_log_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(wireload, "RUN", tmp_path)
+    assert wireload.read_log("loop", "0.15e-15")[1]
+    write_log(tmp_path, monkeypatch, "\n")
+    assert wireload.read_log("blocks", "0.30e-15")[1]
+
+
+def test_old_log_without_exit_line(tmp_path, monkeypatch):
+    write_log(tmp_path, monkeypatch, "Traceback (most recent call last):\nModelError: failed\n")
+    assert wireload.read_log("blocks", "0.30e-15")[1]

@@ -68,3 +68,5 @@ The model gives the pump its DC current for the whole of each PFD pulse, with th
 ## Next step
 
 Measure the charge per picosecond of phase error of the PFD and pump together, at the lock point, for pulses of 5 to 100 ps at each corner. Carry it into the model as the pump's gain on short pulses. Then run the channel sweep and the phase step again. The trim constant and the bandwidth rows must be judged again after that.
+
+With the ring doubled for noise and the trim constant at 196, the .ci/run of commit 5a36966 gave 15.2% at tt, 60.5% at ss and 43.9% at ff. The doubled ring moved the lock points and pump codes at every corner, and ff now misses as well. The first-pulse step of vctrl was not measured again on the doubled ring, and the next step is unchanged.
