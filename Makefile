@@ -10,7 +10,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 export PIP_NO_CACHE_DIR := 1
 
-.PHONY: lock check test signoff pending blocks bench slice plots logic model crossings wireload clean
+.PHONY: lock check test signoff pending blocks bench slice plots logic model flow crossings wireload clean
 
 # MAIN JOB
 lock: $(PYTHON)
@@ -48,6 +48,10 @@ logic: $(PYTHON)
 
 model: $(PYTHON)
 	$(PYTHON) scripts/model_run.py sweep --params $(PARAMS)
+
+# CONTROL LOGIC THROUGH THE OPENROAD FLOW
+flow:
+	python3 flow/run_flow.py
 
 # CROSSINGS OF THE RANGES, OUTSIDE CI
 crossings: $(PYTHON)

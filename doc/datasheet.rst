@@ -345,7 +345,8 @@ integrates the output phase noise from 10 kHz to 100 MHz.
   and once with both off, split by device into pump and bias generator. In lock the pump
   conducts for the PFD's reset pulse, stretched by the worst seed's up-down mismatch, and
   the gate's Fourier weights fold the noise to baseband (white noise by the duty, flicker
-  by its square).
+  by its square). The stretched time counts the noise of UP and DN together, although
+  only one side conducts through the stretch, so the pump's share is overstated.
 - Loop filter. The resistor's thermal noise reaches vctrl through C2.
 - Loop. Each source is folded through the linear loop with the model's Kvco and pump
   current at the lock point, the corner's filter, the half-period sample and the PFD's

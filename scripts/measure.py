@@ -44,6 +44,13 @@ def block_measure(name, base, header, netlist, corner):
 
 
 # BLOCKS
+def merge(figures, result, source):
+    """Adds a stage's figures, and names any that an earlier stage already printed."""
+    clash = sorted(set(result) & set(figures))
+    figures.update({name: value for name, value in result.items() if name not in clash})
+    return [f"{source}: figure names already taken: {', '.join(clash)}"] if clash else []
+
+
 def blocks(corner, workers, only=None, overrides=None, folder=None):
     header, netlist, corner = spicerun.environment(corner, overrides)
     base = base_folder("blocks", corner, folder)
@@ -57,22 +64,19 @@ def blocks(corner, workers, only=None, overrides=None, folder=None):
             except Exception:
                 failures.append(f"{jobs[job]}:\n{traceback.format_exc()}")
                 continue
-            clash = sorted(set(result) & set(figures))
-            if clash:
-                failures.append(f"{jobs[job]}: figure names already taken: {', '.join(clash)}")
-            figures.update(result)
+            failures += merge(figures, result, jobs[job])
     if only:
         return figures, failures
     if failures:
         return figures, failures + ["model: not run, since a block module failed"]
     try:
         params = write_params(base, header, netlist, figures, f"bench blocks at {corner}")
-        figures.update(model_run.sweep(base / "model", params))
+        failures += merge(figures, model_run.sweep(base / "model", params), "model")
     except (model_params.ParamsError, model_run.ModelError) as err:
         failures.append(f"model: {err}")
         return figures, failures + ["noise: not run, since the model failed"]
     try:
-        figures.update(noise(base, header, netlist, params, figures))
+        failures += merge(figures, noise(base, header, netlist, params, figures), "noise")
     except Exception:
         failures.append(f"noise:\n{traceback.format_exc()}")
     return figures, failures
@@ -112,10 +116,13 @@ def noise(base, header, netlist, params_path, figures):
     coefficients = (ring["ring_pn_white_rad2hz"], ring["ring_pn_flicker_rad2hz2"])
     printed, frequency, output = jitter.estimate(loop, coefficients, spectra, share, spicerun.temperature(header),
                                                  TARGET_HZ)
-    printed.update(ring)
-    printed.update(pump)
-    printed.update({"noise_band": band, "noise_icp_code": code, "noise_vctrl_v": vlock,
-                    "pump_conduction_pct": share * 100})
+    operating = {"noise_band": band, "noise_icp_code": code, "noise_vctrl_v": vlock,
+                 "pump_conduction_pct": share * 100}
+    for stage in (ring, pump, operating):
+        clash = sorted(set(stage) & set(printed))
+        if clash:
+            raise jitter.JitterError(f"noise figures printed twice: {', '.join(clash)}")
+        printed.update(stage)
 
     # The plot of phase noise by source reads this table.
     columns = ["frequency_hz", "ring_free_rad2hz"] + [f"{name}_rad2hz" for name in jitter.SOURCES]

@@ -54,17 +54,16 @@ def folder_of(mode, load):
 
 def read_log(mode, load):
     """Figures that a bench printed, and its failure or None. A bench that stopped part way
-    keeps the figures it printed, and a missing or empty log is a failure. A log that ends
-    without its exit line (from a run before the line was written) fails when it holds a
-    traceback."""
+    keeps the figures it printed. A missing or empty log, or one without its exit line, is a failure."""
     log = folder_of(mode, load) / "measure.log"
     if not log.exists() or not log.read_text().strip():
         return {}, f"bench {mode} at cwire {load} left no log"
     text = log.read_text()
     lines = text.rstrip().splitlines()
     figures = spicerun.parse_figures(text)
-    failed = lines[-1] != "exit 0" if lines[-1].startswith("exit ") else "Traceback" in text
-    if failed:
+    if not lines[-1].startswith("exit "):
+        return figures, f"bench {mode} at cwire {load} left a log with no exit line"
+    if lines[-1] != "exit 0":
         reason = next((line for line in reversed(lines) if "Error" in line), lines[-1])
         return figures, f"bench {mode} at cwire {load} failed: {reason.strip()}"
     if not figures:

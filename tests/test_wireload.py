@@ -73,6 +73,10 @@ def test_missing_empty_or_silent_log_fails(tmp_path, monkeypatch):
     assert wireload.read_log("blocks", "0.30e-15")[1]
 
 
-def test_old_log_without_exit_line(tmp_path, monkeypatch):
+def test_log_without_exit_line_fails(tmp_path, monkeypatch):
     write_log(tmp_path, monkeypatch, "Traceback (most recent call last):\nModelError: failed\n")
-    assert wireload.read_log("blocks", "0.30e-15")[1]
+    assert "no exit line" in wireload.read_log("blocks", "0.30e-15")[1]
+    log = tmp_path / "blocks_cwire_0.30e-15" / "measure.log"
+    log.write_text("jitter_ps = 2.5\noverlap_pct = 40\n")
+    figures, failure = wireload.read_log("blocks", "0.30e-15")
+    assert "no exit line" in failure and figures["jitter_ps"] == 2.5
