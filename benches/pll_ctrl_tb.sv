@@ -8,7 +8,7 @@ module pll_ctrl_tb
   localparam int HOLD_CYCLES   = 14;
   localparam int SEARCH_WINDOW = 16;
   localparam int TRIM_WINDOW   = 64;
-  localparam int TRIM_GAIN     = 196;
+  localparam int TRIM_GAIN     = 174;
   localparam int ICP_OFFSET    = 9;
   localparam int CHANNELS      = 11;
   localparam int N_FIRST       = 10;

@@ -6,7 +6,7 @@ module ctrl_sequencer #(
   parameter int SEARCH_SETTLE = 2,
   parameter int SEARCH_WINDOW = 16,
   parameter int TRIM_WINDOW   = 64,
-  parameter int TRIM_GAIN     = 196,
+  parameter int TRIM_GAIN     = 174,
   parameter int ICP_OFFSET    = 9
 ) (
   input  logic       clk,

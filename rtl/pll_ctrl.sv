@@ -8,7 +8,7 @@ module pll_ctrl #(
   parameter int TRIM_WINDOW      = 64,
   parameter int LOCK_WINDOW      = 32,
   parameter int LOCK_SET_WINDOWS = 8,
-  parameter int TRIM_GAIN        = 196,
+  parameter int TRIM_GAIN        = 174,
   parameter int ICP_OFFSET       = 9,
   parameter int RESET_CHANNEL    = 0
 ) (

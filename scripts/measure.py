@@ -179,7 +179,7 @@ def loop_blocks(base, header, netlist, corner):
 
     # TAPS, HOLD, FIRST EDGE AND BUFFER
     printed = bench_bias.measure(base / "bench_bias", header, netlist, corner)
-    for name in ("vset_low_v", "vset_mid_v", "vset_high_v", "hold_settle_ns", "pbias_v"):
+    for name in ("vset_low_v", "vset_mid_v", "vset_high_v", "hold_settle_ns", "pbias_v", "iref_ua"):
         figures[name] = printed[name]
     figures["first_edge_min_cycles"], figures["first_edge_max_cycles"] = bench_divider.first_edge_spread(
         base / "bench_divider", header, netlist)

@@ -16,6 +16,7 @@ COMPLIANCE_SHARE = 0.10
 HOLD_BAND = 1e-3  # settling band of the filter bench
 GRID_TOLERANCE = 1e-6
 SWEEP_REACH = 0.011  # the pump's 10 mV sweep may stop one step short of a rail
+PUMP_BENCH_IREF_UA = 10.0  # iref_ua of benches/charge_pump_tb.sp
 
 RING_TABLE = "ring_table.json"
 PUMP_TABLE = "pump_table.json"
@@ -203,6 +204,14 @@ def params_text(figures, ring, pump, filter_rc, comments=(), ring_scale=1.0):
     vdd, grid, ring_hz = check_ring(ring)
     ring_hz = ring_hz * finite(ring_scale, "ring scale")
     pump_grid, up, dn, compliance = check_pump(pump, vdd)
+
+    # The pump bench mirrors an ideal 10 uA, while the product's pump mirrors the bias generator's
+    # Vref/R, which spreads with rscale. Every pump current scales by the ratio, which keeps Icp R
+    # of the loop as the product has it.
+    iref_scale = figure(figures, "iref_ua") / PUMP_BENCH_IREF_UA
+    if iref_scale <= 0:
+        raise ParamsError("the bias generator's iref_ua is not positive")
+    up, dn = up * iref_scale, dn * iref_scale
     if abs(finite(pump["vdd_v"], "pump table vdd_v") - vdd) > GRID_TOLERANCE:
         raise ParamsError("ring and pump tables were taken at different supplies")
     r, c1, c2 = (finite(v, name) for v, name in zip(filter_rc, ("filter R", "filter C1", "filter C2")))
@@ -219,8 +228,8 @@ def params_text(figures, ring, pump, filter_rc, comments=(), ring_scale=1.0):
     lines += [
         ("pump_vctrl_v", pump_grid), ("pump_up_a", up), ("pump_dn_a", dn),
         ("pump_nominal_code", [NOMINAL_CODE]),
-        ("pump_code0_a", [figure(figures, "icp_code0_ua", 1e-6)]),
-        ("pump_code31_a", [figure(figures, "icp_code31_ua", 1e-6)]),
+        ("pump_code0_a", [figure(figures, "icp_code0_ua", 1e-6) * iref_scale]),
+        ("pump_code31_a", [figure(figures, "icp_code31_ua", 1e-6) * iref_scale]),
         ("pump_leak_a", [figure(figures, "pump_leak_na", 1e-9)]),
         ("pump_compliance_v", compliance),
         ("pfd_up_delay_s", [figure(figures, "pfd_up_delay_ps", 1e-12)]),

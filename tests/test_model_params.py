@@ -12,7 +12,7 @@ FIGURES = {
     "first_edge_min_cycles": 18.3, "first_edge_max_cycles": 20.0, "hold_settle_ns": 38.0,
     "icp_code0_ua": 18.0, "icp_code31_ua": 80.0, "pump_leak_na": -0.15, "pfd_up_delay_ps": 34.5,
     "pfd_dn_delay_ps": 33.7, "pfd_reset_ps": 47.8, "vset_low_v": 0.234, "vset_mid_v": 0.349,
-    "vset_high_v": 0.463, "buffer_delay_ps": 44.0,
+    "vset_high_v": 0.463, "buffer_delay_ps": 44.0, "iref_ua": 10.0,
 }
 COUNTS = {"vdd_v": 1, "ref_hz": 1, "ring_vctrl_v": 7, "pump_vctrl_v": 15, "pump_up_a": 15, "pump_dn_a": 15,
           "pump_nominal_code": 1, "pump_code0_a": 1, "pump_code31_a": 1, "pump_leak_a": 1,
@@ -77,6 +77,23 @@ def test_known_values():
     assert params["divider_first_cycles"] == pytest.approx([18.3, 20.0])
     assert params["buffer_delay_s"] == [pytest.approx(44e-12)]
     assert text().splitlines()[0] == "# made by a test"
+
+
+def test_pump_currents_follow_the_bias_generator():
+    low = model_params.read_params(text(dict(FIGURES, iref_ua=8.0)))
+    high = model_params.read_params(text(dict(FIGURES, iref_ua=12.5)))
+    assert low["pump_up_a"][7] == pytest.approx(40e-6)
+    assert high["pump_dn_a"][14] == pytest.approx(1.25 * 50e-6 * (1 - 0.2 * 0.35))
+    assert low["pump_code0_a"] == [pytest.approx(14.4e-6)]
+    assert high["pump_code31_a"] == [pytest.approx(100e-6)]
+    assert low["pump_leak_a"] == high["pump_leak_a"] == [pytest.approx(-0.15e-9)]
+    assert low["pump_compliance_v"] == pytest.approx([0.1, 0.6])
+
+
+@pytest.mark.parametrize("iref", [0.0, -10.0, float("nan")])
+def test_unusable_bias_current_fails(iref):
+    with pytest.raises(ParamsError, match="iref"):
+        text(dict(FIGURES, iref_ua=iref))
 
 
 def test_filter_values_at_the_corner():

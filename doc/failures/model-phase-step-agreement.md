@@ -70,3 +70,41 @@ The model gives the pump its DC current for the whole of each PFD pulse, with th
 Measure the charge per picosecond of phase error of the PFD and pump together, at the lock point, for pulses of 5 to 100 ps at each corner. Carry it into the model as the pump's gain on short pulses. Then run the channel sweep and the phase step again. The trim constant and the bandwidth rows must be judged again after that.
 
 With the ring doubled for noise and the trim constant at 196, the .ci/run of commit 5a36966 gave 15.2% at tt, 60.5% at ss and 43.9% at ff. The doubled ring moved the lock points and pump codes at every corner, and ff now misses as well. The first-pulse step of vctrl was not measured again on the doubled ring, and the next step is unchanged.
+
+## Attempt 5: charge per picosecond of PFD and pump
+
+The deck benches/pump_charge_tb.sp drives the PFD through two kit-sized inverters and feeds the pump's reference from the bias generator, as in the product, with the buffer tail's diode on ibias. Vctrl sits on 1 pF behind 100 ohm from a source at the lock point (0.37 V at tt, 0.3516 V at ss and 0.3352 V at ff), and the pump code is 16. Ref rises every 4 ns. In every other period div lags or leads it by 5, 10, 20, 50 or 100 ps, and each such period is followed by one at zero offset. The charge of a period is the integral of the source current over 4 ns from 1 ns ahead of its ref edge. Icp is measured in the same deck, with up held on alone for 12 ns and read over its last 4 ns, and dn is read the same way over its last 1 ns of 2.5 ns. The runs use trap with a fixed step limit of 0.5 ps (238,584 points).
+
+Each corner was run once on the circuits of commit 92a4285, on 2026-12-23, with `build/venv/bin/python scripts/spicerun.py benches/pump_charge_tb.sp --corner X --folder build/pump_charge/X`, with X set to tt, ss and ff. The runs took 478 s at tt, 449 s at ss and 474 s at ff. The charge was fitted as Q = Icp (g dt + q0) by least squares over the ten offsets of 5 to 100 ps each way. The share is Q / (Icp dt), given for the reference leading and lagging:
+
+| Corner | Icp, up / dn (µA) | g | q0 (ps) | Share at 5 ps | Share at 20 ps | Share at 100 ps |
+|---|---|---|---|---|---|---|
+| tt | 51.01 / 50.94 | 1.019 | -1.48 | 0.69 / 1.41 | 0.95 / 1.11 | 1.01 / 1.03 |
+| ss | 41.12 / 40.97 | 1.015 | -0.53 | 0.90 / 1.21 | 1.01 / 1.06 | 1.01 / 1.02 |
+| ff | 66.38 / 66.16 | 1.020 | -2.88 | 0.39 / 1.70 | 0.87 / 1.18 | 1.00 / 1.04 |
+
+The residuals of the fit are under 0.8 ps at every corner. Over 5 to 20 ps alone g is 1.035 at tt, 1.037 at ss and 1.028 at ff.
+
+### What attempt 5 shows
+
+- The charge per picosecond of phase error is within 2% of Icp at every corner, and within 4% on pulses of 20 ps or less. The charge per event of the PFD and pump does not account for the first-pulse shares of 0.64 at ss and 1.46 at ff.
+- The spread of the short-pulse shares between lead and lag comes from q0, a net down charge at zero offset, which moves only the static phase. With q0 taken off, the shares at 5 ps lie between 0.97 and 1.12.
+- The zero-offset period after each event carries at most 0.015 fC more than a plain zero-offset period, 0.2% of a 100 ps event, so the dump node's settling is negligible here.
+- The pump current itself differs from the model's. The model's pump table comes from the pump bench, which feeds an ideal 10 µA reference and gives 50.10, 50.28 and 50.09 µA at code 16 (the figures of the .ci/run of commit 5a36966). The bias generator's reference is vdd/2 over a resistor that spreads with rscale, and the bias bench gives 10.17, 8.13 and 13.3 µA. The pump current with that reference is 1.018, 0.818 and 1.325 times the model's at tt, ss and ff.
+- The Icp of the first-pulse table above is the model's current. Against the product's current the shares become 0.93 at tt, 0.78 at ss and 1.10 at ff. This bench does not explain that remainder.
+
+### Crossover with the measured gain
+
+For this filter the crossover scales roughly with the pump current, so each sweep range below is the sweep's range times the factor:
+
+| Corner | Sweep today (MHz) | g | Times g (MHz) | Product current over model | Times both (MHz) |
+|---|---|---|---|---|---|
+| tt | 10.30 to 11.43 | 1.019 | 10.49 to 11.64 | 1.018 | 10.68 to 11.86 |
+| ss | 12.31 to 13.75 | 1.015 | 12.49 to 13.96 | 0.818 | 10.22 to 11.41 |
+| ff | 7.21 to 10.21 | 1.020 | 7.35 to 10.41 | 1.325 | 9.74 to 13.80 |
+
+With g alone the spread over the corners is 7.35 to 13.96 MHz, a ratio of 1.90 against the window's 2.0. The top at ss sits 0.3% under 14 MHz, and one trim constant could still hold every corner, near 192 with 2.6% margin at each end.
+
+With the product's pump current as well, the spread is 9.74 to 13.80 MHz, a ratio of 1.42, and ff sets both ends. The current then tracks the filter resistor as the bias generator intends, which removes the tilt of today's sweep, high at ss and low at ff. One constant near 167 (196 × 0.854) would place every corner at 8.3 to 11.8 MHz, about 19% inside each limit. These figures are scalings of the sweep, not sweeps. The code rounding and the phase margin at a new constant must come from the model's channel sweep.
+
+The model was not changed. The next step is a model whose pump table carries the bias generator's reference at each corner, by scaling it with the bias bench's iref or by feeding the pump bench from the bias generator, and then the channel sweep, the phase step and the trim constant again. The gain g can be carried with it, but it moves the crossover by 2% at most.
