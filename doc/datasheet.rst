@@ -126,7 +126,7 @@ and a write during a calibration starts it again.
      - 64-cycle counts at the low tap and at the high tap, 14 cycles of settling each
      - about 160
    * - Pump code
-     - icp = 196 N / (count difference) - 9 by a 12-cycle divide, while vctrl returns to
+     - icp = 174 N / (count difference) - 9 by a 12-cycle divide, while vctrl returns to
        the middle tap
      - 14
    * - Close
@@ -147,6 +147,131 @@ which is longer than the 200 cycles between slips at a lasting 0.5% error. Once 
 running difference of two clears locked and sets lock_lost, and with relock_en the
 channel is calibrated again. The divided-clock count is sampled on the falling reference
 edge, because a locked divider's edges sit on the rising one.
+
+Power
+-----
+
+POWER_TEXT
+
+Jitter
+------
+
+The jitter figure is an estimate from simulated sensitivities and device noise, because
+ngspice has no periodic noise analysis and its devices are silent in transient. The
+reference clock is taken as noiseless, and so are the divider, the PFD and the output
+buffer. Bench ``blocks`` makes the estimate at every corner, at the band, pump code and
+lock point that the model's calibration of channel 10 (5.0 GHz) picks at that corner, and
+integrates the output phase noise from 10 kHz to 100 MHz.
+
+- Ring (``scripts/ring_noise.py``). The impulse sensitivity comes from 32 charge kicks of
+  about 1.4% of the node's capacitance times its swing into out_p, spread over one cycle
+  of one transient at 200 steps a cycle. The other seven stage outputs take out_p's
+  sensitivity shifted by their delay, and the bench stops if a node's waveform departs
+  from out_p's by more than 2% of the swing. The device noise comes from ``.noise`` at 32
+  frozen points through one cycle, each with the eight stage outputs held at their
+  transient voltages. The white part is the sensitivity-weighted sum of the node
+  currents, which keeps the correlation of a device that reaches two nodes. The 1/f³
+  part is summed over devices, each with its own cycle mean, and rests on BSIM-CMG's
+  default flicker coefficients, since the kit's model cards carry none.
+- Charge pump and bias generator (``scripts/pump_noise.py``). ``.noise`` of the pump fed
+  by the bias generator, with vctrl held at the lock point, once with UP and DN both on
+  and once with both off, split by device into pump and bias generator. In lock the pump
+  conducts for the PFD's reset pulse, stretched by the worst seed's up-down mismatch, and
+  the gate's Fourier weights fold the noise to baseband (white noise by the duty, flicker
+  by its square). The stretched time counts the noise of UP and DN together, although
+  only one side conducts through the stretch, so the pump's share is overstated.
+- Loop filter. The resistor's thermal noise reaches vctrl through C2.
+- Loop. Each source is folded through the linear loop with the model's Kvco and pump
+  current at the lock point, the corner's filter, the half-period sample and the PFD's
+  delay (``scripts/jitter.py``). The sources are taken as uncorrelated.
+
+The figures below are from bench ``blocks`` in the ``.ci/run`` of commit 5a36966 on a clean clone. The ring's noise bench took 184 to 207 s of CPU at each corner, and the pump's under 2 s.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - Jitter, 10 kHz to 100 MHz (ps)
+     - 1.96
+     - 2.64
+     - 1.57
+     - ≤ 4 (stretch 3.5)
+   * - Ring (ps)
+     - 1.71
+     - 2.42
+     - 1.32
+     - plan 2
+   * - Charge pump (ps)
+     - 0.67
+     - 0.59
+     - 0.69
+     - 
+   * - Bias generator (ps)
+     - 0.21
+     - 0.19
+     - 0.22
+     - 
+   * - Filter resistor (ps)
+     - 0.66
+     - 0.87
+     - 0.44
+     - 
+   * - Pump off, into vctrl (ps)
+     - 0.008
+     - 0.015
+     - 0.003
+     - 
+   * - Free-running ring at 1 MHz (dBc/Hz)
+     - -80.8
+     - -78.0
+     - -83.6
+     - 
+   * - Ring's 1/f³ corner (kHz)
+     - 229
+     - 111
+     - 454
+     - 
+   * - Band, pump code
+     - 6, 16
+     - 0, 13
+     - 16, 21
+     - 
+   * - Lock point (V)
+     - 0.363
+     - 0.352
+     - 0.335
+     - 
+   * - Pump conducting (% of a period)
+     - 1.27
+     - 1.74
+     - 0.97
+     - 
+   * - Pump noise on, at 1 MHz (pA/√Hz)
+     - 8.2
+     - 6.4
+     - 11.5
+     - 
+   * - Ring power at 5.0 GHz (mW)
+     - 0.36
+     - 0.21
+     - 0.65
+     - 
+
+The ring's share is under the plan's 2 ps at tt and ff and 2.42 ps at ss, and the
+pump, bias generator and filter together give 0.96, 1.07 and 0.84 ps against the
+plan's 1.5 ps. The first-cut ring drew 0.18 mW and gave an estimate of 3.8 ps at ss, so
+the ring was doubled for white noise (design note on the ring's phase noise). The
+stretch row of 3.5 ps is printed and gates nothing.
+
+The estimate leaves out the rise of the ring's node noise above the carrier and noise
+folded from harmonics of the carrier above 10 GHz. The kick bench's numerical error is
+about 3% of the sensitivity a kick, and kicks of two sizes agreed within it.
+
+.. image:: plots/phase_noise_tt.png
 
 Blocks
 ------
@@ -320,171 +445,6 @@ Until the model carries it, the crossover and phase-margin figures above are tho
 DC pump current: likely high at ss and low at ff. The row stands in ``signoff/pending``,
 and the design note on the model's phase step gives the figures and the next step.
 
-Jitter
-------
-
-The jitter figure is an estimate from simulated sensitivities and device noise, because
-ngspice has no periodic noise analysis and its devices are silent in transient. The
-reference clock is taken as noiseless, and so are the divider, the PFD and the output
-buffer. Bench ``blocks`` makes the estimate at every corner, at the band, pump code and
-lock point that the model's calibration of channel 10 (5.0 GHz) picks at that corner, and
-integrates the output phase noise from 10 kHz to 100 MHz.
-
-- Ring (``scripts/ring_noise.py``). The impulse sensitivity comes from 32 charge kicks of
-  about 1.4% of the node's capacitance times its swing into out_p, spread over one cycle
-  of one transient at 200 steps a cycle. The other seven stage outputs take out_p's
-  sensitivity shifted by their delay, and the bench stops if a node's waveform departs
-  from out_p's by more than 2% of the swing. The device noise comes from ``.noise`` at 32
-  frozen points through one cycle, each with the eight stage outputs held at their
-  transient voltages. The white part is the sensitivity-weighted sum of the node
-  currents, which keeps the correlation of a device that reaches two nodes. The 1/f³
-  part is summed over devices, each with its own cycle mean, and rests on BSIM-CMG's
-  default flicker coefficients, since the kit's model cards carry none.
-- Charge pump and bias generator (``scripts/pump_noise.py``). ``.noise`` of the pump fed
-  by the bias generator, with vctrl held at the lock point, once with UP and DN both on
-  and once with both off, split by device into pump and bias generator. In lock the pump
-  conducts for the PFD's reset pulse, stretched by the worst seed's up-down mismatch, and
-  the gate's Fourier weights fold the noise to baseband (white noise by the duty, flicker
-  by its square). The stretched time counts the noise of UP and DN together, although
-  only one side conducts through the stretch, so the pump's share is overstated.
-- Loop filter. The resistor's thermal noise reaches vctrl through C2.
-- Loop. Each source is folded through the linear loop with the model's Kvco and pump
-  current at the lock point, the corner's filter, the half-period sample and the PFD's
-  delay (``scripts/jitter.py``). The sources are taken as uncorrelated.
-
-The figures below are from bench ``blocks`` in the ``.ci/run`` of commit 5a36966 on a clean clone. The ring's noise bench took 184 to 207 s of CPU at each corner, and the pump's under 2 s.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - ss
-     - ff
-     - Limit
-   * - Jitter, 10 kHz to 100 MHz (ps)
-     - 1.96
-     - 2.64
-     - 1.57
-     - ≤ 4 (stretch 3.5)
-   * - Ring (ps)
-     - 1.71
-     - 2.42
-     - 1.32
-     - plan 2
-   * - Charge pump (ps)
-     - 0.67
-     - 0.59
-     - 0.69
-     - 
-   * - Bias generator (ps)
-     - 0.21
-     - 0.19
-     - 0.22
-     - 
-   * - Filter resistor (ps)
-     - 0.66
-     - 0.87
-     - 0.44
-     - 
-   * - Pump off, into vctrl (ps)
-     - 0.008
-     - 0.015
-     - 0.003
-     - 
-   * - Free-running ring at 1 MHz (dBc/Hz)
-     - -80.8
-     - -78.0
-     - -83.6
-     - 
-   * - Ring's 1/f³ corner (kHz)
-     - 229
-     - 111
-     - 454
-     - 
-   * - Band, pump code
-     - 6, 16
-     - 0, 13
-     - 16, 21
-     - 
-   * - Lock point (V)
-     - 0.363
-     - 0.352
-     - 0.335
-     - 
-   * - Pump conducting (% of a period)
-     - 1.27
-     - 1.74
-     - 0.97
-     - 
-   * - Pump noise on, at 1 MHz (pA/√Hz)
-     - 8.2
-     - 6.4
-     - 11.5
-     - 
-   * - Ring power at 5.0 GHz (mW)
-     - 0.36
-     - 0.21
-     - 0.65
-     - 
-
-The ring's share is under the plan's 2 ps at tt and ff and 2.42 ps at ss, and the
-pump, bias generator and filter together give 0.96, 1.07 and 0.84 ps against the
-plan's 1.5 ps. The first-cut ring drew 0.18 mW and gave an estimate of 3.8 ps at ss, so
-the ring was doubled for white noise (design note on the ring's phase noise). The
-stretch row of 3.5 ps is printed and gates nothing.
-
-The estimate leaves out the rise of the ring's node noise above the carrier and noise
-folded from harmonics of the carrier above 10 GHz. The kick bench's numerical error is
-about 3% of the sensitivity a kick, and kicks of two sizes agreed within it.
-
-.. image:: plots/phase_noise_tt.png
-
-Run time of the transistor loop
--------------------------------
-
-A 5 ns slice of the whole deck was timed at each corner by ``make slice``, on this 8-core
-machine while other benches ran. Every corner is well under the 30 minutes that would call
-for the specification's two-run scheme, so each corner keeps the whole transistor run.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Steps in 5 ns
-     - CPU time of the slice
-     - Extrapolated to 250 ns
-   * - tt
-     - 1270
-     - 18.8 s
-     - 15.7 min
-   * - ss
-     - 1270
-     - 18.7 s
-     - 15.6 min
-   * - ff
-     - 1270
-     - 22.0 s
-     - 18.3 min
-
-Every corner starts at a 4 ps step limit, 50 steps a cycle at 5.0 GHz, and ngspice takes
-shorter steps at the edges as it needs. Trap once stalled at ff on the buffer's first
-output edges, so the deck sets a charge tolerance of 1 fC and xmu = 0.49. At ff a run can
-still stop where a device evaluation gives NaN at every step size. A run that stops on a
-timestep abort is therefore run again at 3.9 ps and then at 3.8 ps, and bench loop prints
-``deck_stalls`` and the lock run's ``step_limit_ps``. The design note on that stall gives
-the runs. On 2026-12-22, ``measure.py loop`` took 29 minutes at tt (63,276 steps) and 32
-minutes at ss (63,243 steps), with one core each. At ff it took 46 minutes (66,276 steps
-at 3.9 ps), because its lock run at 4 ps stopped at 105.8 ns and was run again.
-``.ci/run`` on a clean clone of commit e4ffb2b, with an empty HOME, took 3141 s on this
-8-core machine and ended SIGNOFF OPEN. Its ff lock run stopped at the same 105.8 ns and ran
-through at 3.9 ps. With the ring doubled for noise, ``.ci/run`` on a clean clone of commit
-5a36966, with an empty HOME, took 2859 s and ended SIGNOFF OPEN, while ``make wireload``
-ran beside it for its first 44 minutes. No loop deck stalled in that run, and every lock
-run held 4 ps. Bench blocks now also runs the noise benches, which add about 3.5 minutes
-of CPU at each corner. The whole core holds 845 transistors, of which the divider and the
-calibration counter take 430.
-
 Results
 -------
 
@@ -505,6 +465,11 @@ the locked transistor run, 1.03 mW at tt. It is far under the plan's budget, alt
 doubled for the jitter estimate and now draws 0.36 mW at tt. The control logic's power
 comes from its OpenROAD flow, which has not been run yet, so it is not included. The
 reference is taken as noiseless.
+
+Mismatch
+--------
+
+MISMATCH_TEXT
 
 Crossings of the ranges
 -----------------------
@@ -645,6 +610,66 @@ and 0.1% of duty cycle. The miss stands in ``signoff/pending`` as
 the ring's top band at ff, so it was not made in this round.
 
 .. include:: wireload.rst
+
+Layout of the control logic
+---------------------------
+
+FLOW_TEXT
+
+Planted faults
+--------------
+
+FAULTS_TEXT
+
+Run time
+--------
+
+A 5 ns slice of the whole deck was timed at each corner by ``make slice``, on this 8-core
+machine while other benches ran. Every corner is well under the 30 minutes that would call
+for the specification's two-run scheme, so each corner keeps the whole transistor run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Steps in 5 ns
+     - CPU time of the slice
+     - Extrapolated to 250 ns
+   * - tt
+     - 1270
+     - 18.8 s
+     - 15.7 min
+   * - ss
+     - 1270
+     - 18.7 s
+     - 15.6 min
+   * - ff
+     - 1270
+     - 22.0 s
+     - 18.3 min
+
+Every corner starts at a 4 ps step limit, 50 steps a cycle at 5.0 GHz, and ngspice takes
+shorter steps at the edges as it needs. Trap once stalled at ff on the buffer's first
+output edges, so the deck sets a charge tolerance of 1 fC and xmu = 0.49. At ff a run can
+still stop where a device evaluation gives NaN at every step size. A run that stops on a
+timestep abort is therefore run again at 3.9 ps and then at 3.8 ps, and bench loop prints
+``deck_stalls`` and the lock run's ``step_limit_ps``. The design note on that stall gives
+the runs. On 2026-12-22, ``measure.py loop`` took 29 minutes at tt (63,276 steps) and 32
+minutes at ss (63,243 steps), with one core each. At ff it took 46 minutes (66,276 steps
+at 3.9 ps), because its lock run at 4 ps stopped at 105.8 ns and was run again.
+``.ci/run`` on a clean clone of commit e4ffb2b, with an empty HOME, took 3141 s on this
+8-core machine and ended SIGNOFF OPEN. Its ff lock run stopped at the same 105.8 ns and ran
+through at 3.9 ps. With the ring doubled for noise, ``.ci/run`` on a clean clone of commit
+5a36966, with an empty HOME, took 2859 s and ended SIGNOFF OPEN, while ``make wireload``
+ran beside it for its first 44 minutes. No loop deck stalled in that run, and every lock
+run held 4 ps. Bench blocks now also runs the noise benches, which add about 3.5 minutes
+of CPU at each corner. The whole core holds 845 transistors, of which the divider and the
+calibration counter take 430.
+
+Sign-off
+--------
+
+SIGNOFF_TEXT
 
 Known misses
 ------------

@@ -308,3 +308,46 @@ crossings and from the bench runs that followed them.
        per-node figure and an upper bound are printed beside it.
      - ``tests/test_ring_noise.py``; figures ``ring_pn_flicker_nodes_rad2hz2`` and
        ``ring_pn_flicker_bound_rad2hz2`` of bench ``blocks``.
+
+Review of the logic's layout and the model's pump
+-------------------------------------------------
+
+These cases came from the control logic's first pass through the OpenROAD flow and from the
+bench of the PFD and pump's charge per picosecond of phase error.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - The plan times the logic at the reference rate, but during the band search
+       div_clk can reach the ring's top band at ff over N = 10 (1.37 GHz), and it clocks
+       the lock detector's Gray counter.
+     - medium
+     - The flow's constraints clock div_clk at 730 ps, and both clock crossings are
+       bounded by one div_clk period with no hold check.
+     - Row ``flow_setup`` (bench ``flow``), timed on the routed design at the slow and
+       fast corners.
+   * - P2
+     - The inputs carry a minimum delay of 0 ps against a clock tree of about 130 ps at
+       slow, so every input path needs hold buffers (about 268 of the 1809 cells).
+     - low
+     - Kept as the cautious budget, since the register host's own clock tree is not
+       known. Hold is met at both corners.
+     - Row ``flow_hold`` (bench ``flow``).
+   * - P3
+     - The model's pump mirrored the pump bench's ideal 10 µA, while the product's pump
+       mirrors the bias generator's Vref/R: 8.13 µA at ss and 13.30 µA at ff. The model's
+       crossover tilted high at ss and low at ff, the trim constant of 196 was set against
+       that tilt, and the model's phase step missed the transistors' by 60.5% at ss and
+       43.9% at ff.
+     - high
+     - The pump table is scaled by the bias bench's iref at each corner, and the trim
+       constant is 174 (design note on the model pump's reference).
+     - Rows ``loop_bw_low``, ``loop_bw_high``, ``phase_margin`` and
+       ``model_agreement`` at every corner; ``tests/test_model_params.py``.

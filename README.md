@@ -74,7 +74,8 @@ benches print.
 ## Use
 
 Two commands do all the set-up on a fresh machine with the image's tools (ngspice 45 with
-OSDI, the ASAP7 kit under `$PDK_ROOT`, Icarus Verilog 13 and `signoff`):
+OSDI, the ASAP7 kit under `$PDK_ROOT`, Icarus Verilog 13, Yosys, OpenROAD, the OpenROAD flow
+scripts under `$FLOW_HOME` and `signoff`):
 
 | Command | What it does |
 |---|---|
@@ -89,16 +90,20 @@ parameter file. `make crossings` runs each block's bench at the four crossings o
 specification's ranges, outside CI. `make wireload` runs benches blocks and loop at the
 slow corner with the estimated wire loads and with every one doubled, outside CI, and writes
 the datasheet's wire-load table. `make slice` times a 5 ns slice of the whole transistor
-loop at each corner.
+loop at each corner. `make flow` runs the control logic through the stock OpenROAD flow on
+ASAP7 (`flow/`) and prints its slack, routing violations, cell count, area and power.
 
 ## Sign-off
 
 The project needs `signoff`, the sign-off command of this flow, installed on the machine,
-and Icarus Verilog (`iverilog`, `vvp`) for the model and the logic.
+Icarus Verilog (`iverilog`, `vvp`) for the model and the logic, and Yosys, OpenROAD and the
+OpenROAD flow scripts for the logic's layout.
 `signoff run signoff/pll.toml` runs the benches at the three corners of the locked limits
 and holds each figure to the specification. Its last line is the verdict, and only
 SIGNOFF PASS is signed off. A verdict of SIGNOFF OPEN means that everything that failed is
-listed, with its reason, in `signoff/pending`, which `make check` prints.
+listed, with its reason, in `signoff/pending`, which `make check` prints. The same run
+applies each of the four planted faults in `tests/faults/` to a copy of the project and
+checks that the row it names passes without the patch and fails with it.
 
 ## Layout of the tree
 
@@ -108,7 +113,8 @@ listed, with its reason, in `signoff/pending`, which `make check` prints.
 | rtl/ | the control logic `pll_ctrl`, one SystemVerilog module a file |
 | model/ | the real-number SystemVerilog model of the loop around `pll_ctrl`, and its harness |
 | benches/ | plain ngspice decks, one or more a block, the loop decks, and the logic's benches |
+| flow/ | the logic's OpenROAD flow configuration, its constraints and the script of bench flow |
 | scripts/ | the measurement code that runs the decks and turns waveforms into figures |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| tests/ | tests of the measurement code, with their inputs in tests/cases/ |
+| tests/ | tests of the measurement code, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | doc/ | datasheet, design review, design failure notes and plots |

@@ -26,3 +26,5 @@ The rows themselves are judged in CI, on the block measurements that each bench 
 The sweep gives the pump its DC current through every PFD pulse. The bench loop runs of the same day show that the transistor pump's charge on short pulses departs from that current: vctrl steps by 64% of the model's step at ss and by 146% at ff (note on the model's phase step). If that holds over the whole response, the true spread is narrower than the sweep's, lower at ss and higher at ff. The constant must be centred again once the model carries the pump's gain on short pulses.
 
 The ring doubled for noise (see the note on the ring's phase noise) lowered Kvco at the ff lock point from 4.1 to 3.7 GHz/V and moved the gain linearity figure there from 18.7% to 14.2%, and bench blocks at ff with the trim constant at 186 gave a least crossover of 6.78 MHz, with 11.54 to 12.95 MHz at ss. The spread over the corners is now 1.91 against the window's 2.0. Model sweeps on the parameter files of those two runs with the constant at 196 gave 7.21 to 10.21 MHz at ff and 12.31 to 13.75 MHz at ss, with a least phase margin of 51.4° at ss, so the constant is now 196. Bench blocks at tt with 196 gave 10.30 to 11.43 MHz. The margins to 7 and 14 MHz are near 3% at each end, so a further widening of the ring's gain spread needs the ring's curve itself mended.
+
+The model then ran the pump on the pump bench's ideal reference, which tilted its crossover high at ss and low at ff. With the pump scaled by the bias generator's reference the tilt is gone, and the constant is now 174 (design note on the model pump's reference).
