@@ -151,7 +151,45 @@ edge, because a locked divider's edges sit on the rising one.
 Power
 -----
 
-POWER_TEXT
+The IP draws 1.33 mW at 5.0 GHz and tt, against the specification's 20 mW. The analog
+core's figure is its whole supply current over the last 20 reference cycles of the locked
+transistor run (bench ``loop``), and the control logic's is OpenSTA's power report on its
+routed layout with the extracted parasitics (bench ``flow``), on the typical Liberty at
+0.7 V and 25 °C with both clocks at 250 MHz and a default input activity of 0.1 toggles a
+reference cycle. Both are from the ``.ci/run`` of commit 996baeb. The block figures come from
+the block benches at 5.0 GHz in the same run, and their sum leaves out the PFD, the pump
+and the calibration counter, which bench blocks does not split out.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Power at tt (mW)
+     - Source
+   * - Analog core, locked at 5.0 GHz
+     - 1.02
+     - transistor loop run
+   * - of which ring
+     - 0.36
+     - ring bench at 5.0 GHz
+   * - of which output buffer
+     - 0.19
+     - buffer bench at 5.0 GHz
+   * - of which bias generator
+     - 0.41
+     - bias bench
+   * - of which divider counters
+     - 0.02
+     - divider bench at N = 20
+   * - Control logic
+     - 0.30
+     - OpenROAD flow, routed
+   * - Total
+     - 1.33
+     -
+
+The bias generator takes the largest share, mostly in the vset string that must settle C1
+(``bias-power`` in ``signoff/pending``).
 
 Jitter
 ------
@@ -185,7 +223,7 @@ integrates the output phase noise from 10 kHz to 100 MHz.
   current at the lock point, the corner's filter, the half-period sample and the PFD's
   delay (``scripts/jitter.py``). The sources are taken as uncorrelated.
 
-The figures below are from bench ``blocks`` in the ``.ci/run`` of commit 5a36966 on a clean clone. The ring's noise bench took 184 to 207 s of CPU at each corner, and the pump's under 2 s.
+The figures below are from bench ``blocks`` in the ``.ci/run`` of commit 996baeb on a clean clone. In the ``.ci/run`` of commit 5a36966 the ring's noise bench took 184 to 207 s of CPU at each corner, and the pump's under 2 s.
 
 .. list-table::
    :header-rows: 1
@@ -196,33 +234,33 @@ The figures below are from bench ``blocks`` in the ``.ci/run`` of commit 5a36966
      - ff
      - Limit
    * - Jitter, 10 kHz to 100 MHz (ps)
-     - 1.96
-     - 2.64
-     - 1.57
+     - 2.01
+     - 2.91
+     - 1.42
      - ≤ 4 (stretch 3.5)
    * - Ring (ps)
-     - 1.71
-     - 2.42
-     - 1.32
+     - 1.78
+     - 2.65
+     - 1.23
      - plan 2
    * - Charge pump (ps)
-     - 0.67
-     - 0.59
-     - 0.69
+     - 0.62
+     - 0.63
+     - 0.56
      - 
    * - Bias generator (ps)
-     - 0.21
      - 0.19
-     - 0.22
+     - 0.20
+     - 0.17
      - 
    * - Filter resistor (ps)
-     - 0.66
-     - 0.87
-     - 0.44
+     - 0.69
+     - 0.99
+     - 0.41
      - 
    * - Pump off, into vctrl (ps)
-     - 0.008
-     - 0.015
+     - 0.009
+     - 0.017
      - 0.003
      - 
    * - Free-running ring at 1 MHz (dBc/Hz)
@@ -233,12 +271,12 @@ The figures below are from bench ``blocks`` in the ``.ci/run`` of commit 5a36966
    * - Ring's 1/f³ corner (kHz)
      - 229
      - 111
-     - 454
+     - 453
      - 
    * - Band, pump code
-     - 6, 16
-     - 0, 13
-     - 16, 21
+     - 6, 13
+     - 0, 11
+     - 16, 18
      - 
    * - Lock point (V)
      - 0.363
@@ -251,9 +289,9 @@ The figures below are from bench ``blocks`` in the ``.ci/run`` of commit 5a36966
      - 0.97
      - 
    * - Pump noise on, at 1 MHz (pA/√Hz)
-     - 8.2
-     - 6.4
-     - 11.5
+     - 7.2
+     - 6.0
+     - 10.8
      - 
    * - Ring power at 5.0 GHz (mW)
      - 0.36
@@ -261,9 +299,11 @@ The figures below are from bench ``blocks`` in the ``.ci/run`` of commit 5a36966
      - 0.65
      - 
 
-The ring's share is under the plan's 2 ps at tt and ff and 2.42 ps at ss, and the
-pump, bias generator and filter together give 0.96, 1.07 and 0.84 ps against the
-plan's 1.5 ps. The first-cut ring drew 0.18 mW and gave an estimate of 3.8 ps at ss, so
+The ring's share is under the plan's 2 ps at tt and ff and 2.65 ps at ss, and the
+pump, bias generator and filter together give 0.95, 1.19 and 0.72 ps against the
+plan's 1.5 ps. The ss figure rose from 2.64 ps when the model's pump took the bias
+generator's reference, because the crossover at ss fell from about 12 to about 9.5 MHz
+and the loop suppresses less of the ring's noise. The first-cut ring drew 0.18 mW and gave an estimate of 3.8 ps at ss, so
 the ring was doubled for white noise (design note on the ring's phase noise). The
 stretch row of 3.5 ps is printed and gates nothing.
 
@@ -320,7 +360,7 @@ The loop is an integer-N charge-pump loop with a second-order passive filter. Th
 gain at the 5.0 GHz lock point is positive, so UP raises vctrl. The filter was refitted to
 the measured ring gain for a 10 MHz crossover at 50 µA with C1/C2 = 20. Unless a run is
 named, the figures in this datasheet come from benches blocks and loop of the signoff run
-that the README names (commit 5a36966, schematic), and ``doc/figures.md`` lists them all.
+that the README names (commit 996baeb, schematic), and ``doc/figures.md`` lists them all.
 
 .. list-table::
    :header-rows: 1
@@ -330,7 +370,9 @@ that the README names (commit 5a36966, schematic), and ``doc/figures.md`` lists 
    * - R, C1, C2
      - 5.36 kΩ, 13.6 pF, 0.68 pF, ideal, times rscale and cscale
    * - Pump current
-     - Iref (code + 9) / 5, 18 to 80 µA, 50 µA at code 16
+     - Iref (code + 9) / 5, 18 to 80 µA, 50 µA at code 16 with Iref = 10 µA. Iref is
+       vdd/2 over a resistor of the bias generator, 10.17 µA at tt, 8.13 µA at ss and
+       13.30 µA at ff, so Icp R1 holds over rscale
    * - Ring gain at 5.0 GHz
      - 5.0 GHz/V at tt (band 6), 5.8 GHz/V at ss (band 0), 3.7 GHz/V at ff (band 16),
        from the ring bench
@@ -363,7 +405,7 @@ Each block is a module of its own and follows its equation.
   div_rst the first divider edge comes at a measured number of ring cycles.
 - The PFD has its measured delays and reset pulse.
 - The pump's UP and DN currents follow the measured sweep over vctrl from 0 to vdd, scaled
-  by the code.
+  by the code and by the bias generator's reference over the pump bench's ideal 10 µA.
 - The filter's R, C1 and C2 are solved exactly between events, and the hold switches pull
   both nodes to the tap with the measured time constant.
 
@@ -391,23 +433,23 @@ values, and the sampling lag ωc·T/2 with the PFD's delay.
      - ff
      - Limit
    * - Least crossover (bw_min_mhz)
-     - 10.30
-     - 12.31
-     - 7.21
+     - 9.48
+     - 9.07
+     - 8.41
      - ≥ 7
    * - Largest crossover (bw_max_mhz)
-     - 11.43
-     - 13.75
-     - 10.21
+     - 10.38
+     - 10.24
+     - 11.77
      - ≤ 14
    * - Least phase margin (pm_min_deg)
-     - 56.8
-     - 51.4
-     - 55.5
+     - 57.8
+     - 56.9
+     - 56.5
      - ≥ 50
    * - Worst settling to 100 ppm (settle_us)
      - 1.56
-     - 1.62
+     - 1.63
      - 1.47
      - ≤ 2
    * - Model assertions
@@ -416,34 +458,40 @@ values, and the sampling lag ωc·T/2 with the PFD's delay.
      - 0
      -
 
-These figures are from bench ``blocks`` in the ``.ci/run`` of commit 5a36966 on a clean
-clone, with the ring doubled for noise. The trim constant 196 centres the corners' spread
-of crossover in the 7 to 14 MHz window, with about 3% to spare at each end (design note on
-the least crossover at ff). The locked flag follows settling by about 0.7 µs, because it needs
+These figures are from bench ``blocks`` in the ``.ci/run`` of commit 996baeb on a clean
+clone. The trim constant 174 centres the corners' spread of crossover in the 7 to 14 MHz
+window, with 20% to spare at the bottom and 16% at the top. Until the model's pump took
+the bias generator's reference, its crossover tilted high at ss and low at ff, and the
+constant of 196 left about 3% at each end (design notes on the least crossover at ff and
+on the model pump's reference). The locked flag follows settling by about 0.7 µs, because it needs
 8 clean windows.
 
 The logic bench (``benches/pll_ctrl_tb.sv``) closes pll_ctrl's loops around the model at
 the typical corner's parameters, from ``tests/cases/model_tt.params``. That file was
-written again from a ``measure.py blocks`` run at tt on the circuits of commit 5a36966,
-after the ring was doubled. The ``.ci/run`` of that commit still read the earlier file.
-``scripts/logic_bench.py`` on the new file gave no failures in 14.8 s of CPU in Icarus,
-run outside CI on 2026-12-22. The
+written by ``scripts/model_params.py`` from bench blocks' run folder at tt in the
+``.ci/run`` of commit 92a4285, with the pump scaled by the bias generator's reference, and
+the logic bench gives no failures on it in the ``.ci/run`` of commit 996baeb. The
 reset test (``benches/pll_ctrl_reset_tb.sv``) counts unknown output bits after reset and
 after a reset during a calibration.
 
 Bench loop compares the model's phase step with the transistor lock run at each corner
-(row ``model_agreement``). The lock run now starts with the bias generator settled, as in
-the product. In the ``.ci/run`` of commit 5a36966, with the ring doubled for noise, the
-worst of peak, time to peak and settling time differed by 15.2% at tt, 60.5% at ss and
-43.9% at ff. In ``measure.py loop`` runs on the first-cut ring on 2026-12-22, they
+(row ``model_agreement``). The lock run starts with the bias generator settled, as in
+the product. In the ``.ci/run`` of commit 996baeb the worst of peak, time to peak and settling
+time differed by 14.1% at tt and 10.9% at ff, within the specification's 20%, and by
+112.3% at ss. At ss the peaks are 111.2 ps on transistors and 111.5 ps in the model and
+the times to peak 63.1 and 53.4 ns, but the settling times are 29.8 and 63.3 ns. Both
+overshoots lie within 1.6 ps of the 10% band, and the transistors' settling ends before
+their interpolated peak, because their sampled cycles around it fall just inside the band.
+The settling figure is ill-conditioned there, and the row stands in ``signoff/pending`` at
+ss. Before the model's pump took the bias generator's reference, the ``.ci/run`` of commit
+5a36966 gave 15.2% at tt, 60.5% at ss and 43.9% at ff. In ``measure.py loop`` runs on the first-cut ring on 2026-12-22, they
 differed by 11.6% at tt and 16.3% at ff, but by 81.6% at ss. Before the bias
 fix it was 74.5% at tt. At ss the transistor loop is slower than the model (time to peak
 55.7 against 38.9 ns), and at ff faster (50.4 against 56.4 ns). On the first pump pulse,
-vctrl steps by 64% of the model's step at ss, 95% at tt and 146% at ff. The pump's charge
-on short pulses therefore departs from its DC current, which the model does not carry.
-Until the model carries it, the crossover and phase-margin figures above are those of the
-DC pump current: likely high at ss and low at ff. The row stands in ``signoff/pending``,
-and the design note on the model's phase step gives the figures and the next step.
+vctrl steps by 64% of the model's step at ss, 95% at tt and 146% at ff. A bench of the PFD and pump
+together (``benches/pump_charge_tb.sp``) then gave a charge per picosecond of phase error
+within 2% of Icp at every corner, so the first-pulse shares came from the model's pump
+current, not from the pump's switching (design note on the model phase step, attempt 5).
 
 Results
 -------
@@ -460,16 +508,51 @@ five bands of the ring bench, and the phase noise by source in the jitter sectio
 
 .. image:: plots/tuning_tt.png
 
-Power at 5.0 GHz is the whole core's supply current over the last 20 reference cycles of
-the locked transistor run, 1.03 mW at tt. It is far under the plan's budget, although the ring was
-doubled for the jitter estimate and now draws 0.36 mW at tt. The control logic's power
-comes from its OpenROAD flow, which has not been run yet, so it is not included. The
-reference is taken as noiseless.
 
 Mismatch
 --------
 
-MISMATCH_TEXT
+Mismatch is a loop over 16 fixed seeds inside bench blocks, with BSIM-CMG's delvtrand and a
+sigma of 15 mV for one fin, scaled by one over the square root of the fin count. The pump
+bench seeds the pump and the bias generator, and the buffer bench seeds the buffer at
+10.3 GHz. Figures from the ``.ci/run`` of commit 996baeb:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - Worst up-down mismatch over the seeds (%)
+     - 6.6
+     - 6.2
+     - 8.2
+     -
+   * - Static phase error, worst seed (ps)
+     - 3.3
+     - 4.3
+     - 3.2
+     - ≤ 40
+   * - Static phase error at the other temperature (ps)
+     - 4.2
+     - 5.6
+     - 2.4
+     - ≤ 40
+   * - clk_out duty departure, worst seed (%)
+     - 1.3
+     - 2.4
+     - 1.1
+     -
+   * - clk_div duty departure, worst seed (%)
+     - 1.6
+     - 2.3
+     - 1.2
+     -
+
+The seeded duty figures are printed beside the rows ``buffer_duty_out`` and
+``buffer_duty_div``, which are judged without mismatch.
 
 Crossings of the ranges
 -----------------------
@@ -614,12 +697,113 @@ the ring's top band at ff, so it was not made in this round.
 Layout of the control logic
 ---------------------------
 
-FLOW_TEXT
+The control logic goes through the stock OpenROAD flow on ASAP7 by one script,
+``flow/run_flow.py`` (bench ``flow``, ``make flow``), with the configuration and constraints
+in ``flow/``. Synthesis runs at the slow corner (CORNER = WC) through the flow's slang front
+end, and placement, clock tree, hold repair and routing see both the slow and the fast
+Liberty (CORNERS = slow fast) with a hold margin of 20 ps. The core is square at 40%
+utilisation. The constraints are in ps and fF:
+
+- clk_ref at 4000 ps, and div_clk at 730 ps, the ring's top band at ff over N = 10, which
+  it can reach during the band search;
+- a derate of 0.95 early and 1.05 late;
+- inputs and outputs at 800 ps late and 0 ps early against clk_ref, BUFx2 drive, 2 fF
+  loads;
+- both clock crossings bounded by one div_clk period, with no hold check.
+
+After the flow the script times the routed layout with its extracted parasitics itself,
+once with the slow Liberty alone and once with the fast, so a slip in the flow's corner
+list cannot hide a corner. Figures from the ``.ci/run`` of commit 996baeb:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Limit
+   * - Worst setup slack over slow and fast
+     - 0.475 ns (slow)
+     - ≥ 0
+   * - Worst hold slack over slow and fast
+     - 0.025 ns (fast)
+     - ≥ 0
+   * - Violations after detailed routing
+     - 0
+     - 0
+   * - Standard cells, without fill and taps
+     - 1807
+     -
+   * - Cell area
+     - 204.7 µm²
+     -
+   * - Power at tt, 250 MHz
+     - 0.30 mW
+     -
+
+About 270 of the cells are the flow's repair buffers. Most of them are likely hold
+buffers on the input paths, because the inputs carry no minimum delay against a clock tree
+of about 130 ps at slow. The flow's own ``make lvs``
+fails as installed and is not used. No GDS, DEF or ODB is committed.
 
 Planted faults
 --------------
 
-FAULTS_TEXT
+Four slips that a designer could make are kept as patches in ``tests/faults/``. Each
+``signoff run`` applies every patch to a copy of the project, runs the bench of the row
+that its ``[[fault]]`` entry names at every corner, and counts the fault as caught only if
+that row passes without the patch and fails with it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Slip
+     - Row that must fail
+     - Bench
+   * - buffer_pullup_weak
+     - clk_out driver's pull-up with 8 fins against 20 in its pull-down
+     - buffer_duty_out
+     - blocks
+   * - filter_c2_ratio
+     - C2 at C1/10 in place of C1/20
+     - phase_margin
+     - blocks (model sweep)
+   * - lock_drift_one_sided
+     - the lock detector tests only the positive side of its drift
+     - logic_bench
+     - logic
+   * - flow_route_iterations
+     - the detailed router stopped after its third iteration, as in a trial run
+     - flow_route
+     - flow
+
+Run outside signoff on the way, with ``measure.py blocks --only bench_buffer``, the pull-up
+slip gave a clk_out duty departure of 12.2% at tt, 22.1% at ss and 7.4% at ff. The model
+sweep of the C2 slip on the parameter files of bench blocks gave a least phase margin of
+48.5° at tt, 46.3° at ss and 48.4° at ff, the logic slip gave 2 failures of the logic
+bench, and the router slip left 5 to 15 violations.
+
+In the ``.ci/run`` of commit 996baeb every fault was caught: the pull-up slip by a duty
+departure of 7.4 to 22.1% over the corners, the C2 slip by a phase margin of 46.3 to
+48.4°, the logic slip by 2 failures of the logic bench and the router slip by 5 violations.
+The two circuit faults rerun bench blocks at every corner, and the fault check took 2016 s
+of that run.
+
+These slips were tried on scratch copies and not kept, because none turns a passing row
+into a failing one:
+
+- the divider's modulus control gated by s in place of its complement. Bench blocks stops
+  at a failed measure, because the divider decks size their run for the ratio asked;
+- the pump replica's cascode gate on vcasn in place of vcasp. The pump bench finds no
+  operating point;
+- the pull-up at 10 fins. The buffer bench finds no operating point at ff;
+- the band search's comparison reversed. The logic bench reports failures and then runs
+  past its 1 ms limit, which stops it;
+- the lock detector armed from ring_en in place of cp_en. The logic bench passes, because
+  the divider is held through calibration and the detector sees no edges, so this is no
+  fault;
+- the fast corner left out of CORNERS. Hold at fast stays at +7.7 ps, because the slow
+  corner's repair covers it.
 
 Run time
 --------
@@ -666,6 +850,18 @@ run held 4 ps. Bench blocks now also runs the noise benches, which add about 3.5
 of CPU at each corner. The whole core holds 845 transistors, of which the divider and the
 calibration counter take 430.
 
+``.ci/run`` on a clean clone of commit 996baeb, with an empty HOME, took 4175 s (70
+minutes) and ended SIGNOFF OPEN. Its benches ran side by side in 2140 s, set by the ff lock
+run, and the planted faults then took 2016 s, of which the two circuit faults' reruns of
+bench blocks at three corners take the most. The ``signoff run --release`` of the same
+commit started 7 minutes before that run ended and ran beside it. The ``.ci/run`` of commit
+e5c4820, with the same benches and the pull-up fault at 10 fins, took 3348 s with nothing
+beside it, and its fault check 1350 s. CI is over the 30 minutes that it aims at, but every
+part of it either judges a row of the specification at a corner (benches blocks, loop,
+logic and flow) or is one of the four planted faults that the specification asks for, so
+nothing moved into a make target. The longer studies are already outside CI: ``make
+crossings``, ``make wireload`` and ``make slice``.
+
 Sign-off
 --------
 
@@ -674,8 +870,13 @@ SIGNOFF_TEXT
 Known misses
 ------------
 
-These are misses of the plan's own budgets, not of the specification's rows. Each stands in
-``signoff/pending``.
+One row of the specification is unmet. The model's phase step differs from the transistors'
+by 112.3% at ss (row ``model_agreement``, limit 20%), in the settling time alone, as the
+section on the real-number model describes. Six attempts are recorded in the design notes on
+the model phase step and on the model pump's reference. It stands in ``signoff/pending``.
+
+The other misses are of the plan's own budgets, not of the specification's rows. Each stands
+in ``signoff/pending``.
 
 - The ring's local gain departs from the chord between the outer taps by 11.8% at tt and
   14.2% at ff near the middle tap, against 10% (9.8% at ss).

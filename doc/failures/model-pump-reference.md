@@ -20,3 +20,5 @@ The spread over the corners is now set by ff's own bands. A constant of 174 puts
 The same model, run against the transistor lock runs of the .ci/run of commit 5a36966 (the same circuits, bands and pump codes of the trim at 196), gave a worst difference of 17.0% at tt and 13.2% at ff, against 15.2% and 43.9% with the bench's reference. At ss it gave 101.7%. Its time to peak moved from 36.3 to 47.4 ns against the transistors' 57.3 ns, but the transistors' settling time (27.5 ns) ends before their peak, because their overshoot of 10.4% lies on the 10% band and the sampled cycles fall just inside it, while the model's 11.2% lies outside. The comparison at ss therefore turns on where the overshoot falls against the band, and the pump codes of the new trim move it.
 
 The .ci/run of commit e5c4820 (SIGNOFF FAIL for a planted fault, every row as below) gave, with the trim constant at 174, crossovers of 9.48 to 10.38 MHz at tt, 9.07 to 10.24 MHz at ss and 8.41 to 11.77 MHz at ff, a least phase margin of 56.5°, and model agreement of 14.1% at tt and 10.9% at ff. At ss it gave 112.3%. Peaks of 111.2 ps on transistors and 111.5 ps in the model and times to peak of 63.1 and 53.4 ns lie within 16% of each other, but the settling times are 29.8 and 63.3 ns. Both overshoots lie within 1.6 ps of the 10% band, and the transistors' settling time ends before their interpolated peak, so their sampled cycles around the peak fall inside the band. The row stays pending at ss.
+
+The .ci/run of commit 996baeb, with the pull-up fault moved to 8 fins, gave the same figures and ended SIGNOFF OPEN with every planted fault caught.
