@@ -865,7 +865,17 @@ crossings``, ``make wireload`` and ``make slice``.
 Sign-off
 --------
 
-SIGNOFF_TEXT
+The project's sign-off is ``signoff run signoff/pll.toml``, which ``make check`` and
+``.ci/run`` call, and only SIGNOFF PASS is signed off. The ``.ci/run`` of commit 996baeb
+ended SIGNOFF OPEN: every check passed or had nothing to judge, the four planted faults were
+caught, and the one failure, ``model_agreement`` at ss, stands in ``signoff/pending``.
+
+``signoff run signoff/pll.toml --release`` was run once, on a clean clone of commit 996baeb
+with the project's venv on the path, on 2026-12-23. It took 3859 s, partly beside that
+``.ci/run``, and ended SIGNOFF FAIL, with exit code 1. Its spec check passed 28 of 29 rows
+and failed ``model_agreement`` (112.3% at ss), which a release does not excuse, and its
+faults check caught 4 of 4. The IP is therefore not released. The row can stand at a
+release only once the owner of the locked limits marks it out of reach.
 
 Known misses
 ------------
