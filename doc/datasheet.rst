@@ -777,11 +777,13 @@ that row passes without the patch and fails with it.
      - flow_route
      - flow
 
-Run outside signoff on the way, with ``measure.py blocks --only bench_buffer``, the pull-up
-slip gave a clk_out duty departure of 12.2% at tt, 22.1% at ss and 7.4% at ff. The model
-sweep of the C2 slip on the parameter files of bench blocks gave a least phase margin of
-48.5° at tt, 46.3° at ss and 48.4° at ff, the logic slip gave 2 failures of the logic
-bench, and the router slip left 5 to 15 violations.
+Run outside signoff on 2026-12-23, ``measure.py blocks --only bench_buffer`` on a scratch copy
+of commit e5c4820 with the pull-up slip gave a clk_out duty departure of 12.2% at tt, 22.1%
+at ss and 7.4% at ff. ``model_run.py sweep`` of the C2 slip, with the trim constant at 174,
+on the parameter files of bench blocks in the ``.ci/run`` of commit 92a4285 gave a least
+phase margin of 48.5° at tt, 46.3° at ss and 48.4° at ff. ``logic_bench.py`` with the logic
+slip on a scratch copy of commit a74e2ef gave 2 failures, and ``flow/run_flow.py`` with the
+router slip on a scratch copy of the flow left 15 violations.
 
 In the ``.ci/run`` of commit 996baeb every fault was caught: the pull-up slip by a duty
 departure of 7.4 to 22.1% over the corners, the C2 slip by a phase margin of 46.3 to
