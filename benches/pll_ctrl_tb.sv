@@ -7,9 +7,9 @@ module pll_ctrl_tb
   // LOGIC SETTINGS
   localparam int HOLD_CYCLES   = 14;
   localparam int SEARCH_WINDOW = 16;
-  localparam int TRIM_WINDOW   = 64;
-  localparam int TRIM_GAIN     = 174;
-  localparam int ICP_OFFSET    = 9;
+  localparam int TRIM_WINDOW   = ctrl_calibration::TRIM_WINDOW;
+  localparam int TRIM_GAIN     = ctrl_calibration::TRIM_GAIN;
+  localparam int ICP_OFFSET    = ctrl_calibration::ICP_OFFSET;
   localparam int CHANNELS      = 11;
   localparam int N_FIRST       = 10;
 

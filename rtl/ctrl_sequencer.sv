@@ -5,9 +5,9 @@ module ctrl_sequencer #(
   parameter int HOLD_CYCLES   = 14,
   parameter int SEARCH_SETTLE = 2,
   parameter int SEARCH_WINDOW = 16,
-  parameter int TRIM_WINDOW   = 64,
-  parameter int TRIM_GAIN     = 174,
-  parameter int ICP_OFFSET    = 9
+  parameter int TRIM_WINDOW   = ctrl_calibration::TRIM_WINDOW,
+  parameter int TRIM_GAIN     = ctrl_calibration::TRIM_GAIN,
+  parameter int ICP_OFFSET    = ctrl_calibration::ICP_OFFSET
 ) (
   input  logic       clk,
   input  logic       rst_n,

@@ -5,11 +5,11 @@ module pll_ctrl #(
   parameter int HOLD_CYCLES      = 14,
   parameter int SEARCH_SETTLE    = 2,
   parameter int SEARCH_WINDOW    = 16,
-  parameter int TRIM_WINDOW      = 64,
+  parameter int TRIM_WINDOW      = ctrl_calibration::TRIM_WINDOW,
   parameter int LOCK_WINDOW      = 32,
   parameter int LOCK_SET_WINDOWS = 8,
-  parameter int TRIM_GAIN        = 174,
-  parameter int ICP_OFFSET       = 9,
+  parameter int TRIM_GAIN        = ctrl_calibration::TRIM_GAIN,
+  parameter int ICP_OFFSET       = ctrl_calibration::ICP_OFFSET,
   parameter int RESET_CHANNEL    = 0
 ) (
   input  logic       clk_ref,

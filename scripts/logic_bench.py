@@ -78,7 +78,7 @@ def reset_test(dut_sources, run_dir, name="pll_ctrl_reset_tb"):
 def logic_test(params, run_dir):
     if not params.is_file():
         raise BenchError(f"parameter file {params} is missing")
-    text = simulate("pll_ctrl_tb", model_sources() + [LOGIC_BENCH] + rtl_sources(), run_dir,
+    text = simulate("pll_ctrl_tb", model_sources() + rtl_sources() + [LOGIC_BENCH], run_dir,
                     [f"+params={params}"])
     for line in text.splitlines():
         if line.startswith("FAIL "):
