@@ -324,11 +324,8 @@ def seed_errors(base, header, netlist, vctrl, reset_width, i_leak, nominal, low,
     return errors, mismatches
 
 
-def measure(base_folder, header, netlist, corner):
-    base = pathlib.Path(base_folder)
-    figures = {}
-
-    # PFD
+def pfd_run(base, header, netlist):
+    """Supply and PFD figures at the header's corner, with the charge points of its bench."""
     # The operating point goes straight to gmin stepping, as in the pump bench. A plain Newton
     # start lost it at ss and -40 C, with the PFD alone as with the pump on it.
     folder = base / "pfd"
@@ -337,7 +334,17 @@ def measure(base_folder, header, netlist, corner):
     if "supply_v" not in printed:
         raise MeasureError("PFD bench printed no supply_v")
     vdd = finite(printed["supply_v"], "supply")
-    figures.update(pfd_figures(waveform.read_table(folder / "pfd.dat", PFD_COLUMNS), vdd))
+    return vdd, pfd_figures(waveform.read_table(folder / "pfd.dat", PFD_COLUMNS), vdd)
+
+
+def measure_corner(base_folder, header, netlist, seeds=True):
+    """PFD, nominal pump and, with seeds, the mismatch seeds at the header's corner."""
+    base = pathlib.Path(base_folder)
+    figures = {}
+
+    # PFD
+    vdd, printed = pfd_run(base, header, netlist)
+    figures.update(printed)
     reset_width = figures["pfd_reset_ps"] * 1e-12
     offsets, charges = figures.pop("charge_offsets"), figures.pop("charges")
 
@@ -367,6 +374,8 @@ def measure(base_folder, header, netlist, corner):
     inside = (vctrl >= low - 1e-9) & (vctrl <= high + 1e-9)
     figures["spe_nominal_ps"] = worst(static_phase_error(
         reset_width, i_up[inside], i_dn[inside], i_leak[inside]))[1] * 1e12
+    if not seeds:
+        return figures
 
     # PUMP, MISMATCH SEEDS
     # Seeds reuse the nominal leakage, which is three orders below the mismatch term.
@@ -375,9 +384,20 @@ def measure(base_folder, header, netlist, corner):
     figures["spe_ps"] = spe * 1e12
     figures["spe_seed"] = SEEDS[seed_index]
     figures["icp_mismatch_seed_pct"] = worst(mismatches)[1]
+    return figures
 
-    # PUMP, OTHER END OF THE TEMPERATURE RANGE
-    # The PFD bench is not run again, so the static phase error there keeps the corner's reset width.
+
+def measure_other_temperature(base_folder, header, netlist):
+    """Nominal pump and mismatch seeds at the other end of the temperature range."""
+    base = pathlib.Path(base_folder)
+
+    # The PFD bench is not run again there, so the static phase error keeps the corner's reset width.
+    vdd, printed = pfd_run(base, header, netlist)
+    reset_width = printed["pfd_reset_ps"] * 1e-12
+    nominal = PUMP_UNIT * (NOMINAL_CODE + 9)
+    low, high = WINDOW_MARGIN, vdd - WINDOW_MARGIN
+    figures = {"pfd_reset_ps": printed["pfd_reset_ps"]}
+
     temp, moved = other_temperature(header)
     printed, vctrl, i_up, i_dn = pump_sweep(base / "pump_other", moved, netlist)
     figures["other_temp_c"] = temp
@@ -391,4 +411,12 @@ def measure(base_folder, header, netlist, corner):
     figures["spe_other_temp_ps"] = spe * 1e12
     figures["spe_other_temp_seed"] = SEEDS[seed_index]
     figures["icp_mismatch_seed_other_temp_pct"] = worst(mismatches)[1]
+    return figures
+
+
+def measure(base_folder, header, netlist, corner):
+    figures = measure_corner(base_folder, header, netlist)
+    other = measure_other_temperature(base_folder, header, netlist)
+    other.pop("pfd_reset_ps")
+    figures.update(other)
     return figures

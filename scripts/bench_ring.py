@@ -12,6 +12,7 @@ WINDOW_MARGIN = 0.20
 FINE_BANDS = (0, 15, 31)
 FINE_DIVISIONS = 16
 TARGET_GHZ = 5.0
+CHANNEL_LOW_GHZ = 2.5
 COUNT_ERROR = 0.0125
 PROCESSES = 2
 RING_DECK = "benches/ring_vco_tb.sp"
@@ -293,29 +294,59 @@ def start_cases(base, header, netlist, corner):
         "early_high", "early_low", "final_high", "final_low"))
 
 
-def measure(base, header, netlist, corner):
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    vdd = spicerun.supply_voltage(header)
-    low, high = window(vdd)
-    bands = list(range(BAND_COUNT))
-    figures = {}
-
-    # EVERY BAND OVER THE MODEL'S GRID
-    # The window ends are points of the grid, so the window figures come from the same table.
-    grid = model_params.ring_grid(vdd)
-    records = sweep(base, header, netlist, corner, bands, grid, name="grid")
-    table = assemble(records, bands, grid)
-    model_params.write_ring_table(pathlib.Path(base) / model_params.RING_TABLE, vdd, bands, grid, table)
-    ends = table[:, [grid.index(low), grid.index(high)]]
-    figures["f_low_ghz"] = f_low(bands, ends)
-    figures["f_high_ghz"] = f_high(bands, ends)
-    figures["overlap_pct"] = overlap_pct(bands, ends)
+def window_figures(bands, ends, low, high):
+    """Range, overlap, steps and gain of every band from its frequencies at the window ends."""
+    figures = {"f_low_ghz": f_low(bands, ends), "f_high_ghz": f_high(bands, ends),
+               "overlap_pct": overlap_pct(bands, ends)}
     _, steps, spans = steps_and_spans(bands, ends)
     figures["band_step_max_pct"] = float(steps.max())
     figures["fine_span_min_pct"] = float(spans.min())
     figures["span_margin_min_pct"] = float(np.min(spans[:-1] - steps))
     gains = np.log(ends[:, 1] / ends[:, 0]) / (high - low)
     figures["gain_rel_min_per_v"] = float(np.min(np.abs(gains)))
+    return figures, steps
+
+
+def grid_figures(base, header, netlist, corner):
+    """Every band over the model's grid, written as the ring table, and the window figures.
+    The window ends are points of the grid, so the window figures come from the same table."""
+    vdd = spicerun.supply_voltage(header)
+    low, high = window(vdd)
+    bands = list(range(BAND_COUNT))
+    grid = model_params.ring_grid(vdd)
+    records = sweep(base, header, netlist, corner, bands, grid, name="grid")
+    table = assemble(records, bands, grid)
+    model_params.write_ring_table(pathlib.Path(base) / model_params.RING_TABLE, vdd, bands, grid, table)
+    ends = table[:, [grid.index(low), grid.index(high)]]
+    return window_figures(bands, ends, low, high)[0]
+
+
+def end_band(bands, ends, target):
+    """1 when the band that holds the target has a faster and a slower neighbour, else 0."""
+    try:
+        band = pick_band(bands, ends, target)
+    except BenchError:
+        return -1, 0
+    return band, 1 if 0 < band < BAND_COUNT - 1 else 0
+
+
+def measure(base, header, netlist, corner):
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    vdd = spicerun.supply_voltage(header)
+    low, high = window(vdd)
+    bands = list(range(BAND_COUNT))
+
+    # EVERY BAND AT THE WINDOW ENDS
+    records = sweep(base, header, netlist, corner, bands, [low, high], name="ends")
+    ends = assemble(records, bands, [low, high])
+    figures, steps = window_figures(bands, ends, low, high)
+
+    # BANDS OF THE END CHANNELS
+    inner = []
+    for target, name in ((TARGET_GHZ, "band_5g"), (CHANNEL_LOW_GHZ, "band_2g5")):
+        figures[name], held = end_band(bands, ends, target)
+        inner.append(held)
+    figures["end_bands_inner"] = min(inner)
 
     # FINE SWEEPS
     middle_band = pick_band(bands, ends, TARGET_GHZ)
@@ -343,7 +374,6 @@ def measure(base, header, netlist, corner):
     inside = list(range(max(inside[0] - 1, 0), min(inside[-1] + 2, len(fine_vctrls))))
     vctrl_lock, rising = crossing(np.take(fine_vctrls, inside), fine_freq[i, inside], TARGET_GHZ)
     slope = np.gradient(fine_freq[i], fine_vctrls)
-    figures["band_5g"] = middle_band
     figures["vctrl_5g"] = vctrl_lock
     figures["kvco_sign"] = 1.0 if rising else -1.0
     figures["kvco_5g_ghz_per_v"] = float(np.interp(vctrl_lock, fine_vctrls, slope))

@@ -10,6 +10,11 @@ import traceback
 
 import numpy as np
 
+import bench_bias
+import bench_buffer
+import bench_divider
+import bench_pump
+import bench_ring
 import jitter
 import loop_figures
 import model_params
@@ -18,7 +23,6 @@ import spicerun
 import waveform
 
 ROOT = spicerun.ROOT
-BLOCK_MODULES = ["bench_ring", "bench_buffer", "bench_divider", "bench_pump", "bench_bias"]
 
 TARGET_HZ = 5.0e9
 REF_HZ = 250e6
@@ -36,11 +40,46 @@ def base_folder(mode, corner, folder=None):
     return ROOT / "build/run/measure" / mode / corner
 
 
-def block_measure(name, base, header, netlist, corner):
-    module = importlib.import_module(name)
-    folder = base / name
-    folder.mkdir(parents=True, exist_ok=True)
-    return module.measure(folder, header, netlist, corner)
+# MODEL INPUTS
+def ring_grid_job(base, header, netlist, corner):
+    return bench_ring.grid_figures(base / "bench_ring", header, netlist, corner)
+
+
+def pump_job(base, header, netlist, corner, seeds):
+    return bench_pump.measure_corner(base / "bench_pump", header, netlist, seeds)
+
+
+def bias_job(base, header, netlist, corner):
+    return bench_bias.measure(base / "bench_bias", header, netlist, corner)
+
+
+def first_edge_job(base, header, netlist, corner):
+    low, high = bench_divider.first_edge_spread(base / "bench_divider", header, netlist)
+    return {"first_edge_min_cycles": low, "first_edge_max_cycles": high}
+
+
+def buffer_delay_job(base, header, netlist, corner):
+    delay = bench_buffer.run_frequency(base / "bench_buffer", header, netlist, bench_buffer.POWER_GHZ)["delay_s"]
+    return {"buffer_delay_ps": delay * 1e12}
+
+
+def model_inputs(base, header, netlist, corner, workers, seeds=True):
+    """What the model needs at the corner, in the folders of the block modules: every band over
+    the grid, the PFD and the pump (with its mismatch seeds for the static phase error), the
+    taps and hold, the divider's first edge and the buffer's delay. The ring table goes first,
+    because it is the longest job."""
+    jobs = [(ring_grid_job, ()), (pump_job, (seeds,)), (bias_job, ()), (first_edge_job, ()), (buffer_delay_job, ())]
+    figures, failures = {}, []
+    with concurrent.futures.ProcessPoolExecutor(max_workers=workers) as pool:
+        futures = {pool.submit(job, base, header, netlist, corner, *extra): job.__name__ for job, extra in jobs}
+        for future in concurrent.futures.as_completed(futures):
+            try:
+                result = future.result()
+            except Exception:
+                failures.append(f"{futures[future]}:\n{traceback.format_exc()}")
+                continue
+            failures += merge(figures, result, futures[future])
+    return figures, failures
 
 
 # BLOCKS
@@ -51,22 +90,13 @@ def merge(figures, result, source):
     return [f"{source}: figure names already taken: {', '.join(clash)}"] if clash else []
 
 
-def blocks(corner, workers, only=None, overrides=None, folder=None):
+def blocks(corner, workers, overrides=None, folder=None):
+    """The rows of the specification that block benches and the model give: range, overlap and
+    static phase error on transistors, then the model's loop rows and the jitter estimate."""
     header, netlist, corner = spicerun.environment(corner, overrides)
     base = base_folder("blocks", corner, folder)
-    figures, failures = {}, []
-    with concurrent.futures.ProcessPoolExecutor(max_workers=workers) as pool:
-        jobs = {pool.submit(block_measure, name, base, header, netlist, corner): name
-                for name in (only or BLOCK_MODULES)}
-        for job in concurrent.futures.as_completed(jobs):
-            try:
-                result = job.result()
-            except Exception:
-                failures.append(f"{jobs[job]}:\n{traceback.format_exc()}")
-                continue
-            failures += merge(figures, result, jobs[job])
-    if only:
-        return figures, failures
+    spicerun.prepare(base, header, netlist)
+    figures, failures = model_inputs(base, header, netlist, corner, workers)
     if failures:
         return figures, failures + ["model: not run, since a block module failed"]
     try:
@@ -80,6 +110,38 @@ def blocks(corner, workers, only=None, overrides=None, folder=None):
     except Exception:
         failures.append(f"noise:\n{traceback.format_exc()}")
     return figures, failures
+
+
+# OTHER BLOCK GROUPS
+# Each runs the whole bench of one block module at the corner, for the project's own rows on
+# that block, so a slip in one block reruns its own bench alone.
+def ring_group(base, header, netlist, corner):
+    return bench_ring.measure(base / "bench_ring", header, netlist, corner)
+
+
+def buffer_group(base, header, netlist, corner):
+    return bench_buffer.measure(base / "bench_buffer", header, netlist, corner)
+
+
+def divider_group(base, header, netlist, corner):
+    return bench_divider.measure(base / "bench_divider", header, netlist, corner)
+
+
+def pump_group(base, header, netlist, corner):
+    return bench_pump.measure_other_temperature(base / "bench_pump", header, netlist)
+
+
+GROUPS = {"ring": ring_group, "buffer": buffer_group, "divider": divider_group, "pump": pump_group}
+
+
+def group(name, corner, overrides=None, folder=None):
+    header, netlist, corner = spicerun.environment(corner, overrides)
+    base = base_folder(name, corner, folder)
+    spicerun.prepare(base, header, netlist)
+    try:
+        return GROUPS[name](base, header, netlist, corner), []
+    except Exception:
+        return {}, [f"{name}:\n{traceback.format_exc()}"]
 
 
 # NOISE
@@ -143,51 +205,6 @@ def write_params(base, header, netlist, figures, run):
 
 
 # LOOP
-def loop_blocks(base, header, netlist, corner):
-    """What the model needs at the corner, in the folders and names of bench blocks: every band
-    over the grid, the PFD and the nominal pump, the taps and hold, the divider's first edge
-    and the buffer's delay."""
-    import bench_bias
-    import bench_buffer
-    import bench_divider
-    import bench_pump
-    import bench_ring
-    vdd = spicerun.supply_voltage(header)
-    figures = {}
-
-    # RING
-    folder = base / "bench_ring"
-    grid = model_params.ring_grid(vdd)
-    bands = list(range(bench_ring.BAND_COUNT))
-    table = bench_ring.band_table(folder, header, netlist, corner, bands, grid)
-    model_params.write_ring_table(folder / model_params.RING_TABLE, vdd, bands, grid, table)
-
-    # PFD AND NOMINAL PUMP
-    folder = base / "bench_pump"
-    pfd = spicerun.prepare(folder / "pfd", header, netlist)
-    spicerun.run("benches/pfd_tb.sp", pfd)
-    printed = bench_pump.pfd_figures(waveform.read_table(pfd / "pfd.dat", bench_pump.PFD_COLUMNS), vdd)
-    for name in ("pfd_up_delay_ps", "pfd_dn_delay_ps", "pfd_reset_ps"):
-        figures[name] = printed[name]
-    printed, vctrl, i_up, i_dn = bench_pump.pump_sweep(folder / "pump", header, netlist)
-    for name, figure in (("dac0_ua", "icp_code0_ua"), ("dac31_ua", "icp_code31_ua"), ("leak_mid_na", "pump_leak_na")):
-        if name not in printed:
-            raise spicerun.SpiceError(f"pump bench printed no {name}")
-        figures[figure] = printed[name]
-    figures["compliance_low_v"], figures["compliance_high_v"] = model_params.write_pump_table(
-        folder / model_params.PUMP_TABLE, vdd, vctrl, i_up, i_dn)
-
-    # TAPS, HOLD, FIRST EDGE AND BUFFER
-    printed = bench_bias.measure(base / "bench_bias", header, netlist, corner)
-    for name in ("vset_low_v", "vset_mid_v", "vset_high_v", "hold_settle_ns", "pbias_v", "iref_ua"):
-        figures[name] = printed[name]
-    figures["first_edge_min_cycles"], figures["first_edge_max_cycles"] = bench_divider.first_edge_spread(
-        base / "bench_divider", header, netlist)
-    delay = bench_buffer.run_frequency(base / "bench_buffer", header, netlist, bench_buffer.POWER_GHZ)["delay_s"]
-    figures["buffer_delay_ps"] = delay * 1e12
-    return figures
-
-
 # Step limits of the loop deck, tried in turn. The lock runs share 4 ps at every corner. A run
 # can stop on a step whose device evaluation gives NaN, which no shorter step cures; a slightly
 # different limit changes the step sequence and runs through (see the design note on the loop
@@ -249,14 +266,16 @@ def correct_preset(base, params, vdd, release, kvco, tolerance=20e-6, runs=4):
         params["vpre"] = f"{loop_figures.next_preset(points, TARGET_HZ, kvco):.6f}"
 
 
-def loop(corner, stop, timed=False, calibration_only=False, overrides=None, folder=None):
+def loop(corner, stop, workers, timed=False, calibration_only=False, overrides=None, folder=None):
     header, netlist, corner = spicerun.environment(corner, overrides)
     base = base_folder("loop", corner, folder)
     spicerun.prepare(base, header, netlist, extra=["circuits/pll_core.sp"])
     vdd = spicerun.supply_voltage(header)
 
     # MODEL CALIBRATION
-    inputs = loop_blocks(base, header, netlist, corner)
+    inputs, failures = model_inputs(base, header, netlist, corner, workers, seeds=False)
+    if failures:
+        raise spicerun.SpiceError("model inputs failed:\n" + "\n".join(failures))
     params_path = write_params(base, header, netlist, inputs, f"bench loop at {corner}")
     case, _ = model_run.calibrate(base / "model", params_path, CHANNEL)
     band, code, vpre, kvco = case["band"], case["icp"], case["vlock_v"], case["kvco_hz_per_v"]
@@ -339,12 +358,11 @@ def loop(corner, stop, timed=False, calibration_only=False, overrides=None, fold
 
 
 def main(argv):
-    parser = argparse.ArgumentParser(description="block and loop figures at one corner")
-    parser.add_argument("mode", choices=["blocks", "loop"])
+    parser = argparse.ArgumentParser(description="figures of one bench at one corner")
+    parser.add_argument("mode", choices=["blocks", "loop", *GROUPS])
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--stop", type=float, default=250e-9, help="loop run length in seconds")
-    parser.add_argument("--workers", type=int, default=2)
-    parser.add_argument("--only", action="append", choices=BLOCK_MODULES, help="one block module")
+    parser.add_argument("--workers", type=int, default=3, help="model input jobs at once")
     parser.add_argument("--timed", action="store_true", help="time a short slice, no lock figures")
     parser.add_argument("--calibration-only", action="store_true",
                         help="stop bench loop after the model's calibration, before the transistor run")
@@ -360,9 +378,11 @@ def main(argv):
         overrides[name] = value
     failures = []
     if args.mode == "blocks":
-        figures, failures = blocks(args.corner, args.workers, args.only, overrides, args.folder)
+        figures, failures = blocks(args.corner, args.workers, overrides, args.folder)
+    elif args.mode == "loop":
+        figures = loop(args.corner, args.stop, args.workers, args.timed, args.calibration_only, overrides, args.folder)
     else:
-        figures = loop(args.corner, args.stop, args.timed, args.calibration_only, overrides, args.folder)
+        figures, failures = group(args.mode, args.corner, overrides, args.folder)
     for key in sorted(figures):
         print(f"{key} = {figures[key]:.6g}")
     for failure in failures:
