@@ -55,7 +55,7 @@ flow:
 
 # CROSSINGS OF THE RANGES, OUTSIDE CI
 crossings: $(PYTHON)
-	$(PYTHON) scripts/crossings.py
+	$(PYTHON) scripts/crossings.py $(CROSSINGS_ARGS)
 
 # WIRE LOADS DOUBLED AT THE SLOW CORNER, OUTSIDE CI
 wireload: $(PYTHON)
