@@ -284,6 +284,14 @@ def test_launch_keeps_output_and_counts_cpu(tmp_path):
     assert (tmp_path / "stderr.log").read_text() == "no lock\n"
 
 
+def test_launch_counts_the_runs_of_the_child(tmp_path):
+    inner = "import time; sum(range(10**7)); print(time.process_time())"
+    script = f"import subprocess, sys; subprocess.run([sys.executable, '-c', {inner!r}])"
+    code, cpu = crossings.launch([sys.executable, "-c", script], tmp_path)
+    inner_cpu = float((tmp_path / "stdout.log").read_text())
+    assert code == 0 and inner_cpu > 0.05 and cpu >= inner_cpu
+
+
 def test_group_that_measure_lacks_fails(tmp_path):
     result = crossings.run_group("ss_0v665_m40", "nogroup", tmp_path / "ss_0v665_m40/nogroup", 1)
     assert result["failure"] == "exit 2"
