@@ -2,6 +2,7 @@ PYTHON_BASE ?= python3
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CORNER ?= tt
+GROUPS ?= blocks ring buffer divider pump
 DECK ?= benches/ring_vco_tb.sp
 PARAMS ?= tests/cases/model_tt.params
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -31,7 +32,7 @@ pending:
 
 # DESIGN RUNS
 blocks: $(PYTHON)
-	$(PYTHON) scripts/measure.py blocks --corner $(CORNER)
+	for group in $(GROUPS); do $(PYTHON) scripts/measure.py $$group --corner $(CORNER) || exit 1; done
 
 bench: $(PYTHON)
 	$(PYTHON) scripts/spicerun.py $(DECK) --corner $(CORNER)

@@ -113,9 +113,11 @@ def main():
         raise SystemExit("README.md has no results markers")
     readme.write_text(pattern.sub(lambda _: f"{MARK_BEGIN}\n{note}{table}{MARK_END}", text))
     detail = ROOT / "doc/figures.md"
-    detail.write_text("# Bench figures\n\n" + note + figures_markdown(run, "blocks") + "\n"
-                      + figures_markdown(run, "loop") + "\n" + once_markdown(run, "logic") + "\n"
-                      + once_markdown(run, "flow"))
+    with open(ROOT / args.config, "rb") as handle:
+        benches = tomllib.load(handle)["bench"]
+    tables = [figures_markdown(run, bench["name"]) for bench in benches if "no_corners" not in bench]
+    tables += [once_markdown(run, bench["name"]) for bench in benches if "no_corners" in bench]
+    detail.write_text("# Bench figures\n\n" + note + "\n".join(tables))
 
 
 if __name__ == "__main__":

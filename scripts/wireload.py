@@ -14,7 +14,14 @@ RUN = ROOT / "build/run/wireload"
 CONFIG = "signoff/pll.toml"
 CORNER = "ss"
 LOADS = ("0.15e-15", "0.30e-15")
-MODES = ("blocks", "loop")
+MODES = ("blocks", "ring", "buffer", "divider", "pump", "loop")
+
+# The plan's own budgets that the study follows beside the rows.
+BUDGETS = [
+    {"name": "pfd_reset_width (plan)", "figure": "blocks.pfd_reset_ps", "min": 40, "max": 60, "unit": "ps"},
+    {"name": "band_span_margin (plan)", "figure": "blocks.span_margin_min_pct", "min": 0, "unit": "%"},
+    {"name": "gain_linearity (plan)", "figure": "ring.gain_linearity_pct", "max": 10, "unit": "%"},
+]
 
 
 class WireloadError(RuntimeError):
@@ -38,7 +45,7 @@ def margin(spec, value):
 
 
 def corner_rows(specs, corner=CORNER):
-    """Rows on figures of bench blocks or bench loop that are judged at the corner."""
+    """Rows on figures of the block and loop benches that are judged at the corner."""
     found = []
     for spec in specs:
         bench = spec.get("figure", "").split(".", 1)[0]
@@ -75,9 +82,7 @@ def run(mode, load, workers):
     folder = folder_of(mode, load)
     folder.mkdir(parents=True, exist_ok=True)
     command = [sys.executable, "scripts/measure.py", mode, "--corner", CORNER, "--at", f"cwire={load}",
-               "--folder", str(folder)]
-    if mode == "blocks":
-        command += ["--workers", str(workers)]
+               "--folder", str(folder), "--workers", str(workers)]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     (folder / "measure.log").write_text(result.stdout + result.stderr + f"\nexit {result.returncode}\n")
     return read_log(mode, load)
@@ -127,15 +132,16 @@ def render(specs, figures, command, commit):
 
 
 def main(argv):
-    parser = argparse.ArgumentParser(description="benches blocks and loop at the slow corner with doubled wire loads")
-    parser.add_argument("--workers", type=int, default=2, help="block workers in each bench blocks run")
+    parser = argparse.ArgumentParser(description="block and loop benches at the slow corner with doubled wire loads")
+    parser.add_argument("--workers", type=int, default=2, help="model input jobs at once in each bench")
+    parser.add_argument("--parallel", type=int, default=4, help="benches at once")
     parser.add_argument("--out", default="doc/wireload.rst")
     parser.add_argument("--from-logs", action="store_true", help="table from the logs of the last runs")
     args = parser.parse_args(argv)
-    specs = corner_rows(results_table.rows(CONFIG))
+    specs = corner_rows(results_table.rows(CONFIG)) + BUDGETS
     jobs = [(mode, load) for mode in MODES for load in LOADS]
     figures, failures = {}, []
-    with concurrent.futures.ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=args.parallel) as pool:
         task = read_log if args.from_logs else (lambda mode, load: run(mode, load, args.workers))
         futures = {pool.submit(task, mode, load): (mode, load) for mode, load in jobs}
         for future in concurrent.futures.as_completed(futures):
