@@ -4,6 +4,7 @@ import re
 
 import numpy as np
 
+import bench_divider
 import spicerun
 import waveform
 
@@ -11,8 +12,10 @@ DECK = "benches/cml2cmos_tb.sp"
 WAVE = "cml2cmos_wave.dat"
 COLUMNS = ["time", "v(vdd)", "v(in_p)", "v(in_n)", "v(clk_out)", "v(clk_div)", "i(vsupply)"]
 
-# The fast corner's top band sets the highest frequency at every corner.
-FREQUENCIES_GHZ = (2.5, 5.0, 10.3)
+# RATES
+# Grid points below the ring's top rate at the bench's corner, then the top rate itself.
+# The 5.0 GHz run, which gives power and delay, is kept even above a low top.
+GRID_GHZ = (2.5, 5.0, 7.5, 10.0, 12.5)
 POWER_GHZ = 5.0
 
 HOLD_NS = 0.2
@@ -21,8 +24,7 @@ WINDOW_CYCLES = 16
 DRIFT_LIMIT = 0.005
 BAND = 0.05
 
-# MISMATCH
-MISMATCH_GHZ = 10.3
+# MISMATCH, AT THE TOP RATE
 MISMATCH_SEEDS = range(16)
 SIGMA_ONE_FIN = 0.015
 MISMATCH_SETTLE_NS = 2.5  # balanced start, the coupling nodes begin settled
@@ -167,28 +169,39 @@ def run_frequency(folder, header, netlist, ghz, balanced=False, settle_ns=SETTLE
     return analyse(table, freq, HOLD_NS * 1e-9, window)
 
 
-def run_mismatch(base, header, netlist):
+def rates(top_ghz, grid=GRID_GHZ, power_ghz=POWER_GHZ):
+    """Grid points below the top rate, the top rate and the power rate, in rising order."""
+    top_ghz = float(top_ghz)
+    if not math.isfinite(top_ghz) or top_ghz <= grid[0]:
+        raise MeasureError(f"top rate of {top_ghz} GHz, need more than {grid[0]} GHz")
+    return sorted({ghz for ghz in grid if ghz < top_ghz} | {top_ghz, power_ghz})
+
+
+def run_mismatch(base, header, netlist, ghz):
     results = []
     for seed in MISMATCH_SEEDS:
         folder = pathlib.Path(base) / f"seed{seed}"
-        results.append(run_frequency(folder, header, with_mismatch(netlist, seed), MISMATCH_GHZ,
+        results.append(run_frequency(folder, header, with_mismatch(netlist, seed), ghz,
                                      balanced=True, settle_ns=MISMATCH_SETTLE_NS,
                                      window=MISMATCH_WINDOW))
     return results
 
 
-def measure(base_folder, header, netlist, corner):
-    base = pathlib.Path(base_folder)
-    results = {ghz: run_frequency(base / f"f{ghz:g}ghz", header, netlist, ghz)
-               for ghz in FREQUENCIES_GHZ}
-    seeds = run_mismatch(base / "mismatch", header, netlist)
-    figures = {}
+def summary(results, top_ghz, seeds):
+    """Printed figures from the runs by rate, the top rate and the seeded runs at the top rate."""
+    if top_ghz not in results or POWER_GHZ not in results:
+        raise MeasureError(f"no run at the top rate {top_ghz} GHz or at {POWER_GHZ} GHz")
+    if not seeds:
+        raise MeasureError("no mismatch seeds")
+    figures = {"buffer_top_ghz": top_ghz}
     for ghz, result in results.items():
-        tag = f"{ghz:g}".replace(".", "p")
-        figures[f"duty_out_pct_{tag}ghz"] = 100 * result["duty_out"]
-        figures[f"duty_div_pct_{tag}ghz"] = 100 * result["duty_div"]
-        settle = max(result["settle_out_s"], result["settle_div_s"])
-        figures[f"buffer_settle_ns_{tag}ghz"] = 1e9 * settle
+        tags = ["top"] if ghz == top_ghz else []
+        if ghz in GRID_GHZ:
+            tags.append(f"{ghz:g}ghz".replace(".", "p"))
+        for tag in tags:
+            figures[f"duty_out_pct_{tag}"] = 100 * result["duty_out"]
+            figures[f"duty_div_pct_{tag}"] = 100 * result["duty_div"]
+            figures[f"buffer_settle_ns_{tag}"] = 1e9 * max(result["settle_out_s"], result["settle_div_s"])
 
     for name in ("out", "div"):
         worst = worst_duty(result[f"duty_{name}"] for result in results.values())
@@ -205,3 +218,12 @@ def measure(base_folder, header, netlist, corner):
     figures["buffer_delay_ps"] = 1e12 * results[POWER_GHZ]["delay_s"]
     figures["buffer_power_mw"] = 1e3 * results[POWER_GHZ]["power_w"]
     return figures
+
+
+def measure(base_folder, header, netlist, corner, top_ghz=None):
+    base = pathlib.Path(base_folder)
+    if top_ghz is None:
+        top_ghz = bench_divider.top_rate(bench_divider.ring_top_ghz(base / "ring_top", header, netlist))
+    results = {ghz: run_frequency(base / f"f{ghz:g}ghz", header, netlist, ghz) for ghz in rates(top_ghz)}
+    seeds = run_mismatch(base / "mismatch", header, netlist, top_ghz)
+    return summary(results, top_ghz, seeds)

@@ -232,9 +232,9 @@ def ring_top_ghz(folder, header, netlist):
     return float(bench_ring.probe(folder, header, netlist, [0], high)[0])
 
 
-def measure(base_folder, header, netlist, corner):
+def measure(base_folder, header, netlist, corner, top_ghz=None):
     base = pathlib.Path(base_folder)
-    top = top_rate(ring_top_ghz(base / "ring_top", header, netlist))
+    top = top_ghz if top_ghz is not None else top_rate(ring_top_ghz(base / "ring_top", header, netlist))
     figures = {"div_top_ghz": top}
 
     # DIVIDE BY 19

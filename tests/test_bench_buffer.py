@@ -200,3 +200,91 @@ def test_with_mismatch_without_buffer_fails():
 def test_with_mismatch_twice_fails():
     with pytest.raises(bench_buffer.MeasureError):
         bench_buffer.with_mismatch(bench_buffer.with_mismatch(NETLIST, 0), 1)
+
+
+# RATES
+
+def test_rates_fill_the_grid_up_to_the_top():
+    assert bench_buffer.rates(14.0) == [2.5, 5.0, 7.5, 10.0, 12.5, 14.0]
+    assert bench_buffer.rates(6.0) == [2.5, 5.0, 6.0]
+
+
+def test_rates_top_on_a_grid_point_runs_once():
+    assert bench_buffer.rates(10.0) == [2.5, 5.0, 7.5, 10.0]
+
+
+def test_rates_keep_the_power_rate_above_a_low_top():
+    assert bench_buffer.rates(4.2) == [2.5, 4.2, 5.0]
+
+
+@pytest.mark.parametrize("top", [float("nan"), 0.0, -9.0, 2.5])
+def test_rates_without_a_usable_top_fail(top):
+    with pytest.raises(bench_buffer.MeasureError):
+        bench_buffer.rates(top)
+
+
+# SUMMARY
+
+def result(duty_out, duty_div, settle=1e-9, delay=30e-12, power=0.2e-3):
+    return {"duty_out": duty_out, "duty_div": duty_div, "settle_out_s": settle,
+            "settle_div_s": settle / 2, "delay_s": delay, "power_w": power}
+
+
+def test_summary_worst_duty_at_the_top_in_both_orders():
+    seeds = [result(0.5, 0.5)]
+    low = {2.5: result(0.49, 0.505), 5.0: result(0.50, 0.50), 13.4: result(0.535, 0.47)}
+    figures = bench_buffer.summary(low, 13.4, seeds)
+    assert figures["duty_out_deviation_pct"] == pytest.approx(3.5)
+    assert figures["duty_div_deviation_pct"] == pytest.approx(3.0)
+    assert figures["duty_out_pct_top"] == pytest.approx(53.5)
+    assert figures["buffer_top_ghz"] == 13.4
+
+    high = {2.5: result(0.535, 0.47), 5.0: result(0.50, 0.50), 13.4: result(0.49, 0.505)}
+    figures = bench_buffer.summary(high, 13.4, seeds)
+    assert figures["duty_out_pct"] == pytest.approx(53.5)
+    assert figures["duty_div_pct"] == pytest.approx(47.0)
+    assert figures["duty_out_pct_2p5ghz"] == pytest.approx(53.5)
+
+
+def test_summary_names_grid_points_and_the_top():
+    results = {2.5: result(0.5, 0.5), 5.0: result(0.5, 0.5), 10.0: result(0.5, 0.5)}
+    figures = bench_buffer.summary(results, 10.0, [result(0.5, 0.5)])
+    assert {"duty_out_pct_2p5ghz", "duty_out_pct_5ghz", "duty_out_pct_10ghz",
+            "duty_out_pct_top"} <= set(figures)
+    assert "duty_out_pct_7p5ghz" not in figures
+
+
+def test_summary_power_and_delay_from_the_power_rate():
+    results = {2.5: result(0.5, 0.5, delay=50e-12, power=0.1e-3),
+               5.0: result(0.5, 0.5, delay=33e-12, power=0.2e-3),
+               9.2: result(0.5, 0.5, delay=25e-12, power=0.4e-3)}
+    figures = bench_buffer.summary(results, 9.2, [result(0.5, 0.5)])
+    assert figures["buffer_delay_ps"] == pytest.approx(33.0)
+    assert figures["buffer_power_mw"] == pytest.approx(0.2)
+
+
+def test_summary_settling_is_the_slowest_output_of_the_slowest_rate():
+    results = {2.5: result(0.5, 0.5, settle=0.4e-9), 5.0: result(0.5, 0.5, settle=2.0e-9),
+               9.2: result(0.5, 0.5, settle=1.0e-9)}
+    figures = bench_buffer.summary(results, 9.2, [result(0.5, 0.5)])
+    assert figures["buffer_settle_ns"] == pytest.approx(2.0)
+    assert figures["buffer_settle_ns_top"] == pytest.approx(1.0)
+
+
+def test_summary_mismatch_worst_seed_in_both_orders():
+    results = {2.5: result(0.5, 0.5), 5.0: result(0.5, 0.5), 9.2: result(0.5, 0.5)}
+    seeds = [result(0.52, 0.49), result(0.47, 0.515)]
+    figures = bench_buffer.summary(results, 9.2, seeds)
+    assert figures["duty_out_mismatch_pct"] == pytest.approx(47.0)
+    assert figures["duty_div_mismatch_deviation_pct"] == pytest.approx(1.5)
+    figures = bench_buffer.summary(results, 9.2, seeds[::-1])
+    assert figures["duty_out_mismatch_pct"] == pytest.approx(47.0)
+    assert figures["duty_div_mismatch_deviation_pct"] == pytest.approx(1.5)
+
+
+def test_summary_without_top_or_seeds_fails():
+    results = {2.5: result(0.5, 0.5), 5.0: result(0.5, 0.5)}
+    with pytest.raises(bench_buffer.MeasureError):
+        bench_buffer.summary(results, 9.2, [result(0.5, 0.5)])
+    with pytest.raises(bench_buffer.MeasureError):
+        bench_buffer.summary({**results, 9.2: result(0.5, 0.5)}, 9.2, [])
