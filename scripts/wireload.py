@@ -78,6 +78,15 @@ def read_log(mode, load):
     return figures, None
 
 
+def signoff_log(run_folder, mode):
+    """Figures of a bench at the corner from a signoff run folder, and its failure or None."""
+    log = pathlib.Path(run_folder) / "spec" / mode / CORNER / "command.log"
+    if not log.exists():
+        return {}, f"bench {mode} left no log in {log.parent}"
+    figures = spicerun.parse_figures(log.read_text())
+    return figures, None if figures else f"bench {mode} printed no figure in {log}"
+
+
 def run(mode, load, workers):
     folder = folder_of(mode, load)
     folder.mkdir(parents=True, exist_ok=True)
@@ -137,12 +146,19 @@ def main(argv):
     parser.add_argument("--parallel", type=int, default=4, help="benches at once")
     parser.add_argument("--out", default="doc/wireload.rst")
     parser.add_argument("--from-logs", action="store_true", help="table from the logs of the last runs")
+    parser.add_argument("--base-run", help="signoff run folder whose benches at the corner give the figures at "
+                        f"{LOADS[0]} F, in place of running them here")
     args = parser.parse_args(argv)
     specs = corner_rows(results_table.rows(CONFIG)) + BUDGETS
     jobs = [(mode, load) for mode in MODES for load in LOADS]
     figures, failures = {}, []
     with concurrent.futures.ThreadPoolExecutor(max_workers=args.parallel) as pool:
         task = read_log if args.from_logs else (lambda mode, load: run(mode, load, args.workers))
+        if args.base_run:
+            for mode in MODES:
+                figures[mode, LOADS[0]], failure = signoff_log(args.base_run, mode)
+                failures += [failure] if failure else []
+            jobs = [(mode, load) for mode, load in jobs if load != LOADS[0]]
         futures = {pool.submit(task, mode, load): (mode, load) for mode, load in jobs}
         for future in concurrent.futures.as_completed(futures):
             figures[futures[future]], failure = future.result()

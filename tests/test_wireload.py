@@ -80,3 +80,21 @@ def test_log_without_exit_line_fails(tmp_path, monkeypatch):
     log.write_text("jitter_ps = 2.5\noverlap_pct = 40\n")
     figures, failure = wireload.read_log("blocks", "0.30e-15")
     assert "no exit line" in failure and figures["jitter_ps"] == 2.5
+
+
+def test_base_figures_come_from_the_signoff_run_at_the_corner(tmp_path):
+    log = tmp_path / "spec" / "blocks" / wireload.CORNER / "command.log"
+    log.parent.mkdir(parents=True)
+    log.write_text("f_high_ghz = 6.2\nnoise: done\njitter_ps = 2.9\n")
+    figures, failure = wireload.signoff_log(tmp_path, "blocks")
+    assert failure is None
+    assert figures == {"f_high_ghz": 6.2, "jitter_ps": 2.9}
+
+
+def test_base_run_without_the_bench_or_its_figures_fails(tmp_path):
+    figures, failure = wireload.signoff_log(tmp_path, "ring")
+    assert figures == {} and "left no log" in failure
+    log = tmp_path / "spec" / "ring" / wireload.CORNER / "command.log"
+    log.parent.mkdir(parents=True)
+    log.write_text("Traceback (most recent call last):\n")
+    assert "printed no figure" in wireload.signoff_log(tmp_path, "ring")[1]
