@@ -35,52 +35,54 @@ Nkd_p out_p vdd vdd vdd pmos_rvt l=20n nfin=8 $ off, same drain load as Nk_n
 Nkd_n out_n vss vss vss nmos_rvt l=20n nfin=8 $ off, same drain load as Nk_p
 
 * FIXED LOAD
-Cf_p out_p vss {3.5f*cscale} $ sets band 0 near 8.7 GHz at tt
-Cf_n out_n vss {3.5f*cscale} $ sets band 0 near 8.7 GHz at tt
+Cf_p out_p vss {1.12f*cscale} $ band 0 near 6.4 GHz at ss with 0.3 fF wires
+Cf_n out_n vss {1.12f*cscale} $ band 0 near 6.4 GHz at ss with 0.3 fF wires
 
 * BAND CAPACITORS
 * Bit 4 adds the top capacitor and widens bits 0 to 3 through a second bank in series with
 * their switches, so the steps above band 16 are about the same share of the frequency as
-* those below it. The weights were set at half these sizes, allowing for the 0.23 fF on each
-* bottom node, which takes most of a small capacitor's weight while its switch is off. The
-* whole stage was then doubled for white noise, and the fixed load takes up the wire and
-* bottom-node parasitics that did not double.
-Cb0_p out_p lo0_p {1.16f*cscale} $ bit 0 below band 16
+* those below it. The weights were fitted to band tables at tt, ss and ff, so that the carries
+* into bands 1, 2, 4, 8 and 16 are no larger than the other steps. They run above binary
+* because each step has to grow with the load it is added to.
+* Every bottom node carries a wire load that band 0 sees in series with its capacitor. The
+* fixed load is therefore kept small, and the bank reaches the slow end with more switched
+* capacitance, so band 0 still holds the top of the range with the wire loads doubled.
+Cb0_p out_p lo0_p {0.976f*cscale} $ bit 0 below band 16
 Nsw0_p lo0_p band0 vss vss nmos_rvt l=20n nfin=4 $ RC under 8 ps with bit 0 and its extra
-Cb1_p out_p lo1_p {2.06f*cscale} $ bit 1 below band 16
+Cb1_p out_p lo1_p {1.986f*cscale} $ bit 1 below band 16
 Nsw1_p lo1_p band1 vss vss nmos_rvt l=20n nfin=4 $ RC under 8 ps with bit 1 and its extra
-Cb2_p out_p lo2_p {3.76f*cscale} $ bit 2 below band 16
-Nsw2_p lo2_p band2 vss vss nmos_rvt l=20n nfin=8 $ RC under 8 ps with bit 2 and its extra
-Cb3_p out_p lo3_p {7.14f*cscale} $ bit 3 below band 16
-Nsw3_p lo3_p band3 vss vss nmos_rvt l=20n nfin=16 $ RC under 8 ps with bit 3 and its extra
-Ce0_p out_p hi0_p {1.64f*cscale} $ widens bit 0 from band 16 up
+Cb2_p out_p lo2_p {3.755f*cscale} $ bit 2 below band 16
+Nsw2_p lo2_p band2 vss vss nmos_rvt l=20n nfin=9 $ RC under 8 ps with bit 2 and its extra
+Cb3_p out_p lo3_p {7.26f*cscale} $ bit 3 below band 16
+Nsw3_p lo3_p band3 vss vss nmos_rvt l=20n nfin=19 $ RC under 8 ps with bit 3 and its extra
+Ce0_p out_p hi0_p {1.604f*cscale} $ widens bit 0 from band 16 up
 Nse0_p hi0_p band4 lo0_p vss nmos_rvt l=20n nfin=4 $ in series with Nsw0_p, sized like it
-Ce1_p out_p hi1_p {2.98f*cscale} $ widens bit 1 from band 16 up
+Ce1_p out_p hi1_p {3.175f*cscale} $ widens bit 1 from band 16 up
 Nse1_p hi1_p band4 lo1_p vss nmos_rvt l=20n nfin=4 $ in series with Nsw1_p, sized like it
-Ce2_p out_p hi2_p {5.58f*cscale} $ widens bit 2 from band 16 up
-Nse2_p hi2_p band4 lo2_p vss nmos_rvt l=20n nfin=8 $ in series with Nsw2_p, sized like it
-Ce3_p out_p hi3_p {10.74f*cscale} $ widens bit 3 from band 16 up
-Nse3_p hi3_p band4 lo3_p vss nmos_rvt l=20n nfin=12 $ in series with Nsw3_p, sized like it
-Cm_p out_p msb_p {14.6f*cscale} $ bit 4, one band step above band 15
+Ce2_p out_p hi2_p {6.47f*cscale} $ widens bit 2 from band 16 up
+Nse2_p hi2_p band4 lo2_p vss nmos_rvt l=20n nfin=9 $ in series with Nsw2_p, sized like it
+Ce3_p out_p hi3_p {13.46f*cscale} $ widens bit 3 from band 16 up
+Nse3_p hi3_p band4 lo3_p vss nmos_rvt l=20n nfin=15 $ in series with Nsw3_p, sized like it
+Cm_p out_p msb_p {14.73f*cscale} $ bit 4, one band step above band 15
 Nsm_p msb_p band4 vss vss nmos_rvt l=20n nfin=16 $ RC under 8 ps, as the other switches
 
-Cb0_n out_n lo0_n {1.16f*cscale} $ bit 0 below band 16
+Cb0_n out_n lo0_n {0.976f*cscale} $ bit 0 below band 16
 Nsw0_n lo0_n band0 vss vss nmos_rvt l=20n nfin=4 $ RC under 8 ps with bit 0 and its extra
-Cb1_n out_n lo1_n {2.06f*cscale} $ bit 1 below band 16
+Cb1_n out_n lo1_n {1.986f*cscale} $ bit 1 below band 16
 Nsw1_n lo1_n band1 vss vss nmos_rvt l=20n nfin=4 $ RC under 8 ps with bit 1 and its extra
-Cb2_n out_n lo2_n {3.76f*cscale} $ bit 2 below band 16
-Nsw2_n lo2_n band2 vss vss nmos_rvt l=20n nfin=8 $ RC under 8 ps with bit 2 and its extra
-Cb3_n out_n lo3_n {7.14f*cscale} $ bit 3 below band 16
-Nsw3_n lo3_n band3 vss vss nmos_rvt l=20n nfin=16 $ RC under 8 ps with bit 3 and its extra
-Ce0_n out_n hi0_n {1.64f*cscale} $ widens bit 0 from band 16 up
+Cb2_n out_n lo2_n {3.755f*cscale} $ bit 2 below band 16
+Nsw2_n lo2_n band2 vss vss nmos_rvt l=20n nfin=9 $ RC under 8 ps with bit 2 and its extra
+Cb3_n out_n lo3_n {7.26f*cscale} $ bit 3 below band 16
+Nsw3_n lo3_n band3 vss vss nmos_rvt l=20n nfin=19 $ RC under 8 ps with bit 3 and its extra
+Ce0_n out_n hi0_n {1.604f*cscale} $ widens bit 0 from band 16 up
 Nse0_n hi0_n band4 lo0_n vss nmos_rvt l=20n nfin=4 $ in series with Nsw0_n, sized like it
-Ce1_n out_n hi1_n {2.98f*cscale} $ widens bit 1 from band 16 up
+Ce1_n out_n hi1_n {3.175f*cscale} $ widens bit 1 from band 16 up
 Nse1_n hi1_n band4 lo1_n vss nmos_rvt l=20n nfin=4 $ in series with Nsw1_n, sized like it
-Ce2_n out_n hi2_n {5.58f*cscale} $ widens bit 2 from band 16 up
-Nse2_n hi2_n band4 lo2_n vss nmos_rvt l=20n nfin=8 $ in series with Nsw2_n, sized like it
-Ce3_n out_n hi3_n {10.74f*cscale} $ widens bit 3 from band 16 up
-Nse3_n hi3_n band4 lo3_n vss nmos_rvt l=20n nfin=12 $ in series with Nsw3_n, sized like it
-Cm_n out_n msb_n {14.6f*cscale} $ bit 4, one band step above band 15
+Ce2_n out_n hi2_n {6.47f*cscale} $ widens bit 2 from band 16 up
+Nse2_n hi2_n band4 lo2_n vss nmos_rvt l=20n nfin=9 $ in series with Nsw2_n, sized like it
+Ce3_n out_n hi3_n {13.46f*cscale} $ widens bit 3 from band 16 up
+Nse3_n hi3_n band4 lo3_n vss nmos_rvt l=20n nfin=15 $ in series with Nsw3_n, sized like it
+Cm_n out_n msb_n {14.73f*cscale} $ bit 4, one band step above band 15
 Nsm_n msb_n band4 vss vss nmos_rvt l=20n nfin=16 $ RC under 8 ps, as the other switches
 
 * WIRE LOADS
