@@ -52,10 +52,10 @@ The runs are `scripts/measure.py blocks --only bench_ring` at each corner, with 
 | Ring power at 5.0 GHz (mW) | 0.361 | 0.208 | 0.633 | 0.364 | 0.211 | 0.641 |
 | Band at 2.5 GHz | 19 | 12 | 29 | 19 | 11 | 29 |
 
-Against the landed ring, band 0 at ss with doubled wire loads rose from 4.93 to 6.41 GHz, and f_low at ff fell from 2.067 to 2.027 GHz. With 0.15 fF the largest step is 9.3% at tt and ff and 10.7% at ss, against 9.2, 8.2 and 9.9% before (window-end tables of the landed ring), and at ss it falls on the first steps below band 0. The top of band 0 at ff with 0.15 fF rose from 13.36 to 16.82 GHz, and the buffer and divider must be measured up to it. The same bench on the landed ring at ff with doubled wire loads gave a gain linearity of 17.4%, a largest step of 8.2% and an overlap of 71.7%, so only the step and the overlap moved there.
+Against the landed ring, band 0 at ss with doubled wire loads rose from 4.93 to 6.41 GHz, and f_low at ff fell from 2.067 to 2.027 GHz. With 0.15 fF the largest step is 9.3% at tt and ff and 10.7% at ss, against 9.2, 8.2 and 9.9% before (window-end tables of the landed ring), and at ss it falls on the step from band 0 to band 1. The top of band 0 at ff with 0.15 fF rose from 13.36 to 16.82 GHz, and the buffer and divider must be measured up to it. The same bench on the landed ring at ff with doubled wire loads gave a gain linearity of 17.4%, a largest step of 8.2% and an overlap of 71.7%, so only the step and the overlap moved there.
 
 ## Open
 
 - Gain linearity at tt is 12.5% against 11.8% before, and 9.86% against 9.8% at ss. The worst band at tt is band 0 in both rings (11.85% before, 12.48% now). It now carries little linear load, so the onsets of the equalizer pairs show more strongly in its curve.
-- Relative Kvco at 5.0 GHz is 0.84/V at ff against 0.73/V before and 1.11/V at ss against 1.17/V. The gain trim divides by the chord gain of the band, so this moves the crossover at ff up and at ss down. The loop's crossover spread has not been rerun on this ring.
+- Relative Kvco at 5.0 GHz is 0.84/V at ff against 0.73/V before and 1.11/V at ss against 1.17/V. The gain trim divides by the band's chord gain, so the crossover follows the ratio of local to chord gain, which is 0.91 at tt (0.984 against 1.084/V), 0.90 at ss (1.113 against 1.242/V) and 1.05 at ff (0.844 against 0.804/V). The loop's crossover spread has not been rerun on this ring.
 - Doubling every wire load now slows band 0 at ss by 17% (7.76 to 6.41 GHz) against 13.5% before, because band 0 carries less fixed load. A switch placed between the output and its capacitor would hide the bottom nodes' wire loads, but a single NMOS passes only up to vdd less a threshold. In a trial with every switch moved to the top, band 0 at ss lost only 4.1% with doubled wire loads (7.09 to 6.80 GHz), but band 31 at ss tuned over 4% of its frequency and the ff probe stopped with "timestep too small". A transmission gate would load the output with a second junction for every bit, so it was not tried.
