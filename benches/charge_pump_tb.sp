@@ -53,6 +53,8 @@ Xpump vdd 0 up upb dn dnb iref icp4 icp3 icp2 icp1 icp0 en vctrl charge_pump
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
+let reference_ua = @iref[dc]*1e6
+echo "pump_iref_ua = $&reference_ua"
 
 * UP CURRENT
 * Every sweep starts at vhold from a reset circuit and runs out to one rail. A sweep that

@@ -4,10 +4,10 @@
 package analog_params;
 
   localparam int BANDS       = 32;
-  localparam int RING_POINTS = 7;
+  localparam int RING_MAX    = 32;  // most points of a ring curve
   localparam int PUMP_POINTS = 15;
   localparam int CODE_MAX    = 31;
-  localparam int MAX_VALUES  = 15;
+  localparam int MAX_VALUES  = 32;
   localparam real FIRST_EDGE_RATIO = 20.0;  // divider_first_cycles is measured at N = 20
 
   // KEYS
@@ -18,9 +18,10 @@ package analog_params;
   // PARAMETERS
   real vdd_v;
   real ref_hz;
-  real ring_vctrl_v [0:RING_POINTS-1];
-  real ring_hz [0:BANDS-1][0:RING_POINTS-1];
-  real ring_tangent [0:BANDS-1][0:RING_POINTS-1];  // Hz/V at each grid point
+  int  ring_points;  // grid points, set by ring_vctrl_v
+  real ring_vctrl_v [0:RING_MAX-1];
+  real ring_hz [0:BANDS-1][0:RING_MAX-1];
+  real ring_tangent [0:BANDS-1][0:RING_MAX-1];  // Hz/V at each grid point
   real pump_vctrl_v [0:PUMP_POINTS-1];
   real pump_up_a [0:PUMP_POINTS-1];
   real pump_dn_a [0:PUMP_POINTS-1];
@@ -54,6 +55,7 @@ package analog_params;
   int    line_number;
   real   values [0:MAX_VALUES-1];
   bit    seen [0:KEYS-1];
+  int    counts [0:KEYS-1];
 
   function automatic string key_name(input int id);
     case (id)
@@ -82,14 +84,15 @@ package analog_params;
     endcase
   endfunction
 
+  // The ring grid takes its length from ring_vctrl_v, so a ring row is checked once the file is read.
   function automatic int key_count(input int id);
     case (id)
-      2:          return RING_POINTS;
+      2:          return 0;
       3, 4, 5:    return PUMP_POINTS;
       10:         return 2;
       18:         return 3;
       19:         return 2;
-      default:    return id >= FIXED_KEYS ? RING_POINTS : 1;
+      default:    return id >= FIXED_KEYS ? 0 : 1;
     endcase
   endfunction
 
@@ -166,8 +169,11 @@ package analog_params;
       values[count] = token.atoreal();
       count++;
     end
-    if (count != key_count(id))
+    if (key_count(id) == 0 && (count < 4 || count > RING_MAX))
+      stop(key, $sformatf("has %0d values, not 4 to %0d", count, RING_MAX));
+    if (key_count(id) > 0 && count != key_count(id))
       stop(key, $sformatf("has %0d values, not %0d", count, key_count(id)));
+    counts[id] = count;
 
     store(id, key);
   endtask
@@ -176,7 +182,10 @@ package analog_params;
     case (id)
       0:  vdd_v = values[0];
       1:  ref_hz = values[0];
-      2:  for (int k = 0; k < RING_POINTS; k++) ring_vctrl_v[k] = values[k];
+      2:  begin
+            ring_points = counts[id];
+            for (int k = 0; k < ring_points; k++) ring_vctrl_v[k] = values[k];
+          end
       3:  for (int k = 0; k < PUMP_POINTS; k++) pump_vctrl_v[k] = values[k];
       4:  for (int k = 0; k < PUMP_POINTS; k++) pump_up_a[k] = values[k];
       5:  for (int k = 0; k < PUMP_POINTS; k++) pump_dn_a[k] = values[k];
@@ -196,7 +205,7 @@ package analog_params;
       19: for (int k = 0; k < 2; k++) divider_first_cycles[k] = values[k];
       20: buffer_delay_s = values[0];
       default:
-        for (int k = 0; k < RING_POINTS; k++) begin
+        for (int k = 0; k < counts[id]; k++) begin
           if (values[k] <= 0.0) stop(key, "has a frequency that is not positive");
           ring_hz[id - FIXED_KEYS][k] = values[k];
         end
@@ -208,7 +217,11 @@ package analog_params;
     line_number = 0;
     if (vdd_v <= 0.0) stop("vdd_v", "is not positive");
     if (ref_hz <= 0.0) stop("ref_hz", "is not positive");
-    for (int k = 1; k < RING_POINTS; k++)
+    for (int b = 0; b < BANDS; b++)
+      if (counts[FIXED_KEYS + b] != ring_points)
+        stop(key_name(FIXED_KEYS + b), $sformatf("has %0d values, not the %0d of ring_vctrl_v",
+                                                 counts[FIXED_KEYS + b], ring_points));
+    for (int k = 1; k < ring_points; k++)
       if (ring_vctrl_v[k] <= ring_vctrl_v[k-1]) stop("ring_vctrl_v", "is not increasing");
     for (int k = 1; k < PUMP_POINTS; k++)
       if (pump_vctrl_v[k] <= pump_vctrl_v[k-1]) stop("pump_vctrl_v", "is not increasing");
@@ -257,24 +270,61 @@ package analog_params;
   endtask
 
   // RING CURVES
-  // Monotone cubic (Fritsch-Carlson) through the band's seven points.
+  // Cubic Hermite through the band's points, with the tangents of a natural cubic spline, so the
+  // local gain follows the curve to fourth order. The tangents are then limited as Fritsch and
+  // Carlson do, which keeps every interval monotone.
   task automatic fit_tangents(input int b);
-    real secant [0:RING_POINTS-2];
-    real alpha, beta, norm;
+    real secant [0:RING_MAX-2];
+    real width [0:RING_MAX-2];
+    real lower [0:RING_MAX-1];
+    real diagonal [0:RING_MAX-1];
+    real upper [0:RING_MAX-1];
+    real right [0:RING_MAX-1];
+    real alpha, beta, norm, ratio;
+    int  last;
 
-    for (int k = 0; k < RING_POINTS - 1; k++)
-      secant[k] = (ring_hz[b][k+1] - ring_hz[b][k]) / (ring_vctrl_v[k+1] - ring_vctrl_v[k]);
+    last = ring_points - 1;
+    for (int k = 0; k < last; k++) begin
+      width[k] = ring_vctrl_v[k+1] - ring_vctrl_v[k];
+      secant[k] = (ring_hz[b][k+1] - ring_hz[b][k]) / width[k];
+    end
 
-    ring_tangent[b][0] = secant[0];
-    ring_tangent[b][RING_POINTS-1] = secant[RING_POINTS-2];
-    for (int k = 1; k < RING_POINTS - 1; k++)
-      ring_tangent[b][k] = secant[k-1] * secant[k] <= 0.0 ? 0.0 : 0.5 * (secant[k-1] + secant[k]);
+    // SPLINE EQUATIONS
+    lower[0] = 0.0;
+    diagonal[0] = 2.0;
+    upper[0] = 1.0;
+    right[0] = 3.0 * secant[0];
+    for (int k = 1; k < last; k++) begin
+      lower[k] = width[k];
+      diagonal[k] = 2.0 * (width[k-1] + width[k]);
+      upper[k] = width[k-1];
+      right[k] = 3.0 * (width[k] * secant[k-1] + width[k-1] * secant[k]);
+    end
+    lower[last] = 1.0;
+    diagonal[last] = 2.0;
+    upper[last] = 0.0;
+    right[last] = 3.0 * secant[last-1];
 
-    for (int k = 0; k < RING_POINTS - 1; k++) begin
+    // TRIDIAGONAL SOLVE
+    for (int k = 1; k <= last; k++) begin
+      ratio = lower[k] / diagonal[k-1];
+      diagonal[k] -= ratio * upper[k-1];
+      right[k] -= ratio * right[k-1];
+    end
+    ring_tangent[b][last] = right[last] / diagonal[last];
+    for (int k = last - 1; k >= 0; k--)
+      ring_tangent[b][k] = (right[k] - upper[k] * ring_tangent[b][k+1]) / diagonal[k];
+
+    // MONOTONE LIMIT
+    for (int k = 1; k < last; k++)
+      if (secant[k-1] * secant[k] <= 0.0) ring_tangent[b][k] = 0.0;
+    for (int k = 0; k < last; k++) begin
       if (secant[k] == 0.0) begin
         ring_tangent[b][k] = 0.0;
         ring_tangent[b][k+1] = 0.0;
       end else begin
+        if (ring_tangent[b][k] / secant[k] < 0.0) ring_tangent[b][k] = 0.0;
+        if (ring_tangent[b][k+1] / secant[k] < 0.0) ring_tangent[b][k+1] = 0.0;
         alpha = ring_tangent[b][k] / secant[k];
         beta  = ring_tangent[b][k+1] / secant[k];
         norm  = alpha * alpha + beta * beta;
@@ -293,7 +343,7 @@ package analog_params;
   function automatic int ring_interval(input real v);
     int k;
     k = 0;
-    while (k < RING_POINTS - 2 && v > ring_vctrl_v[k+1]) k++;
+    while (k < ring_points - 2 && v > ring_vctrl_v[k+1]) k++;
     return k;
   endfunction
 
@@ -301,7 +351,7 @@ package analog_params;
     real v, h, t;
     int k;
     v = clamp(vctrl, 0.0, vdd_v);
-    v = clamp(v, ring_vctrl_v[0], ring_vctrl_v[RING_POINTS-1]);
+    v = clamp(v, ring_vctrl_v[0], ring_vctrl_v[ring_points-1]);
     k = ring_interval(v);
     h = ring_vctrl_v[k+1] - ring_vctrl_v[k];
     t = (v - ring_vctrl_v[k]) / h;
@@ -315,7 +365,7 @@ package analog_params;
     real v, h, t;
     int k;
     v = clamp(vctrl, 0.0, vdd_v);
-    v = clamp(v, ring_vctrl_v[0], ring_vctrl_v[RING_POINTS-1]);
+    v = clamp(v, ring_vctrl_v[0], ring_vctrl_v[ring_points-1]);
     k = ring_interval(v);
     h = ring_vctrl_v[k+1] - ring_vctrl_v[k];
     t = (v - ring_vctrl_v[k]) / h;
@@ -329,7 +379,7 @@ package analog_params;
   function automatic real ring_vctrl_for(input int b, input real frequency);
     real low, high, middle;
     low  = ring_vctrl_v[0];
-    high = ring_vctrl_v[RING_POINTS-1];
+    high = ring_vctrl_v[ring_points-1];
     if (frequency < ring_frequency(b, low) || frequency > ring_frequency(b, high))
       $fatal(1, "band %0d does not reach %.6e Hz", b, frequency);
     for (int i = 0; i < 60; i++) begin

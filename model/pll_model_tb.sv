@@ -323,6 +323,24 @@ module pll_model_tb
     $fclose(fd);
   endtask
 
+  // RING CURVE
+  // Frequency and local gain of one band on an even vctrl sweep, as the model's curve gives them.
+  task automatic ring_curve;
+    int  band_code, count;
+    real low, high, v;
+    if (!$value$plusargs("band=%d", band_code)) $fatal(1, "+mode=curve needs +band=B");
+    if (!$value$plusargs("from=%f", low)) $fatal(1, "+mode=curve needs +from=V");
+    if (!$value$plusargs("to=%f", high)) $fatal(1, "+mode=curve needs +to=V");
+    if (!$value$plusargs("points=%d", count)) $fatal(1, "+mode=curve needs +points=N");
+    if (band_code < 0 || band_code >= BANDS) $fatal(1, "band %0d is not a band code", band_code);
+    if (count < 2 || high <= low) $fatal(1, "curve of %0d points from %.4g to %.4g V", count, low, high);
+    for (int k = 0; k < count; k++) begin
+      v = low + (high - low) * k / (count - 1);
+      $display("curve vctrl_v=%.9g hz=%.9g hz_per_v=%.9g", v, ring_frequency(band_code, v),
+               ring_gain(band_code, v));
+    end
+  endtask
+
   // MODES
   string mode;
 
@@ -330,7 +348,7 @@ module pll_model_tb
     cases = 0;
     tracing = $test$plusargs("trace");
     if (!$value$plusargs("mode=%s", mode))
-      $fatal(1, "+mode=sweep, calibrate or step is required");
+      $fatal(1, "+mode=sweep, calibrate, step or curve is required");
     wait (loaded);
     case_cycles = $rtoi(CASE_TIME * ref_hz + 0.5) + CASE_EXTRA;
 
@@ -344,6 +362,9 @@ module pll_model_tb
       $display("cases = %0d", cases);
     end else if (mode == "step") begin
       phase_step();
+      $display("assertion_failures = %0d", assertion_failures);
+    end else if (mode == "curve") begin
+      ring_curve();
       $display("assertion_failures = %0d", assertion_failures);
     end else
       $fatal(1, "unknown mode %s", mode);

@@ -240,8 +240,14 @@ def mismatch_netlist(netlist, subcircuit, seed, sigma=SIGMA_ONE_FIN):
 
 # RUNS
 def pump_sweep(folder, header, netlist, code=NOMINAL_CODE, pulses=1):
+    """The deck's printed figures, which hold the reference current it mirrored
+    (pump_iref_ua), and its up and down currents over vctrl."""
     spicerun.prepare(folder, header, netlist)
     figures, _ = spicerun.run("benches/charge_pump_tb.sp", folder, {"code": code, "pulses": pulses})
+    if "pump_iref_ua" not in figures:
+        raise MeasureError("pump bench printed no pump_iref_ua")
+    if not finite(figures["pump_iref_ua"], "pump_iref_ua") > 0:
+        raise MeasureError(f"pump bench mirrored {figures['pump_iref_ua']} uA")
     folder = pathlib.Path(folder)
     up_low = waveform.read_table(folder / "up_low.dat", ["v-sweep", "iup"])
     up_high = waveform.read_table(folder / "up_high.dat", ["v-sweep", "iup"])
@@ -344,7 +350,7 @@ def measure(base_folder, header, netlist, corner):
     # PUMP, NOMINAL
     printed, vctrl, i_up, i_dn = pump_sweep(base / "pump", header, netlist)
     figures["compliance_low_v"], figures["compliance_high_v"] = model_params.write_pump_table(
-        base / model_params.PUMP_TABLE, vdd, vctrl, i_up, i_dn)
+        base / model_params.PUMP_TABLE, vdd, vctrl, i_up, i_dn, printed["pump_iref_ua"])
     nominal = PUMP_UNIT * (NOMINAL_CODE + 9)
     low, high = WINDOW_MARGIN, vdd - WINDOW_MARGIN
     figures["icp_up_ua"] = float(np.interp(vdd / 2, vctrl, i_up)) * 1e6

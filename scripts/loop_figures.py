@@ -108,7 +108,9 @@ def fitted_frequency(edges, start, stop):
 # PHASE-STEP RESPONSE
 STEP_LAST_CYCLES = 20
 SETTLE_SHARE = 0.10
-STEP_FIGURES = ("peak", "peak_time", "settle_time")
+STEP_TERMS = ("peak", "crossing", "cycle")
+PRINTED_FIGURES = (("peak", "peak_ps", 1e12), ("crossing_time", "crossing_ns", 1e9),
+                   ("peak_time", "peak_time_ns", 1e9), ("settle_time", "settle_ns", 1e9))
 
 
 def phase_series(ref_edges, div_edges):
@@ -129,13 +131,15 @@ def phase_series(ref_edges, div_edges):
 
 
 def step_response(times, offsets, last=STEP_LAST_CYCLES, share=SETTLE_SHARE):
-    """Peak, time to peak and settling time of a phase-step response sampled once a cycle.
+    """Figures of a phase-step response sampled once a cycle, taken less its mean over the last
+    cycles, so the step is its first sample. Times count from the first sample.
 
-    The response is taken less its mean over the last cycles, so the step is its first sample.
     The peak is that of the divider's phase as it follows the step, the step plus the
     overshoot, located on a parabola through the three samples around the largest one. The
-    settling time is the last time the response lies outside share of the step, interpolated
-    between samples. Times count from the first sample.
+    crossing time is the first time the response reaches its final value, interpolated between
+    the samples either side. The settling time is the last time the response lies outside
+    share of the step. A response that still lies outside that share over the last cycles has
+    not settled and fails.
     """
     times, offsets = waveform.check_trace(times, offsets)
     if times.size < last + 3:
@@ -144,6 +148,11 @@ def step_response(times, offsets, last=STEP_LAST_CYCLES, share=SETTLE_SHARE):
     step = response[0]
     if step == 0:
         raise waveform.WaveformError("the response shows no step")
+    band = share * abs(step)
+    if np.max(np.abs(response[-last:])) > band:
+        raise waveform.WaveformError("the response has not settled by the end of the record")
+
+    # PEAK
     follow = (step - response) * np.sign(step)
     k = int(np.argmax(follow))
     if k == 0 or k == follow.size - 1:
@@ -155,45 +164,66 @@ def step_response(times, offsets, last=STEP_LAST_CYCLES, share=SETTLE_SHARE):
     peak = y1 - 0.25 * (y0 - y2) * shift
     peak_time = t1 + shift * ((t2 - t0) / 2)
 
-    band = share * abs(step)
-    outside = np.nonzero(np.abs(response) > band)[0]
-    j = outside[-1]
-    if j == response.size - 1:
-        raise waveform.WaveformError("the response has not settled by the end of the record")
+    # FIRST CROSSING OF THE FINAL VALUE
+    crossed = np.nonzero(response * np.sign(step) <= 0)[0]
+    if crossed.size == 0:
+        raise waveform.WaveformError("the response never reaches its final value")
+    j = crossed[0]
+    a, b = response[j - 1], response[j]
+    crossing = times[j - 1] + a / (a - b) * (times[j] - times[j - 1])
+
+    # SETTLING
+    j = np.nonzero(np.abs(response) > band)[0][-1]
     a, b = abs(response[j]), abs(response[j + 1])
     settle = times[j] + (a - band) / (a - b) * (times[j + 1] - times[j])
     return {"step": abs(step), "peak": peak, "peak_time": peak_time - times[0],
-            "settle_time": settle - times[0]}
+            "crossing_time": crossing - times[0], "settle_time": settle - times[0],
+            "response": response}
 
 
 def step_comparison(transistor, model):
-    """Worst relative difference in percent of the model's step figures against the transistors'."""
-    worst = None
-    for name in STEP_FIGURES:
+    """Terms of the model's agreement in percent, and the name of the worst: the peak's
+    difference against the transistors' peak, the crossing time's against theirs, and the
+    largest difference of the two responses cycle by cycle against their step."""
+    for name in ("step", "peak", "crossing_time", "response"):
         if name not in transistor or name not in model:
             raise waveform.WaveformError(f"no {name} to compare")
-        if transistor[name] <= 0:
+    for name in ("step", "peak", "crossing_time"):
+        if not transistor[name] > 0:
             raise waveform.WaveformError(f"transistor {name} of {transistor[name]:.3g} is not positive")
-        error = abs(model[name] - transistor[name]) / transistor[name] * 100
-        if worst is None or error > worst[1]:
-            worst = (name, error)
-    return worst
+    ours, theirs = (np.asarray(result["response"], dtype=float) for result in (transistor, model))
+    if ours.shape != theirs.shape:
+        raise waveform.WaveformError(f"responses of {ours.size} and {theirs.size} cycles")
+    terms = {
+        "peak": abs(model["peak"] - transistor["peak"]) / transistor["peak"] * 100,
+        "crossing": abs(model["crossing_time"] - transistor["crossing_time"]) / transistor["crossing_time"] * 100,
+        "cycle": float(np.max(np.abs(theirs - ours))) / transistor["step"] * 100,
+    }
+    worst = max(STEP_TERMS, key=lambda name: terms[name])
+    return terms, worst
 
 
 def step_figures(transistor, model, ref_hz):
-    """Step figures of both runs, in ps and ns, and the model's worst relative error, from
-    (times, offsets) pairs. The model's run is cut to the transistor run's count of cycles."""
+    """Step figures of both runs, in ps and ns, the model's agreement terms and its worst, from
+    (times, offsets) pairs. The model's run is cut to the transistor run's count of cycles, and
+    its cycles must fall on the transistors' within a quarter period."""
     times, offsets = (np.asarray(x, dtype=float) for x in model)
     count = len(transistor[0])
     if times.shape != offsets.shape or times.size < count:
         raise waveform.WaveformError(f"the model's step run gave {times.size} cycles, not {count}")
-    if np.any(np.abs(offsets[:count]) >= 0.5 / ref_hz):
+    times, offsets = times[:count], offsets[:count]
+    if np.any(np.abs(offsets) >= 0.5 / ref_hz):
         raise waveform.WaveformError("the model's step run has a cycle without a divider edge")
+    reference = np.asarray(transistor[0], dtype=float)
+    if np.any(np.abs((times - times[0]) - (reference - reference[0])) > 0.25 / ref_hz):
+        raise waveform.WaveformError("the model's cycles do not fall on the transistor run's")
     ours = step_response(*transistor)
-    theirs = step_response(times[:count], offsets[:count])
-    figures = {"model_error_pct": step_comparison(ours, theirs)[1]}
+    theirs = step_response(times, offsets)
+    terms, _ = step_comparison(ours, theirs)
+    figures = {"model_error_pct": max(terms.values())}
+    for name in STEP_TERMS:
+        figures[f"model_{name}_error_pct"] = terms[name]
     for prefix, result in (("step", ours), ("model_step", theirs)):
-        figures[f"{prefix}_peak_ps"] = result["peak"] * 1e12
-        figures[f"{prefix}_peak_time_ns"] = result["peak_time"] * 1e9
-        figures[f"{prefix}_settle_ns"] = result["settle_time"] * 1e9
+        for name, suffix, scale in PRINTED_FIGURES:
+            figures[f"{prefix}_{suffix}"] = result[name] * scale
     return figures

@@ -14,6 +14,7 @@ import jitter
 import loop_figures
 import model_params
 import model_run
+import ring_gain
 import spicerun
 import waveform
 
@@ -75,6 +76,11 @@ def blocks(corner, workers, only=None, overrides=None, folder=None):
     except (model_params.ParamsError, model_run.ModelError) as err:
         failures.append(f"model: {err}")
         return figures, failures + ["noise: not run, since the model failed"]
+    try:
+        cases = ring_gain.sweep_cases(base / "model")
+        failures += merge(figures, ring_gain.measure(base / "ring_gain", header, netlist, cases), "ring gain")
+    except Exception:
+        failures.append(f"ring gain:\n{traceback.format_exc()}")
     try:
         failures += merge(figures, noise(base, header, netlist, params, figures), "noise")
     except Exception:
@@ -175,7 +181,7 @@ def loop_blocks(base, header, netlist, corner):
             raise spicerun.SpiceError(f"pump bench printed no {name}")
         figures[figure] = printed[name]
     figures["compliance_low_v"], figures["compliance_high_v"] = model_params.write_pump_table(
-        folder / model_params.PUMP_TABLE, vdd, vctrl, i_up, i_dn)
+        folder / model_params.PUMP_TABLE, vdd, vctrl, i_up, i_dn, printed["pump_iref_ua"])
 
     # TAPS, HOLD, FIRST EDGE AND BUFFER
     printed = bench_bias.measure(base / "bench_bias", header, netlist, corner)

@@ -15,8 +15,9 @@ WINDOW_MARGIN = 0.20
 COMPLIANCE_SHARE = 0.10
 HOLD_BAND = 1e-3  # settling band of the filter bench
 GRID_TOLERANCE = 1e-6
+RING_STEPS = 36  # ring grid step of vdd/36 between the taps
+GRID_SPACING_MIN = 1e-3
 SWEEP_REACH = 0.011  # the pump's 10 mV sweep may stop one step short of a rail
-PUMP_BENCH_IREF_UA = 10.0  # iref_ua of benches/charge_pump_tb.sp
 
 RING_TABLE = "ring_table.json"
 PUMP_TABLE = "pump_table.json"
@@ -42,7 +43,12 @@ def finite(value, name):
 
 # RING TABLE
 def ring_grid(vdd):
-    return [0.0, WINDOW_MARGIN, vdd / 3, vdd / 2, 2 * vdd / 3, vdd - WINDOW_MARGIN, vdd]
+    """The rails, the window ends, and steps of vdd/36 from the low tap to the high tap, which is
+    where every lock point lies. The ring's gain swings by about 10% within 40 mV there, and
+    the model's local gain must follow it to 3%."""
+    ends = [0.0, WINDOW_MARGIN, vdd - WINDOW_MARGIN, vdd]
+    steps = [vdd * k / RING_STEPS for k in range(RING_STEPS // 3, 2 * RING_STEPS // 3 + 1)]
+    return sorted(ends + [v for v in steps if min(abs(v - end) for end in ends) > GRID_SPACING_MIN])
 
 
 def write_ring_table(path, vdd, bands, vctrls, table_ghz):
@@ -128,22 +134,31 @@ def pump_arrays(vctrl, up, dn):
     return vctrl, up, dn
 
 
-def write_pump_table(path, vdd, vctrl, up, dn):
-    """Nominal pump sweep with its compliance range; returns the range."""
+def write_pump_table(path, vdd, vctrl, up, dn, iref_ua):
+    """Nominal pump sweep with its compliance range and the reference current it mirrored;
+    returns the range."""
     low, high = compliance_range(vctrl, up, dn, vdd)
-    record = {"vdd_v": float(vdd), "vctrl_v": [float(v) for v in vctrl], "up_a": [float(i) for i in up],
-              "dn_a": [float(i) for i in dn], "compliance_v": [low, high]}
+    if not finite(iref_ua, "pump reference") > 0:
+        raise ParamsError(f"pump reference of {iref_ua} uA")
+    record = {"vdd_v": float(vdd), "iref_ua": float(iref_ua), "vctrl_v": [float(v) for v in vctrl],
+              "up_a": [float(i) for i in up], "dn_a": [float(i) for i in dn], "compliance_v": [low, high]}
     pathlib.Path(path).write_text(json.dumps(record, indent=1) + "\n")
     return low, high
 
 
 def check_pump(record, vdd):
-    """Pump currents resampled on the model's grid, and the compliance range."""
+    """Pump currents resampled on the model's grid, the compliance range and the reference
+    current of the sweep in uA."""
     try:
         vctrl, up, dn = pump_arrays(record["vctrl_v"], record["up_a"], record["dn_a"])
         low, high = (finite(v, "pump compliance") for v in record["compliance_v"])
     except (KeyError, TypeError) as err:
         raise ParamsError(f"pump table garbled: {err}") from None
+    if "iref_ua" not in record:
+        raise ParamsError("pump table records no reference current iref_ua")
+    iref = finite(record["iref_ua"], "pump table iref_ua")
+    if iref <= 0:
+        raise ParamsError(f"pump table iref_ua of {iref} is not positive")
     if vctrl[0] > SWEEP_REACH or vctrl[-1] < vdd - SWEEP_REACH:
         raise ParamsError(f"pump sweep {vctrl[0]:.3f} to {vctrl[-1]:.3f} V does not reach both rails")
     # Both currents fall to zero at their rail and may cross it by solver noise, so only the
@@ -153,7 +168,7 @@ def check_pump(record, vdd):
     if not vctrl[0] <= low < vdd / 2 < high <= vctrl[-1]:
         raise ParamsError(f"pump compliance {low:.3f} to {high:.3f} V does not hold vdd/2")
     grid = np.linspace(0.0, vdd, PUMP_POINTS)
-    return grid, np.interp(grid, vctrl, up), np.interp(grid, vctrl, dn), (low, high)
+    return grid, np.interp(grid, vctrl, up), np.interp(grid, vctrl, dn), (low, high), iref
 
 
 # FILTER
@@ -203,12 +218,12 @@ def params_text(figures, ring, pump, filter_rc, comments=(), ring_scale=1.0):
     ring_scale multiplies every ring frequency, for a case that no band can hold."""
     vdd, grid, ring_hz = check_ring(ring)
     ring_hz = ring_hz * finite(ring_scale, "ring scale")
-    pump_grid, up, dn, compliance = check_pump(pump, vdd)
+    pump_grid, up, dn, compliance, pump_iref = check_pump(pump, vdd)
 
-    # The pump bench mirrors an ideal 10 uA, while the product's pump mirrors the bias generator's
-    # Vref/R, which spreads with rscale. Every pump current scales by the ratio, which keeps Icp R
-    # of the loop as the product has it.
-    iref_scale = figure(figures, "iref_ua") / PUMP_BENCH_IREF_UA
+    # The pump bench mirrors an ideal reference, while the product's pump mirrors the bias
+    # generator's Vref/R, which spreads with rscale. Every pump current scales by the ratio, which
+    # keeps Icp R of the loop as the product has it.
+    iref_scale = figure(figures, "iref_ua") / pump_iref
     if iref_scale <= 0:
         raise ParamsError("the bias generator's iref_ua is not positive")
     up, dn = up * iref_scale, dn * iref_scale

@@ -244,6 +244,26 @@ def step(folder, params_path, band, icp, fout0_hz, phase0_s, stop_s):
     return times, offsets, assertion_failures
 
 
+CURVE = re.compile(r"^curve vctrl_v=(\S+) hz=(\S+) hz_per_v=(\S+)$")
+
+
+def curve(folder, params_path, band, low, high, points):
+    """vctrl, frequency and local gain of one band's curve in the model, at points from low to high."""
+    log, _ = run_mode(folder, params_path, "curve",
+                      [f"+band={band}", f"+from={low:.9g}", f"+to={high:.9g}", f"+points={points}"])
+    parse_output(log, cases_line=False)
+    rows = []
+    for line in log.splitlines():
+        if line.startswith("curve"):
+            match = CURVE.match(line.strip())
+            if not match or not all(NUMBER.match(value) for value in match.groups()):
+                raise ModelError(f"unparsed line {line!r}")
+            rows.append([float(value) for value in match.groups()])
+    if len(rows) != points:
+        raise ModelError(f"the model printed {len(rows)} curve points, not {points}")
+    return tuple(map(list, zip(*rows)))
+
+
 def main(argv):
     parser = argparse.ArgumentParser(description="run the PLL model and print its figures")
     parser.add_argument("mode", choices=["sweep", "calibrate"])

@@ -167,12 +167,21 @@ def test_step_response_damped_cosine(step):
     assert figures["peak"] == pytest.approx(peak, rel=0.005)
     assert figures["peak_time"] == pytest.approx(peak_time, rel=0.02)
     assert figures["settle_time"] == pytest.approx(settle, rel=0.02)
+    assert figures["response"][0] == pytest.approx(step, rel=1e-3)
+
+
+@pytest.mark.parametrize("step", [100e-12, -100e-12])
+def test_step_response_crossing_on_the_quarter_period(step):
+    # The cosine reaches its final value at a quarter of its period, between two samples.
+    figures = loop_figures.step_response(*damped(step, period=98e-9, final=5e-12))
+    assert figures["crossing_time"] == pytest.approx(24.5e-9, rel=0.01)
 
 
 def test_step_response_follows_the_loop():
     fast = loop_figures.step_response(*damped(100e-12, tau=10e-9, period=50e-9))
     slow = loop_figures.step_response(*damped(100e-12, tau=20e-9, period=100e-9))
     assert slow["peak_time"] == pytest.approx(2 * fast["peak_time"], rel=0.05)
+    assert slow["crossing_time"] == pytest.approx(2 * fast["crossing_time"], rel=0.05)
     assert slow["settle_time"] == pytest.approx(2 * fast["settle_time"], rel=0.05)
 
 
@@ -184,9 +193,17 @@ def test_step_response_missing_or_unsettled_fails():
         loop_figures.step_response(times, np.zeros_like(offsets))
     with pytest.raises(waveform.WaveformError):
         loop_figures.step_response(times, np.where(times > 100e-9, np.nan, offsets))
+    with pytest.raises(waveform.WaveformError):
+        loop_figures.step_response(times[::-1], offsets)
     growing = 100e-12 * np.exp((times - times[0]) / 50e-9)
     with pytest.raises(waveform.WaveformError):
         loop_figures.step_response(times, growing)
+    ringing = 100e-12 * np.cos(2 * np.pi * (times - times[0]) / 100e-9)
+    with pytest.raises(waveform.WaveformError):
+        loop_figures.step_response(times, ringing)
+    creeping = 100e-12 * np.exp(-(times - times[0]) / 150e-9)
+    with pytest.raises(waveform.WaveformError):
+        loop_figures.step_response(times, creeping)
 
 
 def test_phase_series_pairs_and_drops_unpaired_ends():
@@ -202,27 +219,44 @@ def test_phase_series_pairs_and_drops_unpaired_ends():
         loop_figures.phase_series(ref, [])
 
 
-TRANSISTOR = {"peak": 115e-12, "peak_time": 50e-9, "settle_time": 80e-9}
+def result(peak=115e-12, crossing=25e-9, response=None, step=100e-12):
+    response = np.zeros(40) if response is None else np.asarray(response)
+    return {"step": step, "peak": peak, "crossing_time": crossing, "response": response}
+
+
+def bump(size, at=10):
+    response = np.zeros(40)
+    response[at] = size
+    return response
 
 
 @pytest.mark.parametrize("model, name, error", [
-    ({"peak": 126.5e-12, "peak_time": 53e-9, "settle_time": 84e-9}, "peak", 10.0),
-    ({"peak": 103.5e-12, "peak_time": 47e-9, "settle_time": 84e-9}, "peak", 10.0),
-    ({"peak": 118e-12, "peak_time": 40e-9, "settle_time": 84e-9}, "peak_time", 20.0),
-    ({"peak": 118e-12, "peak_time": 52e-9, "settle_time": 120e-9}, "settle_time", 50.0),
-    ({"peak": 118e-12, "peak_time": 52e-9, "settle_time": 64e-9}, "settle_time", 20.0),
+    (result(peak=126.5e-12, crossing=26e-9, response=bump(2e-12)), "peak", 10.0),
+    (result(peak=103.5e-12, crossing=24e-9, response=bump(-2e-12)), "peak", 10.0),
+    (result(peak=116e-12, crossing=30e-9, response=bump(5e-12)), "crossing", 20.0),
+    (result(peak=116e-12, crossing=20e-9, response=bump(-5e-12)), "crossing", 20.0),
+    (result(peak=116e-12, crossing=26e-9, response=bump(15e-12)), "cycle", 15.0),
+    (result(peak=116e-12, crossing=24e-9, response=bump(-15e-12, at=30)), "cycle", 15.0),
 ])
 def test_step_comparison_worst_either_way(model, name, error):
-    worst = loop_figures.step_comparison(TRANSISTOR, model)
-    assert worst[0] == name
-    assert worst[1] == pytest.approx(error)
+    terms, worst = loop_figures.step_comparison(result(), model)
+    assert worst == name
+    assert terms[name] == pytest.approx(error)
+    assert max(terms.values()) == terms[name]
+
+
+def test_step_comparison_known_terms():
+    terms, _ = loop_figures.step_comparison(result(), result(peak=110.4e-12, crossing=27e-9, response=bump(3e-12)))
+    assert terms == pytest.approx({"peak": 4.0, "crossing": 8.0, "cycle": 3.0})
 
 
 def test_step_comparison_missing_figure_fails():
     with pytest.raises(waveform.WaveformError):
-        loop_figures.step_comparison(TRANSISTOR, {"peak": 1e-10, "peak_time": 5e-8})
+        loop_figures.step_comparison(result(), {"peak": 1e-10, "crossing_time": 5e-8, "step": 1e-10})
     with pytest.raises(waveform.WaveformError):
-        loop_figures.step_comparison(dict(TRANSISTOR, peak_time=0.0), TRANSISTOR)
+        loop_figures.step_comparison(result(crossing=0.0), result())
+    with pytest.raises(waveform.WaveformError):
+        loop_figures.step_comparison(result(), result(response=np.zeros(39)))
 
 
 def test_step_figures_against_a_slower_model():
@@ -232,7 +266,37 @@ def test_step_figures_against_a_slower_model():
     _, peak_time, settle = dense_answer(100e-12)
     assert figures["step_peak_time_ns"] == pytest.approx(peak_time * 1e9, rel=0.02)
     assert figures["model_step_peak_time_ns"] == pytest.approx(1.2 * peak_time * 1e9, rel=0.02)
-    assert figures["model_error_pct"] == pytest.approx(20.0, abs=1.0)
+    assert figures["step_crossing_ns"] == pytest.approx(25.0, rel=0.01)
+    assert figures["model_step_crossing_ns"] == pytest.approx(30.0, rel=0.01)
+    assert figures["model_crossing_error_pct"] == pytest.approx(20.0, abs=0.5)
+    assert figures["model_error_pct"] == max(figures[f"model_{name}_error_pct"] for name in ("peak", "crossing", "cycle"))
+    assert figures["model_error_pct"] >= figures["model_crossing_error_pct"]
+
+
+def test_step_figures_cycle_term_of_an_offset_cycle():
+    times, offsets = damped(100e-12)
+    moved = offsets.copy()
+    moved[12] += 12e-12
+    figures = loop_figures.step_figures((times, offsets), (times, moved), REF)
+    assert figures["model_cycle_error_pct"] == pytest.approx(12.0, rel=0.02)
+    assert figures["model_error_pct"] == pytest.approx(figures["model_cycle_error_pct"])
+
+
+def test_step_figures_continuous_in_a_sample_near_the_peak():
+    # The sample beside the top is set 0.05 ps under it and then 0.05 ps over it, which moves
+    # the largest sample by a whole cycle.
+    times, offsets = damped(100e-12)
+    model_times, model_offsets = damped(100e-12, tau=24e-9, period=110e-9, cycles=70)
+    top = int(np.argmin(offsets))
+    figures = []
+    for shift in (0.05e-12, -0.05e-12):
+        flat = offsets.copy()
+        flat[top + 1] = offsets[top] + shift
+        assert np.argmin(flat) == (top if shift > 0 else top + 1)
+        figures.append(loop_figures.step_figures((times, flat), (model_times, model_offsets), REF))
+    before, after = figures
+    assert after["step_peak_time_ns"] > before["step_peak_time_ns"]
+    assert abs(after["model_error_pct"] - before["model_error_pct"]) < 1.0
 
 
 def test_step_figures_short_or_slipping_model_fails():
@@ -243,3 +307,5 @@ def test_step_figures_short_or_slipping_model_fails():
     slipped[30] = -3e-9
     with pytest.raises(waveform.WaveformError):
         loop_figures.step_figures((times, offsets), (times, slipped), REF)
+    with pytest.raises(waveform.WaveformError):
+        loop_figures.step_figures((times, offsets), (times * 1.1, offsets), REF)

@@ -14,12 +14,12 @@ FIGURES = {
     "pfd_dn_delay_ps": 33.7, "pfd_reset_ps": 47.8, "vset_low_v": 0.234, "vset_mid_v": 0.349,
     "vset_high_v": 0.463, "buffer_delay_ps": 44.0, "iref_ua": 10.0,
 }
-COUNTS = {"vdd_v": 1, "ref_hz": 1, "ring_vctrl_v": 7, "pump_vctrl_v": 15, "pump_up_a": 15, "pump_dn_a": 15,
+COUNTS = {"vdd_v": 1, "ref_hz": 1, "ring_vctrl_v": 17, "pump_vctrl_v": 15, "pump_up_a": 15, "pump_dn_a": 15,
           "pump_nominal_code": 1, "pump_code0_a": 1, "pump_code31_a": 1, "pump_leak_a": 1,
           "pump_compliance_v": 2, "pfd_up_delay_s": 1, "pfd_dn_delay_s": 1, "pfd_reset_s": 1,
           "filter_r_ohm": 1, "filter_c1_f": 1, "filter_c2_f": 1, "hold_tau_s": 1, "vset_v": 3,
           "divider_first_cycles": 2, "buffer_delay_s": 1}
-COUNTS.update({f"ring_hz_{band}": 7 for band in range(32)})
+COUNTS.update({f"ring_hz_{band}": 17 for band in range(32)})
 HEADER = "* ss\n.temp 125\n.param vdd=0.7\n.param rscale=1.2\n.param cscale=1.1\n.param cwire=1.5e-16\n"
 NETLIST = """.subckt ring_vco vdd vss
 R1 a b {1k*rscale}
@@ -40,11 +40,11 @@ def ring_record(vdd=VDD):
     return {"vdd_v": vdd, "bands": bands, "vctrl_v": grid, "freq_ghz": table}
 
 
-def pump_record(vdd=VDD):
+def pump_record(vdd=VDD, iref=10.0):
     vctrl = np.round(np.arange(0.0, vdd + 0.005, 0.01), 4)
     up = 50e-6 * (1 + 0.1 * (vctrl - vdd / 2))
     dn = 50e-6 * (1 - 0.2 * (vctrl - vdd / 2))
-    return {"vdd_v": vdd, "vctrl_v": vctrl.tolist(), "up_a": up.tolist(), "dn_a": dn.tolist(),
+    return {"vdd_v": vdd, "iref_ua": iref, "vctrl_v": vctrl.tolist(), "up_a": up.tolist(), "dn_a": dn.tolist(),
             "compliance_v": [0.1, 0.6]}
 
 
@@ -62,9 +62,9 @@ def test_every_key_once_with_its_count():
 def test_known_values():
     params = model_params.read_params(text())
     assert params["vdd_v"] == [pytest.approx(0.7)]
-    assert params["ring_vctrl_v"] == pytest.approx([0, 0.2, 0.7 / 3, 0.35, 1.4 / 3, 0.5, 0.7])
+    assert params["ring_vctrl_v"] == pytest.approx([0, 0.2] + [0.7 * k / 36 for k in range(12, 25)] + [0.5, 0.7])
     # bands arrive slowest first; band 2 at vdd/2 is 8 GHz * 0.95^2 * 1.35
-    assert params["ring_hz_2"][3] == pytest.approx(8e9 * 0.95 ** 2 * 1.35, rel=1e-8)
+    assert params["ring_hz_2"][8] == pytest.approx(8e9 * 0.95 ** 2 * 1.35, rel=1e-8)
     assert params["pump_vctrl_v"] == pytest.approx(np.linspace(0, 0.7, 15))
     assert params["pump_up_a"][7] == pytest.approx(50e-6)
     assert params["pump_dn_a"][14] == pytest.approx(50e-6 * (1 - 0.2 * 0.35))
@@ -90,10 +90,37 @@ def test_pump_currents_follow_the_bias_generator():
     assert low["pump_compliance_v"] == pytest.approx([0.1, 0.6])
 
 
+def test_pump_currents_scale_by_the_table_reference():
+    # A table measured on 20 uA holds twice the current per code of one on 10 uA.
+    doubled = model_params.read_params(text(pump=pump_record(iref=20.0)))
+    assert doubled["pump_up_a"][7] == pytest.approx(25e-6)
+    assert doubled["pump_code31_a"] == [pytest.approx(40e-6)]
+    low = model_params.read_params(text(dict(FIGURES, iref_ua=8.0), pump=pump_record(iref=5.0)))
+    assert low["pump_up_a"][7] == pytest.approx(80e-6)
+
+
 @pytest.mark.parametrize("iref", [0.0, -10.0, float("nan")])
 def test_unusable_bias_current_fails(iref):
     with pytest.raises(ParamsError, match="iref"):
         text(dict(FIGURES, iref_ua=iref))
+
+
+@pytest.mark.parametrize("vdd", [0.665, 0.7, 0.735])
+def test_ring_grid_holds_the_window_ends_and_taps(vdd):
+    grid = model_params.ring_grid(vdd)
+    for point in (0.0, 0.2, vdd / 3, vdd / 2, 2 * vdd / 3, vdd - 0.2, vdd):
+        assert min(abs(v - point) for v in grid) < 1e-12
+    assert 0.2 in grid and vdd - 0.2 in grid
+    assert np.all(np.diff(grid) > 0)
+    inner = [v for v in grid if vdd / 3 - 1e-9 <= v <= 2 * vdd / 3 + 1e-9]
+    assert np.diff(inner) == pytest.approx(np.full(12, vdd / 36))
+
+
+def test_ring_grid_drops_a_step_on_a_window_end():
+    # At 0.6 V the low tap falls on the window's low end and the high tap on its high end.
+    grid = model_params.ring_grid(0.6)
+    assert np.all(np.diff(grid) > 1e-3)
+    assert grid.count(0.2) == 1 and 0.6 - 0.2 in grid
 
 
 def test_filter_values_at_the_corner():
@@ -124,11 +151,22 @@ def test_tables_round_trip(tmp_path):
     ring = ring_record()
     model_params.write_ring_table(tmp_path / "ring.json", VDD, ring["bands"], ring["vctrl_v"], ring["freq_ghz"])
     pump = pump_record()
-    low, high = model_params.write_pump_table(tmp_path / "pump.json", VDD, pump["vctrl_v"], pump["up_a"], pump["dn_a"])
+    low, high = model_params.write_pump_table(tmp_path / "pump.json", VDD, pump["vctrl_v"], pump["up_a"], pump["dn_a"],
+                                              12.5)
     assert (low, high) == pytest.approx((0.0, 0.7))
+    assert model_params.read_json(tmp_path / "pump.json")["iref_ua"] == pytest.approx(12.5)
     again = model_params.params_text(FIGURES, model_params.read_json(tmp_path / "ring.json"),
                                      model_params.read_json(tmp_path / "pump.json"), (5.36e3, 13.6e-12, 0.68e-12))
     assert model_params.read_params(again)["ring_hz_31"] == model_params.read_params(text())["ring_hz_31"]
+    assert model_params.read_params(again)["pump_up_a"][7] == pytest.approx(40e-6)
+
+
+@pytest.mark.parametrize("iref", [0.0, -1.0, float("nan"), "ten"])
+def test_pump_table_of_an_unusable_reference_is_not_written(tmp_path, iref):
+    pump = pump_record()
+    with pytest.raises(ParamsError):
+        model_params.write_pump_table(tmp_path / "pump.json", VDD, pump["vctrl_v"], pump["up_a"], pump["dn_a"], iref)
+    assert not (tmp_path / "pump.json").exists()
 
 
 # MISSING OR GARBLED INPUT
@@ -170,10 +208,17 @@ def test_garbled_ring_table_fails(how):
         text(ring=garble_ring(ring_record(), how))
 
 
-@pytest.mark.parametrize("how", ["short", "falling", "nan", "negative", "compliance", "rail"])
+@pytest.mark.parametrize("how", ["short", "falling", "nan", "negative", "compliance", "rail", "no reference",
+                                 "zero reference", "text reference"])
 def test_garbled_pump_table_fails(how):
     pump = pump_record()
-    if how == "short":
+    if how == "no reference":
+        del pump["iref_ua"]
+    elif how == "zero reference":
+        pump["iref_ua"] = 0.0
+    elif how == "text reference":
+        pump["iref_ua"] = "10 uA"
+    elif how == "short":
         pump["up_a"] = pump["up_a"][:-1]
     elif how == "falling":
         pump["vctrl_v"][5], pump["vctrl_v"][6] = pump["vctrl_v"][6], pump["vctrl_v"][5]

@@ -1,8 +1,10 @@
+import math
 import pathlib
 
 import pytest
 
 import loop_fit
+import model_params
 import model_run
 from model_run import ModelError
 
@@ -146,3 +148,65 @@ def test_first_cold_case_gives_the_codes():
     both = OUTPUT.replace(line, line + "\n" + other).replace("cases = 44", "cases = 45")
     assert figures(both)["model_band_ch3"] == 17
     assert figures(both)["model_icp_ch3"] == 16
+
+
+# RING CURVE IN THE MODEL
+WIGGLE_PERIOD = 0.08
+
+
+def wiggly_ghz(band, vctrl):
+    # 4 GHz/V with a swing of 10% in the gain over 80 mV, as the ring shows between its taps.
+    slope = 4.0 * 0.95 ** band
+    swing = 0.1 * slope * WIGGLE_PERIOD / (2 * math.pi)
+    return 2.0 + slope * vctrl + swing * math.sin(2 * math.pi * vctrl / WIGGLE_PERIOD)
+
+
+def wiggly_gain(band, vctrl):
+    slope = 4.0 * 0.95 ** band
+    return slope * (1 + 0.1 * math.cos(2 * math.pi * vctrl / WIGGLE_PERIOD)) * 1e9
+
+
+def curve_params(path, frequency, grid=None):
+    """The tt case file with every ring row replaced by a known curve on the grid."""
+    params = model_params.read_params((CASES / "model_tt.params").read_text())
+    grid = model_params.ring_grid(params["vdd_v"][0]) if grid is None else grid
+    params["ring_vctrl_v"] = grid
+    for band in range(32):
+        params[f"ring_hz_{band}"] = [frequency(band, v) * 1e9 for v in grid]
+    path.write_text("".join(f"{key} " + " ".join(f"{v:.12g}" for v in values) + "\n"
+                            for key, values in params.items()))
+    return path
+
+
+def test_model_gain_of_a_straight_curve(tmp_path):
+    params = curve_params(tmp_path / "line.params", lambda band, v: 2.0 + 5.0 * 0.9 ** band * v)
+    vctrl, hz, gain = model_run.curve(tmp_path, params, 7, 0.05, 0.65, 13)
+    assert gain == pytest.approx([5e9 * 0.9 ** 7] * 13, rel=1e-9)
+    assert hz[6] == pytest.approx((2.0 + 5.0 * 0.9 ** 7 * 0.35) * 1e9, rel=1e-8)
+
+
+@pytest.mark.parametrize("band", [0, 12, 31])
+def test_model_gain_follows_a_wiggle_between_the_taps(tmp_path, band):
+    params = curve_params(tmp_path / "wiggle.params", wiggly_ghz)
+    # The first and last step between the taps border coarse intervals, so they are left out.
+    vctrl, hz, gain = model_run.curve(tmp_path, params, band, 0.7 * 13 / 36, 0.7 * 23 / 36, 41)
+    errors = [abs(g / wiggly_gain(band, v) - 1) for v, g in zip(vctrl, gain)]
+    assert max(errors) < 0.01
+    assert hz == pytest.approx([wiggly_ghz(band, v) * 1e9 for v in vctrl], rel=1e-4)
+
+
+def test_model_reads_a_coarser_grid(tmp_path):
+    grid = [0.0, 0.2, 0.7 / 3, 0.35, 1.4 / 3, 0.5, 0.7]
+    params = curve_params(tmp_path / "coarse.params", lambda band, v: 2.0 + 5.0 * v, grid)
+    _, hz, gain = model_run.curve(tmp_path, params, 3, 0.3, 0.4, 3)
+    assert hz == pytest.approx([3.5e9, 3.75e9, 4.0e9], rel=1e-9)
+    assert gain == pytest.approx([5e9] * 3, rel=1e-9)
+
+
+def test_ring_row_of_another_length_fails(tmp_path):
+    params = curve_params(tmp_path / "short.params", wiggly_ghz)
+    lines = params.read_text().splitlines()
+    lines = [line.rsplit(" ", 1)[0] if line.startswith("ring_hz_5 ") else line for line in lines]
+    params.write_text("\n".join(lines) + "\n")
+    with pytest.raises(ModelError):
+        model_run.curve(tmp_path, params, 3, 0.3, 0.4, 3)

@@ -4,7 +4,9 @@ The model's pump table came from the pump bench, which mirrors an ideal 10 µA. 
 
 ## Fix
 
-scripts/model_params.py scales every pump current of the table, and the code 0 and code 31 currents, by the bias bench's iref_ua over the pump bench's 10 µA. The pump's leakage and compliance are left as measured. Bench loop now keeps iref_ua from its bias bench for the same purpose.
+scripts/model_params.py scales every pump current of the table, and the code 0 and code 31 currents, by the bias bench's iref_ua over the reference that the pump bench mirrored. The pump's leakage and compliance are left as measured. Bench loop now keeps iref_ua from its bias bench for the same purpose.
+
+The pump bench's reference was first a constant in scripts/model_params.py, a copy of the deck's 10 µA that would go stale without notice if the deck changed. The deck now prints the current of its reference source (pump_iref_ua), the pump table records it as iref_ua, and the model's parameter file is scaled by that value. A pump table without it fails.
 
 We ran the model's channel sweep on the parameter files of that run's bench blocks, rewritten with the scaling (`scripts/model_params.py` on each corner's run folder, then `scripts/model_run.py sweep`), at four trim constants:
 
