@@ -336,7 +336,10 @@ def loop(corner, stop, timed=False, calibration_only=False, overrides=None, fold
         settled = loop_figures.step_response(times, offsets)["settle_time"]
         figures["settle_margin_ns"] = (times[-1] - times[0] - settled) * 1e9
         length = times[-1] - times[0] + 0.5 / REF_HZ
-        *model, failures = model_run.step(base / "model", params_path, band, code, fout0, offsets[0], length)
+        vctrl0 = float(np.interp(times[0], time, table["v(xcore.vctrl)"]))
+        *model, failures = model_run.step(base / "model", params_path, band, code, fout0, offsets[0], length,
+                                          vctrl0)
+        figures["step_vctrl0_v"] = vctrl0
         figures["model_step_assertions"] = failures
         figures.update(loop_figures.step_figures((times, offsets), model, REF_HZ))
     except (model_run.ModelError, waveform.WaveformError) as error:

@@ -15,8 +15,7 @@ WINDOW_MARGIN = 0.20
 COMPLIANCE_SHARE = 0.10
 HOLD_BAND = 1e-3  # settling band of the filter bench
 GRID_TOLERANCE = 1e-6
-RING_STEPS = 36  # ring grid step of vdd/36 between the taps
-GRID_SPACING_MIN = 1e-3
+RING_STEPS = 36  # ring grid step of vdd/36 across the window
 SWEEP_REACH = 0.011  # the pump's 10 mV sweep may stop one step short of a rail
 
 RING_TABLE = "ring_table.json"
@@ -43,12 +42,13 @@ def finite(value, name):
 
 # RING TABLE
 def ring_grid(vdd):
-    """The rails, the window ends, and steps of vdd/36 from the low tap to the high tap, which is
-    where every lock point lies. The ring's gain swings by about 10% within 40 mV there, and
-    the model's local gain must follow it to 3%."""
-    ends = [0.0, WINDOW_MARGIN, vdd - WINDOW_MARGIN, vdd]
-    steps = [vdd * k / RING_STEPS for k in range(RING_STEPS // 3, 2 * RING_STEPS // 3 + 1)]
-    return sorted(ends + [v for v in steps if min(abs(v - end) for end in ends) > GRID_SPACING_MIN])
+    """The rails, the window ends, and steps of vdd/36 across the window, which hold the taps. The
+    ring's gain swings by about 10% within 40 mV there, and the model's local gain must follow
+    it to 3% at every lock point. A step within half a step of a window end is left out."""
+    low, high = WINDOW_MARGIN, vdd - WINDOW_MARGIN
+    step = vdd / RING_STEPS
+    inside = [step * k for k in range(RING_STEPS + 1) if low + step / 2 < step * k < high - step / 2]
+    return [0.0, low] + inside + [high, vdd]
 
 
 def write_ring_table(path, vdd, bands, vctrls, table_ghz):

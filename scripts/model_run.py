@@ -233,9 +233,32 @@ def calibrate(folder, params_path, channel):
     return cases[0], assertion_failures
 
 
-def step(folder, params_path, band, icp, fout0_hz, phase0_s, stop_s):
+def scaled_params(folder, params_path, band, fout0_hz, vctrl0_v):
+    """A copy of the parameter file whose ring frequencies are scaled so that the band runs at
+    fout0_hz at vctrl0_v, and the scale."""
+    _, hz, _ = curve(folder, params_path, band, vctrl0_v, vctrl0_v + 1e-6, 2)
+    if not hz[0] > 0:
+        raise ModelError(f"band {band} runs at {hz[0]} Hz at {vctrl0_v} V")
+    scale = fout0_hz / hz[0]
+    lines = []
+    for line in pathlib.Path(params_path).read_text().splitlines():
+        key, *values = line.split() or [""]
+        if key.startswith("ring_hz_"):
+            line = key + " " + " ".join(f"{float(value) * scale:.9g}" for value in values)
+        lines.append(line)
+    path = pathlib.Path(folder).resolve() / "step.params"
+    path.write_text("\n".join(lines) + "\n")
+    return path, scale
+
+
+def step(folder, params_path, band, icp, fout0_hz, phase0_s, stop_s, vctrl0_v=None):
+    """Phase step of the model from a frequency and phase error. Given vctrl0_v, the transistor
+    run's vctrl at its first reference edge, the ring's curve is scaled to pass fout0_hz there,
+    so the model's loop runs at the core's own lock point."""
     out = pathlib.Path(folder).resolve() / "step.txt"
     out.unlink(missing_ok=True)
+    if vctrl0_v is not None:
+        params_path, _ = scaled_params(folder, params_path, band, fout0_hz, vctrl0_v)
     plusargs = [f"+band={band}", f"+icp={icp}", f"+fout0_hz={fout0_hz:.9e}", f"+phase0_s={phase0_s:.6e}",
                 f"+stop_s={stop_s:.6e}", f"+out={out}"]
     log, _ = run_mode(folder, params_path, "step", plusargs)

@@ -14,12 +14,12 @@ FIGURES = {
     "pfd_dn_delay_ps": 33.7, "pfd_reset_ps": 47.8, "vset_low_v": 0.234, "vset_mid_v": 0.349,
     "vset_high_v": 0.463, "buffer_delay_ps": 44.0, "iref_ua": 10.0,
 }
-COUNTS = {"vdd_v": 1, "ref_hz": 1, "ring_vctrl_v": 17, "pump_vctrl_v": 15, "pump_up_a": 15, "pump_dn_a": 15,
+COUNTS = {"vdd_v": 1, "ref_hz": 1, "ring_vctrl_v": 19, "pump_vctrl_v": 15, "pump_up_a": 15, "pump_dn_a": 15,
           "pump_nominal_code": 1, "pump_code0_a": 1, "pump_code31_a": 1, "pump_leak_a": 1,
           "pump_compliance_v": 2, "pfd_up_delay_s": 1, "pfd_dn_delay_s": 1, "pfd_reset_s": 1,
           "filter_r_ohm": 1, "filter_c1_f": 1, "filter_c2_f": 1, "hold_tau_s": 1, "vset_v": 3,
           "divider_first_cycles": 2, "buffer_delay_s": 1}
-COUNTS.update({f"ring_hz_{band}": 17 for band in range(32)})
+COUNTS.update({f"ring_hz_{band}": 19 for band in range(32)})
 HEADER = "* ss\n.temp 125\n.param vdd=0.7\n.param rscale=1.2\n.param cscale=1.1\n.param cwire=1.5e-16\n"
 NETLIST = """.subckt ring_vco vdd vss
 R1 a b {1k*rscale}
@@ -62,9 +62,9 @@ def test_every_key_once_with_its_count():
 def test_known_values():
     params = model_params.read_params(text())
     assert params["vdd_v"] == [pytest.approx(0.7)]
-    assert params["ring_vctrl_v"] == pytest.approx([0, 0.2] + [0.7 * k / 36 for k in range(12, 25)] + [0.5, 0.7])
+    assert params["ring_vctrl_v"] == pytest.approx([0, 0.2] + [0.7 * k / 36 for k in range(11, 26)] + [0.5, 0.7])
     # bands arrive slowest first; band 2 at vdd/2 is 8 GHz * 0.95^2 * 1.35
-    assert params["ring_hz_2"][8] == pytest.approx(8e9 * 0.95 ** 2 * 1.35, rel=1e-8)
+    assert params["ring_hz_2"][9] == pytest.approx(8e9 * 0.95 ** 2 * 1.35, rel=1e-8)
     assert params["pump_vctrl_v"] == pytest.approx(np.linspace(0, 0.7, 15))
     assert params["pump_up_a"][7] == pytest.approx(50e-6)
     assert params["pump_dn_a"][14] == pytest.approx(50e-6 * (1 - 0.2 * 0.35))
@@ -105,21 +105,22 @@ def test_unusable_bias_current_fails(iref):
         text(dict(FIGURES, iref_ua=iref))
 
 
-@pytest.mark.parametrize("vdd", [0.665, 0.7, 0.735])
-def test_ring_grid_holds_the_window_ends_and_taps(vdd):
+@pytest.mark.parametrize("vdd, points", [(0.665, 17), (0.7, 19), (0.735, 19)])
+def test_ring_grid_holds_the_window_ends_and_taps(vdd, points):
     grid = model_params.ring_grid(vdd)
+    assert len(grid) == points
     for point in (0.0, 0.2, vdd / 3, vdd / 2, 2 * vdd / 3, vdd - 0.2, vdd):
         assert min(abs(v - point) for v in grid) < 1e-12
     assert 0.2 in grid and vdd - 0.2 in grid
-    assert np.all(np.diff(grid) > 0)
-    inner = [v for v in grid if vdd / 3 - 1e-9 <= v <= 2 * vdd / 3 + 1e-9]
-    assert np.diff(inner) == pytest.approx(np.full(12, vdd / 36))
+    inner = np.diff(grid[2:-2])
+    assert inner == pytest.approx(np.full(inner.size, vdd / 36))
+    assert np.diff(grid[1:3])[0] > vdd / 72 and np.diff(grid[-3:-1])[0] > vdd / 72
 
 
 def test_ring_grid_drops_a_step_on_a_window_end():
     # At 0.6 V the low tap falls on the window's low end and the high tap on its high end.
     grid = model_params.ring_grid(0.6)
-    assert np.all(np.diff(grid) > 1e-3)
+    assert np.all(np.diff(grid) > 0.6 / 72)
     assert grid.count(0.2) == 1 and 0.6 - 0.2 in grid
 
 

@@ -210,3 +210,15 @@ def test_ring_row_of_another_length_fails(tmp_path):
     params.write_text("\n".join(lines) + "\n")
     with pytest.raises(ModelError):
         model_run.curve(tmp_path, params, 3, 0.3, 0.4, 3)
+
+
+def test_step_params_scaled_to_the_core_lock_point(tmp_path):
+    params = curve_params(tmp_path / "line.params", lambda band, v: 2.0 + 5.0 * v)
+    # The straight curve runs at 3.75 GHz at 0.35 V, so 3.9 GHz there scales it by 1.04.
+    path, scale = model_run.scaled_params(tmp_path, params, 4, 3.9e9, 0.35)
+    assert scale == pytest.approx(1.04, rel=1e-7)
+    _, hz, gain = model_run.curve(tmp_path, path, 4, 0.3, 0.4, 3)
+    assert hz[1] == pytest.approx(3.9e9, rel=1e-7)
+    assert gain == pytest.approx([5.2e9] * 3, rel=1e-7)
+    untouched = model_params.read_params(path.read_text())
+    assert untouched["pump_up_a"] == model_params.read_params(params.read_text())["pump_up_a"]

@@ -108,3 +108,61 @@ With g alone the spread over the corners is 7.35 to 13.96 MHz, a ratio of 1.90 a
 With the product's pump current as well, the spread is 9.74 to 13.80 MHz, a ratio of 1.42, and ff sets both ends. The current then tracks the filter resistor as the bias generator intends, which removes the tilt of today's sweep, high at ss and low at ff. One constant near 167 (196 × 0.854) would place every corner at 8.3 to 11.8 MHz, about 19% inside each limit. These figures are scalings of the sweep, not sweeps. The code rounding and the phase margin at a new constant must come from the model's channel sweep.
 
 The model was not changed. The next step is a model whose pump table carries the bias generator's reference at each corner, by scaling it with the bias bench's iref or by feeding the pump bench from the bias generator, and then the channel sweep, the phase step and the trim constant again. The gain g can be carried with it, but it moves the crossover by 2% at most.
+
+Attempt 6, the model's pump currents scaled by the bias generator's reference, is in the note on the model pump's reference.
+
+## Attempt 7: the comparison on the first crossing of the final value
+
+The worst of peak, time to peak and settling time jumped with the sampling of a flat peak and with an overshoot near the 10% band. The figure is now the worst of three terms, each taken on the responses less their mean over the last 20 cycles:
+
+- the peak's difference, as a share of the transistors' peak
+- the difference of the time at which each response first reaches its final value, interpolated between the two cycles around that crossing, as a share of the transistors' time
+- the largest difference between the two responses cycle by cycle, as a share of the step
+
+Time to peak and settling time are printed beside them and not judged. A response that still lies outside 10% of the step over its last 20 cycles fails, as does one that never reaches its final value.
+
+We ran bench loop at tt, ss and ff on the circuits of commit c9b51c2 (`measure.py loop --corner X --folder build/run/loop_X`). Every run kept the band and pump code of the .ci/run of commit 996baeb:
+
+| Corner | Band, code | Step limit (ps) | Steps | Crossing (ns) | Peak (ps) | Time to peak (ns) | Settling (ns) |
+|---|---|---|---|---|---|---|---|
+| tt | 6, 13 | 4 | 63,272 | 33.9 | 110.8 | 62.2 | 82.8 |
+| ss | 0, 11 | 4 | 63,243 | 37.2 | 111.2 | 63.1 | 29.8 |
+| ff | 16, 18 | 3.9 | 66,291 | 26.4 | 109.1 | 49.6 | 76.2 |
+
+The ff run stalled four times in its free-running runs, at 4 and 3.9 ps, and its lock run ran through at 3.9 ps. The model of commit c9b51c2 (seven ring points a band, secant-mean tangents), run on the parameter files of the tt and ss runs, gave:
+
+| Corner | Crossing (ns) | Peak (ps) | Time to peak (ns) | Terms: peak, crossing, cycle | Figure |
+|---|---|---|---|---|---|
+| tt | 27.8 | 113.5 | 53.4 | 2.5%, 17.9%, 10.1% | 17.9% |
+| ss | 30.0 | 111.5 | 53.4 | 0.3%, 19.2%, 14.7% | 19.2% |
+
+The old figure of the same ss run was 119.3%. The times to peak are those of the .ci/run of commit 996baeb, so the runs repeat it. The model still leads by 14% at tt and 15% at ss.
+
+## Attempt 8: the ring's local gain at the lock points
+
+The model's ring curve now has 17 to 19 points a band with spline tangents, and its gain lies within 3% of the ring deck's at every lock point of the channel sweep (see the note on the model's ring curve). The parameter files came from bench loop calibrations on the new grid (build/run/cal_tt and build/run/cal_ss), and at tt and ff from the tables of build/run/cal_tt and build/run/loop_ff with the two added grid points run alone and merged in (build/run/tt19 and build/run/ff19). The model started at its own lock point for the transistors' first frequency:
+
+| Corner | Model gain (GHz/V) | Crossing (ns) | Peak (ps) | Time to peak (ns) | Terms: peak, crossing, cycle | Figure |
+|---|---|---|---|---|---|---|
+| tt | 4.84 | 31.5 | 114.4 | 60.6 | 3.3%, 7.1%, 3.4% | 7.1% |
+| ss | 5.71 | 32.5 | 111.9 | 58.5 | 0.6%, 12.6%, 10.8% | 12.6% |
+| ff | 3.45 | 30.5 | 119.9 | 61.5 | 9.9%, 15.3%, 11.5% | 15.3% |
+
+The time to peak is now within 3% at tt and 7% at ss, but the model lags by 24% at ff. The model's lock point at ff is 0.328 V, while the core locks at 0.305 V. Its curve runs 1.7% slow against the core's there, because the ring bench loads the ring with a copy of the buffer's input alone, and the preset needed four free-running runs from 17,800 ppm. The gain swings by about 20% over those 23 mV, so the model's loop ran on the wrong gain.
+
+## Attempt 9: the model started at the core's lock point
+
+The model's step now takes the transistor run's vctrl at its first reference edge as well (step_vctrl0_v). The band's curve is scaled so that it passes the transistors' first frequency there, by 1.0046 at tt, 1.0088 at ss and 1.0177 at ff, and the model's loop then runs on the ring's gain at the core's own lock point. On the same runs and parameter files:
+
+| Corner | Crossing (ns) | Peak (ps) | Time to peak (ns) | Settling (ns) | Terms: peak, crossing, cycle | Figure |
+|---|---|---|---|---|---|---|
+| tt | 31.8 | 114.5 | 61.2 | 90.9 | 3.4%, 6.2%, 2.8% | 6.2% |
+| ss | 32.5 | 111.9 | 58.6 | 70.1 | 0.6%, 12.6%, 10.7% | 12.6% |
+| ff | 25.7 | 117.8 | 52.0 | 89.5 | 7.9%, 2.6%, 5.1% | 7.9% |
+
+Model agreement is met at every corner, and the model's time to peak lies within 10% of the transistors' (-1.5% at tt, -7.2% at ss, +4.9% at ff). These figures were evaluated on the saved transistor runs with the model side alone. The row has not been run in CI on this model.
+
+What remains:
+
+- At ss the model takes back 13.1 ps in the first reference cycle where the transistors take back 7.1 ps. In the transistor run vctrl steps by 2.3 mV on the first event (3.1 mV at its top), against 4.4 mV that the model's pump current (32.7 µA for 99.8 ps) gives on C2. At tt it steps by 5.9 mV. The pump charge bench of attempt 5 (at code 16) does not show that shortfall. The ring's load on vctrl is not the cause either: two copies of the ring running in one transient, one with a 10 mV step on vctrl, differ in input charge by 3.9 fF at ss in band 0 and 3.4 fF at tt in band 6. The cause is open. It sets the crossing term of 12.6% at ss.
+- At ff the model's overshoot is 17.8 ps against the transistors' 9.1 ps, which sets the peak term of 7.9%. The first cycles agree within 3 ps.

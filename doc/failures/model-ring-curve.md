@@ -21,19 +21,23 @@ The secant-mean tangents stop improving near 2.6% because they are of lower orde
 
 ## Fix
 
-- The grid (scripts/model_params.py, `ring_grid`) keeps the rails and the window ends and steps by vdd/36 from the low tap to the high tap, 17 points at every corner. The taps and the window ends stay grid points, so bench_ring still takes its window figures from the table. A step that falls within 1 mV of a window end is left out, which happens only near 0.6 V.
+- The grid (scripts/model_params.py, `ring_grid`) keeps the rails and the window ends and steps by vdd/36 across the window. A step within half a step of a window end is left out. That gives 19 points at tt and ff and 17 at ss. The taps and the window ends stay grid points, so bench_ring still takes its window figures from the table.
 - The model takes the grid's length from `ring_vctrl_v` (up to 32 points), so a parameter file on the old seven points still loads.
 - The tangents are those of a natural cubic spline, then limited as Fritsch and Carlson do so that every interval stays monotone.
 - scripts/ring_gain.py runs the ring deck at each distinct band and lock point of the model's channel sweep, at the lock point and 10 mV either side, and prints the worst difference of the model's gain from that local gain (`ring_gain_error_pct`) and the channel, band and vctrl where it lies. Bench blocks runs it after the model's sweep.
 
-The ring table costs one transient a band and point, about 1.2 s each. A 17-point table took 661 s of CPU at ff (bench loop, one process), against about 270 s for seven points, so each table adds about 390 s of CPU, or 195 s with the bench's two processes. Bench blocks and bench loop each make one table a corner. The gain check adds 3 transients a lock point (22 to 24 points a corner, about 90 s of CPU).
+The ring table costs one transient a band and point, about 1.2 s each. A table of 17 points took 661 s of CPU at ff (bench loop, one process), so the 19 points at tt and ff cost about 740 s, against about 270 s for seven points. Each table adds about 470 s of CPU, or about 235 s of wall time on the bench's two processes, and bench blocks and bench loop each make one table a corner. The gain check adds three transients a lock point, 22 lock points and about 90 s of CPU a corner.
 
 ## Results
 
-Bench loop calibrations on the new grid (`measure.py loop --calibration-only`, with the ring table run on one process), then `model_run.py sweep` and `ring_gain.py` on each folder:
+Bench loop calibrations (`measure.py loop --calibration-only`, with the ring table run on one process), then `model_run.py sweep` and `ring_gain.py` on each folder. At ss the first grid and the final one are the same. At tt and ff the calibration ran on a first grid of 17 points, whose steps stopped at the taps, and the two steps added beyond the taps were run alone and merged into its table (build/run/tt19 and build/run/ff19):
 
-| Corner | Run folder | Lock points | Worst difference | Where (channel, band, vctrl) | Model / bench gain (GHz/V) |
-|---|---|---|---|---|---|
-| tt | build/run/cal_tt | 22 | 1.9% | 10, 5, 0.307 V | 5.51 / 5.41 |
+| Corner | Run folder | Points | Lock points | Worst difference | Where (channel, band, vctrl) | Model / bench gain (GHz/V) |
+|---|---|---|---|---|---|---|
+| tt | build/run/tt19 | 19 | 22 | 1.9% | 10, 5, 0.307 V | 5.51 / 5.41 |
+| ss | build/run/cal_ss | 17 | 22 | 2.1% | 9, 0, 0.309 V | 5.61 / 5.73 |
+| ff | build/run/ff19 | 19 | 22 | 1.9% | 9, 16, 0.263 V | 3.79 / 3.72 |
 
-At channel 10 the model's gain at tt is now 4.84 GHz/V, against 5.47 GHz/V on the seven points.
+On the first grid the worst at ff was 2.9% at the same lock point, which lies in the step just above the low tap, next to the 45 mV interval from the window end. That is why the steps now run across the whole window.
+
+At channel 10 the model's gain is now 4.84 GHz/V at tt and 5.71 GHz/V at ss, against 5.47 and 6.03 GHz/V on the seven points. The model's channel sweep gives crossovers of 8.14 to 10.81 MHz at tt, 8.75 to 11.09 MHz at ss and 8.11 to 11.95 MHz at ff, with a least phase margin of 55.6°, at the trim constant of 174.
