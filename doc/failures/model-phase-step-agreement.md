@@ -136,7 +136,7 @@ The ff run stalled four times in its free-running runs, at 4 and 3.9 ps, and its
 | tt | 27.8 | 113.5 | 53.4 | 2.5%, 17.9%, 10.1% | 17.9% |
 | ss | 30.0 | 111.5 | 53.4 | 0.3%, 19.2%, 14.7% | 19.2% |
 
-The old figure of the same ss run was 119.3%. The times to peak are those of the .ci/run of commit 996baeb, so the runs repeat it. The model still leads by 14% at tt and 15% at ss.
+The old figure of the same ss run was 119.3%. At tt and ss both times to peak are within 0.1 ns of those of the .ci/run of commit 996baeb. At ff the transistors peak at 49.6 ns against 56.0 ns in that run, on a peak whose two top cycles differ by 0.07 ps. The model still leads by 14% at tt and 15% at ss.
 
 ## Attempt 8: the ring's local gain at the lock points
 
