@@ -19,6 +19,7 @@ import jitter
 import loop_figures
 import model_params
 import model_run
+import ring_gain
 import spicerun
 import waveform
 
@@ -101,14 +102,24 @@ def blocks(corner, workers, overrides=None, folder=None):
         return figures, failures + ["model: not run, since a block module failed"]
     try:
         params = write_params(base, header, netlist, figures, f"bench blocks at {corner}")
-        failures += merge(figures, model_run.sweep(base / "model", params), "model")
-    except (model_params.ParamsError, model_run.ModelError) as err:
-        failures.append(f"model: {err}")
-        return figures, failures + ["noise: not run, since the model failed"]
-    try:
-        failures += merge(figures, noise(base, header, netlist, params, figures), "noise")
-    except Exception:
-        failures.append(f"noise:\n{traceback.format_exc()}")
+    except model_params.ParamsError as err:
+        return figures, failures + [f"model: {err}", "noise: not run, since the model failed"]
+
+    # The noise benches need only the calibration of channel 10, so they run beside the sweep.
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+        noise_run = pool.submit(noise, base, header, netlist, params, dict(figures))
+        try:
+            failures += merge(figures, model_run.sweep(base / "model", params), "model")
+            cases = ring_gain.sweep_cases(base / "model")
+            failures += merge(figures, ring_gain.measure(base / "ring_gain", header, netlist, cases), "ring gain")
+        except (model_params.ParamsError, model_run.ModelError) as err:
+            failures.append(f"model: {err}")
+        except Exception:
+            failures.append(f"ring gain:\n{traceback.format_exc()}")
+        try:
+            failures += merge(figures, noise_run.result(), "noise")
+        except Exception:
+            failures.append(f"noise:\n{traceback.format_exc()}")
     return figures, failures
 
 
@@ -163,7 +174,7 @@ def conduction_share(figures):
 def noise(base, header, netlist, params_path, figures):
     """Jitter at 5.0 GHz from the ring's sensitivity and device noise and the pump's noise, at the
     band, pump code and lock point of the model's calibration, through the linear loop."""
-    case, _ = model_run.calibrate(base / "model", params_path, CHANNEL)
+    case, _ = model_run.calibrate(base / "noise_calibration", params_path, CHANNEL)
     band, code, vlock = case["band"], case["icp"], case["vlock_v"]
     with concurrent.futures.ProcessPoolExecutor(max_workers=2) as pool:
         ring_job = pool.submit(noise_job, "ring_noise", base / "noise_ring", header, netlist, band, vlock)
@@ -349,7 +360,10 @@ def loop(corner, stop, workers, timed=False, calibration_only=False, overrides=N
         settled = loop_figures.step_response(times, offsets)["settle_time"]
         figures["settle_margin_ns"] = (times[-1] - times[0] - settled) * 1e9
         length = times[-1] - times[0] + 0.5 / REF_HZ
-        *model, failures = model_run.step(base / "model", params_path, band, code, fout0, offsets[0], length)
+        vctrl0 = float(np.interp(times[0], time, table["v(xcore.vctrl)"]))
+        *model, failures = model_run.step(base / "model", params_path, band, code, fout0, offsets[0], length,
+                                          vctrl0)
+        figures["step_vctrl0_v"] = vctrl0
         figures["model_step_assertions"] = failures
         figures.update(loop_figures.step_figures((times, offsets), model, REF_HZ))
     except (model_run.ModelError, waveform.WaveformError) as error:
