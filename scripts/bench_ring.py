@@ -15,6 +15,7 @@ TARGET_GHZ = 5.0
 CHANNEL_LOW_GHZ = 2.5
 COUNT_ERROR = 0.0125
 PROCESSES = 2
+GRID_PROCESSES = 4  # the model's grid is the longest sweep, and both model benches wait on it
 RING_DECK = "benches/ring_vco_tb.sp"
 START_DECK = "benches/ring_start_tb.sp"
 
@@ -241,14 +242,14 @@ def _periods(base, header, netlist):
     return _PROBED[key]
 
 
-def _run_jobs(jobs):
+def _run_jobs(jobs, processes=None):
     """Run (deck, folder, params) jobs, PROCESSES at a time, and return their figures in order."""
-    with concurrent.futures.ThreadPoolExecutor(max_workers=PROCESSES) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=processes or PROCESSES) as pool:
         futures = [pool.submit(spicerun.run, deck, folder, params) for deck, folder, params in jobs]
         return [future.result()[0] for future in futures]
 
 
-def sweep(base, header, netlist, corner, bands, vctrls, name="bands"):
+def sweep(base, header, netlist, corner, bands, vctrls, name="bands", processes=None):
     """Records of every (band, vctrl) point, split over PROCESSES runs."""
     bands = [int(band) for band in bands]
     vctrls = [float(vctrl) for vctrl in vctrls]
@@ -272,7 +273,7 @@ def sweep(base, header, netlist, corner, bands, vctrls, name="bands"):
                       "vctrl_count": count, "period_fast": fast, "period_slow": slow}
             jobs.append((RING_DECK, folder, params))
     records = []
-    for figures in _run_jobs(jobs):
+    for figures in _run_jobs(jobs, processes):
         records += records_from_figures(figures)
     return records
 
@@ -314,7 +315,7 @@ def grid_figures(base, header, netlist, corner):
     low, high = window(vdd)
     bands = list(range(BAND_COUNT))
     grid = model_params.ring_grid(vdd)
-    records = sweep(base, header, netlist, corner, bands, grid, name="grid")
+    records = sweep(base, header, netlist, corner, bands, grid, name="grid", processes=GRID_PROCESSES)
     table = assemble(records, bands, grid)
     model_params.write_ring_table(pathlib.Path(base) / model_params.RING_TABLE, vdd, bands, grid, table)
     ends = table[:, [grid.index(low), grid.index(high)]]
