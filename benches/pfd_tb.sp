@@ -3,6 +3,9 @@ PFD bench: pulse widths against phase offset and clear by rst, loaded by the pum
 .include cells.spice
 .param iref_ua=10 vhold=0.35
 .include params.spice
+* The operating point goes straight to gmin stepping. A plain Newton start lost it at ss and
+* -40 C, and a ramped start with uic left the pump's bias unsettled for the measured cycles.
+.option noopiter
 .csparam supply={vdd}
 
 * DRIVERS

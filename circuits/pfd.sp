@@ -5,7 +5,7 @@
 * because a node left floating for a 2 ns half period can leak away at 125 C.
 Npra1 ra1 reset vdd vdd pmos_rvt l=20n nfin=2 $ arms x while ref is low
 Npra2 rx ref ra1 vdd pmos_rvt l=20n nfin=2 $ arms x while ref is low
-Nnrxc rx reset vss vss nmos_rvt l=20n nfin=1 $ clears x, no fight since Npra1 is off
+Nnrxc rx reset vss vss nmos_rvt l=20n nfin=2 $ clears x, no fight since Npra1 is off
 Nprxi rxb rx vdd vdd pmos_rvt l=20n nfin=1 $ staticizer sense, minimum
 Nnrxi rxb rx vss vss nmos_rvt l=20n nfin=1 $ staticizer sense, minimum
 Nprxk rx rxb vdd vdd pmos_rvt l=100n nfin=1 $ staticizer, weak against the clear
@@ -19,7 +19,7 @@ Nnryk ry ro vss vss nmos_rvt l=100n nfin=1 $ keeper, holds y low while up is hig
 Npro ro ry vdd vdd pmos_rvt l=20n nfin=3 $ drives up high, matches Nnro1 and Nnro2
 Nnro1 ro ref ro1 vss nmos_rvt l=20n nfin=3 $ clears up after reset while ref is high
 Nnro2 ro1 ry vss vss nmos_rvt l=20n nfin=3 $ clears up after reset while ref is high
-Nnroc ro reset vss vss nmos_rvt l=20n nfin=2 $ clears up while ref is low
+Nnroc ro reset vss vss nmos_rvt l=20n nfin=6 $ clears up, overpowers Npro before y is reset
 Nprob rob ro vdd vdd pmos_rvt l=20n nfin=3 $ drives the output pair
 Nnrob rob ro vss vss nmos_rvt l=20n nfin=3 $ drives the output pair
 Nprok ro rob vdd vdd pmos_rvt l=100n nfin=1 $ staticizer, weak
@@ -28,7 +28,7 @@ Nnrok ro rob vss vss nmos_rvt l=100n nfin=1 $ staticizer, weak
 * DIVIDER FLOP
 Npda1 da1 reset vdd vdd pmos_rvt l=20n nfin=2 $ arms x while div is low
 Npda2 dx div da1 vdd pmos_rvt l=20n nfin=2 $ arms x while div is low
-Nndxc dx reset vss vss nmos_rvt l=20n nfin=1 $ clears x, no fight since Npda1 is off
+Nndxc dx reset vss vss nmos_rvt l=20n nfin=2 $ clears x, no fight since Npda1 is off
 Npdxi dxb dx vdd vdd pmos_rvt l=20n nfin=1 $ staticizer sense, minimum
 Nndxi dxb dx vss vss nmos_rvt l=20n nfin=1 $ staticizer sense, minimum
 Npdxk dx dxb vdd vdd pmos_rvt l=100n nfin=1 $ staticizer, weak against the clear
@@ -42,26 +42,40 @@ Nndyk dy do vss vss nmos_rvt l=100n nfin=1 $ keeper, holds y low while dn is hig
 Npdo do dy vdd vdd pmos_rvt l=20n nfin=3 $ drives dn high, matches Nndo1 and Nndo2
 Nndo1 do div do1 vss nmos_rvt l=20n nfin=3 $ clears dn after reset while div is high
 Nndo2 do1 dy vss vss nmos_rvt l=20n nfin=3 $ clears dn after reset while div is high
-Nndoc do reset vss vss nmos_rvt l=20n nfin=2 $ clears dn while div is low
+Nndoc do reset vss vss nmos_rvt l=20n nfin=6 $ clears dn, overpowers Npdo before y is reset
 Npdob dob do vdd vdd pmos_rvt l=20n nfin=3 $ drives the output pair
 Nndob dob do vss vss nmos_rvt l=20n nfin=3 $ drives the output pair
 Npdok do dob vdd vdd pmos_rvt l=100n nfin=1 $ staticizer, weak
 Nndok do dob vss vss nmos_rvt l=100n nfin=1 $ staticizer, weak
 
 * RESET PATH
-* The overlap of up and dn is the delay of this path, 48 ps at tt.
-Npand1 both_b ro vdd vdd pmos_rvt l=20n nfin=1 $ nand, minimum load on ro
-Npand2 both_b do vdd vdd pmos_rvt l=20n nfin=1 $ nand, minimum load on do
-Nnand1 both_b ro nand vss nmos_rvt l=20n nfin=2 $ nand, two in series
-Nnand2 nand do vss vss nmos_rvt l=20n nfin=2 $ nand, two in series
-Npboth both both_b vdd vdd pmos_rvt l=20n nfin=1 $ completes the and, minimum
-Nnboth both both_b vss vss nmos_rvt l=20n nfin=1 $ completes the and, minimum
-Npnr1 nor1 both vdd vdd pmos_rvt l=20n nfin=2 $ nor, two in series
-Npnr2 resetb rst nor1 vdd pmos_rvt l=20n nfin=2 $ nor, two in series
-Nnnr1 resetb both vss vss nmos_rvt l=20n nfin=1 $ nor
-Nnnr2 resetb rst vss vss nmos_rvt l=20n nfin=1 $ nor
-Nprst reset resetb vdd vdd pmos_rvt l=20n nfin=3 $ drives both flops' clear devices
-Nnrst reset resetb vss vss nmos_rvt l=20n nfin=3 $ drives both flops' clear devices
+* The overlap of up and dn is set by the lag node, which an ideal resistor charges against a
+* weak keeper. The resistor spreads with rscale alone. The keeper is strongest where the
+* devices are fast, so it stretches the delay at ff and cold and gives way at ss and hot, where
+* the gates around it are slow. The gate chain that it replaced spread 1.8 times from ff to ss.
+* The keeper must stay below the resistor's current at the sense threshold, or the reset never
+* comes. A one-fin, 20 nm keeper against 10k held it off at ff.
+Npand1 both_b ro vdd vdd pmos_slvt l=20n nfin=1 $ nand, minimum load on ro
+Npand2 both_b do vdd vdd pmos_slvt l=20n nfin=1 $ nand, minimum load on do
+Nnand1 both_b ro nand vss nmos_slvt l=20n nfin=1 $ nand, two stacks in opposite order keep it symmetric
+Nnand2 nand do vss vss nmos_slvt l=20n nfin=1 $ nand, one of two stacks in opposite order
+Nnand3 both_b do nandx vss nmos_slvt l=20n nfin=1 $ nand, one of two stacks in opposite order
+Nnand4 nandx ro vss vss nmos_slvt l=20n nfin=1 $ nand, one of two stacks in opposite order
+Npdly lag both_b tap vdd pmos_slvt l=20n nfin=6 $ switch, at 5 fins the keeper took over at ff
+Rdly vdd tap {5.2k*rscale} $ charges the lag node, with Nnkeep sets the overlap
+Nndly lag both_b vss vss nmos_slvt l=20n nfin=2 $ empties the lag node within the idle time
+Ncap vss lag vss vss nmos_rvt l=20n nfin=2 $ gate capacitance beside the wire load
+Nnkeep lag lagb vss vss nmos_rvt l=44n nfin=2 $ stretches the delay at the fast corners
+Nplag lagb lag vdd vdd pmos_slvt l=20n nfin=2 $ senses the lag node
+Nnlag lagb lag vss vss nmos_slvt l=20n nfin=2 $ senses the lag node
+Nprstb rstb rst vdd vdd pmos_rvt l=20n nfin=1 $ rst is static, minimum
+Nnrstb rstb rst vss vss nmos_rvt l=20n nfin=1 $ rst is static, minimum
+Npnr1 reset lagb vdd vdd pmos_slvt l=20n nfin=6 $ nand, drives the clear devices
+Npnr2 reset rstb vdd vdd pmos_slvt l=20n nfin=6 $ nand, drives the clear devices
+Nnnr1 reset lagb nrs vss nmos_slvt l=20n nfin=9 $ nand, two in series
+Nnnr2 nrs rstb vss vss nmos_slvt l=20n nfin=9 $ nand, two in series
+Nprst resetb reset vdd vdd pmos_slvt l=20n nfin=3 $ drives the y reset devices
+Nnrst resetb reset vss vss nmos_slvt l=20n nfin=3 $ drives the y reset devices
 
 * OUTPUTS
 * The true output comes through an inverter and the complement through an always-on
@@ -95,8 +109,12 @@ Cw_do1 do1 vss {cwire}
 Cw_dob dob vss {cwire}
 Cw_both_b both_b vss {cwire}
 Cw_nand nand vss {cwire}
-Cw_both both vss {cwire}
-Cw_nor1 nor1 vss {cwire}
+Cw_nandx nandx vss {cwire}
+Cw_tap tap vss {cwire}
+Cw_lag lag vss {cwire}
+Cw_lagb lagb vss {cwire}
+Cw_rstb rstb vss {cwire}
+Cw_nrs nrs vss {cwire}
 Cw_resetb resetb vss {cwire}
 Cw_reset reset vss {cwire}
 Cw_up up vss {cwire}

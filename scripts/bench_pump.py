@@ -329,10 +329,8 @@ def measure(base_folder, header, netlist, corner):
     figures = {}
 
     # PFD
-    # The operating point goes straight to gmin stepping, as in the pump bench. A plain Newton
-    # start lost it at ss and -40 C, with the PFD alone as with the pump on it.
     folder = base / "pfd"
-    spicerun.prepare(folder, header + ".option noopiter\n", netlist)
+    spicerun.prepare(folder, header, netlist)
     printed, _ = spicerun.run("benches/pfd_tb.sp", folder)
     if "supply_v" not in printed:
         raise MeasureError("PFD bench printed no supply_v")

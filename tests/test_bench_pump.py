@@ -1,7 +1,10 @@
+import re
+
 import numpy as np
 import pytest
 
 import bench_pump
+import spicerun
 
 
 def pulse_trace(edges, vdd=0.7, stop=10e-9, step=1e-12, edge=10e-12):
@@ -263,3 +266,9 @@ def test_pulse_figures_missing_or_garbled_fails(change):
     current = np.full_like(vctrl, 50e-6)
     with pytest.raises(bench_pump.MeasureError):
         bench_pump.pulse_figures(printed, vctrl, current, current, 0.2, 0.35, 0.5)
+
+
+# DECK START
+def test_pfd_deck_goes_straight_to_gmin_stepping():
+    deck = (spicerun.ROOT / "benches/pfd_tb.sp").read_text()
+    assert re.search(r"^\.options?\b[^\n]*\bnoopiter\b", deck, re.IGNORECASE | re.MULTILINE)
