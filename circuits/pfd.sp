@@ -61,13 +61,13 @@ Nnand1 both_b ro nand vss nmos_slvt l=20n nfin=1 $ nand, two stacks in opposite 
 Nnand2 nand do vss vss nmos_slvt l=20n nfin=1 $ nand, one of two stacks in opposite order
 Nnand3 both_b do nandx vss nmos_slvt l=20n nfin=1 $ nand, one of two stacks in opposite order
 Nnand4 nandx ro vss vss nmos_slvt l=20n nfin=1 $ nand, one of two stacks in opposite order
-Npdly lag both_b tap vdd pmos_slvt l=20n nfin=6 $ switch, at 5 fins the keeper took over at ff
-Rdly vdd tap {5.2k*rscale} $ charges the lag node, with Nnkeep sets the overlap
-Nndly lag both_b vss vss nmos_slvt l=20n nfin=2 $ empties the lag node within the idle time
-Ncap vss lag vss vss nmos_rvt l=20n nfin=2 $ gate capacitance beside the wire load
-Nnkeep lag lagb vss vss nmos_rvt l=44n nfin=2 $ stretches the delay at the fast corners
-Nplag lagb lag vdd vdd pmos_slvt l=20n nfin=2 $ senses the lag node
-Nnlag lagb lag vss vss nmos_slvt l=20n nfin=2 $ senses the lag node
+Npdly lag both_b tap vdd pmos_slvt l=20n nfin=9 $ switch, a weaker one lets the keeper take over at ff
+Rdly vdd tap {3.65k*rscale} $ charges the lag node, with Nnkeep sets the overlap
+Nndly lag both_b vss vss nmos_slvt l=20n nfin=3 $ empties the lag node within the idle time
+Ncap vss lag vss vss nmos_rvt l=20n nfin=3 $ gate capacitance beside the wire load
+Nnkeep lag lagb vss vss nmos_rvt l=44n nfin=3 $ stretches the delay at the fast corners
+Nplag lagb lag vdd vdd pmos_slvt l=20n nfin=3 $ senses the lag node
+Nnlag lagb lag vss vss nmos_slvt l=20n nfin=3 $ senses the lag node
 Nprstb rstb rst vdd vdd pmos_rvt l=20n nfin=1 $ rst is static, minimum
 Nnrstb rstb rst vss vss nmos_rvt l=20n nfin=1 $ rst is static, minimum
 Npnr1 reset lagb vdd vdd pmos_slvt l=20n nfin=6 $ nand, drives the clear devices

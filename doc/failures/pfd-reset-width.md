@@ -17,22 +17,37 @@ A switch connected a node loaded by a 16-fin MOS gate to a 10k resistor, scaled 
 
 ## Attempt 3: resistor against a keeper (kept)
 
-The lag node is charged through Rdly (5.2k times rscale) while a weak keeper (Nnkeep, 2 fins at 44 nm) holds it low until the sensing inverter flips. The keeper follows the device corner. At ff and cold it takes a larger share of the resistor's current and stretches the delay, and at ss and hot it gives way, which offsets the gates around it. The nand, the sensing inverter and a nand that takes in rst drive the clear devices, which were widened so that Nnroc and Nndoc pull ro and do down against the set devices before y is reset. The trip is sensitive to the keeper's share. In the reduced deck a one-fin, 20 nm keeper against 10k never let the reset through at ff, a 5-fin switch raised the ff overlap to 71 ps, and 0.3k less Rdly shortened it by 3.4 ps at ff.
+The lag node is charged through Rdly (3.65k times rscale) while a weak keeper (Nnkeep, 3 fins at 44 nm) holds it low until the sensing inverter flips. The keeper follows the device corner. At ff and cold it takes a larger share of the resistor's current and stretches the delay, and at ss and hot it gives way, which offsets the gates around it. The nand, the sensing inverter and a nand that takes in rst drive the clear devices, which were widened so that Nnroc and Nndoc pull ro and do down against the set devices before y is reset. The trip is sensitive to the keeper's share. In the reduced deck a one-fin, 20 nm keeper against 10k never let the reset through at ff, a 5-fin switch in place of an 8-fin one, with a little less capacitance on the lag node, raised the ff overlap from 53 ps to 71 ps, and 6% less Rdly shortened it by 3.4 ps at ff.
 
 The first version of this cell used a 6-fin nand stack. It met the range (46.1 ps at tt, 49.0 at ss, 49.6 at ff, 56.2 and 55.5 ps at ss and ff with doubled wire loads), but pfd_charge_gain at tt rose from 1.045 to 1.146 and pfd_dead_zone_ps from 0.37 to 2.1 ps. When up led by 10 ps, dn fell 2 ps early. Swapping the nand's inputs moved the error to the cycles where dn led, so the stack order was the cause. The nand now has two one-fin stacks in opposite order.
+
+With that nand and a lag stage of two-thirds the present size (5.2k, 2-fin keeper), the bench gave 44.8 ps at tt, 49.2 at ss and 44.0 at ff, but 59.4 ps at ss with doubled wire loads. The smaller nand had raised the wire load's share at ss from 7.2 ps to 10.2 ps. Every device of the lag stage was then made 1.5 times wider with Rdly scaled to match, so the lag node carries less of its capacitance in wire, and Rdly was raised by 5% to center the range.
 
 bench_pump through scripts/measure.py (bench blocks, bench_pump only) gave these figures for the kept cell.
 
 | Corner | cwire (fF) | pfd_reset_ps | pfd_up_delay_ps | pfd_dn_delay_ps | pfd_charge_gain | pfd_charge_offset_ps |
 |---|---|---|---|---|---|---|
-| tt | 0.15 | 44.8 | 35.1 | 34.3 | 1.051 | 2.01 |
-| ss | 0.15 | 49.2 | 47.6 | 46.0 | 1.084 | 1.69 |
-| ff | 0.15 | 44.0 | 27.1 | 26.7 | 1.036 | 1.41 |
-| ss | 0.30 | 59.4 | 57.3 | 55.8 | 1.081 | 2.13 |
-| ff | 0.30 | 51.1 | 31.7 | 31.3 | 1.032 | 2.09 |
+| tt | 0.15 | 44.3 | 35.1 | 34.3 | 1.047 | 2.03 |
+| ss | 0.15 | 48.0 | 47.6 | 45.9 | 1.083 | 1.75 |
+| ff | 0.15 | 44.9 | 27.1 | 26.7 | 1.032 | 1.37 |
+| ss | 0.30 | 56.8 | 57.3 | 55.7 | 1.088 | 2.25 |
+| ff | 0.30 | 51.2 | 31.7 | 31.3 | 1.030 | 2.09 |
 
-The first PFD gave a charge gain of 1.045 and an offset of 1.98 ps at tt in the same bench. pfd_dead_zone_ps stays below 0.6 ps at every corner. The overlap at ss with doubled wire loads is 0.6 ps inside the limit. The wire load adds 10.2 ps there, against 7.2 ps with the 6-fin nand.
+The first PFD gave a charge gain of 1.045 and an offset of 1.98 ps at tt, and 1.054 and 1.20 ps at ss, in the same bench. pfd_dead_zone_ps stays below 0.6 ps at every corner.
 
 ## Open
 
-At the other vertices of the ranges the overlap runs from 39.3 ps (ff, 0.665 V, 125 C) to 50.5 ps (ss, 0.735 V, -40 C). Hot fast silicon with fast passives falls just under 40 ps, at 39.3 ps with 0.665 V and 39.9 ps with 0.735 V, because the keeper is weakest there. The PFD has no mismatch loop, so the keeper's threshold offset against the resistor has not been run.
+At the other vertices of the ranges, each with the passives of its process corner, the same bench gave these overlaps.
+
+| Process | vdd (V) | Temperature (C) | pfd_reset_ps |
+|---|---|---|---|
+| ss | 0.665 | -40 | 49.5 |
+| ss | 0.735 | 125 | 47.9 |
+| ss | 0.735 | -40 | 50.5 |
+| ff | 0.735 | 125 | 39.1 |
+| ff | 0.665 | -40 | 42.6 |
+| ff | 0.665 | 125 | 38.5 |
+
+Fast silicon at 125 C falls just under 40 ps, because the keeper is weak when hot while Rdly is at its low end with fast passives. The plan's corners do not include this point, and it is left open.
+
+The PFD has no mismatch loop, so the keeper's threshold offset against the resistor has not been run.
