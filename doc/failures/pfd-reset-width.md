@@ -35,6 +35,14 @@ bench_pump through scripts/measure.py (bench blocks, bench_pump only) gave these
 
 The first PFD gave a charge gain of 1.045 and an offset of 1.98 ps at tt, and 1.054 and 1.20 ps at ss, in the same bench. pfd_dead_zone_ps stays below 0.6 ps at every corner.
 
+benches/pump_charge_tb.sp, with the PFD, the pump and the bias generator together, was run once at each corner with `build/venv/bin/python scripts/spicerun.py benches/pump_charge_tb.sp --corner X`. The charge was fitted as Q = Icp (g dt + q0) over the ten offsets of 5 to 100 ps each way, as in the note on the model's phase step, whose figures for the first PFD are given beside.
+
+| Corner | g | q0 (ps) | Largest residual (ps) | g, first PFD | q0, first PFD (ps) |
+|---|---|---|---|---|---|
+| tt | 1.019 | -1.60 | 0.62 | 1.019 | -1.48 |
+| ss | 1.023 | -1.13 | 0.79 | 1.015 | -0.53 |
+| ff | 1.021 | -2.60 | 0.74 | 1.020 | -2.88 |
+
 ## Open
 
 At the other vertices of the ranges, each with the passives of its process corner, the same bench gave these overlaps.
