@@ -351,3 +351,136 @@ bench of the PFD and pump's charge per picosecond of phase error.
        constant is 174 (design note on the model pump's reference).
      - Rows ``loop_bw_low``, ``loop_bw_high``, ``phase_margin`` and
        ``model_agreement`` at every corner; ``tests/test_model_params.py``.
+
+Review of the layout margins and the range box
+----------------------------------------------
+
+These cases came from the wire-load study, from runs of the landed benches at points of the
+specification's ranges with their own corner headers, and from the model comparison of the
+first full loop at every corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - With every wire load doubled at ss, band 0 topped out at 4.93 GHz, so no band held
+       5.0 GHz and channel 10 could not be calibrated after layout. At 0.15 fF 5.0 GHz
+       already sat in band 0 at ss, with no faster band beside it, while 2.5 GHz needed
+       band 29 at ff.
+     - high
+     - Fixed load cut from 3.5 to 1.12 fF and the bank refitted, so band 0 reaches
+       6.41 GHz at ss with doubled wire loads and 5.0 and 2.5 GHz sit in inner bands at
+       every corner and both loads (design note on the ring with doubled wire loads).
+     - Rows ``range_high_wire2`` (bench ``ring`` at ss, cwire 0.30 fF) and
+       ``end_channels_inner`` (bench ``ring`` at every corner, both loads).
+   * - M2
+     - The re-centred ring's band 0 reaches 16.8 GHz at ff, above the 10.3 GHz up to which
+       the buffer's duty cycle was measured and the 13.7 GHz at which the flow clocked
+       div_clk.
+     - medium
+     - The buffer bench takes the ring's top at its own corner from a ring probe and
+       measures duty cycle and its mismatch seeds there. The flow clocks div_clk at
+       560 ps.
+     - Rows ``buffer_duty_out``, ``buffer_duty_div``, ``divide_top_rate`` and
+       ``flow_setup``.
+   * - M3
+     - The PFD's reset pulse was 66 ps at ss and 36 ps at ff, and 87 ps at ss with
+       doubled wire loads, against 40 to 60 ps.
+     - medium
+     - The reset is timed by a resistor against a keeper, which runs slow where the gates
+       run fast. It measures 44.3 to 56.8 ps at tt, ss and ff with both loads (design
+       note on the reset width).
+     - Figure ``pfd_reset_ps`` of bench ``blocks``; wire-load table.
+   * - M4
+     - The model's ring curve, a cubic through 7 points, gave 5.51 GHz/V at the tt lock
+       point where the ring bench gives 4.99 GHz/V, so the model ran about 14% ahead of
+       the transistors and its crossover read high.
+     - high
+     - The model's grid steps by vdd/36 across the window with spline tangents, and bench
+       ``blocks`` checks the model's gain against the ring deck at every lock point.
+     - Figure ``ring_gain_error_pct`` of bench ``blocks`` (aim 3%, see
+       ``signoff/pending``); row ``model_agreement``.
+   * - M5
+     - At ss, 0.665 V and -40 °C the PFD bench found no operating point.
+     - medium
+     - The PFD deck goes straight to gmin stepping (design note on the PFD's cold
+       operating point).
+     - ``make crossings`` at every vertex of the range box.
+   * - M6
+     - At -40 °C the ring noise bench stopped on its PSD fit at three points inside the
+       ranges, so no jitter estimate existed there.
+     - medium
+     - The fit is held non-negative, the buffer input gets a nodeset, and every frozen
+       point's operating point is checked against the rails (design note on the cold
+       fit).
+     - ``tests/test_ring_noise.py``; ``make crossings``.
+   * - M7
+     - The two planted circuit faults reran every block bench, the noise benches and the
+       model at three corners, and CI took 70 minutes.
+     - medium
+     - The block measurement is split into benches ``blocks``, ``ring``, ``buffer``,
+       ``divider`` and ``pump`` of one script, so the buffer's fault reruns the buffer's
+       bench alone.
+     - CI time recorded in the datasheet.
+
+Droop tracking
+--------------
+
+These findings came from the review of the supply-droop tracking in the plan. Droop
+tracking is not built yet and stands in ``signoff/pending`` as ``droop-tracking``, so only
+D4, which belongs to the model comparison, is covered.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - With droop_en set, the detector fires during the pull-in after a channel change,
+       and Count never ends.
+     - high
+     - The detector is armed only while locked is set.
+     - Not built yet (``droop-tracking``).
+   * - D2
+     - A voltage-scaling ramp of 70 mV in 1 µs lags 125 ps at ff and freezes the loop.
+     - high
+     - The case is 70 mV in 4 µs, and t_late sits above the PFD delays, the static phase
+       error and the ramp's lag.
+     - Not built yet (``droop-tracking``).
+   * - D3
+     - A supply that settles 3% low never ends Count, and locked stays set.
+     - high
+     - Count ends after 1 µs as a loss of lock.
+     - Not built yet (``droop-tracking``).
+   * - D4
+     - At ss a 0.1 ps change near a flat overshoot moved the time to peak by a whole
+       reference cycle, and the settling time to a 10% band jumped by half the response,
+       so the agreement figure read 112%.
+     - high
+     - The timing term is the interpolated time at which each response first reaches its
+       final value, beside the peak and the largest cycle-by-cycle difference. Time to
+       peak and settling time are printed, not judged.
+     - Row ``model_agreement`` at every corner; ``tests/test_loop_figures.py`` moves one
+       sample near the peak by 0.1 ps.
+   * - D5
+     - A droop just after a reference edge is caught only on the third edge at ss.
+     - low
+     - The freeze budget is three reference cycles.
+     - Not built yet (``droop-tracking``).
+   * - D6
+     - The model's supply term would be fitted only from 0.599 to 0.698 V at ss, while
+       the voltage-scaling case reaches 0.735 V.
+     - low
+     - The ring is tabled from 0.9 vdd to the larger of 1.05 vdd and 0.735 V, and the
+       PFD and pump benches run again at the drooped supply.
+     - Not built yet (``droop-tracking``).
