@@ -85,11 +85,18 @@ Hw_n3 phase_rate w7 Vc_n3 {h_n3}
 .option sparse
 .option rshunt=1e9
 
+* BUFFER START
+* At -40 C and the ss process, Newton accepted some frozen points with buf_tail near 1e23 V,
+* since BSIM-CMG returns zero conductance out there and the relative tolerance is then met. The
+* nodeset starts the buffer input near its bias, and the script checks every node of the solution.
+.nodeset v(buf_bias)=0.4 v(buf_tail)=0.1 v(buf_dp)={vdd} v(buf_dn)={vdd}
+
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
 op
+wrdata op_nodes.dat all
 let supply_current = -i(vring)
 echo "supply_current = $&supply_current"
 

@@ -35,6 +35,10 @@ NOISE_START = 1e3
 NOISE_STOP = 10e9
 NOISE_PER_DECADE = 10
 SUM_NODE = "phase_rate"
+DERIVED = {f"i_{node}" for node in NODES} | {f"w{k}" for k in range(1, 8)} | {SUM_NODE}
+OP_FILE = "op_nodes.dat"
+RAIL_MARGIN = 0.1       # V beyond either rail that a node of the operating point may sit
+RESOLVED = 1e-3         # share of the PSD that each fitted part must reach somewhere in the band
 REPORT_OFFSET = 1e6
 
 
@@ -143,23 +147,47 @@ def read_spectrum(path):
     return frequency, density ** 2
 
 
-def read_parts(path):
-    """Flicker amplitude sqrt(F) of every device's 1/f generator, from a noise point that lists
-    each generator."""
+def read_row(path, what, first=None):
+    """Names and values of a table with one named row, as wrdata writes it for one point."""
     path = pathlib.Path(path)
     if not path.exists():
         raise NoiseError(f"{path}: missing")
     lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if len(lines) != 2 or len(lines[0]) != len(lines[1]) or lines[0][0] != "frequency":
-        raise NoiseError(f"{path}: not one named row of noise generators")
+    if len(lines) != 2 or len(lines[0]) != len(lines[1]) or (first and lines[0][0] != first):
+        raise NoiseError(f"{path}: not one named row of {what}")
     try:
         values = [float(value) for value in lines[1]]
     except ValueError as err:
         raise NoiseError(f"{path}: unparsed value ({err})") from None
-    if not all(np.isfinite(values)) or values[0] <= 0:
-        raise NoiseError(f"{path}: value not finite or no frequency")
+    if not all(np.isfinite(values)):
+        raise NoiseError(f"{path}: value not finite")
+    return lines[0], values
+
+
+def check_operating_point(path, vdd, margin=RAIL_MARGIN):
+    """Fails unless every node voltage of the deck's operating point lies between the rails.
+    Branch currents and the outputs that scale the clamp currents are left out."""
+    names, values = read_row(path, "node voltages")
+    checked = 0
+    for name, value in zip(names, values):
+        if name.endswith("#branch") or name in DERIVED:
+            continue
+        if not -margin <= value <= vdd + margin:
+            raise NoiseError(f"{path}: operating point puts {name} at {value:.3g} V, outside 0 to {vdd:g} V")
+        checked += 1
+    if "out_p" not in names or not checked:
+        raise NoiseError(f"{path}: operating point lists no stage output")
+    return checked
+
+
+def read_parts(path):
+    """Flicker amplitude sqrt(F) of every device's 1/f generator, from a noise point that lists
+    each generator."""
+    names, values = read_row(path, "noise generators", first="frequency")
+    if values[0] <= 0:
+        raise NoiseError(f"{path}: no frequency")
     parts = {}
-    for name, value in zip(lines[0], values):
+    for name, value in zip(names, values):
         if name.startswith("onoise_") and name.endswith("_1overf"):
             device = name[len("onoise_"):-len("_1overf")]
             if device in parts or value < 0:
@@ -170,24 +198,50 @@ def read_parts(path):
     return parts
 
 
+def nonnegative_fit(matrix, target):
+    """Least squares of two columns with both coefficients held at zero or above."""
+    solution, *_ = np.linalg.lstsq(matrix, target, rcond=None)
+    if np.all(solution >= 0):
+        return solution
+    best = None
+    for k in range(2):
+        column = matrix[:, k]
+        trial = np.zeros(2)
+        trial[k] = max(float(column @ target) / float(column @ column), 0.0)
+        residual = float(np.sum((matrix @ trial - target) ** 2))
+        if best is None or residual < best[0]:
+            best = (residual, trial)
+    return best[1]
+
+
 def fit_psd(frequency, psd, top=None):
     """White and flicker parts W and F of a PSD fitted as W + F/f up to top, with relative
-    weights, and the largest relative misfit there."""
+    weights and both parts non-negative, and the largest relative misfit there."""
     frequency = np.asarray(frequency, dtype=float)
     psd = np.asarray(psd, dtype=float)
-    if frequency.shape != psd.shape or np.any(psd <= 0):
-        raise NoiseError("a PSD fit needs positive points with one frequency each")
+    if frequency.ndim != 1 or frequency.shape != psd.shape:
+        raise NoiseError("a PSD fit needs one frequency for each point")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(psd))) or np.any(psd <= 0):
+        raise NoiseError("a PSD fit needs finite, positive points")
+    if frequency.size and (frequency[0] <= 0 or np.any(np.diff(frequency) <= 0)):
+        raise NoiseError("a PSD fit needs frequencies that rise from above zero")
     inside = frequency <= (top or np.inf) * (1 + 1e-9)
     frequency, psd = frequency[inside], psd[inside]
     if frequency.size < 3:
         raise NoiseError("a PSD fit needs three points or more")
+
+    # A part below RESOLVED of the PSD at the end where it is largest is not in the data. Either
+    # the spectrum is not white plus 1/f, or its operating point or noise models are broken.
     matrix = np.column_stack([1 / psd, 1 / (frequency * psd)])
-    (white, flicker), *_ = np.linalg.lstsq(matrix, np.ones_like(psd), rcond=None)
-    if not white > 0 or not flicker / frequency[0] > 0.1 * white:
-        raise NoiseError(f"PSD fit gives W = {white:.3g}, F = {flicker:.3g}, no white part or no 1/f "
-                         f"part at {frequency[0]:.3g} Hz")
+    white, flicker = (float(x) for x in nonnegative_fit(matrix, np.ones_like(psd)))
+    resolved = white >= RESOLVED * flicker / frequency[-1] and flicker / frequency[0] >= RESOLVED * white
+    if not (white > 0 and flicker > 0 and resolved):
+        slope = math.log10(psd[-1] / psd[0]) / math.log10(frequency[-1] / frequency[0])
+        raise NoiseError(f"PSD fit gives W = {white:.3g}, F = {flicker:.3g} from {frequency[0]:.3g} to "
+                         f"{frequency[-1]:.3g} Hz, where the PSD has a mean log slope of {slope:.2f}, "
+                         "so no white part or no 1/f part")
     misfit = float(np.max(np.abs((white + flicker / frequency) / psd - 1)))
-    return float(white), float(flicker), misfit
+    return white, flicker, misfit
 
 
 def low_slope(frequency, psd):
@@ -339,6 +393,7 @@ def parked_capacitance(folder, header, netlist, band, vctrl):
     params.update({f"v_{node}": value for node, value in parked.items()})
     figures, _ = spicerun.run(NOISE_DECK, folder, params)
     check_figures(figures, ("node_cap_out_p",), NOISE_DECK)
+    check_operating_point(pathlib.Path(folder) / OP_FILE, vdd)
     if not figures["node_cap_out_p"] > 0:
         raise NoiseError(f"out_p shows a capacitance of {figures['node_cap_out_p']:.3g} F")
     return figures["node_cap_out_p"]
@@ -356,6 +411,7 @@ def noise_point(folder, header, netlist, band, vctrl, voltages, gains):
     if figures["noise_done"] != 1:
         raise NoiseError(f"{NOISE_DECK} ran no noise analysis")
     folder = pathlib.Path(folder)
+    check_operating_point(folder / OP_FILE, spicerun.supply_voltage(header))
     outputs = [f"i_{node}" for node in NODES] + [SUM_NODE]
     spectra = {name: read_spectrum(folder / f"noise_{name}.dat") for name in outputs}
     parts = {name: read_parts(folder / f"parts_{name}.dat") for name in outputs}

@@ -295,10 +295,79 @@ def test_spectrum_fit_up_to_the_carrier():
         math.log10((2e-23 + 2e-22) / (2e-23 + 2e-21)), rel=1e-6)
 
 
-def test_white_only_spectrum_fails():
-    frequency = 10 ** (3 + np.arange(71) / 10)
+SWEEP = 10 ** (3 + np.arange(71) / 10)
+CARRIER = 5e9
+
+
+@pytest.mark.parametrize("white, corner", [
+    (3e-23, 1.5e5),
+    (1e-23, 2e10),          # flicker corner above the fitted band
+    (2e-23, 20.0),          # flicker corner below the fitted band
+])
+def test_spectrum_fit_of_known_parts(white, corner):
+    flicker = white * corner
+    fitted_white, fitted_flicker, misfit = ring_noise.fit_psd(SWEEP, white + flicker / SWEEP, top=CARRIER)
+    assert fitted_white == pytest.approx(white, rel=1e-6)
+    assert fitted_flicker == pytest.approx(flicker, rel=1e-6)
+    assert misfit < 1e-9
+
+
+def test_spectrum_fit_states_its_misfit():
+    # 1/f^0.9 at the bottom leaves a misfit of several percent, and both parts stay positive
+    psd = 2e-23 + 2e-18 * 1e3 ** -0.1 / SWEEP ** 0.9
+    white, flicker, misfit = ring_noise.fit_psd(SWEEP, psd, top=CARRIER)
+    assert white > 0 and flicker > 0
+    assert 0.02 < misfit < 0.5
+    inside = SWEEP <= CARRIER * (1 + 1e-9)
+    assert misfit == pytest.approx(np.max(np.abs((white + flicker / SWEEP[inside]) / psd[inside] - 1)))
+
+
+def test_nonnegative_fit_holds_a_part_at_zero():
+    matrix = np.array([[1.0, 1.0], [1.0, 2.0], [1.0, 3.0]])
+    target = np.array([3.0, 2.0, 1.0])
+    free, *_ = np.linalg.lstsq(matrix, target, rcond=None)
+    assert free[1] < 0
+    held = ring_noise.nonnegative_fit(matrix, target)
+    assert held == pytest.approx([2.0, 0.0])
+
+
+@pytest.mark.parametrize("psd", [
+    np.full(71, 1e-23),                     # white alone
+    2e-13 / SWEEP ** 1.1,                   # steeper than 1/f, no white part
+    1e-18 / SWEEP ** 2,
+    1e-30 * SWEEP,                          # rising
+])
+def test_spectrum_that_is_not_white_plus_flicker_fails(psd):
+    with pytest.raises(NoiseError, match="no white part or no 1/f part"):
+        ring_noise.fit_psd(SWEEP, psd, top=CARRIER)
+
+
+@pytest.mark.parametrize("change", ["nan", "zero", "negative", "infinite frequency", "falling frequency",
+                                    "short", "shape"])
+def test_garbled_spectrum_fit_fails(change):
+    frequency, psd = SWEEP.copy(), 2e-23 + 2e-18 / SWEEP
+    if change == "nan":
+        psd[30] = np.nan
+    elif change == "zero":
+        psd[30] = 0.0
+    elif change == "negative":
+        psd[30] = -psd[30]
+    elif change == "infinite frequency":
+        frequency[-1] = np.inf
+    elif change == "falling frequency":
+        frequency[[10, 11]] = frequency[[11, 10]]
+    elif change == "short":
+        frequency, psd = frequency[:2], psd[:2]
+    else:
+        psd = psd[:-1]
     with pytest.raises(NoiseError):
-        ring_noise.fit_psd(frequency, np.full(71, 1e-23))
+        ring_noise.fit_psd(frequency, psd, top=CARRIER)
+
+
+def test_flat_spectrum_of_a_broken_operating_point_fails():
+    # the flat 4e-10 A^2/Hz that out_p showed at the ss process and -40 C before the buffer nodeset
+    with pytest.raises(NoiseError):
+        ring_noise.fit_psd(SWEEP, np.full(71, 4.056e-10) * (1 + 1e-12 / SWEEP), top=CARRIER)
 
 
 def test_flicker_parts_of_each_device():
@@ -353,6 +422,38 @@ def test_garbled_parts_fail(tmp_path, old, new):
     path = garble(tmp_path, "ring_noise_parts.dat", old, new)
     with pytest.raises(NoiseError):
         ring_noise.read_parts(path)
+
+
+# OPERATING POINT
+
+def test_operating_point_inside_the_rails():
+    # the table also holds branch currents and the scaled clamp outputs w1 and phase_rate
+    assert ring_noise.check_operating_point(CASES / "ring_noise_op.dat", 0.665) == 14
+
+
+@pytest.mark.parametrize("old, new", [
+    ("9.7991371408e-02", "4.6422760512e+23"),
+    ("5.4221477359e-01", "-3.8051255661e+19"),
+    ("6.6499932752e-01", "7.7000000000e-01"),
+    ("6.0171459900e-01", "nan"),
+    ("4.1089339793e-16", "4.10893q9793e-16"),
+    ("out_p ", "out_q "),
+])
+def test_operating_point_off_the_rails_fails(tmp_path, old, new):
+    path = garble(tmp_path, "ring_noise_op.dat", old, new)
+    with pytest.raises(NoiseError):
+        ring_noise.check_operating_point(path, 0.665)
+
+
+def test_scaled_output_under_another_name_fails(tmp_path):
+    path = garble(tmp_path, "ring_noise_op.dat", "phase_rate ", "xring.p9   ")
+    with pytest.raises(NoiseError, match="xring.p9"):
+        ring_noise.check_operating_point(path, 0.665)
+
+
+def test_missing_operating_point_fails(tmp_path):
+    with pytest.raises(NoiseError):
+        ring_noise.check_operating_point(tmp_path / ring_noise.OP_FILE, 0.665)
 
 
 def test_deck_without_its_figures_fails():
