@@ -86,9 +86,9 @@ Hw_n3 phase_rate w7 Vc_n3 {h_n3}
 .option rshunt=1e9
 
 * BUFFER START
-* At -40 C and the ss process, Newton accepted some frozen points with buf_tail near 1e23 V,
-* since BSIM-CMG returns zero conductance out there and the relative tolerance is then met. The
-* nodeset starts the buffer input near its bias, and the script checks every node of the solution.
+* The nodeset starts the buffer input near its bias. Without it Newton accepted some frozen
+* points at -40 C with buf_tail near 1e23 V, where BSIM-CMG gives zero conductance and the
+* relative tolerance is met, so the script also checks every node against the rails.
 .nodeset v(buf_bias)=0.4 v(buf_tail)=0.1 v(buf_dp)={vdd} v(buf_dn)={vdd}
 
 .control
