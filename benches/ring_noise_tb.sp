@@ -85,11 +85,18 @@ Hw_n3 phase_rate w7 Vc_n3 {h_n3}
 .option sparse
 .option rshunt=1e9
 
+* BUFFER START
+* The nodeset starts the buffer input near its bias. Without it Newton accepted some frozen
+* points at -40 C with buf_tail near 1e23 V, where BSIM-CMG gives zero conductance and the
+* relative tolerance is met, so the script also checks every node against the rails.
+.nodeset v(buf_bias)=0.4 v(buf_tail)=0.1 v(buf_dp)={vdd} v(buf_dn)={vdd}
+
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
 op
+wrdata op_nodes.dat all
 let supply_current = -i(vring)
 echo "supply_current = $&supply_current"
 
