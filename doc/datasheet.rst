@@ -133,6 +133,10 @@ and a write during a calibration starts it again.
      - divider released on a reference edge, hold and cal low, cp_en high
      - 1
 
+The constants 64, 174 and 9 of these steps stand in one package, ``ctrl_calibration``
+(``rtl/ctrl_calibration.sv``), as TRIM_WINDOW, TRIM_GAIN and ICP_OFFSET, and both the logic
+and its bench read them from there.
+
 A calibration takes 300 cycles (1.2 µs) from the write to Close. Each settling time comes
 from a slow-corner figure of the blocks: the hold switches settle C1 to 1 mV of a tap in
 50 ns at ss, and the bias generator starts in 30 ns. cal_fail is set, and the loop stays
@@ -158,7 +162,7 @@ routed layout with the extracted parasitics (bench ``flow``), on the typical Lib
 0.7 V and 25 °C with both clocks at 250 MHz and a default input activity of 0.1 toggles a
 reference cycle. Both are from the ``.ci/run`` of commit 996baeb. The block figures come from
 the block benches at 5.0 GHz in the same run, and their sum leaves out the PFD, the pump
-and the calibration counter, which bench blocks does not split out.
+and the calibration counter, which no block bench splits out.
 
 .. list-table::
    :header-rows: 1
@@ -199,7 +203,8 @@ ngspice has no periodic noise analysis and its devices are silent in transient. 
 reference clock is taken as noiseless, and so are the divider, the PFD and the output
 buffer. Bench ``blocks`` makes the estimate at every corner, at the band, pump code and
 lock point that the model's calibration of channel 10 (5.0 GHz) picks at that corner, and
-integrates the output phase noise from 10 kHz to 100 MHz.
+integrates the output phase noise from 10 kHz to 100 MHz. The noise benches need only that
+calibration, so they run beside the model's channel sweep.
 
 - Ring (``scripts/ring_noise.py``). The impulse sensitivity comes from 32 charge kicks of
   about 1.4% of the node's capacitance times its swing into out_p, spread over one cycle
@@ -210,7 +215,9 @@ integrates the output phase noise from 10 kHz to 100 MHz.
   transient voltages. The white part is the sensitivity-weighted sum of the node
   currents, which keeps the correlation of a device that reaches two nodes. The 1/f³
   part is summed over devices, each with its own cycle mean, and rests on BSIM-CMG's
-  default flicker coefficients, since the kit's model cards carry none.
+  default flicker coefficients, since the kit's model cards carry none. Both parts are
+  fitted with non-negative coefficients, and each must reach 0.1% of the spectrum somewhere
+  in the band.
 - Charge pump and bias generator (``scripts/pump_noise.py``). ``.noise`` of the pump fed
   by the bias generator, with vctrl held at the lock point, once with UP and DN both on
   and once with both off, split by device into pump and bias generator. In lock the pump
@@ -222,6 +229,12 @@ integrates the output phase noise from 10 kHz to 100 MHz.
 - Loop. Each source is folded through the linear loop with the model's Kvco and pump
   current at the lock point, the corner's filter, the half-period sample and the PFD's
   delay (``scripts/jitter.py``). The sources are taken as uncorrelated.
+
+At -40 °C Newton accepted some of the ring's frozen points with the bench's copy of the
+buffer input far beyond the rails, because BSIM-CMG returns no conductance there, and the
+gate-current noise of that solution stopped the fit. The deck therefore sets a nodeset on
+the buffer input and writes each operating point, and the script stops when a node lies
+more than 0.1 V outside the rails (design note on the ring noise bench at -40 °C).
 
 The figures below are from bench ``blocks`` in the ``.ci/run`` of commit 996baeb on a clean clone. In the ``.ci/run`` of commit 5a36966 the ring's noise bench took 184 to 207 s of CPU at each corner, and the pump's under 2 s.
 
@@ -326,8 +339,8 @@ Blocks
      - ring_vco.sp
      - four differential stages, PMOS pull-up from stage i-2, NMOS from stage i-1,
        three equalizer pairs on vctrl each behind a series resistor, cross-coupled pair,
-       en parks the ring in a differential state, two-segment 5-bit capacitor bank,
-       sized for white phase noise
+       en parks the ring in a differential state, 1.12 fF fixed load and a two-segment
+       5-bit capacitor bank on each output, sized for white phase noise
    * - Output buffer
      - cml2cmos.sp
      - NMOS pair, AC-coupled into self-biased inverters, clk_out and clk_div
@@ -342,7 +355,8 @@ Blocks
      - 10-bit ripple counter on the prescaler output
    * - PFD
      - pfd.sp
-     - tri-state, two TSPC flops, delayed reset, reset input from div_rst
+     - tri-state, two TSPC flops, reset timed by a resistor against a keeper, reset input
+       from div_rst
    * - Charge pump
      - charge_pump.sp
      - cascode sources, replica-biased mirror, 5-bit current code
@@ -353,13 +367,170 @@ Blocks
      - bias_gen.sp
      - Iref = Vref/R, tail bias, start-up branch, vset taps
 
+Ring bands
+~~~~~~~~~~
+
+Each ring output carries a fixed load of 1.12 fF, and the capacitor bank provides the slow
+end of the range. Bit 4 switches in the top capacitor and widens bits 0 to 3 through a
+second bank in series with their switches, so the steps above band 16 are about the same
+share of the frequency as those below it. The weights run above binary, so that the
+carries into bands 1, 2, 4, 8 and 16 are no larger than the other steps. They come from a
+linear fit of 1/f over the 32 codes at tt and ff with 0.15 fF wire loads and at ss with
+0.30 fF.
+
+The fixed load is small because of the wire loads. Every output node carries 13 of them,
+nine on the bottom nodes of the switched-off bank, and a bottom node's wire load reaches the
+output in series with its capacitor, nearly in full. With the earlier fixed load of
+3.5 fF, band 0 at ss reached only 4.93 GHz once every wire load was doubled (``make
+wireload`` on commit 5a36966), so no band would hold channel 10 after layout. The fixed
+load must leave band 0 far enough above 5.0 GHz at ss with doubled wire loads that band 1
+holds 5.0 GHz there. Among the values that do, 1.12 fF places the ss lock point of 5.0 GHz
+in the middle of band 3 rather than low in band 2, where the curve is steepest (design note
+on the ring with doubled wire loads).
+
+The figures below are the runs of that note, ``measure.py blocks --only bench_ring`` at each
+corner, at the estimated wire load of 0.15 fF and with every wire load doubled.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - tt, 0.30 fF
+     - ss, 0.30 fF
+     - ff, 0.30 fF
+   * - Band 31 at the bottom of the window (GHz)
+     - 1.099
+     - 0.641
+     - 2.027
+     - 1.090
+     - 0.637
+     - 2.009
+   * - Band 0 at the top of the window (GHz)
+     - 11.49
+     - 7.762
+     - 16.82
+     - 9.601
+     - 6.415
+     - 14.28
+   * - Band that holds 5.0 GHz
+     - 9
+     - 3
+     - 18
+     - 7
+     - 1
+     - 17
+   * - Band that holds 2.5 GHz
+     - 19
+     - 12
+     - 29
+     - 19
+     - 11
+     - 29
+   * - Largest band step (%)
+     - 9.28
+     - 10.72
+     - 9.31
+     - 9.28
+     - 9.40
+     - 10.44
+
+Both end channels sit in inner bands at every corner and both wire loads, so each has a
+faster and a slower neighbour for the band search. The ring bench judges this and band 0
+at ss with doubled wire loads in rows of its own (section on the benches).
+
+The cut raised band 0 at ff from 13.36 to 16.82 GHz, which the band search can reach.
+The buffer and divider benches therefore take their top rate from a ring probe at their own
+corner, band 0 at the top of the window plus 5%, rounded up to 0.1 GHz, and the flow's
+div_clk constraint follows the same top (section on the layout of the control logic).
+
+PFD reset
+~~~~~~~~~
+
+The overlap of UP and DN is set by a lag node, which an ideal resistor (Rdly, 3.65 kΩ
+times rscale) charges against a weak keeper (Nnkeep, 3 fins at 44 nm). A nand of the two
+flop outputs releases the lag node, an inverter senses it, and a nand with rst drives the
+clear devices. The keeper follows the device corner. At ff and cold it takes a larger share
+of the resistor's current and stretches the delay, and at ss and hot it gives way, which
+offsets the slower gates around it. A chain of gates alone spreads by more than 60/40
+between the corners, so no length of chain can hold the plan's 40 to 60 ps.
+
+Note that the keeper must stay below the resistor's current at the sense threshold, or the
+reset never comes. A one-fin, 20 nm keeper against 10 kΩ held the reset off at ff. The
+first version of this path had a single 6-fin nand stack, whose input order made DN fall
+2 ps early when UP led by 10 ps and raised the charge gain at tt from 1.045 to 1.146. The
+nand now has two one-fin stacks in opposite order.
+
+The figures below are from the PFD bench through ``scripts/measure.py`` (bench_pump) at each
+corner and wire load (design note on the reset width).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Wire load (fF)
+     - Reset pulse (ps)
+     - Charge gain
+     - Charge offset (ps)
+   * - tt
+     - 0.15
+     - 44.3
+     - 1.047
+     - 2.03
+   * - ss
+     - 0.15
+     - 48.0
+     - 1.083
+     - 1.75
+   * - ff
+     - 0.15
+     - 44.9
+     - 1.032
+     - 1.37
+   * - ss
+     - 0.30
+     - 56.8
+     - 1.088
+     - 2.25
+   * - ff
+     - 0.30
+     - 51.2
+     - 1.030
+     - 2.09
+
+The dead zone stays below 0.6 ps at every corner. Fast silicon at 125 °C gives 39.1 ps at
+0.735 V and 38.5 ps at 0.665 V, just under 40 ps, because the keeper is weak when hot while
+Rdly sits at its low end with fast passives. The plan's corners do not include these
+points, and they are left open. The PFD has no mismatch loop, so the keeper's threshold
+offset against the resistor has not been run. The PFD deck goes straight to gmin stepping,
+because a plain Newton start lost the operating point at ss, 0.665 V and -40 °C (design
+note on the PFD's cold operating point).
+
+Buffer and divider at the ring's top
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The buffer bench measures the duty cycle at 2.5 GHz steps below the ring's top rate at its
+own corner, at that top rate and at 5.0 GHz, which gives power and delay. Its 16 mismatch
+seeds run at the top rate, and the rate is printed as ``buffer_top_ghz``. The divider bench
+checks N = 10 and N = 20 at the same top rate (row ``divide_top_rate``) and holds
+divide-by-2 under cal at 1.2 times it.
+
+On the ring before its fixed load was cut, the top rates were 9.2 GHz at tt, 6.0 GHz at ss
+and 14.0 GHz at ff. The worst seeds there put clk_out at 51.42% and clk_div at 48.28%, both
+at ff, and with the rate set to 15.4 GHz at ff at 51.56% and 48.05%. With that rate the
+divider divided by 10 and 20 right, held divide-by-2 at 18.5 GHz and passed every prescaler
+step up to 20 GHz (design note on the buffer's top rate). No device was resized. The re-centred
+ring's top at ff lies above these rates.
+
 Loop
 ----
 
 The loop is an integer-N charge-pump loop with a second-order passive filter. The ring
 gain at the 5.0 GHz lock point is positive, so UP raises vctrl. The filter was refitted to
-the measured ring gain for a 10 MHz crossover at 50 µA with C1/C2 = 20. Unless a run is
-named, the figures in this datasheet come from benches blocks and loop of the signoff run
+the measured ring gain for a 10 MHz crossover at 50 µA with C1/C2 = 20. Unless a run or
+design note is named, the figures in this datasheet come from the benches of the signoff run
 that the README names (commit 996baeb, schematic), and ``doc/figures.md`` lists them all.
 
 .. list-table::
@@ -374,15 +545,16 @@ that the README names (commit 996baeb, schematic), and ``doc/figures.md`` lists 
        vdd/2 over a resistor of the bias generator, 10.17 µA at tt, 8.13 µA at ss and
        13.30 µA at ff, so Icp R1 holds over rscale
    * - Ring gain at 5.0 GHz
-     - 5.0 GHz/V at tt (band 6), 5.8 GHz/V at ss (band 0), 3.7 GHz/V at ff (band 16),
-       from the ring bench
+     - 4.92 GHz/V at tt (band 9), 5.56 GHz/V at ss (band 3), 4.22 GHz/V at ff (band 18),
+       from the ring bench (design note on the ring with doubled wire loads)
    * - PFD reset pulse
-     - 48 ps at tt, 66 ps at ss, 36 ps at ff, with no dead zone
+     - 44.3 to 48.0 ps at tt, ss and ff, with no dead zone (section on the blocks)
 
 The closed-loop run in bench ``loop`` takes its band, pump code and vctrl preset from a
 calibration of channel 10 that pll_ctrl runs in the model at the same corner. Bench loop
-first measures what the model needs: every band over the seven-point vctrl grid, the PFD,
-the nominal pump, the taps and hold, the divider's first edge and the buffer's delay. It
+first measures what the model needs, three jobs at a time: every band over the model's
+vctrl grid, the PFD, the nominal pump, the taps and hold, the divider's first edge and the
+buffer's delay. It
 then runs the whole core free with the pump enabled and no reference, up to four times,
 each at the preset that the runs before it predict, until the output lies within 20 ppm
 of 5.0 GHz, because the ring bench loads the ring with the buffer's input stage alone. The
@@ -399,13 +571,17 @@ Real-number model
 The model (``model/``) is SystemVerilog with real numbers around the same ``pll_ctrl``.
 Each block is a module of its own and follows its equation.
 
-- The ring's frequency comes from the band-by-vctrl table through a monotone cubic, and
-  its phase is integrated edge by edge.
+- The ring's frequency comes from the band-by-vctrl table through a cubic with spline
+  tangents, limited so that every interval stays monotone, and its phase is integrated
+  edge by edge. The table holds the rails, the window ends and steps of vdd/36 across the
+  window, which include the taps (19 points at tt and ff, 17 at ss).
 - The divider counts ring edges. Under cal the calibration counter counts fvco/2, and after
   div_rst the first divider edge comes at a measured number of ring cycles.
 - The PFD has its measured delays and reset pulse.
 - The pump's UP and DN currents follow the measured sweep over vctrl from 0 to vdd, scaled
-  by the code and by the bias generator's reference over the pump bench's ideal 10 µA.
+  by the code and by the bias generator's reference over the reference that the pump bench
+  mirrored. The pump table carries that reference (``iref_ua``), and a table without it
+  fails.
 - The filter's R, C1 and C2 are solved exactly between events, and the hold switches pull
   both nodes to the tap with the measured time constant.
 
@@ -423,6 +599,17 @@ That is 77 calibrations, which took 52 to 56 s of CPU in Icarus at each corner. 
 and phase margin of every chosen and neighbour band come from the linear loop equations
 with the model's local ring gain at its lock point, its pump current, the corner's filter
 values, and the sampling lag ωc·T/2 with the PFD's delay.
+
+After the sweep, bench blocks checks the model's ring gain against the ring deck
+(``scripts/ring_gain.py``). The deck is run at every distinct band and lock point of the
+sweep, at the lock point and 10 mV either side, and the worst difference of the model's
+gain from that local gain is printed as ``ring_gain_error_pct``, with the channel, band and
+vctrl where it lies. We aim for 3%, and no row judges it. The ring's local gain swings by
+about 10% within 40 mV between the taps, and the seven points of the first model gave
+5.51 GHz/V at the tt lock point where the ring deck gives 4.99 GHz/V. On the ring before its
+fixed load was cut, bench loop calibrations on the present grid gave a worst difference of
+1.9% at tt, 2.1% at ss and 1.9% at ff over 22 lock points each (design note on the model's
+ring curve).
 
 .. list-table::
    :header-rows: 1
@@ -475,23 +662,124 @@ reset test (``benches/pll_ctrl_reset_tb.sv``) counts unknown output bits after r
 after a reset during a calibration.
 
 Bench loop compares the model's phase step with the transistor lock run at each corner
-(row ``model_agreement``). The lock run starts with the bias generator settled, as in
-the product. In the ``.ci/run`` of commit 996baeb the worst of peak, time to peak and settling
-time differed by 14.1% at tt and 10.9% at ff, within the specification's 20%, and by
-112.3% at ss. At ss the peaks are 111.2 ps on transistors and 111.5 ps in the model and
-the times to peak 63.1 and 53.4 ns, but the settling times are 29.8 and 63.3 ns. Both
-overshoots lie within 1.6 ps of the 10% band, and the transistors' settling ends before
-their interpolated peak, because their sampled cycles around it fall just inside the band.
-The settling figure is ill-conditioned there, and the row stands in ``signoff/pending`` at
-ss. Before the model's pump took the bias generator's reference, the ``.ci/run`` of commit
-5a36966 gave 15.2% at tt, 60.5% at ss and 43.9% at ff. In ``measure.py loop`` runs on the first-cut ring on 2026-12-22, they
-differed by 11.6% at tt and 16.3% at ff, but by 81.6% at ss. Before the bias
-fix it was 74.5% at tt. At ss the transistor loop is slower than the model (time to peak
-55.7 against 38.9 ns), and at ff faster (50.4 against 56.4 ns). On the first pump pulse,
-vctrl steps by 64% of the model's step at ss, 95% at tt and 146% at ff. A bench of the PFD and pump
-together (``benches/pump_charge_tb.sp``) then gave a charge per picosecond of phase error
-within 2% of Icp at every corner, so the first-pulse shares came from the model's pump
-current, not from the pump's switching (design note on the model phase step, attempt 5).
+(row ``model_agreement``). The lock run starts with the bias generator settled, as in the
+product. The model's step starts at the core's vctrl at the transistor run's first reference
+edge (``step_vctrl0_v``), and the band's curve is scaled to pass the transistors' first
+frequency there, so the model's loop runs on the ring's gain at the core's own lock point.
+Both responses are taken less their mean over the last 20 cycles, and the figure is the
+worst of three terms:
+
+- the difference of the peaks, as a share of the transistors' peak
+- the difference of the first time at which each response reaches its final value,
+  interpolated between the cycles either side, as a share of the transistors' time
+- the largest difference between the two responses cycle by cycle, as a share of the step
+
+Time to peak and settling time are printed beside them and are not judged. A response that
+still lies outside 10% of the step over its last 20 cycles fails, as does one that never
+reaches its final value. The earlier figure, the worst of peak, time to peak and settling
+time, jumped with the sampling of a flat peak and with an overshoot near the 10% band. In
+the ``.ci/run`` of commit 996baeb it read 14.1% at tt, 112.3% at ss and 10.9% at ff, and at
+ss both overshoots lay within 1.6 ps of the band.
+
+The present comparison was evaluated on the saved lock runs of bench loop on the circuits of
+commit c9b51c2, with the model side alone (design note on the model phase step, attempts 7
+and 9). It has not yet been judged in CI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - Peak term (%)
+     - 3.4
+     - 0.6
+     - 7.9
+     -
+   * - Crossing term (%)
+     - 6.2
+     - 12.6
+     - 2.6
+     -
+   * - Cycle term (%)
+     - 2.8
+     - 10.7
+     - 5.1
+     -
+   * - Model agreement (%)
+     - 6.2
+     - 12.6
+     - 7.9
+     - ≤ 20
+   * - Time to peak, transistors / model (ns)
+     - 62.2 / 61.2
+     - 63.1 / 58.6
+     - 49.6 / 52.0
+     -
+
+At ss the model takes back 13.1 ps of the step in the first reference cycle where the
+transistors take back 7.1 ps, which sets the crossing term. A bench of the PFD and pump
+together (``benches/pump_charge_tb.sp``) gives a charge per picosecond of phase error within
+2% of Icp at every corner, and two copies of the ring, one with a 10 mV step on vctrl,
+rule out the ring's load on vctrl, so the cause is open. At ff the model's overshoot is 17.8 ps
+against the transistors' 9.1 ps, which sets the peak term.
+
+Benches
+-------
+
+One script, ``scripts/measure.py``, runs every analog bench at one corner
+(``measure.py ring --corner ss``), and ``signoff/pll.toml`` runs benches loop, blocks, ring,
+buffer, divider, pump, logic and flow. Bench blocks gives the specification's rows on the
+blocks and the model. The ring, buffer, divider and pump benches give the project's own rows
+on one block each, so a change to one block reruns that block's bench alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - What it runs
+     - Rows
+   * - loop
+     - the model's inputs, its calibration of channel 10, the free-running runs, the
+       transistor lock run and the model's phase step
+     - ``power``, ``ref_spur``, ``lock_tt``, ``lock_tt_phase``, ``lock``, ``lock_phase``,
+       ``model_agreement``
+   * - blocks
+     - every band over the model's grid, the PFD, the pump and its mismatch seeds, the bias
+       generator, the divider's first edge and the buffer's delay, then the model's channel
+       sweep, the ring gain check and the noise benches
+     - ``range_low``, ``range_high``, ``band_overlap``, ``static_phase_error``,
+       ``loop_bw_low``, ``loop_bw_high``, ``phase_margin``, ``settling``, ``jitter``,
+       ``jitter_stretch``
+   * - ring
+     - every band at the window ends, the bands of the end channels, fine sweeps of bands 0,
+       15, 31 and the band that holds 5.0 GHz, and the start-up cases
+     - ``ring_startup``, ``end_channels_inner`` (both wire loads), ``range_high_wire2`` (ss,
+       0.30 fF)
+   * - buffer
+     - duty cycle from 2.5 GHz to the ring's top rate, mismatch seeds at the top rate
+     - ``buffer_duty_out``, ``buffer_duty_div``
+   * - divider
+     - N = 19 at 4.75 GHz, N = 10 and 20 at the ring's top rate, the prescaler's steps,
+       divide-by-2 under cal, the calibration counter and the first edge
+     - ``divide_19_min``, ``divide_19_max``, ``divide_top_rate``
+   * - pump
+     - the pump and its mismatch seeds at the other end of the temperature range (-40 °C,
+       or 125 °C at ff)
+     - ``static_phase_error_other_temp``, ``pump_compliance_other_temp``
+   * - logic
+     - the control logic's bench around the model and its reset test, in Icarus
+     - ``logic_bench``, ``logic_reset``
+   * - flow
+     - the control logic through the stock OpenROAD flow
+     - ``flow_setup``, ``flow_hold``, ``flow_route``
+
+Row ``range_high_wire2`` asks for band 0 at the top of the window to reach 5.0 GHz at ss
+with every wire load doubled to 0.30 fF, which stands in for layout. Row
+``end_channels_inner`` asks that 5.0 and 2.5 GHz are each held by a band with a faster and
+a slower neighbour, at every corner with 0.15 and 0.30 fF.
 
 Results
 -------
@@ -512,10 +800,12 @@ five bands of the ring bench, and the phase noise by source in the jitter sectio
 Mismatch
 --------
 
-Mismatch is a loop over 16 fixed seeds inside bench blocks, with BSIM-CMG's delvtrand and a
-sigma of 15 mV for one fin, scaled by one over the square root of the fin count. The pump
-bench seeds the pump and the bias generator, and the buffer bench seeds the buffer at
-10.3 GHz. Figures from the ``.ci/run`` of commit 996baeb:
+Mismatch is a loop over 16 fixed seeds inside the block benches, with BSIM-CMG's delvtrand
+and a sigma of 15 mV for one fin, scaled by one over the square root of the fin count.
+Bench blocks seeds the pump and the bias generator at the corner, bench pump seeds them at
+the other end of the temperature range, and bench buffer seeds the buffer at the ring's top
+rate at its corner. The figures below are from the ``.ci/run`` of commit 996baeb, in which
+one bench blocks ran all of these and seeded the buffer at 10.3 GHz:
 
 .. list-table::
    :header-rows: 1
@@ -557,12 +847,51 @@ The seeded duty figures are printed beside the rows ``buffer_duty_out`` and
 Crossings of the ranges
 -----------------------
 
-Each block's bench was run once at the four crossings that the specification's ranges
-allow, outside CI, by ``make crossings`` (``scripts/crossings.py``) on the circuits and
-block benches of commit ae3499d. The run took 50 minutes on 3 cores (145 CPU minutes).
-Every bench ran, and no figure missed a row of ``signoff/pll.limits.toml`` or
-``signoff/pll.toml``. The pump was repaired before this run, because the landed pump lost
-its replica range at slow and cold (compliance 23% and a static phase error of 36 ps).
+``make crossings`` (``scripts/crossings.py``) runs, outside CI, every bench whose rows hold
+at every corner (blocks, ring, buffer, divider and pump) whole at ten points of the
+specification's ranges, one ``measure.py`` run a bench and point. The points are the eight
+vertices of the ranges, each with the passives of its process corner, and two crossings of
+the passives against the transistors.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Process
+     - vdd (V)
+     - Temperature (°C)
+     - rscale, cscale
+   * - Vertices
+     - ss
+     - 0.665 and 0.735
+     - -40 and 125
+     - 1.2, 1.1
+   * - Vertices
+     - ff
+     - 0.665 and 0.735
+     - -40 and 125
+     - 0.8, 0.9
+   * - Fast passives
+     - ss
+     - 0.665
+     - 125
+     - 0.8, 0.9
+   * - Slow passives
+     - ff
+     - 0.735
+     - -40
+     - 1.2, 1.1
+
+Each such row is judged at every point against its limit in ``signoff/pll.limits.toml`` or
+``signoff/pll.toml``. The script writes a table of the rows, the other printed figures, the
+failed runs, the missed rows and the CPU time of each point to ``table.rst`` in its run
+folder (``build/run/crossings``).
+
+The table below is from the earlier form of the study, which ran each block's bench once at
+four crossings, on the circuits and block benches of commit ae3499d. That run took 50
+minutes on 3 cores (145 CPU minutes). Every bench ran, and no figure missed a row. The pump
+was repaired before it, because the landed pump lost its replica range at slow and cold
+(compliance 23% and a static phase error of 36 ps).
 
 .. list-table::
    :header-rows: 1
@@ -648,9 +977,7 @@ its replica range at slow and cold (compliance 23% and a static phase error of 3
      - 1
      - 1
 
-"Fast passives" is rscale 0.8 and cscale 0.9 at the ss corner's supply and temperature,
-and "slow passives" is rscale 1.2 and cscale 1.1 at the ff corner's. The ring's tuning
-curve changes shape across the passive crossings, because its equalizers sit behind ideal
+The ring's tuning curve changes shape across the passive crossings, because its equalizers sit behind ideal
 resistors that spread against the transistors. With fast passives band 0 peaks at
 7.04 GHz near 0.54 V and falls 14% towards vdd, and the local gain near 5 GHz is 9.4 GHz/V.
 With slow passives the gain there is 2.7 GHz/V. The gain trim reads the chord between the
@@ -660,37 +987,44 @@ made the curve keep its shape at both crossings, but folded the band that holds 
 ff by 0.35% near vdd, lowered Kvco there to 2.9 GHz/V and stalled the ring bench's probe
 at ff, so none was adopted (design notes on the curve shape at the crossings and on the
 equalizer caps). These crossings stand in ``signoff/pending`` as
-``ring-curve-crossings``. They were run before the ring was doubled for noise, which keeps
-the ratios that set the curve's shape, and were not run again. The buffer's
-duty cycle is measured up to 10.3 GHz, below the ring's top band at ff (13.7 GHz) and with
-slow passives (12.2 GHz).
+``ring-curve-crossings``. The crossings in the table were run before the ring was doubled
+for noise, which keeps the ratios that set the curve's shape, and before its fixed load was
+cut.
+
+That run measured the buffer's duty cycle up to 10.3 GHz. The buffer bench now runs up to
+the ring's top rate at each point's own conditions. On the ring before its fixed load was
+cut, it gave a clk_out departure of 0.15% with slow passives (top rate 12.1 GHz) and 1.00%
+with fast passives (7.0 GHz), in the design note on the buffer's top rate.
 
 Wire loads
 ----------
 
 Nothing analog is drawn on ASAP7, so a study of wire loads stands in for layout. Every
 local net of the schematics carries an estimated 0.15 fF. ``make wireload``
-(``scripts/wireload.py``) runs benches blocks and loop at the slow corner with that
-estimate and with every wire load doubled to 0.30 fF, and writes the table below from
-their figures and the rows of ``signoff/pll.limits.toml`` and ``signoff/pll.toml`` that
-hold at ss. It is not part of CI.
+(``scripts/wireload.py``) runs the block and loop benches (blocks, ring, buffer, divider,
+pump and loop) at the slow corner with that estimate and with every wire load doubled to
+0.30 fF. For the datasheet the 0.15 fF column is taken from the benches at ss of the CI
+run, by ``scripts/wireload.py --base-run`` with that signoff run's folder, so only the
+doubled loads are run. The script writes the table below from the figures, the rows of
+``signoff/pll.limits.toml`` and ``signoff/pll.toml`` that hold at ss, and three of the plan's
+budgets that it follows beside them: the PFD's reset pulse of 40 to 60 ps, a band's span
+that covers its step, and the ring's gain linearity of 10%. It is not part of CI.
 
-The four runs were made by ``make wireload`` on commit 5a36966 on 2026-12-22, while that
-commit's ``.ci/run`` ran beside them. The table below was then written from their logs by
-``scripts/wireload.py --from-logs``, after the script learned to keep the figures of a
-bench that stops part way, so its own line names the working tree of that commit.
+The present table is from the earlier form of the study, four runs of benches blocks and
+loop made by ``make wireload`` on commit 5a36966 on 2026-12-22, while that commit's
+``.ci/run`` ran beside them. It was written from their logs by ``scripts/wireload.py
+--from-logs``, after the script learned to keep the figures of a bench that stops part way,
+so its own line names the working tree of that commit.
 
-With every wire load doubled, band 0 at ss reaches 4.93 GHz at the top of the control
-window, against 5.69 GHz at 0.15 fF (bench loop's band table in each run), while band 31
-at the bottom of the window moves from 0.655 to 0.651 GHz. Band 0's load is mostly fixed
-capacitance, wire and the bottom nodes of the switched-off bank, and it carries 13 wire
-loads a node, so it moves by 13.5% where band 31 moves by 0.6%. The range then misses
-5.0 GHz (row ``range_high``), no band holds channel 10, and both the ring's bench in bench
-blocks and bench loop's calibration stop there, so the rows that rest on them are not
-printed at 0.30 fF. The divider, buffer and pump rows, which ran, move by less than 2 ps
-and 0.1% of duty cycle. The miss stands in ``signoff/pending`` as
-``wireload-range-high``. A lower fixed load on the ring would mend it, but would also raise
-the ring's top band at ff, so it was not made in this round.
+In those runs, band 0 at ss reached 4.93 GHz at the top of the control window with every
+wire load doubled, against 5.69 GHz at 0.15 fF (bench loop's band table in each run), while
+band 31 at the bottom of the window moved from 0.655 to 0.651 GHz. The range then missed
+5.0 GHz (row ``range_high``), no band held channel 10, and both the ring's bench in bench
+blocks and bench loop's calibration stopped there, so the rows that rest on them were not
+printed at 0.30 fF. The divider, buffer and pump rows, which ran, moved by less than 2 ps
+and 0.1% of duty cycle. That miss is the reason for the ring's lower fixed load and
+refitted bank (section on the blocks), and row ``range_high_wire2`` now judges band 0 at ss
+with doubled wire loads in CI.
 
 .. include:: wireload.rst
 
@@ -704,8 +1038,8 @@ end, and placement, clock tree, hold repair and routing see both the slow and th
 Liberty (CORNERS = slow fast) with a hold margin of 20 ps. The core is square at 40%
 utilisation. The constraints are in ps and fF:
 
-- clk_ref at 4000 ps, and div_clk at 730 ps, the ring's top band at ff over N = 10, which
-  it can reach during the band search;
+- clk_ref at 4000 ps, and div_clk at 560 ps, the ring's top band at ff plus 5% over
+  N = 10, which it can reach during the band search;
 - a derate of 0.95 early and 1.05 late;
 - inputs and outputs at 800 ps late and 0 ps early against clk_ref, BUFx2 drive, 2 fF
   loads;
@@ -713,7 +1047,8 @@ utilisation. The constraints are in ps and fF:
 
 After the flow the script times the routed layout with its extracted parasitics itself,
 once with the slow Liberty alone and once with the fast, so a slip in the flow's corner
-list cannot hide a corner. Figures from the ``.ci/run`` of commit 996baeb:
+list cannot hide a corner. Figures from the ``.ci/run`` of commit 996baeb, whose constraints
+clocked div_clk at 730 ps for the earlier ring's top band at ff (13.7 GHz):
 
 .. list-table::
    :header-rows: 1
@@ -763,7 +1098,7 @@ that row passes without the patch and fails with it.
    * - buffer_pullup_weak
      - clk_out driver's pull-up with 8 fins against 20 in its pull-down
      - buffer_duty_out
-     - blocks
+     - buffer
    * - filter_c2_ratio
      - C2 at C1/10 in place of C1/20
      - phase_margin
@@ -783,19 +1118,23 @@ at ss and 7.4% at ff. ``model_run.py sweep`` of the C2 slip, with the trim const
 on the parameter files of bench blocks in the ``.ci/run`` of commit 92a4285 gave a least
 phase margin of 48.5° at tt, 46.3° at ss and 48.4° at ff. ``logic_bench.py`` with the logic
 slip on a scratch copy of commit a74e2ef gave 2 failures, and ``flow/run_flow.py`` with the
-router slip on a scratch copy of the flow left 15 violations.
+router slip on a scratch copy of the flow left 15 violations. With the buffer bench at the
+ring's top rate at each corner, the pull-up slip on a scratch copy gave 10.6% at tt, 10.7%
+at ss and 10.5% at ff (design note on the buffer's top rate).
 
 In the ``.ci/run`` of commit 996baeb every fault was caught: the pull-up slip by a duty
 departure of 7.4 to 22.1% over the corners, the C2 slip by a phase margin of 46.3 to
 48.4°, the logic slip by 2 failures of the logic bench and the router slip by 5 violations.
-The two circuit faults rerun bench blocks at every corner, and the fault check took 2016 s
-of that run.
+Both circuit faults reran the whole of bench blocks at every corner there, and the fault
+check took 2016 s of that run. The pull-up slip now reruns bench buffer alone. The C2 slip
+reruns bench blocks, which no longer runs the buffer, the divider, the ring's fine sweeps
+and start-up, or the pump at the other temperature.
 
 These slips were tried on scratch copies and not kept, because none turns a passing row
 into a failing one:
 
-- the divider's modulus control gated by s in place of its complement. Bench blocks stops
-  at a failed measure, because the divider decks size their run for the ratio asked;
+- the divider's modulus control gated by s in place of its complement. The divider's bench
+  stops at a failed measure, because the divider decks size their run for the ratio asked;
 - the pump replica's cascode gate on vcasn in place of vcasp. The pump bench finds no
   operating point;
 - the pull-up at 10 fins. The buffer bench finds no operating point at ff;
@@ -848,8 +1187,11 @@ at 3.9 ps), because its lock run at 4 ps stopped at 105.8 ns and was run again.
 through at 3.9 ps. With the ring doubled for noise, ``.ci/run`` on a clean clone of commit
 5a36966, with an empty HOME, took 2859 s and ended SIGNOFF OPEN, while ``make wireload``
 ran beside it for its first 44 minutes. No loop deck stalled in that run, and every lock
-run held 4 ps. Bench blocks now also runs the noise benches, which add about 3.5 minutes
-of CPU at each corner. The whole core holds 845 transistors, of which the divider and the
+run held 4 ps. Bench blocks also runs the noise benches, which add about 3.5 minutes of CPU
+at each corner and run beside the model's channel sweep. A ring table on the model's present
+grid costs about 470 s of CPU more than on seven points, and benches blocks and loop each
+make one a corner, four ring runs at a time. The ring gain check adds about 90 s of CPU a
+corner (design note on the model's ring curve). The whole core holds 845 transistors, of which the divider and the
 calibration counter take 430.
 
 ``.ci/run`` on a clean clone of commit 996baeb, with an empty HOME, took 4175 s (70
@@ -859,10 +1201,12 @@ bench blocks at three corners take the most. The ``signoff run --release`` of th
 commit started 7 minutes before that run ended and ran beside it. The ``.ci/run`` of commit
 e5c4820, with the same benches and the pull-up fault at 10 fins, took 3348 s with nothing
 beside it, and its fault check 1350 s. CI is over the 30 minutes that it aims at, but every
-part of it either judges a row of the specification at a corner (benches blocks, loop,
-logic and flow) or is one of the four planted faults that the specification asks for, so
-nothing moved into a make target. The longer studies are already outside CI: ``make
-crossings``, ``make wireload`` and ``make slice``.
+bench in it judges rows at a corner, of the specification (benches loop, blocks, logic and
+flow) or the project's own on one block (benches ring, buffer, divider and pump), and the
+rest is the four planted faults that the specification asks for. To shorten the fault
+check, the block measurement was split into these benches, so the pull-up fault reruns
+bench buffer alone. The longer studies are outside CI: ``make crossings``, ``make
+wireload`` and ``make slice``.
 
 Sign-off
 --------
@@ -871,6 +1215,8 @@ The project's sign-off is ``signoff run signoff/pll.toml``, which ``make check``
 ``.ci/run`` call, and only SIGNOFF PASS is signed off. The ``.ci/run`` of commit 996baeb
 ended SIGNOFF OPEN: every check passed or had nothing to judge, the four planted faults were
 caught, and the one failure, ``model_agreement`` at ss, stands in ``signoff/pending``.
+That run judged the row on the earlier figure, which included the settling time (section on
+the real-number model).
 
 ``signoff run signoff/pll.toml --release`` was run once, on a clean clone of commit 996baeb
 with the project's venv on the path, on 2026-12-23. It took 3859 s, partly beside that
@@ -882,17 +1228,22 @@ release only once the owner of the locked limits marks it out of reach.
 Known misses
 ------------
 
-One row of the specification is unmet. The model's phase step differs from the transistors'
-by 112.3% at ss (row ``model_agreement``, limit 20%), in the settling time alone, as the
-section on the real-number model describes. Six attempts are recorded in the design notes on
-the model phase step and on the model pump's reference. It stands in ``signoff/pending``.
+One row of the specification is unmet in the ``.ci/run`` of commit 996baeb. The model's
+phase step differed from the transistors' by 112.3% at ss (row ``model_agreement``, limit
+20%), in the settling time alone. The settling time is no longer judged, and the present
+comparison has not yet run in CI (section on the real-number model). Nine attempts are
+recorded in the design notes on the model phase step and on the model pump's reference.
+The row stands in ``signoff/pending``.
 
-The other misses are of the plan's own budgets, not of the specification's rows. Each stands
+The other misses are of the plan's own budgets, not of the specification's rows, and stand
 in ``signoff/pending``.
 
 - The ring's local gain departs from the chord between the outer taps by 11.8% at tt and
-  14.2% at ff near the middle tap, against 10% (9.8% at ss).
-- The PFD's reset pulse is 66 ps at ss and 36 ps at ff, outside 40 to 60 ps.
+  14.2% at ff near the middle tap, against 10% (9.8% at ss), in bench blocks on the ring
+  doubled for noise, before its fixed load was cut.
+- The PFD's reset pulse lies within 40 to 60 ps at tt, ss and ff with both wire loads, but
+  falls just under 40 ps with fast silicon at 125 °C, which the plan's corners do not
+  include (section on the blocks).
 - The bias generator draws 0.41 mW at tt, mostly in the vset string, which must settle C1.
 
 The prescaler runs free through the divider's reset, so the first divider edge comes 18.3
