@@ -388,8 +388,8 @@ holds 5.0 GHz there. Among the values that do, 1.12 fF places the ss lock point 
 in the middle of band 3 rather than low in band 2, where the curve is steepest (design note
 on the ring with doubled wire loads).
 
-The figures below are the runs of that note, ``measure.py blocks --only bench_ring`` at each
-corner, at the estimated wire load of 0.15 fF and with every wire load doubled.
+The figures below come from the runs of that note, ``measure.py blocks --only bench_ring``
+at each corner, at the estimated wire load of 0.15 fF and with every wire load doubled.
 
 .. list-table::
    :header-rows: 1
@@ -438,8 +438,8 @@ corner, at the estimated wire load of 0.15 fF and with every wire load doubled.
      - 10.44
 
 Both end channels sit in inner bands at every corner and both wire loads, so each has a
-faster and a slower neighbour for the band search. The ring bench judges this and band 0
-at ss with doubled wire loads in rows of its own (section on the benches).
+faster and a slower neighbour for the band search. Bench ring judges the end channels, and
+band 0 at ss with doubled wire loads, in rows of its own (section on the benches).
 
 The cut raised band 0 at ff from 13.36 to 16.82 GHz, which the band search can reach.
 The buffer and divider benches therefore take their top rate from a ring probe at their own
@@ -511,18 +511,18 @@ note on the PFD's cold operating point).
 Buffer and divider at the ring's top
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The buffer bench measures the duty cycle at 2.5 GHz steps below the ring's top rate at its
-own corner, at that top rate and at 5.0 GHz, which gives power and delay. Its 16 mismatch
+The buffer bench measures the duty cycle at the 2.5 GHz grid points below the ring's top
+rate at its own corner, at that top rate and at 5.0 GHz, which gives power and delay. Its 16 mismatch
 seeds run at the top rate, and the rate is printed as ``buffer_top_ghz``. The divider bench
 checks N = 10 and N = 20 at the same top rate (row ``divide_top_rate``) and holds
 divide-by-2 under cal at 1.2 times it.
 
 On the ring before its fixed load was cut, the top rates were 9.2 GHz at tt, 6.0 GHz at ss
-and 14.0 GHz at ff. The worst seeds there put clk_out at 51.42% and clk_div at 48.28%, both
-at ff, and with the rate set to 15.4 GHz at ff at 51.56% and 48.05%. With that rate the
-divider divided by 10 and 20 right, held divide-by-2 at 18.5 GHz and passed every prescaler
-step up to 20 GHz (design note on the buffer's top rate). No device was resized. The re-centred
-ring's top at ff lies above these rates.
+and 14.0 GHz at ff. The worst seed put clk_out at 51.42% and clk_div at 48.28%, both at ff.
+With the rate set to 15.4 GHz at ff they were 51.56% and 48.05%, and the divider divided by
+10 and 20 right, held divide-by-2 at 18.5 GHz and passed every prescaler step up to 20 GHz
+(design note on the buffer's top rate). No device was resized. The re-centred ring's top at
+ff lies above these rates.
 
 Loop
 ----
@@ -554,8 +554,7 @@ The closed-loop run in bench ``loop`` takes its band, pump code and vctrl preset
 calibration of channel 10 that pll_ctrl runs in the model at the same corner. Bench loop
 first measures what the model needs, three jobs at a time: every band over the model's
 vctrl grid, the PFD, the nominal pump, the taps and hold, the divider's first edge and the
-buffer's delay. It
-then runs the whole core free with the pump enabled and no reference, up to four times,
+buffer's delay. It then runs the whole core free with the pump enabled and no reference, up to four times,
 each at the preset that the runs before it predict, until the output lies within 20 ppm
 of 5.0 GHz, because the ring bench loads the ring with the buffer's input stage alone. The
 last free run also gives the first divider edge after release. The lock run starts from a
@@ -600,17 +599,6 @@ and phase margin of every chosen and neighbour band come from the linear loop eq
 with the model's local ring gain at its lock point, its pump current, the corner's filter
 values, and the sampling lag ωc·T/2 with the PFD's delay.
 
-After the sweep, bench blocks checks the model's ring gain against the ring deck
-(``scripts/ring_gain.py``). The deck is run at every distinct band and lock point of the
-sweep, at the lock point and 10 mV either side, and the worst difference of the model's
-gain from that local gain is printed as ``ring_gain_error_pct``, with the channel, band and
-vctrl where it lies. We aim for 3%, and no row judges it. The ring's local gain swings by
-about 10% within 40 mV between the taps, and the seven points of the first model gave
-5.51 GHz/V at the tt lock point where the ring deck gives 4.99 GHz/V. On the ring before its
-fixed load was cut, bench loop calibrations on the present grid gave a worst difference of
-1.9% at tt, 2.1% at ss and 1.9% at ff over 22 lock points each (design note on the model's
-ring curve).
-
 .. list-table::
    :header-rows: 1
 
@@ -646,12 +634,23 @@ ring curve).
      -
 
 These figures are from bench ``blocks`` in the ``.ci/run`` of commit 996baeb on a clean
-clone. The trim constant 174 centres the corners' spread of crossover in the 7 to 14 MHz
+clone, with the model's earlier ring curve of seven points a band. The trim constant 174 centres the corners' spread of crossover in the 7 to 14 MHz
 window, with 20% to spare at the bottom and 16% at the top. Until the model's pump took
 the bias generator's reference, its crossover tilted high at ss and low at ff, and the
 constant of 196 left about 3% at each end (design notes on the least crossover at ff and
 on the model pump's reference). The locked flag follows settling by about 0.7 µs, because it needs
 8 clean windows.
+
+After the sweep, bench blocks checks the model's ring gain against the ring deck
+(``scripts/ring_gain.py``). The deck is run at every distinct band and lock point of the
+sweep, at the lock point and 10 mV either side, and the worst difference of the model's
+gain from that local gain is printed as ``ring_gain_error_pct``, with the channel, band and
+vctrl where it lies. We aim for 3%, and no row judges it. The ring's local gain swings by
+about 10% within 40 mV between the taps, and the seven points of the first model gave
+5.51 GHz/V at the tt lock point where the ring deck gives 4.99 GHz/V. On the ring before its
+fixed load was cut, bench loop calibrations on the present grid gave a worst difference of
+1.9% at tt, 2.1% at ss and 1.9% at ff over 22 lock points each (design note on the model's
+ring curve).
 
 The logic bench (``benches/pll_ctrl_tb.sv``) closes pll_ctrl's loops around the model at
 the typical corner's parameters, from ``tests/cases/model_tt.params``. That file was
@@ -1188,7 +1187,7 @@ through at 3.9 ps. With the ring doubled for noise, ``.ci/run`` on a clean clone
 5a36966, with an empty HOME, took 2859 s and ended SIGNOFF OPEN, while ``make wireload``
 ran beside it for its first 44 minutes. No loop deck stalled in that run, and every lock
 run held 4 ps. Bench blocks also runs the noise benches, which add about 3.5 minutes of CPU
-at each corner and run beside the model's channel sweep. A ring table on the model's present
+at each corner. A ring table on the model's present
 grid costs about 470 s of CPU more than on seven points, and benches blocks and loop each
 make one a corner, four ring runs at a time. The ring gain check adds about 90 s of CPU a
 corner (design note on the model's ring curve). The whole core holds 845 transistors, of which the divider and the
