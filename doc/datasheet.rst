@@ -1118,8 +1118,8 @@ on the parameter files of bench blocks in the ``.ci/run`` of commit 92a4285 gave
 phase margin of 48.5° at tt, 46.3° at ss and 48.4° at ff. ``logic_bench.py`` with the logic
 slip on a scratch copy of commit a74e2ef gave 2 failures, and ``flow/run_flow.py`` with the
 router slip on a scratch copy of the flow left 15 violations. With the buffer bench at the
-ring's top rate at each corner, the pull-up slip on a scratch copy gave 10.6% at tt, 10.7%
-at ss and 10.5% at ff (design note on the buffer's top rate).
+top rate of the ring before its fixed load was cut, the pull-up slip on a scratch copy gave
+10.6% at tt, 10.7% at ss and 10.5% at ff (design note on the buffer's top rate).
 
 In the ``.ci/run`` of commit 996baeb every fault was caught: the pull-up slip by a duty
 departure of 7.4 to 22.1% over the corners, the C2 slip by a phase margin of 46.3 to
