@@ -60,7 +60,7 @@ crossings: $(PYTHON)
 
 # WIRE LOADS DOUBLED AT THE SLOW CORNER, OUTSIDE CI
 wireload: $(PYTHON)
-	$(PYTHON) scripts/wireload.py
+	$(PYTHON) scripts/wireload.py $(WIRELOAD_ARGS)
 
 # PYTHON ENVIRONMENT
 $(PYTHON):
