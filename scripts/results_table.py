@@ -62,12 +62,18 @@ def results_markdown(run, config):
         source = about.split(":", 1)[0] if ":" in about else spec["figure"].split(".", 1)[0] + " bench"
         cells = []
         for corner in CORNERS:
-            if (spec["name"], corner) not in found:
+            # A row with an at key is judged at its own settings, written after the corner.
+            entries = sorted((where, value) for (name, where), (value, _) in found.items()
+                             if name == spec["name"] and where.split()[0] == corner)
+            if not entries:
                 cells.append("not measured" if corner in spec.get("corners", CORNERS) else "")
                 continue
-            value, _ = found[(spec["name"], corner)]
-            verdict = "" if holds(spec, value) else " (unmet)"
-            cells.append(f"{value:.4g}{verdict}")
+            texts = []
+            for where, value in entries:
+                setting = where.split(maxsplit=1)[1] if " " in where else ""
+                verdict = "" if holds(spec, value) else " (unmet)"
+                texts.append(f"{value:.4g}{verdict}" + (f" at {setting}" if setting else ""))
+            cells.append(", ".join(texts))
         stretch = " (stretch)" if spec.get("stretch") else ""
         lines.append(f"| {spec['name']}{stretch} | {source} | {limit_text(spec)} | "
                      + " | ".join(cells) + f" | {spec.get('unit', '')} |")
