@@ -31,6 +31,7 @@ DIVIDE = 20
 CHANNEL = DIVIDE - 10
 PRESET_LEAD = 100e-12
 LAST_CYCLES = 20
+BLOCK_NICENESS = 10
 
 
 def base_folder(mode, corner, folder=None):
@@ -390,6 +391,10 @@ def main(argv):
         if not sign or not name:
             parser.error(f"--at takes NAME=VALUE, got {item!r}")
         overrides[name] = value
+    # The lock runs of bench loop are the longest chain of a sign-off run, so every other bench
+    # yields the processor to them and fills the cores that they leave free.
+    if args.mode != "loop":
+        os.nice(BLOCK_NICENESS)
     failures = []
     if args.mode == "blocks":
         figures, failures = blocks(args.corner, args.workers, overrides, args.folder)
