@@ -44,6 +44,12 @@ Rsel0 sel0_src sel0 1k
 Xbias vddbias 0 bias_en iref ibias vset sel1 sel0 bias_gen
 Viref iref pumpref 0
 
+* With the mid tap selected, xbias.hstack lies between two pmos devices that are both off. At
+* -40 C their leakage leaves it without a DC path, and gmin and source stepping then fail, so a
+* silent 1 GOhm resistor gives it one. A shunt on every node (rshunt) also converged but moved
+* the pump noise at ff, 0.665 V and -40 C by 7%.
+Rhstack xbias.hstack 0 1g noisy=0
+
 * BUFFER TAIL AS THE IBIAS LOAD
 Nbufdiode ibias ibias 0 0 nmos_slvt l=20n nfin=8
 Nbuftail 0 ibias 0 0 nmos_slvt l=20n nfin=8
@@ -62,6 +68,7 @@ option numdgt=7
 * The trailing 1 asks for a summary at every point, which is what makes ngspice keep each
 * device's contribution as a vector of its own.
 op
+wrdata op_on.dat all
 let iref_ua = i(viref)*1e6
 echo "iref_ua = $&iref_ua"
 noise v(sense) vhold dec 10 1k 1g 1
@@ -75,6 +82,8 @@ alter vup dc = 0
 alter vupb dc = $&supply
 alter vdn dc = 0
 alter vdnb dc = $&supply
+op
+wrdata op_off.dat all
 noise v(sense) vhold dec 10 1k 1g 1
 setplot noise1
 wrdata noise_off.dat all

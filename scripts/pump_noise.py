@@ -22,15 +22,46 @@ HIGHEST_HZ = 1e9
 PER_DECADE = 5
 SPOT_HZ = 1e6
 
+OP_FILES = {state: f"op_{state}.dat" for state in STATES}
+RAIL_MARGIN = 0.1  # V beyond either rail that a node of the operating point may sit
+DERIVED = {"sense"}  # Hsense output, a current in volts
+
 SUM_TOLERANCE = 1e-4  # on the PSD, far above the 8 digits that wrdata keeps
 IREF_RANGE = (5e-6, 20e-6)  # 10 uA nominal
 FLICKER_SLOPE = (-1.3, -0.7)  # log-log slope of the PSD above its floor over the lowest decade
+FLOOR_TOP_HZ = 10e6  # highest frequency at which the white floor is read
 
 SUBCIRCUIT_DEVICE = re.compile(r"^[a-z]\.(x[^.]+)\.")
 
 
 class NoiseError(ValueError):
     pass
+
+
+# OPERATING POINT
+def check_operating_point(path, vdd, margin=RAIL_MARGIN):
+    """Number of node voltages checked. Fails unless every node of the deck's operating point,
+    device nodes included, lies between the rails. Branch currents are left out."""
+    path = pathlib.Path(path)
+    if not path.exists():
+        raise NoiseError(f"{path}: missing")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) != 2 or len(lines[0]) != len(lines[1]):
+        raise NoiseError(f"{path}: not one named row of node voltages")
+    checked = 0
+    for name, word in zip(*lines):
+        if name.endswith("#branch") or name in DERIVED:
+            continue
+        try:
+            value = float(word)
+        except ValueError:
+            raise NoiseError(f"{path}: unparsed value {word!r} for {name}") from None
+        if not -margin <= value <= vdd + margin:
+            raise NoiseError(f"{path}: operating point puts {name} at {value:.3g} V, outside 0 to {vdd:g} V")
+        checked += 1
+    if "vctrl" not in lines[0]:
+        raise NoiseError(f"{path}: operating point lists no vctrl")
+    return checked
 
 
 # NOISE OUTPUT
@@ -149,15 +180,22 @@ def spot(frequency, psd, at=SPOT_HZ):
 def flicker_corner(frequency, psd):
     """Frequency at which the PSD is twice its floor, below the floor.
 
-    The floor is the least PSD on the grid. A PSD of A/f + B gives A/B. The excess over the
-    floor must fall close to 1/f over the lowest decade, so a missing or mis-shaped flicker
+    The floor is the least PSD up to FLOOR_TOP_HZ. A PSD of A/f + B gives A/B. The excess over
+    the floor must fall close to 1/f over the lowest decade, so a missing or mis-shaped flicker
     part fails.
     """
     frequency = np.asarray(frequency, dtype=float)
     psd = np.asarray(psd, dtype=float)
     if frequency.shape != psd.shape or frequency.size < 3 or np.any(psd <= 0):
         raise NoiseError("flicker corner needs matching positive columns")
-    lowest = int(np.argmin(psd))
+
+    # The white part can roll off above 10 MHz, so the floor is not looked for there. At ff,
+    # 0.665 V and -40 C the cascode gate switches add white noise that falls away from 30 MHz on,
+    # and a floor at 100 MHz counted their plateau as flicker.
+    band = int(np.searchsorted(frequency, FLOOR_TOP_HZ * (1 + 1e-9)))
+    if band < 3:
+        raise NoiseError(f"flicker corner needs three points up to {FLOOR_TOP_HZ:g} Hz")
+    lowest = int(np.argmin(psd[:band]))
     floor = psd[lowest]
     above = np.nonzero(psd[:lowest] >= 2 * floor)[0]
     if above.size == 0 or above[0] != 0:
@@ -201,10 +239,15 @@ def measure(folder, header, netlist, code, vctrl):
     folder = pathlib.Path(folder)
     for state in STATES:
         (folder / f"noise_{state}.dat").unlink(missing_ok=True)
+        (folder / OP_FILES[state]).unlink(missing_ok=True)
     spicerun.prepare(folder, header, netlist)
     before = cpu_seconds()
     printed, _ = spicerun.run(DECK, folder, {"code": int(code), "vhold": f"{vctrl:.6g}"})
     cpu = cpu_seconds() - before
+
+    # Newton can accept a node far outside the rails with no error line, so every node is read.
+    for state in STATES:
+        check_operating_point(folder / OP_FILES[state], vdd)
     if "iref_ua" not in printed:
         raise NoiseError("noise bench printed no iref_ua")
     iref = printed["iref_ua"] * 1e-6

@@ -5,7 +5,8 @@ import pytest
 
 import pump_noise
 
-CASE = pathlib.Path(__file__).parent / "cases/pump_noise_groups.dat"
+CASES = pathlib.Path(__file__).parent / "cases"
+CASE = CASES / "pump_noise_groups.dat"
 PA2 = 1e24  # A^2/Hz to pA^2/Hz, so that approx compares far above its absolute floor of 1e-12
 
 
@@ -166,15 +167,43 @@ def test_corner_ignores_rise_at_the_top(rise):
     assert pump_noise.flicker_corner(FREQUENCY, psd) == pytest.approx(20e3, rel=0.02)
 
 
+def notch(depth):
+    """White level scaled down around 100 MHz, as the roll-off of a white part above the band."""
+    return 1 - depth * np.exp(-np.log10(FREQUENCY / 1e8) ** 2 / (2 * 0.3 ** 2))
+
+
+@pytest.mark.parametrize("depth", [0.6, 0.95])
+def test_corner_ignores_a_notch_above_the_band(depth):
+    psd = 8e5 / FREQUENCY + 40.0 * notch(depth)
+    assert pump_noise.flicker_corner(FREQUENCY, psd) == pytest.approx(20e3, rel=0.02)
+
+
+def test_corner_of_switch_noise_rolling_off():
+    # pump on at ff, 0.665 V and -40 C: 1/f with a 2.4 kHz corner on a plateau of 3.9e-22 A^2/Hz,
+    # which falls to 1.7e-22 A^2/Hz at 100 MHz
+    frequency, psd = np.loadtxt(CASES / "pump_noise_switch_rolloff.dat", skiprows=1, unpack=True)
+    assert pump_noise.flicker_corner(frequency, psd) == pytest.approx(2.7e3, rel=0.05)
+
+
 @pytest.mark.parametrize("psd", [
     np.full(61, 40.0),
     1e2 / FREQUENCY + 40.0,
     8e8 / FREQUENCY ** 2 + 40.0,
     40.0 + FREQUENCY / 1e6,
+    2.5e3 / np.sqrt(FREQUENCY) + 40.0,
+    8e8 / FREQUENCY ** 2 + 40.0 * notch(0.6),
+    2.5e3 / np.sqrt(FREQUENCY) + 40.0 * notch(0.6),
+    np.full(61, 40.0) * notch(0.6),
 ])
 def test_missing_or_wrong_flicker_fails(psd):
     with pytest.raises(pump_noise.NoiseError):
         pump_noise.flicker_corner(FREQUENCY, psd)
+
+
+def test_floor_needs_points_below_its_top():
+    frequency = np.logspace(7.5, 9, 16)
+    with pytest.raises(pump_noise.NoiseError, match="three points"):
+        pump_noise.flicker_corner(frequency, 8e5 / frequency + 40.0)
 
 
 def test_spot_inside_grid_only():
@@ -197,6 +226,71 @@ def test_figures_name_their_state_and_group():
     assert figures["other_noise_on_1mhz_pa_rthz"] == pytest.approx(1.0, rel=1e-6)
     assert figures["other_noise_off_1mhz_pa_rthz"] == pytest.approx(0.3, rel=1e-6)
     assert figures["pump_flicker_corner_on_mhz"] == pytest.approx(0.02, rel=0.02)
+
+
+# OPERATING POINT
+OP_CASE = CASES / "pump_noise_op.dat"
+
+
+def garble(tmp_path, *edits):
+    text = OP_CASE.read_text()
+    for old, new in zip(edits[::2], edits[1::2]):
+        assert text.count(old) == 1
+        text = text.replace(old, new)
+    path = tmp_path / "op_off.dat"
+    path.write_text(text)
+    return path
+
+
+def test_operating_point_inside_the_rails():
+    # branch currents and the sense output are left out, device nodes are not
+    assert pump_noise.check_operating_point(OP_CASE, 0.665) == 14
+
+
+@pytest.mark.parametrize("old, new, node", [
+    ("4.8461716e-01", "4.6422760e+23", "xcp.vbp"),
+    ("2.2973376e-04", "-3.8051256e+19", "xbias.hstack"),
+    ("5.5844309e-01", "7.7000000e-01", "n.xcp.nprs#t"),
+    ("3.0767076e-01", "nan", "xcp.dump"),
+])
+def test_operating_point_off_the_rails_names_the_node(tmp_path, old, new, node):
+    with pytest.raises(pump_noise.NoiseError, match=node.replace(".", r"\.")):
+        pump_noise.check_operating_point(garble(tmp_path, old, new), 0.665)
+
+
+def test_rail_margin_is_a_tenth_of_a_volt(tmp_path):
+    assert pump_noise.check_operating_point(garble(tmp_path, "4.8461716e-01", "7.5000000e-01"), 0.665) == 14
+    assert pump_noise.check_operating_point(garble(tmp_path, "4.8461716e-01", "-9.0000000e-02"), 0.665) == 14
+    with pytest.raises(pump_noise.NoiseError, match="xcp.vbp"):
+        pump_noise.check_operating_point(garble(tmp_path, "4.8461716e-01", "-1.1000000e-01"), 0.665)
+    with pytest.raises(pump_noise.NoiseError, match="xcp.vbp"):
+        pump_noise.check_operating_point(garble(tmp_path, "4.8461716e-01", "7.5000000e-01"), 0.635)
+
+
+def test_branch_currents_are_not_node_voltages(tmp_path):
+    assert pump_noise.check_operating_point(garble(tmp_path, "7.8782359e-06", "4.0000000e+01"), 0.665) == 14
+    with pytest.raises(pump_noise.NoiseError, match="xcp.x9"):
+        pump_noise.check_operating_point(
+            garble(tmp_path, "7.8782359e-06", "4.0000000e+01", "viref#branch", "xcp.x9      "), 0.665)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("3.0310628e-01", "3.03q0628e-01"),
+    ("vctrl ", "vctrm "),
+    ("xcp.vrep ", ""),
+])
+def test_garbled_operating_point_fails(tmp_path, old, new):
+    with pytest.raises(pump_noise.NoiseError):
+        pump_noise.check_operating_point(garble(tmp_path, old, new), 0.665)
+
+
+def test_missing_or_empty_operating_point_fails(tmp_path):
+    with pytest.raises(pump_noise.NoiseError, match="missing"):
+        pump_noise.check_operating_point(tmp_path / pump_noise.OP_FILES["on"], 0.665)
+    path = tmp_path / "op_on.dat"
+    path.write_text(OP_CASE.read_text().splitlines()[0] + "\n")
+    with pytest.raises(pump_noise.NoiseError):
+        pump_noise.check_operating_point(path, 0.665)
 
 
 # ARGUMENTS
