@@ -190,8 +190,8 @@ def flicker_corner(frequency, psd):
         raise NoiseError("flicker corner needs matching positive columns")
 
     # The white part can roll off above 10 MHz, so the floor is not looked for there. At ff,
-    # 0.665 V and -40 C the cascode gate switches add white noise that falls away from 30 MHz on,
-    # and a floor at 100 MHz counted their plateau as flicker.
+    # 0.665 V and -40 C the cascode gate switches add white noise that falls to a fifth by
+    # 100 MHz, and a floor taken there counted their plateau as flicker.
     band = int(np.searchsorted(frequency, FLOOR_TOP_HZ * (1 + 1e-9)))
     if band < 3:
         raise NoiseError(f"flicker corner needs three points up to {FLOOR_TOP_HZ:g} Hz")

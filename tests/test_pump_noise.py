@@ -293,6 +293,36 @@ def test_missing_or_empty_operating_point_fails(tmp_path):
         pump_noise.check_operating_point(path, 0.665)
 
 
+# RUN
+def fake_run(op_text):
+    """Deck stand-in that writes the case with a 20 kHz flicker corner in both states."""
+    names, data = pump_noise.read_noise(CASE)
+    data = data.copy()
+    data[:, 1:] *= np.sqrt(1 + 2e4 / data[:, :1])
+
+    def run(deck, folder, params=None, extra=(), name=None):
+        for state in pump_noise.STATES:
+            write(folder / f"noise_{state}.dat", names, data)
+            if op_text is not None:
+                (folder / pump_noise.OP_FILES[state]).write_text(op_text)
+        return {"iref_ua": 10.0}, ""
+    return run
+
+
+def test_measure_reads_both_operating_points(tmp_path, monkeypatch):
+    monkeypatch.setattr(pump_noise.spicerun, "run", fake_run(OP_CASE.read_text()))
+    figures, _ = pump_noise.measure(tmp_path, ".param vdd=0.665\n", "", 10, 0.3087)
+    assert figures["pump_noise_on_1mhz_pa_rthz"] == pytest.approx(6.0 * np.sqrt(1.02), rel=1e-5)
+    assert figures["pump_flicker_corner_on_mhz"] == pytest.approx(0.02, rel=0.02)
+
+
+@pytest.mark.parametrize("op_text", [None, OP_CASE.read_text().replace("4.8461716e-01", "4.6422760e+23")])
+def test_measure_without_a_sane_operating_point_fails(tmp_path, monkeypatch, op_text):
+    monkeypatch.setattr(pump_noise.spicerun, "run", fake_run(op_text))
+    with pytest.raises(pump_noise.NoiseError, match="missing" if op_text is None else "xcp.vbp"):
+        pump_noise.measure(tmp_path, ".param vdd=0.665\n", "", 10, 0.3087)
+
+
 # ARGUMENTS
 @pytest.mark.parametrize("code, vctrl", [(32, 0.37), (-1, 0.37), (15.5, 0.37), (15, 0.7), (15, float("nan"))])
 def test_bad_lock_point_fails(tmp_path, code, vctrl):
