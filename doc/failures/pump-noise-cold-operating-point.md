@@ -53,3 +53,5 @@ The floor is now the least PSD up to 10 MHz. At tt, ss and ff the least PSD lies
 The ss corner is the vertex at 0.665 V and 125 °C, and the ff corner the vertex at 0.735 V and -40 °C.
 
 At the two cold points with 0.665 V the pump noise with both switches on is about twice that of its corner. The cascode gate switches give 79% (ss) and 82% (ff) of the pump's PSD at 1 MHz there, against 8 to 28% at tt, ss and ff. These switches are minimum devices that only pass gate charge, and at low supply and -40 °C they have little gate drive. The pump itself is not changed here.
+
+`blocks` at ss, 0.665 V and -40 °C (ss passives, two workers) then ran through with no failure. Its calibration chose code 13 and vctrl 0.3702 V, and the pump noise bench gave 12.5 pA/√Hz with both switches on at 1 MHz, a flicker corner of 5.82 kHz and a total jitter of 2.12 ps, of which the pump took 0.52 ps. `blocks` was not run again at tt, -40 °C or at ff, 0.665 V and -40 °C.
