@@ -221,7 +221,7 @@ def write_params(base, header, netlist, figures, run):
 # can stop on a step whose device evaluation gives NaN, which no shorter step cures; a slightly
 # different limit changes the step sequence and runs through (see the design note on the loop
 # run stalled at ff during ring start).
-STEP_LIMITS = ("4e-12", "3.9e-12", "3.8e-12")
+STEP_LIMITS = ("4e-12", "3.7e-12", "3.9e-12", "3.8e-12")
 STALLS = []
 
 

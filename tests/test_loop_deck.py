@@ -28,8 +28,8 @@ def test_first_limit_that_runs_through(monkeypatch, tmp_path):
     limits = fake_runs(monkeypatch, tmp_path, ["stall", "ok"])
     params = {}
     assert measure.run_loop_deck(tmp_path, params) == {"points": 10.0}
-    assert limits == ["4e-12", "3.9e-12"]
-    assert params["t_max"] == "3.9e-12"
+    assert limits == ["4e-12", "3.7e-12"]
+    assert params["t_max"] == "3.7e-12"
     assert measure.STALLS == ["4e-12"]
     assert (tmp_path / "pll_loop_tb.stalled_4ps.log").exists()
 
@@ -49,7 +49,7 @@ def test_other_failure_is_not_repeated(monkeypatch, tmp_path):
 
 
 def test_stall_at_every_limit_fails(monkeypatch, tmp_path):
-    limits = fake_runs(monkeypatch, tmp_path, ["stall", "stall", "stall"])
+    limits = fake_runs(monkeypatch, tmp_path, ["stall", "stall", "stall", "stall"])
     with pytest.raises(spicerun.SpiceError):
         measure.run_loop_deck(tmp_path, {})
     assert limits == list(measure.STEP_LIMITS)
