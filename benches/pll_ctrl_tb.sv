@@ -308,13 +308,13 @@ module pll_ctrl_tb
 
   // BAND TABLE CHANGES
   // Scaling values and tangents together scales every ring curve exactly.
-  real saved_hz [0:BANDS-1][0:RING_POINTS-1];
-  real saved_tangent [0:BANDS-1][0:RING_POINTS-1];
+  real saved_hz [0:BANDS-1][0:RING_MAX-1];
+  real saved_tangent [0:BANDS-1][0:RING_MAX-1];
   real band0_middle;
 
   task automatic save_ring;
     for (int b = 0; b < BANDS; b++)
-      for (int k = 0; k < RING_POINTS; k++) begin
+      for (int k = 0; k < ring_points; k++) begin
         saved_hz[b][k]      = ring_hz[b][k];
         saved_tangent[b][k] = ring_tangent[b][k];
       end
@@ -322,7 +322,7 @@ module pll_ctrl_tb
 
   task automatic scale_ring(input real factor);
     for (int b = 0; b < BANDS; b++)
-      for (int k = 0; k < RING_POINTS; k++) begin
+      for (int k = 0; k < ring_points; k++) begin
         ring_hz[b][k]      = saved_hz[b][k] * factor;
         ring_tangent[b][k] = saved_tangent[b][k] * factor;
       end
@@ -334,7 +334,7 @@ module pll_ctrl_tb
     scale_ring(1.0);
     for (int b = 0; b < BANDS; b++) begin
       middle = ring_frequency(b, vset_v[1]);
-      for (int k = 0; k < RING_POINTS; k++) begin
+      for (int k = 0; k < ring_points; k++) begin
         ring_hz[b][k]      = middle * (1.0 + relative_gain * (ring_vctrl_v[k] - vset_v[1]));
         ring_tangent[b][k] = middle * relative_gain;
       end
