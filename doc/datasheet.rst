@@ -755,8 +755,8 @@ on one block each, so a change to one block reruns that block's bench alone.
    * - ring
      - every band at the window ends, the bands of the end channels, fine sweeps of bands 0,
        15, 31 and the band that holds 5.0 GHz, and the start-up cases
-     - ``ring_startup``, ``end_channels_inner`` (both wire loads), ``range_high_wire2`` (ss,
-       0.30 fF)
+     - ``ring_startup``, ``end_channels_inner``, ``end_channels_inner_wire2`` (0.30 fF),
+       ``range_high_wire2`` (ss, 0.30 fF)
    * - buffer
      - duty cycle from 2.5 GHz to the ring's top rate, mismatch seeds at the top rate
      - ``buffer_duty_out``, ``buffer_duty_div``
@@ -776,9 +776,9 @@ on one block each, so a change to one block reruns that block's bench alone.
      - ``flow_setup``, ``flow_hold``, ``flow_route``
 
 Row ``range_high_wire2`` asks for band 0 at the top of the window to reach 5.0 GHz at ss
-with every wire load doubled to 0.30 fF, which stands in for layout. Row
-``end_channels_inner`` asks that 5.0 and 2.5 GHz are each held by a band with a faster and
-a slower neighbour, at every corner with 0.15 and 0.30 fF.
+with every wire load doubled to 0.30 fF, which stands in for layout. Rows
+``end_channels_inner`` and ``end_channels_inner_wire2`` ask that 5.0 and 2.5 GHz are each
+held by a band with a faster and a slower neighbour, at every corner with 0.15 and 0.30 fF.
 
 Results
 -------

@@ -378,7 +378,8 @@ first full loop at every corner.
        6.41 GHz at ss with doubled wire loads and 5.0 and 2.5 GHz sit in inner bands at
        every corner and both loads (design note on the ring with doubled wire loads).
      - Rows ``range_high_wire2`` (bench ``ring`` at ss, cwire 0.30 fF) and
-       ``end_channels_inner`` (bench ``ring`` at every corner, both loads).
+       ``end_channels_inner`` and ``end_channels_inner_wire2`` (bench ``ring`` at every
+       corner, 0.15 and 0.30 fF).
    * - M2
      - The re-centred ring's band 0 reaches 16.8 GHz at ff, above the 10.3 GHz up to which
        the buffer's duty cycle was measured and the 13.7 GHz at which the flow clocked

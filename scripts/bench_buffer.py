@@ -1,3 +1,4 @@
+import concurrent.futures
 import math
 import pathlib
 import re
@@ -29,6 +30,10 @@ MISMATCH_SEEDS = range(16)
 SIGMA_ONE_FIN = 0.015
 MISMATCH_SETTLE_NS = 2.5  # balanced start, the coupling nodes begin settled
 MISMATCH_WINDOW = 8
+
+# The rates and the seeds are independent runs, and the buffer's planted fault reruns this bench
+# alone at every corner, so they share a few processes.
+PROCESSES = 4
 
 
 class MeasureError(RuntimeError):
@@ -177,14 +182,14 @@ def rates(top_ghz, grid=GRID_GHZ, power_ghz=POWER_GHZ):
     return sorted({ghz for ghz in grid if ghz < top_ghz} | {top_ghz, power_ghz})
 
 
-def run_mismatch(base, header, netlist, ghz):
-    results = []
+def run_mismatch(base, header, netlist, ghz, pool=None):
+    runs = []
     for seed in MISMATCH_SEEDS:
         folder = pathlib.Path(base) / f"seed{seed}"
-        results.append(run_frequency(folder, header, with_mismatch(netlist, seed), ghz,
-                                     balanced=True, settle_ns=MISMATCH_SETTLE_NS,
-                                     window=MISMATCH_WINDOW))
-    return results
+        args = (folder, header, with_mismatch(netlist, seed), ghz)
+        options = {"balanced": True, "settle_ns": MISMATCH_SETTLE_NS, "window": MISMATCH_WINDOW}
+        runs.append(pool.submit(run_frequency, *args, **options) if pool else run_frequency(*args, **options))
+    return [run.result() for run in runs] if pool else runs
 
 
 def summary(results, top_ghz, seeds):
@@ -224,6 +229,9 @@ def measure(base_folder, header, netlist, corner, top_ghz=None):
     base = pathlib.Path(base_folder)
     if top_ghz is None:
         top_ghz = bench_divider.top_rate(bench_divider.ring_top_ghz(base / "ring_top", header, netlist))
-    results = {ghz: run_frequency(base / f"f{ghz:g}ghz", header, netlist, ghz) for ghz in rates(top_ghz)}
-    seeds = run_mismatch(base / "mismatch", header, netlist, top_ghz)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=PROCESSES) as pool:
+        runs = {ghz: pool.submit(run_frequency, base / f"f{ghz:g}ghz", header, netlist, ghz)
+                for ghz in rates(top_ghz)}
+        seeds = run_mismatch(base / "mismatch", header, netlist, top_ghz, pool)
+        results = {ghz: run.result() for ghz, run in runs.items()}
     return summary(results, top_ghz, seeds)
