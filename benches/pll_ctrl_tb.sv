@@ -311,6 +311,8 @@ module pll_ctrl_tb
   real saved_hz [0:BANDS-1][0:RING_MAX-1];
   real saved_tangent [0:BANDS-1][0:RING_MAX-1];
   real band0_middle;
+  real band0_high;
+  real band31_low;
 
   task automatic save_ring;
     for (int b = 0; b < BANDS; b++)
@@ -506,6 +508,12 @@ module pll_ctrl_tb
     end_case(0);
   endtask
 
+  function automatic real jump_factor(input int b, input real target_hz);
+    real needed;
+    needed = 1.1 * target_hz / ring_frequency(b, 0.0);
+    return needed > 1.3 ? needed : 1.3;
+  endfunction
+
   task automatic frequency_jump(input bit relock);
     int count;
     int band_before;
@@ -518,7 +526,9 @@ module pll_ctrl_tb
     check(seen, "no lock before the jump");
     band_before = band;
     clear_counts();
-    scale_ring(1.3);
+    // The jump must put the target out of the locked band's reach even at vctrl = 0, and a
+    // wide band can take in 30% there.
+    scale_ring(jump_factor(band_before, (N_FIRST + 5) * ref_hz));
     count = 0;
     while (locked === 1'b1 && count < LOST_LIMIT) begin
       @(posedge ref_clk);
@@ -582,6 +592,8 @@ module pll_ctrl_tb
     wait (loaded);
     save_ring();
     band0_middle = ring_frequency(0, vset_v[1]);
+    band0_high   = ring_frequency(0, vset_v[2]);
+    band31_low   = ring_frequency(BANDS - 1, vset_v[0]);
     cycles(4);
 
     for (int channel = 0; channel < CHANNELS; channel++)
@@ -595,13 +607,14 @@ module pll_ctrl_tb
     channel_out_of_range(8'd11);
     channel_out_of_range(8'd15);
 
-    // Band 0 at half speed stays under 5.0 GHz at the high tap.
-    scale_ring(0.5);
+    // The table is scaled from its own ends, since a fixed factor that misses 5.0 GHz on one
+    // ring can still reach it on a wider one. Band 0 ends 10% under 5.0 GHz at the high tap.
+    scale_ring(0.9 * 5.0e9 / band0_high);
     calibration_fails("slow band table", 10, 0);
     scale_ring(1.0);
     recovery(10);
-    // Band 31 at 2.5 times speed stays over 2.5 GHz at the low tap.
-    scale_ring(2.5);
+    // Band 31 ends 10% over 2.5 GHz at the low tap.
+    scale_ring(1.1 * 2.5e9 / band31_low);
     calibration_fails("fast band table", 0, 31);
     // Band 0 just under the target at the middle tap still reaches it at the high tap.
     scale_ring(0.97 * 5.0e9 / band0_middle);
