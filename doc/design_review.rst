@@ -429,6 +429,15 @@ first full loop at every corner.
        ``divider`` and ``pump`` of one script, so the buffer's fault reruns the buffer's
        bench alone.
      - CI time recorded in the datasheet.
+   * - M8
+     - At ff, -40 C with slow passives the PFD held up and dn both high and never reset,
+       because the lag stage's keeper drew more than Rdly could give at the sense threshold.
+     - high
+     - The keeper sits behind Rkeep, which scales with Rdly, so its current stays a fixed
+       share of the resistor's and it can stretch the reset but never hold it (design note
+       on the PFD reset width).
+     - PFD bench at tt, ss and ff at 0.15 and 0.30 fF and at seven crossings, 44.9 to
+       57.5 ps; the crossings' blocks and pump benches at that point not rerun whole.
 
 Droop tracking
 --------------

@@ -65,3 +65,18 @@ With ngdebug, ngspice reports the solution as NaN at every step size down to 5e-
 A loop deck run that stops on a timestep abort is run again at 3.9 ps, and then at 3.8 ps. Any other failure, or an abort at all three limits, fails the bench. The log of each stalled run is kept beside the deck. Bench loop prints `deck_stalls`, the number of runs that were repeated, and `step_limit_ps`, the lock run's limit. The lock run starts at the limit of the last free-running run, whose history it shares. If it then has to move to another limit, its first divider edge can shift from the free-running run's by a fraction of a picosecond, against the 100 ps lead of the reference.
 
 In the bench loop run at ff on 2026-12-22, with the bias preset and trim constant of that day (band 17, pump code 21), the lock run stopped at 105.8 ns at 4 ps. It ran through at 3.9 ps in 66,276 steps, and the bench took 46 minutes against 29 at tt. The runs at tt and ss did not stall. Since about one ff lock run in two has stalled, the loop bench's time-out was raised to 150 minutes, which leaves room for two repeated lock runs.
+
+## The re-centred ring
+
+On the re-centred ring (band 18, pump code 20, preset 0.393266 V at ff), the lock run stopped at 141.8 ns at 4 ps, at 45.8 ns at 3.9 ps and at 1.88 ns at 3.8 ps, and ran through at 3.7 ps, in bench loop at ff on 2026-12-23. A run of the same deck at 3.6 ps stopped at 13.94 ns. The limits are now tried in the order 4, 3.7, 3.9 and 3.8 ps.
+
+These runs of that deck were made to look for a cure. Each was cut short near its stall, so each costs seconds to a minute and a half.
+
+| Run | Result |
+|---|---|
+| 3.8 ps, to 2.5 ns | stops at 1.8787 ns, repeatably |
+| 3.8 ps with `rshunt = 1e10`, with xmu 0.45, or with the buffer's balance dummies taken out | each runs to 2.5 ns |
+| 3.6 ps, to 15 ns | stops at 13.9371 ns |
+| 3.6 ps with `rshunt = 1e10` | stops at 13.9373 ns |
+
+The first three changes only move the step sequence, because the 3.6 ps stall survives the shunt. At the last point accepted before the 3.6 ps stall, every node lies within the rails but two, the divider's stack node `hd_y` at -0.13 V and the prescaler's `b2_x` at -0.09 V. The failing device was again not found, and a run that stalls still costs its partial run before the retry.

@@ -1,0 +1,41 @@
+# CI over its time
+
+The CI run of commit 779fce1 took 3454 s on the 8-core machine, against the aim of under 50 minutes. Sign-off's spec check took 2564 s and its fault check 858 s. That run failed on the logic bench, whose saved ring table was still sized by a constant that the model had renamed, so the lock-drift fault's logic run ended at once and the fault check ran a little short.
+
+## Where the time goes
+
+Each bench was run alone at tt on 2026-12-23 with `build/venv/bin/python scripts/measure.py BENCH --corner tt --folder build/run/time/BENCH_tt` under `/usr/bin/time`, on commit 797baa2 with a helper's PFD runs beside it.
+
+| Bench | Wall (s) | CPU (s) |
+|---|---|---|
+| loop | 1666 | 2514 |
+| blocks | 346 | 1359 |
+| divider | 316 | 316 |
+| ring | 116 | 195 |
+| pump | 118 | 118 |
+| buffer | 103 | 102 |
+
+- Bench loop is the chain that sets the spec check's time. Its model inputs took 3.5 minutes, the model's calibration 70 s, the three free-running runs 2.2 minutes and the 250 ns lock run 24 minutes.
+- In bench blocks the ring's model grid (32 bands at 19 points, 39 decks) is about half of the CPU time. The inputs took 196 s, set by the grid and by the bias bench and the divider's first edges in turn, then the model sweep 61 s and the ring gain check 89 s, with the ring noise bench (165 s of CPU) beside them.
+- The fault check reruns a row's bench at every corner. Bench blocks at three corners for `filter_c2_ratio` is about 4100 s of CPU, and the flow for `flow_route_iterations` takes about 5 minutes on its two cores, most of it in one thread.
+- At ff the lock run has stalled at 4 ps in most runs on the re-centred ring, and each stall costs its partial run before the retry (design note on the loop run stalled at ff).
+
+## Changes
+
+- The buffer bench runs its rates and its 16 mismatch seeds four at a time. At ff it took 36 s against about two minutes before, with the same figures (duty_out_deviation_pct 0.60%, duty_div_deviation_pct 0.24%).
+- Row `end_channels_inner` now runs at the corner's own wire load, which is the ring bench's own run, and `end_channels_inner_wire2` at 0.30 fF.
+
+## Tried and not kept
+
+30 ns slices of the tt lock deck, from the same start:
+
+| Slice | Steps | CPU (s) |
+|---|---|---|
+| as in the bench, 4 ps | 7588 | 131 |
+| `.option bypass=1` | 7588 | 129 |
+| 5 ps step limit | 6181 | 127 |
+| calibration counter's bits 1 to 9 taken out | 7588 | 109 |
+
+- A longer step limit takes 19% fewer steps but more Newton iterations on each, so it saves 3%.
+- The counter's nine ripple bits are static in the lock run and cost 17% of it. Taking them out would leave the lock run without the netlist that the product has, so they stay.
+- A flow run meant for eight cores still ran on two (its log says so), in 302 s with the same figures, so the effect of more cores was not measured. Since the flow's CPU time was only 1.4 times its wall time, little is expected from it.
