@@ -11,7 +11,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 export PIP_NO_CACHE_DIR := 1
 
-.PHONY: lock check test signoff pending blocks bench slice plots logic model flow crossings wireload clean
+.PHONY: lock check test signoff pending blocks bench slice plots logic model flow crossings wireload pfd-trip clean
 
 # MAIN JOB
 lock: $(PYTHON)
@@ -57,6 +57,10 @@ flow:
 # CROSSINGS OF THE RANGES, OUTSIDE CI
 crossings: $(PYTHON)
 	$(PYTHON) scripts/crossings.py $(CROSSINGS_ARGS)
+
+# HOLD MARGIN OF THE PFD'S LAG STAGE OVER THE RANGES, OUTSIDE CI
+pfd-trip: $(PYTHON)
+	$(PYTHON) scripts/pfd_trip.py
 
 # WIRE LOADS DOUBLED AT THE SLOW CORNER, OUTSIDE CI
 wireload: $(PYTHON)

@@ -1,3 +1,27 @@
+.subckt pfd_lag vdd vss both_b lag lagb
+
+* LAG NODE
+* Rdly charges the lag node while both_b is low, and the keeper, held on by lagb, draws against it.
+* Rkeep bounds the keeper's current to a share of Rdly's that does not move with rscale, so the
+* keeper can stretch the delay but never hold it. An unbounded keeper outran Rdly at ff, -40 C
+* and rscale 1.2, and the reset never came.
+* The keeper is long for its gate-channel capacitance, which joins lagb to lag while it is on.
+* That delay spreads less over the corners than the same capacitance on lagb alone.
+Npdly lag both_b tap vdd pmos_slvt l=20n nfin=9 $ switch, small drop against Rdly
+Rdly vdd tap {2.3k*rscale} $ charges the lag node, sets the overlap
+Nndly lag both_b vss vss nmos_slvt l=20n nfin=3 $ empties the lag node within the idle time
+Nnkeep lag lagb kd vss nmos_sram l=300n nfin=12 $ weakest flavour, length for the coupling to lag
+Rkeep kd vss {1.5k*rscale} $ bounds the keeper to well under Rdly's current
+Nplag lagb lag vdd vdd pmos_slvt l=20n nfin=6 $ senses the lag node, drives the keeper gate
+Nnlag lagb lag vss vss nmos_slvt l=20n nfin=6 $ senses the lag node, drives the keeper gate
+
+* WIRE LOAD
+Cw_tap tap vss {cwire}
+Cw_kd kd vss {cwire}
+Cw_lag lag vss {cwire}
+Cw_lagb lagb vss {cwire}
+.ends pfd_lag
+
 .subckt pfd vdd vss ref div rst up upb dn dnb
 
 * REFERENCE FLOP
@@ -49,25 +73,15 @@ Npdok do dob vdd vdd pmos_rvt l=100n nfin=1 $ staticizer, weak
 Nndok do dob vss vss nmos_rvt l=100n nfin=1 $ staticizer, weak
 
 * RESET PATH
-* The overlap of up and dn is set by the lag node, which an ideal resistor charges against a
-* weak keeper. The resistor spreads with rscale alone. The keeper is strongest where the
-* devices are fast, so it stretches the delay at ff and cold and gives way at ss and hot, where
-* the gates around it are slow. The gate chain that it replaced spread 1.8 times from ff to ss.
-* The keeper must stay below the resistor's current at the sense threshold, or the reset never
-* comes. A one-fin, 20 nm keeper against 10k held it off at ff.
+* The overlap of up and dn is the nand, the lag stage and the clear devices in turn. The lag
+* stage makes up for the gates, which are 1.8 times slower at ss than at ff.
 Npand1 both_b ro vdd vdd pmos_slvt l=20n nfin=1 $ nand, minimum load on ro
 Npand2 both_b do vdd vdd pmos_slvt l=20n nfin=1 $ nand, minimum load on do
 Nnand1 both_b ro nand vss nmos_slvt l=20n nfin=1 $ nand, two stacks in opposite order keep it symmetric
 Nnand2 nand do vss vss nmos_slvt l=20n nfin=1 $ nand, one of two stacks in opposite order
 Nnand3 both_b do nandx vss nmos_slvt l=20n nfin=1 $ nand, one of two stacks in opposite order
 Nnand4 nandx ro vss vss nmos_slvt l=20n nfin=1 $ nand, one of two stacks in opposite order
-Npdly lag both_b tap vdd pmos_slvt l=20n nfin=9 $ switch, a weaker one lets the keeper take over at ff
-Rdly vdd tap {3.65k*rscale} $ charges the lag node, with Nnkeep sets the overlap
-Nndly lag both_b vss vss nmos_slvt l=20n nfin=3 $ empties the lag node within the idle time
-Ncap vss lag vss vss nmos_rvt l=20n nfin=3 $ gate capacitance beside the wire load
-Nnkeep lag lagb vss vss nmos_rvt l=44n nfin=3 $ stretches the delay at the fast corners
-Nplag lagb lag vdd vdd pmos_slvt l=20n nfin=3 $ senses the lag node
-Nnlag lagb lag vss vss nmos_slvt l=20n nfin=3 $ senses the lag node
+Xlag vdd vss both_b lag lagb pfd_lag
 Nprstb rstb rst vdd vdd pmos_rvt l=20n nfin=1 $ rst is static, minimum
 Nnrstb rstb rst vss vss nmos_rvt l=20n nfin=1 $ rst is static, minimum
 Npnr1 reset lagb vdd vdd pmos_slvt l=20n nfin=6 $ nand, drives the clear devices
@@ -110,9 +124,6 @@ Cw_dob dob vss {cwire}
 Cw_both_b both_b vss {cwire}
 Cw_nand nand vss {cwire}
 Cw_nandx nandx vss {cwire}
-Cw_tap tap vss {cwire}
-Cw_lag lag vss {cwire}
-Cw_lagb lagb vss {cwire}
 Cw_rstb rstb vss {cwire}
 Cw_nrs nrs vss {cwire}
 Cw_resetb resetb vss {cwire}

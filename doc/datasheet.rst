@@ -449,22 +449,27 @@ div_clk constraint follows the same top (section on the layout of the control lo
 PFD reset
 ~~~~~~~~~
 
-The overlap of UP and DN is set by a lag node, which an ideal resistor (Rdly, 3.65 kΩ
-times rscale) charges against a weak keeper (Nnkeep, 3 fins at 44 nm). A nand of the two
-flop outputs releases the lag node, an inverter senses it, and a nand with rst drives the
-clear devices. The keeper follows the device corner. At ff and cold it takes a larger share
-of the resistor's current and stretches the delay, and at ss and hot it gives way, which
-offsets the slower gates around it. A chain of gates alone spreads by more than 60/40
-between the corners, so no length of chain can hold the plan's 40 to 60 ps.
+The overlap of UP and DN is set by a lag node, which an ideal resistor (Rdly, 2.3 kΩ times
+rscale) charges against a long keeper (Nnkeep, sram, 12 fins at 300 nm) held on by the
+sensed output. A nand of the two flop outputs releases the lag node, an inverter senses it,
+and a nand with rst drives the clear devices. A chain of gates alone spreads by more than
+60/40 between the corners, so no length of chain can hold the plan's 40 to 60 ps. While the
+keeper is on, its gate-channel capacitance joins the sensed output to the lag node, and that
+part of the delay spreads less over the corners than the gates. Its current stretches the
+delay at the fast corners.
 
-Note that the keeper must stay below the resistor's current at the sense threshold, or the
-reset never comes. A one-fin, 20 nm keeper against 10 kΩ held the reset off at ff. The
-first version of this path had a single 6-fin nand stack, whose input order made DN fall
-2 ps early when UP led by 10 ps and raised the charge gain at tt from 1.045 to 1.146. The
-nand now has two one-fin stacks in opposite order.
+Note that a keeper stronger than the resistor at the sense threshold holds the reset off
+for good, which left UP and DN both high at ff, -40 °C and rscale 1.2 in an earlier version.
+A resistor below the keeper (Rkeep, 1.5 kΩ times rscale) bounds its current to a share of
+Rdly's that follows rscale. ``scripts/pfd_trip.py`` forces the lag node in
+``benches/pfd_trip_tb.sp`` at both ends of every range, with 3σ threshold offsets on the
+stage's devices in the direction that holds the reset off. The least ratio of Rdly's current
+to the pull-down current below the sense threshold is 2.44, at ff, 0.735 V, -40 °C and
+rscale 1.2, against a required 2 (design note on the reset hang). The nand has two one-fin stacks in
+opposite order, because a single stack made DN fall 2 ps early when UP led by 10 ps.
 
-The figures below are from the PFD bench through ``scripts/measure.py`` (bench_pump) at each
-corner and wire load (design note on the reset width).
+The figures below are from the PFD bench through ``scripts/bench_pump.py`` at each corner and
+wire load (design note on the reset hang).
 
 .. list-table::
    :header-rows: 1
@@ -476,37 +481,40 @@ corner and wire load (design note on the reset width).
      - Charge offset (ps)
    * - tt
      - 0.15
-     - 44.3
-     - 1.047
-     - 2.03
+     - 46.2
+     - 1.044
+     - 1.97
    * - ss
      - 0.15
-     - 48.0
-     - 1.083
-     - 1.75
+     - 51.1
+     - 1.072
+     - 1.61
    * - ff
      - 0.15
      - 44.9
-     - 1.032
+     - 1.031
      - 1.37
+   * - tt
+     - 0.30
+     - 51.0
+     - 1.047
+     - 2.73
    * - ss
      - 0.30
-     - 56.8
-     - 1.088
-     - 2.25
+     - 57.5
+     - 1.085
+     - 2.22
    * - ff
      - 0.30
-     - 51.2
-     - 1.030
-     - 2.09
+     - 48.5
+     - 1.031
+     - 2.18
 
-The dead zone stays below 0.6 ps at every corner. Fast silicon at 125 °C gives 39.1 ps at
-0.735 V and 38.5 ps at 0.665 V, just under 40 ps, because the keeper is weak when hot while
-Rdly sits at its low end with fast passives. The plan's corners do not include these
-points, and they are left open. The PFD has no mismatch loop, so the keeper's threshold
-offset against the resistor has not been run. The PFD deck goes straight to gmin stepping,
-because a plain Newton start lost the operating point at ss, 0.665 V and -40 °C (design
-note on the PFD's cold operating point).
+The dead zone stays below 0.6 ps at every corner. At the vertices of the ranges and with
+the passives crossed against the process, the reset pulse lies between 42.4 ps (ff, 0.665 V,
+-40 °C, fast passives) and 54.4 ps (ff, 0.735 V, -40 °C, slow passives), with 0.15 fF wire
+loads. The PFD deck goes straight to gmin stepping, because a plain Newton start lost the
+operating point at ss, 0.665 V and -40 °C (design note on the PFD's cold operating point).
 
 Buffer and divider at the ring's top
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -548,7 +556,7 @@ that the README names (commit 996baeb, schematic), and ``doc/figures.md`` lists 
      - 4.92 GHz/V at tt (band 9), 5.56 GHz/V at ss (band 3), 4.22 GHz/V at ff (band 18),
        from the ring bench (design note on the ring with doubled wire loads)
    * - PFD reset pulse
-     - 44.3 to 48.0 ps at tt, ss and ff, with no dead zone (section on the blocks)
+     - 44.9 to 51.1 ps at tt, ss and ff, with no dead zone (section on the blocks)
 
 The closed-loop run in bench ``loop`` takes its band, pump code and vctrl preset from a
 calibration of channel 10 that pll_ctrl runs in the model at the same corner. Bench loop
@@ -1240,9 +1248,6 @@ in ``signoff/pending``.
 - The ring's local gain departs from the chord between the outer taps by 11.8% at tt and
   14.2% at ff near the middle tap, against 10% (9.8% at ss), in bench blocks on the ring
   doubled for noise, before its fixed load was cut.
-- The PFD's reset pulse lies within 40 to 60 ps at tt, ss and ff with both wire loads, but
-  falls just under 40 ps with fast silicon at 125 °C, which the plan's corners do not
-  include (section on the blocks).
 - The bias generator draws 0.41 mW at tt, mostly in the vset string, which must settle C1.
 
 The prescaler runs free through the divider's reset, so the first divider edge comes 18.3
