@@ -1156,99 +1156,55 @@ into a failing one:
 Run time
 --------
 
-A 5 ns slice of the whole deck was timed at each corner by ``make slice``, on this 8-core
-machine while other benches ran. Every corner is well under the 30 minutes that would call
-for the specification's two-run scheme, so each corner keeps the whole transistor run.
+Every corner keeps the whole transistor lock run, which takes about 20 to 25 minutes a
+corner, under the 30 minutes that would call for the specification's two-run scheme. Each
+bench was timed alone at tt on 2026-12-23 (design note on CI over its time). Bench loop took
+1666 s of wall time and 2514 s of CPU, of which the 250 ns lock run is 24 minutes, and bench
+blocks 346 s and 1359 s. The ring's model grid is about half of bench blocks.
 
-.. list-table::
-   :header-rows: 1
+Every corner starts at a 4 ps step limit, 50 steps a cycle at 5.0 GHz. The deck sets a
+charge tolerance of 1 fC and xmu = 0.49, because trap once stalled on the buffer's first
+output edges. At ff a run can still stop where a device evaluation gives NaN at every step
+size, so a run that stops on a timestep abort is run again at 3.7, 3.9 and then 3.8 ps.
+Bench loop prints ``deck_stalls`` and the lock run's ``step_limit_ps``.
 
-   * - Corner
-     - Steps in 5 ns
-     - CPU time of the slice
-     - Extrapolated to 250 ns
-   * - tt
-     - 1270
-     - 18.8 s
-     - 15.7 min
-   * - ss
-     - 1270
-     - 18.7 s
-     - 15.6 min
-   * - ff
-     - 1270
-     - 22.0 s
-     - 18.3 min
-
-Every corner starts at a 4 ps step limit, 50 steps a cycle at 5.0 GHz, and ngspice takes
-shorter steps at the edges as it needs. Trap once stalled at ff on the buffer's first
-output edges, so the deck sets a charge tolerance of 1 fC and xmu = 0.49. At ff a run can
-still stop where a device evaluation gives NaN at every step size. A run that stops on a
-timestep abort is therefore run again at 3.9 ps and then at 3.8 ps, and bench loop prints
-``deck_stalls`` and the lock run's ``step_limit_ps``. The design note on that stall gives
-the runs. On 2026-12-22, ``measure.py loop`` took 29 minutes at tt (63,276 steps) and 32
-minutes at ss (63,243 steps), with one core each. At ff it took 46 minutes (66,276 steps
-at 3.9 ps), because its lock run at 4 ps stopped at 105.8 ns and was run again.
-``.ci/run`` on a clean clone of commit e4ffb2b, with an empty HOME, took 3141 s on this
-8-core machine and ended SIGNOFF OPEN. Its ff lock run stopped at the same 105.8 ns and ran
-through at 3.9 ps. With the ring doubled for noise, ``.ci/run`` on a clean clone of commit
-5a36966, with an empty HOME, took 2859 s and ended SIGNOFF OPEN, while ``make wireload``
-ran beside it for its first 44 minutes. No loop deck stalled in that run, and every lock
-run held 4 ps. Bench blocks also runs the noise benches, which add about 3.5 minutes of CPU
-at each corner. A ring table on the model's present
-grid costs about 470 s of CPU more than on seven points, and benches blocks and loop each
-make one a corner, four ring runs at a time. The ring gain check adds about 90 s of CPU a
-corner (design note on the model's ring curve). The whole core holds 845 transistors, of which the divider and the
-calibration counter take 430.
-
-``.ci/run`` on a clean clone of commit 996baeb, with an empty HOME, took 4175 s (70
-minutes) and ended SIGNOFF OPEN. Its benches ran side by side in 2140 s, set by the ff lock
-run, and the planted faults then took 2016 s, of which the two circuit faults' reruns of
-bench blocks at three corners take the most. The ``signoff run --release`` of the same
-commit started 7 minutes before that run ended and ran beside it. The ``.ci/run`` of commit
-e5c4820, with the same benches and the pull-up fault at 10 fins, took 3348 s with nothing
-beside it, and its fault check 1350 s. CI is over the 30 minutes that it aims at, but every
-bench in it judges rows at a corner, of the specification (benches loop, blocks, logic and
-flow) or the project's own on one block (benches ring, buffer, divider and pump), and the
-rest is the four planted faults that the specification asks for. To shorten the fault
-check, the block measurement was split into these benches, so the pull-up fault reruns
-bench buffer alone. The longer studies are outside CI: ``make crossings``, ``make
-wireload`` and ``make slice``.
+``.ci/run`` on a clean clone of commit 4c6c607, with an empty HOME, took 4305 s on this
+8-core machine and ended SIGNOFF PASS. Its spec check took 3114 s and its fault check 1159 s,
+which is over the aim of 50 minutes. Sign-off runs eight bench jobs at once, in the order
+that the configuration lists them. The three loop benches spent 12.7 minutes on their model
+inputs beside the three blocks benches (3.5 minutes alone), and their lock runs took 25
+minutes. At ff a free-running run stalled at 4 ps, so the ff lock run ran at 3.7 ps. The
+short benches waited behind the blocks benches, which yield the processor to the loop
+benches. The fault check reruns bench blocks at three corners for ``filter_c2_ratio`` and
+the flow for ``flow_route_iterations``. The longer studies are outside CI: ``make
+crossings``, ``make wireload``, ``make slice`` and ``make pfd-trip``.
 
 Sign-off
 --------
 
 The project's sign-off is ``signoff run signoff/pll.toml``, which ``make check`` and
-``.ci/run`` call, and only SIGNOFF PASS is signed off. The ``.ci/run`` of commit 996baeb
-ended SIGNOFF OPEN: every check passed or had nothing to judge, the four planted faults were
-caught, and the one failure, ``model_agreement`` at ss, stands in ``signoff/pending``.
-That run judged the row on the earlier figure, which included the settling time (section on
-the real-number model).
-
-``signoff run signoff/pll.toml --release`` was run once, on a clean clone of commit 996baeb
-with the project's venv on the path, on 2026-12-23. It took 3859 s, partly beside that
-``.ci/run``, and ended SIGNOFF FAIL, with exit code 1. Its spec check passed 28 of 29 rows
-and failed ``model_agreement`` (112.3% at ss), which a release does not excuse, and its
-faults check caught 4 of 4. The IP is therefore not released. The row can stand at a
-release only once the owner of the locked limits marks it out of reach.
+``.ci/run`` call, and only SIGNOFF PASS is signed off. In the ``.ci/run`` of commit 4c6c607
+the spec check passed all 32 items, ``model_agreement`` included (6.6% at tt, 12.2% at ss
+and 6.8% at ff). The run ended SIGNOFF PASS, because ``signoff/pending`` still lists the
+specification's later step, droop tracking, and the project's own open items.
+``signoff run signoff/pll.toml --release`` has not been run on this commit. The last
+release run, on commit 996baeb, ended SIGNOFF FAIL on ``model_agreement`` at ss, which this
+run now meets.
 
 Known misses
 ------------
 
-One row of the specification is unmet in the ``.ci/run`` of commit 996baeb. The model's
-phase step differed from the transistors' by 112.3% at ss (row ``model_agreement``, limit
-20%), in the settling time alone. The settling time is no longer judged, and the present
-comparison has not yet run in CI (section on the real-number model). Nine attempts are
-recorded in the design notes on the model phase step and on the model pump's reference.
-The row stands in ``signoff/pending``.
+No row of the specification is unmet in the ``.ci/run`` of commit 4c6c607. CI took longer
+than 50 minutes (section on run time). The misses below are of the plan's own budgets, not
+of the specification's rows, and stand in ``signoff/pending``.
 
-The other misses are of the plan's own budgets, not of the specification's rows, and stand
-in ``signoff/pending``.
-
-- The ring's local gain departs from the chord between the outer taps by 11.8% at tt and
-  14.2% at ff near the middle tap, against 10% (9.8% at ss), in bench blocks on the ring
-  doubled for noise, before its fixed load was cut.
+- The model's local ring gain lies within 3.93% of the ring deck's at the lock points at
+  ss, against 3% (2.23% at tt and 2.43% at ff).
+- The ring's local gain departs from the chord between the outer taps by 12.5% at tt and
+  13.2% at ff near the middle tap, against 10% (9.9% at ss).
 - The bias generator draws 0.41 mW at tt, mostly in the vset string, which must settle C1.
+- The crossings of the ranges have not been run whole on the present circuits (section on
+  the crossings).
 
 The prescaler runs free through the divider's reset, so the first divider edge comes 18.3
 to 20.1 ring cycles after release at N = 20, not exactly N. The divider bench measures that

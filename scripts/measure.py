@@ -31,7 +31,7 @@ DIVIDE = 20
 CHANNEL = DIVIDE - 10
 PRESET_LEAD = 100e-12
 LAST_CYCLES = 20
-BLOCK_NICENESS = 10
+BLOCK_NICENESS = 19  # lowest, so the loop benches keep the cores while they build their ring tables
 
 
 def base_folder(mode, corner, folder=None):

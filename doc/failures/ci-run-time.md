@@ -39,3 +39,13 @@ Each bench was run alone at tt on 2026-12-23 with `build/venv/bin/python scripts
 - A longer step limit takes 19% fewer steps but more Newton iterations on each, so it saves 3%.
 - The counter's nine ripple bits are static in the lock run and cost 17% of it. Taking them out would leave the lock run without the netlist that the product has, so they stay.
 - A flow run meant for eight cores still ran on two (its log says so), in 302 s with the same figures, so the effect of more cores was not measured. Since the flow's CPU time was only 1.4 times its wall time, little is expected from it.
+
+## The CI run of commit 4c6c607
+
+`.ci/run` on a clean clone of commit 4c6c607, with an empty HOME, took 4305 s and ended SIGNOFF PASS. The spec check took 3114 s and the fault check 1159 s. The run's own folders show how the spec check spent its time.
+
+- Sign-off ran eight bench jobs at once, in the order that signoff/pll.toml lists the benches: the three loop runs, the three blocks runs and the ring runs first. Buffer, divider and pump waited for free slots.
+- Each loop bench took 12.7 minutes for its model inputs, against 3.5 minutes alone. The blocks benches run at niceness 10, but their many ring decks still took a share of the cores while the loop benches built their own ring tables.
+- The lock runs took 25 minutes at tt and ss. At ff a free-running run stalled at 4 ps, so the ff lock run ran at 3.7 ps and ended last.
+
+Two changes followed that run: the block benches now run at niceness 19, so that they take almost nothing from the loop benches while these build their tables, and the short benches are listed ahead of bench blocks, so that they do not wait for its slots. Neither changes a figure, and no whole `.ci/run` has been made with them yet. The loop bench's model inputs, which repeat those of bench blocks at the same corner, remain the largest share of CPU time that is not a lock run.
