@@ -182,14 +182,11 @@ def rates(top_ghz, grid=GRID_GHZ, power_ghz=POWER_GHZ):
     return sorted({ghz for ghz in grid if ghz < top_ghz} | {top_ghz, power_ghz})
 
 
-def run_mismatch(base, header, netlist, ghz, pool=None):
-    runs = []
-    for seed in MISMATCH_SEEDS:
-        folder = pathlib.Path(base) / f"seed{seed}"
-        args = (folder, header, with_mismatch(netlist, seed), ghz)
-        options = {"balanced": True, "settle_ns": MISMATCH_SETTLE_NS, "window": MISMATCH_WINDOW}
-        runs.append(pool.submit(run_frequency, *args, **options) if pool else run_frequency(*args, **options))
-    return [run.result() for run in runs] if pool else runs
+def run_mismatch(base, header, netlist, ghz, pool):
+    runs = [pool.submit(run_frequency, pathlib.Path(base) / f"seed{seed}", header, with_mismatch(netlist, seed), ghz,
+                        balanced=True, settle_ns=MISMATCH_SETTLE_NS, window=MISMATCH_WINDOW)
+            for seed in MISMATCH_SEEDS]
+    return [run.result() for run in runs]
 
 
 def summary(results, top_ghz, seeds):

@@ -212,9 +212,9 @@ def static_phase_error(reset_width, i_up, i_dn, i_leak, period=REFERENCE_PERIOD)
 
 
 # MISMATCH NETLIST
-def mismatch_netlist(netlist, subcircuit, seed, sigma=SIGMA_ONE_FIN):
-    """Netlist with a random threshold offset on every device of one subcircuit."""
-    rng = np.random.default_rng(seed)
+def offset_subcircuit(netlist, subcircuit, offset_of, error=None):
+    """Netlist with a threshold offset, offset_of(name, fins), on every device of one subcircuit."""
+    error = error or MeasureError
     lines = netlist.splitlines()
     inside, count = False, 0
     for i, line in enumerate(lines):
@@ -228,14 +228,20 @@ def mismatch_netlist(netlist, subcircuit, seed, sigma=SIGMA_ONE_FIN):
         if inside and words and words[0][0] in "Nn":
             match = re.search(r"\bnfin\s*=\s*(\d+)", line)
             if not match or "delvtrand" in line.lower():
-                raise MeasureError(f"device line without a plain nfin: {line}")
+                raise error(f"device line without a plain nfin: {line}")
             body, _, comment = line.partition("$")
-            offset = rng.normal(0.0, sigma / np.sqrt(int(match.group(1))))
+            offset = offset_of(words[0], int(match.group(1)))
             lines[i] = f"{body.rstrip()} delvtrand={offset:.6e}" + (f" ${comment}" if comment else "")
             count += 1
     if count == 0:
-        raise MeasureError(f"no devices found in subcircuit {subcircuit}")
+        raise error(f"no devices found in subcircuit {subcircuit}")
     return "\n".join(lines) + "\n"
+
+
+def mismatch_netlist(netlist, subcircuit, seed, sigma=SIGMA_ONE_FIN):
+    """Netlist with a random threshold offset on every device of one subcircuit."""
+    rng = np.random.default_rng(seed)
+    return offset_subcircuit(netlist, subcircuit, lambda name, fins: rng.normal(0.0, sigma / np.sqrt(fins)))
 
 
 # RUNS

@@ -2,9 +2,9 @@ import argparse
 import itertools
 import math
 import pathlib
-import re
 import sys
 
+import bench_pump
 import spicerun
 
 ROOT = spicerun.ROOT
@@ -27,32 +27,19 @@ class TripError(RuntimeError):
 
 def offset_netlist(netlist, directions=HOLDING, sigmas=SIGMAS, sigma=SIGMA_ONE_FIN):
     """Netlist with every device of the lag stage offset by sigmas in its holding direction."""
-    lines = netlist.splitlines()
-    inside, found = False, set()
-    for index, line in enumerate(lines):
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == STAGE:
-            inside = True
-            continue
-        if inside and words and words[0].lower() == ".ends":
-            inside = False
-            continue
-        if not (inside and words and words[0][0] in "Nn"):
-            continue
-        name = words[0]
+    found = set()
+
+    def offset_of(name, fins):
         if name not in directions:
             raise TripError(f"{name} of {STAGE} has no holding direction")
-        match = re.search(r"\bnfin\s*=\s*(\d+)", line)
-        if not match or "delvtrand" in line.lower():
-            raise TripError(f"device line without a plain nfin: {line}")
-        body, _, comment = line.partition("$")
-        offset = directions[name] * sigmas * sigma / math.sqrt(int(match.group(1)))
-        lines[index] = f"{body.rstrip()} delvtrand={offset:.6e}" + (f" ${comment}" if comment else "")
         found.add(name)
+        return directions[name] * sigmas * sigma / math.sqrt(fins)
+
+    text = bench_pump.offset_subcircuit(netlist, STAGE, offset_of, TripError)
     missing = set(directions) - found
     if missing:
         raise TripError(f"{STAGE} has no {', '.join(sorted(missing))}")
-    return "\n".join(lines) + "\n"
+    return text
 
 
 def range_points():
