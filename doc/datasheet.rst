@@ -465,11 +465,12 @@ Rdly's that follows rscale. ``scripts/pfd_trip.py`` forces the lag node in
 ``benches/pfd_trip_tb.sp`` at both ends of every range, with 3σ threshold offsets on the
 stage's devices in the direction that holds the reset off. The least ratio of Rdly's current
 to the pull-down current below the sense threshold is 2.44, at ff, 0.735 V, -40 °C and
-rscale 1.2, against a required 2 (design note on the reset hang). The nand has two one-fin stacks in
+rscale 1.2, against a required 2 (``scripts/pfd_trip.py`` on the cell of commit e54df2a, 2026-12-23, design note on the reset hang). The nand has two one-fin stacks in
 opposite order, because a single stack made DN fall 2 ps early when UP led by 10 ps.
 
 The figures below are from the PFD bench through ``scripts/bench_pump.py`` at each corner and
-wire load (design note on the reset hang).
+wire load, run on the cell of commit e54df2a on 2026-12-23, outside CI (design note on the
+reset hang).
 
 .. list-table::
    :header-rows: 1
