@@ -23,5 +23,6 @@ export PLACE_DENSITY     = 0.60
 # TIMING REPAIR
 export HOLD_SLACK_MARGIN = 20
 
-# In CI the flow runs beside the analog benches, so it gets two cores.
-export NUM_CORES = 2
+# The flow takes every core of the machine. run_flow.py runs it at the lowest priority, so in a
+# sign-off run the lock runs keep their cores and the flow fills those that they leave.
+export NUM_CORES := $(shell nproc)
