@@ -49,3 +49,16 @@ Each bench was run alone at tt on 2026-12-23 with `build/venv/bin/python scripts
 - The lock runs took 25 minutes at tt and ss. At ff a free-running run stalled at 4 ps, so the ff lock run ran at 3.7 ps and ended last.
 
 Two changes followed that run: the block benches now run at niceness 19, so that they take almost nothing from the loop benches while these build their tables, and the short benches are listed ahead of bench blocks, so that they do not wait for its slots. Neither changes a figure, and no whole `.ci/run` has been made with them yet. The loop bench's model inputs, which repeat those of bench blocks at the same corner, remain the largest share of CPU time that is not a lock run.
+
+## Solver and flow cores
+
+Measured on 2026-12-23 on commit fe18206, each pair run at once on an otherwise idle machine:
+
+| Deck | Sparse 1.3, CPU (s) | KLU, CPU (s) | Steps or figures |
+|---|---|---|---|
+| lock deck, 30 ns slice at tt from the calibration of `measure.py loop --calibration-only` | 154 | 140 | 7588 steps both; vctrl at 30 ns the same to 1e-8 V |
+| ring deck, band 15 at 19 points from 0.1 V at tt | 31.2 | 27.7 | the same frequencies |
+| divider deck, N = 19 at tt | 40.0 | 38.7 | the same counts; power 1.97606e-2 against 1.97605e-2 mW |
+
+- The lock, ring and divider decks now set `.option klu`. Bench ring at tt printed the figures of the CI run of commit 4c6c607 with it, to the printed digits, and so did bench divider. The decks with .noise keep Sparse, which KLU breaks.
+- The flow's config.mk set `NUM_CORES = 2` with a plain assignment, which overrides a value from the environment, so the run meant for eight cores above ran on two. The flow now takes `nproc` cores and run_flow.py runs at niceness 19, as the block benches do. On the idle machine the flow took 233 s of wall time and 499 s of CPU, against 311 s and 434 s on two cores, with the same setup and hold slack, route violations, cells, area and power. The detailed route is most of the rest: 148 s of wall time on two cores.
