@@ -663,9 +663,9 @@ ring curve).
 
 The logic bench (``benches/pll_ctrl_tb.sv``) closes pll_ctrl's loops around the model at
 the typical corner's parameters, from ``tests/cases/model_tt.params``. That file was
-written by ``scripts/model_params.py`` from bench blocks' run folder at tt in the
-``.ci/run`` of commit 92a4285, with the pump scaled by the bias generator's reference, and
-the logic bench gives no failures on it in the ``.ci/run`` of commit 996baeb. The
+written by ``scripts/model_params.py`` in bench blocks' run folder at tt, from
+``scripts/measure.py blocks --corner tt`` run alone on commit e27772f, and the logic bench
+(``scripts/logic_bench.py``) gave no failures on it in a run on the same tree. The
 reset test (``benches/pll_ctrl_reset_tb.sv``) counts unknown output bits after reset and
 after a reset during a calibration.
 
