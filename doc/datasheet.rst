@@ -659,7 +659,14 @@ about 10% within 40 mV between the taps, and the seven points of the first model
 5.51 GHz/V at the tt lock point where the ring deck gives 4.99 GHz/V. On the ring before its
 fixed load was cut, bench loop calibrations on the present grid gave a worst difference of
 1.9% at tt, 2.1% at ss and 1.9% at ff over 22 lock points each (design note on the model's
-ring curve).
+ring curve). On the present ring it is 2.23% at tt (bench blocks run alone on commit
+e27772f), 3.93% at ss and 2.43% at ff (the corners' points of ``make crossings`` on commit
+d933d25). The ss difference lies at channel 9, band 4, 0.388 V, and comes from the ring
+deck itself: it reads four cycles inside the ring's start-up settling, 0.4% to 0.9% low,
+and in steps of 0.13% wherever its window moves by a cycle, and through settled figures the
+model's tangent there lies within 0.2% of the deck's gain. A staircase of vctrl in one
+transient a band would fix the deck and is not made yet (design note on the ring deck's
+settling window).
 
 The logic bench (``benches/pll_ctrl_tb.sv``) closes pll_ctrl's loops around the model at
 the typical corner's parameters, from ``tests/cases/model_tt.params``. That file was
@@ -895,114 +902,42 @@ Each such row is judged at every point against its limit in ``signoff/pll.limits
 failed runs, the missed rows and the CPU time of each point to ``table.rst`` in its run
 folder (``build/run/crossings``).
 
-The table below is from the earlier form of the study, which ran each block's bench once at
-four crossings, on the circuits and block benches of commit ae3499d. That run took 50
-minutes on 3 cores (145 CPU minutes). Every bench ran, and no figure missed a row. The pump
-was repaired before it, because the landed pump lost its replica range at slow and cold
-(compliance 23% and a static phase error of 36 ps).
+``make crossings`` ran once on the present circuits, on commit d933d25 on 2026-12-23 and 24,
+with three group runs at once and two workers each. It took 1.35 hours and 6.63 CPU hours,
+while the runs at doubled wire loads and a run of bench blocks at tt shared the machine for
+its first 45 minutes. Every bench ran whole at every point, its noise benches and the model
+included, so a jitter estimate exists at each point (1.32 to 2.94 ps). The points
+ss_0v665_125 and ff_0v735_m40 are the ss and ff corners themselves. The generated table
+below holds every row, every other printed figure, the failed runs (none) and the missed
+rows.
 
-.. list-table::
-   :header-rows: 1
+One row missed: ``loop_bw_low`` at ff with slow passives, where the model's channel sweep
+gives a least crossover of 6.74 MHz against 7 MHz, with a phase margin of 52.9°. The lock
+points there reach down to 0.217 V, near the bottom of the control window, where the ring's
+gain is 1.76 GHz/V by the ring deck and 1.98 GHz/V in the model (``ring_gain_error_pct``
+of 12.5%), so the transistors' crossover there is likely lower still. It stands in
+``signoff/pending`` as ``crossing-ff-slow-passives``, with the curve shape below as its
+cause. The PFD's reset pulse lies between 42.4 and 54.4 ps at every point, and the pump's
+and PFD's benches find their operating points at every point, the slow-passive one
+included.
 
-   * - Figure
-     - ss, 0.665 V, -40 °C
-     - ff, 0.665 V, 125 °C
-     - ss, fast passives
-     - ff, slow passives
-   * - f_low_ghz (≤ 2.5)
-     - 0.80
-     - 1.48
-     - 0.82
-     - 1.78
-   * - f_high_ghz (≥ 5.0)
-     - 7.16
-     - 9.80
-     - 6.78
-     - 12.21
-   * - overlap_pct (≥ 10)
-     - 70.2
-     - 69.5
-     - 79.1
-     - 48.3
-   * - gain_linearity_pct (plan 10)
-     - 13.0
-     - 9.1
-     - 196
-     - 41.0
-   * - kvco_5g_ghz_per_v
-     - 6.50
-     - 4.49
-     - 9.39
-     - 2.74
-   * - spe_ps (≤ 40)
-     - 4.8
-     - 3.0
-     - 3.9
-     - 3.2
-   * - spe_other_temp_ps (≤ 40)
-     - 3.7
-     - 4.2
-     - 5.6
-     - 2.7
-   * - compliance_pct
-     - 0.54
-     - 2.21
-     - 1.92
-     - 0.46
-   * - icp_mismatch_seed_pct
-     - 8.0
-     - 6.0
-     - 5.6
-     - 8.4
-   * - duty_out_deviation_pct (≤ 5)
-     - 1.26
-     - 0.57
-     - 1.68
-     - 0.15
-   * - duty_div_deviation_pct (≤ 5)
-     - 0.24
-     - 0.17
-     - 0.07
-     - 0.19
-   * - div19 cycles (= 19), div_ok_max
-     - 19, 1
-     - 19, 1
-     - 19, 1
-     - 19, 1
-   * - first divider edge, ring cycles at N = 20
-     - 18.37 to 20.04
-     - 18.30 to 19.97
-     - 18.41 to 20.07
-     - 18.24 to 19.90
-   * - hold_settle_ns
-     - 49.2
-     - 27.9
-     - 30.8
-     - 46.3
-   * - ring_startup
-     - 1
-     - 1
-     - 1
-     - 1
+The ring's tuning curve changes shape across the passive crossings, because its equalizers
+sit behind ideal resistors that spread against the transistors. With fast passives at ss,
+band 4, the band of 5 GHz there, peaks at 6.09 GHz near 0.54 V and falls 14% towards vdd,
+the gain linearity figure is 194% and the local gain at 5 GHz is 8.3 GHz/V. With slow
+passives at ff the gain at 5 GHz is 3.55 GHz/V, and band 15 rises by only 2.6% over the
+lowest 0.23 V of its sweep. The gain trim reads the chord between the outer taps, so such a
+curve moves the bandwidth. Three attempts replaced the resistors with device caps, so that
+the equalizers' current follows the ring's own devices. They made the curve keep its shape
+at both crossings, but folded the band that holds 5 GHz at ff by 0.35% near vdd, lowered
+Kvco there to 2.9 GHz/V and stalled the ring bench's probe at ff, so none was adopted
+(design notes on the curve shape at the crossings and on the equalizer caps). These
+crossings stand in ``signoff/pending`` as ``ring-curve-crossings``.
 
-The ring's tuning curve changes shape across the passive crossings, because its equalizers sit behind ideal
-resistors that spread against the transistors. With fast passives band 0 peaks at
-7.04 GHz near 0.54 V and falls 14% towards vdd, and the local gain near 5 GHz is 9.4 GHz/V.
-With slow passives the gain there is 2.7 GHz/V. The gain trim reads the chord between the
-outer taps, so such a curve moves the bandwidth. Three attempts replaced the resistors
-with device caps, so that the equalizers' current follows the ring's own devices. They
-made the curve keep its shape at both crossings, but folded the band that holds 5 GHz at
-ff by 0.35% near vdd, lowered Kvco there to 2.9 GHz/V and stalled the ring bench's probe
-at ff, so none was adopted (design notes on the curve shape at the crossings and on the
-equalizer caps). These crossings stand in ``signoff/pending`` as
-``ring-curve-crossings``. The crossings in the table were run before the ring was doubled
-for noise, which keeps the ratios that set the curve's shape, and before its fixed load was
-cut.
+The buffer bench ran up to the ring's top rate at each point's own conditions. Its clk_out
+departure is at most 1.40% (fast passives) and its divider-output departure at most 0.28%.
 
-That run measured the buffer's duty cycle up to 10.3 GHz. The buffer bench now runs up to
-the ring's top rate at each point's own conditions. On the ring before its fixed load was
-cut, it gave a clk_out departure of 0.15% with slow passives (top rate 12.1 GHz) and 1.00%
-with fast passives (7.0 GHz), in the design note on the buffer's top rate.
+.. include:: crossings.rst
 
 Wire loads
 ----------
@@ -1204,8 +1139,9 @@ of the specification's rows, and stand in ``signoff/pending``.
 - The ring's local gain departs from the chord between the outer taps by 12.5% at tt and
   13.2% at ff near the middle tap, against 10% (9.9% at ss).
 - The bias generator draws 0.41 mW at tt, mostly in the vset string, which must settle C1.
-- The crossings of the ranges have not been run whole on the present circuits (section on
-  the crossings).
+- At ff with slow passives the model's least crossover is 6.74 MHz, against the 7 MHz of
+  ``loop_bw_low``, the one row that the crossings of the ranges miss (section on the
+  crossings).
 
 The prescaler runs free through the divider's reset, so the first divider edge comes 18.3
 to 20.1 ring cycles after release at N = 20, not exactly N. The divider bench measures that
