@@ -149,11 +149,7 @@ def measure(run, flow_home):
     }
 
 
-NICENESS = 19  # as the block benches: the lock runs of bench loop are a sign-off run's longest chain
-
-
 def main():
-    os.nice(NICENESS)
     run = pathlib.Path(os.environ.get("SIGNOFF_DIR") or "build/flow").resolve()
     run.mkdir(parents=True, exist_ok=True)
     try:

@@ -62,3 +62,9 @@ Measured on 2026-12-23 on commit fe18206, each pair run at once on an otherwise 
 
 - The lock, ring and divider decks now set `.option klu`. Bench ring at tt printed the figures of the CI run of commit 4c6c607 with it, to the printed digits, and so did bench divider. The decks with .noise keep Sparse, which KLU breaks.
 - The flow's config.mk set `NUM_CORES = 2` with a plain assignment, which overrides a value from the environment, so the run meant for eight cores above ran on two. The flow now takes `nproc` cores and run_flow.py runs at niceness 19, as the block benches do. On the idle machine the flow took 233 s of wall time and 499 s of CPU, against 311 s and 434 s on two cores, with the same setup and hold slack, route violations, cells, area and power. The detailed route is most of the rest: 148 s of wall time on two cores.
+
+## The CI run of commit 5ba5dc2: the flow starved at the lowest priority
+
+`.ci/run` on a clean clone of commit 5ba5dc2, with an empty HOME, ran its spec check in 2109 s, against 3114 s on commit 4c6c607, and 29 of its 32 items passed. The three flow rows gave no value: sign-off started bench flow at the run's start, beside the loop benches' model inputs and the ring decks, and at niceness 19 it got so little of the processor that it had not finished when sign-off's time-out for the bench ran out after 20 minutes (its flow.log was last written 20 minutes after it started). Alone on the idle machine it had taken 233 s.
+
+The flow now runs at normal priority, on every core, as it did at two cores in the run of commit 4c6c607, where it finished. Its 500 s or so of CPU time is a small share of the spec check's.
