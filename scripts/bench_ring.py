@@ -1,6 +1,7 @@
 import concurrent.futures
 import pathlib
 import resource
+import threading
 
 import numpy as np
 
@@ -15,7 +16,7 @@ TARGET_GHZ = 5.0
 CHANNEL_LOW_GHZ = 2.5
 COUNT_ERROR = 0.0125
 PROCESSES = 2
-GRID_PROCESSES = 4  # the model's grid is the longest sweep, and both model benches wait on it
+GRID_PROCESSES = 6  # the model's grid is the longest sweep, and both model benches wait on it
 RING_DECK = "benches/ring_vco_tb.sp"
 START_DECK = "benches/ring_start_tb.sp"
 
@@ -231,15 +232,18 @@ def probe(folder, header, netlist, bands, vctrl):
 
 
 _PROBED = {}
+_PROBING = threading.Lock()
 
 
-def _periods(base, header, netlist):
-    """Expected periods at the header's corner, probed once for each header and netlist."""
+def expected_periods(base, header, netlist):
+    """Expected periods at the header's corner, probed once for each header and netlist, also
+    when several sweeps start at once."""
     key = (header, netlist)
-    if key not in _PROBED:
-        slowest = probe(pathlib.Path(base) / "probe", header, netlist, [0, BAND_COUNT - 1], 0.0)
-        _PROBED[key] = deck_periods(*slowest)
-    return _PROBED[key]
+    with _PROBING:
+        if key not in _PROBED:
+            slowest = probe(pathlib.Path(base) / "probe", header, netlist, [0, BAND_COUNT - 1], 0.0)
+            _PROBED[key] = deck_periods(*slowest)
+        return _PROBED[key]
 
 
 def _run_jobs(jobs, processes=None):
@@ -261,7 +265,7 @@ def sweep(base, header, netlist, corner, bands, vctrls, name="bands", processes=
         ramps = [(vctrls[0], float(steps[0]) if len(vctrls) > 1 else 0.0, len(vctrls))]
     else:
         ramps = [(vctrl, 0.0, 1) for vctrl in vctrls]
-    fast, slow = _periods(base, header, netlist)
+    fast, slow = expected_periods(base, header, netlist)
 
     jobs = []
     groups = [bands[k::PROCESSES] for k in range(PROCESSES)]
@@ -286,7 +290,7 @@ def band_table(base, header, netlist, corner, bands, vctrls):
 def start_cases(base, header, netlist, corner):
     vdd = spicerun.supply_voltage(header)
     low, high = window(vdd)
-    fast, slow = _periods(base, header, netlist)
+    fast, slow = expected_periods(base, header, netlist)
     folder = spicerun.prepare(pathlib.Path(base) / "start", header, netlist)
     params = {"vctrl_low": low, "vctrl_high": high, "period_fast": fast, "period_slow": slow}
     figures = _run_jobs([(START_DECK, folder, params)])[0]

@@ -377,7 +377,7 @@ def main(argv):
     parser.add_argument("mode", choices=["blocks", "loop", *GROUPS])
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--stop", type=float, default=250e-9, help="loop run length in seconds")
-    parser.add_argument("--workers", type=int, default=3, help="model input jobs at once")
+    parser.add_argument("--workers", type=int, default=5, help="model input jobs at once; 5 starts every one")
     parser.add_argument("--timed", action="store_true", help="time a short slice, no lock figures")
     parser.add_argument("--calibration-only", action="store_true",
                         help="stop bench loop after the model's calibration, before the transistor run")

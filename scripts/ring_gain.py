@@ -1,4 +1,5 @@
 import argparse
+import concurrent.futures
 import pathlib
 import sys
 
@@ -11,6 +12,7 @@ import spicerun
 STEP_V = 0.010  # either side of the lock point
 SWEEP_LOG = "model_sweep.log"
 GROUPING_V = 1e-4
+POINTS_AT_ONCE = 4  # the check comes last in bench blocks, so its decks run side by side
 
 
 class GainError(RuntimeError):
@@ -84,13 +86,16 @@ def measure(base, header, netlist, cases):
     """The ring deck at each lock point's band, at the lock point and STEP_V either side."""
     base = pathlib.Path(base)
     points = lock_points(cases)
-    gains = []
-    for point in points:
+
+    def gain(point):
         vctrls = [point["vlock_v"] + k * STEP_V for k in (-1, 0, 1)]
         name = f"band{point['band']}_{point['vlock_v']:.4f}"
         records = bench_ring.sweep(base, header, netlist, None, [point["band"]], vctrls, name=name)
         table = bench_ring.assemble(records, [point["band"]], vctrls)
-        gains.append(local_gain(vctrls, table[0]))
+        return local_gain(vctrls, table[0])
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=POINTS_AT_ONCE) as pool:
+        gains = list(pool.map(gain, points))
     return gain_figures(points, gains)
 
 

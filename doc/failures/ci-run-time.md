@@ -68,3 +68,5 @@ Measured on 2026-12-23 on commit fe18206, each pair run at once on an otherwise 
 `.ci/run` on a clean clone of commit 5ba5dc2, with an empty HOME, ran its spec check in 2109 s, against 3114 s on commit 4c6c607, and 29 of its 32 items passed. The three flow rows gave no value: sign-off started bench flow at the run's start, beside the loop benches' model inputs and the ring decks, and at niceness 19 it got so little of the processor that it had not finished when sign-off's time-out for the bench ran out after 20 minutes (its flow.log was last written 20 minutes after it started). Alone on the idle machine it had taken 233 s.
 
 The flow now runs at normal priority, on every core, as it did at two cores in the run of commit 4c6c607, where it finished. Its 500 s or so of CPU time is a small share of the spec check's.
+
+The fault check of that run took about 14 minutes, most of it in `filter_c2_ratio`, which reruns bench blocks at three corners two at a time, so the third corner ran alone for 6 minutes on a machine that it left half idle. Bench blocks alone at tt, on the same tree, ran its model inputs in 3.9 minutes, the ring's model grid done after 2.7 minutes and the divider's first-edge job, which waited for one of three slots, after 3.4 minutes. The model's sweep took 1 minute, the ring-gain check 1.7 minutes at ff in the fault run, one lock point after another, and the ring noise bench 2.6 minutes beside them. Three changes follow, none of which changes a figure: bench blocks and bench loop start all five model-input jobs at once, the ring's grid runs six decks at a time in place of four, and the ring-gain check runs four lock points at a time. With the last two alone, bench blocks at tt took 394 s of wall time and 1642 s of CPU and printed the same figures, to every printed digit, as the run before them.
