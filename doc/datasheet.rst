@@ -540,7 +540,7 @@ The loop is an integer-N charge-pump loop with a second-order passive filter. Th
 gain at the 5.0 GHz lock point is positive, so UP raises vctrl. The filter was refitted to
 the measured ring gain for a 10 MHz crossover at 50 µA with C1/C2 = 20. Unless a run or
 design note is named, the figures in this datasheet come from the benches of the signoff run
-that the README names (commit 996baeb, schematic), and ``doc/figures.md`` lists them all.
+that the README names (commit f17eac3, schematic), and ``doc/figures.md`` lists them all.
 
 .. list-table::
    :header-rows: 1
@@ -953,21 +953,24 @@ doubled loads are run. The script writes the table below from the figures, the r
 budgets that it follows beside them: the PFD's reset pulse of 40 to 60 ps, a band's span
 that covers its step, and the ring's gain linearity of 10%. It is not part of CI.
 
-The present table is from the earlier form of the study, four runs of benches blocks and
-loop made by ``make wireload`` on commit 5a36966 on 2026-12-22, while that commit's
-``.ci/run`` ran beside them. It was written from their logs by ``scripts/wireload.py
---from-logs``, after the script learned to keep the figures of a bench that stops part way,
-so its own line names the working tree of that commit.
+The table below takes its 0.15 fF column from the benches at ss of the ``.ci/run`` of commit
+f17eac3 on a clean clone, and its 0.30 fF column from the six benches run at ss with cwire =
+0.30 fF by ``scripts/wireload.py``'s own runs (``measure.py MODE --corner ss --at
+cwire=0.30e-15``) on commit d933d25, on 2026-12-23, three at a time with two workers each.
+The commits between them change no circuit and no figure of those benches. The script wrote
+it from their logs with ``--from-logs --base-run`` and that CI run's folder, so its own line
+names the later commit. Every bench ran through at both loads, and every row holds at both.
 
-In those runs, band 0 at ss reached 4.93 GHz at the top of the control window with every
-wire load doubled, against 5.69 GHz at 0.15 fF (bench loop's band table in each run), while
-band 31 at the bottom of the window moved from 0.655 to 0.651 GHz. The range then missed
-5.0 GHz (row ``range_high``), no band held channel 10, and both the ring's bench in bench
-blocks and bench loop's calibration stopped there, so the rows that rest on them were not
-printed at 0.30 fF. The divider, buffer and pump rows, which ran, moved by less than 2 ps
-and 0.1% of duty cycle. That miss is the reason for the ring's lower fixed load and
-refitted bank (section on the blocks), and row ``range_high_wire2`` now judges band 0 at ss
-with doubled wire loads in CI.
+With every wire load doubled, band 0 at ss tops out at 6.42 GHz against 7.76 GHz, so
+``range_high_wire2`` holds with 1.42 GHz to spare, and 5.0 GHz sits in band 1 with a faster
+and a slower neighbour (bench ring's ``band_5g`` and ``end_bands_inner``). The PFD's reset
+pulse grows from 51.1 to 57.5 ps, inside the plan's 40 to 60 ps with 2.5 ps to spare. The
+model's crossover moves from 8.52 to 8.48 MHz at its least and from 11.65 to 11.21 MHz at its
+most, and the least phase margin from 54.8° to 55.4°. The jitter estimate rises from 2.94 to
+3.07 ps, the static phase error from 3.39 to 3.78 ps, and the model's agreement with the
+transistors' phase step from 12.1% to 16.5%, against 20%; the transistor lock ends 31.5 ppm
+from its target against 32.5 ppm. The divider, buffer and pump rows move by less than
+0.6 ps and 0.21% of duty cycle.
 
 .. include:: wireload.rst
 
@@ -1073,6 +1076,11 @@ check took 2016 s of that run. The pull-up slip now reruns bench buffer alone. T
 reruns bench blocks, which no longer runs the buffer, the divider, the ring's fine sweeps
 and start-up, or the pump at the other temperature.
 
+In the ``.ci/run`` of commit f17eac3 every fault was caught again, and the fault check took
+870 s: the pull-up slip by a duty departure of 14.1 to 15.9% over the corners (205 s), the
+C2 slip by a phase margin of 43.9 to 48.6° (868 s), the logic slip by 2 failures of the
+logic bench (14 s) and the router slip by 16 violations (366 s).
+
 These slips were tried on scratch copies and not kept, because none turns a passing row
 into a failing one:
 
@@ -1104,38 +1112,53 @@ output edges. At ff a run can still stop where a device evaluation gives NaN at 
 size, so a run that stops on a timestep abort is run again at 3.7, 3.9 and then 3.8 ps.
 Bench loop prints ``deck_stalls`` and the lock run's ``step_limit_ps``.
 
-``.ci/run`` on a clean clone of commit 4c6c607, with an empty HOME, took 4305 s on this
-8-core machine and ended SIGNOFF PASS. Its spec check took 3114 s and its fault check 1159 s,
-which is over the aim of 50 minutes. Sign-off runs eight bench jobs at once, in the order
-that the configuration lists them. The three loop benches spent 12.7 minutes on their model
-inputs beside the three blocks benches (3.5 minutes alone), and their lock runs took 25
-minutes. At ff a free-running run stalled at 4 ps, so the ff lock run ran at 3.7 ps. The
-short benches waited behind the blocks benches, which yield the processor to the loop
-benches. The fault check reruns bench blocks at three corners for ``filter_c2_ratio`` and
-the flow for ``flow_route_iterations``. The longer studies are outside CI: ``make
+``.ci/run`` on a clean clone of commit f17eac3, with an empty HOME, took 3026 s on this
+8-core machine and ended SIGNOFF PASS, 26 s over the aim of 50 minutes. Its spec check took
+2131 s and its fault check 870 s. Sign-off runs eight bench jobs at once, in the order that
+the configuration lists them. The three loop benches had their model inputs after 9.3
+minutes, beside the other benches and the flow, and their lock runs took 18.2 minutes at
+tt, 17.8 at ss and 20.3 at ff. The free-running runs stalled at 4 ps at ss and ff, so those
+lock runs ran at 3.7 ps, and the ff lock run ended the spec check. The fault check reruns
+bench blocks at three corners for ``filter_c2_ratio``, two at a time, beside the flow for
+``flow_route_iterations``, which at normal priority takes the cores ahead of bench blocks;
+the third corner then ran alone for 5.6 minutes, with the ring noise bench its last
+2.6 minutes. The run before it, of commit 4c6c607, took 4305 s. The decks' solver (KLU),
+the block benches' priority and start order, and the fault benches' parallel parts made the
+difference (design note on CI over its time). The longer studies are outside CI: ``make
 crossings``, ``make wireload``, ``make slice`` and ``make pfd-trip``.
 
 Sign-off
 --------
 
 The project's sign-off is ``signoff run signoff/pll.toml``, which ``make check`` and
-``.ci/run`` call, and only SIGNOFF PASS is signed off. In the ``.ci/run`` of commit 4c6c607
-the spec check passed all 32 items, ``model_agreement`` included (6.6% at tt, 12.2% at ss
-and 6.8% at ff). The run ended SIGNOFF PASS, because ``signoff/pending`` still lists the
-specification's later step, droop tracking, and the project's own open items.
-``signoff run signoff/pll.toml --release`` has not been run on this commit. The last
-release run, on commit 996baeb, ended SIGNOFF FAIL on ``model_agreement`` at ss, which this
-run now meets.
+``.ci/run`` call, and only SIGNOFF PASS is signed off. In the ``.ci/run`` of commit f17eac3
+the spec check passed all 32 items, ``model_agreement`` included (6.6% at tt, 12.1% at ss
+and 6.8% at ff, with the model's time to peak 1.1% early at tt, 6.7% early at ss and 2.6%
+late at ff), and the fault check caught all four planted faults. The run ended SIGNOFF PASS.
+``signoff/pending``, which CI prints after it, still lists the specification's later step,
+droop tracking, and the project's own open items; those are the plan's budgets and the
+studies outside CI, which no sign-off check judges.
+
+``signoff run signoff/pll.toml --release`` was run once on commit f17eac3, the commit of
+that CI run, in a clean checkout on the same machine, on 2026-12-24, with only the
+datasheet's plots and the tests run beside it. Its spec check passed all 32 items in 2053 s and its fault check caught all four
+planted faults in 874 s, and it ended SIGNOFF PASS after 2928 s. None of the keys in
+``signoff/pending`` names a sign-off item (none has a colon), so nothing that the release
+bars judge was open. The specification's later step and the project's own items in that
+list stay open beside it. The last release run before it, on commit 996baeb, ended SIGNOFF
+FAIL on ``model_agreement`` at ss.
 
 Known misses
 ------------
 
-No row of the specification is unmet in the ``.ci/run`` of commit 4c6c607. CI took longer
-than 50 minutes (section on run time). The misses below are of the plan's own budgets, not
-of the specification's rows, and stand in ``signoff/pending``.
+No row of the specification is unmet in the ``.ci/run`` of commit f17eac3. CI took 26 s
+longer than 50 minutes (section on run time). The crossings of the ranges miss one row at
+one point, and the rest below are of the plan's own budgets, not of the specification's
+rows. All stand in ``signoff/pending``.
 
 - The model's local ring gain lies within 3.93% of the ring deck's at the lock points at
-  ss, against 3% (2.23% at tt and 2.43% at ff).
+  ss, against 3% (2.23% at tt and 2.43% at ff). The ring deck's own settling window is the
+  cause found (section on the real-number model).
 - The ring's local gain departs from the chord between the outer taps by 12.5% at tt and
   13.2% at ff near the middle tap, against 10% (9.9% at ss).
 - The bias generator draws 0.41 mW at tt, mostly in the vset string, which must settle C1.

@@ -284,15 +284,16 @@ crossings and from the bench runs that followed them.
        ``jitter_filter_ps`` of bench ``blocks`` at every corner.
    * - N3
      - The equalizers sit behind ideal resistors that spread ±20% against the
-       transistors, so with fast passives at ss the gain linearity figure is 196% and
-       band 0 falls 14% above 0.54 V, and with slow passives at ff the gain at 5 GHz is
-       2.7 GHz/V.
+       transistors, so with fast passives at ss the gain linearity figure is 194% and
+       the band of 5 GHz falls 14% above 0.54 V, and with slow passives at ff the gain at
+       5 GHz is 3.55 GHz/V (``make crossings`` on commit d933d25).
      - medium
      - Three attempts with device caps in place of the resistors made the curve follow
        the transistors at both crossings, but folded the 5 GHz band at ff by 0.35% and
        lowered Kvco there to 2.9 GHz/V, so they were not adopted.
-     - ``make crossings`` (not run again on the doubled ring); listed in
-       ``signoff/pending`` as ``ring-curve-crossings``.
+     - ``make crossings`` on commit d933d25; listed in ``signoff/pending`` as
+       ``ring-curve-crossings``, and the least crossover of 6.74 MHz that follows at ff
+       with slow passives as ``crossing-ff-slow-passives``.
    * - N4
      - The doubled ring's Kvco at the ff lock point fell from 4.1 to 3.7 GHz/V, and the
        least crossover at ff fell to 6.78 MHz with the trim constant at 186.
@@ -412,7 +413,8 @@ first full loop at every corner.
      - medium
      - The PFD deck goes straight to gmin stepping (design note on the PFD's cold
        operating point).
-     - ``make crossings`` at every vertex of the range box.
+     - ``make crossings`` at every vertex of the range box, on commit d933d25: the PFD and
+       pump benches ran at all ten points.
    * - M6
      - At -40 °C the ring noise bench stopped on its PSD fit at three points inside the
        ranges, so no jitter estimate existed there.
@@ -420,7 +422,8 @@ first full loop at every corner.
      - The fit is held non-negative, the buffer input gets a nodeset, and every frozen
        point's operating point is checked against the rails (design note on the cold
        fit).
-     - ``tests/test_ring_noise.py``; ``make crossings``.
+     - ``tests/test_ring_noise.py``; ``make crossings`` on commit d933d25, with a jitter
+       estimate at all ten points (1.32 to 2.94 ps).
    * - M7
      - The two planted circuit faults reran every block bench, the noise benches and the
        model at three corners, and CI took 70 minutes.
@@ -428,7 +431,7 @@ first full loop at every corner.
      - The block measurement is split into benches ``blocks``, ``ring``, ``buffer``,
        ``divider`` and ``pump`` of one script, so the buffer's fault reruns the buffer's
        bench alone.
-     - CI time recorded in the datasheet.
+     - CI time recorded in the datasheet: 3026 s on commit f17eac3, 26 s over the aim.
    * - M8
      - At ff, -40 C with slow passives the PFD held up and dn both high and never reset,
        because the lag stage's keeper drew more than Rdly could give at the sense threshold.
@@ -436,8 +439,19 @@ first full loop at every corner.
      - The keeper sits behind Rkeep, which scales with Rdly, so its current stays a fixed
        share of the resistor's and it can stretch the reset but never hold it (design note
        on the PFD reset width).
-     - PFD bench at tt, ss and ff at 0.15 and 0.30 fF and at seven crossings, 44.9 to
-       57.5 ps; the crossings' blocks and pump benches at that point not rerun whole.
+     - PFD bench at tt, ss and ff at 0.15 and 0.30 fF, 44.9 to 57.5 ps, and ``make
+       crossings`` on commit d933d25, with benches blocks and pump whole at all ten points,
+       42.4 to 54.4 ps.
+   * - M9
+     - The model's local ring gain missed the plan's 3% at ss (3.93% at channel 9, band
+       4, 0.388 V). The ring deck reads four cycles inside the ring's start-up settling,
+       0.4% to 0.9% low, in steps of 0.13% where its window moves by a cycle.
+     - medium
+     - Not made yet: one staircase transient a band. Through settled figures the model's
+       gain at that point lies within 0.2% of the deck's (design note on the ring deck's
+       settling window).
+     - Figure ``ring_gain_error_pct`` of bench ``blocks``; listed in ``signoff/pending`` as
+       ``ring-gain-model``.
 
 Droop tracking
 --------------

@@ -70,3 +70,13 @@ Measured on 2026-12-23 on commit fe18206, each pair run at once on an otherwise 
 The flow now runs at normal priority, on every core, as it did at two cores in the run of commit 4c6c607, where it finished. Its 500 s or so of CPU time is a small share of the spec check's.
 
 The fault check of that run took about 14 minutes, most of it in `filter_c2_ratio`, which reruns bench blocks at three corners two at a time, so the third corner ran alone for 6 minutes on a machine that it left half idle. Bench blocks alone at tt, on the same tree, ran its model inputs in 3.9 minutes, the ring's model grid done after 2.7 minutes and the divider's first-edge job, which waited for one of three slots, after 3.4 minutes. The model's sweep took 1 minute, the ring-gain check 1.7 minutes at ff in the fault run, one lock point after another, and the ring noise bench 2.6 minutes beside them. Three changes follow, none of which changes a figure: bench blocks and bench loop start all five model-input jobs at once, the ring's grid runs six decks at a time in place of four, and the ring-gain check runs four lock points at a time. With the last two alone, bench blocks at tt took 394 s of wall time and 1642 s of CPU and printed the same figures, to every printed digit, as the run before them.
+
+## The CI run of commit f17eac3
+
+`.ci/run` on a clean clone of commit f17eac3, with an empty HOME, took 3026 s and ended SIGNOFF PASS: 26 s over the aim. The spec check took 2131 s and the fault check 870 s; the rest is set-up.
+
+- The loop benches had their model inputs after 9.3 minutes, against 7.3 in the run of commit 5ba5dc2, with the flow now taking its share at normal priority beside them. It finished inside its time-out.
+- Their lock runs took 18.2 minutes at tt, 17.8 at ss and 20.3 at ff. At ss and ff a free-running run stalled at 4 ps, so those lock runs ran at 3.7 ps, and the ff lock run ended the spec check, 35.5 minutes after the start.
+- In the fault check, bench blocks at tt and ss for `filter_c2_ratio` ran in 8.9 minutes, beside the flow of `flow_route_iterations`, which at normal priority took the cores ahead of them for its first 6 minutes. Bench blocks at ff then ran alone for 5.6 minutes, the ring noise bench its last 2.6 minutes after the model's sweep and the ring-gain check had ended.
+
+What is left to take: the flow of the fault check ahead of the blocks benches, which a priority between the two would share out, and the ring noise bench at the end of each blocks run. The ring deck's staircase (design note on the ring deck's settling window) would also take about an eighth off the ring's grid, but it moves every figure of the ring table. None of these has been run yet.
