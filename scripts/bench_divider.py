@@ -1,3 +1,4 @@
+import concurrent.futures
 import math
 import pathlib
 
@@ -31,6 +32,7 @@ CAL_EDGES = 37
 
 # FIRST EDGE AFTER RELEASE
 FIRST_EDGE_RUNS = 6
+FIRST_EDGE_PROCESSES = 3  # the runs are independent, and the model's inputs wait on the last
 FIRST_EDGE_RATIO = 20
 
 
@@ -139,13 +141,15 @@ def release_instants(freq_ghz, runs=FIRST_EDGE_RUNS, first=RELEASE):
 
 def first_edge_spread(base, header, netlist, freq_ghz=POWER_GHZ, ratio=FIRST_EDGE_RATIO):
     """Least and most input cycles from release to the first divided edge over the release instants."""
-    firsts = []
-    for k, release in enumerate(release_instants(freq_ghz)):
+    def first_edge(k, release):
         folder = pathlib.Path(base) / f"first_edge{k}"
         params = {"freq": f"{freq_ghz}e9", "ratio": ratio, "release": f"{release:.6e}", "periods": 2}
         run_deck(folder, header, netlist, "benches/divider_tb.sp", params)
-        _, first = divider_counts(folder / "divider_tb.dat", freq_ghz, release, 3)
-        firsts.append(first)
+        return divider_counts(folder / "divider_tb.dat", freq_ghz, release, 3)[1]
+
+    instants = release_instants(freq_ghz)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=FIRST_EDGE_PROCESSES) as pool:
+        firsts = list(pool.map(first_edge, range(len(instants)), instants))
     return extremes(firsts)
 
 

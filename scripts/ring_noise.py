@@ -16,7 +16,7 @@ WAVE_FILE = "ring_isf_wave.dat"
 NODES = ("out_p", "out_n", "p1", "n1", "p2", "n2", "p3", "n3")
 COLUMNS = {node: f"v({node})" if node.startswith("out") else f"v(xring.{node})" for node in NODES}
 OUTER, INNER = "out_p", "p1"
-PROCESSES = 2
+PROCESSES = 4  # frozen points run side by side after the kick run, which is the bench's longest step
 
 # KICKS
 KICKS = 32

@@ -80,3 +80,22 @@ The fault check of that run took about 14 minutes, most of it in `filter_c2_rati
 - In the fault check, bench blocks at tt and ss for `filter_c2_ratio` ran in 8.9 minutes, beside the flow of `flow_route_iterations`, which at normal priority took the cores ahead of them for its first 6 minutes. Bench blocks at ff then ran alone for 5.6 minutes, the ring noise bench its last 2.6 minutes after the model's sweep and the ring-gain check had ended.
 
 What is left to take: the flow of the fault check ahead of the blocks benches, which a priority between the two would share out, and the ring noise bench at the end of each blocks run. The ring deck's staircase (design note on the ring deck's settling window) would also take about an eighth off the ring's grid, but it moves every figure of the ring table. None of these has been run yet.
+
+## Bench blocks at ff alone, and the ff loop bench ahead
+
+Bench blocks was run alone at ff on 2026-12-24 on an idle machine, with `build/venv/bin/python scripts/measure.py blocks --corner ff --folder ...` under `/usr/bin/time`, on commit e14a685 and then with the first two changes below. The times are from the run folders' file times, in seconds from the start.
+
+| Stage | e14a685 | with the changes |
+|---|---|---|
+| ring grid (38 decks, six at a time) | 8 to 226 | 8 to 202 |
+| PFD, pump and 16 mismatch seeds, one after another | 0 to 184 | 0 to 176 |
+| divider's first edge, six runs | 0 to 250, one at a time | 0 to 99, three at a time |
+| model sweep | 250 to 322 | 202 to 276 |
+| ring gain check | 323 to 359 | 277 to 314 |
+| ring noise kick run | 251 to 381 | 204 to 340 |
+| ring noise, 32 frozen points | 381 to 427, two at a time | 340 to 370, four at a time |
+| whole bench, wall (CPU) | 428 s (2077 s) | 371 s (1816 s) |
+
+Both runs printed the same figures, to every printed digit, except the bench's own CPU times. In the fault check, bench blocks at ff ran alone for 5.6 minutes in the run of commit f17eac3, so this is its tail there. The ring noise bench's kick run, one transient of 136 s, is now the last step.
+
+The third change is the loop benches' priority. In the CI runs of commits 4c6c607 and f17eac3 the ff lock run ended last, after a stall at 4 ps in a free-running run made it run at 3.7 ps, and all three loop benches finished their model inputs together, after 9.3 minutes in the run of f17eac3, since they share the cores equally. The loop benches at tt and ss now run at niceness 5, so that the ff bench builds its model inputs first, and tt and ss, whose lock runs took about 2 minutes less, follow. None of the three changes moves a figure.
