@@ -6,6 +6,7 @@
 .param probe_stop=6n probe_step=2p probe_settle=3n
 .param settle_cycles=30 floor_windows=4 kicks=32 kick_spacing=7 cycle_steps=200
 .param kick_charge=60e-18 kick_edge=0.5p kick_flat=1p kick_outer=1 kick_inner=0
+.param kick_slots=32 kick_offset=0
 .include params.spice
 
 .csparam band={band}
@@ -23,6 +24,8 @@
 .csparam kick_flat={kick_flat}
 .csparam kick_outer={kick_outer}
 .csparam kick_inner={kick_inner}
+.csparam kick_slots={kick_slots}
+.csparam kick_offset={kick_offset}
 .csparam vdd={vdd}
 
 * SUPPLIES
@@ -82,12 +85,14 @@ let period = {$probe_plot}.probe_period
 destroy all
 
 * KICK TRAINS
-* Each kick of a train lands 1/kicks of a cycle later in the ring's phase than the one before.
-* With both nodes kicked, the two trains interleave.
+* Each kick of a train lands 1/kick_slots of a cycle later in the ring's phase than the one
+* before. With both nodes kicked, the two trains interleave. A run that takes the kicks from
+* slot kick_offset on starts them that share of a cycle later, so runs side by side cover the
+* cycle between them.
 let trains = kick_outer + kick_inner
-let spacing = kick_spacing * period + period / (kicks * trains)
+let spacing = kick_spacing * period + period / (kick_slots * trains)
 let train_period = trains * spacing
-let kick_start = 20p + settle_cycles * period + floor_windows * spacing
+let kick_start = 20p + settle_cycles * period + floor_windows * spacing + kick_offset * period / kick_slots
 let current = kick_charge / (kick_flat + kick_edge)
 let outer_current = current * kick_outer
 let inner_current = current * kick_inner

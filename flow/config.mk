@@ -23,6 +23,6 @@ export PLACE_DENSITY     = 0.60
 # TIMING REPAIR
 export HOLD_SLACK_MARGIN = 20
 
-# The flow takes every core of the machine at normal priority. At the lowest priority it got
-# almost no processor beside the loop benches and overran sign-off's time-out for its bench.
+# The flow takes every core of the machine. At the lowest priority it got almost no processor
+# beside the loop benches and overran sign-off's time-out for its bench.
 export NUM_CORES := $(shell nproc)

@@ -149,7 +149,13 @@ def measure(run, flow_home):
     }
 
 
+# Below the loop benches, whose model inputs share the cores at the start of a sign-off run,
+# and above the block benches at 19, which starved the flow past its time-out.
+NICENESS = 10
+
+
 def main():
+    os.nice(NICENESS)
     run = pathlib.Path(os.environ.get("SIGNOFF_DIR") or "build/flow").resolve()
     run.mkdir(parents=True, exist_ok=True)
     try:

@@ -16,7 +16,7 @@ TARGET_GHZ = 5.0
 CHANNEL_LOW_GHZ = 2.5
 COUNT_ERROR = 0.0125
 PROCESSES = 2
-GRID_PROCESSES = 6  # the model's grid is the longest sweep, and both model benches wait on it
+GRID_PROCESSES = 8  # the model's grid is the longest sweep, and both model benches wait on it
 RING_DECK = "benches/ring_vco_tb.sp"
 START_DECK = "benches/ring_start_tb.sp"
 

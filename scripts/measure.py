@@ -32,11 +32,6 @@ CHANNEL = DIVIDE - 10
 PRESET_LEAD = 100e-12
 LAST_CYCLES = 20
 BLOCK_NICENESS = 19  # lowest, so the loop benches keep the cores while they build their ring tables
-# The ff lock run has been the last to end in sign-off runs: it stalled at 4 ps and ran at
-# 3.7 ps in the CI runs of commits 4c6c607 and f17eac3, 20.3 minutes against 18.2 at tt. The
-# loop benches of the other corners yield to it while all three build their model inputs.
-LEAD_LOOP_CORNER = "ff"
-OTHER_LOOP_NICENESS = 5
 
 
 def base_folder(mode, corner, folder=None):
@@ -400,8 +395,6 @@ def main(argv):
     # yields the processor to them and fills the cores that they leave free.
     if args.mode != "loop":
         os.nice(BLOCK_NICENESS)
-    elif os.environ.get("SIGNOFF_CORNER", args.corner) != LEAD_LOOP_CORNER:
-        os.nice(OTHER_LOOP_NICENESS)
     failures = []
     if args.mode == "blocks":
         figures, failures = blocks(args.corner, args.workers, overrides, args.folder)

@@ -20,6 +20,7 @@ PROCESSES = 4  # frozen points run side by side after the kick run, which is the
 
 # KICKS
 KICKS = 32
+KICK_RUNS = 2            # the train split over runs side by side, each from its own settled start
 FLOOR_WINDOWS = 4
 KICK_SPACING = 7
 KICK_SHARE = 0.012      # kick charge as a share of out_p's capacitance times vdd
@@ -332,11 +333,11 @@ def check_figures(figures, names, deck):
             raise NoiseError(f"{deck} printed no {name}")
 
 
-def kick_run(folder, header, netlist, band, vctrl, charge, inner=False, kicks=KICKS):
+def kick_run(folder, header, netlist, band, vctrl, charge, inner=False, kicks=KICKS, offset=0):
     spicerun.prepare(folder, header, netlist)
     params = {"band": band, "vctrl": vctrl, "kicks": kicks, "floor_windows": FLOOR_WINDOWS,
               "kick_spacing": KICK_SPACING, "kick_charge": charge, "kick_edge": KICK_EDGE,
-              "kick_flat": KICK_FLAT, "kick_inner": int(inner)}
+              "kick_flat": KICK_FLAT, "kick_inner": int(inner), "kick_slots": KICKS, "kick_offset": offset}
     figures, _ = spicerun.run(ISF_DECK, folder, params)
     check_figures(figures, ("period", "kick_spacing_s", "kick_first", "kick_trains"), ISF_DECK)
     if figures["kick_trains"] != 1 + int(inner):
@@ -364,6 +365,17 @@ def sensitivity(figures, time, traces, charge, inner=False, kicks=KICKS):
     if free.size < 4:
         raise NoiseError("the kick-free stretch holds fewer than four crossings")
     return kicked, steps[:FLOOR_WINDOWS], steps[FLOOR_WINDOWS:], free
+
+
+def merged_kicks(parts):
+    """One set of kicks over the cycle from the sensitivity of each run, with every run's floor
+    windows and kick steps."""
+    nodes = set(parts[0][0]) if parts else set()
+    if not nodes or any(set(part[0]) != nodes for part in parts):
+        raise NoiseError("kick runs differ in their kicked nodes")
+    kicked = {node: (np.concatenate([part[0][node][0] for part in parts]),
+                     np.concatenate([part[0][node][1] for part in parts])) for node in sorted(nodes)}
+    return kicked, np.concatenate([part[1] for part in parts]), np.concatenate([part[2] for part in parts])
 
 
 def frozen_points(time, traces, free, count=FROZEN_POINTS):
@@ -431,8 +443,16 @@ def measure(folder, header, netlist, band, vctrl, inner=False):
     # KICKS
     vdd = spicerun.supply_voltage(header)
     charge = KICK_SHARE * vdd * parked_capacitance(folder / "parked", header, netlist, band, vctrl)
-    run_figures, time, traces = kick_run(folder / "isf", header, netlist, band, vctrl, charge, inner)
-    kicked, floor, steps, free = sensitivity(run_figures, time, traces, charge, inner)
+    if KICKS % KICK_RUNS:
+        raise NoiseError(f"{KICKS} kicks do not split over {KICK_RUNS} runs")
+    share = KICKS // KICK_RUNS
+    with concurrent.futures.ThreadPoolExecutor(max_workers=KICK_RUNS) as pool:
+        runs = list(pool.map(lambda run: kick_run(folder / f"isf_{run}", header, netlist, band, vctrl, charge,
+                                                  inner, share, run * share), range(KICK_RUNS)))
+    parts = [sensitivity(*run, charge, inner, share) for run in runs]
+    kicked, floor, steps = merged_kicks(parts)
+    _, time, traces = runs[0]
+    free = parts[0][3]
     start, period, voltages = frozen_points(time, traces, free)
     delays, mismatch = node_delays(time, traces, OUTER, start, period)
     dc, rms = cycle_moments(*kicked[OUTER])

@@ -469,3 +469,21 @@ def test_wave_table_without_a_node_fails(tmp_path):
     columns = ["time"] + [ring_noise.COLUMNS[node] for node in ring_noise.NODES]
     with pytest.raises(waveform.WaveformError):
         waveform.read_table(path, columns)
+
+
+def test_merged_kicks_keep_every_run_in_order():
+    first = ({"out_p": (np.array([0.1, 0.5]), np.array([1.0, 2.0]))}, np.array([1e-4]), np.array([3.0, 4.0]), None)
+    second = ({"out_p": (np.array([0.3, 0.7]), np.array([5.0, 6.0]))}, np.array([2e-4]), np.array([7.0, 8.0]), None)
+    kicked, floor, steps = ring_noise.merged_kicks([first, second])
+    assert kicked["out_p"][0].tolist() == [0.1, 0.5, 0.3, 0.7]
+    assert kicked["out_p"][1].tolist() == [1.0, 2.0, 5.0, 6.0]
+    assert floor.tolist() == [1e-4, 2e-4]
+    assert steps.tolist() == [3.0, 4.0, 7.0, 8.0]
+    kicked, _, _ = ring_noise.merged_kicks([second, first])
+    assert kicked["out_p"][1].tolist() == [5.0, 6.0, 1.0, 2.0]
+
+
+@pytest.mark.parametrize("parts", [[], [({"out_p": ([0.1], [1.0])}, [0], [0], None), ({"p1": ([0.1], [1.0])}, [0], [0], None)]])
+def test_merged_kicks_of_unlike_runs_fail(parts):
+    with pytest.raises(ring_noise.NoiseError):
+        ring_noise.merged_kicks(parts)

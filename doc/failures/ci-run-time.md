@@ -98,4 +98,18 @@ Bench blocks was run alone at ff on 2026-12-24 on an idle machine, with `build/v
 
 Both runs printed the same figures, to every printed digit, except the bench's own CPU times. In the fault check, bench blocks at ff ran alone for 5.6 minutes in the run of commit f17eac3, so this is its tail there. The ring noise bench's kick run, one transient of 136 s, is now the last step.
 
-The third change is the loop benches' priority. In the CI runs of commits 4c6c607 and f17eac3 the ff lock run ended last, after a stall at 4 ps in a free-running run made it run at 3.7 ps, and all three loop benches finished their model inputs together, after 9.3 minutes in the run of f17eac3, since they share the cores equally. The loop benches at tt and ss now run at niceness 5, so that the ff bench builds its model inputs first, and tt and ss, whose lock runs took about 2 minutes less, follow. None of the three changes moves a figure.
+The third change was the loop benches' priority. In the CI runs of commits 4c6c607 and f17eac3 the ff lock run ended last, after a stall at 4 ps made it run at 3.7 ps, and all three loop benches finished their model inputs together, after 9.3 minutes in the run of f17eac3. The loop benches at tt and ss were set to niceness 5, so that the ff bench would build its model inputs first. None of the three changes moves a figure.
+
+## The CI run of commit 95afe88: a slower machine, and the priority undone
+
+`.ci/run` on a clean clone of commit 95afe88, with an empty HOME, on 2026-12-24 took 3633 s and ended SIGNOFF PASS. The spec check took 2543 s and the fault check 1054 s.
+
+- The ff loop bench had its model inputs after 7.2 minutes, but tt and ss took 12.3 and 11.8 minutes, against 9.3 for all three in the run of f17eac3: at niceness 5 they lost more of the processor to the block benches at 19 than the ff bench gained. The ff lock run stalled at 4 ps after 1.4 minutes and ran again at 3.7 ps, and the ss lock run ran at 3.7 ps after a stall. The ss and ff lock runs ended the spec check at 42.4 minutes.
+- The ff lock run took about 26 minutes for 69471 steps at 3.7 ps, 22 ms a step, where the same run took 20.3 minutes in the run of f17eac3. The whole machine is slower than the one of that run: bench blocks at ff alone on this machine printed model_cpu_s = 74.0 and ring_noise_cpu_s = 220 (commit e14a685, the same code as f17eac3), where the CI run of f17eac3 printed 61.8 and 194 for the same work under load. So this machine gives about 15 to 20% less per CPU second, and every part of CI takes that much longer.
+- In the fault check, bench blocks for `filter_c2_ratio` ran 11 minutes at tt and ss, then about 6.5 minutes at ff.
+
+The priority of the loop benches is undone. Three changes follow, with the two of commit 95afe88 on bench blocks kept:
+
+- The ring noise bench's kick run, its longest step, is split over two runs side by side, each from its own settled start, the second taking the kicks of the second half of the cycle. Bench ring noise alone at ff (band 18, vctrl 0.41467 V) took 124 s of wall time against 166 s for the same part of bench blocks before, with the two kick runs ending after 92 and 90 s. The figures move a little, since each run's kicks land on their own phases: the white term by -0.3% (5464.7 to 5446.0 rad²Hz), the flicker term by -1.0%, the spot noise at 1 MHz by -0.02 dB and the ISF's rms by -0.1%. The floor is now the rms of eight windows, four of each run.
+- The ring grid runs eight decks at a time, so a bench blocks run alone takes every core.
+- The flow runs at niceness 10, below the loop benches and above the block benches, with a time-out of 40 minutes.
