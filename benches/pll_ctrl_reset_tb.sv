@@ -2,8 +2,9 @@
 
 module pll_ctrl_reset_tb;
 
-  localparam int OUTPUT_BITS = 35;
+  localparam int OUTPUT_BITS = 36;
   localparam int START_LIMIT = 2000;   // reference cycles allowed before the first count window
+  localparam int REGISTERS   = 8;
 
   logic       clk_ref = 1'b0;
   logic       rst_n = 1'b0;
@@ -13,13 +14,14 @@ module pll_ctrl_reset_tb;
   logic [7:0] reg_wdata = 8'd0;
   logic       div_clk = 1'b0;
   logic [9:0] cnt = 10'd0;
+  logic       late = 1'b1;             // high throughout, so an armed droop path would show
 
   logic [7:0] reg_rdata;
   logic [4:0] band, icp;
   logic [3:0] p;
   logic       s, hold;
   logic [1:0] sel;
-  logic       cal, div_rst, cp_en, cnt_en, cnt_clr, bias_en, ring_en, locked, cal_fail;
+  logic       cal, div_rst, cp_en, cnt_en, cnt_clr, bias_en, ring_en, locked, cal_fail, droop;
 
   int unknown_outputs = 0;
 
@@ -35,7 +37,7 @@ module pll_ctrl_reset_tb;
     logic [OUTPUT_BITS-1:0] outputs;
     int unknown;
     outputs = {reg_rdata, band, icp, p, s, hold, sel, cal, div_rst, cp_en, cnt_en, cnt_clr,
-               bias_en, ring_en, locked, cal_fail};
+               bias_en, ring_en, locked, cal_fail, droop};
     unknown = 0;
     for (int i = 0; i < OUTPUT_BITS; i++)
       if ($isunknown(outputs[i]))
@@ -48,6 +50,20 @@ module pll_ctrl_reset_tb;
   task automatic cycles(input int count);
     repeat (count) @(posedge clk_ref);
     #3.5;
+  endtask
+
+  // Every address is read once, with the read data checked in the cycle after the request.
+  task automatic read_all(input string point);
+    for (int address = 0; address < REGISTERS; address++) begin
+      @(negedge clk_ref);
+      reg_sel  = 1'b1;
+      reg_addr = 4'(address);
+      @(posedge clk_ref);
+      #0.1;
+      reg_sel = 1'b0;
+      #3.4;
+      check($sformatf("%s, address %0d", point, address));
+    end
   endtask
 
   initial begin
@@ -64,6 +80,7 @@ module pll_ctrl_reset_tb;
     check("third cycle after release");
     cycles(20);
     check("start-up");
+    read_all("registers after release");
 
     // RESET IN THE MIDDLE OF A CALIBRATION
     for (int i = 0; i < START_LIMIT && cnt_en !== 1'b1; i++)
@@ -84,6 +101,7 @@ module pll_ctrl_reset_tb;
     check("first cycle after second release");
     cycles(2);
     check("third cycle after second release");
+    read_all("registers after second release");
 
     $display("unknown_outputs = %0d", unknown_outputs);
     $finish;

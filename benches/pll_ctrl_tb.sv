@@ -52,6 +52,7 @@ module pll_ctrl_tb
   logic [4:0] band, icp;
   logic [3:0] p;
   logic       s, hold, cal, div_rst, cp_en, cnt_en, cnt_clr, bias_en, ring_en, locked, cal_fail;
+  logic       droop;
   logic [1:0] sel;
   logic       clk_out;
   real        vctrl, phase;
@@ -68,6 +69,7 @@ module pll_ctrl_tb
     .reg_rdata(reg_rdata),
     .div_clk  (div_clk),
     .cnt      (cnt),
+    .late     (1'b0),
     .band     (band),
     .icp      (icp),
     .p        (p),
@@ -82,7 +84,8 @@ module pll_ctrl_tb
     .bias_en  (bias_en),
     .ring_en  (ring_en),
     .locked   (locked),
-    .cal_fail (cal_fail)
+    .cal_fail (cal_fail),
+    .droop    (droop)
   );
 
   pll_analog analog (

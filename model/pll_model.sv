@@ -31,7 +31,7 @@ module pll_model
   logic       div_clk;
   logic [9:0] cnt;
   logic [3:0] p;
-  logic       s, hold, cal, div_rst, cp_en, cnt_en, cnt_clr, bias_en, ring_en;
+  logic       s, hold, cal, div_rst, cp_en, cnt_en, cnt_clr, bias_en, ring_en, droop;
   logic [1:0] sel;
   real        phase;
 
@@ -45,6 +45,7 @@ module pll_model
     .reg_rdata(reg_rdata),
     .div_clk  (div_clk),
     .cnt      (cnt),
+    .late     (1'b0),
     .band     (band),
     .icp      (icp),
     .p        (p),
@@ -59,7 +60,8 @@ module pll_model
     .bias_en  (bias_en),
     .ring_en  (ring_en),
     .locked   (locked),
-    .cal_fail (cal_fail)
+    .cal_fail (cal_fail),
+    .droop    (droop)
   );
 
   // ANALOG PART
@@ -91,10 +93,10 @@ module pll_model
   // been released, and one failure is counted for every run of cycles with an unknown output.
   // Icarus gets $isunknown wrong on vectors wider than 32 bits, so the parity is tested instead.
   logic reset_seen, unknown;
-  logic [34:0] outputs;
+  logic [35:0] outputs;
 
   assign outputs = {reg_rdata, band, icp, p, s, hold, sel, cal, div_rst, cp_en, cnt_en, cnt_clr,
-                    bias_en, ring_en, locked, cal_fail};
+                    bias_en, ring_en, locked, cal_fail, droop};
 
   initial begin
     reset_seen = 1'b0;

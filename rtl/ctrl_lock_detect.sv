@@ -8,6 +8,8 @@ module ctrl_lock_detect #(
   input  logic div_clk,
   input  logic run,        // loop closed, low holds the detector in reset
   input  logic restart,    // calibration starts on this edge
+  input  logic mask,       // droop sequence, windows halted with locked kept
+  input  logic drop,       // droop limit reached, lock lost on this edge
   output logic locked,
   output logic lost        // one-cycle pulse on loss of lock
 );
@@ -59,16 +61,18 @@ module ctrl_lock_detect #(
   // The sampled count trails the divider by two reference cycles, so the first window opens
   // two cycles after Close and sees exactly LOCK_WINDOW edges from a divider in phase.
   logic [1:0] run_delay;
-  logic       active;
+  logic       counting, active;
+
+  assign counting = run && !mask;
 
   always_ff @(posedge clk_ref or negedge rst_n) begin
     if (!rst_n)
       run_delay <= '0;
     else
-      run_delay <= run ? {run_delay[0], 1'b1} : 2'b00;
+      run_delay <= counting ? {run_delay[0], 1'b1} : 2'b00;
   end
 
-  assign active = run && run_delay[1];
+  assign active = counting && run_delay[1];
 
   // WINDOWS AND RUNNING DIFFERENCE
   logic [CYCLE_WIDTH-1:0]   cycle;
@@ -91,12 +95,27 @@ module ctrl_lock_detect #(
       clean_windows <= '0;
       locked        <= 1'b0;
       lost          <= 1'b0;
-    end else if (!active || restart) begin
+    end else if (!run || restart) begin
       cycle         <= '0;
       count         <= '0;
       drift         <= '0;
       clean_windows <= '0;
       locked        <= 1'b0;
+      lost          <= 1'b0;
+    end else if (drop) begin
+      cycle         <= '0;
+      count         <= '0;
+      drift         <= '0;
+      clean_windows <= '0;
+      locked        <= 1'b0;
+      lost          <= 1'b1;
+    end else if (!active) begin
+      // Masked or in the two cycles after a close. A close from calibration finds locked
+      // already clear, and a close from a droop keeps it.
+      cycle         <= '0;
+      count         <= '0;
+      drift         <= '0;
+      clean_windows <= '0;
       lost          <= 1'b0;
     end else begin
       lost  <= 1'b0;

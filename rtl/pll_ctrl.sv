@@ -10,6 +10,8 @@ module pll_ctrl #(
   parameter int LOCK_SET_WINDOWS = 8,
   parameter int TRIM_GAIN        = ctrl_calibration::TRIM_GAIN,
   parameter int ICP_OFFSET       = ctrl_calibration::ICP_OFFSET,
+  parameter int DROOP_WINDOW     = 8,
+  parameter int DROOP_LIMIT      = 250,
   parameter int RESET_CHANNEL    = 0
 ) (
   input  logic       clk_ref,
@@ -21,6 +23,7 @@ module pll_ctrl #(
   output logic [7:0] reg_rdata,
   input  logic       div_clk,
   input  logic [9:0] cnt,
+  input  logic       late,
   output logic [4:0] band,
   output logic [4:0] icp,
   output logic [3:0] p,
@@ -35,19 +38,33 @@ module pll_ctrl #(
   output logic       bias_en,
   output logic       ring_en,
   output logic       locked,
-  output logic       cal_fail
+  output logic       cal_fail,
+  output logic       droop
 );
 
   logic       rst_sync_n;
   logic [3:0] channel;
   logic       channel_write;
-  logic       relock_en, band_force, icp_force;
+  logic       relock_en, band_force, icp_force, droop_en;
   logic [4:0] band_force_value, icp_force_value;
   logic       calibrating;
   logic       lost;
   logic       restart;
+  logic       freeze, expired, mask;
 
   assign restart = channel_write || (lost && relock_en);
+
+  // MERGED LOOP CONTROLS
+  // The droop sequence acts only in RUN, where the sequencer holds cal, div_rst and cnt_en low
+  // and cp_en and cnt_clr high, and its own outputs rest at those levels otherwise.
+  logic sequencer_cal, sequencer_div_rst, sequencer_cp_en, sequencer_cnt_en, sequencer_cnt_clr;
+  logic droop_cal, droop_div_rst, droop_cp_en, droop_cnt_en, droop_cnt_clr;
+
+  assign cal     = sequencer_cal || droop_cal;
+  assign div_rst = sequencer_div_rst || droop_div_rst;
+  assign cnt_en  = sequencer_cnt_en || droop_cnt_en;
+  assign cp_en   = sequencer_cp_en && droop_cp_en;
+  assign cnt_clr = sequencer_cnt_clr && droop_cnt_clr;
 
   // DIVIDER SETTING, N = 10 + channel = 2p + s
   assign p = 4'd5 + {1'b0, channel[3:1]};
@@ -73,6 +90,7 @@ module pll_ctrl #(
     .cal_fail        (cal_fail),
     .calibrating     (calibrating),
     .lock_lost_event (lost),
+    .droop_event     (freeze),
     .band            (band),
     .icp             (icp),
     .channel         (channel),
@@ -80,6 +98,7 @@ module pll_ctrl #(
     .relock_en       (relock_en),
     .band_force      (band_force),
     .icp_force       (icp_force),
+    .droop_en        (droop_en),
     .band_force_value(band_force_value),
     .icp_force_value (icp_force_value)
   );
@@ -107,11 +126,11 @@ module pll_ctrl #(
     .icp             (icp),
     .hold            (hold),
     .sel             (sel),
-    .cal             (cal),
-    .div_rst         (div_rst),
-    .cp_en           (cp_en),
-    .cnt_en          (cnt_en),
-    .cnt_clr         (cnt_clr),
+    .cal             (sequencer_cal),
+    .div_rst         (sequencer_div_rst),
+    .cp_en           (sequencer_cp_en),
+    .cnt_en          (sequencer_cnt_en),
+    .cnt_clr         (sequencer_cnt_clr),
     .bias_en         (bias_en),
     .ring_en         (ring_en),
     .cal_fail        (cal_fail),
@@ -125,10 +144,36 @@ module pll_ctrl #(
     .clk_ref(clk_ref),
     .rst_n  (rst_sync_n),
     .div_clk(div_clk),
-    .run    (cp_en),
+    .run    (sequencer_cp_en),
     .restart(restart),
+    .mask   (mask),
+    .drop   (expired),
     .locked (locked),
     .lost   (lost)
+  );
+
+  ctrl_droop #(
+    .DROOP_WINDOW(DROOP_WINDOW),
+    .DROOP_LIMIT (DROOP_LIMIT)
+  ) droop_tracking (
+    .clk        (clk_ref),
+    .rst_n      (rst_sync_n),
+    .late       (late),
+    .droop_en   (droop_en),
+    .locked     (locked),
+    .loop_closed(sequencer_cp_en),
+    .restart    (restart),
+    .channel    (channel),
+    .cnt        (cnt),
+    .freeze     (freeze),
+    .expired    (expired),
+    .mask       (mask),
+    .droop      (droop),
+    .cp_en      (droop_cp_en),
+    .cal        (droop_cal),
+    .div_rst    (droop_div_rst),
+    .cnt_en     (droop_cnt_en),
+    .cnt_clr    (droop_cnt_clr)
   );
 
 endmodule

@@ -9,6 +9,7 @@ module pll_ctrl (
   output logic [7:0] reg_rdata,
   input  logic       div_clk,
   input  logic [9:0] cnt,
+  input  logic       late,
   output logic [4:0] band,
   output logic [4:0] icp,
   output logic [3:0] p,
@@ -23,7 +24,8 @@ module pll_ctrl (
   output logic       bias_en,
   output logic       ring_en,
   output logic       locked,
-  output logic       cal_fail
+  output logic       cal_fail,
+  output logic       droop
 );
 
   logic [5:0] timer;
@@ -54,5 +56,6 @@ module pll_ctrl (
   assign bias_en   = 1'b1;
   assign ring_en   = 1'b1;
   assign cal_fail  = 1'b0;
+  assign droop     = 1'b0;
 
 endmodule
