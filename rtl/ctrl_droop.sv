@@ -141,12 +141,14 @@ module ctrl_droop #(
       endcase
 
       // 1 US LIMIT
+      // This overrides a close on the same edge, which the default window and limit never give.
       if (expired) begin
         droop   <= 1'b0;
-        cnt_en  <= 1'b0;
-        cnt_clr <= 1'b1;
+        cp_en   <= 1'b0;
         cal     <= 1'b1;
         div_rst <= 1'b1;
+        cnt_en  <= 1'b0;
+        cnt_clr <= 1'b1;
         state   <= RELEASE;
       end
     end
