@@ -14,7 +14,7 @@ module pll_ctrl_reset_tb;
   logic [7:0] reg_wdata = 8'd0;
   logic       div_clk = 1'b0;
   logic [9:0] cnt = 10'd0;
-  logic       late = 1'b1;             // high throughout, so an armed droop path would show
+  logic       late = 1'b1;             // high throughout, against the unarmed droop path
 
   logic [7:0] reg_rdata;
   logic [4:0] band, icp;

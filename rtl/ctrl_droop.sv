@@ -1,4 +1,4 @@
-// Supply-droop tracking: freeze the locked loop, count the held ring, close it in phase.
+// Supply-droop tracking, which freezes the locked loop and closes it again in phase.
 module ctrl_droop #(
   parameter int DROOP_WINDOW = 8,
   parameter int DROOP_LIMIT  = 250
@@ -69,7 +69,7 @@ module ctrl_droop #(
       cnt_clr   <= 1'b1;
     end else if (restart && state != IDLE) begin
       // The sequencer raises cal and div_rst and drops cp_en on this edge. Ours are let go one
-      // edge later, so no merged output ever sees both sources change at once.
+      // edge later, to keep any merged output from seeing both sources change at once.
       state   <= RELEASE;
       droop   <= 1'b0;
       cnt_en  <= 1'b0;
