@@ -80,12 +80,12 @@ synchronous release.
    * - 1
      - CONTROL
      - read, write
-     - [0] relock_en, [1] band_force, [2] icp_force
+     - [0] relock_en, [1] band_force, [2] icp_force, [3] droop_en
    * - 2
      - STATUS
      - read, write 1 to clear
      - [0] locked, [1] cal_fail, [2] lock_lost (sticky), [3] calibrating, [4]
-       channel_error (sticky)
+       channel_error (sticky), [5] droop (sticky, set at each freeze)
    * - 3
      - BAND
      - read
@@ -102,6 +102,10 @@ synchronous release.
      - ICP_FORCE
      - read, write
      - pump code used in place of the trim's while icp_force is set
+   * - 7
+     - DROOP_COUNT
+     - read, any write clears
+     - [7:0] freezes since the last clear, saturating at 255
 
 Read data appears one cycle after reg_sel. After reset the logic enables the bias
 generator, waits 12 cycles, enables the ring, waits 4 cycles and calibrates channel 0, or
@@ -151,6 +155,64 @@ which is longer than the 200 cycles between slips at a lasting 0.5% error. Once 
 running difference of two clears locked and sets lock_lost, and with relock_en the
 channel is calibrated again. The divided-clock count is sampled on the falling reference
 edge, because a locked divider's edges sit on the rising one.
+
+Droop tracking
+~~~~~~~~~~~~~~
+
+A tile's supply can droop by 10% within about 5 ns, and the ring, on the same supply,
+slows with the tile's logic. With droop_en set in CONTROL, the loop lets the clock
+stretch through the droop instead of pulling it back to its target while the supply is
+low, and closes again without running fast to make up the lost phase. The pin ``late``
+comes from the droop detector, a flop that samples UP at the reference edge delayed by a
+chain of inverters; it reads high when UP has stayed high past that delay, which in lock it
+does not. The pin ``droop`` is high from Freeze to Close, for the tile's power manager.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Action
+     - Reference cycles
+   * - Freeze
+     - late high on a reference edge while droop_en and locked are set and the loop is
+       closed: cp_en low, vctrl held on C1 and C2, lock detector halted, droop high, STATUS
+       droop set, DROOP_COUNT up by one
+     - 1
+   * - Follow
+     - cal and divider reset high one edge later, so the pump is off for a whole cycle
+       before the prescaler changes mode; the ring runs on the held vctrl and the supply
+     - 1
+   * - Count
+     - windows of 8 cycles of fvco/2, read every 10 cycles, until two reads in a row lie
+       within one count of 4N
+     - 10 each
+   * - Close
+     - divider released on a reference edge, cal low, cp_en high, droop low; the lock
+       detector starts a fresh window and locked stays set
+     - 1
+
+The earliest close is on edge F + 21, where F is the edge of the freeze. If no close has
+come by edge F + 250 (1 µs), the sequence ends as a loss of lock: locked clears, lock_lost
+is set, and with relock_en the channel is calibrated again; without it the loop closes
+unlocked on the held band and code. A calibration (a channel write or a relock) ends a
+sequence in progress, and the detector is armed again only once locked is set, so the
+pull-in after a calibration cannot freeze the loop. With droop_en clear the logic is the
+one without droop tracking, cycle for cycle.
+
+What is built and judged so far is the logic. The directed droop bench
+(``benches/pll_ctrl_droop_tb.sv``, run by ``tests/test_droop_logic.py``) drives late and the
+count as a droop would and checks the sequence above in eight cases: the freeze on the
+first edge that sees late, no freeze with droop_en clear, no freeze in the pull-in after a
+channel change, the close after two counts within one of 4N, counts 3% low until the
+1 µs limit with relock_en set and with it clear, DROOP_COUNT's saturation at 255, and a
+channel write during a droop. All eight passed in the pytest run of commit f043f87. The
+bench does not run around the real-number model. The droop
+detector, the model's supply input and the droop rows of the plan (tracking ratio,
+detector margin, freeze latency, overclock, recovery and the voltage-scaling ramp) are not
+built yet, and ``signoff/pending`` lists them. One property of the sequence as built stands
+as a finding of the design review: a count within one of 4N accepts a ring 2.5% off its
+target at N = 10, so a supply that settles 1 to 2.5% low can close, pull the ring in, set
+late again and freeze again, with no 1 µs limit over the chain of events.
 
 Power
 -----

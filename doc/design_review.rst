@@ -456,9 +456,12 @@ first full loop at every corner.
 Droop tracking
 --------------
 
-These findings came from the review of the supply-droop tracking in the plan. Droop
-tracking is not built yet and stands in ``signoff/pending`` as ``droop-tracking``, so only
-D4, which belongs to the model comparison, is covered.
+These findings came from the review of the supply-droop tracking in the plan. Of droop
+tracking only the logic is built; the detector, the model's supply input and the droop
+rows stand in ``signoff/pending`` as ``droop-tracking``. D1 and D3 are covered by the
+directed droop bench, which drives late and the counts as a droop would but does not run
+around the model; D4, which belongs to the model comparison, is covered; D2, D5 and D6
+wait for the detector and the model. D7 is a finding of the logic as built.
 
 .. list-table::
    :header-rows: 1
@@ -474,7 +477,9 @@ D4, which belongs to the model comparison, is covered.
        and Count never ends.
      - high
      - The detector is armed only while locked is set.
-     - Not built yet (``droop-tracking``).
+     - Case "no freeze in the pull-in after a channel change" of
+       ``benches/pll_ctrl_droop_tb.sv`` (``tests/test_droop_logic.py``); not yet around
+       the model.
    * - D2
      - A voltage-scaling ramp of 70 mV in 1 µs lags 125 ps at ff and freezes the loop.
      - high
@@ -485,7 +490,9 @@ D4, which belongs to the model comparison, is covered.
      - A supply that settles 3% low never ends Count, and locked stays set.
      - high
      - Count ends after 1 µs as a loss of lock.
-     - Not built yet (``droop-tracking``).
+     - Cases "counts 3% low" with relock_en set and clear of
+       ``benches/pll_ctrl_droop_tb.sv``: locked clears 250 cycles after the freeze, and one
+       recalibration follows with relock_en; not yet around the model.
    * - D4
      - At ss a 0.1 ps change near a flat overshoot moved the time to peak by a whole
        reference cycle, and the settling time to a 10% band jumped by half the response,
@@ -508,3 +515,12 @@ D4, which belongs to the model comparison, is covered.
      - The ring is tabled from 0.9 vdd to the larger of 1.05 vdd and 0.735 V, and the
        PFD and pump benches run again at the drooped supply.
      - Not built yet (``droop-tracking``).
+   * - D7
+     - A count within one of 4N accepts a ring 2.5% off its target at N = 10. A supply
+       that settles 1 to 2.5% low closes the loop, the pull-in sets late again, and the
+       loop freezes again, with no 1 µs limit over the chain of events.
+     - medium
+     - Not fixed yet. Candidates: arm the detector again only after one clean lock
+       window following a close, or keep the 1 µs limit running across a chain of
+       freezes.
+     - Not built yet (``droop-reclose-chain`` in ``signoff/pending``).
