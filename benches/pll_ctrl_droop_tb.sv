@@ -5,6 +5,7 @@ module pll_ctrl_droop_tb;
   // LOGIC SETTINGS
   localparam int  WINDOW       = 8;
   localparam int  LIMIT        = 250;
+  localparam int  QUIET        = 32;
   localparam int  N_FIRST      = 10;
   localparam int  TRIM_WINDOW  = ctrl_calibration::TRIM_WINDOW;
   localparam int  COUNT_MAX    = 255;
@@ -18,6 +19,7 @@ module pll_ctrl_droop_tb;
   localparam int  CLOSE_LIMIT  = 600;    // reference cycles from a freeze to the close
   localparam int  QUIET_CYCLES = 300;    // reference cycles watched after a close
   localparam int  PULL_IN      = 200;    // reference cycles of late after the close of a change
+  localparam int  CHAIN_GAP    = 3;      // reference cycles from a close to the next freeze
   localparam real RUN_LIMIT_NS = 500e3;
 
   localparam logic [3:0] ADDR_CHANNEL     = 4'd0;
@@ -483,14 +485,15 @@ module pll_ctrl_droop_tb;
     end_case();
   endtask
 
-  // One droop a loop: late for one edge, two near counts, a close, then two quiet cycles.
+  // One droop a loop: late for one edge, two near counts, a close, then the quiet interval, so
+  // the next droop is an event of its own.
   task automatic one_droop;
     set_late(1'b1);
     cycles(1);
     late = 1'b0;
     wait_droop_end(ended);
     check(ended, "no close");
-    cycles(2);
+    cycles(QUIET);
   endtask
 
   task automatic count_saturates;
@@ -530,6 +533,7 @@ module pll_ctrl_droop_tb;
     int write_edge;
     begin_case("channel write during a droop");
     clear_status();
+    cycles(QUIET);
     program_trim(3);
     droop_counts = '{target(10) - 5};
     clear_windows();
@@ -560,6 +564,136 @@ module pll_ctrl_droop_tb;
     end_case();
   endtask
 
+  // Late comes back gap edges after every close, as the pull-in of a ring still slow would
+  // raise it, until locked clears or CLOSE_LIMIT cycles have passed.
+  task automatic run_chain(input int gap, output int last_freeze);
+    int count;
+    set_late(1'b1);
+    cycles(1);
+    freeze_edge = edge_index;
+    last_freeze = edge_index;
+    late = 1'b0;
+    count = 0;
+    while (locked === 1'b1 && count < CLOSE_LIMIT) begin
+      if (droop === 1'b0) begin
+        check(droop_fall == last_freeze + 1 + 2 * (WINDOW + 2),
+              $sformatf("closed %0d edges after a freeze of the chain", droop_fall - last_freeze));
+        cycles(gap - 2);
+        set_late(1'b1);
+        cycles(1);
+        late = 1'b0;
+        check(droop === 1'b1, $sformatf("no freeze %0d edges after a close", gap));
+        last_freeze = edge_index;
+        count += gap;
+      end else begin
+        cycles(1);
+        count++;
+      end
+    end
+  endtask
+
+  // A ring 2% slow at N = 10 counts 39.2 against 40, so every Count closes on two reads of 39.
+  task automatic chain_then_relock;
+    int last_freeze;
+    begin_case("chain of freezes 2% low: loss of lock within the limit of the first freeze, one recalibration");
+    lock_on(0, RELOCK_ON | DROOP_ON);
+    clear_status();
+    droop_counts = '{target(0) - 1};
+    clear_windows();
+    clear_events();
+    run_chain(CHAIN_GAP, last_freeze);
+    check(locked === 1'b0, "chain of freezes never lost lock");
+    check(lock_fall - freeze_edge >= LIMIT && lock_fall - freeze_edge <= LIMIT + WINDOW + 2,
+          $sformatf("locked cleared %0d edges after the first freeze, expected %0d to %0d",
+                    lock_fall - freeze_edge, LIMIT, LIMIT + WINDOW + 2));
+    check(droop === 1'b0 && droop_fall == lock_fall, "droop not low with the loss of lock");
+    check(droop_rises > 1 && lock_falls == 1,
+          $sformatf("%0d freezes and %0d losses of lock", droop_rises, lock_falls));
+    wait_lock(seen);
+    check(seen, "no lock after the recalibration");
+    check(hold_rises == 1 && hold_rise == lock_fall + 1,
+          $sformatf("%0d calibrations, the first %0d edges after the loss", hold_rises,
+                    hold_rise - lock_fall));
+    register_is(ADDR_STATUS, STATUS_LOCKED | STATUS_LOCK_LOST | STATUS_DROOP, "STATUS");
+    register_is(ADDR_DROOP_COUNT, 8'd1, "DROOP_COUNT");
+    end_case();
+  endtask
+
+  // Each droop reads 38 against 40 for 14 windows and then closes, 161 edges after its freeze.
+  // The second freeze comes QUIET + 1 edges after the first close, so a count carried over
+  // from the first freeze would pass the limit during the second droop.
+  task automatic two_droops_apart;
+    int goal, first_close;
+    begin_case("two droops QUIET + 1 edges apart: two events, no loss of lock");
+    goal = target(0);
+    clear_status();
+    droop_counts = {};
+    repeat (14) droop_counts.push_back(goal - 2);
+    droop_counts.push_back(goal);
+    droop_counts.push_back(goal);
+    clear_windows();
+    clear_events();
+    set_late(1'b1);
+    cycles(1);
+    freeze_edge = edge_index;
+    late = 1'b0;
+    wait_droop_end(ended);
+    check(ended, "no close of the first droop");
+    close_checks(freeze_edge, 16);
+    first_close = droop_fall;
+
+    repeat (14) droop_counts.push_back(goal - 2);
+    droop_counts.push_back(goal);
+    droop_counts.push_back(goal);
+    clear_windows();
+    cycles(QUIET - 1);
+    set_late(1'b1);
+    cycles(1);
+    freeze_edge = edge_index;
+    late = 1'b0;
+    check(droop === 1'b1 && freeze_edge == first_close + QUIET + 1,
+          $sformatf("second freeze %0d edges after the first close", freeze_edge - first_close));
+    wait_droop_end(ended);
+    check(ended, "no close of the second droop");
+    close_checks(freeze_edge, 16);
+
+    cycles(QUIET_CYCLES);
+    check(locked === 1'b1 && lock_falls == 0, "lock lost after the second close");
+    check(droop_rises == 2, $sformatf("%0d freezes", droop_rises));
+    register_is(ADDR_STATUS, STATUS_LOCKED | STATUS_DROOP, "STATUS");
+    register_is(ADDR_DROOP_COUNT, 8'd2, "DROOP_COUNT");
+    end_case();
+  endtask
+
+  // A freeze QUIET edges after a close still joins the chain. Here the limit passes while the
+  // loop is closed, so locked clears on the edge after the next freeze.
+  task automatic chain_past_limit_without_relock;
+    int last_freeze;
+    begin_case("chain of freezes QUIET edges after each close, relock_en clear: loss of lock after the next freeze, close, lock");
+    write_register(ADDR_CONTROL, BAND_FORCE_ON | DROOP_ON);
+    clear_status();
+    droop_counts = '{target(0) - 1};
+    clear_windows();
+    clear_events();
+    run_chain(QUIET, last_freeze);
+    check(locked === 1'b0, "chain of freezes never lost lock");
+    check(lock_fall == last_freeze + 1 && lock_fall - freeze_edge > LIMIT
+          && lock_fall - freeze_edge <= LIMIT + QUIET + 1,
+          $sformatf("locked cleared %0d edges after the first freeze and %0d after the last",
+                    lock_fall - freeze_edge, lock_fall - last_freeze));
+    cycles(1);
+    check(cp_rise == lock_fall + 1 && div_fall == lock_fall + 1 && cal === 1'b0,
+          "loop not closed on the edge after the loss of lock");
+    wait_lock(seen);
+    check(seen, "no lock after the close");
+    check(hold_rises == 0 && droop_rises > 1,
+          $sformatf("%0d calibrations and %0d freezes", hold_rises, droop_rises));
+    register_is(ADDR_STATUS, STATUS_LOCKED | STATUS_LOCK_LOST | STATUS_DROOP, "STATUS");
+    register_is(ADDR_DROOP_COUNT, 8'd1, "DROOP_COUNT");
+    write_register(ADDR_CONTROL, BAND_FORCE_ON | RELOCK_ON | DROOP_ON);
+    end_case();
+  endtask
+
   // RUN
   initial begin
     repeat (3) @(posedge clk_ref);
@@ -574,6 +708,9 @@ module pll_ctrl_droop_tb;
     limit_without_relock();
     count_saturates();
     channel_write_in_droop();
+    chain_then_relock();
+    two_droops_apart();
+    chain_past_limit_without_relock();
 
     foreach (missed[i])
       $display("missed: %s", missed[i]);

@@ -1,7 +1,8 @@
 // Supply-droop tracking, which freezes the locked loop and closes it again in phase.
 module ctrl_droop #(
   parameter int DROOP_WINDOW = 8,
-  parameter int DROOP_LIMIT  = 250
+  parameter int DROOP_LIMIT  = 250,
+  parameter int DROOP_QUIET  = 32
 ) (
   input  logic       clk,
   input  logic       rst_n,
@@ -12,7 +13,7 @@ module ctrl_droop #(
   input  logic       restart,
   input  logic [3:0] channel,
   input  logic [9:0] cnt,
-  output logic       freeze,       // event, on the edge that opens the loop
+  output logic       onset,        // event, on the freeze that starts a chain
   output logic       expired,      // loss of lock, on the edge that ends Count
   output logic       mask,         // lock detector halted
   output logic       droop,
@@ -25,6 +26,7 @@ module ctrl_droop #(
 
   localparam int WINDOW_WIDTH  = $clog2(DROOP_WINDOW);
   localparam int ELAPSED_WIDTH = $clog2(DROOP_LIMIT);
+  localparam int QUIET_WIDTH   = $clog2(DROOP_QUIET + 1);
 
   typedef enum logic [2:0] {
     IDLE, FOLLOW, SETTLE, COUNT, READ, RELEASE
@@ -32,7 +34,8 @@ module ctrl_droop #(
 
   state_t                   state;
   logic [WINDOW_WIDTH-1:0]  timer;
-  logic [ELAPSED_WIDTH-1:0] elapsed;      // reference cycles since Freeze
+  logic [ELAPSED_WIDTH-1:0] elapsed;      // reference cycles since the chain's first Freeze
+  logic [QUIET_WIDTH-1:0]   quiet;        // cycles left in which a freeze joins the chain
   logic                     near_once;    // last count was within one of the target
 
   // TARGET
@@ -45,11 +48,14 @@ module ctrl_droop #(
   assign near   = {1'b0, cnt} + 11'd1 >= target && {1'b0, cnt} <= target + 11'd1;
 
   // EVENTS
-  logic following;
+  logic following, chained, freeze, at_limit;
 
   assign following = state == FOLLOW || state == SETTLE || state == COUNT || state == READ;
+  assign chained   = quiet != '0;
   assign freeze    = state == IDLE && late && droop_en && locked && loop_closed && !restart;
-  assign expired   = following && elapsed == ELAPSED_WIDTH'(DROOP_LIMIT - 1);
+  assign onset     = freeze && !chained;
+  assign at_limit  = elapsed == ELAPSED_WIDTH'(DROOP_LIMIT - 1);
+  assign expired   = following && at_limit;
   assign mask      = state != IDLE;
 
   // SEQUENCE
@@ -60,6 +66,7 @@ module ctrl_droop #(
       state     <= IDLE;
       timer     <= '0;
       elapsed   <= '0;
+      quiet     <= '0;
       near_once <= 1'b0;
       droop     <= 1'b0;
       cp_en     <= 1'b1;
@@ -75,8 +82,12 @@ module ctrl_droop #(
       cnt_en  <= 1'b0;
       cnt_clr <= 1'b1;
     end else begin
-      if (following)
+      // The chain's elapsed count also runs in the gaps between its freezes. It stops at the
+      // limit, so a freeze that joins the chain after the limit has passed ends it at once.
+      if ((following || chained) && !at_limit)
         elapsed <= elapsed + 1'b1;
+      if (state == IDLE && chained)
+        quiet <= quiet - 1'b1;
       if (timer != '0)
         timer <= timer - 1'b1;
 
@@ -86,9 +97,11 @@ module ctrl_droop #(
           if (freeze) begin
             cp_en     <= 1'b0;
             droop     <= 1'b1;
-            elapsed   <= '0;
+            quiet     <= '0;
             near_once <= 1'b0;
             state     <= FOLLOW;
+            if (!chained)
+              elapsed <= '0;
           end
 
         // The pump is off for a whole cycle before the prescaler changes mode, so a divider
@@ -123,6 +136,7 @@ module ctrl_droop #(
             cal     <= 1'b0;
             div_rst <= 1'b0;
             droop   <= 1'b0;
+            quiet   <= QUIET_WIDTH'(DROOP_QUIET);
             state   <= IDLE;
           end
         end
@@ -141,8 +155,9 @@ module ctrl_droop #(
       endcase
 
       // 1 US LIMIT
-      // This overrides a close on the same edge, which the default window and limit never give.
+      // This overrides a close on the same edge, which a chain of freezes can give.
       if (expired) begin
+        quiet   <= '0;
         droop   <= 1'b0;
         cp_en   <= 1'b0;
         cal     <= 1'b1;

@@ -12,6 +12,7 @@ module pll_ctrl #(
   parameter int ICP_OFFSET       = ctrl_calibration::ICP_OFFSET,
   parameter int DROOP_WINDOW     = 8,
   parameter int DROOP_LIMIT      = 250,
+  parameter int DROOP_QUIET      = 32,
   parameter int RESET_CHANNEL    = 0
 ) (
   input  logic       clk_ref,
@@ -50,7 +51,7 @@ module pll_ctrl #(
   logic       calibrating;
   logic       lost;
   logic       restart;
-  logic       freeze, expired, mask;
+  logic       droop_onset, expired, mask;
 
   assign restart = channel_write || (lost && relock_en);
 
@@ -90,7 +91,7 @@ module pll_ctrl #(
     .cal_fail        (cal_fail),
     .calibrating     (calibrating),
     .lock_lost_event (lost),
-    .droop_event     (freeze),
+    .droop_event     (droop_onset),
     .band            (band),
     .icp             (icp),
     .channel         (channel),
@@ -154,7 +155,8 @@ module pll_ctrl #(
 
   ctrl_droop #(
     .DROOP_WINDOW(DROOP_WINDOW),
-    .DROOP_LIMIT (DROOP_LIMIT)
+    .DROOP_LIMIT (DROOP_LIMIT),
+    .DROOP_QUIET (DROOP_QUIET)
   ) droop_tracking (
     .clk        (clk_ref),
     .rst_n      (rst_sync_n),
@@ -165,7 +167,7 @@ module pll_ctrl #(
     .restart    (restart),
     .channel    (channel),
     .cnt        (cnt),
-    .freeze     (freeze),
+    .onset      (droop_onset),
     .expired    (expired),
     .mask       (mask),
     .droop      (droop),

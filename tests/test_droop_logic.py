@@ -7,7 +7,7 @@ import logic_bench
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches/pll_ctrl_droop_tb.sv"
-CASES = 8
+CASES = 11
 
 
 def summary(text):
