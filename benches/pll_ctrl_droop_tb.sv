@@ -678,7 +678,7 @@ module pll_ctrl_droop_tb;
     run_chain(QUIET, last_freeze);
     check(locked === 1'b0, "chain of freezes never lost lock");
     check(lock_fall == last_freeze + 1 && lock_fall - freeze_edge > LIMIT
-          && lock_fall - freeze_edge <= LIMIT + QUIET + 1,
+          && lock_fall - freeze_edge <= LIMIT + QUIET,
           $sformatf("locked cleared %0d edges after the first freeze and %0d after the last",
                     lock_fall - freeze_edge, lock_fall - last_freeze));
     cycles(1);
