@@ -85,7 +85,8 @@ synchronous release.
      - STATUS
      - read, write 1 to clear
      - [0] locked, [1] cal_fail, [2] lock_lost (sticky), [3] calibrating, [4]
-       channel_error (sticky), [5] droop (sticky, set at each freeze)
+       channel_error (sticky), [5] droop (sticky, set at the first freeze of each droop
+       event)
    * - 3
      - BAND
      - read
@@ -105,7 +106,8 @@ synchronous release.
    * - 7
      - DROOP_COUNT
      - read, any write clears
-     - [7:0] freezes since the last clear, saturating at 255
+     - [7:0] droop events since the last clear, saturating at 255. A chain of freezes
+       counts as one event.
 
 Read data appears one cycle after reg_sel. After reset the logic enables the bias
 generator, waits 12 cycles, enables the ring, waits 4 cycles and calibrates channel 0, or
@@ -175,8 +177,8 @@ does not. The pin ``droop`` is high from Freeze to Close, for the tile's power m
      - Reference cycles
    * - Freeze
      - late high on a reference edge while droop_en and locked are set and the loop is
-       closed: cp_en low, vctrl held on C1 and C2, lock detector halted, droop high, STATUS
-       droop set, DROOP_COUNT up by one
+       closed: cp_en low, vctrl held on C1 and C2, lock detector halted, droop high. A
+       freeze that starts an event sets STATUS droop and adds one to DROOP_COUNT.
      - 1
    * - Follow
      - cal and divider reset high one edge later, so the pump is off for a whole cycle
@@ -187,32 +189,65 @@ does not. The pin ``droop`` is high from Freeze to Close, for the tile's power m
        within one count of 4N
      - 10 each
    * - Close
-     - divider released on a reference edge, cal low, cp_en high, droop low; the lock
-       detector starts a fresh window and locked stays set
+     - divider released on a reference edge, cal low, cp_en high, droop low. The lock
+       detector starts a fresh window, locked stays set, and the quiet interval of 32
+       cycles begins.
      - 1
 
 The earliest close is on edge F + 21, where F is the edge of the freeze. If no close has
-come by edge F + 250 (1 µs), the sequence ends as a loss of lock: locked clears, lock_lost
-is set, and with relock_en the channel is calibrated again; without it the loop closes
-unlocked on the held band and code. A calibration (a channel write or a relock) ends a
-sequence in progress, and the detector is armed again only once locked is set, so the
+come by edge F + 250 (1 µs), the sequence ends as a loss of lock. Locked then clears and
+lock_lost is set. With relock_en the channel is calibrated again, and without it the loop
+closes unlocked on the held band and code. A calibration (a channel write or a relock) ends
+a sequence in progress, and the detector is armed again only once locked is set, so the
 pull-in after a calibration cannot freeze the loop. With droop_en clear the logic is the
 one without droop tracking, cycle for cycle.
 
+A close accepts a ring up to one count off 4N, which is 2.5% at N = 10. On a supply that
+has settled 1 to 2.5% low, the pull-in after such a close lags past t_late again and the
+loop freezes once more. A freeze on one of the 32 edges after a close therefore joins the
+chain of that close. It is not a new event, and the 1 µs limit keeps counting from the
+first freeze of the chain, through the gaps in which the loop is closed as well. The
+chain ends in the same loss of lock as a single long droop, on edge F + 250 if the loop is
+frozen then. If the limit passes in a gap, the next freeze of the chain ends it one edge
+later, by edge F + 282 at the latest. A chain whose quiet interval runs out with no freeze
+has ended with the loop locked, and the next freeze is a new event with a limit of its own.
+
+The quiet interval is one lock-detector window. Each close restarts the divider in phase,
+so the lag of the pull-in grows from zero at the rate of the ring's frequency error. In the
+linear loop (zero at 2.2 MHz, pole at 46 MHz) it peaks 7 to 10 reference cycles after the
+close for crossovers from 10 MHz down to 7 MHz. Late can first rise only while the lag
+grows, so a freeze caused by the pull-in comes within about 11 cycles of the close, and the
+interval leaves three times that. It still keeps apart droops whose close and next freeze
+lie more than 128 ns apart. A longer interval, such as the 250 cycles of the limit, would
+merge a load that steps every few hundred nanoseconds into one chain and end it in a loss
+of lock that the loop did not need.
+
 What is built and judged so far is the logic. The directed droop bench
 (``benches/pll_ctrl_droop_tb.sv``, run by ``tests/test_droop_logic.py``) drives late and the
-count as a droop would and checks the sequence above in eight cases: the freeze on the
-first edge that sees late, no freeze with droop_en clear, no freeze in the pull-in after a
-channel change, the close after two counts within one of 4N, counts 3% low until the
-1 µs limit with relock_en set and with it clear, DROOP_COUNT's saturation at 255, and a
-channel write during a droop. All eight passed in the pytest run of commit f043f87. The
-bench does not run around the real-number model. The droop
-detector, the model's supply input and the droop rows of the plan (tracking ratio,
-detector margin, freeze latency, overclock, recovery and the voltage-scaling ramp) are not
-built yet, and ``signoff/pending`` lists them. One property of the sequence as built stands
-as a finding of the design review: a count within one of 4N accepts a ring 2.5% off its
-target at N = 10, so a supply that settles 1 to 2.5% low can close, pull the ring in, set
-late again and freeze again, with no 1 µs limit over the chain of events.
+count as a droop would and checks the sequence above in eleven cases:
+
+- the freeze on the first edge that sees late
+- no freeze with droop_en clear
+- no freeze in the pull-in after a channel change
+- the close after two counts within one of 4N
+- counts 3% low until the 1 µs limit, with relock_en set and with it clear
+- DROOP_COUNT's saturation at 255, each droop coming after the quiet interval of the
+  one before
+- a channel write during a droop
+- a chain of freezes on counts 2% low at N = 10 (39 against 40), with each freeze three
+  edges after the close and relock_en set
+- two droops whose first close and second freeze lie 33 edges apart, each with 14 slow
+  counts before its close
+- a chain with each freeze 32 edges after the close and relock_en clear
+
+All eleven passed in the pytest run of commit 0a296dc. In the first chain locked clears on
+edge F + 250 after 11 freezes, and one calibration follows. The two droops count as two
+events with no loss of lock, although the second closes 355 edges after the first freeze.
+In the last chain locked clears on edge F + 266, one edge after its sixth freeze, and the
+loop closes unlocked on the next edge. The bench does not run around the real-number model.
+The droop detector, the model's supply input and the droop rows of the plan (tracking
+ratio, detector margin, freeze latency, overclock, recovery and the voltage-scaling ramp)
+are not built yet, and ``signoff/pending`` lists them.
 
 Power
 -----
@@ -1087,6 +1122,11 @@ About 270 of the cells are the flow's repair buffers. Most of them are likely ho
 buffers on the input paths, because the inputs carry no minimum delay against a clock tree
 of about 130 ps at slow. The flow's own ``make lvs``
 fails as installed and is not used. No GDS, DEF or ODB is committed.
+
+The logic with droop tracking and its chain rule went through ``make flow`` on commit
+0a296dc with the constraints above. It gave a worst setup slack of 0.298 ns (slow), a worst
+hold slack of 0.0255 ns (fast), no violations after routing, 2126 cells, 246.5 µm² and
+0.48 mW at tt.
 
 Planted faults
 --------------

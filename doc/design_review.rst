@@ -458,7 +458,7 @@ Droop tracking
 
 These findings came from the review of the supply-droop tracking in the plan. Of droop
 tracking only the logic is built; the detector, the model's supply input and the droop
-rows stand in ``signoff/pending`` as ``droop-tracking``. D1 and D3 are covered by the
+rows stand in ``signoff/pending`` as ``droop-tracking``. D1, D3 and D7 are covered by the
 directed droop bench, which drives late and the counts as a droop would but does not run
 around the model; D4, which belongs to the model comparison, is covered; D2, D5 and D6
 wait for the detector and the model. D7 is a finding of the logic as built.
@@ -520,7 +520,13 @@ wait for the detector and the model. D7 is a finding of the logic as built.
        that settles 1 to 2.5% low closes the loop, the pull-in sets late again, and the
        loop freezes again, with no 1 µs limit over the chain of events.
      - medium
-     - Not fixed yet. Candidates: arm the detector again only after one clean lock
-       window following a close, or keep the 1 µs limit running across a chain of
-       freezes.
-     - Not built yet (``droop-reclose-chain`` in ``signoff/pending``).
+     - A freeze within 32 cycles (one lock-detector window) of a close joins a chain. The
+       1 µs limit counts from the first freeze of the chain, gaps included, and the chain
+       ends in the same loss of lock as a single long droop. The chain is one event in
+       DROOP_COUNT.
+     - Cases "chain of freezes 2% low" (loss of lock 250 edges after the first freeze,
+       then one recalibration), "two droops QUIET + 1 edges apart" (two events, no loss of
+       lock) and "chain of freezes QUIET edges after each close" (relock_en clear, loss of
+       lock on the edge after the first freeze past the limit) of
+       ``benches/pll_ctrl_droop_tb.sv``, passed in the pytest run of commit 0a296dc; not
+       yet around the model.
