@@ -6,7 +6,7 @@ Cacora closed loop on transistors, locked at one channel
 * RUN PARAMETERS
 .param band_code=8 icp_code=16 p_code=10 s_bit=0 vpre=0.35
 .param t_release=10n t_ref=13.9n t_stop=250n t_max=4p
-.param ref_period=4n vnode_c1={vpre}
+.param ref_period=4n vnode_c1={vpre} c1_kick=0 c2_kick=0
 * pbias less vdd, settled, from the bias bench at the corner; about -0.41 V at tt
 .param pbias_pre=-0.41
 .include params.spice
@@ -85,7 +85,7 @@ Rdivrst divrst_src div_rst 200
 * CORE
 Xcore vdd vss ref_clk clk_out div_clk
 + band4 band3 band2 band1 band0 icp4 icp3 icp2 icp1 icp0 p3 p2 p1 p0 s
-+ hold sel1 sel0 cal div_rst cp_en cnt_en cnt_clr bias_en ring_en
++ hold sel1 sel0 cal div_rst cp_en cnt_en cnt_clr bias_en ring_en late
 + cnt9 cnt8 cnt7 cnt6 cnt5 cnt4 cnt3 cnt2 cnt1 cnt0 pll_core
 
 * PRESET
@@ -95,8 +95,9 @@ Xcore vdd vss ref_clk clk_out div_clk
 * the divider node, whose 10 ns time constant would hold the pump below its current, and
 * pbias, whose 0.5 pF compensation capacitor to vdd settles over tens of ns at ss. At t = 0
 * vdd is zero, so pbias starts at its settled value less vdd and the capacitor carries it up
-* with the supply ramp.
-.ic v(xcore.vctrl)={vpre} v(xcore.xlf.zero)={vnode_c1} v(xcore.xbias.vref)={vdd/2}
+* with the supply ramp. The ramp carries the C1 node and vctrl up through C1s and C2s in the
+* same way, by c1_kick and c2_kick, which bench loop gives from the filter's capacitors.
+.ic v(xcore.vctrl)={vpre-c2_kick} v(xcore.xlf.zero)={vnode_c1-c1_kick} v(xcore.xbias.vref)={vdd/2}
 + v(xcore.xbias.pbias)={pbias_pre}
 
 * Trap crossed the buffer's 6 ps output edges in single 4 ps steps, because the default

@@ -1,9 +1,14 @@
 .subckt loop_filter vdd vss vctrl vset hold
 
 * FILTER
+* Half of C1 and of C2 returns to vdd, so a vctrl held through a droop falls by half the droop.
+* The ring alone slows less than the tile's logic at tt and ss, and the held vctrl makes up for
+* it. The loop sees each pair as one capacitor.
 R1 vctrl zero {5.36k*rscale} $ 10 MHz crossover at Icp = 50 uA for the measured 4.9 GHz/V
-C1 zero vss {13.6p*cscale} $ zero near 2.2 MHz, a quarter of the crossover
-C2 vctrl vss {0.68p*cscale} $ C1/20, ripple pole near 46 MHz
+C1 zero vss {6.8p*cscale} $ with C1s, 13.6 pF for a zero near 2.2 MHz, a quarter of the crossover
+C1s zero vdd {6.8p*cscale} $ half of C1's 13.6 pF, the held vctrl's share of a droop
+C2 vctrl vss {0.34p*cscale} $ with C2s, C1/20 for a ripple pole near 46 MHz
+C2s vctrl vdd {0.34p*cscale} $ half of C2, so the supply moves both nodes alike
 
 * HOLD CONTROL
 Nhi holdb hold vss vss nmos_rvt l=20n nfin=2 $ drives the switch gates in well under 1 ns

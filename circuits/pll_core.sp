@@ -1,6 +1,6 @@
 .subckt pll_core vdd vss ref_clk clk_out div_clk
 + band4 band3 band2 band1 band0 icp4 icp3 icp2 icp1 icp0 p3 p2 p1 p0 s
-+ hold sel1 sel0 cal div_rst cp_en cnt_en cnt_clr bias_en ring_en
++ hold sel1 sel0 cal div_rst cp_en cnt_en cnt_clr bias_en ring_en late
 + cnt9 cnt8 cnt7 cnt6 cnt5 cnt4 cnt3 cnt2 cnt1 cnt0
 
 * BIAS
@@ -19,4 +19,7 @@ Xcnt vdd vss pre_q cnt_en cnt_clr cnt9 cnt8 cnt7 cnt6 cnt5 cnt4 cnt3 cnt2 cnt1 c
 Xpfd vdd vss ref_clk div_clk div_rst up upb dn dnb pfd
 Xcp vdd vss up upb dn dnb iref icp4 icp3 icp2 icp1 icp0 cp_en vctrl charge_pump
 Xlf vdd vss vctrl vset hold loop_filter
+
+* DROOP DETECTOR
+Xdet vdd vss ref_clk up late droop_det
 .ends pll_core

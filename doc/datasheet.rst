@@ -746,9 +746,9 @@ Benches
 
 One script, ``scripts/measure.py``, runs every analog bench at one corner
 (``measure.py ring --corner ss``), and ``signoff/pll.toml`` runs benches loop, blocks, ring,
-buffer, divider, pump, logic and flow. Bench blocks gives the specification's rows on the
-blocks and the model. The ring, buffer, divider and pump benches give the project's own rows
-on one block each, so a change to one block reruns that block's bench alone.
+buffer, divider, pump, droop, logic and flow. Bench blocks gives the specification's rows on the
+blocks and the model. The ring, buffer, divider, pump and droop benches give the project's own
+rows on one block each, so a change to one block reruns that block's bench alone.
 
 .. list-table::
    :header-rows: 1
@@ -784,6 +784,11 @@ on one block each, so a change to one block reruns that block's bench alone.
      - the pump and its mismatch seeds at the other end of the temperature range (-40 °C,
        or 125 °C at ff)
      - ``static_phase_error_other_temp``, ``pump_compliance_other_temp``
+   * - droop
+     - the droop detector behind the PFD and pump at stepped lags, the ring at 5.0 GHz with
+       vctrl held on the filter, and a kit FO4 chain, each at the corner's supply and 10%
+       below it
+     - ``droop_detect_margin``, ``droop_tracking_ratio``
    * - logic
      - the control logic's bench around the model and its reset test, in Icarus
      - ``logic_bench``, ``logic_reset``

@@ -13,6 +13,7 @@ import numpy as np
 import bench_bias
 import bench_buffer
 import bench_divider
+import bench_droop
 import bench_pump
 import bench_ring
 import jitter
@@ -148,7 +149,12 @@ def pump_group(base, header, netlist, corner):
     return bench_pump.measure_other_temperature(base / "bench_pump", header, netlist)
 
 
-GROUPS = {"ring": ring_group, "buffer": buffer_group, "divider": divider_group, "pump": pump_group}
+def droop_group(base, header, netlist, corner):
+    return bench_droop.measure(base / "bench_droop", header, netlist, corner)
+
+
+GROUPS = {"ring": ring_group, "buffer": buffer_group, "divider": divider_group, "pump": pump_group,
+          "droop": droop_group}
 
 
 def group(name, corner, overrides=None, folder=None):
@@ -306,6 +312,8 @@ def loop(corner, stop, workers, timed=False, calibration_only=False, overrides=N
         "vpre": f"{vpre:.5f}", "pbias_pre": f"{inputs['pbias_v'] - vdd:.5f}", "t_release": f"{release:.4e}",
         "t_ref": f"{release + DIVIDE / TARGET_HZ - PRESET_LEAD:.4e}", "t_stop": f"{stop:.4e}",
     }
+    _, c1_share, c2_share = model_params.filter_supply_share(netlist, header)
+    params.update({"c1_kick": f"{c1_share * vdd:.5f}", "c2_kick": f"{c2_share * vdd:.5f}"})
 
     # The ring bench loads the ring with a copy of the buffer's input alone, so its curve sits
     # up to about 1% off the core's. Free-running runs of the core correct the preset, as the

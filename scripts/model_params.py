@@ -190,20 +190,35 @@ def header_param(header, name):
     return finite(found[0], name)
 
 
-def filter_values(netlist, header):
-    """R1, C1 and C2 of loop_filter at the corner: netlist value times rscale or cscale."""
+def filter_elements(netlist, header):
+    """R1 and the capacitors of loop_filter at the corner: netlist value times rscale or cscale."""
     body = re.search(r"^\s*\.subckt\s+loop_filter\b(.*?)^\s*\.ends\b", netlist, re.I | re.M | re.S)
     if not body:
         raise ParamsError("netlist holds no loop_filter")
     scales = {name: header_param(header, name) for name in ("rscale", "cscale")}
     values = {}
-    for element, scale in (("R1", "rscale"), ("C1", "cscale"), ("C2", "cscale")):
+    for element, scale in (("R1", "rscale"), ("C1", "cscale"), ("C1s", "cscale"), ("C2", "cscale"), ("C2s", "cscale")):
         pattern = rf"^\s*{element}\s+\S+\s+\S+\s+\{{\s*(\S+?)\s*\*\s*{scale}\s*\}}"
         match = re.findall(pattern, body.group(1), re.I | re.M)
         if len(match) != 1:
             raise ParamsError(f"loop_filter has no single {element} scaled by {scale}")
         values[element] = spice_value(match[0]) * scales[scale]
-    return values["R1"], values["C1"], values["C2"]
+    return values
+
+
+def filter_values(netlist, header):
+    """R1, C1 and C2 as the loop sees them, each with its part to vdd."""
+    values = filter_elements(netlist, header)
+    return values["R1"], values["C1"] + values["C1s"], values["C2"] + values["C2s"]
+
+
+def filter_supply_share(netlist, header):
+    """Share of a supply step that a held vctrl follows, and the shares by which a supply ramp
+    carries the C1 node and vctrl up before R1 can move charge between them."""
+    values = filter_elements(netlist, header)
+    total = sum(values[name] for name in ("C1", "C1s", "C2", "C2s"))
+    held = (values["C1s"] + values["C2s"]) / total
+    return held, values["C1s"] / (values["C1"] + values["C1s"]), values["C2s"] / (values["C2"] + values["C2s"])
 
 
 # PARAMETER TEXT

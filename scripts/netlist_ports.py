@@ -14,6 +14,7 @@ INPUTS = {
                     "icp4", "icp3", "icp2", "icp1", "icp0", "en"],
     "loop_filter": ["vdd", "vss", "vset", "hold"],
     "bias_gen": ["vdd", "vss", "en", "sel1", "sel0"],
+    "droop_det": ["vdd", "vss", "ref", "up"],
 }
 
 

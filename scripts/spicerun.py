@@ -13,7 +13,7 @@ OSDI = PDK_ROOT / "asap7/models/osdi/bsimcmg.osdi"
 # LEAF CELLS, IN SIGNOFF ORDER
 LEAF_CELLS = [
     "ring_vco", "cml2cmos", "prescaler23", "divider", "cal_counter",
-    "pfd", "charge_pump", "loop_filter", "bias_gen",
+    "pfd", "charge_pump", "loop_filter", "bias_gen", "droop_det",
 ]
 
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s|$)")

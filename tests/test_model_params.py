@@ -26,8 +26,10 @@ R1 a b {1k*rscale}
 .ends ring_vco
 .subckt loop_filter vdd vss vctrl vset hold
 R1 vctrl zero {5.36k*rscale} $ crossover
-C1 zero vss {13.6p*cscale} $ zero
-C2 vctrl vss {0.68p*cscale}
+C1 zero vss {6.8p*cscale} $ zero
+C1s zero vdd {6.8p*cscale}
+C2 vctrl vss {0.3p*cscale}
+C2s vctrl vdd {0.38p*cscale}
 Cw_vctrl vctrl vss {cwire}
 .ends loop_filter
 """
@@ -129,6 +131,13 @@ def test_filter_values_at_the_corner():
     assert r == pytest.approx(5.36e3 * 1.2)
     assert c1 == pytest.approx(13.6e-12 * 1.1)
     assert c2 == pytest.approx(0.68e-12 * 1.1)
+
+
+def test_filter_supply_share_counts_every_capacitor():
+    held, c1_node, c2_node = model_params.filter_supply_share(NETLIST, HEADER)
+    assert held == pytest.approx((6.8 + 0.38) / (13.6 + 0.68))
+    assert c1_node == pytest.approx(0.5)
+    assert c2_node == pytest.approx(0.38 / 0.68)
 
 
 def test_compliance_range_interpolated():
@@ -247,8 +256,10 @@ def test_garbled_json_fails(tmp_path):
 @pytest.mark.parametrize("header, netlist", [
     (HEADER.replace(".param rscale=1.2\n", ""), NETLIST),
     (HEADER + ".param rscale=1.0\n", NETLIST),
-    (HEADER, NETLIST.replace("C2 vctrl vss {0.68p*cscale}\n", "")),
-    (HEADER, NETLIST.replace("{13.6p*cscale}", "{13.6q*cscale}")),
+    (HEADER, NETLIST.replace("C2 vctrl vss {0.3p*cscale}\n", "")),
+    (HEADER, NETLIST.replace("C2s vctrl vdd {0.38p*cscale}\n", "C2s vctrl vdd 0.38p\n")),
+    (HEADER, NETLIST.replace("{6.8p*cscale} $ zero", "{6.8q*cscale} $ zero")),
+    (HEADER, NETLIST.replace("C1s zero vdd {6.8p*cscale}\n", "")),
     (HEADER, NETLIST.replace("loop_filter", "lf")),
 ])
 def test_garbled_filter_fails(header, netlist):
