@@ -222,7 +222,7 @@ lie more than 128 ns apart. A longer interval, such as the 250 cycles of the lim
 merge a load that steps every few hundred nanoseconds into one chain and end it in a loss
 of lock that the loop did not need.
 
-What is built and judged so far is the logic. The directed droop bench
+The directed droop bench
 (``benches/pll_ctrl_droop_tb.sv``, run by ``tests/test_droop_logic.py``) drives late and the
 count as a droop would and checks the sequence above in eleven cases:
 
@@ -245,9 +245,84 @@ edge F + 250 after 11 freezes, and one calibration follows. The two droops count
 events with no loss of lock, although the second closes 355 edges after the first freeze.
 In the last chain locked clears on edge F + 266, one edge after its sixth freeze, and the
 loop closes unlocked on the next edge. The bench does not run around the real-number model.
-The droop detector, the model's supply input and the droop rows of the plan (tracking
-ratio, detector margin, freeze latency, overclock, recovery and the voltage-scaling ramp)
-are not built yet, and ``signoff/pending`` lists them.
+
+Droop detector and tracking
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The detector (``circuits/droop_det.sp``) is a TSPC flop of the PFD's kind that samples UP
+at the reference edge delayed by t_late, a chain of eight pairs of INVx1-sized inverters
+that each drive 2.5 fF beside their wire load. It is placed in ``pll_core`` on UP and
+ref_clk, so the loop deck carries its load on UP. In lock UP falls no later than the PFD's
+clock-to-UP delay and reset pulse after the reference edge, and later by the static phase
+error and by the lag of a voltage-scaling ramp. Row ``droop_detect_margin`` takes the
+least divider lag at which late reads high, in 5 ps steps, less 40 ps of static phase
+error (the specification's limit) and 45 ps of ramp lag (the top of the plan's 25 to
+45 ps). Bench droop steps the lag against a PFD loaded by the pump.
+
+Half of C1 and of C2 return to vdd (``circuits/loop_filter.sp``). With the pump off the
+filter keeps its charge, so through a droop the held vctrl falls by half of the supply's
+fall, and the ring slows by more than its own supply sensitivity gives. Row
+``droop_tracking_ratio`` compares the ring's fall at 5.0 GHz, with vctrl held in that way,
+with the speed fall of a chain of kit-sized FO4 inverters, both for a supply 10% below the
+corner's. At a steady supply the two halves act as one capacitor, so the loop's rows do
+not move.
+
+.. list-table:: Bench droop, run alone at each corner on commit 81357a2 (``measure.py droop``)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - t_late at the corner's supply, ps
+     - 327.4
+     - 515.6
+     - 207.8
+   * - t_late 10% below it, ps
+     - 397.6
+     - 622.2
+     - 249.0
+   * - UP's fall with the edges aligned, ps
+     - 81.2
+     - 99.3
+     - 72.0
+   * - least lag that sets late, ps
+     - 220.3
+     - 374.4
+     - 118.0
+   * - ``droop_detect_margin`` (at least 20), ps
+     - 135.3
+     - 289.4
+     - 33.0
+   * - band and vctrl of 5.0 GHz
+     - 9, 0.361 V
+     - 3, 0.345 V
+     - 18, 0.414 V
+   * - ring's fall with vctrl held on the filter, %
+     - 17.77
+     - 15.56
+     - 19.30
+   * - FO4 chain's speed fall, %
+     - 14.95
+     - 15.00
+     - 13.14
+   * - ``droop_tracking_ratio`` (1.0 to 1.5)
+     - 1.188
+     - 1.037
+     - 1.469
+
+The detector's margin is least at ff and the corner's supply, and the tracking ratio sits
+within 0.04 of its bounds at ss and ff. The ring alone, with vctrl held at a fixed voltage,
+gave 0.989 at tt and 0.838 at ss before the filter's supply share was added (design note on
+the filter's droop share). The plan's t_late of 150 to 300 ps holds only at ff. A chain
+whose delay tracks the logic spreads by three from ff at its supply to ss 10% below it,
+with the passives' spread on the load, so a t_late long enough for 20 ps of margin at ff
+is 622 ps at ss at the drooped supply. A longer t_late delays the freeze, which the
+model's freeze-latency row will judge.
+
+The model's supply input, the droop cases around the model, their rows (freeze latency,
+overclock, recovery and the voltage-scaling ramp) and the transistor droop run at tt are
+not built yet, and ``signoff/pending`` lists them.
 
 Power
 -----

@@ -91,8 +91,8 @@ scripts under `$FLOW_HOME` and `signoff`):
 | `make lock` | runs the closed loop on transistors at the typical corner, prints its figures, and writes the lock transient and tuning-curve plots to `doc/plots/` |
 | `make check` | runs the tests, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending`; `.ci/run` calls it |
 
-`make blocks CORNER=ss` runs every block bench at one corner (blocks, ring, buffer, divider
-and pump, or those named in `GROUPS`) and prints their figures, including the model's
+`make blocks CORNER=ss` runs every block bench at one corner (blocks, ring, buffer, divider,
+pump and droop, or those named in `GROUPS`) and prints their figures, including the model's
 channel sweep. `make bench DECK=benches/ring_vco_tb.sp CORNER=ff` runs one bench deck.
 `make logic` runs the control logic's bench around the model and its reset test in Icarus,
 and `make model PARAMS=tests/cases/model_tt.params` runs the model's channel sweep on a
@@ -115,8 +115,8 @@ ASAP7 (`flow/`) and prints its slack, routing violations, cell count, area and p
 The project needs `signoff`, the sign-off command of this flow, installed on the machine,
 Icarus Verilog (`iverilog`, `vvp`) for the model and the logic, and Yosys, OpenROAD and the
 OpenROAD flow scripts for the logic's layout.
-`signoff run signoff/pll.toml` runs benches loop, blocks, ring, buffer, divider and pump
-at the three corners of the locked limits, and the logic's and the flow's benches once. It
+`signoff run signoff/pll.toml` runs benches loop, blocks, ring, buffer, divider, pump and
+droop at the three corners of the locked limits, and the logic's and the flow's benches once. It
 holds each figure to the specification's rows and to the project's own rows in
 `signoff/pll.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. A
 verdict of SIGNOFF OPEN means that everything that failed is listed, with its reason, in
