@@ -461,7 +461,8 @@ tracking only the logic is built; the detector, the model's supply input and the
 rows stand in ``signoff/pending`` as ``droop-tracking``. D1, D3 and D7 are covered by the
 directed droop bench, which drives late and the counts as a droop would but does not run
 around the model; D4, which belongs to the model comparison, is covered; D2, D5 and D6
-wait for the detector and the model. D7 is a finding of the logic as built.
+wait for the model. D7 is a finding of the logic as built, and D8 and D9 of the detector and
+the filter as built.
 
 .. list-table::
    :header-rows: 1
@@ -530,3 +531,20 @@ wait for the detector and the model. D7 is a finding of the logic as built.
        lock on the edge after the first freeze past the limit) of
        ``benches/pll_ctrl_droop_tb.sv``, passed in the pytest run of commit 0a296dc; not
        yet around the model.
+   * - D8
+     - With vctrl held at a fixed voltage the ring slows by 14.8% at tt and 12.6% at ss
+       for a 10% droop, less than a kit FO4 chain (15.0%), so the clock would stretch less
+       than the logic slows (tracking ratio 0.989 and 0.838).
+     - high
+     - Half of C1 and of C2 return to vdd, so the held vctrl falls by half of the droop.
+     - Row ``droop_tracking_ratio`` of bench droop at every corner (1.188, 1.037 and 1.469
+       at tt, ss and ff on commit 81357a2).
+   * - D9
+     - A t_late of 150 to 300 ps at every corner and supply leaves no room for 20 ps of
+       margin at ff, because an inverter chain spreads by three from ff to ss at the
+       drooped supply.
+     - low
+     - t_late is sized for the margin at ff (33.0 ps) and runs to 622 ps at ss at the
+       drooped supply. The freeze-latency row of the model is to judge the cost.
+     - Row ``droop_detect_margin``; the budget miss stands in ``signoff/pending`` as
+       ``droop-t-late-budget``.
