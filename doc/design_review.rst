@@ -456,13 +456,13 @@ first full loop at every corner.
 Droop tracking
 --------------
 
-These findings came from the review of the supply-droop tracking in the plan. Of droop
-tracking only the logic is built; the detector, the model's supply input and the droop
-rows stand in ``signoff/pending`` as ``droop-tracking``. D1, D3 and D7 are covered by the
-directed droop bench, which drives late and the counts as a droop would but does not run
-around the model; D4, which belongs to the model comparison, is covered; D2, D5 and D6
-wait for the model. D7 is a finding of the logic as built, and D8 and D9 of the detector and
-the filter as built.
+D1 to D6 came from the review of the supply-droop tracking in the plan. The logic, the
+detector and the filter's supply share are built. The model's supply input, its droop
+cases and rows, and the transistor droop run stand in ``signoff/pending`` as
+``droop-tracking``. D1, D3 and D7 are covered by the directed droop bench, which drives
+late and the counts as a droop would but does not run around the model. D4, which belongs
+to the model comparison, is covered, and D2, D5 and D6 wait for the model. D7 is a finding
+of the logic as built, and D8 and D9 of the detector and the filter as built.
 
 .. list-table::
    :header-rows: 1
