@@ -317,6 +317,10 @@ module pll_ctrl_droop_tb;
 
     set_late(1'b1);
     check(cp_en === 1'b1 && droop === 1'b0, "frozen before an edge saw late");
+    @(negedge clk_ref);
+    #(SAMPLE);
+    check(cp_en === 1'b0 && droop === 1'b0,
+          $sformatf("falling edge after late left cp_en=%b droop=%b", cp_en, droop));
     cycles(1);
     freeze_edge = edge_index;
     check(cp_en === 1'b0 && droop === 1'b1 && locked === 1'b1,

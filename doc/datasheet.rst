@@ -177,8 +177,9 @@ does not. The pin ``droop`` is high from Freeze to Close, for the tile's power m
      - Reference cycles
    * - Freeze
      - late high on a reference edge while droop_en and locked are set and the loop is
-       closed: cp_en low, vctrl held on C1 and C2, lock detector halted, droop high. A
-       freeze that starts an event sets STATUS droop and adds one to DROOP_COUNT.
+       closed: vctrl held on C1 and C2, lock detector halted, droop high. A freeze that
+       starts an event sets STATUS droop and adds one to DROOP_COUNT. cp_en is already
+       low from the falling edge before, where late has settled.
      - 1
    * - Follow
      - cal and divider reset high one edge later, so the pump is off for a whole cycle

@@ -58,6 +58,21 @@ module ctrl_droop #(
   assign expired   = following && at_limit;
   assign mask      = state != IDLE;
 
+  // EARLY STOP
+  // Late settles within t_late of the rising edge, well inside the first half period, so the
+  // pump is stopped on the falling edge ahead of the freeze, half a period sooner. The rising
+  // edge that follows sees the same late and starts the sequence. Should that edge not freeze
+  // (a restart or a loss of lock on it), the pump has missed one comparison and no more.
+  logic pump_on, early_stop;
+
+  always_ff @(negedge clk or negedge rst_n)
+    if (!rst_n)
+      early_stop <= 1'b0;
+    else
+      early_stop <= freeze;
+
+  assign cp_en = pump_on && !early_stop;
+
   // SEQUENCE
   // Outside a droop the outputs rest at the sequencer's RUN levels (cp_en and cnt_clr high,
   // the rest low), so pll_ctrl can merge the two with plain ANDs and ORs.
@@ -69,7 +84,7 @@ module ctrl_droop #(
       quiet     <= '0;
       near_once <= 1'b0;
       droop     <= 1'b0;
-      cp_en     <= 1'b1;
+      pump_on   <= 1'b1;
       cal       <= 1'b0;
       div_rst   <= 1'b0;
       cnt_en    <= 1'b0;
@@ -95,7 +110,7 @@ module ctrl_droop #(
         // FREEZE
         IDLE:
           if (freeze) begin
-            cp_en     <= 1'b0;
+            pump_on   <= 1'b0;
             droop     <= 1'b1;
             quiet     <= '0;
             near_once <= 1'b0;
@@ -132,7 +147,7 @@ module ctrl_droop #(
           near_once <= near;
           state     <= SETTLE;
           if (near && near_once) begin
-            cp_en   <= 1'b1;
+            pump_on <= 1'b1;
             cal     <= 1'b0;
             div_rst <= 1'b0;
             droop   <= 1'b0;
@@ -145,7 +160,7 @@ module ctrl_droop #(
         // After the limit this closes the loop unlocked. With relock_en set the restart comes on
         // this edge instead, and the outputs are let go on the next.
         RELEASE: begin
-          cp_en   <= 1'b1;
+          pump_on <= 1'b1;
           cal     <= 1'b0;
           div_rst <= 1'b0;
           state   <= IDLE;
@@ -159,7 +174,7 @@ module ctrl_droop #(
       if (expired) begin
         quiet   <= '0;
         droop   <= 1'b0;
-        cp_en   <= 1'b0;
+        pump_on <= 1'b0;
         cal     <= 1'b1;
         div_rst <= 1'b1;
         cnt_en  <= 1'b0;
