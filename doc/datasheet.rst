@@ -1207,7 +1207,9 @@ fails as installed and is not used. No GDS, DEF or ODB is committed.
 The logic with droop tracking and its chain rule went through ``make flow`` on commit
 0a296dc with the constraints above. It gave a worst setup slack of 0.298 ns (slow), a worst
 hold slack of 0.0255 ns (fast), no violations after routing, 2126 cells, 246.5 µm² and
-0.48 mW at tt.
+0.48 mW at tt. With the pump stopped on the falling edge ahead of a freeze, ``make flow``
+on commit e279300 gave 0.297 ns of setup slack, 0.0259 ns of hold slack, no
+violations, 2093 cells, 241.4 µm² and 0.44 mW.
 
 Planted faults
 --------------
