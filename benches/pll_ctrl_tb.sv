@@ -52,10 +52,11 @@ module pll_ctrl_tb
   logic [4:0] band, icp;
   logic [3:0] p;
   logic       s, hold, cal, div_rst, cp_en, cnt_en, cnt_clr, bias_en, ring_en, locked, cal_fail;
-  logic       droop;
+  logic       droop, late;
   logic [1:0] sel;
   logic       clk_out;
   real        vctrl, phase;
+  real        supply = 0.0;
 
   assign div_clk = own_on ? own_div : analog_div;
 
@@ -69,7 +70,7 @@ module pll_ctrl_tb
     .reg_rdata(reg_rdata),
     .div_clk  (div_clk),
     .cnt      (cnt),
-    .late     (1'b0),
+    .late     (late),
     .band     (band),
     .icp      (icp),
     .p        (p),
@@ -107,6 +108,8 @@ module pll_ctrl_tb
     .ring_en   (ring_en),
     .cnt       (cnt),
     .first_late(first_late),
+    .supply    (supply),
+    .late      (late),
     .vctrl     (vctrl),
     .phase     (phase)
   );
@@ -114,6 +117,7 @@ module pll_ctrl_tb
   // REFERENCE
   initial begin
     wait (loaded);
+    supply = vdd_v;
     forever #(0.5 / ref_hz) ref_clk = !ref_clk;
   end
 

@@ -9,11 +9,16 @@ package analog_params;
   localparam int CODE_MAX    = 31;
   localparam int MAX_VALUES  = 32;
   localparam real FIRST_EDGE_RATIO = 20.0;  // divider_first_cycles is measured at N = 20
+  localparam int SUPPLY_MAX  = 8;   // most supply or vctrl points of the supply table
+  localparam int SUPPLY_BANDS = 3;
 
   // KEYS
-  // Keys 0 to 20 are the scalar and table keys, key 21 + b is ring_hz_<b>.
-  localparam int FIXED_KEYS = 21;
-  localparam int KEYS       = FIXED_KEYS + BANDS;
+  // Keys 0 to 20 are the scalar and table keys, key 21 + b is ring_hz_<b>. The supply keys
+  // follow, and are given all together or not at all.
+  localparam int FIXED_KEYS  = 21;
+  localparam int SUPPLY_FIRST = FIXED_KEYS + BANDS;
+  localparam int SUPPLY_KEYS = 13;
+  localparam int KEYS        = SUPPLY_FIRST + SUPPLY_KEYS;
 
   // PARAMETERS
   real vdd_v;
@@ -41,6 +46,22 @@ package analog_params;
   real divider_first_cycles [0:1];
   real buffer_delay_s;
   bit  loaded;
+
+  // SUPPLY PARAMETERS
+  bit  supply_loaded;
+  int  supply_count;
+  real supply_points [0:SUPPLY_MAX-1];
+  int  supply_vctrl_count;
+  real supply_vctrl [0:SUPPLY_MAX-1];
+  int  supply_band [0:SUPPLY_BANDS-1];
+  real supply_ratio [0:SUPPLY_BANDS-1][0:MAX_VALUES-1];  // ring frequency over its value at vdd_v
+  real t_late_s [0:SUPPLY_MAX-1];
+  real drooped_vdd_v;
+  real drooped_pfd_s [0:2];                 // UP delay, DN delay, reset pulse
+  real drooped_up_a [0:PUMP_POINTS-1];
+  real drooped_dn_a [0:PUMP_POINTS-1];
+  real drooped_compliance_v [0:1];
+  real filter_share [0:1];                  // C1 node, vctrl
 
   // ASSERTIONS
   int assertion_failures;
@@ -80,11 +101,26 @@ package analog_params;
       18: return "vset_v";
       19: return "divider_first_cycles";
       20: return "buffer_delay_s";
+      SUPPLY_FIRST:      return "supply_v";
+      SUPPLY_FIRST + 1:  return "supply_vctrl_v";
+      SUPPLY_FIRST + 2:  return "supply_bands";
+      SUPPLY_FIRST + 3:  return "supply_ratio_0";
+      SUPPLY_FIRST + 4:  return "supply_ratio_1";
+      SUPPLY_FIRST + 5:  return "supply_ratio_2";
+      SUPPLY_FIRST + 6:  return "t_late_s";
+      SUPPLY_FIRST + 7:  return "drooped_vdd_v";
+      SUPPLY_FIRST + 8:  return "drooped_pfd_s";
+      SUPPLY_FIRST + 9:  return "drooped_pump_up_a";
+      SUPPLY_FIRST + 10: return "drooped_pump_dn_a";
+      SUPPLY_FIRST + 11: return "drooped_pump_compliance_v";
+      SUPPLY_FIRST + 12: return "filter_supply_share";
       default: return $sformatf("ring_hz_%0d", id - FIXED_KEYS);
     endcase
   endfunction
 
-  // The ring grid takes its length from ring_vctrl_v, so a ring row is checked once the file is read.
+  // The ring grid takes its length from ring_vctrl_v, and the supply table from supply_v and
+  // supply_vctrl_v, so those rows are checked once the file is read. 0 is a ring row, -1 a
+  // supply row.
   function automatic int key_count(input int id);
     case (id)
       2:          return 0;
@@ -92,6 +128,14 @@ package analog_params;
       10:         return 2;
       18:         return 3;
       19:         return 2;
+      SUPPLY_FIRST, SUPPLY_FIRST + 1, SUPPLY_FIRST + 3, SUPPLY_FIRST + 4, SUPPLY_FIRST + 5,
+      SUPPLY_FIRST + 6:
+                  return -1;
+      SUPPLY_FIRST + 2:  return SUPPLY_BANDS;
+      SUPPLY_FIRST + 7:  return 1;
+      SUPPLY_FIRST + 8:  return 3;
+      SUPPLY_FIRST + 9, SUPPLY_FIRST + 10: return PUMP_POINTS;
+      SUPPLY_FIRST + 11, SUPPLY_FIRST + 12: return 2;
       default:    return id >= FIXED_KEYS ? 0 : 1;
     endcase
   endfunction
@@ -171,6 +215,8 @@ package analog_params;
     end
     if (key_count(id) == 0 && (count < 4 || count > RING_MAX))
       stop(key, $sformatf("has %0d values, not 4 to %0d", count, RING_MAX));
+    if (key_count(id) < 0 && count < 2)
+      stop(key, $sformatf("has %0d values, not 2 or more", count));
     if (key_count(id) > 0 && count != key_count(id))
       stop(key, $sformatf("has %0d values, not %0d", count, key_count(id)));
     counts[id] = count;
@@ -204,6 +250,35 @@ package analog_params;
       18: for (int k = 0; k < 3; k++) vset_v[k] = values[k];
       19: for (int k = 0; k < 2; k++) divider_first_cycles[k] = values[k];
       20: buffer_delay_s = values[0];
+      SUPPLY_FIRST: begin
+            if (counts[id] > SUPPLY_MAX) stop(key, $sformatf("has more than %0d points", SUPPLY_MAX));
+            supply_count = counts[id];
+            for (int k = 0; k < supply_count; k++) supply_points[k] = values[k];
+          end
+      SUPPLY_FIRST + 1: begin
+            if (counts[id] > SUPPLY_MAX) stop(key, $sformatf("has more than %0d points", SUPPLY_MAX));
+            supply_vctrl_count = counts[id];
+            for (int k = 0; k < supply_vctrl_count; k++) supply_vctrl[k] = values[k];
+          end
+      SUPPLY_FIRST + 2:
+          for (int k = 0; k < SUPPLY_BANDS; k++) begin
+            if (values[k] < 0.0 || values[k] > BANDS - 1 || values[k] != $floor(values[k]))
+              stop(key, "holds a value that is not a band code");
+            supply_band[k] = $rtoi(values[k]);
+          end
+      SUPPLY_FIRST + 3, SUPPLY_FIRST + 4, SUPPLY_FIRST + 5:
+          for (int k = 0; k < counts[id]; k++) begin
+            if (values[k] <= 0.0) stop(key, "has a ratio that is not positive");
+            supply_ratio[id - SUPPLY_FIRST - 3][k] = values[k];
+          end
+      SUPPLY_FIRST + 6:
+          for (int k = 0; k < counts[id] && k < SUPPLY_MAX; k++) t_late_s[k] = values[k];
+      SUPPLY_FIRST + 7: drooped_vdd_v = values[0];
+      SUPPLY_FIRST + 8: for (int k = 0; k < 3; k++) drooped_pfd_s[k] = values[k];
+      SUPPLY_FIRST + 9: for (int k = 0; k < PUMP_POINTS; k++) drooped_up_a[k] = values[k];
+      SUPPLY_FIRST + 10: for (int k = 0; k < PUMP_POINTS; k++) drooped_dn_a[k] = values[k];
+      SUPPLY_FIRST + 11: for (int k = 0; k < 2; k++) drooped_compliance_v[k] = values[k];
+      SUPPLY_FIRST + 12: for (int k = 0; k < 2; k++) filter_share[k] = values[k];
       default:
         for (int k = 0; k < counts[id]; k++) begin
           if (values[k] <= 0.0) stop(key, "has a frequency that is not positive");
@@ -240,6 +315,34 @@ package analog_params;
     if (divider_first_cycles[0] <= 0.0 || divider_first_cycles[1] < divider_first_cycles[0])
       stop("divider_first_cycles", "is not a positive least and most");
     if (buffer_delay_s < 0.0) stop("buffer_delay_s", "is negative");
+    if (supply_loaded) check_supply_values();
+  endtask
+
+  task automatic check_supply_values;
+    bit at_vdd;
+    at_vdd = 0;
+    for (int k = 1; k < supply_count; k++)
+      if (supply_points[k] <= supply_points[k-1]) stop("supply_v", "is not increasing");
+    for (int k = 0; k < supply_count; k++)
+      if (supply_points[k] > vdd_v - 1e-9 && supply_points[k] < vdd_v + 1e-9) at_vdd = 1;
+    if (!at_vdd) stop("supply_v", "holds no point at vdd_v");
+    for (int k = 1; k < supply_vctrl_count; k++)
+      if (supply_vctrl[k] <= supply_vctrl[k-1]) stop("supply_vctrl_v", "is not increasing");
+    for (int b = 0; b < SUPPLY_BANDS; b++)
+      if (counts[SUPPLY_FIRST + 3 + b] != supply_count * supply_vctrl_count)
+        stop(key_name(SUPPLY_FIRST + 3 + b), $sformatf("has %0d values, not %0d supplies by %0d vctrl points",
+             counts[SUPPLY_FIRST + 3 + b], supply_count, supply_vctrl_count));
+    if (counts[SUPPLY_FIRST + 6] != supply_count)
+      stop("t_late_s", $sformatf("has %0d values, not the %0d of supply_v", counts[SUPPLY_FIRST + 6], supply_count));
+    for (int k = 0; k < supply_count; k++)
+      if (t_late_s[k] <= 0.0) stop("t_late_s", "is not positive");
+    if (drooped_vdd_v <= 0.0 || drooped_vdd_v >= vdd_v) stop("drooped_vdd_v", "is not between 0 and vdd_v");
+    for (int k = 0; k < 3; k++)
+      if (drooped_pfd_s[k] < 0.0) stop("drooped_pfd_s", "is negative");
+    if (drooped_compliance_v[1] <= drooped_compliance_v[0])
+      stop("drooped_pump_compliance_v", "is not increasing");
+    for (int k = 0; k < 2; k++)
+      if (filter_share[k] < 0.0 || filter_share[k] > 1.0) stop("filter_supply_share", "is not a share");
   endtask
 
   // FILE
@@ -261,8 +364,12 @@ package analog_params;
     $fclose(fd);
 
     line_number = 0;
-    for (int id = 0; id < KEYS; id++)
+    for (int id = 0; id < SUPPLY_FIRST; id++)
       if (!seen[id]) stop(key_name(id), "is missing");
+    supply_loaded = seen[SUPPLY_FIRST];
+    for (int id = SUPPLY_FIRST; id < KEYS; id++)
+      if (seen[id] != supply_loaded)
+        stop(key_name(id), seen[id] ? "comes without supply_v" : "is missing from the supply keys");
 
     check_values();
     for (int b = 0; b < BANDS; b++) fit_tangents(b);
@@ -422,6 +529,107 @@ package analog_params;
   // sel 00 is the low tap, 10 the high tap, and either code with sel[0] set the middle tap.
   function automatic real tap_voltage(input logic [1:0] sel);
     return sel[0] ? vset_v[1] : sel[1] ? vset_v[2] : vset_v[0];
+  endfunction
+
+  // SUPPLY
+  // Without the supply keys the model runs at vdd_v alone, and a bench that moves the supply
+  // stops. Outside the tabled range every supply term holds its value at the nearest end.
+  task automatic check_supply(input real supply);
+    if (!supply_loaded && (supply < vdd_v - 1e-9 || supply > vdd_v + 1e-9))
+      $fatal(1, "supply %.4f V asked of a parameter file without the supply keys", supply);
+  endtask
+
+  function automatic real supply_clamped(input real supply);
+    return clamp(supply, supply_points[0], supply_points[supply_count-1]);
+  endfunction
+
+  // Share of the way from vdd_v down to the drooped supply, where the second PFD and pump
+  // benches ran. PFD delays go on along that line above vdd_v, the pump tables do not.
+  function automatic real droop_share(input real supply);
+    return (vdd_v - supply) / (vdd_v - drooped_vdd_v);
+  endfunction
+
+  // RING OVER SUPPLY
+  // A band that is not tabled takes the supply ratio of the nearest tabled band.
+  function automatic real supply_ratio_at(input int b, input real vctrl, input real supply);
+    int  nearest, i, j;
+    real s, v, ts, tv;
+    if (!supply_loaded) return 1.0;
+    nearest = 0;
+    for (int k = 1; k < SUPPLY_BANDS; k++)
+      if ((supply_band[k] - b) * (supply_band[k] - b) < (supply_band[nearest] - b) * (supply_band[nearest] - b))
+        nearest = k;
+    s = supply_clamped(supply);
+    v = clamp(vctrl, supply_vctrl[0], supply_vctrl[supply_vctrl_count-1]);
+    i = 0;
+    while (i < supply_count - 2 && s > supply_points[i+1]) i++;
+    j = 0;
+    while (j < supply_vctrl_count - 2 && v > supply_vctrl[j+1]) j++;
+    ts = (s - supply_points[i]) / (supply_points[i+1] - supply_points[i]);
+    tv = (v - supply_vctrl[j]) / (supply_vctrl[j+1] - supply_vctrl[j]);
+    return (1.0 - ts) * (1.0 - tv) * supply_ratio[nearest][i * supply_vctrl_count + j]
+         + (1.0 - ts) * tv * supply_ratio[nearest][i * supply_vctrl_count + j + 1]
+         + ts * (1.0 - tv) * supply_ratio[nearest][(i + 1) * supply_vctrl_count + j]
+         + ts * tv * supply_ratio[nearest][(i + 1) * supply_vctrl_count + j + 1];
+  endfunction
+
+  function automatic real ring_frequency_at(input int b, input real vctrl, input real supply);
+    return ring_frequency(b, vctrl) * supply_ratio_at(b, vctrl, supply);
+  endfunction
+
+  // PUMP OVER SUPPLY
+  // Vref is a fraction of vdd, so Iref = Vref/R and every pump current scale with the supply.
+  // The shape over vctrl is blended between the tables at vdd_v and at the drooped supply.
+  function automatic real drooped_table(input bit down, input real vctrl);
+    real v, step, share;
+    int k;
+    step = drooped_vdd_v / (PUMP_POINTS - 1);
+    v = clamp(vctrl, 0.0, drooped_vdd_v);
+    k = 0;
+    while (k < PUMP_POINTS - 2 && v > step * (k + 1)) k++;
+    share = (v - step * k) / step;
+    return down ? drooped_dn_a[k] + share * (drooped_dn_a[k+1] - drooped_dn_a[k])
+                : drooped_up_a[k] + share * (drooped_up_a[k+1] - drooped_up_a[k]);
+  endfunction
+
+  function automatic real pump_at(input bit down, input int code, input real vctrl, input real supply);
+    real blend;
+    if (!supply_loaded) return code_scale(code) * pump_table(down, vctrl);
+    blend = clamp(droop_share(supply_clamped(supply)), 0.0, 1.0);
+    return code_scale(code) * supply_clamped(supply) / vdd_v
+         * ((1.0 - blend) * pump_table(down, vctrl) + blend * drooped_table(down, vctrl));
+  endfunction
+
+  function automatic real compliance_at(input int side, input real supply);
+    real blend;
+    if (!supply_loaded) return pump_compliance_v[side];
+    blend = clamp(droop_share(supply_clamped(supply)), 0.0, 1.0);
+    return (1.0 - blend) * pump_compliance_v[side] + blend * drooped_compliance_v[side];
+  endfunction
+
+  function automatic real tap_voltage_at(input logic [1:0] sel, input real supply);
+    if (!supply_loaded) return tap_voltage(sel);
+    return tap_voltage(sel) * supply_clamped(supply) / vdd_v;
+  endfunction
+
+  // PFD AND DETECTOR OVER SUPPLY
+  // which: 0 UP delay, 1 DN delay, 2 reset pulse.
+  function automatic real pfd_delay_at(input int which, input real supply);
+    real nominal, delay;
+    nominal = which == 0 ? pfd_up_delay_s : which == 1 ? pfd_dn_delay_s : pfd_reset_s;
+    if (!supply_loaded) return nominal;
+    delay = nominal + droop_share(supply_clamped(supply)) * (drooped_pfd_s[which] - nominal);
+    return delay > 0.0 ? delay : 0.0;
+  endfunction
+
+  function automatic real t_late_at(input real supply);
+    real s, t;
+    int k;
+    s = supply_clamped(supply);
+    k = 0;
+    while (k < supply_count - 2 && s > supply_points[k+1]) k++;
+    t = (s - supply_points[k]) / (supply_points[k+1] - supply_points[k]);
+    return t_late_s[k] + t * (t_late_s[k+1] - t_late_s[k]);
   endfunction
 
 endpackage

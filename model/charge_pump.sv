@@ -10,6 +10,7 @@ module charge_pump
   input  logic       bias_en,
   input  logic [4:0] icp,
   input  real        vctrl,
+  input  real        supply,
   output real        current   // into vctrl
 );
 
@@ -17,8 +18,8 @@ module charge_pump
     current = 0.0;
     if (en === 1'b1 && bias_en === 1'b1)
       current = pump_leak_a
-              + (up === 1'b1 ? pump_up(icp, vctrl) : 0.0)
-              - (dn === 1'b1 ? pump_dn(icp, vctrl) : 0.0);
+              + (up === 1'b1 ? pump_at(0, icp, vctrl, supply) : 0.0)
+              - (dn === 1'b1 ? pump_at(1, icp, vctrl, supply) : 0.0);
   end
 
 endmodule

@@ -8,6 +8,7 @@ module loop_filter
   input  logic       hold,
   input  logic [1:0] sel,
   input  logic       sample,    // every change steps the filter to the present
+  input  real        supply,
   output logic       sampled,
   output real        vctrl,
   output real        zero       // node between R and C1
@@ -17,6 +18,7 @@ module loop_filter
   real applied_current;
   logic applied_hold;
   real applied_tap;
+  real applied_supply;
 
   initial begin
     vctrl           = 0.0;
@@ -26,6 +28,7 @@ module loop_filter
     applied_current = 0.0;
     applied_hold    = 1'b0;
     applied_tap     = 0.0;
+    applied_supply  = 0.0;
   end
 
   // STEP TO THE PRESENT
@@ -56,12 +59,27 @@ module loop_filter
     step_time = t;
   endtask
 
+  // SUPPLY STEP
+  // C1s and C2s return to vdd, so a supply step dvdd moves z by C1s/(C1 + C1s) dvdd and v by
+  // C2s/(C2 + C2s) dvdd before R1 moves any charge. The first supply seen is the start.
+  task automatic follow_supply(input real next);
+    if (applied_supply > 0.0 && next > 0.0) begin
+      zero  = zero + filter_share[0] * (next - applied_supply);
+      vctrl = vctrl + filter_share[1] * (next - applied_supply);
+    end
+    applied_supply = next;
+  endtask
+
   // EVENTS
-  always @(current or hold or sel or sample) begin
+  always @(current or hold or sel or sample or supply) begin
     step_to($realtime);
+    if (supply != applied_supply && supply > 0.0) begin
+      check_supply(supply);
+      follow_supply(supply);
+    end
     applied_current = current;
     applied_hold    = hold === 1'b1;
-    applied_tap     = tap_voltage(sel);
+    applied_tap     = tap_voltage_at(sel, supply);
     sampled         = sample;
   end
 

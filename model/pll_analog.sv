@@ -22,6 +22,8 @@ module pll_analog
   input  logic       ring_en,
   output logic [9:0] cnt,
   input  logic       first_late,   // divider's first edge at the late end of its spread
+  input  real        supply,       // V
+  output logic       late,
   output real        vctrl,
   output real        phase         // ring cycles at the last ring edge
 );
@@ -44,6 +46,7 @@ module pll_analog
     .bias_en  (bias_en),
     .band     (band),
     .vctrl    (vctrl),
+    .supply   (supply),
     .sampled  (sampled),
     .sample   (sample),
     .ring     (ring),
@@ -79,8 +82,16 @@ module pll_analog
     .ref_clk(ref_clk),
     .div_clk(div_clk),
     .rst    (div_rst),
+    .supply (supply),
     .up     (up),
     .dn     (dn)
+  );
+
+  droop_det droop_det (
+    .ref_clk(ref_clk),
+    .up     (up),
+    .supply (supply),
+    .late   (late)
   );
 
   charge_pump charge_pump (
@@ -90,6 +101,7 @@ module pll_analog
     .bias_en(bias_en),
     .icp    (icp),
     .vctrl  (vctrl),
+    .supply (supply),
     .current(current)
   );
 
@@ -98,6 +110,7 @@ module pll_analog
     .hold   (hold),
     .sel    (sel),
     .sample (sample),
+    .supply (supply),
     .sampled(sampled),
     .vctrl  (vctrl),
     .zero   (zero)
@@ -109,12 +122,12 @@ module pll_analog
 
   initial outside = 1'b0;
 
-  always @(vctrl or cp_en or hold) begin
+  always @(vctrl or cp_en or hold or supply) begin
     if (loaded && cp_en === 1'b1 && hold === 1'b0
-        && (vctrl < pump_compliance_v[0] || vctrl > pump_compliance_v[1])) begin
+        && (vctrl < compliance_at(0, supply) || vctrl > compliance_at(1, supply))) begin
       if (!outside)
         fail($sformatf("vctrl %.4f V outside the pump compliance %.4f to %.4f V",
-                       vctrl, pump_compliance_v[0], pump_compliance_v[1]));
+                       vctrl, compliance_at(0, supply), compliance_at(1, supply)));
       outside = 1'b1;
     end else
       outside = 1'b0;

@@ -11,6 +11,7 @@ module pll_model
   input  logic [7:0] reg_wdata,
   output logic [7:0] reg_rdata,
   input  logic       first_late,
+  input  real        supply,
   output logic       ref_clk,
   output logic       clk_out,
   output logic       locked,
@@ -31,7 +32,7 @@ module pll_model
   logic       div_clk;
   logic [9:0] cnt;
   logic [3:0] p;
-  logic       s, hold, cal, div_rst, cp_en, cnt_en, cnt_clr, bias_en, ring_en, droop;
+  logic       s, hold, cal, div_rst, cp_en, cnt_en, cnt_clr, bias_en, ring_en, droop, late;
   logic [1:0] sel;
   real        phase;
 
@@ -45,7 +46,7 @@ module pll_model
     .reg_rdata(reg_rdata),
     .div_clk  (div_clk),
     .cnt      (cnt),
-    .late     (1'b0),
+    .late     (late),
     .band     (band),
     .icp      (icp),
     .p        (p),
@@ -84,6 +85,8 @@ module pll_model
     .ring_en   (ring_en),
     .cnt       (cnt),
     .first_late(first_late),
+    .supply    (supply),
+    .late      (late),
     .vctrl     (vctrl),
     .phase     (phase)
   );

@@ -8,6 +8,7 @@ module ring_vco
   input  logic       bias_en,
   input  logic [4:0] band,
   input  real        vctrl,
+  input  real        supply,      // V
   input  logic       sampled,     // follows sample once vctrl is current
   output logic       sample,      // toggled at every edge to step the filter
   output logic       ring,
@@ -35,7 +36,8 @@ module ring_vco
   end
 
   // HALF PERIODS
-  // Each half period runs at the frequency of vctrl at its first edge, rounded to the time grid.
+  // Each half period runs at the frequency of vctrl and the supply at its first edge, rounded
+  // to the time grid.
   // The ring output toggles only after the filter has stepped to the edge, so every block
   // that follows it sees the phase and frequency of the new half period.
   bit moving;
@@ -47,7 +49,7 @@ module ring_vco
     forever begin
       sample = !sample;
       wait (sampled === sample);
-      frequency = ring_frequency(band, vctrl);
+      frequency = ring_frequency_at(band, vctrl, supply);
       half = RESOLUTION_S * $floor(0.5 / (frequency * RESOLUTION_S) + 0.5);
       frequency = 0.5 / half;
       if (moving)

@@ -16,6 +16,7 @@ import bench_divider
 import bench_droop
 import bench_pump
 import bench_ring
+import bench_supply
 import jitter
 import loop_figures
 import model_params
@@ -95,7 +96,8 @@ def merge(figures, result, source):
 
 def blocks(corner, workers, overrides=None, folder=None):
     """The rows of the specification that block benches and the model give: range, overlap and
-    static phase error on transistors, then the model's loop rows and the jitter estimate."""
+    static phase error on transistors, then the model's loop rows, its droop cases and the
+    jitter estimate."""
     header, netlist, corner = spicerun.environment(corner, overrides)
     base = base_folder("blocks", corner, folder)
     spicerun.prepare(base, header, netlist)
@@ -118,6 +120,20 @@ def blocks(corner, workers, overrides=None, folder=None):
             failures.append(f"model: {err}")
         except Exception:
             failures.append(f"ring gain:\n{traceback.format_exc()}")
+
+        # DROOP
+        # The supply table needs the band that the sweep chose for channel 10, so it runs after
+        # the sweep, beside the noise benches.
+        if f"model_band_ch{CHANNEL}" not in figures:
+            failures.append("droop: not run, since the model's sweep chose no band for channel 10")
+        else:
+            try:
+                with concurrent.futures.ProcessPoolExecutor(max_workers=1) as own:
+                    job = own.submit(droop_job, base, header, netlist, int(figures[f"model_band_ch{CHANNEL}"]),
+                                     f"bench blocks at {corner}")
+                    failures += merge(figures, job.result(), "droop")
+            except Exception:
+                failures.append(f"droop:\n{traceback.format_exc()}")
         try:
             failures += merge(figures, noise_run.result(), "noise")
         except Exception:
@@ -220,6 +236,20 @@ def write_params(base, header, netlist, figures, run):
     path = base / model_params.PARAMS
     path.write_text(model_params.folder_text(base, [f"scripts/model_params.py from {run}"]))
     return path
+
+
+def droop_job(base, header, netlist, band, run):
+    """The supply table around the band of 5.0 GHz, the parameter file again with the supply
+    keys, and the model's droop cases on it. The job runs in a process of its own, so its CPU
+    figures hold its own runs alone."""
+    ring = model_params.read_json(base / "bench_ring" / model_params.RING_TABLE)
+    figures = bench_supply.measure(base / "bench_supply", header, netlist, band, ring)
+    path = base / model_params.PARAMS
+    staged = path.with_suffix(".staged")
+    staged.write_text(model_params.folder_text(base, [f"scripts/model_params.py from {run}"], supply=True))
+    os.replace(staged, path)
+    figures.update(model_run.droop(base / "droop", path))
+    return figures
 
 
 # LOOP

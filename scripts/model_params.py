@@ -18,8 +18,16 @@ GRID_TOLERANCE = 1e-6
 RING_STEPS = 36  # ring grid step of vdd/36 across the window
 SWEEP_REACH = 0.011  # the pump's 10 mV sweep may stop one step short of a rail
 
+SUPPLY_LOW = 0.9  # drooped supply of the corner, as a share of its vdd
+SUPPLY_TOP_V = 0.735  # top of the voltage-scaling range
+SUPPLY_STEP = 0.06  # largest supply step above the corner's vdd, as a share of it
+SUPPLY_BANDS = 3
+SUPPLY_VCTRLS = 5
+SUPPLY_MAX = 8
+
 RING_TABLE = "ring_table.json"
 PUMP_TABLE = "pump_table.json"
+SUPPLY_TABLE = "supply_table.json"
 FIGURES = "figures.json"
 PARAMS = "model.params"
 
@@ -171,6 +179,97 @@ def check_pump(record, vdd):
     return grid, np.interp(grid, vctrl, up), np.interp(grid, vctrl, dn), (low, high), iref
 
 
+# SUPPLY TABLE
+def supply_grid(vdd):
+    """Supplies of the ring's supply table: 0.9, 0.95 and 1 times vdd, then even steps of no
+    more than 6% of vdd up to the larger of 1.05 vdd and the top of the voltage-scaling range."""
+    vdd = finite(vdd, "vdd")
+    if vdd <= 0:
+        raise ParamsError(f"supply grid of vdd {vdd}")
+    top = max(1.05 * vdd, SUPPLY_TOP_V)
+    steps = math.ceil((top - vdd) / (SUPPLY_STEP * vdd) - 1e-9)
+    return [SUPPLY_LOW * vdd, (1 + SUPPLY_LOW) / 2 * vdd, vdd] + [vdd + (top - vdd) * k / steps for k in range(1, steps + 1)]
+
+
+def supply_vctrls(vdd, count=SUPPLY_VCTRLS):
+    """vctrl points of the supply table, even across the control window."""
+    return [float(v) for v in np.linspace(WINDOW_MARGIN, vdd - WINDOW_MARGIN, count)]
+
+
+def supply_bands(band, count=SUPPLY_BANDS):
+    """count neighbouring band codes centred on band, moved inwards at the ends of the range."""
+    if not 0 <= band < BAND_COUNT or int(band) != band:
+        raise ParamsError(f"band {band} is not a band code")
+    first = min(max(int(band) - count // 2, 0), BAND_COUNT - count)
+    return list(range(first, first + count))
+
+
+def check_supply(record, vdd):
+    """Ring frequency over vdd's at every tabled band, supply and vctrl, the detector's t_late at
+    each supply, and the PFD and pump at the drooped supply."""
+    try:
+        supplies = np.asarray(record["supplies_v"], dtype=float)
+        vctrls = np.asarray(record["vctrl_v"], dtype=float)
+        bands = [int(band) for band in record["bands"]]
+        table = np.asarray(record["freq_ghz"], dtype=float)
+        t_late = np.asarray(record["t_late_ps"], dtype=float)
+        drooped = record["drooped"]
+        low = finite(drooped["vdd_v"], "drooped vdd_v")
+        pfd = [finite(drooped[name], name) for name in ("pfd_up_delay_ps", "pfd_dn_delay_ps", "pfd_reset_ps")]
+        pump = drooped["pump"]
+    except (KeyError, TypeError, ValueError) as err:
+        raise ParamsError(f"supply table garbled: {err}") from None
+    if abs(finite(record.get("vdd_v"), "supply table vdd_v") - vdd) > GRID_TOLERANCE:
+        raise ParamsError("supply and ring tables were taken at different supplies")
+    grid = supply_grid(vdd)
+    if supplies.shape != (len(grid),) or np.max(np.abs(supplies - grid)) > GRID_TOLERANCE:
+        raise ParamsError(f"supply table supplies {supplies.tolist()} are not the grid {grid}")
+    if vctrls.ndim != 1 or not 2 <= vctrls.size <= SUPPLY_MAX or np.any(np.diff(vctrls) <= 0):
+        raise ParamsError("supply table vctrl is not an increasing row of 2 to 8 points")
+    if len(bands) != SUPPLY_BANDS or len(set(bands)) != SUPPLY_BANDS or not all(0 <= b < BAND_COUNT for b in bands):
+        raise ParamsError(f"supply table bands {bands} are not {SUPPLY_BANDS} band codes")
+    if table.shape != (SUPPLY_BANDS, supplies.size, vctrls.size):
+        raise ParamsError(f"supply table of shape {table.shape}, not {(SUPPLY_BANDS, supplies.size, vctrls.size)}")
+    if not np.all(np.isfinite(table)) or np.any(table <= 0):
+        raise ParamsError("supply table holds a missing or non-positive frequency")
+    if t_late.shape != supplies.shape or not np.all(np.isfinite(t_late)) or np.any(t_late <= 0):
+        raise ParamsError("supply table holds no positive t_late at every supply")
+    if abs(low - SUPPLY_LOW * vdd) > GRID_TOLERANCE:
+        raise ParamsError(f"drooped supply {low} V is not {SUPPLY_LOW} vdd")
+    if min(pfd) < 0 or pfd[2] <= 0:
+        raise ParamsError("drooped PFD delays are negative or its reset pulse is not positive")
+    at_vdd = int(np.argmin(np.abs(supplies - vdd)))
+    ratio = table / table[:, at_vdd:at_vdd + 1, :]
+    return supplies, vctrls, bands, ratio, t_late * 1e-12, low, [d * 1e-12 for d in pfd], pump
+
+
+def write_supply_table(path, vdd, bands, vctrls, table_ghz, t_late_ps, drooped_vdd, pfd_ps, pump):
+    """The supply table, from rings at every supply of the grid, the detector at each and the
+    PFD figures and pump record at the drooped supply."""
+    record = {"vdd_v": float(vdd), "supplies_v": supply_grid(vdd), "vctrl_v": [float(v) for v in vctrls],
+              "bands": [int(band) for band in bands], "freq_ghz": np.asarray(table_ghz, dtype=float).tolist(),
+              "t_late_ps": [float(t) for t in t_late_ps],
+              "drooped": {"vdd_v": float(drooped_vdd), "pump": pump,
+                          **{name: float(pfd_ps[name]) for name in ("pfd_up_delay_ps", "pfd_dn_delay_ps", "pfd_reset_ps")}}}
+    check_supply(record, vdd)
+    check_pump(pump, drooped_vdd)
+    pathlib.Path(path).write_text(json.dumps(record, indent=1) + "\n")
+
+
+def supply_lines(record, vdd, iref_scale, shares):
+    """Parameter lines of the supply keys. The drooped pump is scaled to the product's reference
+    as the nominal one is, and the model scales both with the supply itself."""
+    supplies, vctrls, bands, ratio, t_late, low, pfd, pump = check_supply(record, vdd)
+    _, up, dn, compliance, iref = check_pump(pump, low)
+    scale = iref_scale * finite(record["drooped"]["pump"]["iref_ua"], "drooped iref") / iref
+    lines = [("supply_v", supplies), ("supply_vctrl_v", vctrls), ("supply_bands", bands)]
+    lines += [(f"supply_ratio_{k}", ratio[k].ravel()) for k in range(SUPPLY_BANDS)]
+    lines += [("t_late_s", t_late), ("drooped_vdd_v", [low]), ("drooped_pfd_s", pfd),
+              ("drooped_pump_up_a", up * scale), ("drooped_pump_dn_a", dn * scale),
+              ("drooped_pump_compliance_v", compliance), ("filter_supply_share", shares)]
+    return lines
+
+
 # FILTER
 def spice_value(text):
     match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumkgt])?", text.strip(), re.I)
@@ -228,9 +327,10 @@ def figure(figures, name, scale=1.0):
     return finite(figures[name], name) * scale
 
 
-def params_text(figures, ring, pump, filter_rc, comments=(), ring_scale=1.0):
-    """Parameter file text of the model from the block figures, the two tables and the filter.
-    ring_scale multiplies every ring frequency, for a case that no band can hold."""
+def params_text(figures, ring, pump, filter_rc, comments=(), ring_scale=1.0, supply=None, shares=None):
+    """Parameter file text of the model from the block figures, the two tables and the filter,
+    and with a supply table and the filter's supply shares, the supply keys. ring_scale
+    multiplies every ring frequency, for a case that no band can hold."""
     vdd, grid, ring_hz = check_ring(ring)
     ring_hz = ring_hz * finite(ring_scale, "ring scale")
     pump_grid, up, dn, compliance, pump_iref = check_pump(pump, vdd)
@@ -271,6 +371,10 @@ def params_text(figures, ring, pump, filter_rc, comments=(), ring_scale=1.0):
         ("divider_first_cycles", first),
         ("buffer_delay_s", [figure(figures, "buffer_delay_ps", 1e-12)]),
     ]
+    if supply is not None:
+        if shares is None or len(shares) != 2:
+            raise ParamsError("a supply table needs the filter's two supply shares")
+        lines += supply_lines(supply, vdd, iref_scale, [finite(s, "filter supply share") for s in shares])
     text = [f"# {comment}" for comment in comments]
     text += [f"{key} " + " ".join(f"{float(v):.9g}" for v in values) for key, values in lines]
     return "\n".join(text) + "\n"
@@ -292,8 +396,9 @@ def read_params(text):
 
 
 # RUN FOLDER
-def folder_text(base, comments=(), ring_scale=1.0):
-    """Parameter text from a finished blocks run: its figures, tables, header and netlist."""
+def folder_text(base, comments=(), ring_scale=1.0, supply=False):
+    """Parameter text from a finished blocks run: its figures, tables, header and netlist, and
+    with supply, its supply table."""
     base = pathlib.Path(base)
     for name in ("header.spice", "cells.spice"):
         if not (base / name).exists():
@@ -301,8 +406,13 @@ def folder_text(base, comments=(), ring_scale=1.0):
     figures = read_json(base / FIGURES)
     ring = read_json(base / "bench_ring" / RING_TABLE)
     pump = read_json(base / "bench_pump" / PUMP_TABLE)
-    filter_rc = filter_values((base / "cells.spice").read_text(), (base / "header.spice").read_text())
-    return params_text(figures, ring, pump, filter_rc, comments, ring_scale)
+    netlist, header = (base / "cells.spice").read_text(), (base / "header.spice").read_text()
+    filter_rc = filter_values(netlist, header)
+    table = shares = None
+    if supply:
+        table = read_json(base / "bench_supply" / SUPPLY_TABLE)
+        shares = filter_supply_share(netlist, header)[1:]
+    return params_text(figures, ring, pump, filter_rc, comments, ring_scale, table, shares)
 
 
 def main(argv):
@@ -311,10 +421,11 @@ def main(argv):
     parser.add_argument("--out", help="file to write, default model.params in the folder")
     parser.add_argument("--comment", action="append", default=[], help="comment line at the top")
     parser.add_argument("--ring-scale", type=float, default=1.0, help="factor on every ring frequency")
+    parser.add_argument("--supply", action="store_true", help="add the supply keys from the run's supply table")
     args = parser.parse_args(argv)
     out = pathlib.Path(args.out or pathlib.Path(args.folder) / PARAMS)
     try:
-        text = folder_text(args.folder, args.comment, args.ring_scale)
+        text = folder_text(args.folder, args.comment, args.ring_scale, args.supply)
     except ParamsError as err:
         print(f"model_params: {err}", file=sys.stderr)
         return 1

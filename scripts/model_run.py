@@ -267,6 +267,49 @@ def step(folder, params_path, band, icp, fout0_hz, phase0_s, stop_s, vctrl0_v=No
     return times, offsets, assertion_failures
 
 
+DROOP_LINE = re.compile(r"^droop (\w+) = (\S+)$")
+DROOP_FIGURES = ("droop_freeze_cycles", "droop_overclock_pct", "droop_recovery_us", "droop_off_overclock_pct",
+                 "droop_off_recovery_us", "droop_off_lock_lost", "ramp_freezes", "ramp_lag_ps",
+                 "ramp_lag_predicted_ps", "ramp_fastest_mv_per_us", "ramp_ka_per_s2")
+DROOP_FAILURES = re.compile(r"^droop_case_failures = (\d+)$")
+
+
+def droop_figures(text):
+    """Figures of the droop cases and their count of failed checks. Every figure that the
+    rows read must be printed once, and a line that starts like one and does not parse fails."""
+    figures, failures = {}, []
+    for line in text.splitlines():
+        line = line.strip()
+        if line.startswith("droop "):
+            match = DROOP_LINE.match(line)
+            if not match or not NUMBER.match(match.group(2)) or match.group(1) in figures:
+                raise ModelError(f"unparsed or repeated line {line!r}")
+            figures[match.group(1)] = float(match.group(2))
+        elif line.startswith("droop_case_failures"):
+            match = DROOP_FAILURES.match(line)
+            if not match:
+                raise ModelError(f"unparsed line {line!r}")
+            failures.append(int(match.group(1)))
+    missing = [name for name in DROOP_FIGURES if name not in figures]
+    if missing:
+        raise ModelError(f"the droop cases printed no {', '.join(missing)}")
+    if len(failures) != 1:
+        raise ModelError(f"the droop cases printed {len(failures)} failure counts, not one")
+    figures["droop_case_failures"] = failures[0]
+    return figures
+
+
+def droop(folder, params_path):
+    """Droop, voltage-scaling, channel-change, supply-step and calibration cases of the model
+    on a parameter file with the supply keys."""
+    log, cpu = run_mode(folder, params_path, "droop")
+    _, assertion_failures = parse_output(log, cases_line=False)
+    figures = droop_figures(log)
+    figures["droop_model_assertions"] = assertion_failures
+    figures["droop_model_cpu_s"] = cpu
+    return figures
+
+
 CURVE = re.compile(r"^curve vctrl_v=(\S+) hz=(\S+) hz_per_v=(\S+)$")
 
 
@@ -289,7 +332,7 @@ def curve(folder, params_path, band, low, high, points):
 
 def main(argv):
     parser = argparse.ArgumentParser(description="run the PLL model and print its figures")
-    parser.add_argument("mode", choices=["sweep", "calibrate"])
+    parser.add_argument("mode", choices=["sweep", "calibrate", "droop"])
     parser.add_argument("--params", required=True, help="model parameter file")
     parser.add_argument("--folder", default=str(ROOT / "build/run/model"), help="run folder")
     parser.add_argument("--channel", type=int, default=10)
@@ -297,6 +340,8 @@ def main(argv):
     try:
         if args.mode == "sweep":
             figures = sweep(args.folder, args.params)
+        elif args.mode == "droop":
+            figures = droop(args.folder, args.params)
         else:
             case, assertion_failures = calibrate(args.folder, args.params, args.channel)
             figures = {key: case[key] for key in ("band", "icp", "vlock_v", "kvco_hz_per_v", "icp_a")}

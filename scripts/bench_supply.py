@@ -1,0 +1,115 @@
+import concurrent.futures
+import pathlib
+import re
+import resource
+
+import numpy as np
+
+import bench_droop
+import bench_pump
+import bench_ring
+import model_params
+import spicerun
+
+PROCESSES = 3
+
+VDD_LINE = re.compile(r"^([ \t]*\.param[ \t]+vdd[ \t]*=[ \t]*)(\S+)[ \t]*$", re.IGNORECASE | re.MULTILINE)
+
+
+class MeasureError(ValueError):
+    pass
+
+
+# SUPPLY
+def header_at(header, supply):
+    """The header with its vdd moved to supply."""
+    found = VDD_LINE.findall(header)
+    if len(found) != 1:
+        raise MeasureError(f"header sets vdd {len(found)} times, not once")
+    supply = float(supply)
+    if not np.isfinite(supply) or supply <= 0:
+        raise MeasureError(f"supply of {supply} V")
+    return VDD_LINE.sub(lambda m: f"{m.group(1)}{supply:.6g}", header)
+
+
+def ring_periods(ring_record, supply):
+    """Deck periods of band 0 and band 31 at supply, from their slowest points in the ring table
+    at the corner's vdd, scaled as a ring whose speed follows the supply."""
+    vdd, _, table = model_params.check_ring(ring_record)
+    return bench_ring.deck_periods(table[0][0] / 1e9 * supply / vdd, table[-1][0] / 1e9 * supply / vdd)
+
+
+# RUNS
+def ring_run(folder, header, netlist, bands, vctrls, periods):
+    """Frequency in GHz of each band at each vctrl of an even row, from one deck."""
+    spicerun.prepare(folder, header, netlist)
+    params = {"band_mask": bench_ring.band_mask(bands), "vctrl": f"{vctrls[0]:.6f}",
+              "vctrl_step": f"{vctrls[1] - vctrls[0]:.6f}", "vctrl_count": len(vctrls),
+              "period_fast": periods[0], "period_slow": periods[1]}
+    figures, _ = spicerun.run(bench_ring.RING_DECK, folder, params)
+    records = bench_ring.records_from_figures(figures)
+    return bench_ring.assemble(records, list(bands), [round(v, 6) for v in vctrls])
+
+
+def t_late_run(folder, header, netlist):
+    """The detector's delay in ps with the edges aligned, where late must read 0."""
+    record = bench_droop.detector_run(folder, header, netlist, [0.0])[0]
+    if record["late"] != 0:
+        raise MeasureError("late reads 1 with the edges aligned")
+    return record["t_late_ps"]
+
+
+def drooped_pfd_run(base, header, netlist):
+    _, figures = bench_pump.pfd_run(base, header, netlist)
+    return figures
+
+
+def drooped_pump_run(folder, header, netlist):
+    """The nominal pump's sweep at the drooped supply, as a pump record."""
+    vdd = spicerun.supply_voltage(header)
+    printed, vctrl, i_up, i_dn = bench_pump.pump_sweep(folder, header, netlist, pulses=0)
+    low, high = model_params.compliance_range(vctrl, i_up, i_dn, vdd)
+    return {"vdd_v": vdd, "iref_ua": float(printed["pump_iref_ua"]), "vctrl_v": [float(v) for v in vctrl],
+            "up_a": [float(i) for i in i_up], "dn_a": [float(i) for i in i_dn], "compliance_v": [low, high]}
+
+
+def measure(base, header, netlist, band, ring_record):
+    """The supply table of the model around band, written in base; returns its figures."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    base = pathlib.Path(base)
+    vdd = spicerun.supply_voltage(header)
+    supplies = model_params.supply_grid(vdd)
+    vctrls = [round(v, 6) for v in model_params.supply_vctrls(vdd)]
+    bands = model_params.supply_bands(band)
+    low = model_params.SUPPLY_LOW * vdd
+    low_header = header_at(header, low)
+
+    # RINGS AND DETECTOR AT EVERY SUPPLY, PFD AND PUMP DROOPED
+    with concurrent.futures.ThreadPoolExecutor(max_workers=PROCESSES) as pool:
+        rings = [pool.submit(ring_run, base / f"ring_{k}", header_at(header, supply), netlist, bands, vctrls,
+                             ring_periods(ring_record, supply)) for k, supply in enumerate(supplies)]
+        delays = [pool.submit(t_late_run, base / f"detector_{k}", header_at(header, supply), netlist)
+                  for k, supply in enumerate(supplies)]
+        pfd = pool.submit(drooped_pfd_run, base, low_header, netlist)
+        pump = pool.submit(drooped_pump_run, base / "pump", low_header, netlist)
+        table = np.stack([job.result() for job in rings], axis=1)
+        t_late = [job.result() for job in delays]
+        pfd_figures, pump_record = pfd.result(), pump.result()
+
+    model_params.write_supply_table(base / model_params.SUPPLY_TABLE, vdd, bands, vctrls, table, t_late, low,
+                                    pfd_figures, pump_record)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    at_vdd = supplies.index(vdd)
+    middle = len(vctrls) // 2
+    figures = {f"t_late_{k}_ps": t for k, t in enumerate(t_late)}
+    figures.update({
+        "supply_band": band,
+        "supply_ring_fall_pct": float((1 - table[1, 0, middle] / table[1, at_vdd, middle]) * 100),
+        "drooped_pfd_up_delay_ps": pfd_figures["pfd_up_delay_ps"],
+        "drooped_pfd_dn_delay_ps": pfd_figures["pfd_dn_delay_ps"],
+        "drooped_pfd_reset_ps": pfd_figures["pfd_reset_ps"],
+        "drooped_compliance_low_v": pump_record["compliance_v"][0],
+        "drooped_compliance_high_v": pump_record["compliance_v"][1],
+        "supply_cpu_s": (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime),
+    })
+    return figures
