@@ -456,12 +456,13 @@ first full loop at every corner.
 Droop tracking
 --------------
 
-These findings came from the review of the supply-droop tracking in the plan. Of droop
-tracking only the logic is built; the detector, the model's supply input and the droop
-rows stand in ``signoff/pending`` as ``droop-tracking``. D1, D3 and D7 are covered by the
-directed droop bench, which drives late and the counts as a droop would but does not run
-around the model; D4, which belongs to the model comparison, is covered; D2, D5 and D6
-wait for the detector and the model. D7 is a finding of the logic as built.
+These findings came from the review of the supply-droop tracking in the plan. The logic,
+the detector and the model's supply input are built, and the droop run on transistors
+stands in ``signoff/pending`` as ``droop-tracking``. D1, D3 and D7 are covered by the
+directed droop bench, which drives late and the counts as a droop would, and D1 and D3
+also by the model's droop cases in bench ``blocks``, which close the logic around the
+model with its detector. D4 belongs to the model comparison. D7 is a finding of the logic
+as built.
 
 .. list-table::
    :header-rows: 1
@@ -478,21 +479,24 @@ wait for the detector and the model. D7 is a finding of the logic as built.
      - high
      - The detector is armed only while locked is set.
      - Case "no freeze in the pull-in after a channel change" of
-       ``benches/pll_ctrl_droop_tb.sv`` (``tests/test_droop_logic.py``); not yet around
-       the model.
+       ``benches/pll_ctrl_droop_tb.sv`` (``tests/test_droop_logic.py``), and the model's
+       channel change from 0 to 10 with droop_en set, judged in row ``droop_cases`` of
+       bench ``blocks`` at every corner.
    * - D2
      - A voltage-scaling ramp of 70 mV in 1 µs lags 125 ps at ff and freezes the loop.
      - high
      - The case is 70 mV in 4 µs, and t_late sits above the PFD delays, the static phase
        error and the ramp's lag.
-     - Not built yet (``droop-tracking``).
+     - Row ``ramp_freezes`` of bench ``blocks`` at every corner, with the model's largest
+       lag printed as ``ramp_lag_ps`` (RAMP_RUNS).
    * - D3
      - A supply that settles 3% low never ends Count, and locked stays set.
      - high
      - Count ends after 1 µs as a loss of lock.
      - Cases "counts 3% low" with relock_en set and clear of
        ``benches/pll_ctrl_droop_tb.sv``: locked clears 250 cycles after the freeze, and one
-       recalibration follows with relock_en; not yet around the model.
+       recalibration follows with relock_en. The model's step 3% low with relock_en set
+       is judged in row ``droop_cases`` of bench ``blocks`` at every corner.
    * - D4
      - At ss a 0.1 ps change near a flat overshoot moved the time to peak by a whole
        reference cycle, and the settling time to a 10% band jumped by half the response,
@@ -507,14 +511,16 @@ wait for the detector and the model. D7 is a finding of the logic as built.
      - A droop just after a reference edge is caught only on the third edge at ss.
      - low
      - The freeze budget is three reference cycles.
-     - Not built yet (``droop-tracking``).
+     - Row ``droop_freeze_cycles`` of bench ``blocks`` at every corner, on the model's
+       droop with its onset at four points over one reference period (FREEZE_RUNS).
    * - D6
      - The model's supply term would be fitted only from 0.599 to 0.698 V at ss, while
        the voltage-scaling case reaches 0.735 V.
      - low
      - The ring is tabled from 0.9 vdd to the larger of 1.05 vdd and 0.735 V, and the
        PFD and pump benches run again at the drooped supply.
-     - Not built yet (``droop-tracking``).
+     - The supply table of bench ``blocks`` at every corner (``scripts/bench_supply.py``),
+       which the model's droop rows run on, and ``tests/test_model_supply.py``.
    * - D7
      - A count within one of 4N accepts a ring 2.5% off its target at N = 10. A supply
        that settles 1 to 2.5% low closes the loop, the pull-in sets late again, and the

@@ -347,6 +347,29 @@ module pll_model_tb
     end
   endtask
 
+  // SUPPLY TERMS
+  // Ring frequency, pump currents at the middle tap, middle tap, PFD delays and t_late of one
+  // band and vctrl on an even supply sweep, as the model gives them.
+  task automatic supply_terms;
+    int  band_code, count;
+    real low, high, v, s;
+    if (!supply_loaded) $fatal(1, "+mode=supply needs a parameter file with the supply keys");
+    if (!$value$plusargs("band=%d", band_code)) $fatal(1, "+mode=supply needs +band=B");
+    if (!$value$plusargs("vctrl=%f", v)) $fatal(1, "+mode=supply needs +vctrl=V");
+    if (!$value$plusargs("from=%f", low)) $fatal(1, "+mode=supply needs +from=V");
+    if (!$value$plusargs("to=%f", high)) $fatal(1, "+mode=supply needs +to=V");
+    if (!$value$plusargs("points=%d", count)) $fatal(1, "+mode=supply needs +points=N");
+    if (band_code < 0 || band_code >= BANDS) $fatal(1, "band %0d is not a band code", band_code);
+    if (count < 2 || high < low) $fatal(1, "supply sweep of %0d points from %.4g to %.4g V", count, low, high);
+    for (int k = 0; k < count; k++) begin
+      s = low + (high - low) * k / (count - 1);
+      $display("supply supply_v=%.9g hz=%.9g up_a=%.9g dn_a=%.9g tap_v=%.9g up_delay_s=%.9g reset_s=%.9g t_late_s=%.9g",
+               s, ring_frequency_at(band_code, v, s), pump_at(0, pump_nominal_code, v, s),
+               pump_at(1, pump_nominal_code, v, s), tap_voltage_at(2'b01, s), pfd_delay_at(0, s),
+               pfd_delay_at(2, s), t_late_at(s));
+    end
+  endtask
+
   // DROOP CASES
   localparam int  DROOP_CHANNEL   = 10;
   localparam real DROOP_SHARE     = 0.9;     // supply in a droop, share of the corner's
@@ -776,7 +799,7 @@ module pll_model_tb
     cases = 0;
     tracing = $test$plusargs("trace");
     if (!$value$plusargs("mode=%s", mode))
-      $fatal(1, "+mode=sweep, calibrate, step, curve or droop is required");
+      $fatal(1, "+mode=sweep, calibrate, step, curve, supply or droop is required");
     wait (loaded);
     supply = vdd_v;
     case_cycles = $rtoi(CASE_TIME * ref_hz + 0.5) + CASE_EXTRA;
@@ -794,6 +817,9 @@ module pll_model_tb
       $display("assertion_failures = %0d", assertion_failures);
     end else if (mode == "curve") begin
       ring_curve();
+      $display("assertion_failures = %0d", assertion_failures);
+    end else if (mode == "supply") begin
+      supply_terms();
       $display("assertion_failures = %0d", assertion_failures);
     end else if (mode == "droop") begin
       droop_cases();

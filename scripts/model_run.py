@@ -310,6 +310,29 @@ def droop(folder, params_path):
     return figures
 
 
+SUPPLY_FIELDS = ("supply_v", "hz", "up_a", "dn_a", "tap_v", "up_delay_s", "reset_s", "t_late_s")
+
+
+def supply_terms(folder, params_path, band, vctrl, low, high, points):
+    """Each supply term of the model for one band and vctrl, at points from low to high, as
+    one list a field."""
+    log, _ = run_mode(folder, params_path, "supply",
+                      [f"+band={band}", f"+vctrl={vctrl:.9g}", f"+from={low:.9g}", f"+to={high:.9g}",
+                       f"+points={points}"])
+    parse_output(log, cases_line=False)
+    rows = []
+    for line in log.splitlines():
+        if line.startswith("supply"):
+            words = line.split()[1:]
+            pairs = [word.partition("=") for word in words]
+            if [key for key, _, _ in pairs] != list(SUPPLY_FIELDS) or not all(NUMBER.match(v) for _, _, v in pairs):
+                raise ModelError(f"unparsed line {line!r}")
+            rows.append([float(value) for _, _, value in pairs])
+    if len(rows) != points:
+        raise ModelError(f"the model printed {len(rows)} supply points, not {points}")
+    return dict(zip(SUPPLY_FIELDS, map(list, zip(*rows))))
+
+
 CURVE = re.compile(r"^curve vctrl_v=(\S+) hz=(\S+) hz_per_v=(\S+)$")
 
 
