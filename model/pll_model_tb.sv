@@ -459,12 +459,13 @@ module pll_model_tb
   // reference cycle's mean frequency against N cycles, and each divider edge's offset from
   // the reference edge against the offset before the watch.
   bit  monitoring = 1'b0;
-  real shortest_period, last_out_rise, freeze_time, last_off, largest_lag, offset_base;
+  real watch_start, shortest_period, last_out_rise, freeze_time, last_off, largest_lag, offset_base;
   real last_ref_rise, cycle_phase;
   int  edges_since_start, freeze_edges, droop_rises, lock_falls, hold_rises;
 
   task automatic start_watch(input real base_offset);
     monitoring        = 1'b1;
+    watch_start       = $realtime;
     shortest_period   = 1.0;
     last_out_rise     = -1.0;
     freeze_time       = -1.0;
@@ -551,8 +552,9 @@ module pll_model_tb
   endtask
 
   // A 10% droop that starts a share of a reference period after an edge, with the figures
-  // of its freeze, its shortest output period and its recovery.
-  task automatic droop_run(input real onset_share, output int freeze_cycles, output real overclock_pct,
+  // of its freeze, its shortest output period and its recovery. The freeze latency is the
+  // time from the onset to cp_en low in reference periods, or the whole watch with no freeze.
+  task automatic droop_run(input real onset_share, output real freeze_cycles, output real overclock_pct,
                            output real recovery_s, output int lost, output int events);
     real vdd_start, back_time;
     logic [7:0] count, status;
@@ -568,7 +570,7 @@ module pll_model_tb
     repeat (RECOVERY_CYCLES) @(posedge ref_clk);
     monitoring = 1'b0;
 
-    freeze_cycles = freeze_edges < 0 ? edges_since_start : freeze_edges;
+    freeze_cycles = ((freeze_edges < 0 ? $realtime : freeze_time) - watch_start) * ref_hz;
     overclock_pct = 100.0 * (1.0 - shortest_period * (N_BASE + DROOP_CHANNEL) * ref_hz);
     if (overclock_pct < 0.0) overclock_pct = 0.0;
     recovery_s = last_off - back_time;
@@ -581,14 +583,15 @@ module pll_model_tb
 
   task automatic droop_tracking_cases;
     bit  seen;
-    int  freeze_cycles, lost, events, worst_freeze;
+    int  lost, events;
+    real freeze_cycles, worst_freeze;
     real overclock_pct, recovery_s, worst_overclock, worst_recovery;
 
     begin_droop_case("droop with droop_en set");
     lock_on(DROOP_CHANNEL, DROOP_ON, seen);
     droop_check(seen, "no lock before the droop");
     end_droop_case();
-    worst_freeze = 0;
+    worst_freeze = 0.0;
     worst_overclock = 0.0;
     worst_recovery = 0.0;
     for (int k = 0; k < ONSETS; k++) begin
