@@ -40,15 +40,19 @@ def ring_periods(ring_record, supply):
 
 
 # RUNS
-def ring_run(folder, header, netlist, bands, vctrls, periods):
-    """Frequency in GHz of each band at each vctrl of an even row, from one deck."""
+def ring_run(folder, header, netlist, band, vctrls, periods):
+    """Frequency in GHz of one band at each vctrl of an even row, from one deck.
+
+    Each band gets a deck of its own, because ngspice reads some masks of several bits a
+    fraction below their value (458752, bands 16 to 18, as 458752 - 6e-11), and the deck's
+    decode then selects bands 0 to 17. A mask of one bit reads exactly."""
     spicerun.prepare(folder, header, netlist)
-    params = {"band_mask": bench_ring.band_mask(bands), "vctrl": f"{vctrls[0]:.6f}",
+    params = {"band_mask": bench_ring.band_mask([band]), "vctrl": f"{vctrls[0]:.6f}",
               "vctrl_step": f"{vctrls[1] - vctrls[0]:.6f}", "vctrl_count": len(vctrls),
               "period_fast": periods[0], "period_slow": periods[1]}
     figures, _ = spicerun.run(bench_ring.RING_DECK, folder, params)
     records = bench_ring.records_from_figures(figures)
-    return bench_ring.assemble(records, list(bands), [round(v, 6) for v in vctrls])
+    return bench_ring.assemble(records, [band], [round(v, 6) for v in vctrls])[0]
 
 
 def t_late_run(folder, header, netlist):
@@ -86,13 +90,14 @@ def measure(base, header, netlist, band, ring_record):
 
     # RINGS AND DETECTOR AT EVERY SUPPLY, PFD AND PUMP DROOPED
     with concurrent.futures.ThreadPoolExecutor(max_workers=PROCESSES) as pool:
-        rings = [pool.submit(ring_run, base / f"ring_{k}", header_at(header, supply), netlist, bands, vctrls,
-                             ring_periods(ring_record, supply)) for k, supply in enumerate(supplies)]
+        rings = [[pool.submit(ring_run, base / f"ring_{band}_{k}", header_at(header, supply), netlist, band, vctrls,
+                              ring_periods(ring_record, supply)) for k, supply in enumerate(supplies)]
+                 for band in bands]
         delays = [pool.submit(t_late_run, base / f"detector_{k}", header_at(header, supply), netlist)
                   for k, supply in enumerate(supplies)]
         pfd = pool.submit(drooped_pfd_run, base, low_header, netlist)
         pump = pool.submit(drooped_pump_run, base / "pump", low_header, netlist)
-        table = np.stack([job.result() for job in rings], axis=1)
+        table = np.array([[job.result() for job in row] for row in rings])
         t_late = [job.result() for job in delays]
         pfd_figures, pump_record = pfd.result(), pump.result()
 
@@ -104,7 +109,7 @@ def measure(base, header, netlist, band, ring_record):
     figures = {f"t_late_{k}_ps": t for k, t in enumerate(t_late)}
     figures.update({
         "supply_band": band,
-        "supply_ring_fall_pct": float((1 - table[1, 0, middle] / table[1, at_vdd, middle]) * 100),
+        "supply_ring_fall_pct": float((1 - table[bands.index(band), 0, middle] / table[bands.index(band), at_vdd, middle]) * 100),
         "drooped_pfd_up_delay_ps": pfd_figures["pfd_up_delay_ps"],
         "drooped_pfd_dn_delay_ps": pfd_figures["pfd_dn_delay_ps"],
         "drooped_pfd_reset_ps": pfd_figures["pfd_reset_ps"],
