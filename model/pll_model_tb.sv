@@ -460,6 +460,7 @@ module pll_model_tb
   // the reference edge against the offset before the watch.
   bit  monitoring = 1'b0;
   real watch_start, shortest_period, last_out_rise, freeze_time, last_off, largest_lag, offset_base;
+  real vctrl_low, vctrl_high;
   real last_ref_rise, cycle_phase;
   int  edges_since_start, freeze_edges, droop_rises, lock_falls, hold_rises;
 
@@ -473,6 +474,8 @@ module pll_model_tb
     last_off          = $realtime;
     largest_lag       = 0.0;
     offset_base       = base_offset;
+    vctrl_low         = vctrl;
+    vctrl_high        = vctrl;
     edges_since_start = 0;
     droop_rises       = 0;
     lock_falls        = 0;
@@ -518,6 +521,8 @@ module pll_model_tb
 
   always @(posedge dut.div_clk)
     if (monitoring && dut.cp_en === 1'b1) begin
+      if (vctrl < vctrl_low) vctrl_low = vctrl;
+      if (vctrl > vctrl_high) vctrl_high = vctrl;
       if ($abs(divider_offset($realtime) - offset_base) > largest_lag)
         largest_lag = $abs(divider_offset($realtime) - offset_base);
     end
@@ -532,9 +537,10 @@ module pll_model_tb
   endtask
 
   // LOCK
-  task automatic lock_on(input int channel, input logic [7:0] control, output bit seen);
+  task automatic lock_on(input int channel, input logic [7:0] control, output bit seen,
+                         input bit late = 1'b0);
     int count;
-    cold_reset(1'b0);
+    cold_reset(late);
     write_register(ADDR_CONTROL, control);
     write_register(ADDR_CHANNEL, 8'(channel));
     count = 0;
@@ -744,13 +750,16 @@ module pll_model_tb
   // VOLTAGE SCALING
   // Locked at the corner's supply, the supply ramps to each end of the range at the rate of
   // 70 mV in 4 us and comes back. The r/Ka prediction takes the ring's frequency slope over
-  // the range at the lock point, the filter's supply share and the pump current there.
-  task automatic ramp_case;
+  // the range at the lock point, the filter's supply share and the pump current there. The
+  // case runs from both ends of the divider's first-edge spread, as the sweep does, because
+  // the two cold calibrations of a channel may choose neighbouring bands.
+  task automatic ramp_case(input bit late, output int freezes, output real lag, output real predicted,
+                           output real fastest);
     bit  seen;
     real vdd_start, rate, base, share, kvco, slope, icp_a, capacitance, lag_per_rate;
     real ends [0:2];
-    begin_droop_case("voltage-scaling ramp");
-    lock_on(DROOP_CHANNEL, DROOP_ON, seen);
+    begin_droop_case($sformatf("voltage-scaling ramp, first edge %s", late ? "late" : "early"));
+    lock_on(DROOP_CHANNEL, DROOP_ON, seen, late);
     droop_check(seen, "no lock before the ramp");
     clear_droop_status();
     vdd_start = supply;
@@ -774,12 +783,39 @@ module pll_model_tb
         ramp_supply(ends[k], $abs(ends[k] - supply) / rate);
     repeat (WATCH_CYCLES) @(posedge ref_clk);
     monitoring = 1'b0;
-    droop_figure("ramp_freezes", droop_rises + lock_falls);
-    droop_figure("ramp_lag_ps", largest_lag * 1e12);
-    droop_figure("ramp_lag_predicted_ps", lag_per_rate * rate * 1e12);
-    droop_figure("ramp_fastest_mv_per_us", RAMP_LAG_LIMIT / lag_per_rate * 1e-3);
-    droop_figure("ramp_ka_per_s2", icp_a * kvco / ((N_BASE + DROOP_CHANNEL) * capacitance));
+    freezes   = droop_rises + lock_falls;
+    lag       = largest_lag;
+    predicted = lag_per_rate * rate;
+    fastest   = RAMP_LAG_LIMIT / lag_per_rate;
+    droop_figure($sformatf("ramp_freezes_%0d", late), freezes);
+    droop_figure($sformatf("ramp_lag_%0d_ps", late), lag * 1e12);
+    droop_figure($sformatf("ramp_lag_predicted_%0d_ps", late), predicted * 1e12);
+    droop_figure($sformatf("ramp_fastest_%0d_mv_per_us", late), fastest * 1e-3);
+    droop_figure($sformatf("ramp_ka_%0d_per_s2", late), icp_a * kvco / ((N_BASE + DROOP_CHANNEL) * capacitance));
+    droop_figure($sformatf("ramp_band_%0d", late), band);
+    droop_figure($sformatf("ramp_vctrl_low_%0d_v", late), vctrl_low);
+    droop_figure($sformatf("ramp_vctrl_high_%0d_v", late), vctrl_high);
     end_droop_case();
+  endtask
+
+  task automatic ramp_cases;
+    int  freezes, total;
+    real lag, predicted, fastest, worst_lag, worst_predicted, slowest;
+    total = 0;
+    worst_lag = 0.0;
+    worst_predicted = 0.0;
+    slowest = 1e30;
+    for (int late = 0; late < 2; late++) begin
+      ramp_case(late[0], freezes, lag, predicted, fastest);
+      total += freezes;
+      if (lag > worst_lag) worst_lag = lag;
+      if (predicted > worst_predicted) worst_predicted = predicted;
+      if (fastest < slowest) slowest = fastest;
+    end
+    droop_figure("ramp_freezes", total);
+    droop_figure("ramp_lag_ps", worst_lag * 1e12);
+    droop_figure("ramp_lag_predicted_ps", worst_predicted * 1e12);
+    droop_figure("ramp_fastest_mv_per_us", slowest * 1e-3);
   endtask
 
   task automatic droop_cases;
@@ -787,7 +823,7 @@ module pll_model_tb
       $fatal(1, "+mode=droop needs a parameter file with the supply keys");
     droop_failures = 0;
     droop_tracking_cases();
-    ramp_case();
+    ramp_cases();
     channel_change_case();
     supply_step_case();
     foreach (calibration_onsets[k])

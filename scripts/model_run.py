@@ -270,7 +270,7 @@ def step(folder, params_path, band, icp, fout0_hz, phase0_s, stop_s, vctrl0_v=No
 DROOP_LINE = re.compile(r"^droop (\w+) = (\S+)$")
 DROOP_FIGURES = ("droop_freeze_cycles", "droop_overclock_pct", "droop_recovery_us", "droop_off_overclock_pct",
                  "droop_off_recovery_us", "droop_off_lock_lost", "ramp_freezes", "ramp_lag_ps",
-                 "ramp_lag_predicted_ps", "ramp_fastest_mv_per_us", "ramp_ka_per_s2")
+                 "ramp_lag_predicted_ps", "ramp_fastest_mv_per_us")
 DROOP_FAILURES = re.compile(r"^droop_case_failures = (\d+)$")
 
 

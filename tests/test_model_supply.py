@@ -176,7 +176,7 @@ droop ramp_freezes = 0
 droop ramp_lag_ps = 58.5
 droop ramp_lag_predicted_ps = 55.5
 droop ramp_fastest_mv_per_us = 12.6
-droop ramp_ka_per_s2 = 7.5e+14
+droop ramp_ka_0_per_s2 = 7.5e+14
 droop_case_failures = 2
 """
 
