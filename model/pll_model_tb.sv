@@ -758,7 +758,7 @@ module pll_model_tb
     bit  seen;
     real vdd_start, rate, base, share, kvco, slope, icp_a, capacitance, lag_per_rate;
     real ends [0:2];
-    begin_droop_case($sformatf("voltage-scaling ramp, first edge %s", late ? "late" : "early"));
+    begin_droop_case(late ? "voltage-scaling ramp, first edge late" : "voltage-scaling ramp, first edge early");
     lock_on(DROOP_CHANNEL, DROOP_ON, seen, late);
     droop_check(seen, "no lock before the ramp");
     clear_droop_status();
