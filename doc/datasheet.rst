@@ -244,10 +244,178 @@ All eleven passed in the pytest run of commit 0a296dc. In the first chain locked
 edge F + 250 after 11 freezes, and one calibration follows. The two droops count as two
 events with no loss of lock, although the second closes 355 edges after the first freeze.
 In the last chain locked clears on edge F + 266, one edge after its sixth freeze, and the
-loop closes unlocked on the next edge. The bench does not run around the real-number model.
-The droop detector, the model's supply input and the droop rows of the plan (tracking
-ratio, detector margin, freeze latency, overclock, recovery and the voltage-scaling ramp)
-are not built yet, and ``signoff/pending`` lists them.
+loop closes unlocked on the next edge. That bench drives late itself and does not run
+around the real-number model.
+
+The same logic closed around the model, with the model's detector and its supply input
+(section on the real-number model), gives the droop rows. Bench ``blocks`` runs the cases
+at every corner after the model's channel sweep. Each case locks channel 10 (5.0 GHz) from
+a cold start with droop_en set, unless it says otherwise:
+
+- A droop of 10% in 5 ns that stays 100 ns and recovers in 20 ns, with its onset 0, 1/4,
+  1/2 and 3/4 of a reference period after an edge, four droops on one lock. Each must
+  freeze, keep lock, count one event and be back within 100 ppm before its watch of 2 µs
+  after the supply's return ends.
+- The same droop with droop_en clear, recorded and not judged.
+- The voltage-scaling ramp at 70 mV in 4 µs: from the corner's supply down to 0.665 V, up
+  to 0.735 V and back at tt, from 0.665 V up to 0.735 V and back at ss, and from 0.735 V
+  down to 0.665 V and back at ff. It runs twice, from a cold calibration at each end of
+  the divider's first-edge spread, as the channel sweep does, and every freeze or loss of
+  lock of either run counts against ``ramp_freezes``.
+- A write of channel 10 while locked on channel 0, with no freeze and no event in the
+  pull-in.
+- A supply step to 3% low that stays, with relock_en set. Lock must be lost 250 ± 2
+  reference edges after the freeze, and one recalibration must lock again.
+- A droop 30 and 90 reference cycles after a write of channel 10 from channel 0, inside the
+  band search. The calibration must lock on the band that the band table predicts at the
+  middle tap, as in the logic bench's lock checks.
+
+A model assertion during a judged case counts as a failed check, and row ``droop_cases``
+counts the failed checks. The freeze latency is the time from the onset to cp_en low, in
+reference periods. The overclock is the largest shortfall of an output period below the
+locked period (200 ps) from the onset to the end of the watch. The recovery is
+the time from the supply's return to the end of the last reference cycle whose mean
+frequency lies more than 100 ppm off. The ramp's lag is the largest move of a divider edge
+from its mean offset before the ramp while the loop is closed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - Freeze latency, worst onset (reference cycles)
+     - 2.75
+     - 3.25
+     - 2.50
+     - ≤ 3
+   * - Freeze latency at onsets 0, 1/4, 1/2, 3/4
+     - 2.00, 2.75, 2.50, 2.25
+     - 3.00, 2.75, 2.50, 3.25
+     - 2.00, 1.75, 2.50, 2.25
+     - 
+   * - Overclock (%)
+     - 0.29
+     - 0.32
+     - 0.40
+     - ≤ 1
+   * - Recovery (µs)
+     - 0.283
+     - 0.245
+     - 0.251
+     - ≤ 1
+   * - Ramp freezes and losses of lock
+     - 0
+     - 0
+     - 4
+     - ≤ 0
+   * - Ramp's largest lag, first edge early / late (ps)
+     - 58.5 / 58.6
+     - 63.3 / 63.3
+     - 141.9 / 2000.1
+     - 
+   * - Ramp's lag from r/Ka, first edge early / late (ps)
+     - 55.5 / 55.5
+     - 61.0 / 61.0
+     - 42.5 / 37.0
+     - 
+   * - Fastest ramp for 40 ps of lag, r/Ka at the lock point (mV/µs)
+     - 12.6
+     - 11.5
+     - 16.5
+     - 
+   * - Band of the ramp's lock, first edge early / late
+     - 9 / 9
+     - 3 / 3
+     - 17 / 18
+     - 
+   * - Ramp's vctrl range, first edge early / late (V)
+     - 0.29–0.43 / 0.29–0.43
+     - 0.26–0.35 / 0.26–0.35
+     - 0.31–0.57 / 0.41–0.85
+     - 
+   * - Loss of lock after the 3% step (edges from the freeze)
+     - 250
+     - 250
+     - 250
+     - 
+   * - Band after a droop in the search at 30 / 90 cycles (undisturbed)
+     - 8 / 8 (9)
+     - 3 / 2 (3)
+     - 17 / 17 (17)
+     - 
+   * - t_late at 0.9 vdd / vdd (ps)
+     - 398 / 327
+     - 622 / 516
+     - 249 / 208
+     - 
+   * - Failed checks (``droop_cases``)
+     - 2
+     - 1
+     - 1
+     - ≤ 0
+   * - droop_en clear: overclock (%)
+     - 17.4
+     - 13.5
+     - 12.3
+     - 
+   * - droop_en clear: recovery (µs)
+     - 0.363
+     - 0.467
+     - 0.231
+     - 
+   * - droop_en clear: lock lost
+     - no
+     - yes
+     - yes
+     - 
+
+The droop figures come from ``scripts/model_run.py droop`` on commit 39d8746, on the
+parameter files that bench ``blocks`` wrote at tt (commit 1785098), ss (commit 6e67293) and
+ff (commit ca2fbad). The runs of bench ``blocks`` at tt and ss gave the same figures for
+the rows, and t_late is that of each run's supply table. With droop_en clear the loop pulls
+the ring back during the droop and overshoots by 12 to 17% once the supply returns, and at
+ss and ff it loses lock.
+
+The fastest ramp that keeps 40 ps of lag is computed as r/Ka from the fitted loop, not from
+a sweep of ramps. For a supply ramp at a rate ṡ the pump must supply
+C·ṡ·|(∂f/∂s)/Kvco + share| on average, where C = C1 + C2, ∂f/∂s is the ring's frequency
+slope over 0.665 to 0.735 V at the lock point, Kvco and the pump current Icp are taken at
+that point, and share is the filter's supply share (0.5). That is a lag of
+C·ṡ·|(∂f/∂s)/Kvco + share|/(Icp·fref). At tt and ss the prediction lies within 6% of the
+model's lag, and the fastest ramp is 12.6 mV/µs at tt and 11.5 mV/µs at ss, against the
+17.5 mV/µs of the case. The plan expected 25 to 45 ps for a ring that tracks the supply one
+for one. Our ring falls by 15% at a fixed vctrl in a 10% droop at tt, and the vctrl that the
+filter carries with the supply adds to that, so the ramp lags 59 ps at tt and 63 ps at ss.
+That is still far below the detector's t_late, and no ramp froze the loop at tt or ss.
+
+At ff the prediction does not hold. The two cold calibrations of channel 10 choose band 17
+or band 18. On band 17 the ramp down to 0.665 V drives vctrl from 0.31 to 0.57 V, far
+from the lock point where r/Ka is taken, and the lag reaches 142 ps against the 42 ps that
+r/Ka predicts. On band 18 vctrl would have to reach 0.85 V, past the pump's compliance, the
+loop slips cycles, and the ramp counts 4 freezes and losses of lock. The ring falls by 16.5% at a fixed vctrl in a 10% droop at ff,
+so a ramp over 10% of the supply needs more tuning range below the pump's compliance than
+one band leaves. Row ``ramp_freezes`` is missed at ff, and no ramp rate at ff is given as
+safe (design note on the voltage-scaling ramp at ff).
+
+At ss the freeze comes 3.25 reference periods after an onset 3/4 of a period after an
+edge, against the three of ``droop_freeze_cycles``. The detector's t_late is 516 ps at ss
+and 622 ps at 0.9 vdd, above the plan's 150 to 300 ps, so late is set one edge later than
+the plan's budget assumed (design note on the freeze latency at ss).
+
+A droop inside the band search makes the search keep the faster band (band 8 in place of
+band 9 at tt at both onsets, band 2 in place of band 3 at ss 90 cycles in). The counts of
+the one or two search windows that the droop covers read 15 to 20% low, and the detector
+cannot see the droop, because it is armed only in lock and the divider is held in reset
+during the search. The loop locks on the faster band below the middle tap. At ff both
+onsets close on the undisturbed band 17. The fix belongs to the sequencer (design note on
+the droop in the band search).
+
+The three misses stand in ``signoff/pending`` as ``pll:spec:droop_freeze_cycles``,
+``pll:spec:ramp_freezes`` and ``pll:spec:droop_cases``. The transistor droop run at tt is
+not built yet, and ``signoff/pending`` lists it.
 
 Power
 -----
@@ -689,6 +857,25 @@ Each block is a module of its own and follows its equation.
   fails.
 - The filter's R, C1 and C2 are solved exactly between events, and the hold switches pull
   both nodes to the tap with the measured time constant.
+- The supply is an input. The ring's frequency is its table's value times a supply ratio,
+  which is tabled for the band that the channel sweep chose for channel 10 and its two
+  neighbours, over five vctrl points across the control window, at 0.9, 0.95 and 1 times
+  the corner's vdd and on up to the larger of 1.05 vdd and 0.735 V (four supplies at tt and
+  ff, five at ss). A band outside the three takes the ratio of the nearest. Vref is a
+  fraction of vdd, so the pump currents and the vset taps scale with the supply, and the
+  pump's shape over vctrl is blended between its sweep at vdd and a second sweep at 0.9 vdd.
+  The PFD's delays follow the line through its benches at vdd and at 0.9 vdd.
+- The detector samples UP at t_late after each reference edge. t_late is the detector
+  deck's clock delay with aligned edges at each supply of the table.
+- A supply step moves the C1 node and vctrl by the share of their capacitors that returns
+  to vdd (C1s and C2s, half of each).
+
+The buffer's delay and the divider's first edge keep their values at the corner's vdd.
+Bench ``blocks`` makes the supply table (``scripts/bench_supply.py``) after the model's
+channel sweep, around the band that the sweep chose for channel 10, and writes the
+parameter file again with the supply keys before the droop cases. Bench ``loop`` writes its
+file without them, so its model runs at the corner's supply alone, and the droop cases stop
+on a file that lacks them.
 
 Every parameter is measured at the corner by the bench that runs the model, written into
 its run folder by ``scripts/model_params.py``, and read at start. A missing, repeated or
@@ -861,10 +1048,12 @@ rows on one block each, so a change to one block reruns that block's bench alone
    * - blocks
      - every band over the model's grid, the PFD, the pump and its mismatch seeds, the bias
        generator, the divider's first edge and the buffer's delay, then the model's channel
-       sweep, the ring gain check and the noise benches
+       sweep, the ring gain check, the supply table, the model's droop cases and the noise
+       benches
      - ``range_low``, ``range_high``, ``band_overlap``, ``static_phase_error``,
        ``loop_bw_low``, ``loop_bw_high``, ``phase_margin``, ``settling``, ``jitter``,
-       ``jitter_stretch``
+       ``jitter_stretch``, ``droop_freeze_cycles``, ``droop_overclock``, ``droop_recovery``,
+       ``ramp_freezes``, ``droop_cases``
    * - ring
      - every band at the window ends, the bands of the end channels, fine sweeps of bands 0,
        15, 31 and the band that holds 5.0 GHz, and the start-up cases
@@ -1212,6 +1401,13 @@ corner, under the 30 minutes that would call for the specification's two-run sch
 bench was timed alone at tt on 2026-12-23 (design note on CI over its time). Bench loop took
 1666 s of wall time and 2514 s of CPU, of which the 250 ns lock run is 24 minutes, and bench
 blocks 346 s and 1359 s. The ring's model grid is about half of bench blocks.
+Since then the supply table and the droop cases were added to bench blocks, which run
+beside its noise benches. The supply table took 167 s of CPU at tt, 188 s at ss and 184 s
+at ff: the ring over three bands and five vctrl points at each of four or five supplies,
+one aligned-edge detector deck at each supply, and the PFD and pump at 0.9 vdd, three decks
+at a time. The droop cases took 38 to 40 s of CPU in Icarus at each corner. Together that
+is 3.4 to 3.8 CPU-minutes a corner (supply tables of bench blocks at tt, ss and ff, and the
+droop runs named in the section on droop tracking).
 
 Every corner starts at a 4 ps step limit, 50 steps a cycle at 5.0 GHz. The deck sets a
 charge tolerance of 1 fC and xmu = 0.49, because trap once stalled on the buffer's first
@@ -1262,6 +1458,15 @@ No row of the specification is unmet in the ``.ci/run`` of commit f17eac3. CI to
 longer than 50 minutes (section on run time). The crossings of the ranges miss one row at
 one point, and the rest below are of the plan's own budgets, not of the specification's
 rows. All stand in ``signoff/pending``.
+
+Of the model's droop rows added since (section on droop tracking), three are missed:
+
+- ``droop_freeze_cycles`` at ss, 3.25 reference periods against 3, because the detector's
+  t_late there is 516 to 622 ps.
+- ``ramp_freezes`` at ff, 4 freezes and losses of lock on band 18, which runs out of tuning
+  range as the supply ramps down to 0.665 V.
+- ``droop_cases`` at every corner: a droop in the band search closes on the faster band
+  at tt and ss, and the ramp on band 18 leaves the pump's compliance at ff.
 
 - The model's local ring gain lies within 3.93% of the ring deck's at the lock points at
   ss, against 3% (2.23% at tt and 2.43% at ff). The ring deck's own settling window is the

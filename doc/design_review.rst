@@ -487,8 +487,10 @@ as built.
      - high
      - The case is 70 mV in 4 µs, and t_late sits above the PFD delays, the static phase
        error and the ramp's lag.
-     - Row ``ramp_freezes`` of bench ``blocks`` at every corner, with the model's largest
-       lag printed as ``ramp_lag_ps`` (RAMP_RUNS).
+     - Row ``ramp_freezes`` of bench ``blocks`` at every corner, with the model's
+       largest lag printed as ``ramp_lag_ps``. It is met at tt and ss and missed at ff,
+       where a ramp locked on band 18 runs out of tuning range (section on droop
+       tracking in the datasheet).
    * - D3
      - A supply that settles 3% low never ends Count, and locked stays set.
      - high
@@ -512,7 +514,9 @@ as built.
      - low
      - The freeze budget is three reference cycles.
      - Row ``droop_freeze_cycles`` of bench ``blocks`` at every corner, on the model's
-       droop with its onset at four points over one reference period (FREEZE_RUNS).
+       droop with its onset at four points over one reference period. It is missed at
+       ss, at 3.25 periods, because t_late there is 516 to 622 ps (section on droop
+       tracking in the datasheet).
    * - D6
      - The model's supply term would be fitted only from 0.599 to 0.698 V at ss, while
        the voltage-scaling case reaches 0.735 V.
