@@ -578,7 +578,7 @@ package analog_params;
   endfunction
 
   // PUMP OVER SUPPLY
-  // Vref is a fraction of vdd, so Iref = Vref/R and every pump current scale with the supply.
+  // Vref is a fraction of vdd, so Iref = Vref/R follows the supply, and every pump current with it.
   // The shape over vctrl is blended between the tables at vdd_v and at the drooped supply.
   function automatic real drooped_table(input bit down, input real vctrl);
     real v, step, share;
