@@ -374,8 +374,9 @@ from its mean offset before the ramp while the loop is closed.
 
 The droop figures come from ``scripts/model_run.py droop`` on commit 39d8746, on the
 parameter files that bench ``blocks`` wrote at tt (commit 1785098), ss (commit 6e67293) and
-ff (commit ca2fbad). The runs of bench ``blocks`` at tt and ss gave the same figures for
-the rows, and t_late is that of each run's supply table. With droop_en clear the loop pulls
+ff (commit ca2fbad). The runs of bench ``blocks`` at tt and ss, and a run at ff started on
+commit 39d8746, gave the same figures for the rows, and t_late is that of each run's supply
+table. With droop_en clear the loop pulls
 the ring back during the droop and overshoots by 12 to 17% once the supply returns, and at
 ss and ff it loses lock.
 
@@ -1402,11 +1403,11 @@ bench was timed alone at tt on 2026-12-23 (design note on CI over its time). Ben
 1666 s of wall time and 2514 s of CPU, of which the 250 ns lock run is 24 minutes, and bench
 blocks 346 s and 1359 s. The ring's model grid is about half of bench blocks.
 Since then the supply table and the droop cases were added to bench blocks, which run
-beside its noise benches. The supply table took 167 s of CPU at tt, 188 s at ss and 184 s
+beside its noise benches. The supply table took 167 s of CPU at tt, 188 s at ss and 156 s
 at ff: the ring over three bands and five vctrl points at each of four or five supplies,
 one aligned-edge detector deck at each supply, and the PFD and pump at 0.9 vdd, three decks
 at a time. The droop cases took 38 to 40 s of CPU in Icarus at each corner. Together that
-is 3.4 to 3.8 CPU-minutes a corner (supply tables of bench blocks at tt, ss and ff, and the
+is 3.2 to 3.8 CPU-minutes a corner (supply tables of bench blocks at tt, ss and ff, and the
 droop runs named in the section on droop tracking).
 
 Every corner starts at a 4 ps step limit, 50 steps a cycle at 5.0 GHz. The deck sets a
