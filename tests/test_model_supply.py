@@ -8,6 +8,7 @@ import model_run
 from model_params import ParamsError
 from model_run import ModelError
 from test_model_params import FIGURES, pump_record, ring_record
+from test_model_run import CASES
 
 VDD = 0.7
 LOW = 0.63
@@ -200,3 +201,19 @@ def test_droop_figures_garbled_or_missing_fail(old, new):
     assert old in DROOP_LOG
     with pytest.raises(ModelError):
         model_run.droop_figures(DROOP_LOG.replace(old, new))
+
+
+# DROOP CASES ON THE TT FILE
+def test_droop_cases_on_the_tt_file(tmp_path):
+    figures = model_run.droop(tmp_path, CASES / "model_tt.params")
+    # cp_en falls on a reference edge, so an onset k/4 of a period after an edge freezes a
+    # whole number of periods less k/4 later.
+    for k in range(4):
+        latency = figures[f"droop_freeze_cycles_{k}"] + k / 4
+        assert latency == pytest.approx(round(latency), abs=1e-3) and 1 <= round(latency) <= 4
+    assert figures["droop_freeze_cycles"] == max(figures[f"droop_freeze_cycles_{k}"] for k in range(4))
+    assert figures["droop_step_lost_edges"] == 250
+    assert 0 < figures["droop_overclock_pct"] < figures["droop_off_overclock_pct"]
+    assert 0 < figures["droop_recovery_us"] < 2.0
+    # The ramp's own lag and its r/Ka prediction agree where the lock point stays in place.
+    assert figures["ramp_lag_ps"] == pytest.approx(figures["ramp_lag_predicted_ps"], rel=0.2)
