@@ -364,14 +364,14 @@ from its mean offset before the ramp while the loop is closed.
      - ff
      - Limit
    * - Freeze latency, worst onset (reference cycles)
+     - 2.25
      - 2.75
-     - 3.25
-     - 2.50
+     - 2.00
      - ≤ 3
    * - Freeze latency at onsets 0, 1/4, 1/2, 3/4
-     - 2.00, 2.75, 2.50, 2.25
-     - 3.00, 2.75, 2.50, 3.25
-     - 2.00, 1.75, 2.50, 2.25
+     - 1.50, 2.25, 2.00, 1.75
+     - 2.50, 2.25, 2.00, 2.75
+     - 1.50, 1.25, 2.00, 1.75
      - 
    * - Overclock (%)
      - 0.29
@@ -478,10 +478,14 @@ so a ramp over 10% of the supply needs more tuning range below the pump's compli
 one band leaves. Row ``ramp_freezes`` is missed at ff, and no ramp rate at ff is given as
 safe (design note on the voltage-scaling ramp at ff).
 
-At ss the freeze comes 3.25 reference periods after an onset 3/4 of a period after an
-edge, against the three of ``droop_freeze_cycles``. The detector's t_late is 516 ps at ss
-and 622 ps at 0.9 vdd, above the plan's 150 to 300 ps, so late is set one edge later than
-the plan's budget assumed (design note on the freeze latency at ss).
+The freeze latencies above are those of the logic that stops the pump on the falling edge
+ahead of the freeze edge, from ``scripts/model_run.py droop`` on commit 5747f8a on the same
+three parameter files. The other figures of that run match the table. Before that change
+the pump stopped on the freeze edge itself, and at ss the latency was 3.25 reference
+periods for an onset 3/4 of a period after an edge, against the three of
+``droop_freeze_cycles``, because the detector's t_late of 516 to 622 ps at ss sets late
+one edge later than the plan's budget assumed (design notes on the freeze latency at ss
+and on the early stop).
 
 A droop inside the band search makes the search keep the faster band (band 8 in place of
 band 9 at tt at both onsets, band 2 in place of band 3 at ss 90 cycles in). The counts of
@@ -491,8 +495,8 @@ during the search. The loop locks on the faster band below the middle tap. At ff
 onsets close on the undisturbed band 17. The fix belongs to the sequencer (design note on
 the droop in the band search).
 
-The three misses stand in ``signoff/pending`` as ``pll:spec:droop_freeze_cycles``,
-``pll:spec:ramp_freezes`` and ``pll:spec:droop_cases``. The transistor droop run at tt is
+The two misses stand in ``signoff/pending`` as ``pll:spec:ramp_freezes`` and
+``pll:spec:droop_cases``. The transistor droop run at tt is
 not built yet, and ``signoff/pending`` lists it.
 
 Power
@@ -1539,10 +1543,8 @@ longer than 50 minutes (section on run time). The crossings of the ranges miss o
 one point, and the rest below are of the plan's own budgets, not of the specification's
 rows. All stand in ``signoff/pending``.
 
-Of the model's droop rows added since (section on droop tracking), three are missed:
+Of the model's droop rows added since (section on droop tracking), two are missed:
 
-- ``droop_freeze_cycles`` at ss, 3.25 reference periods against 3, because the detector's
-  t_late there is 516 to 622 ps.
 - ``ramp_freezes`` at ff, 4 freezes and losses of lock on band 18, which runs out of tuning
   range as the supply ramps down to 0.665 V.
 - ``droop_cases`` at every corner: a droop in the band search closes on the faster band

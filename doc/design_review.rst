@@ -513,9 +513,9 @@ the logic as built, and D8 and D9 of the detector and the filter as built.
      - low
      - The freeze budget is three reference cycles.
      - Row ``droop_freeze_cycles`` of bench ``blocks`` at every corner, on the model's
-       droop with its onset at four points over one reference period. It is missed at
-       ss, at 3.25 periods, because t_late there is 516 to 622 ps (section on droop
-       tracking in the datasheet).
+       droop with its onset at four points over one reference period. With the pump
+       stopped on the falling edge ahead of the freeze it is at most 2.75 periods, at ss
+       (section on droop tracking in the datasheet).
    * - D6
      - The model's supply term would be fitted only from 0.599 to 0.698 V at ss, while
        the voltage-scaling case reaches 0.735 V.

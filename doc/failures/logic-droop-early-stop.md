@@ -9,3 +9,5 @@ The detector's t_late at ss is 516 ps at the corner's supply and 622 ps 10% belo
 ## Fix
 
 Late settles within t_late of the rising edge, far inside the first half period, so a flop on the falling edge stops the pump half a period before the freeze edge. The sequence itself still starts on the rising edge, which sees the same late. The droop bench checks cp_en low on that falling edge, and with droop_en clear the flop never sets.
+
+`scripts/model_run.py droop` on commit 5747f8a, on the same parameter files, gives a worst freeze latency of 2.75 periods at ss, 2.25 at tt and 2.0 at ff.

@@ -8,4 +8,4 @@ The detector's t_late at ss is 516 ps at 0.665 V and 622 ps at 0.9 vdd (the alig
 
 ## Fix
 
-Not made. The chain of droop_det sets t_late near 210 ps at ff for its margin over the lag in lock (row droop_detect_margin), and it slows by 2.5 times from ff to ss, as the tile's logic does. Meeting three cycles at ss needs a shorter delay at ss with the same margin at ff, which is a change to the detector rather than to the model. The row stays in as a listed miss (signoff/pending).
+The chain of droop_det sets t_late near 210 ps at ff for its margin over the lag in lock (row droop_detect_margin), and it slows by 2.5 times from ff to ss, as the tile's logic does, so the detector was left as it is. The logic now stops the pump on the falling edge ahead of the freeze edge (design note on the early stop), and the same runs on commit 5747f8a give 2.75 periods at ss, 2.25 at tt and 2.0 at ff.
