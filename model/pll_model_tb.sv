@@ -503,11 +503,14 @@ module pll_model_tb
     end
   end
 
+  // The pump stops on the falling edge ahead of the freeze edge, where droop rises.
   always @(negedge dut.cp_en)
-    if (monitoring && freeze_time < 0.0) begin
-      freeze_time  = $realtime;
+    if (monitoring && freeze_time < 0.0)
+      freeze_time = $realtime;
+
+  always @(posedge dut.droop)
+    if (monitoring && freeze_edges < 0)
       freeze_edges = edges_since_start;
-    end
 
   always @(posedge dut.droop) if (monitoring) droop_rises++;
   always @(negedge locked) if (monitoring) lock_falls++;

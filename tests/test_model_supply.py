@@ -206,10 +206,10 @@ def test_droop_figures_garbled_or_missing_fail(old, new):
 # DROOP CASES ON THE TT FILE
 def test_droop_cases_on_the_tt_file(tmp_path):
     figures = model_run.droop(tmp_path, CASES / "model_tt.params")
-    # cp_en falls on a reference edge, so an onset k/4 of a period after an edge freezes a
-    # whole number of periods less k/4 later.
+    # cp_en falls on the falling edge half a period ahead of a freeze edge, so an onset k/4 of
+    # a period after an edge freezes a whole number of periods less k/4 and one half later.
     for k in range(4):
-        latency = figures[f"droop_freeze_cycles_{k}"] + k / 4
+        latency = figures[f"droop_freeze_cycles_{k}"] + k / 4 + 0.5
         assert latency == pytest.approx(round(latency), abs=1e-3) and 1 <= round(latency) <= 4
     assert figures["droop_freeze_cycles"] == max(figures[f"droop_freeze_cycles_{k}"] for k in range(4))
     assert figures["droop_step_lost_edges"] == 250
