@@ -11,12 +11,16 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 export PIP_NO_CACHE_DIR := 1
 
-.PHONY: lock check test signoff pending blocks bench slice plots logic model flow crossings wireload pfd-trip clean
+.PHONY: lock droop-run check test signoff pending blocks bench slice plots logic model flow crossings wireload pfd-trip clean
 
 # MAIN JOB
 lock: $(PYTHON)
 	$(PYTHON) scripts/measure.py loop --corner tt
 	$(PYTHON) scripts/plots.py --corner tt
+
+droop-run: $(PYTHON)
+	$(PYTHON) scripts/measure.py loop --corner tt --droop only
+	$(PYTHON) scripts/plots.py --droop-folder build/run/measure/loop/tt/droop
 
 # TESTS AND SIGN-OFF
 check: test signoff pending

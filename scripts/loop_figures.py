@@ -227,3 +227,67 @@ def step_figures(transistor, model, ref_hz):
         for name, suffix, scale in PRINTED_FIGURES:
             figures[f"{prefix}_{suffix}"] = result[name] * scale
     return figures
+
+
+# DROOP SEQUENCE
+def freeze_edge(late_high, arm):
+    """Index of the first reference edge from arm on whose sample of late is high, or None."""
+    for index in range(arm, len(late_high)):
+        if late_high[index]:
+            return index
+    return None
+
+
+def close_read(counts, target, tolerance=1):
+    """Index of the read that closes the loop: the second of two reads in a row that lie within
+    tolerance of the target. None if no read does."""
+    near = [abs(count - target) <= tolerance for count in counts]
+    for index in range(1, len(near)):
+        if near[index] and near[index - 1]:
+            return index
+    return None
+
+
+def locked_period(out_edges, start, stop):
+    """Mean output period over the edges in [start, stop]."""
+    edges = window_edges(out_edges, start, stop)
+    if edges.size < 3:
+        raise waveform.WaveformError(f"{edges.size} output edges in the window")
+    return (edges[-1] - edges[0]) / (edges.size - 1)
+
+
+def overclock_pct(out_edges, period, start):
+    """Largest shortfall of an output period below period, in percent of it, over every period
+    that begins at or after start. Negative when every one of them is longer."""
+    edges = np.asarray(out_edges, dtype=float)
+    periods = np.diff(edges)[edges[:-1] >= start]
+    if periods.size == 0:
+        raise waveform.WaveformError("no output period after the start")
+    return float(np.max(1.0 - periods / period) * 100.0)
+
+
+def cycle_frequencies(out_edges, ref_edges):
+    """Start of each reference period and the mean output frequency over the edges inside it."""
+    edges = np.asarray(out_edges, dtype=float)
+    starts, values = [], []
+    for first, last in zip(ref_edges[:-1], ref_edges[1:]):
+        inside = edges[(edges >= first) & (edges < last)]
+        if inside.size >= 3:
+            starts.append(first)
+            values.append((inside.size - 1) / (inside[-1] - inside[0]))
+    return np.array(starts), np.array(values)
+
+
+def recovery_time(starts, frequencies, target_hz, after, ppm=100.0, hold=5):
+    """Time from after to the start of the first reference period from which every period to
+    the end lies within ppm of the target, with at least hold such periods. None if the run
+    ends before that."""
+    starts = np.asarray(starts, dtype=float)
+    errors = np.abs(np.asarray(frequencies, dtype=float) / target_hz - 1.0) * 1e6
+    later = starts >= after
+    starts, errors = starts[later], errors[later]
+    outside = np.nonzero(errors > ppm)[0]
+    first = outside[-1] + 1 if outside.size else 0
+    if starts.size - first < hold:
+        return None
+    return float(starts[first] - after)

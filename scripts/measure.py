@@ -229,23 +229,25 @@ def write_params(base, header, netlist, figures, run):
 # run stalled at ff during ring start).
 STEP_LIMITS = ("4e-12", "3.7e-12", "3.9e-12", "3.8e-12")
 STALLS = []
+LOOP_DECK = "benches/pll_loop_tb.sp"
 
 
-def run_loop_deck(base, params, limits=STEP_LIMITS):
+def run_loop_deck(base, params, limits=STEP_LIMITS, deck=LOOP_DECK):
     """The loop deck at the first step limit that runs through. A timestep abort at every limit
     fails the run, and so does any other failure at the first. params keeps the limit used."""
+    name = pathlib.Path(deck).stem
     for limit in limits:
         params["t_max"] = limit
         try:
-            return spicerun.run("benches/pll_loop_tb.sp", base, params)[0]
+            return spicerun.run(deck, base, params)[0]
         except spicerun.SpiceError as error:
-            log = base / "pll_loop_tb.log"
+            log = base / f"{name}.log"
             text = log.read_text() if log.exists() else ""
             if "timestep too small" not in text.lower() or limit == limits[-1]:
                 raise
             STALLS.append(limit)
-            print(f"loop deck stalled at {float(limit) * 1e12:g} ps ({error}), run again", file=sys.stderr)
-            (base / f"pll_loop_tb.stalled_{float(limit) * 1e12:g}ps.log").write_text(text)
+            print(f"{name} stalled at {float(limit) * 1e12:g} ps ({error}), run again", file=sys.stderr)
+            (base / f"{name}.stalled_{float(limit) * 1e12:g}ps.log").write_text(text)
 
 
 def free_running(base, params, vdd, release, lead=4e-9):
@@ -284,7 +286,128 @@ def correct_preset(base, params, vdd, release, kvco, tolerance=20e-6, runs=4):
         params["vpre"] = f"{loop_figures.next_preset(points, TARGET_HZ, kvco):.6f}"
 
 
-def loop(corner, stop, workers, timed=False, calibration_only=False, overrides=None, folder=None):
+# DROOP
+# The droop deck starts as the lock run does and drops the supply once the loop has settled.
+# Its control section plays the droop sequence's rules on the reference edges: it reads late
+# and the counter on each edge, and steps cp_en, cal, div_rst, cnt_en and cnt_clr where the
+# logic would. A two-pass scheme (late and the counts from one run, the actions placed in a
+# second) would cost two runs of the deck, so the single run pauses on each edge instead.
+DROOP_DECK = "benches/pll_droop_tb.sp"
+DROOP_ONSET_EDGE = 20  # 80 ns after the first reference edge, once the lock step has settled
+DROOP_ONSET_OFFSET = 2e-9
+DROOP_DEPTH = 0.1
+DROOP_FALL, DROOP_LOW, DROOP_RISE = 5e-9, 100e-9, 20e-9
+DROOP_ARM_EDGE = 16
+DROOP_AFTER_CLOSE = 50  # reference edges run after the close
+DROOP_FOLLOW_LIMIT = 100  # edges after a freeze with no close, where the run stops
+UNTRACKED_EDGES = 54  # with droop_en clear the run stops 20 edges after the supply is back
+LOGIC_DELAY = 50e-12  # clock to output of the control logic's flops at tt
+LOCKED_CYCLES = 4
+BOTTOM_CYCLES = 5
+RECOVERY_PPM = 100.0
+DROOP_COLUMNS = ["time", "v(vdd)", "v(ref_clk)", "v(div_clk)", "v(clk_out)", "v(xcore.vctrl)", "v(late)",
+                 "v(droop)", "v(cp_en)", "v(cal)", "v(div_rst)"]
+
+
+class DroopError(RuntimeError):
+    pass
+
+
+def droop_params(params, tracking=True):
+    run = dict(params)
+    run.update({
+        "droop_en": int(tracking), "follow_limit": DROOP_FOLLOW_LIMIT if tracking else UNTRACKED_EDGES,
+        "t_stop": "2e-6", "onset_edge": DROOP_ONSET_EDGE, "onset_offset": f"{DROOP_ONSET_OFFSET:g}",
+        "droop_depth": DROOP_DEPTH, "t_fall": f"{DROOP_FALL:g}", "t_low": f"{DROOP_LOW:g}",
+        "t_rise": f"{DROOP_RISE:g}", "arm_edge": DROOP_ARM_EDGE, "count_target": 4 * DIVIDE,
+        "after_close": DROOP_AFTER_CLOSE, "act_delay": f"{LOGIC_DELAY:g}",
+    })
+    return run
+
+
+def sequence_check(printed, late_high):
+    """The deck's freeze and close against the rules, from late at each edge and its own reads."""
+    freeze = loop_figures.freeze_edge(late_high, DROOP_ARM_EDGE)
+    if freeze is None or printed.get("freeze_edge") != freeze:
+        raise DroopError(f"deck froze on edge {printed.get('freeze_edge')}, late gives {freeze}")
+    reads = int(printed.get("reads", 0))
+    counts = [printed[f"read_count_{k}"] for k in range(1, reads + 1)]
+    edges = [printed[f"read_edge_{k}"] for k in range(1, reads + 1)]
+    if any(edge != freeze + 11 + 10 * k for k, edge in enumerate(edges)):
+        raise DroopError(f"reads on edges {edges} after the freeze on {freeze}")
+    closing = loop_figures.close_read(counts, 4 * DIVIDE)
+    expected = edges[closing] if closing is not None else -1
+    if printed.get("close_edge") != expected:
+        raise DroopError(f"deck closed on edge {printed.get('close_edge')}, counts {counts} give {expected}")
+    return freeze, counts
+
+
+def droop_deck(folder, params, tracking):
+    """One run of the droop deck at the step limit of the runs before it, and its outputs."""
+    run = droop_params(params, tracking)
+    first = params.get("t_max", STEP_LIMITS[0])
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    printed = run_loop_deck(folder, run, (first,) + tuple(l for l in STEP_LIMITS if l != first), DROOP_DECK)
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    table = waveform.read_table(folder / "droop.txt", DROOP_COLUMNS)
+    out = waveform.crossings(table["time"], table["v(clk_out)"] - table["v(vdd)"] / 2, 0.0)
+    ref = float(run["t_ref"]) + np.arange(int(printed["last_edge"]) + 1) / REF_HZ
+    onset = float(run["t_ref"]) + DROOP_ONSET_EDGE / REF_HZ + DROOP_ONSET_OFFSET
+    locked = loop_figures.locked_period(out, onset - LOCKED_CYCLES / REF_HZ, onset)
+    bottom = onset + DROOP_FALL + DROOP_LOW
+    stretched = loop_figures.locked_period(out, bottom - BOTTOM_CYCLES / REF_HZ, bottom)
+    figures = {"cpu_s": cpu, "step_limit_ps": float(run["t_max"]) * 1e12, "steps": printed.get("points", -1),
+               "locked_period_ps": locked * 1e12, "stretch_pct": (stretched / locked - 1) * 100}
+    return printed, table, out, ref, onset, locked, figures
+
+
+def droop(base, header, netlist, params, vdd):
+    """The droop run at the lock run's preset, and its figures."""
+    folder = spicerun.prepare(base / "droop", header, netlist, extra=["circuits/pll_core.sp"])
+    printed, table, out, ref, onset, locked, own = droop_deck(folder, params, True)
+    figures = {f"droop_{name}": value for name, value in own.items()}
+    if printed.get("freezes") != 1:
+        raise DroopError(f"{printed.get('freezes')} freezes in the droop run, whose figures take one")
+    time, supply = table["time"], table["v(vdd)"]
+    samples = np.interp(ref + LOGIC_DELAY, time, table["v(late)"] - supply / 2)
+    freeze, counts = sequence_check(printed, samples > 0)
+    close = int(printed["close_edge"])
+    figures["droop_freeze_edge"] = freeze - DROOP_ONSET_EDGE
+    figures["droop_reads"] = len(counts)
+    back = onset + DROOP_FALL + DROOP_LOW + DROOP_RISE
+
+    # A run that stops with the loop still frozen has no after, so it prints no overclock.
+    if close < 0:
+        print(f"droop run: no close by edge {printed['last_edge']:g}, counts {counts}", file=sys.stderr)
+        return figures
+    figures["droop_close_edge"] = close - freeze
+    figures["droop_close_after_return_ns"] = (ref[close] - back) * 1e9
+    figures["droop_tt_overclock"] = loop_figures.overclock_pct(out, locked, onset)
+
+    vctrl = table["v(xcore.vctrl)"]
+    figures["droop_vctrl_before_v"] = float(np.mean(vctrl[(time >= onset - 1 / REF_HZ) & (time <= onset)]))
+    figures["droop_vctrl_held_v"] = float(np.interp(ref[close], time, vctrl))
+    figures["droop_vctrl_after_v"] = float(np.mean(vctrl[time >= ref[-1] - 1 / REF_HZ]))
+    starts, frequencies = loop_figures.cycle_frequencies(out, ref)
+    figures["droop_end_error_ppm"] = float(np.max(np.abs(frequencies[-BOTTOM_CYCLES:] / TARGET_HZ - 1)) * 1e6)
+    figures["droop_run_after_return_ns"] = (ref[-1] - back) * 1e9
+    recovery = loop_figures.recovery_time(starts, frequencies, TARGET_HZ, back, RECOVERY_PPM)
+    if recovery is not None:
+        figures["droop_recovery_ns"] = recovery * 1e9
+    return figures
+
+
+def droop_untracked(base, header, netlist, params, vdd):
+    """The same droop with droop_en clear, where the loop stays closed."""
+    folder = spicerun.prepare(base / "droop_untracked", header, netlist, extra=["circuits/pll_core.sp"])
+    printed, table, out, ref, onset, locked, own = droop_deck(folder, params, False)
+    figures = {f"untracked_{name}": value for name, value in own.items()}
+    figures["untracked_overclock_pct"] = loop_figures.overclock_pct(out, locked, onset)
+    starts, frequencies = loop_figures.cycle_frequencies(out, ref)
+    figures["untracked_end_error_ppm"] = float(np.max(np.abs(frequencies[-BOTTOM_CYCLES:] / TARGET_HZ - 1)) * 1e6)
+    return figures
+
+def loop(corner, stop, workers, timed=False, calibration_only=False, overrides=None, folder=None, droop_run=None):
     header, netlist, corner = spicerun.environment(corner, overrides)
     base = base_folder("loop", corner, folder)
     spicerun.prepare(base, header, netlist, extra=["circuits/pll_core.sp"])
@@ -324,6 +447,16 @@ def loop(corner, stop, workers, timed=False, calibration_only=False, overrides=N
         params["t_ref"] = f"{first_divided - PRESET_LEAD:.5e}"
         vpre = float(params["vpre"])
     figures["vpre_v"] = vpre
+    if droop_run and corner != "tt":
+        raise DroopError(f"the droop run is made at tt only, not at {corner}")
+    if droop_run == "only":
+        # Each run goes to a process of its own, whose child time is then that run's alone.
+        with concurrent.futures.ProcessPoolExecutor(max_workers=2) as pool:
+            runs = [pool.submit(job, base, header, netlist, params, vdd) for job in (droop, droop_untracked)]
+            clashes = sum((merge(figures, run.result(), "droop") for run in runs), [])
+        if clashes:
+            raise DroopError(clashes[0])
+        return figures
 
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     # The lock run starts at the step limit of the last free-running run, whose history it shares.
@@ -377,6 +510,8 @@ def loop(corner, stop, workers, timed=False, calibration_only=False, overrides=N
         figures.update(loop_figures.step_figures((times, offsets), model, REF_HZ))
     except (model_run.ModelError, waveform.WaveformError) as error:
         print(f"model comparison failed: {error}", file=sys.stderr)
+    if droop_run:
+        figures.update(droop(base, header, netlist, params, vdd))
     return figures
 
 
@@ -392,6 +527,9 @@ def main(argv):
     parser.add_argument("--at", action="append", default=[], metavar="NAME=VALUE",
                         help="a corner parameter, supply or temperature moved from its corner value")
     parser.add_argument("--folder", help="run folder in place of the default")
+    parser.add_argument("--droop", choices=["after", "only"],
+                        help="bench loop at tt: the droop run after the lock run, or in its place beside the "
+                             "same droop with droop_en clear")
     args = parser.parse_args(argv)
     overrides = {}
     for item in args.at:
@@ -407,7 +545,8 @@ def main(argv):
     if args.mode == "blocks":
         figures, failures = blocks(args.corner, args.workers, overrides, args.folder)
     elif args.mode == "loop":
-        figures = loop(args.corner, args.stop, args.workers, args.timed, args.calibration_only, overrides, args.folder)
+        figures = loop(args.corner, args.stop, args.workers, args.timed, args.calibration_only, overrides, args.folder,
+                       args.droop)
     else:
         figures, failures = group(args.mode, args.corner, overrides, args.folder)
     for key in sorted(figures):

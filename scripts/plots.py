@@ -35,6 +35,32 @@ def lock_transient(corner, folder=None):
     figure.savefig(PLOTS / f"lock_{corner}.png", dpi=90)
 
 
+def droop_transient(folder=None):
+    import measure
+    folder = pathlib.Path(folder) if folder else ROOT / "build/run/measure/loop/tt/droop"
+    table = waveform.read_table(folder / "droop.txt", ["time", "v(vdd)", "v(clk_out)", "v(xcore.vctrl)", "v(droop)"])
+    time, supply = table["time"], table["v(vdd)"]
+    edges = waveform.crossings(time, table["v(clk_out)"] - supply / 2, 0.0)
+    start = edges[0] + 60e-9
+    shown = time >= start
+    figure, axes = plt.subplots(4, 1, figsize=(6, 6), sharex=True)
+    axes[0].plot(time[shown] * 1e9, supply[shown], linewidth=0.8)
+    axes[0].set_ylabel("vdd (V)")
+    axes[1].plot(time[shown] * 1e9, table["v(xcore.vctrl)"][shown], linewidth=0.6)
+    axes[1].set_ylabel("vctrl (V)")
+    later = edges[:-1] >= start
+    axes[2].plot(edges[:-1][later] * 1e9, 1e-9 / np.diff(edges)[later], linewidth=0.5)
+    axes[2].axhline(measure.TARGET_HZ / 1e9, color="0.6", linewidth=0.5)
+    axes[2].set_ylabel("f per cycle (GHz)")
+    axes[3].plot(time[shown] * 1e9, table["v(droop)"][shown] / supply[shown], linewidth=0.8)
+    axes[3].set_ylabel("droop")
+    axes[3].set_yticks([0, 1])
+    axes[3].set_xlabel("time (ns)")
+    figure.suptitle("Supply droop at 5.0 GHz on transistors, tt, bench loop droop run", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(PLOTS / "droop_tt.png", dpi=80)
+
+
 def tuning_curves(corner):
     import bench_ring
     header, netlist, corner = spicerun.environment(corner)
@@ -89,8 +115,12 @@ def main():
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--loop-folder", help="folder of the loop run, default the last make lock")
     parser.add_argument("--blocks-folder", help="folder of a blocks run at the corner, for the phase noise plot")
+    parser.add_argument("--droop-folder", help="folder of a droop run at tt, for the droop plot alone")
     args = parser.parse_args()
     PLOTS.mkdir(parents=True, exist_ok=True)
+    if args.droop_folder:
+        droop_transient(args.droop_folder)
+        return
     lock_transient(args.corner, args.loop_folder)
     tuning_curves(args.corner)
     if args.blocks_folder:
