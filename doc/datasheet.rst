@@ -245,9 +245,98 @@ edge F + 250 after 11 freezes, and one calibration follows. The two droops count
 events with no loss of lock, although the second closes 355 edges after the first freeze.
 In the last chain locked clears on edge F + 266, one edge after its sixth freeze, and the
 loop closes unlocked on the next edge. The bench does not run around the real-number model.
-The droop detector, the model's supply input and the droop rows of the plan (tracking
-ratio, detector margin, freeze latency, overclock, recovery and the voltage-scaling ramp)
-are not built yet, and ``signoff/pending`` lists them.
+The model's supply input and the plan's droop rows on the model (freeze latency, overclock,
+recovery and the voltage-scaling ramp) are not built yet, and ``signoff/pending`` lists
+them. Bench droop judges the detector and the ring's tracking, and one transistor run
+carries a droop through the whole loop.
+
+Transistor droop run
+^^^^^^^^^^^^^^^^^^^^
+
+The droop deck (``benches/pll_droop_tb.sp``) is the lock deck with two changes. The supply
+is the lock deck's ramp in series with a source that carries the droop alone, and every
+control level, the reference's included, is its bit times that supply, as the tile's logic
+would drive it. Up to the onset the run therefore repeats the lock run's history. It starts
+from the lock run's preset and free-running correction at tt, channel 10 (N = 20). The
+supply falls 10% in 5 ns from 2 ns after reference edge 20, 82 ns after the first edge,
+stays at 0.63 V for 100 ns and recovers in 20 ns.
+
+The logic is not co-simulated. The deck's control section pauses the run 50 ps after every
+reference edge, which stands for the logic's clock-to-output delay, reads late and the ten
+bits of the calibration counter there, and steps the control levels where the droop
+sequence puts them on this run:
+
+- cp_en low and droop high on the first edge from edge 16 on which late reads high
+- cal and div_rst high on the next edge
+- cnt_en high over windows of 8 reference cycles, each read and cleared on the edge after
+  it, one window every 10 cycles
+- cp_en high and cal, div_rst and droop low on the second read in a row within one count
+  of 4N = 80
+
+Each action lands on the edge that the rules give, in a single run. Placing the actions
+from the late and the counts of a first run in a second one would have cost two runs.
+``scripts/measure.py`` checks the deck's freeze against late sampled on every edge and its
+close against the reads that the deck printed, and stops with an error if either differs.
+The run ends 50 reference edges after the close, or 100 edges after a freeze with no close,
+in which case it prints no overclock.
+
+The figures below are from ``make droop-run`` (``scripts/measure.py loop --corner tt
+--droop only``) on commit 968093a, with the model's inputs built at most two decks at a
+time, which changes no figure. The run with droop_en clear was made beside a first droop
+run on the same tree, which stopped 30 edges after the close and gave the same figures up
+to there. The locked period is the mean over the last 4
+reference cycles before the onset, 200.02 ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Freeze edge, counted from the onset (``droop_freeze_edge``)
+     - 3, edge 23, with cp_en low 10.1 ns after the onset
+   * - Output period at the bottom, last 5 reference cycles before the supply rises
+       (``droop_stretch_pct``)
+     - +21.2% (4.126 GHz)
+   * - Counts read while frozen
+     - 66, 66, 73, 81, 80
+   * - Close edge, counted from the freeze (``droop_close_edge``)
+     - 51, 89 ns after the supply is back
+   * - vctrl before the onset, held at the close, at the end of the run
+     - 0.3563 V, 0.3601 V, 0.3564 V
+   * - Largest shortfall of an output period below the locked one, from the onset on
+       (``droop_tt_overclock``)
+     - 0.60%
+   * - Time from the supply's return to 100 ppm (``droop_recovery_ns``)
+     - 221 ns
+
+The shortest period, 198.82 ps, came while the loop was still frozen after the supply was
+back. The held vctrl had come back 3.8 mV above its value before the onset, from the
+pump's UP pulses in the two and a half cycles before the freeze, so the ring ran 0.35%
+fast there. That is the kick before the freeze, about a third of its 1% budget. The
+per-cycle spread adds about 0.1%, as in lock (199.87 to 200.21 ps over the 4 cycles before
+the onset). At the close the divider restarts with the ring fast, so its first edge comes
+108 ps ahead of the reference, and the loop pulls the output down to 2500 ppm below 5.0 GHz
+before it settles. After the close no period was shorter than 199.01 ps (0.51%). The
+output stayed within 100 ppm of 5.0 GHz from edge 107 on, 132 ns after the close, and
+within 22 ppm over the last 5 cycles of the run.
+
+With droop_en clear the same droop takes the loop out of lock. The loop stays closed and
+drives vctrl up to the 0.63 V rail without bringing the output back to 5.0 GHz, slips
+cycles, and overshoots to 5.75 GHz when the supply comes back, with periods 21.4% short
+(``untracked_overclock_pct``). The design note on the loop without droop tracking gives
+the run.
+
+.. image:: plots/droop_tt.png
+
+The plot is ``scripts/plots.py --droop-folder`` on the run above. The droop run took
+2436 s of CPU for 129512 steps at 4 ps, to 510 ns, and the run with droop_en
+clear 1307 s for 74638 steps, to 294 ns. The lock run at tt takes about 24 minutes for
+250 ns (design note on CI over its time). Bench loop does not make the droop run, and ``signoff/pll.toml`` has no row
+droop_tt_overclock yet. Made after the lock run at tt (``measure.py loop --droop after``)
+it would add about 40 minutes to bench loop at tt, whose lock run already ends near
+the end of the spec check. As a bench of its own it would repeat the model's inputs and the
+free-running runs, about 12 minutes in CI, ahead of the same run. Either would take CI well
+past its aim of 50 minutes.
 
 Power
 -----
