@@ -409,6 +409,8 @@ def droop_untracked(base, header, netlist, params, vdd):
 
 def loop(corner, stop, workers, timed=False, calibration_only=False, overrides=None, folder=None, droop_run=None):
     header, netlist, corner = spicerun.environment(corner, overrides)
+    if droop_run and corner != "tt":
+        raise DroopError(f"the droop run is made at tt only, not at {corner}")
     base = base_folder("loop", corner, folder)
     spicerun.prepare(base, header, netlist, extra=["circuits/pll_core.sp"])
     vdd = spicerun.supply_voltage(header)
@@ -447,8 +449,6 @@ def loop(corner, stop, workers, timed=False, calibration_only=False, overrides=N
         params["t_ref"] = f"{first_divided - PRESET_LEAD:.5e}"
         vpre = float(params["vpre"])
     figures["vpre_v"] = vpre
-    if droop_run and corner != "tt":
-        raise DroopError(f"the droop run is made at tt only, not at {corner}")
     if droop_run == "only":
         # Each run goes to a process of its own, whose child time is then that run's alone.
         with concurrent.futures.ProcessPoolExecutor(max_workers=2) as pool:

@@ -132,3 +132,10 @@ def test_deck_without_droop_en_never_freezes(tmp_path):
     printed, _ = spicerun.run(measure.DROOP_DECK, tmp_path, params)
     assert printed["freezes"] == 0
     assert printed["last_edge"] == measure.DROOP_ARM_EDGE + measure.UNTRACKED_EDGES
+
+
+def test_droop_run_only_at_tt(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.setattr(measure, "model_inputs", lambda *args, **kwargs: pytest.fail("model inputs built"))
+    with pytest.raises(measure.DroopError):
+        measure.loop("ss", 250e-9, 1, folder=tmp_path, droop_run="after")
