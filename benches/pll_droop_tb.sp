@@ -74,8 +74,9 @@ Rbiasen biasen_src bias_en 1k
 
 * DROOP SEQUENCE
 * The control section steps these bit sources on the reference edges that the droop sequence
-* gives. Each bit is smoothed to a 20 ps edge ahead of its level source, because a bare step
-* on a gate node rings under trap.
+* gives. Each bit is smoothed to a 20 ps edge ahead of its level source, so that trap never
+* meets a bare step on a gate node, as it did with ringing on the buffer's edges in the lock
+* deck.
 Vcal_bit cal_step 0 dc 0
 Vcpen_bit cpen_step 0 dc 1
 Vcnten_bit cnten_step 0 dc 0
