@@ -237,6 +237,24 @@ while done = 0
     end
   end
   if done = 0
+    * EARLY STOP
+    * The logic stops the pump on the falling edge ahead of a freeze, where late has settled.
+    if frozen = 0
+      if tracking = 1
+        if edge ge arm - 1
+          let at = first_edge + edge * period + period / 2 + act
+          delete all
+          stop when time > {$&at}
+          resume
+          let n = length(time) - 1
+          let half = v(vdd)[n] / 2
+          if v(late)[n] gt half
+            alter vcpen_bit dc = 0
+            echo "early stop after edge $&edge"
+          end
+        end
+      end
+    end
     let edge = edge + 1
     let at = first_edge + edge * period + act
     delete all

@@ -514,7 +514,8 @@ reference edge, which stands for the logic's clock-to-output delay, reads late a
 bits of the calibration counter there, and steps the control levels where the droop
 sequence puts them on this run:
 
-- cp_en low and droop high on the first edge from edge 16 on which late reads high
+- cp_en low on the falling edge after which late reads high, from edge 16 on, and droop
+  high on the next edge
 - cal and div_rst high on the next edge
 - cnt_en high over windows of 8 reference cycles, each read and cleared on the edge after
   it, one window every 10 cycles

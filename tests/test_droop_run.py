@@ -104,7 +104,8 @@ def test_deck_closes_on_the_earliest_edge(tmp_path):
     assert printed["freeze_edge"] == 22
     assert printed["close_edge"] == 22 + 21
     assert printed["reads"] == 2
-    assert switch_edges(table, "v(cp_en)") == [22.0, 43.0]
+    # The pump stops on the falling edge half a period ahead of the freeze edge.
+    assert switch_edges(table, "v(cp_en)") == [21.5, 43.0]
     assert switch_edges(table, "v(cal)") == [23.0, 43.0]
     assert switch_edges(table, "v(droop)") == [22.0, 43.0]
     late = np.interp(T_REF + np.arange(printed["last_edge"] + 1) * PERIOD + measure.LOGIC_DELAY,
