@@ -166,8 +166,8 @@ slows with the tile's logic. With droop_en set in CONTROL, the loop lets the clo
 stretch through the droop instead of pulling it back to its target while the supply is
 low, and closes again without running fast to make up the lost phase. The pin ``late``
 comes from the droop detector, a flop that samples UP at the reference edge delayed by a
-chain of inverters; it reads high when UP has stayed high past that delay, which in lock it
-does not. The pin ``droop`` is high from Freeze to Close, for the tile's power manager.
+chain of inverters. It reads high when UP has stayed high past that delay, which in lock
+it does not. The pin ``droop`` is high from Freeze to Close, for the tile's power manager.
 
 .. list-table::
    :header-rows: 1
@@ -183,7 +183,7 @@ does not. The pin ``droop`` is high from Freeze to Close, for the tile's power m
      - 1
    * - Follow
      - cal and divider reset high one edge later, so the pump is off for a whole cycle
-       before the prescaler changes mode; the ring runs on the held vctrl and the supply
+       before the prescaler changes mode. The ring runs on the held vctrl and the supply.
      - 1
    * - Count
      - windows of 8 cycles of fvco/2, read every 10 cycles, until two reads in a row lie
@@ -268,7 +268,7 @@ with the speed fall of a chain of kit-sized FO4 inverters, both for a supply 10%
 corner's. At a steady supply the two halves act as one capacitor, so the loop's rows do
 not move.
 
-.. list-table:: Bench droop, run alone at each corner on commit 81357a2 (``measure.py droop``)
+.. list-table:: Bench droop, run alone at each corner on commit ed39ee2 (``measure.py droop``)
    :header-rows: 1
 
    * - Figure
@@ -499,7 +499,7 @@ The two misses stand in ``signoff/pending`` as ``pll:spec:ramp_freezes`` and
 ``pll:spec:droop_cases``.
 
 Transistor droop run
-^^^^^^^^^^^^^^^^^^^^
+~~~~~~~~~~~~~~~~~~~~
 
 The droop deck (``benches/pll_droop_tb.sp``) is the lock deck with two changes. The supply
 is the lock deck's ramp in series with a source that carries the droop alone, and every

@@ -546,7 +546,7 @@ the logic as built, and D8 and D9 of the detector and the filter as built.
      - high
      - Half of C1 and of C2 return to vdd, so the held vctrl falls by half of the droop.
      - Row ``droop_tracking_ratio`` of bench droop at every corner (1.188, 1.037 and 1.469
-       at tt, ss and ff on commit 81357a2).
+       at tt, ss and ff on commit ed39ee2).
    * - D9
      - A t_late of 150 to 300 ps at every corner and supply leaves no room for 20 ps of
        margin at ff, because an inverter chain spreads by three from ff to ss at the
