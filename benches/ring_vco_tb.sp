@@ -4,7 +4,7 @@
 
 .param band=15 vctrl=0.35 en=1
 .param band_mask=0 vctrl_step=0 vctrl_count=1
-.param period_fast=160p period_slow=1000p cycles=10 settle_cycles=4 cycle_steps=50
+.param period_fast=160p period_slow=1000p cycles=10 settle_cycles=4 fit_cycles=5.5 cycle_steps=50
 .include params.spice
 
 * KLU factors the matrix with the same steps as Sparse 1.3: a 19-point sweep of band 15 at tt
@@ -22,6 +22,7 @@
 .csparam period_slow={period_slow}
 .csparam cycles={cycles}
 .csparam settle_cycles={settle_cycles}
+.csparam fit_cycles={fit_cycles}
 .csparam cycle_steps={cycle_steps}
 .csparam vdd={vdd}
 
@@ -68,6 +69,8 @@ Rbuf_n vdd_load buf_dn {1.5k*rscale}
 .control
 let index = 0
 let code = 0
+let speeds = vector(vctrl_count + 1) * 0 + 1
+let reruns = 0
 while code < 32
   let selected = floor(band_mask / 2^code) - 2*floor(band_mask / 2^(code+1))
   if band_mask = 0
@@ -97,7 +100,33 @@ while code < 32
     while point < vctrl_count
       let control = vctrl + point * vctrl_step
       alter vvctrl dc = $&control
-      tran $&tmax $&tstop 0 $&tmax uic
+
+      * SHORT RUN
+      * A run sized for five cycles at the speed that the band before it reached at this point
+      * takes the same steps as the full run up to its end, so the figures do not change. The
+      * full run follows only where the short one holds fewer than five rising edges after the
+      * settling time, each counted from a step that lies wholly after it.
+      let speed = speeds[point]
+      let tlength = tstop
+      let tshort = tsettle + fit_cycles * period / speed
+      if enable > 0
+        if tshort < tstop
+          let tlength = tshort
+        end
+      end
+      tran $&tmax $&tlength 0 $&tmax uic
+      if tlength < tstop
+        let up = (v(out_p) - v(out_n)) gt 0
+        let samples = length(up)
+        let late = time gt tsettle
+        let rises = mean(up[1,samples-1] * (1 - up[0,samples-2]) * late[0,samples-2]) * (samples-1)
+        if rises < 4.5
+          let reruns = reruns + 1
+          destroy all
+          tran $&tmax $&tstop 0 $&tmax uic
+        end
+      end
+
       let diff = v(out_p) - v(out_n)
       if enable > 0
         meas tran edge_first when diff=0 rise=1 td=$&tsettle
@@ -106,6 +135,7 @@ while code < 32
         meas tran diff_low min diff from=$&edge_first to=$&edge_last
         meas tran supply avg vring#branch from=$&edge_first to=$&edge_last
         let freq = 4 / (edge_last - edge_first) / 1e9
+        let speeds[point] = freq * 1e9 * period
         let swing = diff_high - diff_low
         let current = -supply * 1e6
       else
@@ -126,6 +156,7 @@ while code < 32
   let code = code + 1
 end
 echo "points = $&index"
+echo "reruns = $&reruns"
 .endc
 
 .end

@@ -293,7 +293,7 @@ package analog_params;
     if (vdd_v <= 0.0) stop("vdd_v", "is not positive");
     if (ref_hz <= 0.0) stop("ref_hz", "is not positive");
     for (int b = 0; b < BANDS; b++)
-      if (counts[FIXED_KEYS + b] != ring_points)
+      if (seen[FIXED_KEYS + b] && counts[FIXED_KEYS + b] != ring_points)
         stop(key_name(FIXED_KEYS + b), $sformatf("has %0d values, not the %0d of ring_vctrl_v",
                                                  counts[FIXED_KEYS + b], ring_points));
     for (int k = 1; k < ring_points; k++)
@@ -363,16 +363,20 @@ package analog_params;
     end
     $fclose(fd);
 
+    // A file may leave out the rows of bands that its run never selects. Selecting one stops
+    // the run.
     line_number = 0;
-    for (int id = 0; id < SUPPLY_FIRST; id++)
+    for (int id = 0; id < FIXED_KEYS; id++)
       if (!seen[id]) stop(key_name(id), "is missing");
+    if (ring_rows() == 0) stop("ring_hz_0", "and every other band row are missing");
     supply_loaded = seen[SUPPLY_FIRST];
     for (int id = SUPPLY_FIRST; id < KEYS; id++)
       if (seen[id] != supply_loaded)
         stop(key_name(id), seen[id] ? "comes without supply_v" : "is missing from the supply keys");
 
     check_values();
-    for (int b = 0; b < BANDS; b++) fit_tangents(b);
+    for (int b = 0; b < BANDS; b++)
+      if (seen[FIXED_KEYS + b]) fit_tangents(b);
     loaded = 1;
   endtask
 
@@ -454,9 +458,21 @@ package analog_params;
     return k;
   endfunction
 
+  function automatic int ring_rows();
+    int rows;
+    rows = 0;
+    for (int b = 0; b < BANDS; b++) rows += seen[FIXED_KEYS + b];
+    return rows;
+  endfunction
+
+  function automatic void need_band(input int b);
+    if (!seen[FIXED_KEYS + b]) $fatal(1, "band %0d has no ring_hz row in the parameter file", b);
+  endfunction
+
   function automatic real ring_frequency(input int b, input real vctrl);
     real v, h, t;
     int k;
+    need_band(b);
     v = clamp(vctrl, 0.0, vdd_v);
     v = clamp(v, ring_vctrl_v[0], ring_vctrl_v[ring_points-1]);
     k = ring_interval(v);
@@ -471,6 +487,7 @@ package analog_params;
   function automatic real ring_gain(input int b, input real vctrl);
     real v, h, t;
     int k;
+    need_band(b);
     v = clamp(vctrl, 0.0, vdd_v);
     v = clamp(v, ring_vctrl_v[0], ring_vctrl_v[ring_points-1]);
     k = ring_interval(v);

@@ -326,6 +326,58 @@ def grid_figures(base, header, netlist, corner):
     return window_figures(bands, ends, low, high)[0]
 
 
+def search_bands(freqs_ghz, target_ghz, spread=1):
+    """Bands that the band search can select on its way to the slowest band at or above the
+    target, and on the way to each band within spread of it, with the neighbour that it counts
+    last. The frequencies are one a band in code order, at the middle tap."""
+    fast = [band for band, freq in enumerate(freqs_ghz) if freq >= target_ghz]
+    kept = max(fast) if fast else -1
+    bands = {0}
+    for final in range(kept - spread, kept + spread + 1):
+        if not -1 <= final < BAND_COUNT:
+            continue
+        prefix = 0
+        for bit in (16, 8, 4, 2, 1):
+            bands.add(prefix | bit)
+            if prefix | bit <= final:
+                prefix |= bit
+        bands.update(band for band in (final, final + 1) if 0 <= band < BAND_COUNT)
+    return sorted(bands)
+
+
+def loop_grid(base, header, netlist, corner, target_ghz, processes=GRID_PROCESSES):
+    """The model's grid for the bands that the search can reach for one target, from a first
+    sweep of every band at the middle of the window, as the ring table of those bands."""
+    vdd = spicerun.supply_voltage(header)
+    grid = model_params.ring_grid(vdd)
+    middle = min(grid, key=lambda vctrl: abs(vctrl - vdd / 2))
+    records = sweep(base, header, netlist, corner, list(range(BAND_COUNT)), [middle], name="middle",
+                    processes=processes)
+    freqs = assemble(records, list(range(BAND_COUNT)), [middle])[:, 0]
+    bands = search_bands(freqs, target_ghz)
+    grid_rows(base, header, netlist, corner, bands, processes)
+    return {"ring_bands_tabled": len(bands)}
+
+
+def grid_rows(base, header, netlist, corner, bands, processes=GRID_PROCESSES):
+    """Adds the model's grid of the given bands to the ring table in the folder, or starts it."""
+    vdd = spicerun.supply_voltage(header)
+    grid = model_params.ring_grid(vdd)
+    path = pathlib.Path(base) / model_params.RING_TABLE
+    rows = {}
+    if path.exists():
+        _, _, table, kept = model_params.check_ring(model_params.read_json(path))
+        rows = {band: list(row / 1e9) for band, row in zip(kept, table)}
+    new = [band for band in bands if band not in rows]
+    if new:
+        name = "grid_" + "_".join(str(band) for band in new) if len(new) < 4 else "grid"
+        records = sweep(base, header, netlist, corner, new, grid, name=name, processes=processes)
+        rows.update(zip(new, assemble(records, new, grid)))
+    ordered = sorted(rows)
+    model_params.write_ring_table(path, vdd, ordered, grid, [rows[band] for band in ordered], partial=True)
+    return ordered
+
+
 def end_band(bands, ends, target):
     """1 when the band that holds the target has a faster and a slower neighbour, else 0."""
     try:

@@ -35,7 +35,7 @@ def header_at(header, supply):
 def ring_periods(ring_record, supply):
     """Deck periods of band 0 and band 31 at supply, from their slowest points in the ring table
     at the corner's vdd, scaled as a ring whose speed follows the supply."""
-    vdd, _, table = model_params.check_ring(ring_record)
+    vdd, _, table, _ = model_params.check_ring(ring_record)
     return bench_ring.deck_periods(table[0][0] / 1e9 * supply / vdd, table[-1][0] / 1e9 * supply / vdd)
 
 

@@ -33,6 +33,7 @@ DIVIDE = 20
 CHANNEL = DIVIDE - 10
 PRESET_LEAD = 100e-12
 LAST_CYCLES = 20
+MISSING_BANDS = 3  # bands added to the loop's ring table after its first calibration, at most
 BLOCK_NICENESS = 19  # lowest, so the loop benches keep the cores while they build their ring tables
 
 
@@ -47,6 +48,10 @@ def base_folder(mode, corner, folder=None):
 # MODEL INPUTS
 def ring_grid_job(base, header, netlist, corner):
     return bench_ring.grid_figures(base / "bench_ring", header, netlist, corner)
+
+
+def loop_ring_job(base, header, netlist, corner):
+    return bench_ring.loop_grid(base / "bench_ring", header, netlist, corner, TARGET_HZ / 1e9)
 
 
 def pump_job(base, header, netlist, corner, seeds):
@@ -67,12 +72,12 @@ def buffer_delay_job(base, header, netlist, corner):
     return {"buffer_delay_ps": delay * 1e12}
 
 
-def model_inputs(base, header, netlist, corner, workers, seeds=True):
-    """What the model needs at the corner, in the folders of the block modules: every band over
+def model_inputs(base, header, netlist, corner, workers, seeds=True, ring_job=ring_grid_job):
+    """What the model needs at the corner, in the folders of the block modules: the bands over
     the grid, the PFD and the pump (with its mismatch seeds for the static phase error), the
     taps and hold, the divider's first edge and the buffer's delay. The ring table goes first,
     because it is the longest job."""
-    jobs = [(ring_grid_job, ()), (pump_job, (seeds,)), (bias_job, ()), (first_edge_job, ()), (buffer_delay_job, ())]
+    jobs = [(ring_job, ()), (pump_job, (seeds,)), (bias_job, ()), (first_edge_job, ()), (buffer_delay_job, ())]
     figures, failures = {}, []
     with concurrent.futures.ProcessPoolExecutor(max_workers=workers) as pool:
         futures = {pool.submit(job, base, header, netlist, corner, *extra): job.__name__ for job, extra in jobs}
@@ -446,11 +451,24 @@ def loop(corner, stop, workers, timed=False, calibration_only=False, overrides=N
     vdd = spicerun.supply_voltage(header)
 
     # MODEL CALIBRATION
-    inputs, failures = model_inputs(base, header, netlist, corner, workers, seeds=False)
+    # The ring table holds the bands that the search can reach for the channel. Should the
+    # model's search still select another one, the model stops, and the band is added.
+    inputs, failures = model_inputs(base, header, netlist, corner, workers, seeds=False, ring_job=loop_ring_job)
     if failures:
         raise spicerun.SpiceError("model inputs failed:\n" + "\n".join(failures))
-    params_path = write_params(base, header, netlist, inputs, f"bench loop at {corner}")
-    case, _ = model_run.calibrate(base / "model", params_path, CHANNEL)
+    added = []
+    while True:
+        params_path = write_params(base, header, netlist, inputs, f"bench loop at {corner}")
+        try:
+            case, _ = model_run.calibrate(base / "model", params_path, CHANNEL)
+            break
+        except model_run.ModelError:
+            missing = model_run.missing_band(base / "model" / "model_calibrate.log")
+            if missing is None or len(added) == MISSING_BANDS:
+                raise
+            added.append(missing)
+            bench_ring.grid_rows(base / "bench_ring", header, netlist, corner, [missing])
+    inputs["ring_bands_added"] = len(added)
     band, code, vpre, kvco = case["band"], case["icp"], case["vlock_v"], case["kvco_hz_per_v"]
     figures = {"band": band, "icp_code": code, "kvco_ghz_per_v": kvco / 1e9, "model_vlock_v": vpre}
     figures.update(inputs)

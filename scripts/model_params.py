@@ -59,16 +59,19 @@ def ring_grid(vdd):
     return [0.0, low] + inside + [high, vdd]
 
 
-def write_ring_table(path, vdd, bands, vctrls, table_ghz):
+def write_ring_table(path, vdd, bands, vctrls, table_ghz, partial=False):
     table = np.asarray(table_ghz, dtype=float)
     record = {"vdd_v": float(vdd), "bands": [int(band) for band in bands],
               "vctrl_v": [float(v) for v in vctrls], "freq_ghz": table.tolist()}
+    if partial:
+        record["partial"] = True
     check_ring(record)
     pathlib.Path(path).write_text(json.dumps(record, indent=1) + "\n")
 
 
 def check_ring(record):
-    """Ring table with every band once and every point positive, on the model's grid."""
+    """Ring table with every band once, or some of them where it says it is partial, and every
+    point positive, on the model's grid. The table comes back in band order, with its bands."""
     try:
         vdd = finite(record["vdd_v"], "ring table vdd_v")
         bands = [int(band) for band in record["bands"]]
@@ -76,17 +79,19 @@ def check_ring(record):
         table = np.asarray(record["freq_ghz"], dtype=float)
     except (KeyError, TypeError, ValueError) as err:
         raise ParamsError(f"ring table garbled: {err}") from None
-    if sorted(bands) != list(range(BAND_COUNT)):
+    if record.get("partial") is not True and sorted(bands) != list(range(BAND_COUNT)):
         raise ParamsError(f"ring table holds bands {bands}, not 0..{BAND_COUNT - 1} once each")
+    if not bands or len(set(bands)) != len(bands) or not all(0 <= band < BAND_COUNT for band in bands):
+        raise ParamsError(f"ring table holds bands {bands}, not some of 0..{BAND_COUNT - 1} once each")
     grid = ring_grid(vdd)
     if vctrls.shape != (len(grid),) or np.max(np.abs(vctrls - grid)) > GRID_TOLERANCE:
         raise ParamsError(f"ring table vctrl {vctrls.tolist()} is not the grid {grid}")
-    if table.shape != (BAND_COUNT, len(grid)):
-        raise ParamsError(f"ring table of shape {table.shape}, not {(BAND_COUNT, len(grid))}")
+    if table.shape != (len(bands), len(grid)):
+        raise ParamsError(f"ring table of shape {table.shape}, not {(len(bands), len(grid))}")
     if not np.all(np.isfinite(table)) or np.any(table <= 0):
         raise ParamsError("ring table holds a missing or non-positive frequency")
     order = np.argsort(bands)
-    return vdd, grid, table[order] * 1e9
+    return vdd, grid, table[order] * 1e9, sorted(bands)
 
 
 def read_json(path):
@@ -331,7 +336,7 @@ def params_text(figures, ring, pump, filter_rc, comments=(), ring_scale=1.0, sup
     """Parameter file text of the model from the block figures, the two tables and the filter,
     and with a supply table and the filter's supply shares, the supply keys. ring_scale
     multiplies every ring frequency, for a case that no band can hold."""
-    vdd, grid, ring_hz = check_ring(ring)
+    vdd, grid, ring_hz, bands = check_ring(ring)
     ring_hz = ring_hz * finite(ring_scale, "ring scale")
     pump_grid, up, dn, compliance, pump_iref = check_pump(pump, vdd)
 
@@ -354,7 +359,7 @@ def params_text(figures, ring, pump, filter_rc, comments=(), ring_scale=1.0, sup
     hold_tau = figure(figures, "hold_settle_ns", 1e-9) / math.log(vdd / 2 / HOLD_BAND)
 
     lines = [("vdd_v", [vdd]), ("ref_hz", [REF_HZ]), ("ring_vctrl_v", grid)]
-    lines += [(f"ring_hz_{band}", ring_hz[band]) for band in range(BAND_COUNT)]
+    lines += [(f"ring_hz_{band}", row) for band, row in zip(bands, ring_hz)]
     lines += [
         ("pump_vctrl_v", pump_grid), ("pump_up_a", up), ("pump_dn_a", dn),
         ("pump_nominal_code", [NOMINAL_CODE]),

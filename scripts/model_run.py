@@ -233,6 +233,15 @@ def calibrate(folder, params_path, channel):
     return cases[0], assertion_failures
 
 
+def missing_band(log_path):
+    """The band whose row a stopped run missed, or None if it stopped for another reason."""
+    path = pathlib.Path(log_path)
+    if not path.exists():
+        return None
+    match = re.search(r"band (\d+) has no ring_hz row", path.read_text())
+    return int(match.group(1)) if match else None
+
+
 def scaled_params(folder, params_path, band, fout0_hz, vctrl0_v):
     """A copy of the parameter file whose ring frequencies are scaled so that the band runs at
     fout0_hz at vctrl0_v, and the scale."""

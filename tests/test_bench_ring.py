@@ -186,3 +186,20 @@ def test_deck_periods_from_the_probe():
 def test_deck_periods_of_a_dead_probe_fail(freqs):
     with pytest.raises(BenchError):
         bench_ring.deck_periods(*freqs)
+
+
+def test_search_bands_follow_the_search_to_its_neighbours():
+    # Band 9 is the slowest at or above 5 GHz; the search keeps 8, sets 12, 10 and 9, and
+    # counts band 10 as the other neighbour.
+    freqs = [8.0 * 0.95 ** band for band in range(32)]
+    assert max(band for band, freq in enumerate(freqs) if freq >= 5.0) == 9
+    bands = bench_ring.search_bands(freqs, 5.0, spread=0)
+    assert bands == [0, 8, 9, 10, 12, 16]
+    wider = bench_ring.search_bands(freqs, 5.0)
+    assert set(bands) < set(wider) and {8, 11} <= set(wider)
+
+
+@pytest.mark.parametrize("target, expected", [(9.0, {0, 1, 2, 4, 8, 16}), (0.5, {16, 24, 28, 30, 31, 0})])
+def test_search_bands_at_the_ends(target, expected):
+    freqs = [8.0 * 0.95 ** band for band in range(32)]
+    assert set(bench_ring.search_bands(freqs, target, spread=0)) == expected

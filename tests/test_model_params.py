@@ -218,6 +218,16 @@ def test_garbled_ring_table_fails(how):
         text(ring=garble_ring(ring_record(), how))
 
 
+def test_partial_ring_table_gives_its_rows_only():
+    record = ring_record()
+    record["bands"], record["freq_ghz"] = record["bands"][20:23], record["freq_ghz"][20:23]
+    with pytest.raises(ParamsError):
+        text(ring=dict(record))
+    record["partial"] = True
+    rows = [line.split()[0] for line in text(ring=record).splitlines() if line.startswith("ring_hz_")]
+    assert rows == ["ring_hz_9", "ring_hz_10", "ring_hz_11"]
+
+
 @pytest.mark.parametrize("how", ["short", "falling", "nan", "negative", "compliance", "rail", "no reference",
                                  "zero reference", "text reference"])
 def test_garbled_pump_table_fails(how):

@@ -212,6 +212,24 @@ def test_ring_row_of_another_length_fails(tmp_path):
         model_run.curve(tmp_path, params, 3, 0.3, 0.4, 3)
 
 
+def test_partial_file_gives_its_own_bands_and_names_a_missing_one(tmp_path):
+    params = curve_params(tmp_path / "partial.params", lambda band, v: 2.0 + 5.0 * v)
+    lines = params.read_text().splitlines()
+    kept = [line for line in lines if not line.startswith("ring_hz_") or line.split()[0] in ("ring_hz_3", "ring_hz_9")]
+    params.write_text("\n".join(kept) + "\n")
+    _, hz, _ = model_run.curve(tmp_path, params, 9, 0.3, 0.4, 3)
+    assert hz == pytest.approx([3.5e9, 3.75e9, 4.0e9], rel=1e-9)
+    with pytest.raises(ModelError):
+        model_run.curve(tmp_path, params, 4, 0.3, 0.4, 3)
+    assert model_run.missing_band(tmp_path / "model_curve.log") == 4
+
+
+def test_missing_band_of_another_stop_is_none(tmp_path):
+    (tmp_path / "other.log").write_text("FATAL: band 4 does not reach 5.000000e+09 Hz\n")
+    assert model_run.missing_band(tmp_path / "other.log") is None
+    assert model_run.missing_band(tmp_path / "absent.log") is None
+
+
 def test_step_params_scaled_to_the_core_lock_point(tmp_path):
     params = curve_params(tmp_path / "line.params", lambda band, v: 2.0 + 5.0 * v)
     # The straight curve runs at 3.75 GHz at 0.35 V, so 3.9 GHz there scales it by 1.04.
