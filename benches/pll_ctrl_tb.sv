@@ -281,8 +281,9 @@ module pll_ctrl_tb
          - SEARCH_WINDOW * (N_FIRST + channel) / 2.0;
   endfunction
 
-  // The chosen band is the slowest one still at or above target or the next slower one, and
-  // it must be the nearer of the two wherever they differ by more than the count slack.
+  // The chosen band is the slowest one still at or above target or the next slower one. It
+  // must be the faster of the two unless the slower lies nearer by more than BAND_TIE, wherever
+  // the two differ from that split by more than the count slack.
   function automatic bit band_expected(input int chosen, input int channel);
     int  fast;
     real fast_error, slow_error;
@@ -294,8 +295,8 @@ module pll_ctrl_tb
     if (fast == BANDS - 1) return chosen == BANDS - 1;
     fast_error = middle_count(fast, channel);
     slow_error = -middle_count(fast + 1, channel);
-    if (fast_error < slow_error - COUNT_SLACK) return chosen == fast;
-    if (slow_error < fast_error - COUNT_SLACK) return chosen == fast + 1;
+    if (fast_error < slow_error + ctrl_calibration::BAND_TIE - COUNT_SLACK) return chosen == fast;
+    if (slow_error < fast_error - ctrl_calibration::BAND_TIE - COUNT_SLACK) return chosen == fast + 1;
     return chosen == fast || chosen == fast + 1;
   endfunction
 
@@ -392,7 +393,7 @@ module pll_ctrl_tb
     read_register(ADDR_CHANNEL, data);
     check(data === 8'(channel), $sformatf("CHANNEL reads %0d", data));
     check({p, s} === 5'(N_FIRST + channel), $sformatf("p=%0d s=%0d for N=%0d", p, s, N_FIRST + channel));
-    check(band_expected(band, channel), $sformatf("band %0d is not the band nearest the target", band));
+    check(band_expected(band, channel), $sformatf("band %0d is not the band that the search rule gives", band));
     check(icp_expected(icp, band, channel), $sformatf("icp %0d is off the trim of band %0d", icp, band));
   endtask
 

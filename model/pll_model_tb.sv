@@ -704,8 +704,9 @@ module pll_model_tb
          - SEARCH_WINDOW * (N_BASE + channel) / 2.0;
   endfunction
 
-  // The slowest band still at or above target or the next slower one, and the nearer of the two
-  // wherever they differ by more than the count slack.
+  // The slowest band still at or above target or the next slower one, and the faster of the
+  // two unless the slower lies nearer by more than BAND_TIE, wherever the two differ from that
+  // split by more than the count slack.
   function automatic bit band_expected(input int chosen, input int channel);
     int  fast;
     real fast_error, slow_error;
@@ -717,8 +718,8 @@ module pll_model_tb
     if (fast == BANDS - 1) return chosen == BANDS - 1;
     fast_error = middle_count(fast, channel);
     slow_error = -middle_count(fast + 1, channel);
-    if (fast_error < slow_error - COUNT_SLACK) return chosen == fast;
-    if (slow_error < fast_error - COUNT_SLACK) return chosen == fast + 1;
+    if (fast_error < slow_error + ctrl_calibration::BAND_TIE - COUNT_SLACK) return chosen == fast;
+    if (slow_error < fast_error - ctrl_calibration::BAND_TIE - COUNT_SLACK) return chosen == fast + 1;
     return chosen == fast || chosen == fast + 1;
   endfunction
 
@@ -845,6 +846,11 @@ module pll_model_tb
     wait (loaded);
     supply = vdd_v;
     case_cycles = $rtoi(CASE_TIME * ref_hz + 0.5) + CASE_EXTRA;
+
+    // The modes that run parts of the loop alone hold the whole loop in reset, so that its
+    // search selects no band that their parameter file may leave out.
+    if (mode == "step" || mode == "curve" || mode == "supply")
+      rst_n = 1'b0;
 
     if (mode == "sweep") begin
       sweep();

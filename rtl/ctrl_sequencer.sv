@@ -43,12 +43,14 @@ module ctrl_sequencer #(
   localparam logic [1:0] SEL_MIDDLE = 2'b01;
   localparam logic [1:0] SEL_HIGH   = 2'b10;
 
-  // Steps 0 to 4 set the band bits MSB first, step 5 counts the other neighbour,
-  // steps 6 and 7 count at the low and high taps.
-  localparam logic [2:0] STEP_LAST_BIT  = 3'd4;
-  localparam logic [2:0] STEP_NEIGHBOUR = 3'd5;
-  localparam logic [2:0] STEP_TRIM_LOW  = 3'd6;
-  localparam logic [2:0] STEP_TRIM_HIGH = 3'd7;
+  // Steps 0 to 4 set the band bits MSB first, steps 5 and 6 count the other neighbour,
+  // steps 7 and 8 count at the low and high taps.
+  localparam logic [3:0] STEP_LAST_BIT  = 4'd4;
+  localparam logic [3:0] STEP_NEIGHBOUR = 4'd5;
+  localparam logic [3:0] STEP_RECOUNT   = 4'd6;
+  localparam logic [3:0] STEP_TRIM_LOW  = 4'd7;
+  localparam logic [3:0] STEP_TRIM_HIGH = 4'd8;
+  localparam logic [9:0] RECOUNT_SLACK  = 10'd2;  // counts of quantisation and hold error
 
   typedef enum logic [3:0] {
     IDLE, BIAS, RING, HOLD, SETTLE, COUNT, WAIT, CODE, RUN, FAIL
@@ -56,11 +58,13 @@ module ctrl_sequencer #(
 
   state_t                 state;
   logic [TIMER_WIDTH-1:0] timer;
-  logic [2:0]             step;
+  logic [3:0]             step;
   logic [4:0]             band_kept;      // slowest band found at or above target so far
   logic                   any_kept;
   logic [9:0]             count_kept;     // count of band_kept, then the low-tap count
   logic [9:0]             count_last;     // last search count, then the high-tap count
+  logic [9:0]             count_neighbour;  // first count of the other neighbour
+  logic                   searched_again;
   logic                   divide_start;
   logic                   divide_busy;
   logic [DIVIDEND_WIDTH-1:0] quotient;
@@ -80,7 +84,7 @@ module ctrl_sequencer #(
   logic [4:0] step_bit;
   logic [4:0] lower_band;
   logic [9:0] lower_count, upper_count;
-  logic       lower_nearer;
+  logic       lower_chosen;
   logic [4:0] band_found;
 
   assign keep           = 12'(cnt) >= search_target;
@@ -92,9 +96,19 @@ module ctrl_sequencer #(
   assign lower_band   = any_kept ? band_kept : 5'd0;
   assign lower_count  = any_kept ? count_kept : cnt;
   assign upper_count  = any_kept ? cnt : count_last;
-  assign lower_nearer = distance(lower_count, search_target) <= distance(upper_count, search_target);
+  assign lower_chosen = distance(lower_count, search_target)
+                     <= distance(upper_count, search_target) + 12'(ctrl_calibration::BAND_TIE);
   assign band_found   = (any_kept && band_kept == 5'd31) ? 5'd31
-                      : lower_nearer ? lower_band : lower_band + 1'b1;
+                      : lower_chosen ? lower_band : lower_band + 1'b1;
+
+  // A droop during the search reads a band slow, and the search then settles on a faster one.
+  // Two counts show it: a slower neighbour that now reaches the target, which the search had
+  // found below it, and a neighbour whose second count moved. Either starts the search
+  // again, once.
+  logic neighbour_reaches, recount_moved;
+  assign neighbour_reaches = any_kept && band_kept != 5'd31
+                          && 12'(cnt) >= search_target + 12'(RECOUNT_SLACK);
+  assign recount_moved     = distance(cnt, 12'(count_neighbour)) > 12'(RECOUNT_SLACK);
 
   // TRIM RESULT
   logic signed [11:0] difference;
@@ -140,6 +154,8 @@ module ctrl_sequencer #(
       any_kept     <= 1'b0;
       count_kept   <= '0;
       count_last   <= '0;
+      count_neighbour <= '0;
+      searched_again <= 1'b0;
       divide_start <= 1'b0;
       hold         <= 1'b1;
       sel          <= SEL_MIDDLE;
@@ -156,6 +172,7 @@ module ctrl_sequencer #(
       timer        <= TIMER_WIDTH'(HOLD_CYCLES - 1);
       step         <= '0;
       any_kept     <= 1'b0;
+      searched_again <= 1'b0;
       divide_start <= 1'b0;
       hold         <= 1'b1;
       sel          <= SEL_MIDDLE;
@@ -213,8 +230,8 @@ module ctrl_sequencer #(
           if (timer == '0) begin
             cnt_clr <= 1'b0;
             cnt_en  <= 1'b1;
-            timer   <= step[2:1] == 2'b11 ? TIMER_WIDTH'(TRIM_WINDOW - 1)
-                                          : TIMER_WIDTH'(SEARCH_WINDOW - 1);
+            timer   <= step >= STEP_TRIM_LOW ? TIMER_WIDTH'(TRIM_WINDOW - 1)
+                                         : TIMER_WIDTH'(SEARCH_WINDOW - 1);
             state   <= COUNT;
           end
 
@@ -248,7 +265,17 @@ module ctrl_sequencer #(
               band <= band_kept_next + 1'b1;
           end
 
-          if (step == STEP_NEIGHBOUR) begin
+          if (step == STEP_NEIGHBOUR)
+            count_neighbour <= cnt;
+
+          if (!searched_again && ((step == STEP_NEIGHBOUR && neighbour_reaches)
+                                  || (step == STEP_RECOUNT && recount_moved))) begin
+            band           <= 5'b10000;
+            band_kept      <= '0;
+            any_kept       <= 1'b0;
+            step           <= '0;
+            searched_again <= 1'b1;
+          end else if (step == STEP_RECOUNT) begin
             band  <= band_found;
             sel   <= SEL_LOW;
             timer <= TIMER_WIDTH'(HOLD_CYCLES - 1);
