@@ -124,10 +124,10 @@ and a write during a calibration starts it again.
      - cp_en low, cal high, divider and PFD held, vctrl held at the middle tap
      - 14
    * - Band search
-     - five binary steps from the top bit, then one count of the other neighbour; each
-       count is 16 cycles of fvco/2 after 2 cycles of settling, and the band whose count
-       lies nearest 8N is kept
-     - about 120
+     - five binary steps from the top bit, then two counts of the other neighbour; each
+       count is 16 cycles of fvco/2 after 2 cycles of settling, and the faster of the two
+       bands around 8N is kept unless the slower one counts nearer by more than 2
+     - about 140
    * - Gain trim
      - 64-cycle counts at the low tap and at the high tap, 14 cycles of settling each
      - about 160
@@ -139,11 +139,17 @@ and a write during a calibration starts it again.
      - divider released on a reference edge, hold and cal low, cp_en high
      - 1
 
-The constants 64, 174 and 9 of these steps stand in one package, ``ctrl_calibration``
-(``rtl/ctrl_calibration.sv``), as TRIM_WINDOW, TRIM_GAIN and ICP_OFFSET, and both the logic
-and its bench read them from there.
+The constants 64, 174, 9 and 2 of these steps stand in one package, ``ctrl_calibration``
+(``rtl/ctrl_calibration.sv``), as TRIM_WINDOW, TRIM_GAIN, ICP_OFFSET and BAND_TIE, and both
+the logic and its benches read them from there. The faster band locks lower in vctrl, which
+leaves room for a falling supply below the pump's upper compliance, which falls with it.
 
-A calibration takes 300 cycles (1.2 µs) from the write to Close. Each settling time comes
+The search starts again, once, when the first count of the other neighbour reaches the
+target by more than two counts, although the search had found that band below it, or when
+the second count differs from the first by more than two. Both happen when a supply droop
+inside the search reads some bands slow, which the droop detector cannot see, since it is
+armed only in lock. A calibration takes about 320 cycles (1.28 µs) from the write to
+Close, and one more search adds about 140. Each settling time comes
 from a slow-corner figure of the blocks: the hold switches settle C1 to 1 mV of a tap in
 50 ns at ss, and the bias generator starts in 30 ns. cal_fail is set, and the loop stays
 open with vctrl at the middle tap, only if band 0's high-tap count is below the target,
@@ -376,27 +382,27 @@ from its mean offset before the ramp while the loop is closed.
    * - Overclock (%)
      - 0.29
      - 0.32
-     - 0.40
+     - 0.35
      - ≤ 1
    * - Recovery (µs)
      - 0.283
-     - 0.245
-     - 0.251
+     - 0.249
+     - 0.259
      - ≤ 1
    * - Ramp freezes and losses of lock
      - 0
      - 0
-     - 4
+     - 0
      - ≤ 0
    * - Ramp's largest lag, first edge early / late (ps)
      - 58.5 / 58.6
      - 63.3 / 63.3
-     - 141.9 / 2000.1
+     - 142.0 / 141.8
      - 
    * - Ramp's lag from r/Ka, first edge early / late (ps)
      - 55.5 / 55.5
      - 61.0 / 61.0
-     - 42.5 / 37.0
+     - 42.5 / 42.5
      - 
    * - Fastest ramp for 40 ps of lag, r/Ka at the lock point (mV/µs)
      - 12.6
@@ -406,12 +412,12 @@ from its mean offset before the ramp while the loop is closed.
    * - Band of the ramp's lock, first edge early / late
      - 9 / 9
      - 3 / 3
-     - 17 / 18
+     - 17 / 17
      - 
    * - Ramp's vctrl range, first edge early / late (V)
      - 0.29–0.43 / 0.29–0.43
      - 0.26–0.35 / 0.26–0.35
-     - 0.31–0.57 / 0.41–0.85
+     - 0.31–0.57 / 0.31–0.57
      - 
    * - Loss of lock after the 3% step (edges from the freeze)
      - 250
@@ -419,8 +425,8 @@ from its mean offset before the ramp while the loop is closed.
      - 250
      - 
    * - Band after a droop in the search at 30 / 90 cycles (undisturbed)
-     - 8 / 8 (9)
-     - 3 / 2 (3)
+     - 9 / 9 (9)
+     - 3 / 3 (3)
      - 17 / 17 (17)
      - 
    * - t_late at 0.9 vdd / vdd (ps)
@@ -429,33 +435,30 @@ from its mean offset before the ramp while the loop is closed.
      - 249 / 208
      - 
    * - Failed checks (``droop_cases``)
-     - 2
-     - 1
-     - 1
+     - 0
+     - 0
+     - 0
      - ≤ 0
    * - droop_en clear: overclock (%)
      - 17.4
      - 13.5
-     - 12.3
+     - 18.6
      - 
    * - droop_en clear: recovery (µs)
-     - 0.363
-     - 0.467
-     - 0.231
+     - 0.359
+     - 0.471
+     - 0.219
      - 
    * - droop_en clear: lock lost
      - no
      - yes
-     - yes
+     - no
      - 
 
-The droop figures come from ``scripts/model_run.py droop`` on commit 39d8746, on the
-parameter files that bench ``blocks`` wrote at tt (commit 1785098), ss (commit 6e67293) and
-ff (commit ca2fbad). The runs of bench ``blocks`` at tt and ss, and a run at ff started on
-commit 39d8746, gave the same figures for the rows, and t_late is that of each run's supply
-table. With droop_en clear the loop pulls
-the ring back during the droop and overshoots by 12 to 17% once the supply returns, and at
-ss and ff it loses lock.
+The droop figures come from bench ``blocks`` at tt, ss and ff in the ``.ci/run`` of commit
+108e65f, and t_late is that of each run's supply table. With droop_en clear the loop pulls
+the ring back during the droop and overshoots by 13 to 19% once the supply returns, and at
+ss it loses lock.
 
 The fastest ramp that keeps 40 ps of lag is computed as r/Ka from the fitted loop, not from
 a sweep of ramps. For a supply ramp at a rate ṡ the pump must supply
@@ -469,34 +472,30 @@ for one. Our ring falls by 15% at a fixed vctrl in a 10% droop at tt, and the vc
 filter carries with the supply adds to that, so the ramp lags 59 ps at tt and 63 ps at ss.
 That is still far below the detector's t_late, and no ramp froze the loop at tt or ss.
 
-At ff the prediction does not hold. The two cold calibrations of channel 10 choose band 17
-or band 18. On band 17 the ramp down to 0.665 V drives vctrl from 0.31 to 0.57 V, far
-from the lock point where r/Ka is taken, and the lag reaches 142 ps against the 42 ps that
-r/Ka predicts. On band 18 vctrl would have to reach 0.85 V, past the pump's compliance, the
-loop slips cycles, and the ramp counts 4 freezes and losses of lock. The ring falls by 16.5% at a fixed vctrl in a 10% droop at ff,
-so a ramp over 10% of the supply needs more tuning range below the pump's compliance than
-one band leaves. Row ``ramp_freezes`` is missed at ff, and no ramp rate at ff is given as
-safe (design note on the voltage-scaling ramp at ff).
+At ff the prediction does not hold. Both cold calibrations of channel 10 choose band 17,
+and the ramp down to 0.665 V drives vctrl from 0.31 to 0.57 V, far from the lock point where
+r/Ka is taken, so the lag reaches 142 ps against the 42 ps that r/Ka predicts. No ramp
+froze the loop. The ring falls by 16.5% at a fixed vctrl in a 10% droop at ff, so the ramp
+needs most of one band's range below the pump's compliance. Before the search kept the
+faster band at a tie, the calibration with the first edge late chose band 18, on which
+vctrl would have had to reach 0.85 V, and the ramp counted 4 freezes and losses of lock
+(design note on the voltage-scaling ramp at ff). The ramp rate at ff that keeps 40 ps is
+therefore lower than r/Ka gives, and no sweep of rates has been run there.
 
 The freeze latencies above are those of the logic that stops the pump on the falling edge
-ahead of the freeze edge, from ``scripts/model_run.py droop`` on commit 5747f8a on the same
-three parameter files. The other figures of that run match the table. Before that change
-the pump stopped on the freeze edge itself, and at ss the latency was 3.25 reference
-periods for an onset 3/4 of a period after an edge, against the three of
-``droop_freeze_cycles``, because the detector's t_late of 516 to 622 ps at ss sets late
-one edge later than the plan's budget assumed (design notes on the freeze latency at ss
-and on the early stop).
+ahead of the freeze edge. Before that change the pump stopped on the freeze edge itself, and
+at ss the latency was 3.25 reference periods for an onset 3/4 of a period after an edge,
+against the three of ``droop_freeze_cycles``, because the detector's t_late of 516 to 622 ps
+at ss sets late one edge later than the plan's budget assumed (design notes on the freeze
+latency at ss and on the early stop).
 
-A droop inside the band search makes the search keep the faster band (band 8 in place of
-band 9 at tt at both onsets, band 2 in place of band 3 at ss 90 cycles in). The counts of
-the one or two search windows that the droop covers read 15 to 20% low, and the detector
-cannot see the droop, because it is armed only in lock and the divider is held in reset
-during the search. The loop locks on the faster band below the middle tap. At ff both
-onsets close on the undisturbed band 17. The fix belongs to the sequencer (design note on
-the droop in the band search).
-
-The two misses stand in ``signoff/pending`` as ``pll:spec:ramp_freezes`` and
-``pll:spec:droop_cases``.
+A droop inside the band search reads the bands that it covers 15 to 20% slow, and the
+detector cannot see it, because it is armed only in lock and the divider is held in reset
+during the search. Before the search counted the other neighbour twice, both onsets closed
+on band 8 in place of band 9 at tt, and the later one on band 2 in place of band 3 at ss. Now
+the first count of the neighbour reaching the target, or a second count that moved, starts
+the search again, and every onset closes on the undisturbed band (design note on the droop
+in the band search).
 
 Transistor droop run
 ~~~~~~~~~~~~~~~~~~~~
@@ -530,11 +529,9 @@ The run ends 50 reference edges after the close, or 100 edges after a freeze wit
 in which case it prints no overclock.
 
 The figures below are from ``make droop-run`` (``scripts/measure.py loop --corner tt
---droop only``) on commit 968093a, with the model's inputs built at most two decks at a
-time, which changes no figure. The run with droop_en clear was made beside a first droop
-run on the same tree, which stopped 30 edges after the close and gave the same figures up
-to there. The locked period is the mean over the last 4
-reference cycles before the onset, 200.02 ps.
+--droop only``) on commit 93c7726, whose benches, circuits and logic are those of commit
+11dc039, run at the lowest priority beside the CI run of that commit. The locked period is
+the mean over the last 4 reference cycles before the onset.
 
 .. list-table::
    :header-rows: 1
@@ -542,50 +539,45 @@ reference cycles before the onset, 200.02 ps.
    * - Figure
      - Value
    * - Freeze edge, counted from the onset (``droop_freeze_edge``)
-     - 3, edge 23, with cp_en low 10.1 ns after the onset
+     - 3, edge 23, with cp_en low on the falling edge before it
    * - Output period at the bottom, last 5 reference cycles before the supply rises
        (``droop_stretch_pct``)
-     - +21.2% (4.126 GHz)
-   * - Counts read while frozen
-     - 66, 66, 73, 81, 80
+     - +21.2%
    * - Close edge, counted from the freeze (``droop_close_edge``)
      - 51, 89 ns after the supply is back
    * - vctrl before the onset, held at the close, at the end of the run
-     - 0.3563 V, 0.3601 V, 0.3564 V
+     - 0.3563 V, 0.3600 V, 0.3564 V
    * - Largest shortfall of an output period below the locked one, from the onset on
        (``droop_tt_overclock``)
-     - 0.60%
+     - 0.53%
    * - Time from the supply's return to 100 ppm (``droop_recovery_ns``)
-     - 221 ns
+     - 241 ns
+   * - Frequency error over the last 5 reference cycles of the run
+     - 20 ppm
 
-The shortest period, 198.82 ps, came while the loop was still frozen after the supply was
-back. The held vctrl had come back 3.8 mV above its value before the onset, from the
-pump's UP pulses in the two and a half cycles before the freeze, so the ring ran 0.35%
-fast there. That is the kick before the freeze, about a third of its 1% budget. The
-per-cycle spread adds about 0.1%, as in lock (199.87 to 200.21 ps over the 4 cycles before
-the onset). At the close the divider restarts with the ring fast, so its first edge comes
-108 ps ahead of the reference, and the loop pulls the output down to 2500 ppm below 5.0 GHz
-before it settles. After the close no period was shorter than 199.01 ps (0.51%). The
-output stayed within 100 ppm of 5.0 GHz from edge 107 on, 132 ns after the close, and
-within 22 ppm over the last 5 cycles of the run.
+The shortest period, 198.97 ps, came 146 ns after the onset, while the loop was still frozen
+after the supply was back. The held vctrl had come back 3.7 mV above its value before the
+onset, from the pump's UP pulses in the cycles before the freeze, so the ring ran about 0.35%
+fast there (4.78 GHz/V at the lock point). That kick is about a third of the 1% budget. The run made on commit 968093a, which stopped the
+pump on the freeze edge itself, half a period later, held vctrl 3.8 mV high and gave 0.60%.
+After the close no period was shorter than 199.13 ps (0.44%).
 
 With droop_en clear the same droop takes the loop out of lock. The loop stays closed and
 drives vctrl up to the 0.63 V rail without bringing the output back to 5.0 GHz, slips
-cycles, and overshoots to 5.75 GHz when the supply comes back, with periods 21.4% short
-(``untracked_overclock_pct``). The design note on the loop without droop tracking gives
-the run.
+cycles, and overshoots when the supply comes back, with periods 21.4% short
+(``untracked_overclock_pct``), and it ends 24529 ppm off. The design note on the loop without
+droop tracking describes the first such run.
 
 .. image:: plots/droop_tt.png
 
 The plot is ``scripts/plots.py --droop-folder`` on the run above. The droop run took
-2436 s of CPU for 129512 steps at 4 ps, to 510 ns, and the run with droop_en
-clear 1307 s for 74638 steps, to 294 ns. The lock run at tt takes about 24 minutes for
-250 ns (design note on CI over its time). Bench loop does not make the droop run, and ``signoff/pll.toml`` has no row
-droop_tt_overclock yet. Made after the lock run at tt (``measure.py loop --droop after``)
-it would add about 40 minutes to bench loop at tt, whose lock run already ends near
-the end of the spec check. As a bench of its own it would repeat the model's inputs and the
-free-running runs, about 12 minutes in CI, ahead of the same run. Either would take CI well
-past its aim of 50 minutes.
+2333 s of CPU for 129692 steps at 4 ps, and the run with droop_en clear 1397 s. The lock run
+at tt takes about 24 minutes for 250 ns (design note on CI over its time). Bench loop does
+not make the droop run, and ``signoff/pll.toml`` has no row droop_tt_overclock. Made after
+the lock run at tt (``measure.py loop --droop after``) it would add about 40 minutes to bench
+loop at tt, whose lock run already ends near the end of the spec check. As a bench of its own
+it would repeat the model's inputs and the free-running runs ahead of the same run. Either
+would take CI well past its aim of 50 minutes.
 
 Power
 -----
@@ -975,7 +967,7 @@ The loop is an integer-N charge-pump loop with a second-order passive filter. Th
 gain at the 5.0 GHz lock point is positive, so UP raises vctrl. The filter was refitted to
 the measured ring gain for a 10 MHz crossover at 50 µA with C1/C2 = 20. Unless a run or
 design note is named, the figures in this datasheet come from the benches of the signoff run
-that the README names (commit f17eac3, schematic), and ``doc/figures.md`` lists them all.
+that the README names (commit 108e65f, schematic), and ``doc/figures.md`` lists them all.
 
 .. list-table::
    :header-rows: 1
@@ -996,9 +988,17 @@ that the README names (commit f17eac3, schematic), and ``doc/figures.md`` lists 
 
 The closed-loop run in bench ``loop`` takes its band, pump code and vctrl preset from a
 calibration of channel 10 that pll_ctrl runs in the model at the same corner. Bench loop
-first measures what the model needs, three jobs at a time: every band over the model's
-vctrl grid, the PFD, the nominal pump, the taps and hold, the divider's first edge and the
-buffer's delay. It then runs the whole core free with the pump enabled and no reference, up to four times,
+first measures what the model needs, all jobs at once: the bands that the search can reach
+over the model's vctrl grid, the PFD, the nominal pump, the taps and hold, the divider's
+first edge and the buffer's delay. A first sweep of every band at the middle of the window
+finds the slowest band at or above 5.0 GHz, and the ring table then holds the bands that
+the search sets on its way to that band and to each neighbour of it, with the neighbours
+that it counts last. That is 7 to 9 bands of 32, with the same rows as the full table of
+bench blocks. The model stops with the band's name if its search still selects a band that
+the file leaves out, and the bench then adds that band, at most three times, and calibrates
+again. It prints ``ring_bands_tabled`` and ``ring_bands_added``. At ff the calibration keeps
+band 17, the faster of the two bands around 5.0 GHz, where the ring bench's nearest band is
+18 (section on the control logic). It then runs the whole core free with the pump enabled and no reference, up to four times,
 each at the preset that the runs before it predict, until the output lies within 20 ppm
 of 5.0 GHz, because the ring bench loads the ring with the buffer's input stage alone. The
 last free run also gives the first divider edge after release. The lock run starts from a
@@ -1152,7 +1152,8 @@ ss both overshoots lay within 1.6 ps of the band.
 
 The present comparison was evaluated on the saved lock runs of bench loop on the circuits of
 commit c9b51c2, with the model side alone (design note on the model phase step, attempts 7
-and 9). It has not yet been judged in CI.
+and 9), which the table below gives. In the ``.ci/run`` of commit 108e65f, where row
+``model_agreement`` judges it, it read 4.5% at tt, 9.7% at ss and 6.2% at ff.
 
 .. list-table::
    :header-rows: 1
@@ -1547,7 +1548,10 @@ and start-up, or the pump at the other temperature.
 In the ``.ci/run`` of commit f17eac3 every fault was caught again, and the fault check took
 870 s: the pull-up slip by a duty departure of 14.1 to 15.9% over the corners (205 s), the
 C2 slip by a phase margin of 43.9 to 48.6° (868 s), the logic slip by 2 failures of the
-logic bench (14 s) and the router slip by 16 violations (366 s).
+logic bench (14 s) and the router slip by 16 violations (366 s). In the ``.ci/run`` of
+commit 108e65f every fault was caught in 1068 s: the pull-up slip by 14.1 to 15.9%, the C2
+slip by a phase margin of 43.9 to 48.6°, the logic slip by 2 failures and the router slip by
+19 violations.
 
 These slips were tried on scratch copies and not kept, because none turns a passing row
 into a failing one:
@@ -1587,31 +1591,40 @@ output edges. At ff a run can still stop where a device evaluation gives NaN at 
 size, so a run that stops on a timestep abort is run again at 3.7, 3.9 and then 3.8 ps.
 Bench loop prints ``deck_stalls`` and the lock run's ``step_limit_ps``.
 
-``.ci/run`` on a clean clone of commit f17eac3, with an empty HOME, took 3026 s on this
-8-core machine and ended SIGNOFF PASS, 26 s over the aim of 50 minutes. Its spec check took
-2131 s and its fault check 870 s. Sign-off runs eight bench jobs at once, in the order that
-the configuration lists them. The three loop benches had their model inputs after 9.3
-minutes, beside the other benches and the flow, and their lock runs took 18.2 minutes at
-tt, 17.8 at ss and 20.3 at ff. The free-running runs stalled at 4 ps at ss and ff, so those
-lock runs ran at 3.7 ps, and the ff lock run ended the spec check. The fault check reruns
-bench blocks at three corners for ``filter_c2_ratio``, two at a time, beside the flow for
-``flow_route_iterations``, which at normal priority takes the cores ahead of bench blocks;
-the third corner then ran alone for 5.6 minutes, with the ring noise bench its last
-2.6 minutes. The run before it, of commit 4c6c607, took 4305 s. The decks' solver (KLU),
-the block benches' priority and start order, and the fault benches' parallel parts made the
-difference (design note on CI over its time). The longer studies are outside CI: ``make
-crossings``, ``make wireload``, ``make slice`` and ``make pfd-trip``.
+``.ci/run`` on a clean clone of commit 108e65f, with an empty HOME, took 3372 s on this
+8-core machine and ended SIGNOFF PASS, 372 s over the aim of 50 minutes, with nothing else
+run beside it. Its spec check took 2215 s and its fault check 1068 s. Sign-off started the
+logic bench, the flow and the three loop and three blocks benches first, and the short block
+groups (ring, buffer, divider, pump and droop) as slots came free. The loop benches had
+their model inputs after 315 to 326 s, and their lock runs started after 566 s at tt, 613 s
+at ss and 683 s at ff, once the free-running runs had corrected the preset. At ff a
+free-running run stalled at 4 ps, so that lock run ran at 3.7 ps and ended 2128 s into the
+check, and the short benches of bench droop ended it 87 s later. The fault check reruns
+bench blocks at three corners for ``filter_c2_ratio``, beside the flow for
+``flow_route_iterations`` and the buffer and logic benches.
+
+CI has not run under its aim of 50 minutes. The best run, of commit f17eac3, took 3026 s,
+before the droop tracking added the supply table and the droop cases to bench blocks, which
+run in the spec check and again in the fault check, and bench droop to the spec check. The
+run of commit 11dc039 took 3393 s. Since then bench loop tables only the bands that its band
+search can reach, which brought its model inputs to 5.4 minutes, against 9.3 in the run of
+commit f17eac3, and the ring deck
+runs each point only as long as its measured cycles need, which changes no figure (design
+note on CI over its time). The loop bench's chain, inputs, free-running runs and a lock run
+of 22 to 28 minutes, now sets the spec check, and the lock run is kept whole at every
+corner. The longer studies are outside CI: ``make crossings``, ``make wireload``, ``make
+slice`` and ``make pfd-trip``.
 
 Sign-off
 --------
 
 The project's sign-off is ``signoff run signoff/pll.toml``, which ``make check`` and
-``.ci/run`` call, and only SIGNOFF PASS is signed off. In the ``.ci/run`` of commit f17eac3
-the spec check passed all 32 items, ``model_agreement`` included (6.6% at tt, 12.1% at ss
-and 6.8% at ff, with the model's time to peak 1.1% early at tt, 6.7% early at ss and 2.6%
-late at ff), and the fault check caught all four planted faults. The run ended SIGNOFF PASS.
-``signoff/pending``, which CI prints after it, still lists the specification's later step,
-droop tracking, and the project's own open items; those are the plan's budgets and the
+``.ci/run`` call, and only SIGNOFF PASS is signed off. In the ``.ci/run`` of commit 108e65f
+the spec check passed all 39 items, ``model_agreement`` included (4.5% at tt, 9.7% at ss
+and 6.2% at ff, with the model's time to peak 7.6% late at tt, 5.1% early at ss and 3.0%
+early at ff), the droop rows included, and the fault check caught all four planted faults.
+The run ended SIGNOFF PASS. ``signoff/pending``, which CI prints after it, lists only the
+project's own open items: the transistor droop run outside CI, the plan's budgets and the
 studies outside CI, which no sign-off check judges.
 
 ``signoff run signoff/pll.toml --release`` was run once on commit f17eac3, the commit of
@@ -1626,17 +1639,11 @@ FAIL on ``model_agreement`` at ss.
 Known misses
 ------------
 
-No row of the specification is unmet in the ``.ci/run`` of commit f17eac3. CI took 26 s
-longer than 50 minutes (section on run time). The crossings of the ranges miss one row at
-one point, and the rest below are of the plan's own budgets, not of the specification's
-rows. All stand in ``signoff/pending``.
-
-Of the model's droop rows added since (section on droop tracking), two are missed:
-
-- ``ramp_freezes`` at ff, 4 freezes and losses of lock on band 18, which runs out of tuning
-  range as the supply ramps down to 0.665 V.
-- ``droop_cases`` at every corner: a droop in the band search closes on the faster band
-  at tt and ss, and the ramp on band 18 leaves the pump's compliance at ff.
+No row of the specification and no own row is unmet in the ``.ci/run`` of commit 108e65f.
+CI took 372 s longer than 50 minutes (section on run time). The transistor droop run is made
+outside CI, and ``signoff/pll.toml`` has no row droop_tt_overclock (section on droop
+tracking). The crossings of the ranges miss one row at one point, and the rest below are of
+the plan's own budgets, not of the specification's rows. All stand in ``signoff/pending``.
 
 - The model's local ring gain lies within 3.93% of the ring deck's at the lock points at
   ss, against 3% (2.23% at tt and 2.43% at ff). The ring deck's own settling window is the

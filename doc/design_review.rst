@@ -461,7 +461,8 @@ detector, the filter's supply share and the model's supply input are built. D1, 
 are covered by the directed droop bench, which drives late and the counts as a droop would,
 and D1 and D3 also by the model's droop cases in bench ``blocks``, which close the logic
 around the model with its detector. D4 belongs to the model comparison. D7 is a finding of
-the logic as built, and D8 and D9 of the detector and the filter as built.
+the logic as built, D8 and D9 of the detector and the filter as built, and D10 and D11 of
+the model's droop cases.
 
 .. list-table::
    :header-rows: 1
@@ -487,9 +488,8 @@ the logic as built, and D8 and D9 of the detector and the filter as built.
      - The case is 70 mV in 4 µs, and t_late sits above the PFD delays, the static phase
        error and the ramp's lag.
      - Row ``ramp_freezes`` of bench ``blocks`` at every corner, with the model's
-       largest lag printed as ``ramp_lag_ps``. It is met at tt and ss and missed at ff,
-       where a ramp locked on band 18 runs out of tuning range (section on droop
-       tracking in the datasheet).
+       largest lag printed as ``ramp_lag_ps``. At ff a ramp locked on band 18 ran out of
+       tuning range, which the search's choice of the faster band at a tie (D11) ended.
    * - D3
      - A supply that settles 3% low never ends Count, and locked stays set.
      - high
@@ -556,3 +556,21 @@ the logic as built, and D8 and D9 of the detector and the filter as built.
        drooped supply. The freeze-latency row of the model is to judge the cost.
      - Row ``droop_detect_margin``; the budget miss stands in ``signoff/pending`` as
        ``droop-t-late-budget``.
+   * - D10
+     - A droop inside the band search reads the bands that it covers 15 to 20% slow, and
+       the search closes on the faster band (band 8 for 9 at tt, band 2 for 3 at ss). The
+       detector cannot see it, since it is armed only in lock.
+     - medium
+     - The search counts the other neighbour twice and searches again, once, when the first
+       count reaches the target that the search had found it below, or the second moved.
+     - Row ``droop_cases`` of bench ``blocks`` at every corner (the droop 30 and 90
+       reference cycles after a write of channel 10), and the logic bench's band checks
+       (design note on the droop in the band search).
+   * - D11
+     - At ff channel 10 calibrates to band 17 or 18 by the end of the divider's first-edge
+       spread, and on band 18 the voltage-scaling ramp to 0.665 V needs vctrl at 0.85 V.
+     - medium
+     - The search keeps the faster band unless the slower counts nearer by more than two
+       counts, so the lock point lies lower in vctrl.
+     - Row ``ramp_freezes`` of bench ``blocks`` at every corner (design note on the
+       voltage-scaling ramp at ff).

@@ -113,3 +113,29 @@ The priority of the loop benches is undone. Three changes follow, with the two o
 - The ring noise bench's kick run, its longest step, is split over two runs side by side, each from its own settled start, the second taking the kicks of the second half of the cycle. Bench ring noise alone at ff (band 18, vctrl 0.41467 V) took 124 s of wall time against 166 s for the same part of bench blocks before, with the two kick runs ending after 92 and 90 s. The figures move a little, since each run's kicks land on their own phases: the white term by -0.3% (5464.7 to 5446.0 rad²Hz), the flicker term by -1.0%, the spot noise at 1 MHz by -0.02 dB and the ISF's rms by -0.1%. The floor is now the rms of eight windows, four of each run.
 - The ring grid runs eight decks at a time, so a bench blocks run alone takes every core.
 - The flow runs at niceness 10, below the loop benches and above the block benches, with a time-out of 40 minutes.
+
+## The CI run of commit 11dc039, with droop tracking
+
+`.ci/run` on a clean clone of commit 11dc039, with an empty HOME, on 2026-12-24 took 3393 s and ended SIGNOFF OPEN, with ramp_freezes and droop_cases failing on the pending list. The spec check took 2350 s and the fault check 979 s. Since the run of commit f17eac3 bench blocks had gained the supply table and the model's droop cases, 3.2 to 3.8 CPU-minutes a corner that run in the spec check and again in the fault check, and bench droop had joined the spec check. The make droop-run of commit 93c7726 ran beside it at the lowest priority.
+
+An estimate from the benches' CPU times puts the two checks' CPU time near eight cores' worth of their wall time, so a cut in CPU time anywhere shortens CI, and the loop benches' model inputs lie on the path to their lock runs. Two changes follow, and neither moves a figure.
+
+- Bench loop tables only the bands that the band search can reach for channel 10: a first sweep of every band at the middle of the window, then the model's grid for the bands that the search sets on its way to the slowest band at or above 5.0 GHz and to each neighbour of it, with the neighbours that it counts last. The model stops with the band's name if its search selects a band that its file leaves out, and the bench then adds that band and calibrates again. `scripts/measure.py loop --calibration-only` at tt, ss and ff, run at once on an idle machine, tabled 9, 7 and 7 bands, added none, and gave band 9, 3 and 18, pump codes 13, 12 and 20, ring gains 4.781, 5.342 and 4.269 GHz/V and lock points 0.3611, 0.3493 and 0.4147 V, the figures of the CI run of commit 11dc039. Each took 806 to 913 s of CPU and 343 to 348 s of wall time, inputs and calibration together. The PFD deck, one transient of 46 ns at 1 ps, is now the longest input job.
+- The ring deck sizes each point's transient for five cycles at the speed that the band before it in the same deck reached at that point, with 10% to spare, and runs the full length only where that run holds fewer than five rising edges after the settling time. ngspice takes the same steps up to the end of the shorter run, so the table is the same. The model's grid at tt gave a ring table identical to the byte to that of the deck before, with no full-length rerun, in 911 s of CPU against 958 s.
+
+A shorter lock run was not made. Its lock figures are taken over the last 20 reference cycles, and the phase step settles about 100 ns into the run, so a 200 ns run would read the frequency error 50 ns closer to the step. With the crossover near 10 MHz, the decaying part of the error there would be several times larger than at 250 ns, where the runs read 13 to 34 ppm against 100 ppm. This is an estimate, and no short run was made.
+
+## The CI runs of commits 0d8bad0 and 108e65f
+
+`.ci/run` on a clean clone of commit 0d8bad0, the first with the two changes above, took 4013 s and ended SIGNOFF FAIL: the model's phase step at ff stopped on band 8, which the loop's ring table left out. In the step mode the model ran the whole loop beside the step, and the whole loop's own search from reset selected band 8; at tt and ss band 8 happened to be tabled. The modes that run parts of the loop alone now hold the whole loop in reset, and the step output at tt on a complete table was the same to the byte with and without it. That run is no measure of the changes' time: model and logic runs for the droop fixes ran beside it, and its spec check took 2629 s and its fault check 1295 s.
+
+`.ci/run` on a clean clone of commit 108e65f, with an empty HOME and nothing run beside it, took 3372 s and ended SIGNOFF PASS. Its spec check took 2215 s and its fault check 1068 s. From the run folders' file times:
+
+| Stage | tt | ss | ff |
+|---|---|---|---|
+| loop bench's model inputs done (s) | 315 | 318 | 326 |
+| lock run started (s) | 566 | 613 | 683 |
+| loop bench done (s) | 1848 | 1804 | 2128 |
+| blocks bench done (s) | 1758 | 1746 | 1772 |
+
+Sign-off started the logic bench, the flow and the three loop and three blocks benches first, and the short block groups as slots came free, so the short benches ran in one or two slots beside the long ones and bench droop at ss ended the spec check 87 s after the ff loop bench. The free-running runs took 4 to 6 minutes under that load, against 2.2 alone, and at ff one stalled at 4 ps, so that lock run took 69477 steps at 3.7 ps, 24 minutes. The lock runs took about 23 ms a step under load, against about 20 alone. The loop bench at ff, with the whole lock run, now sets the spec check, and the fault check, in which bench blocks runs at three corners, takes the rest. Neither is cut further here, and CI stays over its aim.

@@ -10,4 +10,4 @@ No run has isolated it. The loop needs vctrl near the top of the supply to hold 
 
 ## Fix
 
-None in the design. This is the case that droop tracking exists for: with droop_en set the same droop froze the loop on the third edge after the onset, closed 89 ns after the supply was back and kept every period within 0.60% of the locked one. The datasheet records both runs.
+None in the design. This is the case that droop tracking exists for: with droop_en set the same droop froze the loop on the third edge after the onset, closed 89 ns after the supply was back and kept every period within 0.60% of the locked one. On the logic that stops the pump half a period ahead of the freeze (commit 93c7726) the same pair of runs gave 0.53% with droop_en set, and with it clear periods 21.4% short and an output 24529 ppm off at the end. The datasheet records the later pair.

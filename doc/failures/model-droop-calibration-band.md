@@ -8,4 +8,9 @@ At tt band 9 counts 1.9 below 8N at the middle tap and band 8 counts 7.3 above i
 
 ## Fix
 
-Not made. The fix belongs to the sequencer, not to the model. One way is to count the chosen band once more after the neighbour step and restart the search when that count differs from the kept one by more than the count slack; a droop then costs one more search instead of a band. The case stays in row droop_cases as a listed miss (signoff/pending).
+Two attempts were run with `scripts/model_run.py droop` on the parameter files of bench blocks at tt, ss and ff from the CI run of commit 0d8bad0.
+
+- Attempt 1 counted the chosen band once more after the neighbour step and searched again when that count moved by more than two counts. At tt both onsets still closed on band 8. The droop had read band 8 slow at step 1, the search went on to band 7 and kept it, and the neighbour step then counted band 8 after the droop, so the chosen band 8 counted the same twice. Band 9, the right one, was never counted again.
+- Attempt 2, which is built, counts the other neighbour twice. The search starts again, once, when the first of those counts reaches the target by more than two counts, which the search had found below it, or when the second moved from the first by more than two counts. At tt both onsets close on band 9 and at ss on band 3, with no failed check of the droop cases at tt, ss or ff. The second count adds 19 reference cycles to every calibration, and the model's worst settling rose from 1.56 to 1.64 µs at tt, 1.63 to 1.74 µs at ss and 1.47 to 1.55 µs at ff, against 2 µs.
+
+A droop that covers both neighbour counts alike is still not seen. A droop lasts about 31 reference cycles, and the two counts span 38.

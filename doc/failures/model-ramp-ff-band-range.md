@@ -8,4 +8,6 @@ At ff the ring's frequency falls 16.5% at a fixed vctrl when the supply falls 10
 
 ## Fix
 
-Not made. The ring tracks the tile's logic by design (droop_tracking_ratio at most 1.5), so a ramp over 10% of the supply asks for more than one band's range below compliance at ff. The options are a recalibration at the lower supply, which the logic starts only after a loss of lock, or a band choice that leaves headroom in vctrl for the voltage-scaling range. Both are changes to the logic or to the plan's ramp rather than to the model. The case stays in as a listed miss (signoff/pending).
+The band search now keeps the faster of the two bands around the target unless the slower one counts nearer by more than two counts (BAND_TIE in `ctrl_calibration`). The two bands of channel 10 at ff differ by less than that, so both cold calibrations choose band 17, which locks lower in vctrl and leaves room for the supply to fall below the pump's upper compliance, which falls with it. On the parameter files of bench blocks at tt, ss and ff from the CI run of commit 0d8bad0, `scripts/model_run.py droop` with this rule gave no freeze and no loss of lock in the ramp at any corner, with band 17 at ff in both runs and a largest lag of 142 ps there, and no failed check of the droop cases. The bands of tt and ss did not change. The logic bench and the model's droop check now expect the faster band wherever the slower one is not nearer by more than BAND_TIE and the count slack.
+
+The lag of 142 ps at ff is over the 40 ps that the datasheet's fastest ramp keeps, because vctrl moves far from the lock point where r/Ka is taken. The datasheet gives the fastest ramp from r/Ka at the lock point.
