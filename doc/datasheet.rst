@@ -1627,14 +1627,15 @@ The run ended SIGNOFF PASS. ``signoff/pending``, which CI prints after it, lists
 project's own open items: the transistor droop run outside CI, the plan's budgets and the
 studies outside CI, which no sign-off check judges.
 
-``signoff run signoff/pll.toml --release`` was run once on commit f17eac3, the commit of
-that CI run, in a clean checkout on the same machine, on 2026-12-24, with only the
-datasheet's plots and the tests run beside it. Its spec check passed all 32 items in 2053 s and its fault check caught all four
-planted faults in 874 s, and it ended SIGNOFF PASS after 2928 s. None of the keys in
-``signoff/pending`` names a sign-off item (none has a colon), so nothing that the release
-bars judge was open. The specification's later step and the project's own items in that
-list stay open beside it. The last release run before it, on commit 996baeb, ended SIGNOFF
-FAIL on ``model_agreement`` at ss.
+``signoff run signoff/pll.toml --release`` was run once on commit 108e65f, the commit of
+that CI run, in a clean checkout on the same machine, on 2026-12-24, with only this
+datasheet's edits beside it. Its spec check passed all 39 items in 1818 s and its fault check
+caught all four planted faults in 1009 s, and it ended SIGNOFF PASS after 2828 s, with every
+figure of the rows as in the CI run. Its lock runs took 15.9 to 18.6 minutes, against 19.9 to
+24.1 in the CI run, with the same steps. None of the keys in ``signoff/pending`` names a
+sign-off item (none has a colon), so nothing that the release bars judge was open. The
+project's own items in that list stay open beside it. The release run before it, on commit
+f17eac3, also ended SIGNOFF PASS, before the droop rows were added.
 
 Known misses
 ------------

@@ -69,8 +69,8 @@ every corner. Only SIGNOFF PASS is signed off. `signoff/pending`, the list that 
 prints, holds no sign-off item, only the project's own open items: the transistor droop run
 outside CI, the plan's budgets and the studies of the ranges. `.ci/run` took 3372 s on this
 8-core machine, over the aim of 50 minutes, and the datasheet's run-time section says where
-the time goes. `signoff run signoff/pll.toml --release` on the same commit is recorded in
-the datasheet's sign-off section. Rows that run once, with no corner (the logic's bench and
+the time goes. `signoff run signoff/pll.toml --release` on the same commit also ended
+SIGNOFF PASS, in 2828 s. Rows that run once, with no corner (the logic's bench and
 reset test and the flow), stand under tt.
 
 The whole loop locks on transistors at every corner within 250 ns, from a preset vctrl

@@ -139,3 +139,5 @@ A shorter lock run was not made. Its lock figures are taken over the last 20 ref
 | blocks bench done (s) | 1758 | 1746 | 1772 |
 
 Sign-off started the logic bench, the flow and the three loop and three blocks benches first, and the short block groups as slots came free, so the short benches ran in one or two slots beside the long ones and bench droop at ss ended the spec check 87 s after the ff loop bench. The free-running runs took 4 to 6 minutes under that load, against 2.2 alone, and at ff one stalled at 4 ps, so that lock run took 69477 steps at 3.7 ps, 24 minutes. The lock runs took about 23 ms a step under load, against about 20 alone. The loop bench at ff, with the whole lock run, now sets the spec check, and the fault check, in which bench blocks runs at three corners, takes the rest. Neither is cut further here, and CI stays over its aim.
+
+`signoff run signoff/pll.toml --release` on the same commit, in a clean checkout with nothing but document edits beside it, took 2828 s (spec check 1818 s, fault check 1009 s) and printed the same figures. Its lock runs took 15.9 to 18.6 minutes against 19.9 to 24.1 in the CI run, for the same steps, and its ff lock run also ran at 3.7 ps after a stall. The same work thus spans about 450 s from one run to the next on this machine, and the CI run's set-up and tests add about 90 s.
