@@ -23,7 +23,10 @@ droop-run: $(PYTHON)
 	$(PYTHON) scripts/plots.py --droop-folder build/run/measure/loop/tt/droop
 
 # TESTS AND SIGN-OFF
-check: test signoff pending
+# The tests run beside sign-off, whose benches keep every core busy for most of an hour.
+check: $(PYTHON)
+	$(MAKE) --no-print-directory --output-sync=line -j2 test signoff
+	$(MAKE) --no-print-directory pending
 
 test: $(PYTHON)
 	$(PYTHON) -m pytest -q tests

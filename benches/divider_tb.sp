@@ -45,25 +45,43 @@ Xdiv vdd_dut vss q rst p3 p2 p1 p0 s div_clk mc divider
 Xcal vdd_dut vss q en clr cnt9 cnt8 cnt7 cnt6 cnt5 cnt4 cnt3 cnt2 cnt1 cnt0 cal_counter
 Cload div_clk vss {cload*cscale}
 
-.tran {1/(points*freq)} {tstop} uic
-.meas tran edge1 when v(div_clk)=v(mid) rise=1 td={release}
-.meas tran edge2 when v(div_clk)=v(mid) rise=2 td={release}
-.meas tran edge3 when v(div_clk)=v(mid) rise=3 td={release}
-.meas tran fall2 when v(div_clk)=v(mid) fall=2 td={release}
-.meas tran first_cycles param='(edge1-release)*freq'
-.meas tran cycles_a param='(edge2-edge1)*freq'
-.meas tran cycles_b param='(edge3-edge2)*freq'
-.meas tran cycles_min param='min(cycles_a,cycles_b)'
-.meas tran cycles_max param='max(cycles_a,cycles_b)'
-.meas tran duty param='(fall2-edge2)/(edge3-edge2)'
-.meas tran supply avg i(Vdut) from={release+1.5*ratio/freq} to={release+2.5*ratio/freq}
-.meas tran power_mw param='-supply*vdd*1000'
+.csparam release={release}
+.csparam freq={freq}
+.csparam ratio={ratio}
+.csparam periods={periods}
+.csparam supply_v={vdd}
 
+* A run of no whole period stops just after the first divided edge, which is all that the
+* first-edge runs read, and takes the same steps as a longer run up to there.
+.tran {1/(points*freq)} {tstop} uic
 .control
 set wr_singlescale
 set wr_vecnames
 run
 wrdata divider_tb.dat v(mid) v(clk) v(q) v(mc) v(rst) v(div_clk)
+
+* FIRST EDGE
+meas tran edge1 when v(div_clk)=v(mid) rise=1 td=$&release
+let first_cycles = (edge1 - release) * freq
+echo "first_cycles = $&first_cycles"
+
+* WHOLE PERIODS, DUTY AND POWER
+if periods > 1
+  meas tran edge2 when v(div_clk)=v(mid) rise=2 td=$&release
+  meas tran edge3 when v(div_clk)=v(mid) rise=3 td=$&release
+  meas tran fall2 when v(div_clk)=v(mid) fall=2 td=$&release
+  let cycles_a = (edge2 - edge1) * freq
+  let cycles_b = (edge3 - edge2) * freq
+  let duty = (fall2 - edge2) / (edge3 - edge2)
+  let from = release + 1.5 * ratio / freq
+  let to = release + 2.5 * ratio / freq
+  meas tran supply avg i(vdut) from=$&from to=$&to
+  let power_mw = -supply * supply_v * 1000
+  echo "cycles_a = $&cycles_a"
+  echo "cycles_b = $&cycles_b"
+  echo "duty = $&duty"
+  echo "power_mw = $&power_mw"
+end
 quit
 .endc
 .end

@@ -35,6 +35,8 @@ FIRST_EDGE_RUNS = 6
 FIRST_EDGE_PROCESSES = 3  # the runs are independent, and the model's inputs wait on the last
 FIRST_EDGE_RATIO = 20
 
+MEASURE_PROCESSES = 3  # cases at once, beside the three of the first-edge runs
+
 
 def cycles_between(input_edges, output_edges):
     """Input rising edges counted from each output rising edge up to the next one."""
@@ -110,8 +112,8 @@ def run_deck(folder, header, netlist, deck, params):
 
 
 # DIVIDER CASES
-def divider_counts(path, freq_ghz, release, minimum):
-    """Ring cycles between divided edges after release, and ring cycles from release to the first."""
+def divided_edges(path, release, minimum):
+    """Clock and divided rising edges, the divided ones after release."""
     table = waveform.read_table(path, ["time", "v(mid)", "v(clk)", "v(div_clk)"])
     level = supply_level(table) / 2
     clock = waveform.crossings(table["time"], table["v(clk)"], level)
@@ -119,8 +121,20 @@ def divider_counts(path, freq_ghz, release, minimum):
     divided = divided[divided > release]
     if divided.size < minimum:
         raise MeasureError(f"{divided.size} divided edges after release in {path}, need {minimum}")
+    return clock, divided
+
+
+def divider_counts(path, freq_ghz, release, minimum):
+    """Ring cycles between divided edges after release, and ring cycles from release to the first."""
+    clock, divided = divided_edges(path, release, minimum)
     counts = cycles_between(clock, divided)
     return counts, (divided[0] - release) * freq_ghz * 1e9
+
+
+def first_edge_cycles(path, freq_ghz, release):
+    """Ring cycles from release to the first divided edge."""
+    _, divided = divided_edges(path, release, 1)
+    return (divided[0] - release) * freq_ghz * 1e9
 
 
 def divider_case(folder, header, netlist, freq_ghz, ratio, periods):
@@ -143,9 +157,9 @@ def first_edge_spread(base, header, netlist, freq_ghz=POWER_GHZ, ratio=FIRST_EDG
     """Least and most input cycles from release to the first divided edge over the release instants."""
     def first_edge(k, release):
         folder = pathlib.Path(base) / f"first_edge{k}"
-        params = {"freq": f"{freq_ghz}e9", "ratio": ratio, "release": f"{release:.6e}", "periods": 2}
+        params = {"freq": f"{freq_ghz}e9", "ratio": ratio, "release": f"{release:.6e}", "periods": 0}
         run_deck(folder, header, netlist, "benches/divider_tb.sp", params)
-        return divider_counts(folder / "divider_tb.dat", freq_ghz, release, 3)[1]
+        return first_edge_cycles(folder / "divider_tb.dat", freq_ghz, release)
 
     instants = release_instants(freq_ghz)
     with concurrent.futures.ThreadPoolExecutor(max_workers=FIRST_EDGE_PROCESSES) as pool:
@@ -241,31 +255,41 @@ def measure(base_folder, header, netlist, corner, top_ghz=None):
     top = top_ghz if top_ghz is not None else top_rate(ring_top_ghz(base / "ring_top", header, netlist))
     figures = {"div_top_ghz": top}
 
-    # DIVIDE BY 19
-    counts, _, _ = divider_case(base / "div19", header, netlist, DIV19_GHZ, 19, periods=3)
-    figures["div19_cycles_min"], figures["div19_cycles_max"] = extremes(counts)
+    # The cases are independent, so they run side by side, the longest first.
+    with concurrent.futures.ThreadPoolExecutor(max_workers=MEASURE_PROCESSES) as pool:
+        first_edge = pool.submit(first_edge_spread, base / "first_edge", header, netlist)
+        power = pool.submit(divider_case, base / "div20_power", header, netlist, POWER_GHZ, 20, 2)
+        div19 = pool.submit(divider_case, base / "div19", header, netlist, DIV19_GHZ, 19, 3)
+        tops = [pool.submit(divider_case, base / f"div{ratio}_top", header, netlist, top, ratio, 2)
+                for ratio in (10, 20)]
+        fmax = pool.submit(prescaler_fmax, base, header, netlist)
+        held = pool.submit(prescaler_passes, base / "prescaler_cal", header, netlist, 1.2 * top, 1, 1)
+        cal = pool.submit(cal_error, base / "cal", header, netlist, top / 2)
 
-    # HIGHEST RATE
-    correct = True
-    for ratio in (10, 20):
-        counts, _, _ = divider_case(base / f"div{ratio}_top", header, netlist, top, ratio, periods=2)
-        correct = correct and set(counts) == {ratio}
-    figures["div_ok_max"] = 1 if correct else 0
+        # DIVIDE BY 19
+        counts, _, _ = div19.result()
+        figures["div19_cycles_min"], figures["div19_cycles_max"] = extremes(counts)
 
-    # POWER AND FIRST EDGE
-    counts, first_cycles, deck = divider_case(base / "div20_power", header, netlist, POWER_GHZ, 20, periods=2)
-    if set(counts) != {20}:
-        raise MeasureError(f"power run divides by {counts}, not 20")
-    if "power_mw" not in deck or "duty" not in deck:
-        raise MeasureError("power run printed no power or duty cycle")
-    figures["divider_power_mw"] = deck["power_mw"]
-    figures["div_duty_pct"] = 100 * deck["duty"]
-    figures["first_edge_offset_cycles"] = first_cycles - 20
-    figures["first_edge_min_cycles"], figures["first_edge_max_cycles"] = first_edge_spread(
-        base / "first_edge", header, netlist)
+        # HIGHEST RATE
+        correct = True
+        for ratio, job in zip((10, 20), tops):
+            counts, _, _ = job.result()
+            correct = correct and set(counts) == {ratio}
+        figures["div_ok_max"] = 1 if correct else 0
 
-    figures["prescaler_fmax_ghz"] = prescaler_fmax(base, header, netlist)
-    held = prescaler_passes(base / "prescaler_cal", header, netlist, 1.2 * top, mc=1, cal=1)
-    figures["prescaler_cal_ok"] = 1 if held else 0
-    figures["cal_count_error"] = cal_error(base / "cal", header, netlist, top / 2)
+        # POWER AND FIRST EDGE
+        counts, first_cycles, deck = power.result()
+        if set(counts) != {20}:
+            raise MeasureError(f"power run divides by {counts}, not 20")
+        if "power_mw" not in deck or "duty" not in deck:
+            raise MeasureError("power run printed no power or duty cycle")
+        figures["divider_power_mw"] = deck["power_mw"]
+        figures["div_duty_pct"] = 100 * deck["duty"]
+        figures["first_edge_offset_cycles"] = first_cycles - 20
+        figures["first_edge_min_cycles"], figures["first_edge_max_cycles"] = first_edge.result()
+
+        # PRESCALER AND CAL COUNTER
+        figures["prescaler_fmax_ghz"] = fmax.result()
+        figures["prescaler_cal_ok"] = 1 if held.result() else 0
+        figures["cal_count_error"] = cal.result()
     return figures

@@ -1,3 +1,4 @@
+import concurrent.futures
 import pathlib
 import re
 
@@ -322,15 +323,23 @@ def pulse_figures(printed, vctrl, i_up, i_dn, low, mid, high):
     return worst(zero)[1], leak, leak_on(vctrl, points, leak)
 
 
-def seed_errors(base, header, netlist, vctrl, reset_width, i_leak, nominal, low, high):
-    """Worst static phase error and worst up-down mismatch of each seed inside the window."""
-    errors, mismatches = [], []
-    inside = (vctrl >= low - 1e-9) & (vctrl <= high + 1e-9)
+def seed_sweeps(base, header, netlist, vctrl):
+    """Up and down currents of each mismatch seed over the nominal sweep's vctrl."""
+    sweeps = []
     for seed in SEEDS:
         varied = mismatch_netlist(netlist, "charge_pump", seed)
         _, seed_vctrl, i_up, i_dn = pump_sweep(pathlib.Path(f"{base}_seed{seed}"), header, varied, pulses=0)
         if not np.allclose(seed_vctrl, vctrl):
             raise MeasureError(f"seed {seed} sweep differs in vctrl")
+        sweeps.append((i_up, i_dn))
+    return sweeps
+
+
+def seed_errors(sweeps, vctrl, reset_width, i_leak, nominal, low, high):
+    """Worst static phase error and worst up-down mismatch of each seed inside the window."""
+    errors, mismatches = [], []
+    inside = (vctrl >= low - 1e-9) & (vctrl <= high + 1e-9)
+    for i_up, i_dn in sweeps:
         errors.append(worst(static_phase_error(reset_width, i_up[inside], i_dn[inside], i_leak[inside]))[1])
         mismatches.append(window_figures(vctrl, i_up, i_dn, nominal, low, high)["icp_mismatch_pct"])
     return errors, mismatches
@@ -352,14 +361,20 @@ def measure_corner(base_folder, header, netlist, seeds=True):
     base = pathlib.Path(base_folder)
     figures = {}
 
+    # PFD BESIDE THE PUMP RUNS
+    # The PFD deck is the longest of the three, and the pump runs need nothing from it.
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+        pfd = pool.submit(pfd_run, base, header, netlist)
+        printed, vctrl, i_up, i_dn = pump_sweep(base / "pump", header, netlist)
+        sweeps = seed_sweeps(base / "pump", header, netlist, vctrl) if seeds else []
+        vdd, pfd_printed = pfd.result()
+
     # PFD
-    vdd, printed = pfd_run(base, header, netlist)
-    figures.update(printed)
+    figures.update(pfd_printed)
     reset_width = figures["pfd_reset_ps"] * 1e-12
     offsets, charges = figures.pop("charge_offsets"), figures.pop("charges")
 
     # PUMP, NOMINAL
-    printed, vctrl, i_up, i_dn = pump_sweep(base / "pump", header, netlist)
     figures["compliance_low_v"], figures["compliance_high_v"] = model_params.write_pump_table(
         base / model_params.PUMP_TABLE, vdd, vctrl, i_up, i_dn, printed["pump_iref_ua"])
     nominal = PUMP_UNIT * (NOMINAL_CODE + 9)
@@ -389,7 +404,7 @@ def measure_corner(base_folder, header, netlist, seeds=True):
 
     # PUMP, MISMATCH SEEDS
     # Seeds reuse the nominal leakage, which is three orders below the mismatch term.
-    errors, mismatches = seed_errors(base / "pump", header, netlist, vctrl, reset_width, i_leak, nominal, low, high)
+    errors, mismatches = seed_errors(sweeps, vctrl, reset_width, i_leak, nominal, low, high)
     seed_index, spe = worst(errors)
     figures["spe_ps"] = spe * 1e12
     figures["spe_seed"] = SEEDS[seed_index]
@@ -400,23 +415,26 @@ def measure_corner(base_folder, header, netlist, seeds=True):
 def measure_other_temperature(base_folder, header, netlist):
     """Nominal pump and mismatch seeds at the other end of the temperature range."""
     base = pathlib.Path(base_folder)
+    temp, moved = other_temperature(header)
 
     # The PFD bench is not run again there, so the static phase error keeps the corner's reset width.
-    vdd, printed = pfd_run(base, header, netlist)
-    reset_width = printed["pfd_reset_ps"] * 1e-12
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+        pfd = pool.submit(pfd_run, base, header, netlist)
+        printed, vctrl, i_up, i_dn = pump_sweep(base / "pump_other", moved, netlist)
+        sweeps = seed_sweeps(base / "pump_other", moved, netlist, vctrl)
+        vdd, pfd_printed = pfd.result()
+    reset_width = pfd_printed["pfd_reset_ps"] * 1e-12
     nominal = PUMP_UNIT * (NOMINAL_CODE + 9)
     low, high = WINDOW_MARGIN, vdd - WINDOW_MARGIN
-    figures = {"pfd_reset_ps": printed["pfd_reset_ps"]}
+    figures = {"pfd_reset_ps": pfd_printed["pfd_reset_ps"]}
 
-    temp, moved = other_temperature(header)
-    printed, vctrl, i_up, i_dn = pump_sweep(base / "pump_other", moved, netlist)
     figures["other_temp_c"] = temp
     window = window_figures(vctrl, i_up, i_dn, nominal, low, high)
     figures["compliance_other_temp_pct"] = window["compliance_pct"]
     figures["icp_mismatch_other_temp_pct"] = window["icp_mismatch_pct"]
     zero, _, i_leak = pulse_figures(printed, vctrl, i_up, i_dn, low, vdd / 2, high)
     figures["pump_zero_charge_other_temp_ps"] = zero * 1e12
-    errors, mismatches = seed_errors(base / "pump_other", moved, netlist, vctrl, reset_width, i_leak, nominal, low, high)
+    errors, mismatches = seed_errors(sweeps, vctrl, reset_width, i_leak, nominal, low, high)
     seed_index, spe = worst(errors)
     figures["spe_other_temp_ps"] = spe * 1e12
     figures["spe_other_temp_seed"] = SEEDS[seed_index]

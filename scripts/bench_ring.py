@@ -387,8 +387,8 @@ def end_band(bands, ends, target):
     return band, 1 if 0 < band < BAND_COUNT - 1 else 0
 
 
-def measure(base, header, netlist, corner):
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+def band_ends(base, header, netlist, corner):
+    """Every band at the window ends, its window figures and the bands of the end channels."""
     vdd = spicerun.supply_voltage(header)
     low, high = window(vdd)
     bands = list(range(BAND_COUNT))
@@ -404,6 +404,23 @@ def measure(base, header, netlist, corner):
         figures[name], held = end_band(bands, ends, target)
         inner.append(held)
     figures["end_bands_inner"] = min(inner)
+    return figures, bands, ends, steps
+
+
+def measure_bands(base, header, netlist, corner):
+    """The window ends alone, for the rows that need no more of the ring."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures = band_ends(base, header, netlist, corner)[0]
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures["bands_cpu_s"] = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    return figures
+
+
+def measure(base, header, netlist, corner):
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    vdd = spicerun.supply_voltage(header)
+    low, high = window(vdd)
+    figures, bands, ends, steps = band_ends(base, header, netlist, corner)
 
     # FINE SWEEPS
     middle_band = pick_band(bands, ends, TARGET_GHZ)

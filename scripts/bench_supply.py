@@ -88,15 +88,16 @@ def measure(base, header, netlist, band, ring_record):
     low = model_params.SUPPLY_LOW * vdd
     low_header = header_at(header, low)
 
-    # RINGS AND DETECTOR AT EVERY SUPPLY, PFD AND PUMP DROOPED
+    # PFD AND PUMP DROOPED, RINGS AND DETECTOR AT EVERY SUPPLY
+    # The PFD deck is the longest run, so it starts first.
     with concurrent.futures.ThreadPoolExecutor(max_workers=PROCESSES) as pool:
+        pfd = pool.submit(drooped_pfd_run, base, low_header, netlist)
+        pump = pool.submit(drooped_pump_run, base / "pump", low_header, netlist)
         rings = [[pool.submit(ring_run, base / f"ring_{band}_{k}", header_at(header, supply), netlist, band, vctrls,
                               ring_periods(ring_record, supply)) for k, supply in enumerate(supplies)]
                  for band in bands]
         delays = [pool.submit(t_late_run, base / f"detector_{k}", header_at(header, supply), netlist)
                   for k, supply in enumerate(supplies)]
-        pfd = pool.submit(drooped_pfd_run, base, low_header, netlist)
-        pump = pool.submit(drooped_pump_run, base / "pump", low_header, netlist)
         table = np.array([[job.result() for job in row] for row in rings])
         t_late = [job.result() for job in delays]
         pfd_figures, pump_record = pfd.result(), pump.result()

@@ -75,21 +75,41 @@ def mean_power_mw(time, supply_current, vdd, start, stop):
 def next_preset(points, target_hz, gain_hz_per_v):
     """vctrl for the next free-running run, from the (vctrl, frequency) pairs measured so far.
 
-    The first step uses the predicted gain, and each later one the secant through the last two
-    runs. A secant of the other sign than the prediction is noise on two close runs, so the
-    prediction is kept then.
+    The step is taken from the run nearest the target: on the predicted gain after one run, on
+    the secant through the two nearest after two, and on the parabola through the three nearest
+    after three, which follows the curve's bend too. A secant or parabola whose slope there has
+    the other sign than the prediction is noise on close runs, so the next simpler rule is kept.
     """
     if not points:
         raise waveform.WaveformError("no free-running run to step from")
     if not np.isfinite(gain_hz_per_v) or gain_hz_per_v == 0:
         raise waveform.WaveformError(f"gain of {gain_hz_per_v} Hz/V")
-    vctrl, frequency = points[-1]
-    slope = gain_hz_per_v
-    if len(points) > 1:
-        (v0, f0), (v1, f1) = points[-2:]
-        if v1 != v0 and (f1 - f0) / (v1 - v0) * gain_hz_per_v > 0:
-            slope = (f1 - f0) / (v1 - v0)
-    return vctrl + (target_hz - frequency) / slope
+    nearest = sorted(points, key=lambda point: abs(point[1] - target_hz))
+    vctrl, frequency = nearest[0]
+    if len(nearest) >= 3 and len({v for v, _ in nearest[:3]}) == 3:
+        offsets = np.array([v - vctrl for v, _ in nearest[:3]])
+        errors = np.array([f - target_hz for _, f in nearest[:3]])
+        a, b, c = np.polyfit(offsets, errors, 2)
+        steps = parabola_roots(a, b, c)
+        steps = [step for step in steps if (2 * a * step + b) * gain_hz_per_v > 0]
+        if steps:
+            return vctrl + min(steps, key=abs)
+    if len(nearest) >= 2:
+        v0, f0 = nearest[1]
+        if v0 != vctrl and (frequency - f0) / (vctrl - v0) * gain_hz_per_v > 0:
+            return vctrl + (target_hz - frequency) / ((frequency - f0) / (vctrl - v0))
+    return vctrl + (target_hz - frequency) / gain_hz_per_v
+
+
+def parabola_roots(a, b, c):
+    """Real roots of a x^2 + b x + c, in the form that keeps the small root exact."""
+    if a == 0:
+        return [-c / b] if b != 0 else []
+    discriminant = b * b - 4 * a * c
+    if discriminant < 0:
+        return []
+    q = -0.5 * (b + np.copysign(np.sqrt(discriminant), b))
+    return [q / a, c / q] if q != 0 else [0.0]
 
 
 def fitted_frequency(edges, start, stop):

@@ -32,9 +32,12 @@ REF_HZ = 250e6
 DIVIDE = 20
 CHANNEL = DIVIDE - 10
 PRESET_LEAD = 100e-12
+PRESET_PROBE = 0.01  # below the model's frequency, where the core ran at tt, ss and ff
+PRESET_PROBES = 2
 LAST_CYCLES = 20
 MISSING_BANDS = 3  # bands added to the loop's ring table after its first calibration, at most
 BLOCK_NICENESS = 19  # lowest, so the loop benches keep the cores while they build their ring tables
+GROUP_NICENESS = 15  # above bench blocks, whose many runs would otherwise starve a short group to the end
 
 
 def base_folder(mode, corner, folder=None):
@@ -114,9 +117,18 @@ def blocks(corner, workers, overrides=None, folder=None):
     except model_params.ParamsError as err:
         return figures, failures + [f"model: {err}", "noise: not run, since the model failed"]
 
-    # The noise benches need only the calibration of channel 10, so they run beside the sweep.
-    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
-        noise_run = pool.submit(noise, base, header, netlist, params, dict(figures))
+    # The noise benches and the supply table need only the calibration of channel 10, so they
+    # run beside the sweep. The droop job runs in a process of its own, so its CPU figures hold
+    # its own runs alone.
+    try:
+        case, _ = model_run.calibrate(base / "noise_calibration", params, CHANNEL)
+    except (model_params.ParamsError, model_run.ModelError) as err:
+        return figures, failures + [f"model: {err}", "noise and droop: not run, since the calibration of channel "
+                                    f"{CHANNEL} failed"]
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool, \
+            concurrent.futures.ProcessPoolExecutor(max_workers=1) as own:
+        droop_run = own.submit(droop_job, base, header, netlist, int(case["band"]), f"bench blocks at {corner}")
+        noise_run = pool.submit(noise, base, header, netlist, params, dict(figures), case)
         try:
             failures += merge(figures, model_run.sweep(base / "model", params), "model")
             cases = ring_gain.sweep_cases(base / "model")
@@ -125,24 +137,16 @@ def blocks(corner, workers, overrides=None, folder=None):
             failures.append(f"model: {err}")
         except Exception:
             failures.append(f"ring gain:\n{traceback.format_exc()}")
-
-        # DROOP
-        # The supply table needs the band that the sweep chose for channel 10, so it runs after
-        # the sweep, beside the noise benches.
-        if f"model_band_ch{CHANNEL}" not in figures:
-            failures.append("droop: not run, since the model's sweep chose no band for channel 10")
-        else:
+        for name, run in (("droop", droop_run), ("noise", noise_run)):
             try:
-                with concurrent.futures.ProcessPoolExecutor(max_workers=1) as own:
-                    job = own.submit(droop_job, base, header, netlist, int(figures[f"model_band_ch{CHANNEL}"]),
-                                     f"bench blocks at {corner}")
-                    failures += merge(figures, job.result(), "droop")
+                failures += merge(figures, run.result(), name)
             except Exception:
-                failures.append(f"droop:\n{traceback.format_exc()}")
-        try:
-            failures += merge(figures, noise_run.result(), "noise")
-        except Exception:
-            failures.append(f"noise:\n{traceback.format_exc()}")
+                failures.append(f"{name}:\n{traceback.format_exc()}")
+
+    # The parameter file keeps the supply keys once the sweep, which read it without them, is done.
+    supplied = base / SUPPLY_PARAMS
+    if supplied.exists():
+        os.replace(supplied, base / model_params.PARAMS)
     return figures, failures
 
 
@@ -151,6 +155,10 @@ def blocks(corner, workers, overrides=None, folder=None):
 # that block, so a slip in one block reruns its own bench alone.
 def ring_group(base, header, netlist, corner):
     return bench_ring.measure(base / "bench_ring", header, netlist, corner)
+
+
+def bands_group(base, header, netlist, corner):
+    return bench_ring.measure_bands(base / "bench_ring", header, netlist, corner)
 
 
 def buffer_group(base, header, netlist, corner):
@@ -169,8 +177,8 @@ def droop_group(base, header, netlist, corner):
     return bench_droop.measure(base / "bench_droop", header, netlist, corner)
 
 
-GROUPS = {"ring": ring_group, "buffer": buffer_group, "divider": divider_group, "pump": pump_group,
-          "droop": droop_group}
+GROUPS = {"ring": ring_group, "bands": bands_group, "buffer": buffer_group, "divider": divider_group,
+          "pump": pump_group, "droop": droop_group}
 
 
 def group(name, corner, overrides=None, folder=None):
@@ -199,10 +207,9 @@ def conduction_share(figures):
     return width * REF_HZ
 
 
-def noise(base, header, netlist, params_path, figures):
+def noise(base, header, netlist, params_path, figures, case):
     """Jitter at 5.0 GHz from the ring's sensitivity and device noise and the pump's noise, at the
     band, pump code and lock point of the model's calibration, through the linear loop."""
-    case, _ = model_run.calibrate(base / "noise_calibration", params_path, CHANNEL)
     band, code, vlock = case["band"], case["icp"], case["vlock_v"]
     with concurrent.futures.ProcessPoolExecutor(max_workers=2) as pool:
         ring_job = pool.submit(noise_job, "ring_noise", base / "noise_ring", header, netlist, band, vlock)
@@ -234,6 +241,9 @@ def noise(base, header, netlist, params_path, figures):
 
 
 # MODEL
+SUPPLY_PARAMS = "model_supply.params"
+
+
 def write_params(base, header, netlist, figures, run):
     """The model's parameter file in the run folder, from the figures and tables of its blocks."""
     spicerun.prepare(base, header, netlist)
@@ -244,15 +254,12 @@ def write_params(base, header, netlist, figures, run):
 
 
 def droop_job(base, header, netlist, band, run):
-    """The supply table around the band of 5.0 GHz, the parameter file again with the supply
-    keys, and the model's droop cases on it. The job runs in a process of its own, so its CPU
-    figures hold its own runs alone."""
+    """The supply table around the band of 5.0 GHz, a parameter file with the supply keys, and
+    the model's droop cases on it."""
     ring = model_params.read_json(base / "bench_ring" / model_params.RING_TABLE)
     figures = bench_supply.measure(base / "bench_supply", header, netlist, band, ring)
-    path = base / model_params.PARAMS
-    staged = path.with_suffix(".staged")
-    staged.write_text(model_params.folder_text(base, [f"scripts/model_params.py from {run}"], supply=True))
-    os.replace(staged, path)
+    path = base / SUPPLY_PARAMS
+    path.write_text(model_params.folder_text(base, [f"scripts/model_params.py from {run}"], supply=True))
     figures.update(model_run.droop(base / "droop", path))
     return figures
 
@@ -305,20 +312,34 @@ def free_running(base, params, vdd, release, lead=4e-9):
     return loop_figures.fitted_frequency(edges, release - lead, divided[0]), divided[0]
 
 
-def correct_preset(base, params, vdd, release, kvco, tolerance=20e-6, runs=4):
+def correct_preset(base, header, netlist, params, vdd, release, kvco, tolerance=20e-6, runs=5):
     """Free-running runs, each at the vpre that the runs before it predict, until the frequency
     lies within tolerance of the target or the runs are spent.
 
-    params keeps the last run's vpre, whose first divider edge the lock run shares. Returns
-    every run's (vpre, frequency) and that edge.
+    The first run, at the model's vpre, has PRESET_PROBES runs beside it, each PRESET_PROBE of
+    the frequency lower than the one before, because the core has run faster than the ring
+    bench's curve at every corner, so the parabola through the three sets the next run. params
+    keeps the vpre and step limit of the run nearest the target, whose first divider edge the
+    lock run shares. Returns every run's (vpre, frequency), the model's first, that run's
+    frequency and its edge.
     """
-    points = []
-    while True:
+    probes = []
+    for k in range(1, PRESET_PROBES + 1):
+        folder = spicerun.prepare(base / f"preset_probe{k}", header, netlist, extra=["circuits/pll_core.sp"])
+        vpre = float(params["vpre"]) - k * PRESET_PROBE * TARGET_HZ / kvco
+        probes.append((folder, dict(params, vpre=f"{vpre:.6f}")))
+    with concurrent.futures.ThreadPoolExecutor(max_workers=PRESET_PROBES) as pool:
+        beside = [pool.submit(free_running, folder, probe, vdd, release) for folder, probe in probes]
+        first = [(params, free_running(base, params, vdd, release))]
+        done = first + [(probe, job.result()) for (_, probe), job in zip(probes, beside)]
+    points = [(float(run["vpre"]), frequency) for run, (frequency, _) in done]
+    best, (measured, first_divided) = min(done, key=lambda item: abs(item[1][0] - TARGET_HZ))
+    params.update(vpre=best["vpre"], t_max=best["t_max"])
+    while abs(measured / TARGET_HZ - 1) > tolerance and len(points) < runs:
+        params["vpre"] = f"{loop_figures.next_preset(points, TARGET_HZ, kvco):.6f}"
         measured, first_divided = free_running(base, params, vdd, release)
         points.append((float(params["vpre"]), measured))
-        if abs(measured / TARGET_HZ - 1) <= tolerance or len(points) == runs:
-            return points, first_divided
-        params["vpre"] = f"{loop_figures.next_preset(points, TARGET_HZ, kvco):.6f}"
+    return points, measured, first_divided
 
 
 # DROOP
@@ -490,9 +511,9 @@ def loop(corner, stop, workers, timed=False, calibration_only=False, overrides=N
     # whose history up to release is the lock run's, gives that edge, and the reference is
     # placed ahead of it by the preset lead.
     if not timed:
-        points, first_divided = correct_preset(base, params, vdd, release, kvco)
+        points, measured, first_divided = correct_preset(base, header, netlist, params, vdd, release, kvco)
         figures["preset_error_ppm"] = (points[0][1] / TARGET_HZ - 1) * 1e6
-        figures["preset_residual_ppm"] = (points[-1][1] / TARGET_HZ - 1) * 1e6
+        figures["preset_residual_ppm"] = (measured / TARGET_HZ - 1) * 1e6
         figures["preset_runs"] = len(points)
         params["t_ref"] = f"{first_divided - PRESET_LEAD:.5e}"
         vpre = float(params["vpre"])
@@ -587,8 +608,10 @@ def main(argv):
         overrides[name] = value
     # The lock runs of bench loop are the longest chain of a sign-off run, so every other bench
     # yields the processor to them and fills the cores that they leave free.
-    if args.mode != "loop":
+    if args.mode == "blocks":
         os.nice(BLOCK_NICENESS)
+    elif args.mode != "loop":
+        os.nice(GROUP_NICENESS)
     failures = []
     if args.mode == "blocks":
         figures, failures = blocks(args.corner, args.workers, overrides, args.folder)

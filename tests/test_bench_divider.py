@@ -63,6 +63,29 @@ def test_edges_before_release_are_ignored(tmp_path):
     assert counts == [19, 19]
 
 
+def test_first_edge_from_a_run_that_stops_after_it(tmp_path):
+    period = 200e-12
+    time = np.arange(0, 5.3e-9, 2e-12)
+    rises = np.array([0.1, 4.85]) * 1e-9
+    path = tmp_path / "divider_tb.dat"
+    write_table(path, {"time": time, "v(mid)": np.full_like(time, 0.35),
+                       "v(clk)": clock(time, period), "v(div_clk)": square(time, rises, rises + 0.2e-9)})
+    first = bench_divider.first_edge_cycles(path, 5.0, 1.0e-9)
+    assert first == pytest.approx((4.85e-9 + 2.5e-12 - 1.0e-9) * 5e9, abs=0.02)
+    assert bench_divider.first_edge_cycles(path, 2.5, 1.0e-9) == pytest.approx(first / 2)
+
+
+def test_first_edge_needs_an_edge_after_release(tmp_path):
+    period = 200e-12
+    time = np.arange(0, 5.3e-9, 2e-12)
+    rises = np.array([0.1]) * 1e-9
+    path = tmp_path / "divider_tb.dat"
+    write_table(path, {"time": time, "v(mid)": np.full_like(time, 0.35),
+                       "v(clk)": clock(time, period), "v(div_clk)": square(time, rises, rises + 0.2e-9)})
+    with pytest.raises(bench_divider.MeasureError):
+        bench_divider.first_edge_cycles(path, 5.0, 1.0e-9)
+
+
 def test_prescaler_trace_divides_by_three(tmp_path):
     period = 100e-12
     time = np.arange(0, 6e-9, 1e-12)

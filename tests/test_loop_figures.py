@@ -309,3 +309,29 @@ def test_step_figures_short_or_slipping_model_fails():
         loop_figures.step_figures((times, offsets), (times, slipped), REF)
     with pytest.raises(waveform.WaveformError):
         loop_figures.step_figures((times, offsets), (times * 1.1, offsets), REF)
+
+
+def test_next_preset_parabola_lands_on_a_bent_curve():
+    # Three runs 1% apart in frequency, all fast: the parabola takes the bend that a secant misses.
+    curve = bent_curve()
+    points = [(v, curve(v)) for v in (0.4075, 0.4050, 0.4025)]
+    step = loop_figures.next_preset(points, OUT, 4.8e9)
+    assert abs(curve(step) / OUT - 1) < 1e-9
+    secant = loop_figures.next_preset(points[1:], OUT, 4.8e9)
+    assert abs(curve(secant) / OUT - 1) > 100 * abs(curve(step) / OUT - 1)
+
+
+def test_next_preset_parabola_in_either_order_and_gain_sign():
+    for slope in (4.0e9, -4.0e9):
+        curve = bent_curve(slope=slope)
+        points = [(v, curve(v)) for v in (0.396, 0.408, 0.412)]
+        forward = loop_figures.next_preset(points, OUT, slope)
+        backward = loop_figures.next_preset(points[::-1], OUT, slope)
+        assert forward == pytest.approx(backward, abs=1e-12)
+        assert forward == pytest.approx(0.40, abs=1e-9)
+
+
+def test_parabola_roots_small_root_exact():
+    assert sorted(loop_figures.parabola_roots(1.0, -1e8, 1.0)) == pytest.approx([1e-8, 1e8], rel=1e-12)
+    assert loop_figures.parabola_roots(1.0, 0.0, 1.0) == []
+    assert loop_figures.parabola_roots(0.0, 2.0, -1.0) == [0.5]

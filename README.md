@@ -104,11 +104,11 @@ scripts under `$FLOW_HOME` and `signoff`):
 | Command | What it does |
 |---|---|
 | `make lock` | runs the closed loop on transistors at the typical corner, prints its figures, and writes the lock transient and tuning-curve plots to `doc/plots/` |
-| `make check` | runs the tests, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending`; `.ci/run` calls it |
+| `make check` | runs the tests beside `signoff run` on every configuration in `signoff/`, then prints `signoff/pending`; `.ci/run` calls it |
 
 `make blocks CORNER=ss` runs every block bench at one corner (blocks, ring, buffer, divider,
-pump and droop, or those named in `GROUPS`) and prints their figures, including the model's
-channel sweep. `make bench DECK=benches/ring_vco_tb.sp CORNER=ff` runs one bench deck.
+pump and droop, or those named in `GROUPS`, which may also name bands, the ring's window ends
+alone) and prints their figures, including the model's channel sweep. `make bench DECK=benches/ring_vco_tb.sp CORNER=ff` runs one bench deck.
 `make logic` runs the control logic's bench around the model and its reset test in Icarus,
 and `make model PARAMS=tests/cases/model_tt.params` runs the model's channel sweep on a
 parameter file.
