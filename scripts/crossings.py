@@ -72,10 +72,12 @@ def conditions(corner, overrides):
 
 # ROWS
 def bench_rows(specs):
-    """Rows that hold at every corner, by the bench that their figure names, in file order."""
+    """Rows that hold at every corner at its own conditions, by the bench that their figure
+    names, in file order. A row with conditions of its own (every wire load doubled) belongs
+    to its own study, not to the points of the ranges."""
     found = {}
     for spec in specs:
-        if "corners" in spec:
+        if "corners" in spec or "at" in spec:
             continue
         name = spec.get("name", "(unnamed)")
         bench, dot, figure = spec.get("figure", "").partition(".")

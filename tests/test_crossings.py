@@ -97,6 +97,7 @@ def test_groups_come_from_rows_at_every_corner():
         spec("typical_only", "divider.div_ok_max", min=1, corners=["tt"]),
         spec("pump", "pump.spe_ps", max=40),
         spec("more_buffer", "buffer.duty_div_deviation_pct", max=5),
+        spec("wire2", "bands.end_bands_inner", min=1, at={"cwire": 0.30e-15}),
     ]
     rows = crossings.bench_rows(specs)
     assert list(rows) == ["blocks", "buffer", "pump"]
@@ -106,7 +107,7 @@ def test_groups_come_from_rows_at_every_corner():
 def test_groups_of_the_configuration():
     rows = crossings.bench_rows(crossings.results_table.rows(crossings.CONFIG))
     assert not set(rows) & {"loop", "logic", "flow"}
-    assert all("corners" not in row for specs in rows.values() for row in specs)
+    assert all("corners" not in row and "at" not in row for specs in rows.values() for row in specs)
     assert any(row["name"] == "range_high" for specs in rows.values() for row in specs)
 
 
