@@ -107,13 +107,20 @@ def cell_usage(log):
     return cells, area
 
 
+MAKE_VARIABLES = ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES")
+
+
 def run_flow(run, flow_home):
     for folder in ("logs", "objects", "reports", "results"):
         shutil.rmtree(run / folder, ignore_errors=True)
     log = run / "flow.log"
+    # The flow's stages must run in order, so a parallel make that calls this script must not
+    # pass its job flags on to the flow's own make.
+    env = {key: value for key, value in os.environ.items() if key not in MAKE_VARIABLES}
     with open(log, "w") as out:
         done = subprocess.run(["make", "-f", f"{flow_home}/Makefile", f"DESIGN_CONFIG={FLOW / 'config.mk'}",
-                               f"WORK_HOME={run}", "finish"], cwd=run, stdout=out, stderr=subprocess.STDOUT)
+                               f"WORK_HOME={run}", "finish"], cwd=run, env=env, stdout=out,
+                              stderr=subprocess.STDOUT)
     if done.returncode != 0:
         raise FlowError(f"the flow stopped with exit code {done.returncode}, see {log}")
 

@@ -91,3 +91,18 @@ def test_failed_flow_prints_no_figure(tmp_path):
     assert ran.returncode != 0
     assert "the flow stopped" in ran.stderr
     assert " = " not in ran.stdout
+
+
+def test_flow_make_gets_no_job_flags_of_a_calling_make(monkeypatch, tmp_path):
+    seen = {}
+
+    def fake_run(arguments, **kwargs):
+        seen.update(kwargs["env"])
+        return subprocess.CompletedProcess(arguments, 0)
+
+    monkeypatch.setenv("MAKEFLAGS", " -j2 --jobserver-auth=fifo:/tmp/nothing")
+    monkeypatch.setenv("MAKELEVEL", "1")
+    monkeypatch.setattr(run_flow.subprocess, "run", fake_run)
+    run_flow.run_flow(tmp_path, tmp_path)
+    assert "MAKEFLAGS" not in seen and "MAKELEVEL" not in seen
+    assert seen["PATH"] == os.environ["PATH"]
