@@ -967,7 +967,7 @@ The loop is an integer-N charge-pump loop with a second-order passive filter. Th
 gain at the 5.0 GHz lock point is positive, so UP raises vctrl. The filter was refitted to
 the measured ring gain for a 10 MHz crossover at 50 µA with C1/C2 = 20. Unless a run or
 design note is named, the figures in this datasheet come from the benches of the signoff run
-that the README names (commit 108e65f, schematic), and ``doc/figures.md`` lists them all.
+that the README names (commit 35866a8, schematic), and ``doc/figures.md`` lists them all.
 
 .. list-table::
    :header-rows: 1
@@ -998,10 +998,13 @@ bench blocks. The model stops with the band's name if its search still selects a
 the file leaves out, and the bench then adds that band, at most three times, and calibrates
 again. It prints ``ring_bands_tabled`` and ``ring_bands_added``. At ff the calibration keeps
 band 17, the faster of the two bands around 5.0 GHz, where the ring bench's nearest band is
-18 (section on the control logic). It then runs the whole core free with the pump enabled and no reference, up to four times,
-each at the preset that the runs before it predict, until the output lies within 20 ppm
-of 5.0 GHz, because the ring bench loads the ring with the buffer's input stage alone. The
-last free run also gives the first divider edge after release. The lock run starts from a
+18 (section on the control logic). It then runs the whole core free with the pump enabled
+and no reference until the output lies within 20 ppm of 5.0 GHz, because the ring bench
+loads the ring with the buffer's input stage alone. The first free run, at the model's
+preset, has two more beside it at 1% and 2% lower frequency, since the core has run 0.4 to
+1.9% faster than the ring bench at every corner, and each later run, up to five in all,
+sits where the parabola through the three runs nearest 5.0 GHz predicts. The run that ends
+the search gives the preset, the step limit and the first divider edge after release. The lock run starts from a
 supply ramp with the two filter nodes and the bias divider preset, releases the divider
 at 10 ns with the first reference edge 100 ps ahead of the first divider edge, and lasts
 250 ns. The lock figures are taken over the last 20 reference cycles, and
@@ -1152,8 +1155,8 @@ ss both overshoots lay within 1.6 ps of the band.
 
 The present comparison was evaluated on the saved lock runs of bench loop on the circuits of
 commit c9b51c2, with the model side alone (design note on the model phase step, attempts 7
-and 9), which the table below gives. In the ``.ci/run`` of commit 108e65f, where row
-``model_agreement`` judges it, it read 4.5% at tt, 9.7% at ss and 6.2% at ff.
+and 9), which the table below gives. In the ``.ci/run`` of commit 35866a8, where row
+``model_agreement`` judges it, it read 4.6% at tt, 9.6% at ss and 6.1% at ff.
 
 .. list-table::
    :header-rows: 1
@@ -1228,8 +1231,11 @@ rows on one block each, so a change to one block reruns that block's bench alone
    * - ring
      - every band at the window ends, the bands of the end channels, fine sweeps of bands 0,
        15, 31 and the band that holds 5.0 GHz, and the start-up cases
-     - ``ring_startup``, ``end_channels_inner``, ``end_channels_inner_wire2`` (0.30 fF),
-       ``range_high_wire2`` (ss, 0.30 fF)
+     - ``ring_startup``, ``end_channels_inner``
+   * - bands
+     - every band at the window ends and the bands of the end channels, the first part of
+       bench ring alone
+     - ``end_channels_inner_wire2`` (0.30 fF), ``range_high_wire2`` (ss, 0.30 fF)
    * - buffer
      - duty cycle from 2.5 GHz to the ring's top rate, mismatch seeds at the top rate
      - ``buffer_duty_out``, ``buffer_duty_div``
@@ -1364,8 +1370,12 @@ Each such row is judged at every point against its limit in ``signoff/pll.limits
 failed runs, the missed rows and the CPU time of each point to ``table.rst`` in its run
 folder (``build/run/crossings``).
 
-``make crossings`` ran once on the present circuits, on commit d933d25 on 2026-12-23 and 24,
-with three group runs at once and two workers each. It took 1.35 hours and 6.63 CPU hours,
+``make crossings`` ran once, on commit d933d25 on 2026-12-23 and 24, with three group runs
+at once and two workers each. The droop detector and the filter's return of half of C1 and
+C2 to vdd came after it, and the crossings have not run again on them. Since then the
+script leaves out the rows with every wire load doubled, which belong to the wire-load
+study, where the run of commit d933d25 judged ``end_channels_inner_wire2`` at each point's
+own wire load. It took 1.35 hours and 6.63 CPU hours,
 while the runs at doubled wire loads and a run of bench blocks at tt shared the machine for
 its first 45 minutes. Every bench ran whole at every point, its noise benches and the model
 included, so a jitter estimate exists at each point (1.32 to 2.94 ps). The points
@@ -1549,9 +1559,9 @@ In the ``.ci/run`` of commit f17eac3 every fault was caught again, and the fault
 870 s: the pull-up slip by a duty departure of 14.1 to 15.9% over the corners (205 s), the
 C2 slip by a phase margin of 43.9 to 48.6° (868 s), the logic slip by 2 failures of the
 logic bench (14 s) and the router slip by 16 violations (366 s). In the ``.ci/run`` of
-commit 108e65f every fault was caught in 1068 s: the pull-up slip by 14.1 to 15.9%, the C2
-slip by a phase margin of 43.9 to 48.6°, the logic slip by 2 failures and the router slip by
-19 violations.
+commit 108e65f every fault was caught in 1068 s, and in that of commit 35866a8 in 986 s, by
+the same figures: the pull-up slip by 14.1 to 15.9%, the C2 slip by a phase margin of 43.9
+to 48.6°, the logic slip by 2 failures and the router slip by 19 violations.
 
 These slips were tried on scratch copies and not kept, because none turns a passing row
 into a failing one:
@@ -1591,37 +1601,41 @@ output edges. At ff a run can still stop where a device evaluation gives NaN at 
 size, so a run that stops on a timestep abort is run again at 3.7, 3.9 and then 3.8 ps.
 Bench loop prints ``deck_stalls`` and the lock run's ``step_limit_ps``.
 
-``.ci/run`` on a clean clone of commit 108e65f, with an empty HOME, took 3372 s on this
-8-core machine and ended SIGNOFF PASS, 372 s over the aim of 50 minutes, with nothing else
-run beside it. Its spec check took 2215 s and its fault check 1068 s. Sign-off started the
-logic bench, the flow and the three loop and three blocks benches first, and the short block
-groups (ring, buffer, divider, pump and droop) as slots came free. The loop benches had
-their model inputs after 315 to 326 s, and their lock runs started after 566 s at tt, 613 s
-at ss and 683 s at ff, once the free-running runs had corrected the preset. At ff a
-free-running run stalled at 4 ps, so that lock run ran at 3.7 ps and ended 2128 s into the
-check, and the short benches of bench droop ended it 87 s later. The fault check reruns
-bench blocks at three corners for ``filter_c2_ratio``, beside the flow for
-``flow_route_iterations`` and the buffer and logic benches.
+``.ci/run`` on a clean clone of commit 35866a8, with an empty HOME, took 3264 s on this
+8-core machine and ended SIGNOFF PASS, 264 s over the aim of 50 minutes, with nothing else
+run beside it. Its spec check took 2259 s and its fault check 986 s, and the tests ran
+beside the spec check. Sign-off starts the runs in the order of the rows that need them, so
+the logic bench, the flow and the three loop and three blocks benches start first, and the
+short block groups follow as slots come free, above bench blocks in priority. The loop
+benches had their model inputs after about 260 s, and their lock runs started after 438 s
+at tt, 507 s at ss and 631 s at ff, once the free-running runs had corrected the preset. At
+ff a run stalled at 4 ps, so that lock run ran at 3.7 ps and ended the spec check. The fault
+check reruns bench blocks at three corners for ``filter_c2_ratio``, two at a time, beside
+the flow for ``flow_route_iterations`` and the buffer and logic benches.
 
 CI has not run under its aim of 50 minutes. The best run, of commit f17eac3, took 3026 s,
-before the droop tracking added the supply table and the droop cases to bench blocks, which
-run in the spec check and again in the fault check, and bench droop to the spec check. The
-run of commit 11dc039 took 3393 s. Since then bench loop tables only the bands that its band
-search can reach, which brought its model inputs to 5.4 minutes, against 9.3 in the run of
-commit f17eac3, and the ring deck
-runs each point only as long as its measured cycles need, which changes no figure (design
-note on CI over its time). The loop bench's chain, inputs, free-running runs and a lock run
-of 22 to 28 minutes, now sets the spec check, and the lock run is kept whole at every
-corner. The longer studies are outside CI: ``make crossings``, ``make wireload``, ``make
-slice`` and ``make pfd-trip``.
+before the droop tracking added the supply table and the droop cases to bench blocks, and
+bench droop to the spec check. Since then the benches were cut where they ran what no
+figure reads or waited on one another (design note on CI over its time): bench loop tables
+only the bands that its band search can reach, the ring deck runs each point only as long
+as its measured cycles need, the divider's first-edge runs stop after the first edge, the
+PFD deck runs beside the pump runs, the rows with doubled wire loads run the ring's window
+ends alone (bench ``bands``), and the preset's free-running runs start three at once. None
+of these moves a figure of the blocks. The lock run at ff, which starts 8 to 11 minutes
+into the check and runs 25 to 30 minutes at 3.7 ps under the load of the other benches,
+still sets the spec check, and its speed moves by a fifth from one run to the next. Read as
+if the lock runs had ended at 200 ns, the CI run of commit 0e46ca7 gives 77 to 88 ppm
+against the limit of 100 ppm, so the lock run is kept whole at every corner. The longer
+studies are outside CI: ``make crossings``, ``make wireload``, ``make slice`` and ``make
+pfd-trip``.
 
 Sign-off
 --------
 
 The project's sign-off is ``signoff run signoff/pll.toml``, which ``make check`` and
-``.ci/run`` call, and only SIGNOFF PASS is signed off. In the ``.ci/run`` of commit 108e65f
-the spec check passed all 39 items, ``model_agreement`` included (4.5% at tt, 9.7% at ss
-and 6.2% at ff, with the model's time to peak 7.6% late at tt, 5.1% early at ss and 3.0%
+``.ci/run`` call, and only SIGNOFF PASS is signed off. In the ``.ci/run`` of commit 35866a8
+the spec check passed all 39 items, ``model_agreement`` included (4.6% at tt, 9.6% at ss
+and 6.1% at ff, with the model's time to peak 7.5% late at tt, 5.1% early at ss and 3.9%
 early at ff), the droop rows included, and the fault check caught all four planted faults.
 The run ended SIGNOFF PASS. ``signoff/pending``, which CI prints after it, lists only the
 project's own open items: the transistor droop run outside CI, the plan's budgets and the
@@ -1635,13 +1649,15 @@ figure of the rows as in the CI run. Its lock runs took 15.9 to 18.6 minutes, ag
 24.1 in the CI run, with the same steps. None of the keys in ``signoff/pending`` names a
 sign-off item (none has a colon), so nothing that the release bars judge was open. The
 project's own items in that list stay open beside it. The release run before it, on commit
-f17eac3, also ended SIGNOFF PASS, before the droop rows were added.
+f17eac3, also ended SIGNOFF PASS, before the droop rows were added. No release run was made
+on commit 35866a8, whose changes since commit 108e65f are in the benches' scheduling, the
+preset runs and the flow script's environment, not in the circuits or the logic.
 
 Known misses
 ------------
 
-No row of the specification and no own row is unmet in the ``.ci/run`` of commit 108e65f.
-CI took 372 s longer than 50 minutes (section on run time). The transistor droop run is made
+No row of the specification and no own row is unmet in the ``.ci/run`` of commit 35866a8.
+CI took 264 s longer than 50 minutes (section on run time). The transistor droop run is made
 outside CI, and ``signoff/pll.toml`` has no row droop_tt_overclock (section on droop
 tracking). The crossings of the ranges miss one row at one point, and the rest below are of
 the plan's own budgets, not of the specification's rows. All stand in ``signoff/pending``.

@@ -378,9 +378,9 @@ first full loop at every corner.
      - Fixed load cut from 3.5 to 1.12 fF and the bank refitted, so band 0 reaches
        6.41 GHz at ss with doubled wire loads and 5.0 and 2.5 GHz sit in inner bands at
        every corner and both loads (design note on the ring with doubled wire loads).
-     - Rows ``range_high_wire2`` (bench ``ring`` at ss, cwire 0.30 fF) and
-       ``end_channels_inner`` and ``end_channels_inner_wire2`` (bench ``ring`` at every
-       corner, 0.15 and 0.30 fF).
+     - Rows ``range_high_wire2`` (bench ``bands`` at ss, cwire 0.30 fF),
+       ``end_channels_inner`` (bench ``ring`` at every corner, 0.15 fF) and
+       ``end_channels_inner_wire2`` (bench ``bands`` at every corner, 0.30 fF).
    * - M2
      - The re-centred ring's band 0 reaches 16.8 GHz at ff, above the 10.3 GHz up to which
        the buffer's duty cycle was measured and the 13.7 GHz at which the flow clocked
@@ -431,7 +431,8 @@ first full loop at every corner.
      - The block measurement is split into benches ``blocks``, ``ring``, ``buffer``,
        ``divider`` and ``pump`` of one script, so the buffer's fault reruns the buffer's
        bench alone.
-     - CI time recorded in the datasheet: 3026 s on commit f17eac3, 26 s over the aim.
+     - CI time recorded in the datasheet: 3026 s on commit f17eac3, 26 s over the aim, and
+       3264 s on commit 35866a8, with the droop rows and the bench ``bands``.
    * - M8
      - At ff, -40 C with slow passives the PFD held up and dn both high and never reset,
        because the lag stage's keeper drew more than Rdly could give at the sense threshold.

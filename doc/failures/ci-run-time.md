@@ -141,3 +141,56 @@ A shorter lock run was not made. Its lock figures are taken over the last 20 ref
 Sign-off started the logic bench, the flow and the three loop and three blocks benches first, and the short block groups as slots came free, so the short benches ran in one or two slots beside the long ones and bench droop at ss ended the spec check 87 s after the ff loop bench. The free-running runs took 4 to 6 minutes under that load, against 2.2 alone, and at ff one stalled at 4 ps, so that lock run took 69477 steps at 3.7 ps, 24 minutes. The lock runs took about 23 ms a step under load, against about 20 alone. The loop bench at ff, with the whole lock run, now sets the spec check, and the fault check, in which bench blocks runs at three corners, takes the rest. Neither is cut further here, and CI stays over its aim.
 
 `signoff run signoff/pll.toml --release` on the same commit, in a clean checkout with nothing but document edits beside it, took 2828 s (spec check 1818 s, fault check 1009 s) and printed the same figures. Its lock runs took 15.9 to 18.6 minutes against 19.9 to 24.1 in the CI run, for the same steps, and its ff lock run also ran at 3.7 ps after a stall. The same work thus spans about 450 s from one run to the next on this machine, and the CI run's set-up and tests add about 90 s.
+
+## Where the CPU time goes
+
+The runs above show that a spec check holds about as much CPU time as eight cores give in its wall time, so a cut anywhere counts, while the loop bench at ff sets a floor. Every bench was run at tt on 2026-12-24 on commit 0e46ca7, in a scratch copy whose `spicerun.run` timed each ngspice run with `/usr/bin/time` (the copy was not committed). Bench blocks ran alone, and the five short groups then ran together.
+
+| Bench and its runs | CPU (s) |
+|---|---|
+| blocks, whole | 1886 |
+| its ring grid, 38 decks | 828 |
+| its divider first-edge runs, six | 228 |
+| its ring noise, two kick runs and 32 frozen points | 202 |
+| its PFD deck at the corner, and at the drooped supply | 99 and 86 |
+| its supply table's ring and detector decks | 106 |
+| its ring-gain check | 120 |
+| its model sweep and droop cases, in Icarus | 71 and 45 |
+| divider, whole (first-edge runs 206) | 414 |
+| ring, whole (window ends 98, fine sweeps 106, start-up 35) | 245 |
+| droop, whole | 201 |
+| pump, whole (PFD deck 105) | 162 |
+| buffer, whole | 134 |
+
+- Sign-off starts the runs in the order of the rows that need them, the specification's rows first. Bench blocks and bench loop at three corners, the logic bench and the flow take the eight slots at the start, and the short groups follow in the order of the own rows. In the CI run of commit 0e46ca7 the short groups ran at the niceness of bench blocks, whose ring decks took almost all of the processor from them. Bench ring with doubled wire loads at ss took 923 s there, against 153 s alone, and the divider benches, which started once the blocks benches had ended, took 480 s each. Bench droop at ss ended the spec check 180 s after the loop bench at ff.
+- The divider's first-edge runs simulate two whole output periods after the first divided edge, which they do not read. Bench blocks, bench loop and bench divider each make six, so nine sets run in a spec check and three in the fault check.
+- The PFD deck ran ahead of the pump runs in one job, and was the last of bench loop's model inputs.
+- The supply table waited for the model's sweep and the ring-gain check, and its PFD deck at the drooped supply started after its ring decks, so the droop job was the tail of bench blocks. In the fault check, bench blocks at ff runs alone for its last several minutes.
+
+## Changes on commit 02a3d6a
+
+- The divider deck measures in its control section and reads only the first edge when the run holds no whole period, so the first-edge runs stop just after that edge. The steps up to it are the same. Bench divider at tt printed the same first-edge spread (18.3098 to 19.9765 cycles) and power, and a duty cycle of 50.019% against 50.0189%, because the deck's echo prints one digit less than .meas did. It took 94 s of wall time against 286 s, and 271 s of CPU against 414 s, with its cases now three at a time.
+- The PFD deck runs beside the pump runs in bench pump and in the model inputs, and first among the supply table's decks.
+- The supply table and the droop cases start once the model has calibrated channel 10, beside the sweep, on the band of that calibration (the sweep's band for channel 10 in every CI run so far). The droop cases read a parameter file of their own, which replaces the sweep's once the sweep is done. Bench blocks at tt printed every figure as before, to the printed digit.
+- A new bench, `bands`, runs the ring's window ends alone, and the two rows with every wire load doubled take their figures from it. At ss with doubled wire loads it printed bench ring's figures of the CI run of commit 0e46ca7 in 107 s of CPU.
+- The short groups run at niceness 15, above bench blocks at 19, so they end while the loop benches' lock runs still run.
+- The first free-running run has two more beside it, each 1% of the frequency lower, and the next run is set by the parabola through the three nearest the target. At tt the runs landed 5.3 ppm off in two rounds, where the CI run of commit 0e46ca7 needed three; at ff the model's run stalled at 4 ps and ran again at 3.7 ps, and the third round landed 2.4 ppm off at 4 ps, which the lock run then starts from. The lock run's figures move within the preset's tolerance, as between any two runs.
+- `make check` runs the tests beside sign-off.
+
+A shorter lock run was not made. The lock runs of the CI run of commit 0e46ca7, read as if they had ended at 200 ns (the steps up to there are the same), give 87.8, 77.0 and 88.2 ppm at tt, ss and ff against the limit of 100 ppm, and at 225 ns 51.5, 51.8 and 40.0 ppm, where they give 23.2, 34.2 and 4.8 ppm at 250 ns. This replaces the estimate above.
+
+## The CI run of commit 02a3d6a
+
+`.ci/run` on a clean clone of commit 02a3d6a, with an empty HOME and nothing beside it, exited 2 after 3512 s with SIGNOFF FAIL. The flow stopped under the parallel make that now ran the tests beside sign-off, so the three flow rows gave no value and `flow_route_iterations` could catch nothing (design note on the flow under a parallel make). Every other item passed: 36 of 39 in the spec check, which took 2475 s, and three of four faults in the fault check, which took 1018 s. The tests took 220 s beside sign-off, and the set-up before them about 20 s.
+
+- The loop benches had their model inputs after 257 to 260 s, against 315 to 326 s in the run of commit 108e65f, and the lock runs started after 462 s at tt, 539 s at ss and 679 s at ff, against 566, 613 and 683 s. The preset runs landed in two rounds at tt and three at ss and ff.
+- At ff the free-running runs all ran through at 4 ps, but the lock run stalled at 4 ps on its first reference edge, 13.9 ns in, where its history leaves theirs, and ran again at 3.7 ps. Its 69476 steps took about 24.7 ms each, against 20.8 ms in the run of commit 108e65f and 23.3 ms in that of commit 0e46ca7, and it ended the spec check at 2475 s.
+- The short groups, above bench blocks in priority, ended by 2147 s, and the blocks benches by about 2150 s, so nothing but the ff lock run was left at the end. In the fault check, bench blocks at tt and ss for `filter_c2_ratio` ended after about 530 to 590 s, and bench blocks at ff ran alone after them.
+
+The CPU cut and the shorter chains did not shorten CI. The ff lock run sets the spec check, and its speed moves by a fifth from one run to the next, with the load and with the machine, as much as the changes took off elsewhere. What remains to take is in the lock run itself: its start, which the PFD deck among the model inputs and two or three rounds of free-running runs set, and its step limit at ff, where 4 ps stalled in the CI runs of commits 95afe88, 108e65f, 0e46ca7 and 02a3d6a.
+
+## The CI run of commit 35866a8
+
+`.ci/run` on a clean clone of commit 35866a8, with the flow's fix and nothing beside it, took 3264 s and ended SIGNOFF PASS, 39 of 39 spec items in 2259 s and four of four faults in 986 s. The loop benches' lock and phase errors, model agreement, preset runs, stalls and steps, the figures compared, were those of the run of commit 02a3d6a, so the preset runs and the lock runs repeat from run to run. The lock runs started after 438 s at tt, 507 s at ss and 631 s at ff, and at ff a run stalled at 4 ps again, so the ff lock run ran at 3.7 ps and ended the spec check. The flow ran through beside the tests with the same setup and hold slack, route violations and cells as before.
+
+CI is 264 s over its aim, against 372 s in the run of commit 108e65f, which took its lock runs at 20.8 ms a step where this one took about 23 ms. The spec check stays bound by the ff lock run, and the fault check by bench blocks at three corners, two at a time.
