@@ -1370,28 +1370,36 @@ Each such row is judged at every point against its limit in ``signoff/pll.limits
 failed runs, the missed rows and the CPU time of each point to ``table.rst`` in its run
 folder (``build/run/crossings``).
 
-``make crossings`` ran once, on commit d933d25 on 2026-12-23 and 24, with three group runs
-at once and two workers each. The droop detector and the filter's return of half of C1 and
-C2 to vdd came after it, and the crossings have not run again on them. Since then the
-script leaves out the rows with every wire load doubled, which belong to the wire-load
-study, where the run of commit d933d25 judged ``end_channels_inner_wire2`` at each point's
-own wire load. It took 1.35 hours and 6.63 CPU hours,
-while the runs at doubled wire loads and a run of bench blocks at tt shared the machine for
-its first 45 minutes. Every bench ran whole at every point, its noise benches and the model
-included, so a jitter estimate exists at each point (1.32 to 2.94 ps). The points
-ss_0v665_125 and ff_0v735_m40 are the ss and ff corners themselves. The generated table
-below holds every row, every other printed figure, the failed runs (none) and the missed
-rows.
+``make crossings`` ran on commit d933d25 on 2026-12-23 and 24, and again on commit 35866a8
+on 2026-12-24, the present circuits with the droop detector and the filter's return of half
+of C1 and C2 to vdd, alone on the machine, with three group runs at once and two workers
+each. The second run took 1.12 hours and 8.69 CPU hours. Every bench ran whole at every
+point, its noise benches, the model and its droop cases included. The script now leaves
+out the rows with every wire load doubled, which belong to the wire-load study, where the
+run of commit d933d25 judged ``end_channels_inner_wire2`` at each point's own wire load. The
+points ss_0v665_125 and ff_0v735_m40 are the ss and ff corners themselves. The generated
+table below, of commit 35866a8, holds every row, every other printed figure, the failed runs
+and the missed rows.
 
-One row missed: ``loop_bw_low`` at ff with slow passives, where the model's channel sweep
-gives a least crossover of 6.74 MHz against 7 MHz, with a phase margin of 52.9°. The lock
+Bench blocks failed at ss, 0.665 V and -40 °C: its supply table's ring deck at 0.9 of that
+supply held too few cycles for its measure ("edge_last out of interval"), so the droop job
+stopped there and that point has no droop figures. The deck sizes its run from the ring's
+speed scaled with the supply, and the cold ring at the low supply is slower than that. The
+other figures of the point were printed and meet their rows. The droop rows miss at two
+points: at ff, 0.665 V and -40 °C ``ramp_freezes`` reads 2 and ``droop_cases`` 2, and at ff
+with slow passives ``ramp_freezes`` reads 6, against 0 for each. Neither has been traced
+yet. All three stand in ``signoff/pending``.
+
+``loop_bw_low`` misses at ff with slow passives in both runs, where the model's channel
+sweep gives a least crossover of 6.74 MHz against 7 MHz, with a phase margin of 52.9° in the
+run of commit d933d25. The lock
 points there reach down to 0.217 V, near the bottom of the control window, where the ring's
 gain is 1.76 GHz/V by the ring deck and 1.98 GHz/V in the model (``ring_gain_error_pct``
 of 12.5%), so the transistors' crossover there is likely lower still. It stands in
 ``signoff/pending`` as ``crossing-ff-slow-passives``, with the curve shape below as its
-cause. The PFD's reset pulse lies between 42.4 and 54.4 ps at every point, and the pump's
-and PFD's benches find their operating points at every point, the slow-passive one
-included.
+cause. In the run of commit d933d25 the PFD's reset pulse lay between 42.4 and 54.4 ps at
+every point, and the pump's and PFD's benches found their operating points at every point,
+the slow-passive one included.
 
 The ring's tuning curve changes shape across the passive crossings, because its equalizers
 sit behind ideal resistors that spread against the transistors. With fast passives at ss,
@@ -1659,8 +1667,9 @@ Known misses
 No row of the specification and no own row is unmet in the ``.ci/run`` of commit 35866a8.
 CI took 264 s longer than 50 minutes (section on run time). The transistor droop run is made
 outside CI, and ``signoff/pll.toml`` has no row droop_tt_overclock (section on droop
-tracking). The crossings of the ranges miss one row at one point, and the rest below are of
-the plan's own budgets, not of the specification's rows. All stand in ``signoff/pending``.
+tracking). The crossings of the ranges miss three rows at two points and stop at a third,
+and the rest below are of the plan's own budgets, not of the specification's rows. All stand
+in ``signoff/pending``.
 
 - The model's local ring gain lies within 3.93% of the ring deck's at the lock points at
   ss, against 3% (2.23% at tt and 2.43% at ff). The ring deck's own settling window is the
@@ -1669,8 +1678,11 @@ the plan's own budgets, not of the specification's rows. All stand in ``signoff/
   13.2% at ff near the middle tap, against 10% (9.9% at ss).
 - The bias generator draws 0.41 mW at tt, mostly in the vset string, which must settle C1.
 - At ff with slow passives the model's least crossover is 6.74 MHz, against the 7 MHz of
-  ``loop_bw_low``, the one row that the crossings of the ranges miss (section on the
-  crossings).
+  ``loop_bw_low`` (section on the crossings).
+- At ff, 0.665 V and -40 °C the model's droop cases give 2 ramp freezes and 2 failed
+  cases, and at ff with slow passives 6 ramp freezes, against none (section on the
+  crossings). At ss, 0.665 V and -40 °C the supply table's ring deck stops short, so that
+  point has no droop figures.
 
 The prescaler runs free through the divider's reset, so the first divider edge comes 18.3
 to 20.1 ring cycles after release at N = 20, not exactly N. The divider bench measures that

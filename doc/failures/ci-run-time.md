@@ -162,6 +162,7 @@ The runs above show that a spec check holds about as much CPU time as eight core
 | pump, whole (PFD deck 105) | 162 |
 | buffer, whole | 134 |
 
+- `.ci/run` on a clean clone of commit 0e46ca7, whose benches are those of commit 108e65f and whose changes are in documents alone, took 3797 s and ended SIGNOFF PASS, with a spec check of 2344 s and a fault check of 1381 s, 425 s more than the run of commit 108e65f for the same work.
 - Sign-off starts the runs in the order of the rows that need them, the specification's rows first. Bench blocks and bench loop at three corners, the logic bench and the flow take the eight slots at the start, and the short groups follow in the order of the own rows. In the CI run of commit 0e46ca7 the short groups ran at the niceness of bench blocks, whose ring decks took almost all of the processor from them. Bench ring with doubled wire loads at ss took 923 s there, against 153 s alone, and the divider benches, which started once the blocks benches had ended, took 480 s each. Bench droop at ss ended the spec check 180 s after the loop bench at ff.
 - The divider's first-edge runs simulate two whole output periods after the first divided edge, which they do not read. Bench blocks, bench loop and bench divider each make six, so nine sets run in a spec check and three in the fault check.
 - The PFD deck ran ahead of the pump runs in one job, and was the last of bench loop's model inputs.
