@@ -319,9 +319,9 @@ def correct_preset(base, header, netlist, params, vdd, release, kvco, tolerance=
     The first run, at the model's vpre, has PRESET_PROBES runs beside it, each PRESET_PROBE of
     the frequency lower than the one before, because the core has run faster than the ring
     bench's curve at every corner, so the parabola through the three sets the next run. params
-    keeps the vpre and step limit of the run nearest the target, whose first divider edge the
-    lock run shares. Returns every run's (vpre, frequency), the model's first, that run's
-    frequency and its edge.
+    keeps the vpre and step limit of the run that ends the search, the nearest of the first
+    three or the last, whose first divider edge the lock run shares. Returns every run's (vpre,
+    frequency), the model's first, that run's frequency and its edge.
     """
     probes = []
     for k in range(1, PRESET_PROBES + 1):
@@ -507,8 +507,8 @@ def loop(corner, stop, workers, timed=False, calibration_only=False, overrides=N
     # The ring bench loads the ring with a copy of the buffer's input alone, so its curve sits
     # up to about 1% off the core's. Free-running runs of the core correct the preset, as the
     # calibration's counts do in the product. The prescaler runs free through the divider's
-    # reset, so the first divider edge depends on the ring's phase at release; the last run,
-    # whose history up to release is the lock run's, gives that edge, and the reference is
+    # reset, so the first divider edge depends on the ring's phase at release; the run that
+    # ends the search, whose history up to release is the lock run's, gives that edge, and the reference is
     # placed ahead of it by the preset lead.
     if not timed:
         points, measured, first_divided = correct_preset(base, header, netlist, params, vdd, release, kvco)
