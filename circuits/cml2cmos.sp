@@ -52,9 +52,10 @@ Nout_up clk_out stage3_n vdd vdd pmos_rvt l=20n nfin=20 $ equal fins
 Ndiv_down clk_div stage3_p vss vss nmos_rvt l=20n nfin=4 $ prescaler clock input near 1 fF
 Ndiv_up clk_div stage3_p vdd vdd pmos_rvt l=20n nfin=4 $ equal fins
 
-* Stage3_p carries this dummy so both third-stage nets see the same gate load.
-Nbalance_down vss stage3_p vss vss nmos_rvt l=20n nfin=16 $ makes up 20 fins with Ndiv_down, gate load only
-Nbalance_up vdd stage3_p vdd vdd pmos_rvt l=20n nfin=16 $ makes up 20 fins with Ndiv_up, gate load only
+* Stage3_p carries this capacitor so both third-stage nets see the same load. MOS dummies with
+* every terminal on one rail left their internal drain nodes with no conductance at ff and -40 C.
+* A gate is no passive, so it does not follow cscale: 1.21 fF at ss and 1.60 fF at ff.
+Cbalance stage3_p vss 1.37f $ gate charge of 16 fins of each kind over the swing at tt
 
 * WIRE LOADS
 Cw_tail tail vss {cwire}

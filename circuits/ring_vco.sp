@@ -129,12 +129,16 @@ Xs3 vdd vss en en_b vctrl p2 n2 p1 n1 p3 n3 band4 band3 band2 band1 band0 ring_v
 Xs4 vdd vss en en_b vctrl n3 p3 n2 p2 out_n out_p band4 band3 band2 band1 band0 ring_vco_stage
 
 * DUMMY LOADS
-Nd1_p vss p1 vss vss nmos_slvt l=20n nfin=3 $ same gate as the buffer input pair
-Nd1_n vss n1 vss vss nmos_slvt l=20n nfin=3 $ same gate as the buffer input pair
-Nd2_p vss p2 vss vss nmos_slvt l=20n nfin=3 $ same gate as the buffer input pair
-Nd2_n vss n2 vss vss nmos_slvt l=20n nfin=3 $ same gate as the buffer input pair
-Nd3_p vss p3 vss vss nmos_slvt l=20n nfin=3 $ same gate as the buffer input pair
-Nd3_n vss n3 vss vss nmos_slvt l=20n nfin=3 $ same gate as the buffer input pair
+* Capacitors, not MOS dummies. A gate load with its drain, source and bulk all on vss left its
+* internal drain node with no conductance at ff and -40 C, and the loop run stopped there on a
+* singular matrix. A gate is no passive, so the capacitors do not follow cscale; the gate's
+* charge is 13% less at ss and 19% more at ff, about 0.02 fF that these leave out.
+Cd1_p p1 vss 0.15f $ gate charge of the buffer's 3-fin pair device over the swing at tt
+Cd1_n n1 vss 0.15f $ gate charge of the buffer's 3-fin pair device over the swing at tt
+Cd2_p p2 vss 0.15f $ gate charge of the buffer's 3-fin pair device over the swing at tt
+Cd2_n n2 vss 0.15f $ gate charge of the buffer's 3-fin pair device over the swing at tt
+Cd3_p p3 vss 0.15f $ gate charge of the buffer's 3-fin pair device over the swing at tt
+Cd3_n n3 vss 0.15f $ gate charge of the buffer's 3-fin pair device over the swing at tt
 
 * WIRE LOADS
 Cw_en_b en_b vss {cwire}
