@@ -463,23 +463,19 @@ def droop_untracked(base, header, netlist, params, vdd):
     figures["untracked_end_error_ppm"] = float(np.max(np.abs(frequencies[-BOTTOM_CYCLES:] / TARGET_HZ - 1)) * 1e6)
     return figures
 
-def loop(corner, stop, workers, timed=False, calibration_only=False, overrides=None, folder=None, droop_run=None):
-    header, netlist, corner = spicerun.environment(corner, overrides)
-    if droop_run and corner != "tt":
-        raise DroopError(f"the droop run is made at tt only, not at {corner}")
-    base = base_folder("loop", corner, folder)
-    spicerun.prepare(base, header, netlist, extra=["circuits/pll_core.sp"])
-    vdd = spicerun.supply_voltage(header)
+def calibration(base, header, netlist, corner, workers, run):
+    """The model's calibration of the 5.0 GHz channel on bench loop's own inputs, and the
+    parameter file that it read.
 
-    # MODEL CALIBRATION
-    # The ring table holds the bands that the search can reach for the channel. Should the
-    # model's search still select another one, the model stops, and the band is added.
+    The ring table holds the bands that the search can reach for the channel. Should the
+    model's search still select another one, the model stops, and the band is added.
+    """
     inputs, failures = model_inputs(base, header, netlist, corner, workers, seeds=False, ring_job=loop_ring_job)
     if failures:
         raise spicerun.SpiceError("model inputs failed:\n" + "\n".join(failures))
     added = []
     while True:
-        params_path = write_params(base, header, netlist, inputs, f"bench loop at {corner}")
+        params_path = write_params(base, header, netlist, inputs, run)
         try:
             case, _ = model_run.calibrate(base / "model", params_path, CHANNEL)
             break
@@ -490,15 +486,41 @@ def loop(corner, stop, workers, timed=False, calibration_only=False, overrides=N
             added.append(missing)
             bench_ring.grid_rows(base / "bench_ring", header, netlist, corner, [missing])
     inputs["ring_bands_added"] = len(added)
-    band, code, vpre, kvco = case["band"], case["icp"], case["vlock_v"], case["kvco_hz_per_v"]
-    figures = {"band": band, "icp_code": code, "kvco_ghz_per_v": kvco / 1e9, "model_vlock_v": vpre}
+    figures = {"band": case["band"], "icp_code": case["icp"], "kvco_ghz_per_v": case["kvco_hz_per_v"] / 1e9,
+               "model_vlock_v": case["vlock_v"]}
     figures.update(inputs)
+    return case, params_path, figures
+
+
+def margin(corner, workers, overrides=None, folder=None):
+    """Crossover and phase margin of the model's linear loop at the lock point of the 5.0 GHz
+    channel, on bench loop's inputs alone, so a slip in the filter reruns no ring grid."""
+    header, netlist, corner = spicerun.environment(corner, overrides)
+    base = base_folder("margin", corner, folder)
+    spicerun.prepare(base, header, netlist)
+    case, params_path, figures = calibration(base, header, netlist, corner, workers, f"bench margin at {corner}")
+    crossover, phase = model_run.case_margins(case, model_run.loop_values(model_run.read_param_file(params_path)))
+    figures.update({"bw_lock_mhz": crossover / 1e6, "pm_lock_deg": phase})
+    return figures
+
+
+def loop(corner, stop, workers, timed=False, calibration_only=False, overrides=None, folder=None, droop_run=None):
+    header, netlist, corner = spicerun.environment(corner, overrides)
+    if droop_run and corner != "tt":
+        raise DroopError(f"the droop run is made at tt only, not at {corner}")
+    base = base_folder("loop", corner, folder)
+    spicerun.prepare(base, header, netlist, extra=["circuits/pll_core.sp"])
+    vdd = spicerun.supply_voltage(header)
+
+    # MODEL CALIBRATION
+    case, params_path, figures = calibration(base, header, netlist, corner, workers, f"bench loop at {corner}")
+    band, code, vpre, kvco = case["band"], case["icp"], case["vlock_v"], case["kvco_hz_per_v"]
     if calibration_only:
         return figures
     release = 10e-9
     params = {
         "band_code": band, "icp_code": code, "p_code": DIVIDE // 2, "s_bit": DIVIDE % 2,
-        "vpre": f"{vpre:.5f}", "pbias_pre": f"{inputs['pbias_v'] - vdd:.5f}", "t_release": f"{release:.4e}",
+        "vpre": f"{vpre:.5f}", "pbias_pre": f"{figures['pbias_v'] - vdd:.5f}", "t_release": f"{release:.4e}",
         "t_ref": f"{release + DIVIDE / TARGET_HZ - PRESET_LEAD:.4e}", "t_stop": f"{stop:.4e}",
     }
     _, c1_share, c2_share = model_params.filter_supply_share(netlist, header)
@@ -586,7 +608,7 @@ def loop(corner, stop, workers, timed=False, calibration_only=False, overrides=N
 
 def main(argv):
     parser = argparse.ArgumentParser(description="figures of one bench at one corner")
-    parser.add_argument("mode", choices=["blocks", "loop", *GROUPS])
+    parser.add_argument("mode", choices=["blocks", "loop", "margin", *GROUPS])
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--stop", type=float, default=250e-9, help="loop run length in seconds")
     parser.add_argument("--workers", type=int, default=5, help="model input jobs at once; 5 starts every one")
@@ -615,6 +637,8 @@ def main(argv):
     failures = []
     if args.mode == "blocks":
         figures, failures = blocks(args.corner, args.workers, overrides, args.folder)
+    elif args.mode == "margin":
+        figures = margin(args.corner, args.workers, overrides, args.folder)
     elif args.mode == "loop":
         figures = loop(args.corner, args.stop, args.workers, args.timed, args.calibration_only, overrides, args.folder,
                        args.droop)

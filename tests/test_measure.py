@@ -1,3 +1,5 @@
+import pytest
+
 import measure
 
 
@@ -68,3 +70,48 @@ def test_preset_stops_when_the_runs_are_spent(monkeypatch, tmp_path):
     (points, measured, edge), params, calls = run_correction(monkeypatch, tmp_path, -3.0, -4.0e9, 4.8e9)
     assert len(points) == 5
     assert float(params["vpre"]) == points[-1][0]
+
+
+# MARGIN AT THE LOCK POINT
+def fake_calibration(case, params_text):
+    def calibration(base, header, netlist, corner, workers, run):
+        path = base / "model.params"
+        path.write_text(params_text)
+        return dict(case), path, {"band": case["band"], "icp_code": case["icp"]}
+    return calibration
+
+
+LOCK_CASE = {"kind": "cold", "channel": 10, "band": 9, "icp": 16, "cal_fail": 0, "vlock_v": 0.36,
+             "kvco_hz_per_v": 2 * 1.25e8 * 20, "icp_a": 50e-6, "settle_s": 1.6e-6, "locked_s": 2.0e-6}
+LOOP_TEXT = ("filter_r_ohm 10.6e3\nfilter_c1_f 6.9e-12\nfilter_c2_f 0.34e-12\nref_hz 250e6\n"
+             "pfd_up_delay_s 30e-12\npfd_dn_delay_s 50e-12\n")
+
+
+def run_margin(monkeypatch, tmp_path, case, text=LOOP_TEXT):
+    monkeypatch.setattr(measure, "calibration", fake_calibration(case, text))
+    monkeypatch.setattr(measure.spicerun, "environment", lambda corner, overrides: ("", "", corner))
+    monkeypatch.setattr(measure.spicerun, "prepare", lambda folder, *args, **kwargs: folder)
+    return measure.margin("tt", 1, folder=tmp_path)
+
+
+def test_margin_of_the_nominal_loop(monkeypatch, tmp_path):
+    # Twice the nominal gain crosses near twice the frequency, where R C1 C2's pole costs margin.
+    figures = run_margin(monkeypatch, tmp_path, LOCK_CASE)
+    nominal = run_margin(monkeypatch, tmp_path, dict(LOCK_CASE, kvco_hz_per_v=1.25e8 * 20))
+    assert nominal["bw_lock_mhz"] == pytest.approx(10.0, rel=0.02)
+    assert nominal["pm_lock_deg"] == pytest.approx(58.2 - 0.144, abs=0.5)
+    assert 17 < figures["bw_lock_mhz"] < 20
+    assert figures["pm_lock_deg"] < nominal["pm_lock_deg"] - 3
+    assert figures["band"] == 9 and figures["icp_code"] == 16
+
+
+def test_margin_falls_with_a_larger_ripple_capacitor(monkeypatch, tmp_path):
+    nominal = run_margin(monkeypatch, tmp_path, dict(LOCK_CASE, kvco_hz_per_v=1.25e8 * 20))
+    doubled = run_margin(monkeypatch, tmp_path, dict(LOCK_CASE, kvco_hz_per_v=1.25e8 * 20),
+                         LOOP_TEXT.replace("0.34e-12", "0.68e-12"))
+    assert doubled["pm_lock_deg"] < nominal["pm_lock_deg"] - 5
+
+
+def test_margin_without_a_filter_value_fails(monkeypatch, tmp_path):
+    with pytest.raises(measure.model_run.ModelError):
+        run_margin(monkeypatch, tmp_path, LOCK_CASE, LOOP_TEXT.replace("filter_c2_f 0.34e-12\n", ""))
