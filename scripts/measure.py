@@ -5,6 +5,7 @@ import json
 import os
 import pathlib
 import resource
+import shutil
 import sys
 import traceback
 
@@ -265,31 +266,80 @@ def droop_job(base, header, netlist, band, run):
 
 
 # LOOP
-# Step limits of the loop deck, tried in turn. The lock runs share 4 ps at every corner. A run
-# can stop on a step whose device evaluation gives NaN, which no shorter step cures; a slightly
-# different limit changes the step sequence and runs through (see the design note on the loop
-# run stalled at ff during ring start).
+# Step limits of the loop deck, in the order of preference. The lock runs share 4 ps at every
+# corner. A run can stop on a step whose device evaluation gives NaN, which no shorter step
+# cures; a slightly different limit changes the step sequence and runs through (see the design
+# note on the loop run stalled at ff during ring start).
 STEP_LIMITS = ("4e-12", "3.7e-12", "3.9e-12", "3.8e-12")
 STALLS = []
 LOOP_DECK = "benches/pll_loop_tb.sp"
 
 
+def stalled(log):
+    return "timestep too small" in log.lower()
+
+
 def run_loop_deck(base, params, limits=STEP_LIMITS, deck=LOOP_DECK):
-    """The loop deck at the first step limit that runs through. A timestep abort at every limit
-    fails the run, and so does any other failure at the first. params keeps the limit used."""
+    """The loop deck at the first step limit, in the order given, that runs through. params
+    keeps the limit used.
+
+    A run at the first limit that stops on a timestep abort starts the other limits at once,
+    each in a folder of its own beside base, so a second stall costs no wait. The first of them
+    in the order that runs through is kept, its files are copied into base, and the runs after
+    it are stopped. A timestep abort at every limit fails the run, and so does any other
+    failure.
+    """
     name = pathlib.Path(deck).stem
-    for limit in limits:
-        params["t_max"] = limit
-        try:
-            return spicerun.run(deck, base, params)[0]
-        except spicerun.SpiceError as error:
-            log = base / f"{name}.log"
-            text = log.read_text() if log.exists() else ""
-            if "timestep too small" not in text.lower() or limit == limits[-1]:
-                raise
-            STALLS.append(limit)
-            print(f"{name} stalled at {float(limit) * 1e12:g} ps ({error}), run again", file=sys.stderr)
-            (base / f"{name}.stalled_{float(limit) * 1e12:g}ps.log").write_text(text)
+    params["t_max"] = limits[0]
+    try:
+        return spicerun.run(deck, base, params)[0]
+    except spicerun.SpiceError as error:
+        log = base / f"{name}.log"
+        if len(limits) == 1 or not (log.exists() and stalled(log.read_text())):
+            raise
+        note_stall(base, name, limits[0], error, log.read_text())
+    runs = []
+    for limit in limits[1:]:
+        folder = base / f"{name}_{float(limit) * 1e12:g}ps"
+        folder.mkdir(exist_ok=True)
+        for path in base.iterdir():
+            if path.is_file() and (path.suffix in (".spice", ".sp") or path.name == ".spiceinit"):
+                shutil.copy(path, folder / path.name)
+        runs.append((limit, folder, spicerun.start(deck, folder, dict(params, t_max=limit))))
+    kept = None
+    try:
+        for limit, folder, process in runs:
+            if kept:
+                process.kill()
+                process.wait()
+                continue
+            try:
+                figures, _ = spicerun.finish(process, folder, name)
+                kept = (limit, folder, figures)
+            except spicerun.SpiceError as error:
+                text = (folder / f"{name}.log").read_text()
+                if not stalled(text):
+                    raise
+                note_stall(base, name, limit, error, text)
+    finally:
+        for _, _, process in runs:
+            if process.poll() is None:
+                process.kill()
+                process.wait()
+    if kept is None:
+        raise spicerun.SpiceError(f"{name} stalled at every step limit, logs in {base}")
+    limit, folder, figures = kept
+    for path in folder.iterdir():
+        if path.is_file():
+            shutil.copy(path, base / path.name)
+    params["t_max"] = limit
+    return figures
+
+
+def note_stall(base, name, limit, error, text):
+    STALLS.append(limit)
+    print(f"{name} stalled at {float(limit) * 1e12:g} ps ({error})", file=sys.stderr)
+    (base / f"{name}.stalled_{float(limit) * 1e12:g}ps.log").write_text(text)
 
 
 def free_running(base, params, vdd, release, lead=4e-9):

@@ -125,8 +125,9 @@ def check_log(text):
                 raise SpiceError(f"ngspice: {line.strip()}")
 
 
-def run(deck, folder, params=None, extra=(), name=None):
-    """Run one bench deck in its own folder, with params.spice holding the run's parameters."""
+def start(deck, folder, params=None, extra=(), name=None):
+    """Start one bench deck in its own folder, with params.spice holding the run's parameters;
+    finish() waits for it."""
     folder = pathlib.Path(folder)
     deck = pathlib.Path(deck)
     name = name or deck.stem
@@ -137,14 +138,33 @@ def run(deck, folder, params=None, extra=(), name=None):
         "".join(f".param {key}={value}\n" for key, value in params.items()) or "* none\n")
     for path in extra:
         shutil.copy(ROOT / path, folder / pathlib.Path(path).name)
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder,
-                            capture_output=True, text=True)
-    log = result.stdout + result.stderr
+    # Output and errors go to files of their own, so a run that is stopped leaves what it
+    # printed, and an error line cannot split a printed figure.
+    with open(folder / f"{name}.out", "w") as out, open(folder / f"{name}.err", "w") as err:
+        return subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=out, stderr=err)
+
+
+def finish(process, folder, name):
+    """Wait for a run that start() began, and give its figures and log."""
+    folder = pathlib.Path(folder)
+    code = process.wait()
+    out = folder / f"{name}.out"
+    err = folder / f"{name}.err"
+    stdout = out.read_text()
+    log = stdout + err.read_text()
     (folder / f"{name}.log").write_text(log)
-    if result.returncode != 0:
-        raise SpiceError(f"ngspice exit {result.returncode} on {name}, log in {folder}")
+    out.unlink()
+    err.unlink()
+    if code != 0:
+        raise SpiceError(f"ngspice exit {code} on {name}, log in {folder}")
     check_log(log)
-    return parse_figures(result.stdout), log
+    return parse_figures(stdout), log
+
+
+def run(deck, folder, params=None, extra=(), name=None):
+    """Run one bench deck in its own folder, with params.spice holding the run's parameters."""
+    name = name or pathlib.Path(deck).stem
+    return finish(start(deck, folder, params, extra, name), folder, name)
 
 
 def main(argv):

@@ -3,59 +3,123 @@ import pytest
 import measure
 import spicerun
 
+STALL_LOG = "doAnalyses: TRAN:  Timestep too small; time = 1.7e-08\n"
+ERROR_LOG = "Error: unknown subckt\n"
+
+
+class FakeProcess:
+    def __init__(self, limit):
+        self.limit = limit
+        self.killed = False
+        self.done = False
+
+    def kill(self):
+        self.killed = True
+
+    def wait(self):
+        return 0
+
+    def poll(self):
+        return 0 if self.killed or self.done else None
+
 
 def fake_runs(monkeypatch, tmp_path, outcomes):
-    """spicerun.run stand-in: each call takes the next outcome, 'ok', 'stall' or 'error'."""
-    limits = []
+    """spicerun stand-ins: the run at the n-th limit in the order given takes the n-th outcome,
+    'ok', 'stall' or 'error'. Gives the limits started, in order, and the processes started."""
+    started, processes = [], []
+    order = []
 
-    def run(deck, folder, params):
-        limits.append(params["t_max"])
-        outcome = outcomes[len(limits) - 1]
-        log = tmp_path / "pll_loop_tb.log"
+    def outcome_of(limit, folder):
+        outcome = outcomes[order.index(limit)]
+        log = folder / "pll_loop_tb.log"
         if outcome == "ok":
             log.write_text("points = 10\n")
+            (folder / "loop.txt").write_text(f"run at {limit}\n")
             return {"points": 10.0}, ""
-        log.write_text("doAnalyses: TRAN:  Timestep too small; time = 1.7e-08\n" if outcome == "stall"
-                       else "Error: unknown subckt\n")
+        log.write_text(STALL_LOG if outcome == "stall" else ERROR_LOG)
         raise spicerun.SpiceError(f"ngspice exit 1 on pll_loop_tb, log in {folder}")
 
+    def run(deck, folder, params):
+        order.append(params["t_max"])
+        started.append(params["t_max"])
+        return outcome_of(params["t_max"], folder)
+
+    def start(deck, folder, params):
+        order.append(params["t_max"])
+        started.append(params["t_max"])
+        process = FakeProcess(params["t_max"])
+        process.folder = folder
+        processes.append(process)
+        return process
+
+    def finish(process, folder, name):
+        process.done = True
+        return outcome_of(process.limit, folder)
+
     monkeypatch.setattr(spicerun, "run", run)
+    monkeypatch.setattr(spicerun, "start", start)
+    monkeypatch.setattr(spicerun, "finish", finish)
     monkeypatch.setattr(measure, "STALLS", [])
-    return limits
+    (tmp_path / "header.spice").write_text("* corner\n")
+    return started, processes
 
 
 def test_first_limit_that_runs_through(monkeypatch, tmp_path):
-    limits = fake_runs(monkeypatch, tmp_path, ["stall", "ok"])
+    started, processes = fake_runs(monkeypatch, tmp_path, ["stall", "ok", "ok", "stall"])
     params = {}
     assert measure.run_loop_deck(tmp_path, params) == {"points": 10.0}
-    assert limits == ["4e-12", "3.7e-12"]
+    assert started == ["4e-12", "3.7e-12", "3.9e-12", "3.8e-12"]
     assert params["t_max"] == "3.7e-12"
     assert measure.STALLS == ["4e-12"]
     assert (tmp_path / "pll_loop_tb.stalled_4ps.log").exists()
+    assert (tmp_path / "loop.txt").read_text() == "run at 3.7e-12\n"
+    assert [p.killed for p in processes] == [False, True, True]
+    assert (processes[0].folder / "header.spice").exists()
 
 
 def test_clean_run_keeps_first_limit(monkeypatch, tmp_path):
-    limits = fake_runs(monkeypatch, tmp_path, ["ok"])
+    started, processes = fake_runs(monkeypatch, tmp_path, ["ok"])
     params = {}
     measure.run_loop_deck(tmp_path, params)
-    assert limits == ["4e-12"] and params["t_max"] == "4e-12" and measure.STALLS == []
+    assert started == ["4e-12"] and params["t_max"] == "4e-12" and measure.STALLS == []
+    assert processes == []
 
 
 def test_other_failure_is_not_repeated(monkeypatch, tmp_path):
-    limits = fake_runs(monkeypatch, tmp_path, ["error", "ok"])
+    started, _ = fake_runs(monkeypatch, tmp_path, ["error", "ok"])
     with pytest.raises(spicerun.SpiceError):
         measure.run_loop_deck(tmp_path, {})
-    assert limits == ["4e-12"]
+    assert started == ["4e-12"]
 
 
 def test_stall_at_every_limit_fails(monkeypatch, tmp_path):
-    limits = fake_runs(monkeypatch, tmp_path, ["stall", "stall", "stall", "stall"])
+    started, _ = fake_runs(monkeypatch, tmp_path, ["stall", "stall", "stall", "stall"])
     with pytest.raises(spicerun.SpiceError):
         measure.run_loop_deck(tmp_path, {})
-    assert limits == list(measure.STEP_LIMITS)
+    assert started == list(measure.STEP_LIMITS)
+    assert measure.STALLS == list(measure.STEP_LIMITS)
 
 
 def test_given_order_is_kept(monkeypatch, tmp_path):
-    limits = fake_runs(monkeypatch, tmp_path, ["stall", "ok"])
-    measure.run_loop_deck(tmp_path, {}, ("3.9e-12", "4e-12", "3.8e-12"))
-    assert limits == ["3.9e-12", "4e-12"]
+    started, _ = fake_runs(monkeypatch, tmp_path, ["stall", "ok", "ok"])
+    params = {}
+    measure.run_loop_deck(tmp_path, params, ("3.9e-12", "4e-12", "3.8e-12"))
+    assert started == ["3.9e-12", "4e-12", "3.8e-12"]
+    assert params["t_max"] == "4e-12"
+
+
+def test_later_limit_kept_when_earlier_ones_stall(monkeypatch, tmp_path):
+    started, processes = fake_runs(monkeypatch, tmp_path, ["stall", "stall", "ok", "ok"])
+    params = {}
+    measure.run_loop_deck(tmp_path, params)
+    assert params["t_max"] == "3.9e-12"
+    assert measure.STALLS == ["4e-12", "3.7e-12"]
+    assert (tmp_path / "loop.txt").read_text() == "run at 3.9e-12\n"
+    assert [p.killed for p in processes] == [False, False, True]
+
+
+def test_other_failure_of_a_retry_stops_the_rest(monkeypatch, tmp_path):
+    _, processes = fake_runs(monkeypatch, tmp_path, ["stall", "error", "ok", "ok"])
+    with pytest.raises(spicerun.SpiceError):
+        measure.run_loop_deck(tmp_path, {})
+    assert [p.killed for p in processes] == [False, True, True]

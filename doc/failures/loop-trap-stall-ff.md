@@ -80,3 +80,30 @@ These runs of that deck were made to look for a cure. Each was cut short near it
 | 3.6 ps with `rshunt = 1e10` | stops at 13.9373 ns |
 
 The first three changes only move the step sequence, because the 3.6 ps stall survives the shunt. At the last point accepted before the 3.6 ps stall, every node lies within the rails but two, the divider's stack node `hd_y` at -0.13 V and the prescaler's `b2_x` at -0.09 V. The failing device was again not found, and a run that stalls still costs its partial run before the retry.
+
+## A third stall: the dummy gates' internal nodes
+
+In bench loop at ff on commit 030651f (band 17, pump code 18, ring gain 4.027 GHz/V), the first free-running run stopped at 4 ps at 1.88 ns, right after ngspice warned "singular matrix: check node n.xcore.xbuf.nbalance_up#di", and the lock run (preset 0.291507 V, first reference edge at 13.7790 ns) stopped at 4 ps at 13.9411 ns with "trouble with node ref_clk" and no warning. Both repeated at the same time when run again. The node in the warning is the internal drain node of one of the buffer's balance dummies. Those dummies, and the ring's six dummy loads (nd1_p to nd3_n), were MOS devices with drain, source and bulk all on one rail, kept for their gate charge alone. Their internal drain and source nodes reach the rail only through the device model's own series and junction terms, with the junctions at zero bias; why the matrix goes singular there at ff and -40 °C was not traced further.
+
+These runs of the ff lock deck of that bench, each to 20 ns, over 12 presets from 0.290007 to 0.293307 V in 0.3 mV steps, show what the dummies do. Each was run once, on 2026-12-24 and 2026-12-25, on commit 030651f and on that commit with the change below.
+
+| Run | Presets | Stalled |
+|---|---|---|
+| MOS dummies, 4 ps | 12 | 10, near 1.88, 13.94 and 17.9 ns |
+| MOS dummies, 3.7 ps | 12 | 2 |
+| MOS dummies, 4 ps, 5 fF more on ref_clk | 5 | 5 |
+| MOS dummies, 4 ps, `.option cshunt = 1e-18` or `rshunt = 1e12` | stalled presets | still stalled |
+| capacitors, 4 ps | 12 | 3 |
+| capacitors, 3.7 ps | 6 (cut short) | 1 |
+
+The capacitor runs used the first values of the change below, which followed cscale (0.135 fF and 1.23 fF at ff). In runs with the MOS dummies and `set ngdebug`, the stalls were NaN iterates ("node clk_out is nan") at the buffer's first edges near 1.9 ns and at the PFD's reset after a reference edge, as in the second stall above.
+
+## Third fix
+
+The six ring dummies are capacitors of 0.15 fF and the buffer's balance dummies one capacitor of 1.37 fF, the gate charge of the devices that they stand for over the swing at tt. They do not follow the passives' spread; the gate's charge is 13% less at ss and 19% more at ff, about 0.02 fF on a ring node and 0.2 fF on the buffer's third stage, which they leave out. The warning on the dummies' nodes is gone, and at 4 ps the stalls fell from 10 to 3 of the 12 presets. The three that remain were not located.
+
+The dummies were not the whole cause. In bench loop at ff on commit 54acaa6, which has the capacitors (band 17, pump code 18, preset 0.289777 V, first reference edge at 13.7781 ns), the lock run stopped at 4 ps at 45.8418 ns, after the same warning on a node of the divider's first counter flop (`n.xcore.xdiv.xcount0.nmn_qn#t`, which carries the voltage of that device's drain, the flop's dynamic node qn), and at 3.7 ps at 21.8418 ns, with "trouble with node ref_clk" and no warning. Both lie 63.7 ps after a reference edge. The 3.7 ps deck, run again to 21.86 ns with every node saved, stopped at the same time, and its last accepted step is the one in which the PFD's reset lands: resetb falls from 0.35 to 0.03 V and both flops' outputs from 0.65 to 0.32 V in one 3.7 ps step. At the last accepted point no node lay outside the rails by more than 0.15 V, and over the last eight points no node swung back and forth by more than 1 mV a step. One nmos_rvt and one pmos_rvt held by sources at ff and -40 °C gave NaN only with -10 kV on the drain, over -10 kV to 10 kV on drain and gate and -100 to 100 V on the bulk, and the nmos_rvt gave none with its drain 0 to 1e-9 V from its source. So the NaN comes on the Newton iterates of one fast event, the PFD's reset at ff, and which reset stalls depends on the step sequence.
+
+## Fourth fix
+
+The limits stay 4, 3.7, 3.9 and 3.8 ps in that order of preference, but a stall no longer costs a partial run for each further limit. When the run at the first limit stops on a timestep abort, the other three start at once, each in a folder of its own beside the bench's, and the first of them in the order that runs through is kept: its files are copied into the bench's folder, and the runs after it are stopped. A run before it that stalls costs no wait, since the next is already running. The choice follows the order and not the finish, so a bench run gives the same figures however the runs share the machine. In a sign-off run the extra runs fall at the end of the spec check, where the ff lock run has the machine to itself.
