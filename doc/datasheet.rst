@@ -1203,8 +1203,8 @@ Benches
 -------
 
 One script, ``scripts/measure.py``, runs every analog bench at one corner
-(``measure.py ring --corner ss``), and ``signoff/pll.toml`` runs benches loop, blocks, ring,
-buffer, divider, pump, droop, logic and flow. Bench blocks gives the specification's rows on the
+(``measure.py ring --corner ss``), and ``signoff/pll.toml`` runs benches loop, blocks, margin,
+bands, ring, buffer, divider, pump, droop, logic and flow. Bench blocks gives the specification's rows on the
 blocks and the model. The ring, buffer, divider, pump and droop benches give the project's own
 rows on one block each, so a change to one block reruns that block's bench alone.
 
@@ -1228,6 +1228,10 @@ rows on one block each, so a change to one block reruns that block's bench alone
        ``loop_bw_low``, ``loop_bw_high``, ``phase_margin``, ``settling``, ``jitter``,
        ``jitter_stretch``, ``droop_freeze_cycles``, ``droop_overclock``, ``droop_recovery``,
        ``ramp_freezes``, ``droop_cases``
+   * - margin
+     - bench loop's model inputs and its calibration of channel 10, then the model's linear
+       loop at that lock point, sampling delay included
+     - ``phase_margin_lock`` (50° or more), ``loop_bw_lock`` (7 to 14 MHz)
    * - ring
      - every band at the window ends, the bands of the end channels, fine sweeps of bands 0,
        15, 31 and the band that holds 5.0 GHz, and the start-up cases
@@ -1534,8 +1538,8 @@ that row passes without the patch and fails with it.
      - buffer
    * - filter_c2_ratio
      - C2 at C1/10 in place of C1/20
-     - phase_margin
-     - blocks (model sweep)
+     - phase_margin_lock
+     - margin (model's loop at the lock point)
    * - lock_drift_one_sided
      - the lock detector tests only the positive side of its drift
      - logic_bench
@@ -1606,8 +1610,11 @@ droop runs named in the section on droop tracking).
 Every corner starts at a 4 ps step limit, 50 steps a cycle at 5.0 GHz. The deck sets a
 charge tolerance of 1 fC and xmu = 0.49, because trap once stalled on the buffer's first
 output edges. At ff a run can still stop where a device evaluation gives NaN at every step
-size, so a run that stops on a timestep abort is run again at 3.7, 3.9 and then 3.8 ps.
-Bench loop prints ``deck_stalls`` and the lock run's ``step_limit_ps``.
+size; the stalls located so far came at the buffer's first edges or at the PFD's reset
+(design note on the loop run stalled at ff). A run that stops on a timestep
+abort starts the deck at 3.7, 3.9 and 3.8 ps at once, and the first of these in that order
+that runs through is kept, so a second stall costs no wait. Bench loop prints
+``deck_stalls`` and the lock run's ``step_limit_ps``.
 
 ``.ci/run`` on a clean clone of commit 35866a8, with an empty HOME, took 3264 s on this
 8-core machine and ended SIGNOFF PASS, 264 s over the aim of 50 minutes, with nothing else

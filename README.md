@@ -131,14 +131,14 @@ ASAP7 (`flow/`) and prints its slack, routing violations, cell count, area and p
 The project needs `signoff`, the sign-off command of this flow, installed on the machine,
 Icarus Verilog (`iverilog`, `vvp`) for the model and the logic, and Yosys, OpenROAD and the
 OpenROAD flow scripts for the logic's layout.
-`signoff run signoff/pll.toml` runs benches loop, blocks, ring, buffer, divider, pump and
-droop at the three corners of the locked limits, and the logic's and the flow's benches once. It
+`signoff run signoff/pll.toml` runs benches loop, blocks, margin, bands, ring, buffer,
+divider, pump and droop at the three corners of the locked limits, and the logic's and the flow's benches once. It
 holds each figure to the specification's rows and to the project's own rows in
 `signoff/pll.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. A
 verdict of SIGNOFF OPEN means that everything that failed is listed, with its reason, in
 `signoff/pending`, which `make check` prints. The same run applies each of the four planted
 faults in `tests/faults/` to a copy of the project, reruns the bench of the row it names
-(buffer for the clk_out pull-up, blocks for the filter's C2, logic and flow for theirs) and
+(buffer for the clk_out pull-up, margin for the filter's C2, logic and flow for theirs) and
 checks that the row passes without the patch and fails with it.
 
 ## Layout of the tree

@@ -195,3 +195,9 @@ The CPU cut and the shorter chains did not shorten CI. The ff lock run sets the 
 `.ci/run` on a clean clone of commit 35866a8, with the flow's fix and nothing beside it, took 3264 s and ended SIGNOFF PASS, 39 of 39 spec items in 2259 s and four of four faults in 986 s. The loop benches' lock and phase errors, model agreement, preset runs, stalls and steps, the figures compared, were those of the run of commit 02a3d6a, so the preset runs and the lock runs repeat from run to run. The lock runs started after 438 s at tt, 507 s at ss and 631 s at ff, and at ff a run stalled at 4 ps again, so the ff lock run ran at 3.7 ps and ended the spec check. The flow ran through beside the tests with the same setup and hold slack, route violations and cells as before.
 
 CI is 264 s over its aim, against 372 s in the run of commit 108e65f, which took its lock runs at 20.8 ms a step where this one took about 23 ms. The spec check stays bound by the ff lock run, and the fault check by bench blocks at three corners, two at a time.
+
+## Changes on commits 54acaa6 and 5268859
+
+- The C2 slip no longer reruns bench blocks. A new bench, `margin`, builds bench loop's model inputs and calibration alone and gives the model's linear loop at the lock point of the 5.0 GHz channel, sampling delay included, as the own rows `phase_margin_lock` (50° or more, the specification's phase margin) and `loop_bw_lock` (7 to 14 MHz). The fault now names `phase_margin_lock`. Bench margin at ss with the C2 slip on commit 030651f gave band 3, pump code 12, a ring gain of 5.342 GHz/V, a bandwidth of 7.98 MHz and a phase margin of 48.73°. In the spec check it adds three short runs at the short groups' priority.
+- The ring's six dummy loads and the buffer's balance dummies are fixed capacitors in place of MOS devices with every terminal on one rail, whose internal drain nodes stopped an ff loop run on a singular matrix. At 4 ps, stalls of the ff lock deck fell from 10 to 3 of 12 presets (design note on the loop run stalled at ff).
+- On commit 75dee86 a stall at the first step limit starts the other three limits at once, and the first of them in the order that runs through is kept. In bench loop at ff on commit 54acaa6 the lock run stopped at 4 ps at 45.8 ns and then at 3.7 ps at 21.8 ns, one after the other; with the retries at once, the second stall costs no wait.
