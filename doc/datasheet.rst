@@ -1229,8 +1229,9 @@ rows on one block each, so a change to one block reruns that block's bench alone
        ``jitter_stretch``, ``droop_freeze_cycles``, ``droop_overclock``, ``droop_recovery``,
        ``ramp_freezes``, ``droop_cases``
    * - margin
-     - bench loop's model inputs and its calibration of channel 10, then the model's linear
-       loop at that lock point, sampling delay included
+     - bench loop's model inputs and its calibration of channel 10, taken from bench loop
+       where it calibrated from the same files, then the model's linear loop at that lock
+       point, sampling delay included
      - ``phase_margin_lock`` (50° or more), ``loop_bw_lock`` (7 to 14 MHz)
    * - ring
      - every band at the window ends, the bands of the end channels, fine sweeps of bands 0,
@@ -1613,7 +1614,9 @@ output edges. At ff a run can still stop where a device evaluation gives NaN at 
 size; the stalls located so far came at the buffer's first edges or at the PFD's reset
 (design note on the loop run stalled at ff). A run that stops on a timestep
 abort starts the deck at 3.7, 3.9 and 3.8 ps at once, and the first of these in that order
-that runs through is kept, so a second stall costs no wait. Bench loop prints
+that runs through is kept, so a second stall costs no wait. Only the first of them still in
+the order runs at the bench's priority; the others run at the lowest, on idle cores, until
+every run before them has stalled. Bench loop prints
 ``deck_stalls`` and the lock run's ``step_limit_ps``.
 
 ``.ci/run`` on a clean clone of commit 35866a8, with an empty HOME, took 3264 s on this

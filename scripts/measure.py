@@ -1,5 +1,6 @@
 import argparse
 import concurrent.futures
+import hashlib
 import importlib
 import json
 import os
@@ -272,6 +273,7 @@ def droop_job(base, header, netlist, band, run):
 # note on the loop run stalled at ff during ring start).
 STEP_LIMITS = ("4e-12", "3.7e-12", "3.9e-12", "3.8e-12")
 STALLS = []
+RETRY_NICENESS = 19  # a retry kept only should the runs before it stall takes idle cores alone
 LOOP_DECK = "benches/pll_loop_tb.sp"
 
 
@@ -286,7 +288,10 @@ def run_loop_deck(base, params, limits=STEP_LIMITS, deck=LOOP_DECK):
     A run at the first limit that stops on a timestep abort starts the other limits at once,
     each in a folder of its own beside base, so a second stall costs no wait. The first of them
     in the order that runs through is kept, its files are copied into base, and the runs after
-    it are stopped. A timestep abort at every limit fails the run, and so does any other
+    it are stopped. Only the first run still in the order runs at the bench's priority; the
+    runs after it, which are kept only should it stall, run at RETRY_NICENESS on the cores that
+    the other benches leave, and each is raised to the bench's priority when every run before
+    it has stalled. A timestep abort at every limit fails the run, and so does any other
     failure.
     """
     name = pathlib.Path(deck).stem
@@ -306,13 +311,19 @@ def run_loop_deck(base, params, limits=STEP_LIMITS, deck=LOOP_DECK):
             if path.is_file() and (path.suffix in (".spice", ".sp") or path.name == ".spiceinit"):
                 shutil.copy(path, folder / path.name)
         runs.append((limit, folder, spicerun.start(deck, folder, dict(params, t_max=limit))))
+    own = os.getpriority(os.PRIO_PROCESS, 0)
+    for _, _, process in runs[1:]:
+        set_niceness(process, max(own, RETRY_NICENESS))
     kept = None
     try:
-        for limit, folder, process in runs:
+        for index, (limit, folder, process) in enumerate(runs):
             if kept:
                 process.kill()
                 process.wait()
                 continue
+            if index and not set_niceness(process, own):
+                print(f"{name} at {float(limit) * 1e12:g} ps stays at niceness {RETRY_NICENESS}: "
+                      "raising a process's priority needs the right to do so", file=sys.stderr)
             try:
                 figures, _ = spicerun.finish(process, folder, name)
                 kept = (limit, folder, figures)
@@ -334,6 +345,18 @@ def run_loop_deck(base, params, limits=STEP_LIMITS, deck=LOOP_DECK):
             shutil.copy(path, base / path.name)
     params["t_max"] = limit
     return figures
+
+
+def set_niceness(process, value):
+    """Sets a started run's niceness; False where the system refuses it. A run that has already
+    ended has nothing to set."""
+    try:
+        os.setpriority(os.PRIO_PROCESS, process.pid, value)
+    except ProcessLookupError:
+        return True
+    except PermissionError:
+        return False
+    return True
 
 
 def note_stall(base, name, limit, error, text):
@@ -513,13 +536,45 @@ def droop_untracked(base, header, netlist, params, vdd):
     figures["untracked_end_error_ppm"] = float(np.max(np.abs(frequencies[-BOTTOM_CYCLES:] / TARGET_HZ - 1)) * 1e6)
     return figures
 
+# A calibration is kept under the digest of all that it reads: the corner, its header, the
+# cells' netlist (comment lines aside, since each bench heads its netlist with its own name) and
+# every source file of the circuits, benches, scripts, model and logic. Bench margin then takes
+# the calibration that bench loop made from the same files in the same tree, in place of a
+# second run of the same model inputs, and a slip in any file, a planted fault's included, gives
+# another digest and a calibration of its own.
+CALIBRATIONS = ROOT / "build/calibration"
+CALIBRATION_SOURCES = ("circuits", "benches", "scripts", "model", "rtl")
+
+
+def calibration_key(header, netlist, corner):
+    digest = hashlib.sha256()
+    cells = "\n".join(line for line in netlist.splitlines() if not line.startswith("*"))
+    for text in (corner, header, cells):
+        digest.update(text.encode() + b"\0")
+    for folder in CALIBRATION_SOURCES:
+        for path in sorted((ROOT / folder).rglob("*")):
+            if path.is_file() and "__pycache__" not in path.parts:
+                digest.update(str(path.relative_to(ROOT)).encode() + b"\0" + path.read_bytes() + b"\0")
+    return digest.hexdigest()
+
+
 def calibration(base, header, netlist, corner, workers, run):
     """The model's calibration of the 5.0 GHz channel on bench loop's own inputs, and the
     parameter file that it read.
 
     The ring table holds the bands that the search can reach for the channel. Should the
-    model's search still select another one, the model stops, and the band is added.
+    model's search still select another one, the model stops, and the band is added. A
+    calibration kept from the same files is taken as it stands, and the folder's
+    calibration.txt names the run that made it.
     """
+    kept = CALIBRATIONS / calibration_key(header, netlist, corner) / "calibration.json"
+    if kept.exists():
+        record = json.loads(kept.read_text())
+        spicerun.prepare(base, header, netlist)
+        params_path = base / model_params.PARAMS
+        params_path.write_text(record["params"])
+        (base / "calibration.txt").write_text(f"taken from {kept}, made by {record['run']}\n")
+        return record["case"], params_path, record["figures"]
     inputs, failures = model_inputs(base, header, netlist, corner, workers, seeds=False, ring_job=loop_ring_job)
     if failures:
         raise spicerun.SpiceError("model inputs failed:\n" + "\n".join(failures))
@@ -539,6 +594,12 @@ def calibration(base, header, netlist, corner, workers, run):
     figures = {"band": case["band"], "icp_code": case["icp"], "kvco_ghz_per_v": case["kvco_hz_per_v"] / 1e9,
                "model_vlock_v": case["vlock_v"]}
     figures.update(inputs)
+    record = {"run": run, "case": case, "figures": figures, "params": params_path.read_text()}
+    kept.parent.mkdir(parents=True, exist_ok=True)
+    part = kept.with_name(f"{kept.name}.{os.getpid()}")
+    part.write_text(json.dumps(record, indent=1, sort_keys=True, default=float) + "\n")
+    os.replace(part, kept)
+    (base / "calibration.txt").write_text(f"made here by {run}, kept in {kept}\n")
     return case, params_path, figures
 
 

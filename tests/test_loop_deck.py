@@ -5,11 +5,15 @@ import spicerun
 
 STALL_LOG = "doAnalyses: TRAN:  Timestep too small; time = 1.7e-08\n"
 ERROR_LOG = "Error: unknown subckt\n"
+PIDS = {}
+NICENESS = []
 
 
 class FakeProcess:
     def __init__(self, limit):
         self.limit = limit
+        self.pid = 1000 + len(PIDS)
+        PIDS[self.pid] = self
         self.killed = False
         self.done = False
 
@@ -60,6 +64,9 @@ def fake_runs(monkeypatch, tmp_path, outcomes):
     monkeypatch.setattr(spicerun, "start", start)
     monkeypatch.setattr(spicerun, "finish", finish)
     monkeypatch.setattr(measure, "STALLS", [])
+    monkeypatch.setattr(measure.os, "setpriority", lambda which, pid, value: NICENESS.append((PIDS[pid].limit, value)))
+    monkeypatch.setattr(measure.os, "getpriority", lambda which, pid: 0)
+    NICENESS.clear()
     (tmp_path / "header.spice").write_text("* corner\n")
     return started, processes
 
@@ -123,3 +130,24 @@ def test_other_failure_of_a_retry_stops_the_rest(monkeypatch, tmp_path):
     with pytest.raises(spicerun.SpiceError):
         measure.run_loop_deck(tmp_path, {})
     assert [p.killed for p in processes] == [False, True, True]
+
+
+def test_retries_after_the_first_wait_at_low_priority(monkeypatch, tmp_path):
+    fake_runs(monkeypatch, tmp_path, ["stall", "stall", "ok", "ok"])
+    measure.run_loop_deck(tmp_path, {})
+    low = measure.RETRY_NICENESS
+    # 3.9 and 3.8 ps start low; 3.9 ps is raised once 3.7 ps has stalled, and 3.8 ps never is.
+    assert NICENESS == [("3.9e-12", low), ("3.8e-12", low), ("3.9e-12", 0)]
+
+
+def test_a_refused_raise_leaves_the_retry_running(monkeypatch, tmp_path, capsys):
+    fake_runs(monkeypatch, tmp_path, ["stall", "stall", "ok", "ok"])
+
+    def setpriority(which, pid, value):
+        if value < measure.RETRY_NICENESS:
+            raise PermissionError("no right")
+    monkeypatch.setattr(measure.os, "setpriority", setpriority)
+    params = {}
+    assert measure.run_loop_deck(tmp_path, params) == {"points": 10.0}
+    assert params["t_max"] == "3.9e-12"
+    assert "3.9 ps stays at niceness 19" in capsys.readouterr().err

@@ -115,3 +115,61 @@ def test_margin_falls_with_a_larger_ripple_capacitor(monkeypatch, tmp_path):
 def test_margin_without_a_filter_value_fails(monkeypatch, tmp_path):
     with pytest.raises(measure.model_run.ModelError):
         run_margin(monkeypatch, tmp_path, LOCK_CASE, LOOP_TEXT.replace("filter_c2_f 0.34e-12\n", ""))
+
+
+# A CALIBRATION KEPT FROM THE SAME FILES
+def counted_calibration(monkeypatch, tmp_path, store):
+    """calibration() with its model inputs and model run replaced by stand-ins; gives the
+    number of times the inputs ran."""
+    calls = []
+
+    def model_inputs(base, header, netlist, corner, workers, seeds, ring_job):
+        calls.append(str(base))
+        return {"pbias_v": 0.3, "ibias_ua": 130.5}, []
+
+    def write_params(base, header, netlist, inputs, run):
+        path = base / "model.params"
+        path.write_text(f"# from {run}\n" + LOOP_TEXT)
+        return path
+
+    monkeypatch.setattr(measure, "CALIBRATIONS", store)
+    monkeypatch.setattr(measure, "model_inputs", model_inputs)
+    monkeypatch.setattr(measure, "write_params", write_params)
+    monkeypatch.setattr(measure.model_run, "calibrate", lambda folder, path, channel: (dict(LOCK_CASE), []))
+    monkeypatch.setattr(measure.spicerun, "prepare", lambda folder, *args, **kwargs: folder)
+    return calls
+
+
+def test_margin_takes_the_calibration_of_bench_loop(monkeypatch, tmp_path):
+    calls = counted_calibration(monkeypatch, tmp_path, tmp_path / "store")
+    loop, margin = tmp_path / "loop", tmp_path / "margin"
+    loop.mkdir(), margin.mkdir()
+    first = measure.calibration(loop, "* tt\n", "* The cells of bench loop\n.subckt a\n", "tt", 1, "bench loop at tt")
+    second = measure.calibration(margin, "* tt\n", "* The cells of bench margin\n.subckt a\n", "tt", 1,
+                                 "bench margin at tt")
+    assert len(calls) == 1
+    assert second[0] == first[0] and second[2] == first[2]
+    assert second[1].read_text() == first[1].read_text() == "# from bench loop at tt\n" + LOOP_TEXT
+    assert "bench loop at tt" in (margin / "calibration.txt").read_text()
+
+
+def test_a_changed_cell_or_corner_makes_its_own_calibration(monkeypatch, tmp_path):
+    calls = counted_calibration(monkeypatch, tmp_path, tmp_path / "store")
+    for name, header, cells, corner in [("a", "* tt\n", ".subckt a\n", "tt"), ("b", "* tt\n", ".subckt a c2\n", "tt"),
+                                        ("c", "* ss\n", ".subckt a\n", "ss")]:
+        (tmp_path / name).mkdir()
+        measure.calibration(tmp_path / name, header, cells, corner, 1, f"run {name}")
+    assert len(calls) == 3
+
+
+def test_calibration_key_follows_the_sources(monkeypatch, tmp_path):
+    root = tmp_path / "root"
+    (root / "circuits").mkdir(parents=True)
+    (root / "scripts" / "__pycache__").mkdir(parents=True)
+    (root / "circuits" / "loop_filter.sp").write_text("C2 a b 0.612p\n")
+    monkeypatch.setattr(measure, "ROOT", root)
+    key = measure.calibration_key("* tt\n", ".subckt a\n", "tt")
+    (root / "scripts" / "__pycache__" / "measure.pyc").write_bytes(b"\0")
+    assert measure.calibration_key("* tt\n", "* another name\n.subckt a\n", "tt") == key
+    (root / "circuits" / "loop_filter.sp").write_text("C2 a b 0.7p\n")
+    assert measure.calibration_key("* tt\n", ".subckt a\n", "tt") != key

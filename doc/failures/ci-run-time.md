@@ -201,3 +201,17 @@ CI is 264 s over its aim, against 372 s in the run of commit 108e65f, which took
 - The C2 slip no longer reruns bench blocks. A new bench, `margin`, builds bench loop's model inputs and calibration alone and gives the model's linear loop at the lock point of the 5.0 GHz channel, sampling delay included, as the own rows `phase_margin_lock` (50° or more, the specification's phase margin) and `loop_bw_lock` (7 to 14 MHz). The fault now names `phase_margin_lock`. Bench margin at ss with the C2 slip on commit 030651f gave band 3, pump code 12, a ring gain of 5.342 GHz/V, a bandwidth of 7.98 MHz and a phase margin of 48.73°. In the spec check it adds three short runs at the short groups' priority.
 - The ring's six dummy loads and the buffer's balance dummies are fixed capacitors in place of MOS devices with every terminal on one rail, whose internal drain nodes stopped an ff loop run on a singular matrix. At 4 ps, stalls of the ff lock deck fell from 10 to 3 of 12 presets (design note on the loop run stalled at ff).
 - On commit 75dee86 a stall at the first step limit starts the other three limits at once, and the first of them in the order that runs through is kept. In bench loop at ff on commit 54acaa6 the lock run stopped at 4 ps at 45.8 ns and then at 3.7 ps at 21.8 ns, one after the other; with the retries at once, the second stall costs no wait.
+
+## The CI run of commit 46f2c6a
+
+`.ci/run` on a clean clone of commit 46f2c6a, with an empty HOME and nothing beside it, on 2026-12-25 took 3008 s (50 minutes 8 s) and ended SIGNOFF PASS, 41 of 41 spec items in 2454 s and four of four faults in 528 s. The tests (664) ran beside the spec check in 219 s. The run took 21277 s of user and 196 s of system CPU, 7.13 cores on average, so the machine was full for most of it. The times below are from the run folders' file times, in seconds from the start.
+
+- The ff loop bench started its lock run at 491 s, against 631 s in the run of commit 35866a8. The lock run stopped at 4 ps at 45.8418 ns at 763 s, the runs at 3.7, 3.9 and 3.8 ps started then, 3.7 ps stopped at 908 s, and the 3.9 ps run ran through and ended the bench at 2147 s (band 17, pump code 18, 0.219 ppm). The 3.8 ps run, kept only had 3.9 ps stalled, ran at the bench's priority for those 1384 s, a core that no figure used. The tt and ss loop benches ended at 1785 and 1707 s without a stall.
+- Sign-off gave the three blocks benches and the three loop benches six of the eight slots from the start, so the short groups ran one or two at a time in the slots that the logic bench (184 s) and the flow (1263 s) left: ring at tt from 531 to 1081 s, and margin from 1603 to 2074 s at tt and until 2159 s at ss and ff. Bench blocks, at the lowest priority, ended at 2304 to 2403 s, and bench droop at ff at 2423 s, so the spec check ended 307 s after the ff lock run.
+- Bench margin repeated bench loop's model inputs and calibration at each corner: at tt, ss and ff the two benches' parameter files were the same but for the line that names the bench, and all 49 figures that both printed were equal. That is the work that bench loop's calibration took, 806 to 913 s of CPU a corner alone (section on the CI run of commit 11dc039).
+- In the fault check, sign-off ran the C2 slip's margin benches two at a time, tt and ss from 2482 to 2712 s, then ff alone until the end. The C2 slip gave a phase margin at the lock point of 50.30° at tt, 48.81° at ss and 49.65° at ff, the pull-up slip a duty departure of 14.1 to 15.9%, the logic slip 2 failures and the router slip 19 violations.
+
+CI was 8 s over its aim. Two changes follow, and neither moves a figure:
+
+- A calibration is kept in `build/calibration` under the digest of all that it reads: the corner, its header, the cells' netlist without its comment lines, and every file of the circuits, benches, scripts, model and logic. Bench margin, whose cells are now bench loop's, takes the calibration that bench loop made from the same files, and writes where it came from in its folder's `calibration.txt`. A planted fault changes a source file and so the digest, so the C2 slip's margin benches calibrate on their own. The run of commit 46f2c6a above shows that the two benches' calibrations are the same.
+- Of the retries that a stall starts, only the first still in the order runs at the bench's priority. The ones after it run at niceness 19, on the cores that the other benches leave, and each is raised to the bench's priority once every run before it has stalled. Where raising a priority is refused, the run stays low and says so, and runs on.

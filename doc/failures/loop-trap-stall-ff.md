@@ -107,3 +107,7 @@ The dummies were not the whole cause. In bench loop at ff on commit 54acaa6, whi
 ## Fourth fix
 
 The limits stay 4, 3.7, 3.9 and 3.8 ps in that order of preference, but a stall no longer costs a partial run for each further limit. When the run at the first limit stops on a timestep abort, the other three start at once, each in a folder of its own beside the bench's, and the first of them in the order that runs through is kept: its files are copied into the bench's folder, and the runs after it are stopped. A run before it that stalls costs no wait, since the next is already running. The choice follows the order and not the finish, so a bench run gives the same figures however the runs share the machine. In a sign-off run the extra runs fall at the end of the spec check, where the ff lock run has the machine to itself.
+
+In bench loop at ff on commit 46f2c6a, run alone on an idle machine on 2026-12-25 (`build/venv/bin/python scripts/measure.py loop --corner ff`), the calibration gave band 17, pump code 18 and preset 0.289777 V, as on commit 54acaa6, and the lock run stopped at 4 ps at 45.8418 ns after the warning on `n.xcore.xdiv.xcount0.nmn_qn#t`. The runs at 3.7, 3.9 and 3.8 ps then started together. The 3.7 ps run stopped at 21.8418 ns on ref_clk, as before, and the 3.9 ps run ran through and was kept, so the bench printed `deck_stalls` = 2 and `step_limit_ps` = 3.9, with a frequency error of 0.219 ppm and a phase error of 8.34 ps. The bench took 2050 s of wall time, and nothing waited on the 3.7 ps stall.
+
+In the `.ci/run` of commit 46f2c6a the ff lock run took the same course, and the 3.8 ps run, which would have been kept only had the 3.9 ps run stalled, took a core at the bench's priority for 1384 s. The retries after the first still in the order now run at the lowest priority and are raised only when every run before them has stalled (design note on CI over its time).
