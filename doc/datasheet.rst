@@ -967,7 +967,7 @@ The loop is an integer-N charge-pump loop with a second-order passive filter. Th
 gain at the 5.0 GHz lock point is positive, so UP raises vctrl. The filter was refitted to
 the measured ring gain for a 10 MHz crossover at 50 µA with C1/C2 = 20. Unless a run or
 design note is named, the figures in this datasheet come from the benches of the signoff run
-that the README names (commit 35866a8, schematic), and ``doc/figures.md`` lists them all.
+that the README names (commit 089d194, schematic), and ``doc/figures.md`` lists them all.
 
 .. list-table::
    :header-rows: 1
@@ -1155,8 +1155,8 @@ ss both overshoots lay within 1.6 ps of the band.
 
 The present comparison was evaluated on the saved lock runs of bench loop on the circuits of
 commit c9b51c2, with the model side alone (design note on the model phase step, attempts 7
-and 9), which the table below gives. In the ``.ci/run`` of commit 35866a8, where row
-``model_agreement`` judges it, it read 4.6% at tt, 9.6% at ss and 6.1% at ff.
+and 9), which the table below gives. In the ``.ci/run`` of commit 089d194, where row
+``model_agreement`` judges it, it read 4.3% at tt, 8.8% at ss and 6.3% at ff.
 
 .. list-table::
    :header-rows: 1
@@ -1574,7 +1574,11 @@ C2 slip by a phase margin of 43.9 to 48.6° (868 s), the logic slip by 2 failure
 logic bench (14 s) and the router slip by 16 violations (366 s). In the ``.ci/run`` of
 commit 108e65f every fault was caught in 1068 s, and in that of commit 35866a8 in 986 s, by
 the same figures: the pull-up slip by 14.1 to 15.9%, the C2 slip by a phase margin of 43.9
-to 48.6°, the logic slip by 2 failures and the router slip by 19 violations.
+to 48.6°, the logic slip by 2 failures and the router slip by 19 violations. In the
+``.ci/run`` of commit 46f2c6a, where the C2 slip reruns bench margin, every fault was caught
+in 528 s, and in that of commit 089d194 in 542 s: the pull-up slip by 14.1 to 15.9%, the C2
+slip by a phase margin at the lock point of 50.30° at tt, 48.81° at ss and 49.65° at ff, the
+logic slip by 2 failures and the router slip by 19 violations.
 
 These slips were tried on scratch copies and not kept, because none turns a passing row
 into a failing one:
@@ -1619,30 +1623,37 @@ the order runs at the bench's priority; the others run at the lowest, on idle co
 every run before them has stalled. Bench loop prints
 ``deck_stalls`` and the lock run's ``step_limit_ps``.
 
-``.ci/run`` on a clean clone of commit 35866a8, with an empty HOME, took 3264 s on this
-8-core machine and ended SIGNOFF PASS, 264 s over the aim of 50 minutes, with nothing else
-run beside it. Its spec check took 2259 s and its fault check 986 s, and the tests ran
-beside the spec check. Sign-off starts the runs in the order of the rows that need them, so
-the logic bench, the flow and the three loop and three blocks benches start first, and the
-short block groups follow as slots come free, above bench blocks in priority. The loop
-benches had their model inputs after about 260 s, and their lock runs started after 438 s
-at tt, 507 s at ss and 631 s at ff, once the free-running runs had corrected the preset. At
-ff a run stalled at 4 ps, so that lock run ran at 3.7 ps and ended the spec check. The fault
-check reruns bench blocks at three corners for ``filter_c2_ratio``, two at a time, beside
-the flow for ``flow_route_iterations`` and the buffer and logic benches.
+``.ci/run`` on a clean clone of commit 089d194, with an empty HOME, took 2895 s (48 minutes
+15 s) on this 8-core machine and ended SIGNOFF PASS, under the aim of 50 minutes, with
+nothing else run beside it. Its spec check took 2333 s and its fault check 542 s, and the
+tests ran beside the spec check. Sign-off starts the runs in the order of the rows that need
+them, so the logic bench, the flow and the three loop and three blocks benches start first,
+and the short block groups follow as slots come free, above bench blocks in priority. The
+lock runs started after about 476 s at tt and ss and 515 s at ff. At ff the lock run stopped
+at 4 ps after 45.8 ns, and of the runs that then started at once the 3.9 ps run was kept;
+it ended the spec check at 2352 s. Bench margin took bench loop's calibration at each corner
+in about a second. The fault check reruns bench margin at three corners, two at a time, for
+``filter_c2_ratio``, beside the flow for ``flow_route_iterations``, which ended it, and the
+buffer and logic benches.
 
-CI has not run under its aim of 50 minutes. The best run, of commit f17eac3, took 3026 s,
-before the droop tracking added the supply table and the droop cases to bench blocks, and
-bench droop to the spec check. Since then the benches were cut where they ran what no
-figure reads or waited on one another (design note on CI over its time): bench loop tables
-only the bands that its band search can reach, the ring deck runs each point only as long
-as its measured cycles need, the divider's first-edge runs stop after the first edge, the
-PFD deck runs beside the pump runs, the rows with doubled wire loads run the ring's window
-ends alone (bench ``bands``), and the preset's free-running runs start three at once. None
-of these moves a figure of the blocks. The lock run at ff, which starts 8 to 11 minutes
-into the check and runs 25 to 30 minutes at 3.7 ps under the load of the other benches,
-still sets the spec check, and its speed moves by a fifth from one run to the next. Read as
-if the lock runs had ended at 200 ns, the CI run of commit 0e46ca7 gives 77 to 88 ppm
+The run before it, of commit 46f2c6a, did the same work in 3008 s, 8 s over the aim. There
+bench margin repeated bench loop's model inputs and calibration in the spec check, with the
+same parameter files and the same figures, and the 3.8 ps retry at ff ran at the bench's
+priority for 23 minutes beside the 3.9 ps run that was kept. Bench margin now takes a
+calibration that bench loop made from the same files, and a retry that is kept only should
+the runs before it stall runs at the lowest priority (design note on CI over its time).
+Since the best run before these, of commit f17eac3 (3026 s), the droop tracking added the
+supply table and the droop cases to bench blocks and bench droop to the spec check, and the
+benches were cut where they ran what no figure reads or waited on one another: bench loop
+tables only the bands that its band search can reach, the ring deck runs each point only as
+long as its measured cycles need, the divider's first-edge runs stop after the first edge,
+the PFD deck runs beside the pump runs, the rows with doubled wire loads run the ring's
+window ends alone (bench ``bands``), the preset's free-running runs start three at once,
+and the C2 slip reruns bench margin in place of bench blocks. None of these moves a figure
+of the blocks. The lock run at ff, which runs 23 to 30 minutes at 3.7 to 3.9 ps under the
+load of the other benches, still sets the spec check, and its speed moves by a fifth from
+one run to the next, so the run's time can move by several minutes for the same work. Read
+as if the lock runs had ended at 200 ns, the CI run of commit 0e46ca7 gives 77 to 88 ppm
 against the limit of 100 ppm, so the lock run is kept whole at every corner. The longer
 studies are outside CI: ``make crossings``, ``make wireload``, ``make slice`` and ``make
 pfd-trip``.
@@ -1651,10 +1662,11 @@ Sign-off
 --------
 
 The project's sign-off is ``signoff run signoff/pll.toml``, which ``make check`` and
-``.ci/run`` call, and only SIGNOFF PASS is signed off. In the ``.ci/run`` of commit 35866a8
-the spec check passed all 39 items, ``model_agreement`` included (4.6% at tt, 9.6% at ss
-and 6.1% at ff, with the model's time to peak 7.5% late at tt, 5.1% early at ss and 3.9%
-early at ff), the droop rows included, and the fault check caught all four planted faults.
+``.ci/run`` call, and only SIGNOFF PASS is signed off. In the ``.ci/run`` of commit 089d194
+the spec check passed all 41 items, ``model_agreement`` included (4.3% at tt, 8.8% at ss
+and 6.3% at ff, with the model's time to peak 7.0% late at tt, 4.8% early at ss and 7.0%
+late at ff), the droop rows and ``phase_margin_lock`` included, and the fault check caught
+all four planted faults.
 The run ended SIGNOFF PASS. ``signoff/pending``, which CI prints after it, lists only the
 project's own open items: the transistor droop run outside CI, the plan's budgets and the
 studies outside CI, which no sign-off check judges.
@@ -1667,15 +1679,16 @@ figure of the rows as in the CI run. Its lock runs took 15.9 to 18.6 minutes, ag
 24.1 in the CI run, with the same steps. None of the keys in ``signoff/pending`` names a
 sign-off item (none has a colon), so nothing that the release bars judge was open. The
 project's own items in that list stay open beside it. The release run before it, on commit
-f17eac3, also ended SIGNOFF PASS, before the droop rows were added. No release run was made
-on commit 35866a8, whose changes since commit 108e65f are in the benches' scheduling, the
-preset runs and the flow script's environment, not in the circuits or the logic.
+f17eac3, also ended SIGNOFF PASS, before the droop rows were added. Since commit 108e65f
+the dummies of the ring and the buffer became fixed capacitors (commit 54acaa6), which moved
+the figures of the loop and the blocks, and no release run has been made on those circuits
+yet.
 
 Known misses
 ------------
 
-No row of the specification and no own row is unmet in the ``.ci/run`` of commit 35866a8.
-CI took 264 s longer than 50 minutes (section on run time). The transistor droop run is made
+No row of the specification and no own row is unmet in the ``.ci/run`` of commit 089d194,
+which took 2895 s, under the aim of 50 minutes (section on run time). The transistor droop run is made
 outside CI, and ``signoff/pll.toml`` has no row droop_tt_overclock (section on droop
 tracking). The crossings of the ranges miss three rows at two points and stop at a third,
 and the rest below are of the plan's own budgets, not of the specification's rows. All stand

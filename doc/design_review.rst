@@ -431,8 +431,9 @@ first full loop at every corner.
      - The block measurement is split into benches ``blocks``, ``ring``, ``buffer``,
        ``divider`` and ``pump`` of one script, so the buffer's fault reruns the buffer's
        bench alone.
-     - CI time recorded in the datasheet: 3026 s on commit f17eac3, 26 s over the aim, and
-       3264 s on commit 35866a8, with the droop rows and the bench ``bands``.
+     - CI time recorded in the datasheet: 3026 s on commit f17eac3, 26 s over the aim,
+       3264 s on commit 35866a8, with the droop rows and the bench ``bands``, and 2895 s on
+       commit 089d194, with bench ``margin`` for the C2 slip, under the aim.
    * - M8
      - At ff, -40 C with slow passives the PFD held up and dn both high and never reset,
        because the lag stage's keeper drew more than Rdly could give at the sense threshold.

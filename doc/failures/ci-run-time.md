@@ -215,3 +215,13 @@ CI was 8 s over its aim. Two changes follow, and neither moves a figure:
 
 - A calibration is kept in `build/calibration` under the digest of all that it reads: the corner, its header, the cells' netlist without its comment lines, and every file of the circuits, benches, scripts, model and logic. Bench margin, whose cells are now bench loop's, takes the calibration that bench loop made from the same files, and writes where it came from in its folder's `calibration.txt`. A planted fault changes a source file and so the digest, so the C2 slip's margin benches calibrate on their own. The run of commit 46f2c6a above shows that the two benches' calibrations are the same.
 - Of the retries that a stall starts, only the first still in the order runs at the bench's priority. The ones after it run at niceness 19, on the cores that the other benches leave, and each is raised to the bench's priority once every run before it has stalled. Where raising a priority is refused, the run stays low and says so, and runs on.
+
+## The CI run of commit 089d194
+
+`.ci/run` on a clean clone of commit 089d194, with an empty HOME and nothing beside it, on 2026-12-25 took 2895 s (48 minutes 15 s) and ended SIGNOFF PASS, 41 of 41 spec items in 2333 s and four of four faults in 542 s: 105 s under the aim. It took 19799 s of user and 182 s of system CPU, 1478 s less than the run of commit 46f2c6a. Every value that sign-off judged was the same as in that run, and so were all the figures that bench margin printed at each corner.
+
+- Bench margin took bench loop's calibration at tt, ss and ff, each in about a second, at 1520 s, once the short groups before it had run.
+- The ff lock run started at 515 s, stopped at 4 ps at 45.8418 ns at 816 s, and the 3.7 ps run stopped at 961 s. The 3.9 ps run was raised to the bench's priority then, while the 3.8 ps run stayed at niceness 19, where it took about 15% of a core. The 3.9 ps run ended the spec check at 2352 s, after the short groups (by 2214 s) and bench blocks (by 2122 s). The tt and ss loop benches ended at 1835 and 1795 s.
+- In the fault check the C2 slip's margin benches calibrated on their own, since the slip changes the filter's file: tt and ss from 2354 to 2585 s and ff to 2699 s, with the figures of the run before. The flow for `flow_route_iterations` ran from 2354 to 2894 s at niceness 10 beside them and ended the check; alone on an idle machine it took 233 s.
+
+The spec check is again bound by the ff lock run, 1837 s from its first start, of which about 300 s went to the stall at 4 ps, and the fault check by the flow. The lock run's speed moves by a fifth from one run to the next, so a run of the same work can still come out a few minutes either side of this one.
