@@ -1671,18 +1671,16 @@ The run ended SIGNOFF PASS. ``signoff/pending``, which CI prints after it, lists
 project's own open items: the transistor droop run outside CI, the plan's budgets and the
 studies outside CI, which no sign-off check judges.
 
-``signoff run signoff/pll.toml --release`` was run once on commit 108e65f, the commit of
-that CI run, in a clean checkout on the same machine, on 2026-12-24, with only this
-datasheet's edits beside it. Its spec check passed all 39 items in 1818 s and its fault check
-caught all four planted faults in 1009 s, and it ended SIGNOFF PASS after 2828 s, with every
-figure of the rows as in the CI run. Its lock runs took 15.9 to 18.6 minutes, against 19.9 to
-24.1 in the CI run, with the same steps. None of the keys in ``signoff/pending`` names a
-sign-off item (none has a colon), so nothing that the release bars judge was open. The
-project's own items in that list stay open beside it. The release run before it, on commit
-f17eac3, also ended SIGNOFF PASS, before the droop rows were added. Since commit 108e65f
-the dummies of the ring and the buffer became fixed capacitors (commit 54acaa6), which moved
-the figures of the loop and the blocks, and no release run has been made on those circuits
-yet.
+``signoff run signoff/pll.toml --release`` was run once on commit 1e8c5c3, whose files
+differ from those of the CI run of commit 089d194 only in documents, in a clean checkout on
+the same machine, on 2026-12-25, with nothing beside it. Its spec check passed all 41 items
+in 2272 s and its fault check caught all four planted faults in 559 s, and it ended SIGNOFF
+PASS after 2831 s, with every value that sign-off judged as in the CI run. As there, the
+ff lock run stopped at 4 ps and ran through at 3.9 ps. None of the keys in
+``signoff/pending`` names a sign-off item (none has a colon), so nothing that the release
+bars judge was open. The project's own items in that list stay open beside it. The release
+runs before it, on commits f17eac3 and 108e65f, also ended SIGNOFF PASS, on the circuits
+before the dummies of the ring and the buffer became fixed capacitors.
 
 Known misses
 ------------

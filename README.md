@@ -71,9 +71,8 @@ every corner. Only SIGNOFF PASS is signed off. `signoff/pending`, the list that 
 prints, holds no sign-off item, only the project's own open items: the transistor droop run
 outside CI, the plan's budgets and the studies of the ranges. `.ci/run` took 2895 s on this
 8-core machine, under the aim of 50 minutes, and the datasheet's run-time section says where
-the time goes. No release run (`signoff run signoff/pll.toml --release`) has been made on
-these circuits yet; the last, on commit 108e65f, before the dummies became capacitors,
-ended SIGNOFF PASS. Rows that run once, with no corner (the logic's bench and
+the time goes. `signoff run signoff/pll.toml --release` on commit 1e8c5c3, which differs
+from that commit only in documents, also ended SIGNOFF PASS, in 2831 s. Rows that run once, with no corner (the logic's bench and
 reset test and the flow), stand under tt.
 
 The whole loop locks on transistors at every corner within 250 ns, from a preset vctrl

@@ -225,3 +225,5 @@ CI was 8 s over its aim. Two changes follow, and neither moves a figure:
 - In the fault check the C2 slip's margin benches calibrated on their own, since the slip changes the filter's file: tt and ss from 2354 to 2585 s and ff to 2699 s, with the figures of the run before. The flow for `flow_route_iterations` ran from 2354 to 2894 s at niceness 10 beside them and ended the check; alone on an idle machine it took 233 s.
 
 The spec check is again bound by the ff lock run, 1837 s from its first start, of which about 300 s went to the stall at 4 ps, and the fault check by the flow. The lock run's speed moves by a fifth from one run to the next, so a run of the same work can still come out a few minutes either side of this one.
+
+`signoff run signoff/pll.toml --release` on commit 1e8c5c3, which differs from commit 089d194 only in documents, in a clean checkout with nothing beside it, took 2831 s and ended SIGNOFF PASS (spec check 2272 s, fault check 559 s), with the same judged values and the same stalls at ff. Its loop benches ended at 1766 s at tt, 1714 s at ss and 2272 s at ff.
