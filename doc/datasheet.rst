@@ -1375,16 +1375,18 @@ Each such row is judged at every point against its limit in ``signoff/pll.limits
 failed runs, the missed rows and the CPU time of each point to ``table.rst`` in its run
 folder (``build/run/crossings``).
 
-``make crossings`` ran on commit d933d25 on 2026-12-23 and 24, and again on commit 35866a8
-on 2026-12-24, the present circuits with the droop detector and the filter's return of half
-of C1 and C2 to vdd, alone on the machine, with three group runs at once and two workers
-each. The second run took 1.12 hours and 8.69 CPU hours. Every bench ran whole at every
+``make crossings`` ran on commit d933d25 on 2026-12-23 and 24, on commit 35866a8 on
+2026-12-24, and on commit 1e8c5c3 on 2026-12-25, the present circuits, whose ring and buffer
+dummies are fixed capacitors, with bench margin added, alone on the machine, with three
+group runs at once and two workers each. The last run took 1.13 hours and 8.80 CPU hours,
+and it failed and missed at the same points and rows as the run of commit 35866a8. Every bench ran whole at every
 point, its noise benches, the model and its droop cases included. The script now leaves
 out the rows with every wire load doubled, which belong to the wire-load study, where the
 run of commit d933d25 judged ``end_channels_inner_wire2`` at each point's own wire load. The
 points ss_0v665_125 and ff_0v735_m40 are the ss and ff corners themselves. The generated
-table below, of commit 35866a8, holds every row, every other printed figure, the failed runs
-and the missed rows.
+table below, of commit 1e8c5c3, holds every row, every other printed figure, the failed runs
+and the missed rows. Bench margin met ``phase_margin_lock`` (56.4 to 59.6°) and
+``loop_bw_lock`` (7.84 to 11.81 MHz) at every point.
 
 Bench blocks failed at ss, 0.665 V and -40 °C: its supply table's ring deck at 0.9 of that
 supply held too few cycles for its measure ("edge_last out of interval"), so the droop job
@@ -1395,7 +1397,7 @@ points: at ff, 0.665 V and -40 °C ``ramp_freezes`` reads 2 and ``droop_cases`` 
 with slow passives ``ramp_freezes`` reads 6, against 0 for each. Neither has been traced
 yet. All three stand in ``signoff/pending``.
 
-``loop_bw_low`` misses at ff with slow passives in both runs, where the model's channel
+``loop_bw_low`` misses at ff with slow passives in every run (6.779 MHz on commit 1e8c5c3), where the model's channel
 sweep gives a least crossover of 6.74 MHz against 7 MHz, with a phase margin of 52.9° in the
 run of commit d933d25. The lock
 points there reach down to 0.217 V, near the bottom of the control window, where the ring's
