@@ -570,7 +570,6 @@ def calibration(base, header, netlist, corner, workers, run):
     kept = CALIBRATIONS / calibration_key(header, netlist, corner) / "calibration.json"
     if kept.exists():
         record = json.loads(kept.read_text())
-        spicerun.prepare(base, header, netlist)
         params_path = base / model_params.PARAMS
         params_path.write_text(record["params"])
         (base / "calibration.txt").write_text(f"taken from {kept}, made by {record['run']}\n")
