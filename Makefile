@@ -42,7 +42,7 @@ blocks: $(PYTHON)
 	for group in $(GROUPS); do $(PYTHON) scripts/measure.py $$group --corner $(CORNER) || exit 1; done
 
 bench: $(PYTHON)
-	$(PYTHON) scripts/spicerun.py $(DECK) --corner $(CORNER)
+	$(PYTHON) scripts/spicerun.py $(DECK) --corner $(CORNER) $(if $(findstring ring_vco_tb,$(DECK)),--extra benches/ring_vco_points.spice)
 
 slice: $(PYTHON)
 	for corner in tt ss ff; do $(PYTHON) scripts/measure.py loop --corner $$corner --stop 5e-9 --timed || exit 1; done

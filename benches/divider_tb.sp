@@ -31,13 +31,22 @@ Vrst rst_src 0 pwl(0 {vdd} {release} {vdd} {release+20p} 0)
 Rrst rst_src rst {1k*rscale}
 Vcal cal_src 0 pwl(0 {vdd} {release} {vdd} {release+20p} 0)
 Rcal cal_src cal {1k*rscale}
-Vp3 p3 0 {vdd*floor(pcount/8)}
-Vp2 p2 0 {vdd*(floor(pcount/4)-2*floor(pcount/8))}
-Vp1 p1 0 {vdd*(floor(pcount/2)-2*floor(pcount/4))}
-Vp0 p0 0 {vdd*(pcount-2*floor(pcount/2))}
-Vs s 0 {vdd*swallow}
-Ven en 0 0
-Vclr clr 0 0
+* The divider setting and the cal counter's enables come from the logic through the same source
+* impedance as the core deck gives them, with the counter held cleared and disabled as in lock.
+Vp3 p3_src 0 {vdd*floor(pcount/8)}
+Vp2 p2_src 0 {vdd*(floor(pcount/4)-2*floor(pcount/8))}
+Vp1 p1_src 0 {vdd*(floor(pcount/2)-2*floor(pcount/4))}
+Vp0 p0_src 0 {vdd*(pcount-2*floor(pcount/2))}
+Vs s_src 0 {vdd*swallow}
+Ven en_src 0 0
+Vclr clr_src 0 {vdd}
+Rp3 p3_src p3 {1k*rscale}
+Rp2 p2_src p2 {1k*rscale}
+Rp1 p1_src p1 {1k*rscale}
+Rp0 p0_src p0 {1k*rscale}
+Rs s_src s {1k*rscale}
+Ren en_src en {1k*rscale}
+Rclr clr_src clr {1k*rscale}
 
 * PRESCALER, COUNTERS AND DISABLED CAL COUNTER, AS IN THE CORE
 Xpre vdd_dut vss clk mc cal q prescaler23

@@ -559,6 +559,39 @@ module pll_ctrl_tb
     end_case(0);
   endtask
 
+  // A loop pushed past the top of the window (here a pump stuck on until the lock detector
+  // sees it) runs its band fast, loses lock and, with relock enabled, must settle again
+  // through the loss-of-lock path within 2 us of the loss.
+  task automatic pushed_to_top;
+    int count;
+    real settle_s;
+    begin_case("vctrl pushed to vdd, relock");
+    scale_ring(1.0);
+    cold_reset(1'b0);
+    write_register(ADDR_CONTROL, RELOCK_ON);
+    write_register(ADDR_CHANNEL, 8'd5);
+    wait_lock(seen);
+    check(seen, "no lock before the push");
+    clear_counts();
+    // A pump stuck on holds both filter nodes at the supply until the loss.
+    count = 0;
+    while (locked === 1'b1 && count < LOST_LIMIT) begin
+      analog.loop_filter.preset(vdd_v, vdd_v);
+      @(posedge ref_clk);
+      count++;
+    end
+    check(locked === 1'b0, "lock not lost with vctrl at vdd");
+    write_time = $realtime;
+    settle_time(5, settle_s);
+    check(settle_s <= SETTLE_LIMIT, $sformatf("settled %.4e s after the loss", settle_s));
+    check(hold_rises == 1 && closes == 1,
+          $sformatf("%0d calibrations and %0d closes after the loss", hold_rises, closes));
+    wait_lock(seen);
+    check(seen, "no lock after the relock");
+    status_is(STATUS_LOCKED | STATUS_LOCK_LOST, "after the relock");
+    end_case(0);
+  endtask
+
   task automatic steady_error(input real error);
     int count;
     begin_case($sformatf("steady error %.1f%%", 100.0 * error));
@@ -639,6 +672,7 @@ module pll_ctrl_tb
 
     frequency_jump(1'b0);
     frequency_jump(1'b1);
+    pushed_to_top();
 
     steady_error(0.02);
     steady_error(-0.02);

@@ -2,10 +2,15 @@
 .include header.spice
 .include cells.spice
 
-.param band=15 vctrl=0.35 en=1
-.param band_mask=0 vctrl_step=0 vctrl_count=1
-.param period_fast=160p period_slow=1000p cycles=10 settle_cycles=4 fit_cycles=5.5 cycle_steps=50
+.param band=15 en=1
+.param band_mask=0
+.param period_fast=160p period_slow=1000p lead_cycles=40 point_cycles=8 cycle_steps=50
 .include params.spice
+
+* POINTS
+* vctrl_count and vctrl_0, vctrl_1, ... as .csparam lines, written by scripts/bench_ring.py into
+* the run folder; benches/ring_vco_points.spice holds one point for a run of the deck alone.
+.include ring_vco_points.spice
 
 * KLU factors the matrix with the same steps as Sparse 1.3: a 19-point sweep of band 15 at tt
 * took 27.7 s of CPU against 31.2 s, with the same frequencies. Decks with .noise keep Sparse,
@@ -13,16 +18,12 @@
 .option klu
 
 .csparam band={band}
-.csparam vctrl={vctrl}
 .csparam enable={en}
 .csparam band_mask={band_mask}
-.csparam vctrl_step={vctrl_step}
-.csparam vctrl_count={vctrl_count}
 .csparam period_fast={period_fast}
 .csparam period_slow={period_slow}
-.csparam cycles={cycles}
-.csparam settle_cycles={settle_cycles}
-.csparam fit_cycles={fit_cycles}
+.csparam lead_cycles={lead_cycles}
+.csparam point_cycles={point_cycles}
 .csparam cycle_steps={cycle_steps}
 .csparam vdd={vdd}
 
@@ -35,7 +36,7 @@ Vload vdd_load 0 {vdd}
 * parked ring, with stage 1 fighting its park devices, reaches only by gmin stepping.
 Ven en_src 0 pulse(0 {vdd*en} 20p 20p 20p 1 2)
 Ren en_src en 2k
-Vvctrl vctrl_src 0 {vctrl}
+Vvctrl vctrl_src 0 pwl(0 0 1 0)
 Rvctrl vctrl_src vctrl 1k
 Vband4 band4_src 0 0
 Vband3 band3_src 0 0
@@ -67,10 +68,18 @@ Rbuf_p vdd_load buf_dp {1.5k*rscale}
 Rbuf_n vdd_load buf_dn {1.5k*rscale}
 
 .control
+* ONE STAIRCASE A BAND
+* Each band runs once, with vctrl held at its first point for lead_cycles expected periods and
+* then stepped through the points. The ring speeds up by about 0.6% over its first 40 cycles
+* from the parked state, while a small step of vctrl settles within half a nanosecond, so every
+* point is read on a settled ring. Each point takes point_cycles periods: a ramp of half a period,
+* two and a half to settle, four measured cycles and one spare. The expected period is the
+* band's at vctrl = 0, its slowest, so four cycles fit at every point of a rising curve.
 let index = 0
 let code = 0
-let speeds = vector(vctrl_count + 1) * 0 + 1
-let reruns = 0
+let count = vctrl_count
+let ramp_cycles = 0.5
+let settle_cycles = 3
 while code < 32
   let selected = floor(band_mask / 2^code) - 2*floor(band_mask / 2^(code+1))
   if band_mask = 0
@@ -90,73 +99,68 @@ while code < 32
     alter vband1 dc = $&level1
     alter vband0 dc = $&level0
 
-    * STEP AND LENGTH FROM THE EXPECTED PERIOD
+    * STAIRCASE FROM THE EXPECTED PERIOD
     let period = period_fast * (period_slow / period_fast)^(code / 31)
-    let tstop = 20p + cycles * period
     let tmax = period / cycle_steps
-    let tsettle = 20p + settle_cycles * period
+    let tfirst = 20p + lead_cycles * period
+    let slot = point_cycles * period
+    let tstop = tfirst + (count - 1) * slot + (point_cycles - settle_cycles) * period
+    * vctrl holds each point from the end of the last one's spare period, ramps to the next
+    * and holds it to its own spare period: (0, v0), then (ramp start, v(k-1)), (ramp end, vk).
+    let steps = vector(4 * count)
+    let steps[0] = 0
+    let steps[1] = vctrl_0
+    let point = 1
+    while point < count
+      let before = point - 1
+      let tread = tfirst + point * slot
+      let steps[4*point - 2] = tread - settle_cycles * period
+      let steps[4*point - 1] = vctrl_$&before
+      let steps[4*point] = tread - (settle_cycles - ramp_cycles) * period
+      let steps[4*point + 1] = vctrl_$&point
+      let point = point + 1
+    end
+    let last = count - 1
+    let steps[4*count - 2] = tstop + period
+    let steps[4*count - 1] = vctrl_$&last
+    alter @vvctrl[pwl] = steps
+    tran $&tmax $&tstop 0 $&tmax uic
 
+    let diff = v(out_p) - v(out_n)
     let point = 0
-    while point < vctrl_count
-      let control = vctrl + point * vctrl_step
-      alter vvctrl dc = $&control
-
-      * SHORT RUN
-      * A run sized for five cycles at the speed that the band before it reached at this point
-      * takes the same steps as the full run up to its end, so the figures do not change. The
-      * full run follows only where the short one holds fewer than five rising edges after the
-      * settling time, each counted from a step that lies wholly after it.
-      let speed = speeds[point]
-      let tlength = tstop
-      let tshort = tsettle + fit_cycles * period / speed
+    while point < count
+      let control = vctrl_$&point
+      let tread = tfirst + point * slot
       if enable > 0
-        if tshort < tstop
-          let tlength = tshort
-        end
-      end
-      tran $&tmax $&tlength 0 $&tmax uic
-      if tlength < tstop
-        let up = (v(out_p) - v(out_n)) gt 0
-        let samples = length(up)
-        let late = time gt tsettle
-        let rises = mean(up[1,samples-1] * (1 - up[0,samples-2]) * late[0,samples-2]) * (samples-1)
-        if rises < 4.5
-          let reruns = reruns + 1
-          destroy all
-          tran $&tmax $&tstop 0 $&tmax uic
-        end
-      end
-
-      let diff = v(out_p) - v(out_n)
-      if enable > 0
-        meas tran edge_first when diff=0 rise=1 td=$&tsettle
-        meas tran edge_last when diff=0 rise=5 td=$&tsettle
+        meas tran edge_first when diff=0 rise=1 td=$&tread
+        meas tran edge_last when diff=0 rise=5 td=$&tread
         meas tran diff_high max diff from=$&edge_first to=$&edge_last
         meas tran diff_low min diff from=$&edge_first to=$&edge_last
         meas tran supply avg vring#branch from=$&edge_first to=$&edge_last
         let freq = 4 / (edge_last - edge_first) / 1e9
-        let speeds[point] = freq * 1e9 * period
         let swing = diff_high - diff_low
         let current = -supply * 1e6
       else
+        let tend = tread + (point_cycles - settle_cycles) * period
+        meas tran swing_end find diff at=$&tend
+        meas tran supply_end find vring#branch at=$&tend
         let freq = 0
-        let swing = diff[length(diff) - 1]
-        let current = -vring#branch[length(diff) - 1] * 1e6
+        let swing = swing_end
+        let current = -supply_end * 1e6
       end
       echo "band_$&index = $&code"
       echo "vctrl_$&index = $&control"
       echo "freq_ghz_$&index = $&freq"
       echo "swing_v_$&index = $&swing"
       echo "current_ua_$&index = $&current"
-      destroy all
       let index = index + 1
       let point = point + 1
     end
+    destroy all
   end
   let code = code + 1
 end
 echo "points = $&index"
-echo "reruns = $&reruns"
 .endc
 
 .end

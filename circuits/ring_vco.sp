@@ -7,22 +7,25 @@ Np_p out_p skew_n vdd vdd pmos_rvt l=40n nfin=12 $ pull-up from stage i-2, match
 Np_n out_n skew_p vdd vdd pmos_rvt l=40n nfin=12 $ pull-up from stage i-2, matched to the pull-down
 
 * EQUALIZERS
-* Three pairs with staggered thresholds, so their sum tunes near linearly over the window.
-* Each sits behind a resistor that caps its conductance, so the ring keeps its differential
-* mode up to vctrl = vdd. A long rvt with no resistor loads the outputs with its gate once
-* it turns on and folds the curve back above the window.
-Res_p out_p eqs_p {62.5k*rscale} $ caps the slvt pair near 16 uS
-Nes_p eqs_p vctrl out_n vss nmos_slvt l=20n nfin=4 $ slvt, turns on below the window
-Res_n out_n eqs_n {62.5k*rscale} $ caps the slvt pair near 16 uS
-Nes_n eqs_n vctrl out_p vss nmos_slvt l=20n nfin=4 $ slvt, turns on below the window
-Rel_p out_p eql_p {75k*rscale} $ caps the lvt pair near 13 uS
-Nel_p eql_p vctrl out_n vss nmos_lvt l=20n nfin=4 $ lvt, carries the middle of the window
-Rel_n out_n eql_n {75k*rscale} $ caps the lvt pair near 13 uS
-Nel_n eql_n vctrl out_p vss nmos_lvt l=20n nfin=4 $ lvt, carries the middle of the window
-Rer_p out_p eqr_p {25k*rscale} $ caps the rvt pair near 40 uS
-Ner_p eqr_p vctrl out_n vss nmos_rvt l=60n nfin=4 $ rvt at 3x length, carries the top of the window
-Rer_n out_n eqr_n {25k*rscale} $ caps the rvt pair near 40 uS
-Ner_n eqr_n vctrl out_p vss nmos_rvt l=60n nfin=4 $ rvt at 3x length, carries the top of the window
+* Three pairs with staggered thresholds, so their sum tunes near linearly over the window. Each
+* equalizer sits behind a PMOS limiter with its gate at vss, which passes current from the high
+* output and caps the pair's conductance at a share of the ring's own drive: the ring stays below
+* the conductance at which its frequency peaks (about a quarter of its supply current in mS at
+* every corner) up to vctrl = vdd, with no resistor that spreads against the transistors. The
+* limiters' gates sit on a rail and the equalizers are short and narrow, so the gate charge that
+* a rising vctrl adds to the outputs stays small against the conductance it adds.
+Nls_p out_p vss eqs_p vdd pmos_rvt l=120n nfin=1 $ long: the slvt pair saturates first and least
+Nes_p eqs_p vctrl out_n vss nmos_slvt l=20n nfin=2 $ slvt, turns on at the bottom of the window
+Nls_n out_n vss eqs_n vdd pmos_rvt l=120n nfin=1 $ long: the slvt pair saturates first and least
+Nes_n eqs_n vctrl out_p vss nmos_slvt l=20n nfin=2 $ slvt, turns on at the bottom of the window
+Nll_p out_p vss eql_p vdd pmos_rvt l=80n nfin=1 $ caps the lvt pair above the slvt one
+Nel_p eql_p vctrl out_n vss nmos_lvt l=20n nfin=2 $ lvt, carries the middle of the window
+Nll_n out_n vss eql_n vdd pmos_rvt l=80n nfin=1 $ caps the lvt pair above the slvt one
+Nel_n eql_n vctrl out_p vss nmos_lvt l=20n nfin=2 $ lvt, carries the middle of the window
+Nlr_p out_p vss eqr_p vdd pmos_rvt l=20n nfin=1 $ shortest limiter: the rvt pair carries the top
+Ner_p eqr_p vctrl out_n vss nmos_rvt l=20n nfin=2 $ rvt, turns on in the upper half of the window
+Nlr_n out_n vss eqr_n vdd pmos_rvt l=20n nfin=1 $ shortest limiter: the rvt pair carries the top
+Ner_n eqr_n vctrl out_p vss nmos_rvt l=20n nfin=2 $ rvt, turns on in the upper half of the window
 
 * CROSS-COUPLED PAIR
 Nx_p out_p out_n vss vss nmos_rvt l=20n nfin=8 $ 2/3 of the pull-down, wins over a common-mode ring without latching

@@ -576,3 +576,63 @@ the model's droop cases.
        counts, so the lock point lies lower in vctrl.
      - Row ``ramp_freezes`` of bench ``blocks`` at every corner (design note on the
        voltage-scaling ramp at ff).
+
+Review of the fine tuning
+-------------------------
+
+These cases came from the ring's sweeps at the corners and the crossings of the ranges, and
+from the plan's review of the trim's count budget.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 8 42 40
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - With the equalizers behind ideal resistors, every band peaked inside or above the
+       window and fell towards vdd: 0.45% at tt, 1.4% at ss and 7.9% with fast passives at
+       ss, where the resistors passed 1.4 times the corner's current into the weakest ring.
+       A loop pushed past the peak sees its gain change sign and drives vctrl to the rail.
+     - high
+     - Each equalizer sits behind a PMOS limiter with its gate at vss, which caps the
+       pair's conductance at a share of the ring's own drive, below the conductance at
+       which the ring's frequency peaks (a quarter of its supply current in mS at every
+       corner). No resistor sets the equalizer current.
+     - Row ``ring_fall`` of bench ``ring`` at every corner, over the bands of all eleven
+       channels and bands 0, 15 and 31, and ``make crossings``; the logic bench's case
+       "vctrl pushed to vdd, relock" for a loop that reaches the top anyway (design note on
+       the equalizers behind PMOS limiters).
+   * - F2
+     - The trim infers the gain from the chord between the outer taps. Closer taps cost
+       ±6.9% in counts at ff and N = 10, and a longer count takes ss to 2.25 µs, so the
+       local gain must lie within 6% of the chord wherever a channel can lock. The ring's
+       gain swings by ±20% within 60 mV, the sum of three staggered onsets, and the search's
+       tie rule puts lock points from 0.28 to 0.40 V at tt.
+     - high
+     - Not mended. Three recorded attempts (three limited pairs, long bare equalizers, one
+       limited pair beside a bare one) left the gain within 18% to 24% of the chord at the
+       lock points, or flat to 8% to 22% at a gain that saturates the pump code.
+     - Row ``trim_gain_error`` of bench ``ring`` at every corner, from the deck's gain over
+       10 mV either side of each channel's lock point; it stands in ``signoff/pending``.
+   * - F3
+     - The ring deck read four cycles inside the ring's start-up settling, 0.4% to 0.9% low
+       and in steps of 0.13% where its window moved by a cycle, which fed the gain figures
+       and the model's ring table.
+     - medium
+     - One staircase transient a band, each point read after 40 expected periods of
+       lead-in and three of settling.
+     - Every ring figure of benches ``ring``, ``bands``, ``blocks`` and ``loop``; the dense
+       sweeps of the design note on the equalizers.
+   * - F4
+     - At the crossings the supply table's deck at ss, 0.665 V and -40 °C held too few
+       cycles, and the divider deck tied its counter's enables and the divider's setting to
+       ideal sources.
+     - medium
+     - The supply table sizes each supply's decks from a probe at that supply; the divider
+       deck feeds those inputs through 1 kΩ, as the core deck does, with the counter held
+       cleared.
+     - ``make crossings`` (section on the crossings in the datasheet).

@@ -40,8 +40,6 @@ LAG_LIMIT_PS = 900  # div's falling edge must stay clear of ref's
 RAIL_SHARE = 0.1
 
 # RING
-RING_CYCLES = 20
-RING_SETTLE_CYCLES = 10
 TUNE_POINTS = 9
 TUNE_TOLERANCE = 0.0025
 TUNE_RUNS = 3
@@ -245,12 +243,10 @@ def chain_stage(folder, header, netlist):
 
 
 def ring_frequency(folder, header, netlist, band, vctrl, periods):
-    """Frequency in GHz of one band at one vctrl, read later in the run than the ring bench does."""
+    """Frequency in GHz of one band at one vctrl, read on the settled ring as the ring bench does."""
     spicerun.prepare(folder, header, netlist)
-    params = {"band_mask": bench_ring.band_mask([band]), "vctrl": f"{vctrl:.6f}", "vctrl_count": 1,
-              "period_fast": periods[0], "period_slow": periods[1],
-              "cycles": RING_CYCLES, "settle_cycles": RING_SETTLE_CYCLES}
-    figures, _ = spicerun.run(bench_ring.RING_DECK, folder, params)
+    params = {"band_mask": bench_ring.band_mask([band]), "period_fast": periods[0], "period_slow": periods[1]}
+    figures = bench_ring.run_deck(folder, params, [vctrl])
     records = bench_ring.records_from_figures(figures)
     return float(bench_ring.assemble(records, [band], [round(vctrl, 6)])[0, 0])
 

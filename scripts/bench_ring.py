@@ -15,9 +15,19 @@ FINE_DIVISIONS = 16
 TARGET_GHZ = 5.0
 CHANNEL_LOW_GHZ = 2.5
 COUNT_ERROR = 0.0125
+
+# CALIBRATION, AS THE LOGIC RUNS IT (rtl/ctrl_sequencer.sv and rtl/ctrl_calibration.sv)
+REF_GHZ = 0.25
+CHANNELS = 11  # channel c runs at 2.5 + 0.25c GHz with N = 10 + c
+SEARCH_WINDOW = 16  # reference cycles of a search count of fvco/2
+TRIM_WINDOW = 64  # reference cycles of each tap count
+BAND_TIE = 2  # the faster band is kept unless the slower one counts nearer by more than this
+LOCAL_STEP = 0.010  # either side of a lock point, as the model's gain check reads the deck
+COUNT_SLIP = 2  # the two tap counts are each whole edges, so their difference is off by up to two
 PROCESSES = 2
 GRID_PROCESSES = 8  # the model's grid is the longest sweep, and both model benches wait on it
 RING_DECK = "benches/ring_vco_tb.sp"
+POINTS_FILE = "ring_vco_points.spice"  # the deck includes it
 START_DECK = "benches/ring_start_tb.sp"
 
 # EXPECTED PERIODS
@@ -27,6 +37,7 @@ START_DECK = "benches/ring_start_tb.sp"
 # The probe itself is sized for a ring twice as slow as any corner's, with a finer step.
 PROBE_PERIODS = ("500p", "3000p")
 PROBE_STEPS = 100
+PROBE_LEAD = 4  # cycles before the read: the unsettled ring is slower, so its period errs long
 PERIOD_MARGIN = 0.05
 
 START_THRESHOLD = 0.6
@@ -221,13 +232,33 @@ def deck_periods(band0_ghz, band31_ghz, margin=PERIOD_MARGIN):
     return tuple(periods)
 
 
+def points_text(vctrls):
+    """The deck's points, as the .csparam lines of ring_vco_points.spice."""
+    vctrls = [float(vctrl) for vctrl in vctrls]
+    if not vctrls or not all(np.isfinite(vctrls)):
+        raise BenchError("the ring deck needs one finite vctrl or more")
+    lines = [f".csparam vctrl_count={len(vctrls)}"]
+    lines += [f".csparam vctrl_{k}={vctrl:.6f}" for k, vctrl in enumerate(vctrls)]
+    return "\n".join(lines) + "\n"
+
+
+def deck_job(folder, params, vctrls):
+    """A (deck, folder, params) job of the ring deck, its points written into the folder."""
+    (pathlib.Path(folder) / POINTS_FILE).write_text(points_text(vctrls))
+    return RING_DECK, folder, params
+
+
+def run_deck(folder, params, vctrls):
+    """Figures of one staircase of the ring deck over vctrls."""
+    return spicerun.run(*deck_job(folder, params, vctrls))[0]
+
+
 def probe(folder, header, netlist, bands, vctrl):
     """Frequency in GHz of each band at one vctrl, from one short run sized for a slow ring."""
     spicerun.prepare(folder, header, netlist)
-    params = {"band_mask": band_mask(bands), "vctrl": vctrl, "vctrl_count": 1,
-              "period_fast": PROBE_PERIODS[0], "period_slow": PROBE_PERIODS[1],
-              "cycle_steps": PROBE_STEPS}
-    figures, _ = spicerun.run(RING_DECK, folder, params)
+    params = {"band_mask": band_mask(bands), "period_fast": PROBE_PERIODS[0],
+              "period_slow": PROBE_PERIODS[1], "cycle_steps": PROBE_STEPS, "lead_cycles": PROBE_LEAD}
+    figures = run_deck(folder, params, [vctrl])
     return assemble(records_from_figures(figures), list(bands), [vctrl])[:, 0]
 
 
@@ -254,28 +285,25 @@ def _run_jobs(jobs, processes=None):
 
 
 def sweep(base, header, netlist, corner, bands, vctrls, name="bands", processes=None):
-    """Records of every (band, vctrl) point, split over PROCESSES runs."""
+    """Records of every (band, vctrl) point, the bands split over as many runs as run at once
+    (PROCESSES unless given), each band one staircase over the vctrls in the order given."""
     bands = [int(band) for band in bands]
-    vctrls = [float(vctrl) for vctrl in vctrls]
+    vctrls = [round(float(vctrl), 6) for vctrl in vctrls]
     band_mask(bands)
     if not vctrls:
         raise BenchError("no vctrl asked for")
-    steps = np.diff(vctrls)
-    if len(vctrls) == 1 or np.allclose(steps, steps[0], rtol=0, atol=1e-9):
-        ramps = [(vctrls[0], float(steps[0]) if len(vctrls) > 1 else 0.0, len(vctrls))]
-    else:
-        ramps = [(vctrl, 0.0, 1) for vctrl in vctrls]
+    if len(set(vctrls)) != len(vctrls):
+        raise BenchError("a vctrl is asked for twice")
     fast, slow = expected_periods(base, header, netlist)
 
     jobs = []
-    groups = [bands[k::PROCESSES] for k in range(PROCESSES)]
+    runs = processes or PROCESSES
+    groups = [bands[k::runs] for k in range(runs)]
     for g, group in enumerate(group for group in groups if group):
-        for r, (first, step, count) in enumerate(ramps):
-            folder = pathlib.Path(base) / f"{name}_{g}_{r}"
-            spicerun.prepare(folder, header, netlist)
-            params = {"band_mask": band_mask(group), "vctrl": first, "vctrl_step": step,
-                      "vctrl_count": count, "period_fast": fast, "period_slow": slow}
-            jobs.append((RING_DECK, folder, params))
+        folder = pathlib.Path(base) / f"{name}_{g}"
+        spicerun.prepare(folder, header, netlist)
+        params = {"band_mask": band_mask(group), "period_fast": fast, "period_slow": slow}
+        jobs.append(deck_job(folder, params, vctrls))
     records = []
     for figures in _run_jobs(jobs, processes):
         records += records_from_figures(figures)
@@ -387,15 +415,18 @@ def end_band(bands, ends, target):
     return band, 1 if 0 < band < BAND_COUNT - 1 else 0
 
 
-def band_ends(base, header, netlist, corner):
-    """Every band at the window ends, its window figures and the bands of the end channels."""
+def band_ends(base, header, netlist, corner, middle=False):
+    """Every band at the window ends, its window figures and the bands of the end channels, and
+    with middle, every band at the middle tap too."""
     vdd = spicerun.supply_voltage(header)
     low, high = window(vdd)
     bands = list(range(BAND_COUNT))
 
     # EVERY BAND AT THE WINDOW ENDS
-    records = sweep(base, header, netlist, corner, bands, [low, high], name="ends")
-    ends = assemble(records, bands, [low, high])
+    points = [low, vdd / 2, high] if middle else [low, high]
+    records = sweep(base, header, netlist, corner, bands, points, name="ends")
+    table = assemble(records, bands, points)
+    ends = table[:, [0, -1]]
     figures, steps = window_figures(bands, ends, low, high)
 
     # BANDS OF THE END CHANNELS
@@ -404,7 +435,92 @@ def band_ends(base, header, netlist, corner):
         figures[name], held = end_band(bands, ends, target)
         inner.append(held)
     figures["end_bands_inner"] = min(inner)
-    return figures, bands, ends, steps
+    middles = table[:, 1] if middle else None
+    return figures, bands, ends, steps, middles
+
+
+def channel_targets():
+    """Channel, divide ratio and frequency in GHz of every channel."""
+    return [(c, 10 + c, 2.5 + 0.25 * c) for c in range(CHANNELS)]
+
+
+def search_band(middles_ghz, divide):
+    """The band that the search keeps for a divide ratio, from every band's frequency at the
+    middle tap in code order: the slowest band whose count reaches the target, or its slower
+    neighbour where that one counts nearer by more than BAND_TIE."""
+    counts = [int(np.floor(SEARCH_WINDOW / 2 * f / REF_GHZ)) for f in middles_ghz]
+    target = SEARCH_WINDOW / 2 * divide
+    reaching = [band for band, count in enumerate(counts) if count >= target]
+    if not reaching:
+        raise BenchError(f"no band reaches the target count of N = {divide} at the middle tap")
+    kept = max(reaching)
+    if kept == len(counts) - 1:
+        return kept
+    if abs(counts[kept] - target) <= abs(counts[kept + 1] - target) + BAND_TIE:
+        return kept
+    return kept + 1
+
+
+def fall_figures(bands, vctrls, table):
+    """Largest relative fall between neighbouring points of any band's sweep, with where."""
+    worst = (-np.inf, None, None)
+    for band, row in zip(bands, table):
+        falls = 100.0 * (row[:-1] - row[1:]) / row[:-1]
+        k = int(np.argmax(falls))
+        if falls[k] > worst[0]:
+            worst = (float(falls[k]), band, vctrls[k + 1])
+    return {"ring_fall_pct": worst[0], "ring_fall_band": float(worst[1]), "ring_fall_vctrl_v": float(worst[2])}
+
+
+def lock_point(vctrls, freqs, vdd, target_ghz):
+    """vctrl at which a band's sweep passes a channel's frequency, on the window and the points
+    either side of it."""
+    low, high = window(vdd)
+    vctrls = np.asarray(vctrls, dtype=float)
+    freqs = np.asarray(freqs, dtype=float)
+    inside = np.flatnonzero((vctrls >= low - 1e-9) & (vctrls <= high + 1e-9))
+    inside = np.arange(max(inside[0] - 1, 0), min(inside[-1] + 2, vctrls.size))
+    return crossing(vctrls[inside], freqs[inside], target_ghz)[0]
+
+
+def trim_figures(vctrls, freqs, vdd, target_ghz, local_ghz_per_v):
+    """The gain that the trim infers from its two tap counts at their worst slip against the
+    ring's local gain at the lock point, and the span left either side of the lock point. The
+    sweep holds both taps and both rails."""
+    vctrls = np.asarray(vctrls, dtype=float)
+    freqs = np.asarray(freqs, dtype=float)
+    taps = (vdd / 3, 2 * vdd / 3)
+    tap_freqs = [float(freqs[int(np.argmin(np.abs(vctrls - tap)))]) for tap in taps]
+    counts = TRIM_WINDOW / 2 / REF_GHZ * (tap_freqs[1] - tap_freqs[0])
+    per_count = REF_GHZ / (TRIM_WINDOW / 2) / (taps[1] - taps[0])
+    inferred = [(counts + slip) * per_count for slip in (-COUNT_SLIP, COUNT_SLIP)]
+    error = max(abs(gain / local_ghz_per_v - 1) for gain in inferred)
+    return {"chord_ghz_per_v": counts * per_count, "trim_counts": counts, "error_pct": 100.0 * error,
+            "span_below_pct": 100.0 * (1 - freqs[0] / target_ghz),
+            "span_above_pct": 100.0 * (freqs[-1] / target_ghz - 1)}
+
+
+def local_gains(base, header, netlist, locks):
+    """The ring deck's gain in GHz/V at each (band, vctrl), from its points LOCAL_STEP either
+    side, one staircase a band."""
+    fast, slow = expected_periods(base, header, netlist)
+    by_band = {}
+    for band, vctrl in locks:
+        by_band.setdefault(band, set()).update(round(vctrl + k * LOCAL_STEP, 6) for k in (-1, 1))
+    jobs = []
+    for band, points in sorted(by_band.items()):
+        folder = spicerun.prepare(pathlib.Path(base) / f"local_{band}", header, netlist)
+        params = {"band_mask": band_mask([band]), "period_fast": fast, "period_slow": slow}
+        jobs.append(deck_job(folder, params, sorted(points)))
+    tables = {}
+    for (band, points), figures in zip(sorted(by_band.items()), _run_jobs(jobs)):
+        tables[band] = (sorted(points), assemble(records_from_figures(figures), [band], sorted(points))[0])
+    gains = []
+    for band, vctrl in locks:
+        points, freqs = tables[band]
+        below, above = (freqs[points.index(round(vctrl + k * LOCAL_STEP, 6))] for k in (-1, 1))
+        gains.append(float((above - below) / (2 * LOCAL_STEP)))
+    return gains
 
 
 def measure_bands(base, header, netlist, corner):
@@ -420,40 +536,69 @@ def measure(base, header, netlist, corner):
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     vdd = spicerun.supply_voltage(header)
     low, high = window(vdd)
-    figures, bands, ends, steps = band_ends(base, header, netlist, corner)
+    figures, bands, ends, steps, middles = band_ends(base, header, netlist, corner, middle=True)
 
     # FINE SWEEPS
+    # The end bands, the middle band, and the band that the search keeps for each channel, over
+    # 17 points from 0 to vdd and the trim's two taps.
     middle_band = pick_band(bands, ends, TARGET_GHZ)
-    fine_bands = sorted(set(FINE_BANDS) | {middle_band})
-    fine_vctrls = [vdd * k / FINE_DIVISIONS for k in range(FINE_DIVISIONS + 1)]
+    channel_bands = {channel: search_band(middles, divide) for channel, divide, _ in channel_targets()}
+    fine_bands = sorted(set(FINE_BANDS) | {middle_band} | set(channel_bands.values()))
+    even = [round(vdd * k / FINE_DIVISIONS, 6) for k in range(FINE_DIVISIONS + 1)]
+    fine_vctrls = sorted(set(even) | {round(vdd / 3, 6), round(2 * vdd / 3, 6)})
     fine = sweep(base, header, netlist, corner, fine_bands, fine_vctrls, name="fine")
     fine_freq = assemble(fine, fine_bands, fine_vctrls)
     fine_current = assemble(fine, fine_bands, fine_vctrls, field="current_ua")
+    columns = [fine_vctrls.index(vctrl) for vctrl in even]
+    even_freq = fine_freq[:, columns]
+    figures["fine_bands"] = float(len(fine_bands))
+
+    # MONOTONIC CURVE
+    figures.update(fall_figures(fine_bands, even, even_freq))
 
     worst = 0.0
     for i, band in enumerate(fine_bands):
         k = bands.index(band)
         neighbours = steps[max(k - 1, 0):k + 1] / 100.0
         reach = neighbours.max() / 2 + COUNT_ERROR
-        worst = max(worst, linearity_pct(fine_vctrls, fine_freq[i], vdd, reach))
+        worst = max(worst, linearity_pct(even, even_freq[i], vdd, reach))
         if band in FINE_BANDS:
-            figures[f"gain_rel_band{band}_per_v"] = chord_gain(fine_vctrls, fine_freq[i], vdd)
+            figures[f"gain_rel_band{band}_per_v"] = chord_gain(even, even_freq[i], vdd)
         if band == middle_band:
-            figures["gain_rel_5g_per_v"] = chord_gain(fine_vctrls, fine_freq[i], vdd)
+            figures["gain_rel_5g_per_v"] = chord_gain(even, even_freq[i], vdd)
     figures["gain_linearity_pct"] = worst
 
     # LOCK POINT AT 5 GHZ
     i = fine_bands.index(middle_band)
-    inside = [j for j, vctrl in enumerate(fine_vctrls) if low - 1e-9 <= vctrl <= high + 1e-9]
-    inside = list(range(max(inside[0] - 1, 0), min(inside[-1] + 2, len(fine_vctrls))))
-    vctrl_lock, rising = crossing(np.take(fine_vctrls, inside), fine_freq[i, inside], TARGET_GHZ)
-    slope = np.gradient(fine_freq[i], fine_vctrls)
+    inside = [j for j, vctrl in enumerate(even) if low - 1e-9 <= vctrl <= high + 1e-9]
+    inside = list(range(max(inside[0] - 1, 0), min(inside[-1] + 2, len(even))))
+    vctrl_lock, rising = crossing(np.take(even, inside), even_freq[i, inside], TARGET_GHZ)
     figures["vctrl_5g"] = vctrl_lock
     figures["kvco_sign"] = 1.0 if rising else -1.0
-    figures["kvco_5g_ghz_per_v"] = float(np.interp(vctrl_lock, fine_vctrls, slope))
-    figures["kvco_5g_rel_per_v"] = figures["kvco_5g_ghz_per_v"] / TARGET_GHZ
     current = float(np.interp(vctrl_lock, fine_vctrls, fine_current[i]))
     figures["ring_power_5g_mw"] = current * vdd * 1e-3
+
+    # TRIM AGAINST THE LOCAL GAIN, AND THE SPAN EITHER SIDE OF EACH LOCK POINT
+    rows = {channel: fine_freq[fine_bands.index(band)] for channel, band in channel_bands.items()}
+    locks = {channel: lock_point(fine_vctrls, rows[channel], vdd, target)
+             for channel, _, target in channel_targets()}
+    gains = local_gains(base, header, netlist,
+                        [(channel_bands[c], locks[c]) for c in sorted(locks)] + [(middle_band, vctrl_lock)])
+    figures["kvco_5g_ghz_per_v"] = gains.pop()
+    figures["kvco_5g_rel_per_v"] = figures["kvco_5g_ghz_per_v"] / TARGET_GHZ
+    trims = {}
+    for (channel, _, target), local in zip(channel_targets(), gains):
+        trims[channel] = trim_figures(fine_vctrls, rows[channel], vdd, target, local)
+        trims[channel]["vlock_v"] = locks[channel]
+    for key, name in (("error_pct", "trim_gain_error"), ("span_below_pct", "lock_span_below"),
+                      ("span_above_pct", "lock_span_above")):
+        pick = max if key == "error_pct" else min
+        channel = pick(trims, key=lambda c: trims[c][key])
+        figures[f"{name}_pct" if key == "error_pct" else f"{name}_min_pct"] = trims[channel][key]
+        figures[f"{name}_channel"] = float(channel)
+        figures[f"{name}_band"] = float(channel_bands[channel])
+        figures[f"{name}_vctrl_v"] = trims[channel]["vlock_v"]
+    figures["trim_counts_min"] = min(trim["trim_counts"] for trim in trims.values())
 
     # START-UP
     cases = start_cases(base, header, netlist, corner)

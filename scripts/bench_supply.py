@@ -32,25 +32,24 @@ def header_at(header, supply):
     return VDD_LINE.sub(lambda m: f"{m.group(1)}{supply:.6g}", header)
 
 
-def ring_periods(ring_record, supply):
-    """Deck periods of band 0 and band 31 at supply, from their slowest points in the ring table
-    at the corner's vdd, scaled as a ring whose speed follows the supply."""
-    vdd, _, table, _ = model_params.check_ring(ring_record)
-    return bench_ring.deck_periods(table[0][0] / 1e9 * supply / vdd, table[-1][0] / 1e9 * supply / vdd)
-
-
 # RUNS
-def ring_run(folder, header, netlist, band, vctrls, periods):
-    """Frequency in GHz of one band at each vctrl of an even row, from one deck.
+def supply_name(header):
+    return f"{spicerun.supply_voltage(header):.4f}".replace(".", "v")
+
+
+def ring_run(folder, header, netlist, band, vctrls):
+    """Frequency in GHz of one band at each vctrl of an even row, from one deck sized by a probe
+    of band 0 and band 31 at the header's own supply. A ring cold at 0.6 V runs slower than
+    its speed at the corner's supply scaled with the supply, so a deck sized that way ran out of
+    cycles at ss, 0.665 V and -40 C.
 
     Each band gets a deck of its own, because ngspice reads some masks of several bits a
     fraction below their value (458752, bands 16 to 18, as 458752 - 6e-11), and the deck's
     decode then selects bands 0 to 17. A mask of one bit reads exactly."""
+    periods = bench_ring.expected_periods(pathlib.Path(folder).parent / f"probe_{supply_name(header)}", header, netlist)
     spicerun.prepare(folder, header, netlist)
-    params = {"band_mask": bench_ring.band_mask([band]), "vctrl": f"{vctrls[0]:.6f}",
-              "vctrl_step": f"{vctrls[1] - vctrls[0]:.6f}", "vctrl_count": len(vctrls),
-              "period_fast": periods[0], "period_slow": periods[1]}
-    figures, _ = spicerun.run(bench_ring.RING_DECK, folder, params)
+    params = {"band_mask": bench_ring.band_mask([band]), "period_fast": periods[0], "period_slow": periods[1]}
+    figures = bench_ring.run_deck(folder, params, vctrls)
     records = bench_ring.records_from_figures(figures)
     return bench_ring.assemble(records, [band], [round(v, 6) for v in vctrls])[0]
 
@@ -77,7 +76,7 @@ def drooped_pump_run(folder, header, netlist):
             "up_a": [float(i) for i in i_up], "dn_a": [float(i) for i in i_dn], "compliance_v": [low, high]}
 
 
-def measure(base, header, netlist, band, ring_record):
+def measure(base, header, netlist, band):
     """The supply table of the model around band, written in base; returns its figures."""
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     base = pathlib.Path(base)
@@ -93,8 +92,8 @@ def measure(base, header, netlist, band, ring_record):
     with concurrent.futures.ThreadPoolExecutor(max_workers=PROCESSES) as pool:
         pfd = pool.submit(drooped_pfd_run, base, low_header, netlist)
         pump = pool.submit(drooped_pump_run, base / "pump", low_header, netlist)
-        rings = [[pool.submit(ring_run, base / f"ring_{band}_{k}", header_at(header, supply), netlist, band, vctrls,
-                              ring_periods(ring_record, supply)) for k, supply in enumerate(supplies)]
+        rings = [[pool.submit(ring_run, base / f"ring_{band}_{k}", header_at(header, supply), netlist, band, vctrls)
+                  for k, supply in enumerate(supplies)]
                  for band in bands]
         delays = [pool.submit(t_late_run, base / f"detector_{k}", header_at(header, supply), netlist)
                   for k, supply in enumerate(supplies)]

@@ -258,8 +258,7 @@ def write_params(base, header, netlist, figures, run):
 def droop_job(base, header, netlist, band, run):
     """The supply table around the band of 5.0 GHz, a parameter file with the supply keys, and
     the model's droop cases on it."""
-    ring = model_params.read_json(base / "bench_ring" / model_params.RING_TABLE)
-    figures = bench_supply.measure(base / "bench_supply", header, netlist, band, ring)
+    figures = bench_supply.measure(base / "bench_supply", header, netlist, band)
     path = base / SUPPLY_PARAMS
     path.write_text(model_params.folder_text(base, [f"scripts/model_params.py from {run}"], supply=True))
     figures.update(model_run.droop(base / "droop", path))

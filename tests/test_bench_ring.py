@@ -203,3 +203,75 @@ def test_search_bands_follow_the_search_to_its_neighbours():
 def test_search_bands_at_the_ends(target, expected):
     freqs = [8.0 * 0.95 ** band for band in range(32)]
     assert set(bench_ring.search_bands(freqs, target, spread=0)) == expected
+
+
+# STAIRCASE POINTS
+
+def test_points_text_lists_every_point_in_order():
+    text = bench_ring.points_text([0.0, 0.35, 0.7])
+    assert text.splitlines() == [".csparam vctrl_count=3", ".csparam vctrl_0=0.000000",
+                                 ".csparam vctrl_1=0.350000", ".csparam vctrl_2=0.700000"]
+
+
+@pytest.mark.parametrize("vctrls", [[], [0.1, float("nan")]])
+def test_points_text_refuses_no_point_or_a_missing_one(vctrls):
+    with pytest.raises(BenchError):
+        bench_ring.points_text(vctrls)
+
+
+# MONOTONIC CURVE
+
+def test_fall_figures_find_the_largest_fall_and_where():
+    vctrls = [0.0, 0.1, 0.2, 0.3]
+    table = np.array([[1.0, 1.1, 1.2, 1.3], [2.0, 2.2, 2.178, 2.3]])
+    figures = bench_ring.fall_figures([4, 9], vctrls, table)
+    assert figures["ring_fall_pct"] == pytest.approx(1.0)
+    assert figures["ring_fall_band"] == 9 and figures["ring_fall_vctrl_v"] == pytest.approx(0.2)
+
+
+def test_fall_figures_of_rising_curves_are_negative():
+    figures = bench_ring.fall_figures([0], [0.0, 0.1, 0.2], np.array([[1.0, 1.01, 1.03]]))
+    assert figures["ring_fall_pct"] < 0
+
+
+# SEARCH AND TRIM
+
+def test_search_keeps_the_slowest_band_that_reaches_the_target():
+    # counts over 16 cycles of fvco/2 are 32 f/GHz: 168, 160.5 -> 160, 152
+    middles = [5.25, 5.016, 4.75]
+    assert bench_ring.search_band(middles, 20) == 1
+
+
+def test_search_takes_the_slower_band_only_when_nearer_by_more_than_the_tie():
+    # counts 166 and 158 against 160: the faster is 6 off, the slower 2, so the slower wins
+    assert bench_ring.search_band([5.2, 4.95], 20) == 1
+    # counts 163 and 158: 3 against 2 stays within the tie, so the faster is kept
+    assert bench_ring.search_band([5.1, 4.95], 20) == 0
+
+
+def test_search_without_a_band_that_reaches_fails():
+    with pytest.raises(BenchError):
+        bench_ring.search_band([4.0, 3.8], 20)
+
+
+def test_trim_of_a_straight_band_errs_by_the_count_slip_alone():
+    vdd = 0.7
+    vctrls = np.array(sorted({round(vdd * k / 16, 6) for k in range(17)} | {round(vdd / 3, 6), round(2 * vdd / 3, 6)}))
+    freqs = 4.0 + 2.0 * vctrls
+    lock = bench_ring.lock_point(vctrls, freqs, vdd, 4.7)
+    assert lock == pytest.approx(0.35)
+    figures = bench_ring.trim_figures(vctrls, freqs, vdd, 4.7, 2.0)
+    counts = 32 / 0.25 * 2.0 * (vdd / 3)
+    assert figures["trim_counts"] == pytest.approx(counts, rel=1e-5)
+    assert figures["error_pct"] == pytest.approx(100 * 2 / counts, rel=1e-4)
+    assert figures["span_below_pct"] == pytest.approx(100 * (1 - 4.0 / 4.7))
+    assert figures["span_above_pct"] == pytest.approx(100 * (5.4 / 4.7 - 1))
+
+
+def test_trim_error_grows_with_a_local_gain_off_the_chord():
+    vdd = 0.7
+    vctrls = np.array(sorted({round(vdd * k / 16, 6) for k in range(17)} | {round(vdd / 3, 6), round(2 * vdd / 3, 6)}))
+    freqs = 4.0 + 2.0 * vctrls
+    straight = bench_ring.trim_figures(vctrls, freqs, vdd, 4.7, 2.0)["error_pct"]
+    steep = bench_ring.trim_figures(vctrls, freqs, vdd, 4.7, 2.4)["error_pct"]
+    assert steep > straight + 10

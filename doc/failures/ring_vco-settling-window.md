@@ -13,6 +13,6 @@ The model's local ring gain missed the plan's 3% at ss: bench blocks at the ss c
 
 The same deficit, of 0.4% to 0.9%, is the likely reason that the model's band curve needed scaling by 1.0046 at tt, 1.0088 at ss and 1.0177 at ff to pass the transistors' first frequency in the phase step (note on the model's phase step), and the steps of the fine sweep feed the gradient behind the ring's gain linearity figure. Neither was shown by a run.
 
-## Fix, not made yet
+## Fix
 
-One transient a band, with vctrl as a staircase over the sweep's points after a lead-in of about 30 expected periods, two periods to settle after each step and four measured cycles: 30 + 17 × 7 = 149 expected periods a band for the 17 points of the ss grid, against 170 today, and the step run above shows that the staircase keeps the settled state. It moves every figure of the ring table at every corner (range, bands, gain, the model's table and its calibration), so the crossings, the release run and CI have to run again on it. It was not made in this piece of work, and `ring-gain-model` and `ring-gain-linearity` in signoff/pending stand with this cause named.
+The deck now runs one transient a band: vctrl holds its first point for 40 expected periods, then steps through the points in a staircase (half a period of ramp, two and a half to settle, four measured cycles and one spare). Bench ring, bench blocks' ring table, the ring gain check, the supply table and the droop bench all read settled cycles through it. Band 6 at tt with the resistor cell read 0.2% to 0.4% higher than from the separate runs. A dense sweep of band 17 at tt on the cell with PMOS limiters, in 5 mV steps, gives the same gain at each step within 0.07 GHz/V (3%) with 40 or 120 periods of lead-in, and within 0.17 GHz/V (7%) read downwards (design note on the equalizers behind PMOS limiters). A 17-point sweep of one band costs about as much as the 17 separate runs did; a sweep of two points costs 56 expected periods against 20, so bench ring's CPU time rose from about 215 s to about 650 s a corner, with the fine sweeps now covering the bands of all eleven channels.

@@ -1,0 +1,28 @@
+# Ring VCO: equalizers behind PMOS limiters, and the trim's gain against the local gain
+
+The equalizer pairs sat behind ideal resistors (62.5, 75 and 25 kΩ times rscale), which alone set the equalizer current over most of the window and spread ±20% against the transistors. Every figure below comes from the ring deck as one staircase a band (one transient, 40 expected periods of lead-in, then each point settled for three periods and read over four cycles), run through scripts/bench_ring.py outside the repository on the working tree of this change, unless a bench run is named.
+
+## What the resistor cell did
+
+A 17-point sweep of bands 0, 6, 15 and 31 from 0 to vdd (the deck before the staircase) fell towards vdd at every corner: by 0.45% at tt (band 6), 1.4% at ss (band 31), 0.13% at ff (band 0), 7.9% at ss with fast passives (band 0, swing 0.27 V at vdd) and 0.21% at ff with slow passives. The own row of a monotonic curve (at most 0.1%) failed at all three corners.
+
+## Where the ring's frequency peaks
+
+A copy of the ring with the equalizers replaced by one ideal conductance G between the outputs of each stage, band 6 at 0.35 V, gave a frequency that rises with G up to a peak and then falls as the differential swing collapses: the peak lies near 80 µS at ss (325 µA of ring current), near 125 µS at tt (533 µA) and above 160 µS at ff (895 µA), about a quarter of the ring's supply current in mS at every corner, and at the same place with the passives swapped. A limiter that follows the ring's own devices keeps every corner the same distance below the peak; a resistor does not.
+
+## Attempts
+
+1. NMOS limiters with the gate at vdd and CMOS pass gates in place of the resistors (L 40 to 160 nm, one fin): too strong, band 6 fell 2.3% (NMOS) and 0.93% (pass gates) above 0.6 V at tt.
+2. PMOS limiters with the gate at vss (one fin; the slvt and lvt pairs at 120 and 80 nm, the rvt pair at 20 nm; each equalizer 20 nm, two fins): every band rose to vdd at tt, ss and ff and at both crossings of passives against transistors, and the crossings' curves took the shape of their corners (gain against the chord the same to ±0.02 at every point of bands 0, 6, 17 and 31). This is the cell built. Bench ring on it: ring_fall 0.005% at tt, -0.05% (no fall) at ss and 0.001% at ff; relative gain at 5 GHz 0.81/V at tt, 0.87/V at ss and 0.78/V at ff; ring power at 5 GHz 0.37, 0.21 and 0.65 mW.
+3. 40 further sizings of the three limited pairs (limiter lengths 60 to 240 nm, equalizers of one to four fins and 20 to 40 nm), scored on bands 6, 3 and 17 at tt, ss and ff: none brought the gain within ±6% of the chord between the trim's taps from 0.25 V to 0.42 V at all three corners.
+
+## The trim's gain against the local gain
+
+A dense staircase of band 17 at tt in 5 mV steps from 0.25 to 0.42 V, read upwards with 40 and with 120 periods of lead-in (the same gain at each step within 0.07 GHz/V) and downwards (within 0.17 GHz/V): it swings from 1.87 GHz/V at 0.27 V to 2.80 GHz/V at 0.33 V and 2.05 GHz/V at 0.36 V against a chord of 2.32 GHz/V. The swing is the ring's own, the sum of three staggered onsets, each sharp where its equalizer meets its limiter. The 17-point sweep at 44 mV steps, from which the three-point slope first stood in for the local gain, smooths it away; the deck's gain over 10 mV either side of each lock point does not. Bench ring with the local gain from those points: trim_gain_error 23.6% at tt (channel 1, band 17, 0.279 V), 18.8% at ss (channel 6, band 4, 0.321 V) and 20.3% at ff (channel 0, band 28, 0.355 V), against 10%, with the two counts of slip inside.
+
+Two other shapes were tried on the dense staircase of one band a corner (bands 17, 7 and 22 at tt, ss and ff, gain over 10 mV against the chord, from 0.1 V below to 0.07 V above the middle tap):
+
+- long bare equalizers (slvt or lvt, 60 to 240 nm, one or two fins, with no limiter): the gain rises through the window from 0.3 to 1.6 times the chord, a parabola, 67% to 85% worst;
+- one limited slvt pair of 6 to 14 fins (limiter 35 to 90 nm) beside a bare slvt of 120 to 300 nm: flat to within 8% to 12% at tt and 12% to 22% at ss and ff, but at 0.33 to 0.64/V, where the trim's count difference falls under 4.35 N and the pump code saturates at 31, so the loop's crossover would fall under 7 MHz; with a stronger pair (k2, 12 fins and a 35 nm limiter) band 22 fell 0.87% towards vdd at ff.
+
+The cell of attempt 2 is built: it meets ring_fall and follows the transistors at every crossing, and its gain keeps the pump code inside its range. trim_gain_error stands in signoff/pending with these figures. The lever left is a limiter that saturates more softly, so the three onsets overlap, or a trim that reads the gain nearer the lock point, which the plan's count budget rules out at N = 10.
