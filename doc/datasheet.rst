@@ -765,8 +765,9 @@ Blocks
    * - Ring VCO
      - ring_vco.sp
      - four differential stages, PMOS pull-up from stage i-2, NMOS from stage i-1,
-       three equalizer pairs on vctrl each behind a series resistor, cross-coupled pair,
-       en parks the ring in a differential state, 1.12 fF fixed load and a two-segment
+       three equalizer pairs on vctrl (slvt, lvt, rvt) each behind a PMOS limiter with its
+       gate at vss, cross-coupled pair,
+       en parks the ring in a differential state, 0.80 fF fixed load and a two-segment
        5-bit capacitor bank on each output, sized for white phase noise
    * - Output buffer
      - cml2cmos.sp
@@ -797,7 +798,7 @@ Blocks
 Ring bands
 ~~~~~~~~~~
 
-Each ring output carries a fixed load of 1.12 fF, and the capacitor bank provides the slow
+Each ring output carries a fixed load of 0.80 fF, and the capacitor bank provides the slow
 end of the range. Bit 4 switches in the top capacitor and widens bits 0 to 3 through a
 second bank in series with their switches, so the steps above band 16 are about the same
 share of the frequency as those below it. The weights run above binary, so that the
@@ -811,12 +812,13 @@ output in series with its capacitor, nearly in full. With the earlier fixed load
 3.5 fF, band 0 at ss reached only 4.93 GHz once every wire load was doubled (``make
 wireload`` on commit 5a36966), so no band would hold channel 10 after layout. The fixed
 load must leave band 0 far enough above 5.0 GHz at ss with doubled wire loads that band 1
-holds 5.0 GHz there. Among the values that do, 1.12 fF places the ss lock point of 5.0 GHz
-in the middle of band 3 rather than low in band 2, where the curve is steepest (design note
-on the ring with doubled wire loads).
+holds 5.0 GHz there. With the resistor-capped equalizers 1.12 fF did that; the equalizers
+behind PMOS limiters give less speed at the top of the window at ss, and 0.80 fF brings
+band 1 back over 5.0 GHz there (design notes on the ring with doubled wire loads and on the
+equalizers behind PMOS limiters).
 
-The figures below come from the runs of that note, ``measure.py blocks --only bench_ring``
-at each corner, at the estimated wire load of 0.15 fF and with every wire load doubled.
+The figures below come from benches ``ring`` (0.15 fF) and ``bands`` (every wire load
+doubled) at each corner in CI2_RUN.
 
 .. list-table::
    :header-rows: 1
@@ -872,6 +874,65 @@ The cut raised band 0 at ff from 13.36 to 16.82 GHz, which the band search can r
 The buffer and divider benches therefore take their top rate from a ring probe at their own
 corner, band 0 at the top of the window plus 5%, rounded up to 0.1 GHz, and the flow's
 div_clk constraint follows the same top (section on the layout of the control logic).
+
+Fine tuning
+~~~~~~~~~~~
+
+Three NMOS equalizer pairs (slvt, lvt and rvt, each 20 nm and two fins) tune the ring
+between its differential outputs, each behind a PMOS limiter with its gate at vss (120, 80
+and 20 nm, one fin). The limiter passes current from the high output and caps the pair's
+conductance at a share of the ring's own drive, so every corner stays the same distance
+below the conductance at which the ring's frequency peaks and then falls (about a quarter
+of the ring's supply current in mS). No resistor sets the equalizer current, and at the
+crossings of transistors against passives the curves take their corners' shape. The ring
+deck reads each point on a settled ring, as one staircase a band after 40 expected periods
+of lead-in (design notes on the equalizers behind PMOS limiters and on the deck's settling
+window).
+
+Bench ring sweeps the bands that the search keeps for the eleven channels, and bands 0, 15
+and 31, over 17 points from 0 to vdd and the trim's two taps, and reads the deck's gain
+over 10 mV either side of each channel's lock point. The figures below come from CI_RUN.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Largest fall between neighbouring points, ``ring_fall`` (%, limit 0.1)
+     - RF_TT
+     - RF_SS
+     - RF_FF
+   * - Gain at the 5.0 GHz lock point (GHz/V)
+     - KV_TT
+     - KV_SS
+     - KV_FF
+   * - Trim's gain against the local gain, ``trim_gain_error`` (%, limit 10)
+     - TE_TT
+     - TE_SS
+     - TE_FF
+   * - Least span left below a lock point, to vctrl = 0 (%)
+     - SB_TT
+     - SB_SS
+     - SB_FF
+   * - Least span left above a lock point, to vctrl = vdd (%)
+     - SA_TT
+     - SA_SS
+     - SA_FF
+   * - Gain linearity on the 17-point sweep, the plan's figure (%)
+     - GL_TT
+     - GL_SS
+     - GL_FF
+
+Every band rises from vctrl = 0 to vdd at every corner. The trim's gain misses its 10%:
+the ring's gain swings by about ±20% within 60 mV, the sum of the three pairs' onsets, and
+the 17-point sweep smooths that to the plan's linearity figure. The row stands in
+``signoff/pending`` with its attempts. The span figures are what the loop has on each side
+of its lock point before vctrl reaches a rail; the voltage-scaling ramp from 0.665 to
+0.735 V moves the ring by about 18% at a fixed vctrl (the supply table's fall for a 10%
+droop at tt), so a lock point near the bottom of the window cannot follow a ramp up at
+every corner on the fine tuning alone (section on the crossings).
 
 PFD reset
 ~~~~~~~~~

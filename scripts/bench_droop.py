@@ -303,7 +303,10 @@ def ring_fall(base, header, low_header, netlist, corner):
     # follows the filter's supply share of the droop.
     share = model_params.filter_supply_share(netlist, header)[0]
     held = vctrl - share * (vdd - spicerun.supply_voltage(low_header))
-    drooped_ghz = ring_frequency(base / "drooped", low_header, netlist, band, held, periods)
+    # The drooped ring is slower than the deck's periods at the corner's supply allow for, so
+    # its deck is sized by a probe at the drooped supply.
+    drooped_periods = bench_ring.expected_periods(base / "drooped_probe", low_header, netlist)
+    drooped_ghz = ring_frequency(base / "drooped", low_header, netlist, band, held, drooped_periods)
     return {"ring_band": band, "ring_vctrl_v": vctrl, "ring_nominal_ghz": nominal, "ring_drooped_ghz": drooped_ghz,
             "filter_supply_share": share, "ring_held_vctrl_v": held}
 

@@ -65,7 +65,7 @@ def tuning_curves(corner):
     import bench_ring
     header, netlist, corner = spicerun.environment(corner)
     vdd = spicerun.corners()[corner]["vdd"]
-    vctrls = np.linspace(0.0, vdd, 8)
+    vctrls = np.linspace(0.0, vdd, 17)  # the grid of bench ring's fine sweeps
     bands = [0, 7, 15, 23, 31]
     base = ROOT / "build/run/plots" / corner
     table = bench_ring.band_table(base, header, netlist, corner, bands, vctrls)

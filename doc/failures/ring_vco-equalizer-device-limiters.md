@@ -13,7 +13,8 @@ A copy of the ring with the equalizers replaced by one ideal conductance G betwe
 ## Attempts
 
 1. NMOS limiters with the gate at vdd and CMOS pass gates in place of the resistors (L 40 to 160 nm, one fin): too strong, band 6 fell 2.3% (NMOS) and 0.93% (pass gates) above 0.6 V at tt.
-2. PMOS limiters with the gate at vss (one fin; the slvt and lvt pairs at 120 and 80 nm, the rvt pair at 20 nm; each equalizer 20 nm, two fins): every band rose to vdd at tt, ss and ff and at both crossings of passives against transistors, and the crossings' curves took the shape of their corners (gain against the chord the same to ±0.02 at every point of bands 0, 6, 17 and 31). This is the cell built. Bench ring on it: ring_fall 0.005% at tt, -0.05% (no fall) at ss and 0.001% at ff; relative gain at 5 GHz 0.81/V at tt, 0.87/V at ss and 0.78/V at ff; ring power at 5 GHz 0.37, 0.21 and 0.65 mW.
+2. PMOS limiters with the gate at vss (one fin; the slvt and lvt pairs at 120 and 80 nm, the rvt pair at 20 nm; each equalizer 20 nm, two fins): every band rose to vdd at tt, ss and ff and at both crossings of passives against transistors, and the crossings' curves took the shape of their corners (gain against the chord the same to ±0.02 at every point of bands 0, 6, 17 and 31). This is the cell built. Bench ring on it, run alone at each corner (`scripts/measure.py ring`): ring_fall 0.0013% at tt (band 15), -0.05% (no fall) at ss and 0.0048% at ff (band 26); gain at the 5 GHz lock point 3.88 GHz/V at tt, 4.35 GHz/V at ss and 4.04 GHz/V at ff (0.78, 0.87 and 0.81/V); ring power at 5 GHz 0.37, 0.21 and 0.65 mW; ring_cpu_s 666, 632 and 671 s against about 215 s on the resistor cell with the deck of separate runs.
+   The CI run of that cell (`.ci/run` on a clean clone of commit 3c46107) missed two rows. With every wire load doubled at ss, band 0 reached only 5.73 GHz at the top of the window and held 5.0 GHz nearer its centre than band 1, so the 5.0 GHz channel had no faster neighbour (end_channels_inner_wire2 read 0). At ff the voltage-scaling ramp from 0.735 to 0.665 V needed vctrl at 0.88 V on band 17 (ramp_freezes 10, droop_cases 2): the ring falls 18.6% at a fixed vctrl for a 10% droop there, and the cell left 13.6% above the lock point before vdd, against 22% or more on the resistor cell. The rvt limiter was doubled to two fins, which leaves 18.1% above the lock point of band 17 at ff, and the fixed load went from 1.12 to 0.80 fF, so band 1 holds 5.0 GHz at ss with doubled wire loads (its window reaches 5.49 GHz) while band 31 still starts at 2.05 GHz at the bottom of the window at ff. The ring deck's probe then stopped on a collapsed step at ff while band 0 started near 15 GHz at 100 steps of the probe's 500 ps period, and runs at 200. A third pair of fins on the rvt equalizer as well gave no more span at ff (17.6%).
 3. 40 further sizings of the three limited pairs (limiter lengths 60 to 240 nm, equalizers of one to four fins and 20 to 40 nm), scored on bands 6, 3 and 17 at tt, ss and ff: none brought the gain within ±6% of the chord between the trim's taps from 0.25 V to 0.42 V at all three corners.
 
 ## The trim's gain against the local gain
