@@ -22,9 +22,9 @@ Nll_p out_p vss eql_p vdd pmos_rvt l=80n nfin=1 $ caps the lvt pair above the sl
 Nel_p eql_p vctrl out_n vss nmos_lvt l=20n nfin=2 $ lvt, carries the middle of the window
 Nll_n out_n vss eql_n vdd pmos_rvt l=80n nfin=1 $ caps the lvt pair above the slvt one
 Nel_n eql_n vctrl out_p vss nmos_lvt l=20n nfin=2 $ lvt, carries the middle of the window
-Nlr_p out_p vss eqr_p vdd pmos_rvt l=20n nfin=2 $ strongest limiter: the rvt pair carries the top and the span above the window
+Nlr_p out_p vss eqr_p vdd pmos_rvt l=20n nfin=1 $ shortest limiter: the rvt pair carries the top
 Ner_p eqr_p vctrl out_n vss nmos_rvt l=20n nfin=2 $ rvt, turns on in the upper half of the window
-Nlr_n out_n vss eqr_n vdd pmos_rvt l=20n nfin=2 $ strongest limiter: the rvt pair carries the top and the span above the window
+Nlr_n out_n vss eqr_n vdd pmos_rvt l=20n nfin=1 $ shortest limiter: the rvt pair carries the top
 Ner_n eqr_n vctrl out_p vss nmos_rvt l=20n nfin=2 $ rvt, turns on in the upper half of the window
 
 * CROSS-COUPLED PAIR
@@ -38,8 +38,8 @@ Nkd_p out_p vdd vdd vdd pmos_rvt l=20n nfin=8 $ off, same drain load as Nk_n
 Nkd_n out_n vss vss vss nmos_rvt l=20n nfin=8 $ off, same drain load as Nk_p
 
 * FIXED LOAD
-Cf_p out_p vss {0.8f*cscale} $ band 1 holds 5.0 GHz at ss with 0.3 fF wires
-Cf_n out_n vss {0.8f*cscale} $ band 1 holds 5.0 GHz at ss with 0.3 fF wires
+Cf_p out_p vss {1.12f*cscale} $ band 0 near 6.4 GHz at ss with 0.3 fF wires
+Cf_n out_n vss {1.12f*cscale} $ band 0 near 6.4 GHz at ss with 0.3 fF wires
 
 * BAND CAPACITORS
 * Bit 4 adds the top capacitor and widens bits 0 to 3 through a second bank in series with

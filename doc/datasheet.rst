@@ -767,7 +767,7 @@ Blocks
      - four differential stages, PMOS pull-up from stage i-2, NMOS from stage i-1,
        three equalizer pairs on vctrl (slvt, lvt, rvt) each behind a PMOS limiter with its
        gate at vss, cross-coupled pair,
-       en parks the ring in a differential state, 0.80 fF fixed load and a two-segment
+       en parks the ring in a differential state, 1.12 fF fixed load and a two-segment
        5-bit capacitor bank on each output, sized for white phase noise
    * - Output buffer
      - cml2cmos.sp
@@ -798,7 +798,7 @@ Blocks
 Ring bands
 ~~~~~~~~~~
 
-Each ring output carries a fixed load of 0.80 fF, and the capacitor bank provides the slow
+Each ring output carries a fixed load of 1.12 fF, and the capacitor bank provides the slow
 end of the range. Bit 4 switches in the top capacitor and widens bits 0 to 3 through a
 second bank in series with their switches, so the steps above band 16 are about the same
 share of the frequency as those below it. The weights run above binary, so that the
@@ -812,13 +812,16 @@ output in series with its capacitor, nearly in full. With the earlier fixed load
 3.5 fF, band 0 at ss reached only 4.93 GHz once every wire load was doubled (``make
 wireload`` on commit 5a36966), so no band would hold channel 10 after layout. The fixed
 load must leave band 0 far enough above 5.0 GHz at ss with doubled wire loads that band 1
-holds 5.0 GHz there. With the resistor-capped equalizers 1.12 fF did that; the equalizers
-behind PMOS limiters give less speed at the top of the window at ss, and 0.80 fF brings
-band 1 back over 5.0 GHz there (design notes on the ring with doubled wire loads and on the
+holds 5.0 GHz there. Among the values that do with the resistor-capped equalizers, 1.12 fF
+placed the ss lock point of 5.0 GHz in the middle of band 3 (design note on the ring with
+doubled wire loads). The equalizers behind PMOS limiters give less speed at the top of the
+window at ss, and with them band 0 holds 5.0 GHz at ss with doubled wire loads, so
+``end_channels_inner_wire2`` misses there; 0.80 fF with a stronger top pair mended it but
+broke the ring noise bench's operating point at tt, and was not kept (design note on the
 equalizers behind PMOS limiters).
 
 The figures below come from benches ``ring`` (0.15 fF) and ``bands`` (every wire load
-doubled) at each corner in CI2_RUN.
+doubled) at each corner in the ``.ci/run`` of commit 3c46107 on a clean clone (2026-12-25), whose ring is the one built.
 
 .. list-table::
    :header-rows: 1
@@ -830,47 +833,49 @@ doubled) at each corner in CI2_RUN.
      - tt, 0.30 fF
      - ss, 0.30 fF
      - ff, 0.30 fF
-   * - Band 31 at the bottom of the window (GHz)
-     - 1.099
-     - 0.641
-     - 2.027
-     - 1.090
-     - 0.637
-     - 2.009
-   * - Band 0 at the top of the window (GHz)
-     - 11.49
-     - 7.762
-     - 16.82
-     - 9.601
-     - 6.415
-     - 14.28
+   * - Lowest frequency in the window, band 31 (GHz)
+     - 1.080
+     - 0.611
+     - 2.015
+     - 1.073
+     - 0.608
+     - 2.003
+   * - Highest frequency in the window, band 0 (GHz)
+     - 10.65
+     - 6.90
+     - 16.56
+     - 8.93
+     - 5.73
+     - 14.09
    * - Band that holds 5.0 GHz
-     - 9
-     - 3
-     - 18
+     - 8
+     - 2
+     - 17
      - 7
-     - 1
+     - 0
      - 17
    * - Band that holds 2.5 GHz
      - 19
-     - 12
-     - 29
-     - 19
      - 11
-     - 29
+     - 28
+     - 18
+     - 10
+     - 28
    * - Largest band step (%)
-     - 9.28
-     - 10.72
-     - 9.31
-     - 9.28
-     - 9.40
-     - 10.44
+     - 9.56
+     - 11.03
+     - 9.51
+     - 9.34
+     - 9.49
+     - 10.67
 
-Both end channels sit in inner bands at every corner and both wire loads, so each has a
-faster and a slower neighbour for the band search. Bench ring judges the end channels, and
-band 0 at ss with doubled wire loads, in rows of its own (section on the benches).
+Both end channels sit in inner bands at every corner at 0.15 fF, and at tt and ff with
+doubled wire loads. At ss with doubled wire loads band 0 holds 5.0 GHz, so that channel has
+no faster neighbour, and ``end_channels_inner_wire2`` stands in ``signoff/pending``. Bench
+ring judges the end channels, and band 0 at ss with doubled wire loads, in rows of its own
+(section on the benches).
 
-The cut raised band 0 at ff from 13.36 to 16.82 GHz, which the band search can reach.
+An earlier cut raised band 0 at ff from 13.36 to 16.82 GHz, which the band search can reach.
 The buffer and divider benches therefore take their top rate from a ring probe at their own
 corner, band 0 at the top of the window plus 5%, rounded up to 0.1 GHz, and the flow's
 div_clk constraint follows the same top (section on the layout of the control logic).
@@ -891,7 +896,7 @@ window).
 
 Bench ring sweeps the bands that the search keeps for the eleven channels, and bands 0, 15
 and 31, over 17 points from 0 to vdd and the trim's two taps, and reads the deck's gain
-over 10 mV either side of each channel's lock point. The figures below come from CI_RUN.
+over 10 mV either side of each channel's lock point. The figures below come from bench ring in the ``.ci/run`` of commit 3c46107 on a clean clone (2026-12-25), whose ring is the one built.
 
 .. list-table::
    :header-rows: 1
@@ -901,38 +906,40 @@ over 10 mV either side of each channel's lock point. The figures below come from
      - ss
      - ff
    * - Largest fall between neighbouring points, ``ring_fall`` (%, limit 0.1)
-     - RF_TT
-     - RF_SS
-     - RF_FF
+     - 0.0013
+     - -0.0512
+     - 0.0048
    * - Gain at the 5.0 GHz lock point (GHz/V)
-     - KV_TT
-     - KV_SS
-     - KV_FF
+     - 3.88
+     - 4.35
+     - 4.04
    * - Trim's gain against the local gain, ``trim_gain_error`` (%, limit 10)
-     - TE_TT
-     - TE_SS
-     - TE_FF
+     - 23.6
+     - 18.8
+     - 20.3
    * - Least span left below a lock point, to vctrl = 0 (%)
-     - SB_TT
-     - SB_SS
-     - SB_FF
+     - 6.8
+     - 12.0
+     - 7.0
    * - Least span left above a lock point, to vctrl = vdd (%)
-     - SA_TT
-     - SA_SS
-     - SA_FF
+     - 12.9
+     - 16.6
+     - 11.0
    * - Gain linearity on the 17-point sweep, the plan's figure (%)
-     - GL_TT
-     - GL_SS
-     - GL_FF
+     - 5.2
+     - 7.9
+     - 8.7
 
-Every band rises from vctrl = 0 to vdd at every corner. The trim's gain misses its 10%:
-the ring's gain swings by about ±20% within 60 mV, the sum of the three pairs' onsets, and
-the 17-point sweep smooths that to the plan's linearity figure. The row stands in
+Every band swept rises from vctrl = 0 to vdd at every corner. The trim's gain misses its
+10%: the ring's gain swings by about ±20% within 60 mV, the sum of the three pairs' onsets,
+and the 17-point sweep smooths that to the plan's linearity figure. The row stands in
 ``signoff/pending`` with its attempts. The span figures are what the loop has on each side
-of its lock point before vctrl reaches a rail; the voltage-scaling ramp from 0.665 to
-0.735 V moves the ring by about 18% at a fixed vctrl (the supply table's fall for a 10%
-droop at tt), so a lock point near the bottom of the window cannot follow a ramp up at
-every corner on the fine tuning alone (section on the crossings).
+of its lock point before vctrl reaches a rail. At a fixed vctrl the ring falls 18.6% at ff
+for a 10% droop (the supply table of bench blocks), so the voltage-scaling ramp from 0.735
+to 0.665 V at ff needs more than the 11% to 16% left above the lock points there, and
+``ramp_freezes`` and ``droop_cases`` miss at ff (10 freezes, vctrl driven to 0.88 V in the
+model); the resistor cell left 22% or more. Both stand in ``signoff/pending``, as does the
+tracking ratio at ff (1.57 against 1.5), which the top pair's fall with the supply sets.
 
 PFD reset
 ~~~~~~~~~
@@ -1217,7 +1224,9 @@ ss both overshoots lay within 1.6 ps of the band.
 The present comparison was evaluated on the saved lock runs of bench loop on the circuits of
 commit c9b51c2, with the model side alone (design note on the model phase step, attempts 7
 and 9), which the table below gives. In the ``.ci/run`` of commit 089d194, where row
-``model_agreement`` judges it, it read 4.3% at tt, 8.8% at ss and 6.3% at ff.
+``model_agreement`` judges it, it read 4.3% at tt, 8.8% at ss and 6.3% at ff on the
+resistor-capped ring, and in the ``.ci/run`` of commit 3c46107, on the equalizers behind
+PMOS limiters, 12.4% at tt, 11.6% at ss and 5.8% at ff, against 20%.
 
 .. list-table::
    :header-rows: 1
@@ -1337,9 +1346,11 @@ The table of every row of the specification, at each corner, is in the README, a
 figure that the benches print is in ``doc/figures.md``. Both are generated by
 ``scripts/results_table.py`` from the signoff run named at their head. The lock transient
 in ``doc/plots/`` is bench loop's run at tt in that same signoff run, drawn by
-``scripts/plots.py --loop-folder``. The tuning curves are ``scripts/plots.py`` at tt, from
-five bands of the ring bench, and the phase noise by source in the jitter section is
-``scripts/plots.py --blocks-folder`` on bench blocks' run at tt in the same signoff run.
+``scripts/plots.py --loop-folder``. The tuning curves are ``scripts/plots.py`` at tt, its
+own 17-point staircase of five bands through the ring deck on the circuits of commit
+3c46107, run on 2026-12-25 after that CI run, and the phase noise by source in the jitter
+section is ``scripts/plots.py --blocks-folder`` on bench blocks' run at tt in the same
+signoff run.
 
 .. image:: plots/lock_tt.png
 
@@ -1430,6 +1441,17 @@ the passives against the transistors.
      - 0.735
      - -40
      - 1.2, 1.1
+
+The crossings below were run on the ring whose equalizers sat behind ideal resistors.
+``make crossings`` has not run on the equalizers behind PMOS limiters, whose change replaced
+that cell: every figure of this section, and the generated table, describes the resistor
+cell, and the points stand in ``signoff/pending`` under ``crossings-limiter-cell`` until
+they are run again. On the new cell, 17-point sweeps of the ring alone at ss with fast
+passives and at ff with slow passives rose to vdd and kept their corners' shape (design
+note on the equalizers behind PMOS limiters); the supply table's decks at ss, 0.5985 V and
+-40 °C, which stopped in the last crossings, ran through alone; and the ff corner itself
+misses the voltage-scaling ramp (section on the fine tuning), which the cold, low-supply ff
+point is expected to miss as well.
 
 Each such row is judged at every point against its limit in ``signoff/pll.limits.toml`` or
 ``signoff/pll.toml``. The script writes a table of the rows, the other printed figures, the
@@ -1686,8 +1708,19 @@ the order runs at the bench's priority; the others run at the lowest, on idle co
 every run before them has stalled. Bench loop prints
 ``deck_stalls`` and the lock run's ``step_limit_ps``.
 
+``.ci/run`` on a clean clone of commit 3c46107, which brought the equalizers behind PMOS
+limiters and the staircase ring deck, with an empty HOME, took 3447 s (57 minutes 27 s) on
+this 8-core machine, with nothing else run beside it, over the 3264 s of the last run
+before it and over the aim. Its spec check took 2908 s and its fault check 525 s; 25266 s of
+CPU in all. Bench ring took 788 to 863 s of CPU a corner against about 215 s before: every
+ring deck now runs 40 expected periods of lead-in and each point three periods of settling,
+and bench ring sweeps the bands of all eleven channels and reads the gain either side of
+each lock point. At ff the lock run stopped at 4 ps after 45.8 ns, as before, and a retry
+ran through. The run of commit f78085d (a stronger top pair and a smaller fixed load, not
+kept) took 3573 s. The time stands in ``signoff/pending`` as ``ci-time``.
+
 ``.ci/run`` on a clean clone of commit 089d194, with an empty HOME, took 2895 s (48 minutes
-15 s) on this 8-core machine and ended SIGNOFF PASS, under the aim of 50 minutes, with
+15 s) on this 8-core machine and ended SIGNOFF PASS on the resistor-capped ring, under the aim of 50 minutes, with
 nothing else run beside it. Its spec check took 2333 s and its fault check 542 s, and the
 tests ran beside the spec check. Sign-off starts the runs in the order of the rows that need
 them, so the logic bench, the flow and the three loop and three blocks benches start first,
@@ -1725,48 +1758,37 @@ Sign-off
 --------
 
 The project's sign-off is ``signoff run signoff/pll.toml``, which ``make check`` and
-``.ci/run`` call, and only SIGNOFF PASS is signed off. In the ``.ci/run`` of commit 089d194
-the spec check passed all 41 items, ``model_agreement`` included (4.3% at tt, 8.8% at ss
-and 6.3% at ff, with the model's time to peak 7.0% late at tt, 4.8% early at ss and 7.0%
-late at ff), the droop rows and ``phase_margin_lock`` included, and the fault check caught
-all four planted faults.
-The run ended SIGNOFF PASS. ``signoff/pending``, which CI prints after it, lists only the
-project's own open items: the transistor droop run outside CI, the plan's budgets and the
-studies outside CI, which no sign-off check judges.
-
-``signoff run signoff/pll.toml --release`` was run once on commit 1e8c5c3, whose files
-differ from those of the CI run of commit 089d194 only in documents, in a clean checkout on
-the same machine, on 2026-12-25, with nothing beside it. Its spec check passed all 41 items
-in 2272 s and its fault check caught all four planted faults in 559 s, and it ended SIGNOFF
-PASS after 2831 s, with every value that sign-off judged as in the CI run. As there, the
-ff lock run stopped at 4 ps and ran through at 3.9 ps. None of the keys in
-``signoff/pending`` names a sign-off item (none has a colon), so nothing that the release
-bars judge was open. The project's own items in that list stay open beside it. The release
-runs before it, on commits f17eac3 and 108e65f, also ended SIGNOFF PASS, on the circuits
-before the dummies of the ring and the buffer became fixed capacitors.
+``.ci/run`` call, and only SIGNOFF PASS is signed off. The ``.ci/run`` of commit 3c46107,
+whose circuits are the ones built, ended SIGNOFF FAIL: its spec check passed 37 of 43 items
+and its fault check caught all four planted faults. It failed ``end_channels_inner_wire2``
+at ss with doubled wire loads, ``ramp_freezes`` and ``droop_cases`` at ff and
+``trim_gain_error`` at every corner, and bench droop stopped at tt on its drooped ring deck,
+so ``droop_detect_margin`` and ``droop_tracking_ratio`` had no tt value; at ff the tracking
+ratio read 1.57 against 1.5. The drooped deck is now sized by a probe at the drooped supply,
+and bench droop run alone at tt on those circuits gave a tracking ratio of 1.36 and a
+detector margin of 135 ps. The failed rows stand in ``signoff/pending`` under their
+sign-off keys, so a run of the present commit would end SIGNOFF OPEN at best, not PASS;
+``.ci/run`` has not been run on it. The release runs before, on commits 1e8c5c3, f17eac3 and
+108e65f, ended SIGNOFF PASS on the resistor-capped ring, which met every row then judged.
 
 Known misses
 ------------
 
-No row of the specification and no own row is unmet in the ``.ci/run`` of commit 089d194,
-which took 2895 s, under the aim of 50 minutes (section on run time). The transistor droop run is made
-outside CI, and ``signoff/pll.toml`` has no row droop_tt_overclock (section on droop
-tracking). The crossings of the ranges miss three rows at two points and stop at a third,
-and the rest below are of the plan's own budgets, not of the specification's rows. All stand
-in ``signoff/pending``.
+These stand in ``signoff/pending``, from the ``.ci/run`` of commit 3c46107 unless named.
 
-- The model's local ring gain lies within 3.93% of the ring deck's at the lock points at
-  ss, against 3% (2.23% at tt and 2.43% at ff). The ring deck's own settling window is the
-  cause found (section on the real-number model).
-- The ring's local gain departs from the chord between the outer taps by 12.5% at tt and
-  13.2% at ff near the middle tap, against 10% (9.9% at ss).
+- ``trim_gain_error``: the trim's gain lies 18.8% to 23.6% off the ring's local gain at the
+  lock points, against 10% (section on the fine tuning).
+- ``ramp_freezes`` and ``droop_cases`` at ff: the voltage-scaling ramp to 0.665 V freezes
+  10 times on band 17, and 2 checks of the droop cases fail on it.
+- ``droop_tracking_ratio`` at ff: 1.57 against 1.5.
+- ``end_channels_inner_wire2`` at ss with every wire load doubled: band 0 holds 5.0 GHz.
+- The model's local ring gain lies 5.69% off the ring deck's at tt, against the plan's 3%.
+- ``.ci/run`` took 3447 s, over the 3264 s of the run before it.
+- ``make crossings`` has not run on the equalizers behind PMOS limiters; the crossings'
+  misses listed there are of the resistor cell (section on the crossings).
 - The bias generator draws 0.41 mW at tt, mostly in the vset string, which must settle C1.
-- At ff with slow passives the model's least crossover is 6.74 MHz, against the 7 MHz of
-  ``loop_bw_low`` (section on the crossings).
-- At ff, 0.665 V and -40 °C the model's droop cases give 2 ramp freezes and 2 failed
-  cases, and at ff with slow passives 6 ramp freezes, against none (section on the
-  crossings). At ss, 0.665 V and -40 °C the supply table's ring deck stops short, so that
-  point has no droop figures.
+- The transistor droop run is made outside CI, and ``signoff/pll.toml`` has no row
+  droop_tt_overclock (section on droop tracking).
 
 The prescaler runs free through the divider's reset, so the first divider edge comes 18.3
 to 20.1 ring cycles after release at N = 20, not exactly N. The divider bench measures that

@@ -603,7 +603,8 @@ from the plan's review of the trim's count budget.
        which the ring's frequency peaks (a quarter of its supply current in mS at every
        corner). No resistor sets the equalizer current.
      - Row ``ring_fall`` of bench ``ring`` at every corner, over the bands of all eleven
-       channels and bands 0, 15 and 31, and ``make crossings``; the logic bench's case
+       channels and bands 0, 15 and 31, and 17-point sweeps at both passive crossings run
+       alone (``make crossings`` not yet run on the cell); the logic bench's case
        "vctrl pushed to vdd, relock" for a loop that reaches the top anyway (design note on
        the equalizers behind PMOS limiters).
    * - F2
@@ -635,4 +636,6 @@ from the plan's review of the trim's count budget.
      - The supply table sizes each supply's decks from a probe at that supply; the divider
        deck feeds those inputs through 1 kΩ, as the core deck does, with the counter held
        cleared.
-     - ``make crossings`` (section on the crossings in the datasheet).
+     - The supply table's decks of bands 3 and 4 at ss, 0.5985 V and -40 °C, and bench
+       ``divider`` at ss, 0.735 V and -40 °C, each run alone on this change; ``make
+       crossings`` has not run on it (``signoff/pending``, ``crossings-limiter-cell``).

@@ -14,7 +14,8 @@ A copy of the ring with the equalizers replaced by one ideal conductance G betwe
 
 1. NMOS limiters with the gate at vdd and CMOS pass gates in place of the resistors (L 40 to 160 nm, one fin): too strong, band 6 fell 2.3% (NMOS) and 0.93% (pass gates) above 0.6 V at tt.
 2. PMOS limiters with the gate at vss (one fin; the slvt and lvt pairs at 120 and 80 nm, the rvt pair at 20 nm; each equalizer 20 nm, two fins): every band rose to vdd at tt, ss and ff and at both crossings of passives against transistors, and the crossings' curves took the shape of their corners (gain against the chord the same to ±0.02 at every point of bands 0, 6, 17 and 31). This is the cell built. Bench ring on it, run alone at each corner (`scripts/measure.py ring`): ring_fall 0.0013% at tt (band 15), -0.05% (no fall) at ss and 0.0048% at ff (band 26); gain at the 5 GHz lock point 3.88 GHz/V at tt, 4.35 GHz/V at ss and 4.04 GHz/V at ff (0.78, 0.87 and 0.81/V); ring power at 5 GHz 0.37, 0.21 and 0.65 mW; ring_cpu_s 666, 632 and 671 s against about 215 s on the resistor cell with the deck of separate runs.
-   The CI run of that cell (`.ci/run` on a clean clone of commit 3c46107) missed two rows. With every wire load doubled at ss, band 0 reached only 5.73 GHz at the top of the window and held 5.0 GHz nearer its centre than band 1, so the 5.0 GHz channel had no faster neighbour (end_channels_inner_wire2 read 0). At ff the voltage-scaling ramp from 0.735 to 0.665 V needed vctrl at 0.88 V on band 17 (ramp_freezes 10, droop_cases 2): the ring falls 18.6% at a fixed vctrl for a 10% droop there, and the cell left 13.6% above the lock point before vdd, against 22% or more on the resistor cell. The rvt limiter was doubled to two fins, which leaves 18.1% above the lock point of band 17 at ff, and the fixed load went from 1.12 to 0.80 fF, so band 1 holds 5.0 GHz at ss with doubled wire loads (its window reaches 5.49 GHz) while band 31 still starts at 2.05 GHz at the bottom of the window at ff. The ring deck's probe then stopped on a collapsed step at ff while band 0 started near 15 GHz at 100 steps of the probe's 500 ps period, and runs at 200. A third pair of fins on the rvt equalizer as well gave no more span at ff (17.6%).
+   The CI run of that cell (`.ci/run` on a clean clone of commit 3c46107) missed rows that the resistor cell met. With every wire load doubled at ss, band 0 reached only 5.73 GHz at the top of the window and held 5.0 GHz nearer its centre than band 1, so the 5.0 GHz channel had no faster neighbour (end_channels_inner_wire2 read 0). At ff the voltage-scaling ramp from 0.735 to 0.665 V needed vctrl at 0.88 V on band 17 (ramp_freezes 10, droop_cases 2): the ring falls 18.6% at a fixed vctrl for a 10% droop there, and the cell leaves 11% to 16% above the lock points before vdd, against 22% or more on the resistor cell. The tracking ratio at ff read 1.57 against 1.5.
+   In commit f78085d the rvt limiter was doubled to two fins, which left 18.1% above the lock point of band 17 at ff in the 17-point sweep, and the fixed load went from 1.12 to 0.80 fF, so band 1 held 5.0 GHz at ss with doubled wire loads; the ring deck's probe then needed 200 steps of its 500 ps period at ff, where band 0 starts near 15 GHz. Its `.ci/run` met end_channels_inner_wire2 (band 1, 6.00 GHz) and cut the ff ramp's freezes to 7, with vctrl at the pump's compliance of 0.62 V, but the tracking ratio at ff rose to 1.61, and the ring noise bench at tt stopped on its check of the frozen operating points: at point 10 of 32 the solution put vctrl at -9.4 kV and the equalizers' inner nodes at -4.4 kV, so bench blocks at tt printed nothing and every block row at tt went unjudged. That cell was not kept; the built cell is that of attempt 2 above. A third fin on the rvt equalizer as well gave no more span at ff (17.6%).
 3. 40 further sizings of the three limited pairs (limiter lengths 60 to 240 nm, equalizers of one to four fins and 20 to 40 nm), scored on bands 6, 3 and 17 at tt, ss and ff: none brought the gain within ±6% of the chord between the trim's taps from 0.25 V to 0.42 V at all three corners.
 
 ## The trim's gain against the local gain
