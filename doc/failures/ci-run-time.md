@@ -227,3 +227,7 @@ CI was 8 s over its aim. Two changes follow, and neither moves a figure:
 The spec check is again bound by the ff lock run, 1837 s from its first start, of which about 300 s went to the stall at 4 ps, and the fault check by the flow. The lock run's speed moves by a fifth from one run to the next, so a run of the same work can still come out a few minutes either side of this one.
 
 `signoff run signoff/pll.toml --release` on commit 1e8c5c3, which differs from commit 089d194 only in documents, in a clean checkout with nothing beside it, took 2831 s and ended SIGNOFF PASS (spec check 2272 s, fault check 559 s), with the same judged values and the same stalls at ff. Its loop benches ended at 1766 s at tt, 1714 s at ss and 2272 s at ff.
+
+## On the equalizers behind PMOS limiters
+
+`.ci/run` on a clean clone of commit 3c46107 took 3447 s (spec check 2908 s, fault check 525 s, 25266 s of CPU), over the 3264 s of the last run recorded before it. Bench ring took 788 to 863 s of CPU a corner against about 215 s: every ring deck runs 40 expected periods of lead-in and three of settling a point, and the bench sweeps the bands of all eleven channels over 19 points and reads the gain either side of each lock point. The ff lock run again stopped at 4 ps after 45.8 ns and ran through on a retry. Not cut yet; it stands in `signoff/pending` as `ci-time`.
