@@ -935,7 +935,7 @@ Every band swept rises from vctrl = 0 to vdd at every corner. The trim's gain mi
 and the 17-point sweep smooths that to the plan's linearity figure. The row stands in
 ``signoff/pending`` with its attempts. The span figures are what the loop has on each side
 of its lock point before vctrl reaches a rail. At a fixed vctrl the ring falls 18.6% at ff
-for a 10% droop (the supply table of bench blocks), so the voltage-scaling ramp from 0.735
+for a 10% droop (the supply table of bench blocks in the same CI run), so the voltage-scaling ramp from 0.735
 to 0.665 V at ff needs more than the 11% to 16% left above the lock points there, and
 ``ramp_freezes`` and ``droop_cases`` miss at ff (10 freezes, vctrl driven to 0.88 V in the
 model); the resistor cell left 22% or more. Both stand in ``signoff/pending``, as does the

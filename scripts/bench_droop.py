@@ -242,12 +242,10 @@ def chain_stage(folder, header, netlist):
     return stage
 
 
-def ring_frequency(folder, header, netlist, band, vctrl, periods):
-    """Frequency in GHz of one band at one vctrl, read on the settled ring as the ring bench does."""
-    spicerun.prepare(folder, header, netlist)
-    params = {"band_mask": bench_ring.band_mask([band]), "period_fast": periods[0], "period_slow": periods[1]}
-    figures = bench_ring.run_deck(folder, params, [vctrl])
-    records = bench_ring.records_from_figures(figures)
+def ring_frequency(folder, header, netlist, band, vctrl):
+    """Frequency in GHz of one band at one vctrl, read on the settled ring as the ring bench
+    does, from a deck sized by a probe at the header's own supply."""
+    records = bench_ring.sweep(folder, header, netlist, None, [band], [vctrl], name="ring", processes=1)
     return float(bench_ring.assemble(records, [band], [round(vctrl, 6)])[0, 0])
 
 
@@ -281,7 +279,6 @@ def ring_fall(base, header, low_header, netlist, corner):
     base = pathlib.Path(base)
     vdd = spicerun.supply_voltage(header)
     band = ring_band(base, header, netlist, corner)
-    periods = bench_ring.expected_periods(base, header, netlist)
 
     # VCTRL OF 5.0 GHZ
     low, high = bench_ring.window(vdd)
@@ -291,7 +288,7 @@ def ring_fall(base, header, low_header, netlist, corner):
     vctrl, _ = bench_ring.crossing(vctrls, freqs, TARGET_GHZ)
     slope = float(np.interp(vctrl, vctrls, np.gradient(freqs, vctrls)))
     for run in range(TUNE_RUNS):
-        nominal = ring_frequency(base / f"nominal_{run}", header, netlist, band, vctrl, periods)
+        nominal = ring_frequency(base / f"nominal_{run}", header, netlist, band, vctrl)
         if abs(nominal / TARGET_GHZ - 1) <= TUNE_TOLERANCE:
             break
         if run == TUNE_RUNS - 1:
@@ -303,10 +300,7 @@ def ring_fall(base, header, low_header, netlist, corner):
     # follows the filter's supply share of the droop.
     share = model_params.filter_supply_share(netlist, header)[0]
     held = vctrl - share * (vdd - spicerun.supply_voltage(low_header))
-    # The drooped ring is slower than the deck's periods at the corner's supply allow for, so
-    # its deck is sized by a probe at the drooped supply.
-    drooped_periods = bench_ring.expected_periods(base / "drooped_probe", low_header, netlist)
-    drooped_ghz = ring_frequency(base / "drooped", low_header, netlist, band, held, drooped_periods)
+    drooped_ghz = ring_frequency(base / "drooped", low_header, netlist, band, held)
     return {"ring_band": band, "ring_vctrl_v": vctrl, "ring_nominal_ghz": nominal, "ring_drooped_ghz": drooped_ghz,
             "filter_supply_share": share, "ring_held_vctrl_v": held}
 

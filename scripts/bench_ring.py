@@ -1,5 +1,6 @@
 import concurrent.futures
 import pathlib
+import re
 import resource
 import threading
 
@@ -7,6 +8,11 @@ import numpy as np
 
 import model_params
 import spicerun
+
+
+class BenchError(RuntimeError):
+    pass
+
 
 BAND_COUNT = 32
 WINDOW_MARGIN = 0.20
@@ -16,12 +22,24 @@ TARGET_GHZ = 5.0
 CHANNEL_LOW_GHZ = 2.5
 COUNT_ERROR = 0.0125
 
-# CALIBRATION, AS THE LOGIC RUNS IT (rtl/ctrl_sequencer.sv and rtl/ctrl_calibration.sv)
+# CALIBRATION, AS THE LOGIC RUNS IT
 REF_GHZ = 0.25
 CHANNELS = 11  # channel c runs at 2.5 + 0.25c GHz with N = 10 + c
-SEARCH_WINDOW = 16  # reference cycles of a search count of fvco/2
-TRIM_WINDOW = 64  # reference cycles of each tap count
-BAND_TIE = 2  # the faster band is kept unless the slower one counts nearer by more than this
+
+
+def rtl_constant(path, name):
+    """Value of an integer parameter or localparam in the logic's source, so the bench follows
+    the logic's search and trim rather than a copy of them."""
+    text = (spicerun.ROOT / path).read_text()
+    found = re.findall(rf"\b(?:local)?param(?:eter)?\s+int\s+{name}\s*=\s*(\d+)\s*[;,]", text)
+    if len(found) != 1:
+        raise BenchError(f"{path} sets {name} {len(found)} times, not once")
+    return int(found[0])
+
+
+SEARCH_WINDOW = rtl_constant("rtl/pll_ctrl.sv", "SEARCH_WINDOW")  # reference cycles of a search count of fvco/2
+TRIM_WINDOW = rtl_constant("rtl/ctrl_calibration.sv", "TRIM_WINDOW")  # reference cycles of each tap count
+BAND_TIE = rtl_constant("rtl/ctrl_calibration.sv", "BAND_TIE")  # slower band kept only if nearer by more
 LOCAL_STEP = 0.010  # either side of a lock point, as the model's gain check reads the deck
 COUNT_SLIP = 2  # the two tap counts are each whole edges, so their difference is off by up to two
 PROCESSES = 2
@@ -42,10 +60,6 @@ PERIOD_MARGIN = 0.05
 
 START_THRESHOLD = 0.6
 START_SETTLED = 0.10
-
-
-class BenchError(RuntimeError):
-    pass
 
 
 # PURE PARTS
@@ -503,24 +517,19 @@ def trim_figures(vctrls, freqs, vdd, target_ghz, local_ghz_per_v):
 def local_gains(base, header, netlist, locks):
     """The ring deck's gain in GHz/V at each (band, vctrl), from its points LOCAL_STEP either
     side, one staircase a band."""
-    fast, slow = expected_periods(base, header, netlist)
     by_band = {}
     for band, vctrl in locks:
         by_band.setdefault(band, set()).update(round(vctrl + k * LOCAL_STEP, 6) for k in (-1, 1))
-    jobs = []
-    for band, points in sorted(by_band.items()):
-        folder = spicerun.prepare(pathlib.Path(base) / f"local_{band}", header, netlist)
-        params = {"band_mask": band_mask([band]), "period_fast": fast, "period_slow": slow}
-        jobs.append(deck_job(folder, params, sorted(points)))
-    tables = {}
-    for (band, points), figures in zip(sorted(by_band.items()), _run_jobs(jobs)):
-        tables[band] = (sorted(points), assemble(records_from_figures(figures), [band], sorted(points))[0])
-    gains = []
-    for band, vctrl in locks:
-        points, freqs = tables[band]
-        below, above = (freqs[points.index(round(vctrl + k * LOCAL_STEP, 6))] for k in (-1, 1))
-        gains.append(float((above - below) / (2 * LOCAL_STEP)))
-    return gains
+
+    def band_row(band):
+        points = sorted(by_band[band])
+        records = sweep(base, header, netlist, None, [band], points, name=f"local_{band}", processes=1)
+        return dict(zip(points, assemble(records, [band], points)[0]))
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=PROCESSES) as pool:
+        rows = dict(zip(sorted(by_band), pool.map(band_row, sorted(by_band))))
+    return [float((rows[band][round(vctrl + LOCAL_STEP, 6)] - rows[band][round(vctrl - LOCAL_STEP, 6)])
+                  / (2 * LOCAL_STEP)) for band, vctrl in locks]
 
 
 def measure_bands(base, header, netlist, corner):

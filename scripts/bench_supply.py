@@ -33,24 +33,15 @@ def header_at(header, supply):
 
 
 # RUNS
-def supply_name(header):
-    return f"{spicerun.supply_voltage(header):.4f}".replace(".", "v")
-
-
 def ring_run(folder, header, netlist, band, vctrls):
     """Frequency in GHz of one band at each vctrl of an even row, from one deck sized by a probe
-    of band 0 and band 31 at the header's own supply. A ring cold at 0.6 V runs slower than
-    its speed at the corner's supply scaled with the supply, so a deck sized that way ran out of
-    cycles at ss, 0.665 V and -40 C.
+    of band 0 and band 31 at the header's own supply, since a ring cold at 0.6 V runs slower than
+    its speed at the corner's supply scaled with the supply (ss, 0.665 V and -40 C).
 
     Each band gets a deck of its own, because ngspice reads some masks of several bits a
     fraction below their value (458752, bands 16 to 18, as 458752 - 6e-11), and the deck's
     decode then selects bands 0 to 17. A mask of one bit reads exactly."""
-    periods = bench_ring.expected_periods(pathlib.Path(folder).parent / f"probe_{supply_name(header)}", header, netlist)
-    spicerun.prepare(folder, header, netlist)
-    params = {"band_mask": bench_ring.band_mask([band]), "period_fast": periods[0], "period_slow": periods[1]}
-    figures = bench_ring.run_deck(folder, params, vctrls)
-    records = bench_ring.records_from_figures(figures)
+    records = bench_ring.sweep(folder, header, netlist, None, [band], vctrls, name="ring", processes=1)
     return bench_ring.assemble(records, [band], [round(v, 6) for v in vctrls])[0]
 
 

@@ -275,3 +275,17 @@ def test_trim_error_grows_with_a_local_gain_off_the_chord():
     straight = bench_ring.trim_figures(vctrls, freqs, vdd, 4.7, 2.0)["error_pct"]
     steep = bench_ring.trim_figures(vctrls, freqs, vdd, 4.7, 2.4)["error_pct"]
     assert steep > straight + 10
+
+
+def test_search_and_trim_constants_are_the_logic_s():
+    assert (bench_ring.SEARCH_WINDOW, bench_ring.TRIM_WINDOW, bench_ring.BAND_TIE) == (16, 64, 2)
+
+
+def test_a_constant_set_twice_or_not_at_all_fails(tmp_path, monkeypatch):
+    (tmp_path / "rtl").mkdir()
+    (tmp_path / "rtl/twice.sv").write_text("localparam int W = 4;\nlocalparam int W = 5;\n")
+    monkeypatch.setattr(bench_ring.spicerun, "ROOT", tmp_path)
+    with pytest.raises(BenchError):
+        bench_ring.rtl_constant("rtl/twice.sv", "W")
+    with pytest.raises(BenchError):
+        bench_ring.rtl_constant("rtl/twice.sv", "V")

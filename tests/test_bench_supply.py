@@ -22,8 +22,3 @@ def test_header_without_one_vdd_fails(header):
 def test_supply_that_is_not_positive_fails(supply):
     with pytest.raises(MeasureError):
         bench_supply.header_at(HEADER, supply)
-
-
-def test_supply_names_of_the_probe_folders():
-    assert bench_supply.supply_name(HEADER) == "0v7000"
-    assert bench_supply.supply_name(bench_supply.header_at(HEADER, 0.5985)) == "0v5985"

@@ -8,4 +8,4 @@ The staircase ring deck reads four cycles in the five periods after each point's
 
 ## Fix
 
-The drooped deck is sized by its own probe at the drooped supply (`scripts/bench_droop.py`). Bench droop run alone at tt on the circuits of commit 3c46107 then gave a tracking ratio of 1.36 and a detector margin of 135 ps. The supply table had the same fault at ss, 0.665 V and -40 °C in the crossings, and is sized by a probe at each supply in the same way.
+The drooped deck is sized by its own probe at the drooped supply: `ring_frequency` in scripts/bench_droop.py runs through `bench_ring.sweep`, which probes once for each header. Bench droop run alone at tt on the circuits of commit 3c46107 then gave a tracking ratio of 1.36 and a detector margin of 135 ps. The supply table had the same fault at ss, 0.665 V and -40 °C in the crossings, and is sized by a probe at each supply in the same way.

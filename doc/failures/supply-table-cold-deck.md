@@ -6,6 +6,6 @@
 
 The supply table sizes each ring deck from the periods of band 0 and band 31 in the ring table at the corner's supply, scaled as a ring whose speed follows the supply in proportion (`ring_periods` in scripts/bench_supply.py). At -40 °C and 0.6 V the ring slows by more than that, so the run held fewer than the five rising edges that the deck measures. At the ss corner itself, at 125 °C, the same sizing holds.
 
-## Fix, not made yet
+## Fix
 
-Each supply's decks should be sized from a probe of band 0 and band 31 at that supply, as bench ring sizes its own decks at the corner (`expected_periods`), in place of the linear scaling. It has not been made or run, and the miss stands in `signoff/pending` as `crossing-supply-table-cold`.
+Each supply's ring decks are now sized by a probe of band 0 and band 31 at that supply (`ring_run` in scripts/bench_supply.py runs them through `bench_ring.sweep`, which probes once for each header). Bands 3 and 4 at ss, 0.5985 V and -40 °C then ran through alone (3.75 to 4.72 GHz for band 3). The point has not been rerun in `make crossings`; the row `crossing-supply-table-cold` stays in `signoff/pending` until it is.
