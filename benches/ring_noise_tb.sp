@@ -90,6 +90,13 @@ Hw_n3 phase_rate w7 Vc_n3 {h_n3}
 * points at -40 C with buf_tail near 1e23 V, where BSIM-CMG gives zero conductance and the
 * relative tolerance is met, so the script also checks every node against the rails.
 .nodeset v(buf_bias)=0.4 v(buf_tail)=0.1 v(buf_dp)={vdd} v(buf_dn)={vdd}
+* The equalizers' inner nodes, between each limiter and its equalizer, start at mid-rail for
+* the same reason: with a 0.80 fF fixed load, band 9 at 0.33 V at tt was accepted with
+* xs1.nel_n's inner node at -2.2 kV, and with these nodesets it ran through.
+.nodeset v(xring.xs1.eqs_p)={vdd/2} v(xring.xs1.eqs_n)={vdd/2} v(xring.xs1.eql_p)={vdd/2} v(xring.xs1.eql_n)={vdd/2} v(xring.xs1.eqr_p)={vdd/2} v(xring.xs1.eqr_n)={vdd/2}
+.nodeset v(xring.xs2.eqs_p)={vdd/2} v(xring.xs2.eqs_n)={vdd/2} v(xring.xs2.eql_p)={vdd/2} v(xring.xs2.eql_n)={vdd/2} v(xring.xs2.eqr_p)={vdd/2} v(xring.xs2.eqr_n)={vdd/2}
+.nodeset v(xring.xs3.eqs_p)={vdd/2} v(xring.xs3.eqs_n)={vdd/2} v(xring.xs3.eql_p)={vdd/2} v(xring.xs3.eql_n)={vdd/2} v(xring.xs3.eqr_p)={vdd/2} v(xring.xs3.eqr_n)={vdd/2}
+.nodeset v(xring.xs4.eqs_p)={vdd/2} v(xring.xs4.eqs_n)={vdd/2} v(xring.xs4.eql_p)={vdd/2} v(xring.xs4.eql_n)={vdd/2} v(xring.xs4.eqr_p)={vdd/2} v(xring.xs4.eqr_n)={vdd/2}
 
 .control
 set wr_singlescale

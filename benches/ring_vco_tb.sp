@@ -4,7 +4,7 @@
 
 .param band=15 en=1
 .param band_mask=0
-.param period_fast=160p period_slow=1000p lead_cycles=40 point_cycles=8 cycle_steps=50
+.param period_fast=160p period_slow=1000p lead_cycles=20 point_cycles=7 cycle_steps=50
 .include params.spice
 
 * POINTS
@@ -71,15 +71,19 @@ Rbuf_n vdd_load buf_dn {1.5k*rscale}
 * ONE STAIRCASE A BAND
 * Each band runs once, with vctrl held at its first point for lead_cycles expected periods and
 * then stepped through the points. The ring speeds up by about 0.6% over its first 40 cycles
-* from the parked state, while a small step of vctrl settles within half a nanosecond, so every
-* point is read on a settled ring. Each point takes point_cycles periods: a ramp of half a period,
-* two and a half to settle, four measured cycles and one spare. The expected period is the
-* band's at vctrl = 0, its slowest, so four cycles fit at every point of a rising curve.
+* from the parked state, most of it in the first 20, while a small step of vctrl settles within
+* half a nanosecond, so every point is read on a settled ring. Each point takes point_cycles
+* periods: a ramp of half a period, one and a half to settle, four measured cycles and one
+* spare. The expected period is the band's at vctrl = 0, its slowest, so four cycles fit at
+* every point of a rising curve. Against 40 periods of lead-in and three of settling, band 8 at
+* tt and band 0 at ff over the model's grid read within 0.04% and 0.07% (lowest at the bottom of
+* the window, where the lead-in's speed-up has not quite ended) for 22% less CPU time (design
+* note on CI time with the staircase deck).
 let index = 0
 let code = 0
 let count = vctrl_count
 let ramp_cycles = 0.5
-let settle_cycles = 3
+let settle_cycles = 2
 while code < 32
   let selected = floor(band_mask / 2^code) - 2*floor(band_mask / 2^(code+1))
   if band_mask = 0

@@ -1,14 +1,16 @@
 .subckt loop_filter vdd vss vctrl vset hold
 
 * FILTER
-* Half of C1 and of C2 returns to vdd, so a vctrl held through a droop falls by half the droop.
-* The ring alone slows less than the tile's logic at tt and ss, and the held vctrl makes up for
-* it. The loop sees each pair as one capacitor.
+* An eighth of C1 and of C2 returns to vdd, so a vctrl held through a droop falls by an eighth of
+* the droop. The ring with PMOS-limited equalizers alone slows 1.02 (ss) to 1.38 (ff) times as
+* much as the tile's logic; the held vctrl's share puts the ratio near the middle of 1.0 to 1.5
+* at both ends (design note on the filter's supply share). The loop sees each pair as one
+* capacitor.
 R1 vctrl zero {5.36k*rscale} $ 10 MHz crossover at Icp = 50 uA for the measured 4.9 GHz/V
-C1 zero vss {6.8p*cscale} $ with C1s, 13.6 pF for a zero near 2.2 MHz, a quarter of the crossover
-C1s zero vdd {6.8p*cscale} $ half of C1's 13.6 pF, the held vctrl's share of a droop
-C2 vctrl vss {0.34p*cscale} $ with C2s, C1/20 for a ripple pole near 46 MHz
-C2s vctrl vdd {0.34p*cscale} $ half of C2, so the supply moves both nodes alike
+C1 zero vss {11.9p*cscale} $ with C1s, 13.6 pF for a zero near 2.2 MHz, a quarter of the crossover
+C1s zero vdd {1.7p*cscale} $ an eighth of C1's 13.6 pF, the held vctrl's share of a droop
+C2 vctrl vss {0.595p*cscale} $ with C2s, C1/20 for a ripple pole near 46 MHz
+C2s vctrl vdd {0.085p*cscale} $ an eighth of C2, so the supply moves both nodes alike
 
 * HOLD CONTROL
 Nhi holdb hold vss vss nmos_rvt l=20n nfin=2 $ drives the switch gates in well under 1 ns

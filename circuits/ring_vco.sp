@@ -38,8 +38,8 @@ Nkd_p out_p vdd vdd vdd pmos_rvt l=20n nfin=8 $ off, same drain load as Nk_n
 Nkd_n out_n vss vss vss nmos_rvt l=20n nfin=8 $ off, same drain load as Nk_p
 
 * FIXED LOAD
-Cf_p out_p vss {1.12f*cscale} $ band 0 near 6.4 GHz at ss with 0.3 fF wires
-Cf_n out_n vss {1.12f*cscale} $ band 0 near 6.4 GHz at ss with 0.3 fF wires
+Cf_p out_p vss {0.80f*cscale} $ band 0 reaches 5.99 GHz at ss with 0.3 fF wires, so band 1 holds 5.0 GHz
+Cf_n out_n vss {0.80f*cscale} $ band 0 reaches 5.99 GHz at ss with 0.3 fF wires, so band 1 holds 5.0 GHz
 
 * BAND CAPACITORS
 * Bit 4 adds the top capacitor and widens bits 0 to 3 through a second bank in series with

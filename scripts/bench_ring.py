@@ -54,7 +54,7 @@ START_DECK = "benches/ring_start_tb.sp"
 # both bands at vctrl = 0, the slow end of every band, measures them at the run's own corner.
 # The probe itself is sized for a ring twice as slow as any corner's, with a finer step.
 PROBE_PERIODS = ("500p", "3000p")
-PROBE_STEPS = 100
+PROBE_STEPS = 200  # band 0 at ff starts near 15 GHz, so 2.5 ps steps of the 500 ps period
 PROBE_LEAD = 4  # cycles before the read: the unsettled ring is slower, so its period errs long
 PERIOD_MARGIN = 0.05
 

@@ -59,3 +59,10 @@ Against the landed ring, band 0 at ss with doubled wire loads rose from 4.93 to 
 - Gain linearity at tt is 12.5% against 11.8% before, and 9.86% against 9.8% at ss. The worst band at tt is band 0 in both rings (11.85% before, 12.48% now). It now carries little linear load, so the onsets of the equalizer pairs show more strongly in its curve.
 - Relative Kvco at 5.0 GHz is 0.84/V at ff against 0.73/V before and 1.11/V at ss against 1.17/V. The gain trim divides by the band's chord gain, so the crossover follows the ratio of local to chord gain, which is 0.91 at tt (0.984 against 1.084/V), 0.90 at ss (1.113 against 1.242/V) and 1.05 at ff (0.844 against 0.804/V). The loop's crossover spread has not been rerun on this ring.
 - Doubling every wire load now slows band 0 at ss by 17% (7.76 to 6.41 GHz) against 13.5% before, because band 0 carries less fixed load. A switch placed between the output and its capacitor would hide the bottom nodes' wire loads, but a single NMOS passes only up to vdd less a threshold. In a trial with every switch moved to the top, band 0 at ss lost only 4.1% with doubled wire loads (7.09 to 6.80 GHz), but band 31 at ss tuned over 4% of its frequency and the ff probe stopped with "timestep too small". A transmission gate would load the output with a second junction for every bit, so it was not tried.
+
+## On the equalizers behind PMOS limiters
+
+The limiters slow the top of every band, so with 1.12 fF of fixed load and every wire load doubled at ss, band 0 reached only 5.73 GHz at the top of the window and held 5.0 GHz nearer its centre than band 1: the 5.0 GHz channel had no faster neighbour (end_bands_inner 0 in the `.ci/run` of commit 3c46107).
+
+- Attempt 1, commit f78085d: the fixed load cut to 0.80 fF together with the rvt limiter doubled. Band 1 held 5.0 GHz (6.00 GHz at the top of band 0), but the ring noise bench stopped at tt on a frozen operating point, so the cell was not kept.
+- Attempt 2, the built cell: the fixed load cut to 0.80 fF alone, and the ring noise deck given nodesets on the equalizers' inner nodes (design note on the ring noise bench's equalizer nodes). Bench bands at ss with 0.30 fF, run alone on the working tree of this change (`scripts/measure.py bands --corner ss --at cwire=0.30e-15`): f_high 5.987 GHz, band_5g 1, end_bands_inner 1. The window ends of every band at ss with 0.30 fF, from the same deck: band 0 4.77 to 5.99 GHz against 4.55 to 5.73 GHz with 1.12 fF.

@@ -28,3 +28,20 @@ Two other shapes were tried on the dense staircase of one band a corner (bands 1
 - one limited slvt pair of 6 to 14 fins (limiter 35 to 90 nm) beside a bare slvt of 120 to 300 nm: flat to within 8% to 12% at tt and 12% to 22% at ss and ff, but at 0.33 to 0.64/V, where the trim's count difference falls under 4.35 N and the pump code saturates at 31, so the loop's crossover would fall under 7 MHz; with a stronger pair (k2, 12 fins and a 35 nm limiter) band 22 fell 0.87% towards vdd at ff.
 
 The cell of attempt 2 is built: it meets ring_fall and follows the transistors at every crossing, and its gain keeps the pump code inside its range. trim_gain_error stands in signoff/pending with these figures. The lever left is a limiter that saturates more softly, so the three onsets overlap, or a trim that reads the gain nearer the lock point, which the plan's count budget rules out at N = 10.
+
+## The built cell with 0.80 fF of fixed load
+
+The fixed load went from 1.12 to 0.80 fF so that band 1 holds 5.0 GHz at ss with doubled wire loads (design note on doubled wire loads), and the filter's supply share went from a half to an eighth (design note on the filter's supply share). Run alone on the working tree of this change, each at one corner, on 2026-12-25:
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Band and vctrl at 5.0 GHz | 8, 0.326 V | 2, 0.308 V | 17, 0.323 V |
+| Gain at 5.0 GHz (GHz/V) | 5.21 | 5.03 | 3.57 |
+| ring_fall_pct | no fall | no fall | 0.0008% |
+| trim_gain_error_pct | 18.8% | 15.5% | 19.6% |
+| lock_span_above_min_pct | 14.4% | 16.1% | 12.4% |
+| lock_span_below_min_pct | 10.1% | 11.6% | 6.0% |
+| Bench ring CPU (s) | 633 | 583 | 615 |
+| tracking_ratio (bench droop) | 1.223 | 1.073 | 1.443 |
+
+Bench blocks at ff met every row of the specification that it gives, and droop_freeze_cycles (2), droop_overclock (0.334%) and droop_recovery (0.263 µs), but the voltage-scaling ramp still counted 9 freezes and losses of lock, with the model's vctrl driven to 0.86 V, and droop_cases 2. At the drooped supply the pump's compliance ends at 0.61 V, and band 17 at ff gains about 2.6 GHz/V there, so holding 5.0 GHz at 0.665 V would take vctrl near 0.7 V: the band's fine span above its lock point, not the loop, sets the miss. The resistor cell left 22% or more above every lock point at ff; the limited pairs give the ring a smaller gain at the top of the window at ff (0.71/V at 5.0 GHz against 1.04/V at tt), because the ring's own drive grows faster there than the limiters' current.

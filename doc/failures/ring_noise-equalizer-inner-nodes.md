@@ -1,0 +1,11 @@
+# Ring noise bench accepted a frozen point with an equalizer node at kilovolts
+
+With the equalizers behind PMOS limiters and the fixed load cut from 1.12 to 0.80 fF, the ring noise bench stopped on its own check of the frozen operating points: in the `.ci/run` of commit f78085d (which also had the rvt limiter doubled) at tt, point 10 of 32 put vctrl at -9.4 kV and the equalizers' inner nodes at -4.4 kV, so bench blocks at tt printed nothing. `scripts/ring_noise.py --corner tt` on the cell with 0.80 fF alone, run outside the repository on the working tree of this change, ran through at band 8 and 0.30 V (4.875 GHz) and at band 8 and 0.36 V (5.156 GHz), and stopped at band 9 and 0.33 V, point 8, with the inner node of xs1's lvt equalizer at -2.21 kV.
+
+## Cause
+
+At a frozen point the eight stage outputs are held by sources, and each equalizer's inner node, between its PMOS limiter and its NMOS equalizer, hangs between two devices that can both be near off. Newton then has a solution far outside the rails where BSIM-CMG gives almost no conductance and the relative tolerance is met, as the buffer's tail node did at -40 °C before it got its nodeset. The 1 GOhm shunt on every node does not pull such a node back within the iterations.
+
+## Fix
+
+The deck sets a nodeset at mid-rail on the 24 inner nodes (three pairs, two sides, four stages). With it the same point, band 9 at 0.33 V at tt, ran through: 4.733 GHz, -80.16 dBc/Hz at 1 MHz. The check of every node against the rails stays, so a point that still lands outside them fails the bench.
