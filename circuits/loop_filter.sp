@@ -4,7 +4,7 @@
 * An eighth of C1 and of C2 returns to vdd, so a vctrl held through a droop falls by an eighth of
 * the droop. The ring with PMOS-limited equalizers alone slows 1.02 (ss) to 1.38 (ff) times as
 * much as the tile's logic; the held vctrl's share puts the ratio near the middle of 1.0 to 1.5
-* at both ends (design note on the filter's supply share). The loop sees each pair as one
+* at both ends (design note on the filter's droop share). The loop sees each pair as one
 * capacitor.
 R1 vctrl zero {5.36k*rscale} $ 10 MHz crossover at Icp = 50 uA for the measured 4.9 GHz/V
 C1 zero vss {11.9p*cscale} $ with C1s, 13.6 pF for a zero near 2.2 MHz, a quarter of the crossover

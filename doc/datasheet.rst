@@ -266,15 +266,18 @@ least divider lag at which late reads high, in 5 ps steps, less 40 ps of static 
 error (the specification's limit) and 45 ps of ramp lag (the top of the plan's 25 to
 45 ps). Bench droop steps the lag against a PFD loaded by the pump.
 
-Half of C1 and of C2 return to vdd (``circuits/loop_filter.sp``). With the pump off the
-filter keeps its charge, so through a droop the held vctrl falls by half of the supply's
-fall, and the ring slows by more than its own supply sensitivity gives. Row
-``droop_tracking_ratio`` compares the ring's fall at 5.0 GHz, with vctrl held in that way,
-with the speed fall of a chain of kit-sized FO4 inverters, both for a supply 10% below the
-corner's. At a steady supply the two halves act as one capacitor, so the loop's rows do
-not move.
+An eighth of C1 and of C2 returns to vdd (``circuits/loop_filter.sp``). With the pump off
+the filter keeps its charge, so through a droop the held vctrl falls by an eighth of the
+supply's fall, and the ring slows by a little more than its own supply sensitivity gives.
+Row ``droop_tracking_ratio`` compares the ring's fall at 5.0 GHz, with vctrl held in that
+way, with the speed fall of a chain of kit-sized FO4 inverters, both for a supply 10% below
+the corner's. At a steady supply each pair acts as one capacitor, so the loop's rows do not
+move. The resistor-capped ring slowed less than the chain and took half of C1 and C2 on
+vdd; the ring behind PMOS-limited equalizers slows 1.02 (ss) to 1.38 (ff) times as much as
+the chain on its own, so an eighth puts both ends near the middle of 1.0 to 1.5 (design note
+on the filter's supply share).
 
-.. list-table:: Bench droop, run alone at each corner on commit ed39ee2 (``measure.py droop``)
+.. list-table:: Bench droop at each corner in the ``.ci/run`` of commit 8a2295a
    :header-rows: 1
 
    * - Figure
@@ -302,26 +305,27 @@ not move.
      - 289.4
      - 33.0
    * - band and vctrl of 5.0 GHz
-     - 9, 0.361 V
-     - 3, 0.345 V
-     - 18, 0.414 V
+     - 8, 0.326 V
+     - 2, 0.307 V
+     - 17, 0.323 V
    * - ring's fall with vctrl held on the filter, %
-     - 17.77
-     - 15.56
-     - 19.30
+     - 18.28
+     - 16.10
+     - 18.96
    * - FO4 chain's speed fall, %
      - 14.95
      - 15.00
      - 13.14
    * - ``droop_tracking_ratio`` (1.0 to 1.5)
-     - 1.188
-     - 1.037
-     - 1.469
+     - 1.223
+     - 1.073
+     - 1.443
 
 The detector's margin is least at ff and the corner's supply, and the tracking ratio sits
-within 0.04 of its bounds at ss and ff. The ring alone, with vctrl held at a fixed voltage,
-gave 0.989 at tt and 0.838 at ss before the filter's supply share was added (design note on
-the filter's droop share). The plan's t_late of 150 to 300 ps holds only at ff. A chain
+within 0.08 of its bounds at ss and 0.06 at ff. The resistor-capped ring alone, with vctrl
+held at a fixed voltage, gave 0.989 at tt and 0.838 at ss, which the half share mended; the
+ring behind PMOS-limited equalizers gave 1.57 at ff with the half share, which the eighth
+mended (design note on the filter's droop share). The plan's t_late of 150 to 300 ps holds only at ff. A chain
 whose delay tracks the logic spreads by three from ff at its supply to ss 10% below it,
 with the passives' spread on the load, so a t_late long enough for 20 ps of margin at ff
 is 622 ps at ss at the drooped supply. A longer t_late delays the freeze, which the
@@ -464,7 +468,8 @@ The fastest ramp that keeps 40 ps of lag is computed as r/Ka from the fitted loo
 a sweep of ramps. For a supply ramp at a rate ṡ the pump must supply
 C·ṡ·|(∂f/∂s)/Kvco + share| on average, where C = C1 + C2, ∂f/∂s is the ring's frequency
 slope over 0.665 to 0.735 V at the lock point, Kvco and the pump current Icp are taken at
-that point, and share is the filter's supply share (0.5). That is a lag of
+that point, and share is the filter's supply share (0.5 when these figures were made, an
+eighth since). That is a lag of
 C·ṡ·|(∂f/∂s)/Kvco + share|/(Icp·fref). At tt and ss the prediction lies within 6% of the
 model's lag, and the fastest ramp is 12.6 mV/µs at tt and 11.5 mV/µs at ss, against the
 17.5 mV/µs of the case. The plan expected 25 to 45 ps for a ring that tracks the supply one
@@ -767,7 +772,7 @@ Blocks
      - four differential stages, PMOS pull-up from stage i-2, NMOS from stage i-1,
        three equalizer pairs on vctrl (slvt, lvt, rvt) each behind a PMOS limiter with its
        gate at vss, cross-coupled pair,
-       en parks the ring in a differential state, 1.12 fF fixed load and a two-segment
+       en parks the ring in a differential state, 0.80 fF fixed load and a two-segment
        5-bit capacitor bank on each output, sized for white phase noise
    * - Output buffer
      - cml2cmos.sp
@@ -798,7 +803,7 @@ Blocks
 Ring bands
 ~~~~~~~~~~
 
-Each ring output carries a fixed load of 1.12 fF, and the capacitor bank provides the slow
+Each ring output carries a fixed load of 0.80 fF, and the capacitor bank provides the slow
 end of the range. Bit 4 switches in the top capacitor and widens bits 0 to 3 through a
 second bank in series with their switches, so the steps above band 16 are about the same
 share of the frequency as those below it. The weights run above binary, so that the
@@ -815,13 +820,12 @@ load must leave band 0 far enough above 5.0 GHz at ss with doubled wire loads th
 holds 5.0 GHz there. Among the values that do with the resistor-capped equalizers, 1.12 fF
 placed the ss lock point of 5.0 GHz in the middle of band 3 (design note on the ring with
 doubled wire loads). The equalizers behind PMOS limiters give less speed at the top of the
-window at ss, and with them band 0 holds 5.0 GHz at ss with doubled wire loads, so
-``end_channels_inner_wire2`` misses there; 0.80 fF with a stronger top pair mended it but
-broke the ring noise bench's operating point at tt, and was not kept (design note on the
-equalizers behind PMOS limiters).
+window at ss, and with them and 1.12 fF band 0 held 5.0 GHz at ss with doubled wire loads.
+The fixed load is now 0.80 fF, so band 0 reaches 5.99 GHz there and band 1 holds 5.0 GHz
+(design note on the ring with doubled wire loads).
 
 The figures below come from benches ``ring`` (0.15 fF) and ``bands`` (every wire load
-doubled) at each corner in the ``.ci/run`` of commit 3c46107 on a clean clone (2026-12-25), whose ring is the one built.
+doubled) at each corner in the ``.ci/run`` of commit 8a2295a on a clean clone (2026-12-25), whose ring is the one built.
 
 .. list-table::
    :header-rows: 1
@@ -834,46 +838,44 @@ doubled) at each corner in the ``.ci/run`` of commit 3c46107 on a clean clone (2
      - ss, 0.30 fF
      - ff, 0.30 fF
    * - Lowest frequency in the window, band 31 (GHz)
+     - 1.086
+     - 0.615
+     - 2.028
      - 1.080
-     - 0.611
-     - 2.015
-     - 1.073
-     - 0.608
-     - 2.003
+     - 0.612
+     - 2.016
    * - Highest frequency in the window, band 0 (GHz)
-     - 10.65
-     - 6.90
-     - 16.56
-     - 8.93
-     - 5.73
-     - 14.09
+     - 11.16
+     - 7.28
+     - 17.23
+     - 9.29
+     - 5.99
+     - 14.56
    * - Band that holds 5.0 GHz
      - 8
      - 2
      - 17
      - 7
-     - 0
+     - 1
      - 17
    * - Band that holds 2.5 GHz
      - 19
      - 11
      - 28
-     - 18
+     - 19
      - 10
      - 28
    * - Largest band step (%)
-     - 9.56
-     - 11.03
-     - 9.51
-     - 9.34
-     - 9.49
-     - 10.67
+     - 9.92
+     - 11.52
+     - 9.63
+     - 9.43
+     - 9.61
+     - 10.81
 
-Both end channels sit in inner bands at every corner at 0.15 fF, and at tt and ff with
-doubled wire loads. At ss with doubled wire loads band 0 holds 5.0 GHz, so that channel has
-no faster neighbour, and ``end_channels_inner_wire2`` stands in ``signoff/pending``. Bench
-ring judges the end channels, and band 0 at ss with doubled wire loads, in rows of its own
-(section on the benches).
+Both end channels sit in inner bands at every corner, at 0.15 fF and with doubled wire
+loads. Bench ring judges the end channels, and bench bands band 0 at ss with doubled wire
+loads, in rows of their own (section on the benches).
 
 An earlier cut raised band 0 at ff from 13.36 to 16.82 GHz, which the band search can reach.
 The buffer and divider benches therefore take their top rate from a ring probe at their own
@@ -890,13 +892,14 @@ conductance at a share of the ring's own drive, so every corner stays the same d
 below the conductance at which the ring's frequency peaks and then falls (about a quarter
 of the ring's supply current in mS). No resistor sets the equalizer current, and at the
 crossings of transistors against passives the curves take their corners' shape. The ring
-deck reads each point on a settled ring, as one staircase a band after 40 expected periods
-of lead-in (design notes on the equalizers behind PMOS limiters and on the deck's settling
-window).
+deck reads each point on a settled ring, as one staircase a band after 20 expected periods
+of lead-in and two of settling a point (design notes on the equalizers behind PMOS limiters,
+on the deck's settling window and on CI time).
 
 Bench ring sweeps the bands that the search keeps for the eleven channels, and bands 0, 15
 and 31, over 17 points from 0 to vdd and the trim's two taps, and reads the deck's gain
-over 10 mV either side of each channel's lock point. The figures below come from bench ring in the ``.ci/run`` of commit 3c46107 on a clean clone (2026-12-25), whose ring is the one built.
+over 10 mV either side of each channel's lock point. The figures below come from bench ring
+in the ``.ci/run`` of commit 8a2295a on a clean clone (2026-12-25), whose ring is the one built.
 
 .. list-table::
    :header-rows: 1
@@ -906,40 +909,43 @@ over 10 mV either side of each channel's lock point. The figures below come from
      - ss
      - ff
    * - Largest fall between neighbouring points, ``ring_fall`` (%, limit 0.1)
-     - 0.0013
-     - -0.0512
-     - 0.0048
+     - -0.0028
+     - -0.0465
+     - 0.0008
    * - Gain at the 5.0 GHz lock point (GHz/V)
-     - 3.88
-     - 4.35
-     - 4.04
+     - 5.21
+     - 5.03
+     - 3.57
    * - Trim's gain against the local gain, ``trim_gain_error`` (%, limit 10)
-     - 23.6
      - 18.8
-     - 20.3
+     - 15.5
+     - 19.6
    * - Least span left below a lock point, to vctrl = 0 (%)
-     - 6.8
-     - 12.0
-     - 7.0
+     - 10.1
+     - 11.6
+     - 6.0
    * - Least span left above a lock point, to vctrl = vdd (%)
-     - 12.9
-     - 16.6
-     - 11.0
+     - 14.4
+     - 16.1
+     - 12.4
    * - Gain linearity on the 17-point sweep, the plan's figure (%)
-     - 5.2
-     - 7.9
-     - 8.7
+     - 5.0
+     - 8.2
+     - 8.8
 
-Every band swept rises from vctrl = 0 to vdd at every corner. The trim's gain misses its
-10%: the ring's gain swings by about ±20% within 60 mV, the sum of the three pairs' onsets,
-and the 17-point sweep smooths that to the plan's linearity figure. The row stands in
-``signoff/pending`` with its attempts. The span figures are what the loop has on each side
-of its lock point before vctrl reaches a rail. At a fixed vctrl the ring falls 18.6% at ff
-for a 10% droop (the supply table of bench blocks in the same CI run), so the voltage-scaling ramp from 0.735
-to 0.665 V at ff needs more than the 11% to 16% left above the lock points there, and
-``ramp_freezes`` and ``droop_cases`` miss at ff (10 freezes, vctrl driven to 0.88 V in the
-model); the resistor cell left 22% or more. Both stand in ``signoff/pending``, as does the
-tracking ratio at ff (1.57 against 1.5), which the top pair's fall with the supply sets.
+Every band swept rises from vctrl = 0 to vdd at every corner (a negative fall is the least
+rise). The trim's gain misses its 10%: the ring's gain swings by about ±20% within 60 mV,
+the sum of the three pairs' onsets, and the 17-point sweep smooths that to the plan's
+linearity figure. The row stands in ``signoff/pending`` with its attempts. The span figures
+are what the loop has on each side of its lock point before vctrl reaches a rail. At a
+fixed vctrl the ring falls 18% to 19% at ff for a 10% droop (bench droop in the same CI run,
+with vctrl held: 18.96%), and on the drooped supply band 17 at ff reaches only about 4.5 GHz
+at 0.5 V, so the voltage-scaling ramp from 0.735 to 0.665 V needs a faster band once the
+supply has fallen: ``ramp_freezes`` misses at ff (9 freezes and losses of lock, vctrl driven
+to 0.86 V in the model). At ss the same ramp freezes nothing, but vctrl runs 13 mV below and
+2 mV above the pump's compliance at the ends of the supply, and ``droop_cases`` misses at ss
+and ff. The resistor cell left 22% or more above every lock point. Both rows stand in
+``signoff/pending`` (design note on the equalizers behind PMOS limiters).
 
 PFD reset
 ~~~~~~~~~
@@ -1225,8 +1231,13 @@ The present comparison was evaluated on the saved lock runs of bench loop on the
 commit c9b51c2, with the model side alone (design note on the model phase step, attempts 7
 and 9), which the table below gives. In the ``.ci/run`` of commit 089d194, where row
 ``model_agreement`` judges it, it read 4.3% at tt, 8.8% at ss and 6.3% at ff on the
-resistor-capped ring, and in the ``.ci/run`` of commit 3c46107, on the equalizers behind
-PMOS limiters, 12.4% at tt, 11.6% at ss and 5.8% at ff, against 20%.
+resistor-capped ring, in the ``.ci/run`` of commit 3c46107, on the equalizers behind PMOS
+limiters with 1.12 fF, 12.4% at tt, 11.6% at ss and 5.8% at ff, and in the ``.ci/run`` of
+commit 8a2295a, with 0.80 fF, 13.1% at tt, 19.3% at ss and 6.4% at ff, against 20%. At ss
+the transistors' phase step crosses zero at 33.7 ns and the model's at 27.2 ns: the model
+reads the ring's gain at the lock point (band 2, 0.306 V) from its grid of vdd/36 steps,
+while the ring's gain swings by about ±20% within 60 mV there (``ring-gain-model`` in
+``signoff/pending``), so the row holds with little margin at ss.
 
 .. list-table::
    :header-rows: 1
@@ -1348,7 +1359,7 @@ figure that the benches print is in ``doc/figures.md``. Both are generated by
 in ``doc/plots/`` is bench loop's run at tt in that same signoff run, drawn by
 ``scripts/plots.py --loop-folder``. The tuning curves are ``scripts/plots.py`` at tt, its
 own 17-point staircase of five bands through the ring deck on the circuits of commit
-3c46107, run on 2026-12-25 after that CI run, and the phase noise by source in the jitter
+8a2295a, run on 2026-12-25 after that CI run, and the phase noise by source in the jitter
 section is ``scripts/plots.py --blocks-folder`` on bench blocks' run at tt in the same
 signoff run.
 
@@ -1708,16 +1719,23 @@ the order runs at the bench's priority; the others run at the lowest, on idle co
 every run before them has stalled. Bench loop prints
 ``deck_stalls`` and the lock run's ``step_limit_ps``.
 
-``.ci/run`` on a clean clone of commit 3c46107, which brought the equalizers behind PMOS
-limiters and the staircase ring deck, with an empty HOME, took 3447 s (57 minutes 27 s) on
-this 8-core machine, with nothing else run beside it, over the 3264 s of the last run
-before it and over the aim. Its spec check took 2908 s and its fault check 525 s; 25266 s of
-CPU in all. Bench ring took 788 to 863 s of CPU a corner against about 215 s before: every
-ring deck now runs 40 expected periods of lead-in and each point three periods of settling,
-and bench ring sweeps the bands of all eleven channels and reads the gain either side of
-each lock point. At ff the lock run stopped at 4 ps after 45.8 ns, as before, and a retry
-ran through. The run of commit f78085d (a stronger top pair and a smaller fixed load, not
-kept) took 3573 s. The time stands in ``signoff/pending`` as ``ci-time``.
+``.ci/run`` on a clean clone of commit 8a2295a, with an empty HOME, took 2839 s (47 minutes
+19 s) on this 8-core machine, with nothing else run beside it, and ended SIGNOFF OPEN. That
+is under the 3264 s of the last run before the equalizers behind PMOS limiters, but over the
+plan's 40 minutes. Its spec check took 2315 s and its fault check 507 s; 20683 s of CPU in
+all. The spec check ended with bench loop at ff at 2332 s: its lock run stopped at 4 ps
+after 81.8 ns with "timestep too small" on clk_out and no warning before it, and the 3.7 ps
+run, started at once, was kept. Bench ring took 549 to 593 s of CPU a corner, bench bands
+148 to 157 s, the supply table 282 to 314 s and bench droop 178 to 352 s.
+
+The run of commit 3c46107, which brought the equalizers behind PMOS limiters and the
+staircase ring deck, took 3447 s (25266 s of CPU), and that of commit f78085d 3573 s. Every
+ring deck then ran 40 expected periods of lead-in and three of settling a point, so bench
+ring took 788 to 863 s of CPU a corner against about 215 s before it. The deck now runs 20
+periods of lead-in and two of settling a point, with the same four measured cycles; band 8
+at tt and band 0 at ff over the model's grid read within 0.04% and 0.07% of the longer run
+for 22% less CPU time, and a sweep of two points, such as the window ends, runs about 32
+expected periods against 53 (design note on CI over its time).
 
 ``.ci/run`` on a clean clone of commit 089d194, with an empty HOME, took 2895 s (48 minutes
 15 s) on this 8-core machine and ended SIGNOFF PASS on the resistor-capped ring, under the aim of 50 minutes, with
@@ -1758,32 +1776,26 @@ Sign-off
 --------
 
 The project's sign-off is ``signoff run signoff/pll.toml``, which ``make check`` and
-``.ci/run`` call, and only SIGNOFF PASS is signed off. The ``.ci/run`` of commit 3c46107,
-whose circuits are the ones built, ended SIGNOFF FAIL: its spec check passed 37 of 43 items
-and its fault check caught all four planted faults. It failed ``end_channels_inner_wire2``
-at ss with doubled wire loads, ``ramp_freezes`` and ``droop_cases`` at ff and
-``trim_gain_error`` at every corner, and bench droop stopped at tt on its drooped ring deck,
-so ``droop_detect_margin`` and ``droop_tracking_ratio`` had no tt value; at ff the tracking
-ratio read 1.57 against 1.5. The drooped deck is now sized by a probe at the drooped supply,
-and bench droop run alone at tt on those circuits gave a tracking ratio of 1.36 and a
-detector margin of 135 ps. The failed rows stand in ``signoff/pending`` under their
-sign-off keys, so a run of the present commit would end SIGNOFF OPEN at best, not PASS;
-``.ci/run`` has not been run on it. The release runs before, on commits 1e8c5c3, f17eac3 and
-108e65f, ended SIGNOFF PASS on the resistor-capped ring, which met every row then judged.
+``.ci/run`` call, and only SIGNOFF PASS is signed off. The ``.ci/run`` of commit 8a2295a,
+whose circuits are the ones built, ended SIGNOFF OPEN: its spec check passed 40 of 43 items,
+every row of the specification among them, and its fault check caught all four planted
+faults. It missed ``trim_gain_error`` at every corner, ``ramp_freezes`` at ff and
+``droop_cases`` at ss and ff, each listed in ``signoff/pending`` under its sign-off key. The
+release runs before, on commits 1e8c5c3, f17eac3 and 108e65f, ended SIGNOFF PASS on the
+resistor-capped ring, which met every row then judged.
 
 Known misses
 ------------
 
-These stand in ``signoff/pending``, from the ``.ci/run`` of commit 3c46107 unless named.
+These stand in ``signoff/pending``, from the ``.ci/run`` of commit 8a2295a unless named.
 
-- ``trim_gain_error``: the trim's gain lies 18.8% to 23.6% off the ring's local gain at the
+- ``trim_gain_error``: the trim's gain lies 15.5% to 19.6% off the ring's local gain at the
   lock points, against 10% (section on the fine tuning).
-- ``ramp_freezes`` and ``droop_cases`` at ff: the voltage-scaling ramp to 0.665 V freezes
-  10 times on band 17, and 2 checks of the droop cases fail on it.
-- ``droop_tracking_ratio`` at ff: 1.57 against 1.5.
-- ``end_channels_inner_wire2`` at ss with every wire load doubled: band 0 holds 5.0 GHz.
-- The model's local ring gain lies 5.69% off the ring deck's at tt, against the plan's 3%.
-- ``.ci/run`` took 3447 s, over the 3264 s of the run before it.
+- ``ramp_freezes`` at ff and ``droop_cases`` at ss and ff: the voltage-scaling ramp to
+  0.665 V freezes 9 times on band 17 at ff, and at ss it pushes vctrl past the pump's
+  compliance at both ends of the supply (section on the fine tuning).
+- The model's local ring gain lies 4.3% to 5.7% off the ring deck's, against the plan's 3%.
+- ``.ci/run`` took 2839 s, over the plan's 40 minutes.
 - ``make crossings`` has not run on the equalizers behind PMOS limiters; the crossings'
   misses listed there are of the resistor cell (section on the crossings).
 - The bias generator draws 0.41 mW at tt, mostly in the vset string, which must settle C1.

@@ -377,7 +377,8 @@ first full loop at every corner.
      - high
      - Fixed load cut from 3.5 to 1.12 fF and the bank refitted, so band 0 reaches
        6.41 GHz at ss with doubled wire loads and 5.0 and 2.5 GHz sit in inner bands at
-       every corner and both loads (design note on the ring with doubled wire loads).
+       every corner and both loads (design note on the ring with doubled wire loads); 0.80 fF
+       since the equalizers sit behind PMOS limiters (F5).
      - Rows ``range_high_wire2`` (bench ``bands`` at ss, cwire 0.30 fF),
        ``end_channels_inner`` (bench ``ring`` at every corner, 0.15 fF) and
        ``end_channels_inner_wire2`` (bench ``bands`` at every corner, 0.30 fF).
@@ -546,9 +547,13 @@ the model's droop cases.
        for a 10% droop, less than a kit FO4 chain (15.0%), so the clock would stretch less
        than the logic slows (tracking ratio 0.989 and 0.838).
      - high
-     - Half of C1 and of C2 return to vdd, so the held vctrl falls by half of the droop.
+     - Half of C1 and of C2 returned to vdd, so the held vctrl fell by half of the droop.
+       The ring behind PMOS-limited equalizers slows more on its own (1.02 at ss to 1.38
+       at ff), and the share is now an eighth.
      - Row ``droop_tracking_ratio`` of bench droop at every corner (1.188, 1.037 and 1.469
-       at tt, ss and ff on commit ed39ee2).
+       at tt, ss and ff on commit ed39ee2 with half; 1.223, 1.073 and 1.443 with an
+       eighth, bench droop run alone at each corner on the working tree of commit
+       8a2295a).
    * - D9
      - A t_late of 150 to 300 ps at every corner and supply leaves no room for 20 ps of
        margin at ff, because an inverter chain spreads by three from ff to ss at the
@@ -616,7 +621,8 @@ from the plan's review of the trim's count budget.
      - high
      - Not mended. Three recorded attempts (three limited pairs, long bare equalizers, one
        limited pair beside a bare one) left the gain within 18% to 24% of the chord at the
-       lock points, or flat to 8% to 22% at a gain that saturates the pump code.
+       lock points, or flat to 8% to 22% at a gain that saturates the pump code; the built
+       cell with 0.80 fF reads 15.5% to 19.6% (``.ci/run`` of commit 8a2295a).
      - Row ``trim_gain_error`` of bench ``ring`` at every corner, from the deck's gain over
        10 mV either side of each channel's lock point; it stands in ``signoff/pending``.
    * - F3
@@ -624,8 +630,9 @@ from the plan's review of the trim's count budget.
        and in steps of 0.13% where its window moved by a cycle, which fed the gain figures
        and the model's ring table.
      - medium
-     - One staircase transient a band, each point read after 40 expected periods of
-       lead-in and three of settling.
+     - One staircase transient a band, each point read after 20 expected periods of
+       lead-in and two of settling (40 and three at first; the shorter run reads within
+       0.04% at tt and 0.07% at ff for 22% less CPU time).
      - Every ring figure of benches ``ring``, ``bands``, ``blocks`` and ``loop``; the dense
        sweeps of the design note on the equalizers.
    * - F4
@@ -639,3 +646,28 @@ from the plan's review of the trim's count budget.
      - The supply table's decks of bands 3 and 4 at ss, 0.5985 V and -40 °C, and bench
        ``divider`` at ss, 0.735 V and -40 °C, each run alone on this change; ``make
        crossings`` has not run on it (``signoff/pending``, ``crossings-limiter-cell``).
+   * - F5
+     - With the equalizers behind PMOS limiters the top of every band is slower, and with a
+       1.12 fF fixed load and every wire load doubled at ss band 0 held 5.0 GHz, so that
+       channel had no faster neighbour. The ring also followed the supply more, and the
+       filter's half share gave a tracking ratio of 1.57 at ff.
+     - medium
+     - The fixed load is 0.80 fF (band 0 reaches 5.99 GHz at ss with doubled wire loads),
+       the ring noise deck sets its equalizers' inner nodes at mid-rail, where Newton had
+       accepted a frozen point at -2.2 kV, and the filter's supply share is an eighth.
+     - Rows ``end_channels_inner_wire2`` and ``range_high_wire2`` of bench ``bands`` and
+       ``droop_tracking_ratio`` of bench droop, met at tt, ss and ff in the ``.ci/run`` of
+       commit 8a2295a (1.223, 1.073 and 1.443); bench blocks' ring noise at every corner
+       (design notes on doubled wire loads, on the ring noise bench's equalizer nodes and
+       on the filter's droop share).
+   * - F6
+     - The voltage-scaling ramp from 0.735 to 0.665 V needs about 18% of fine span on one
+       side of the lock point at ff; the limited pairs leave 12% to 16%, and on the drooped
+       supply band 17 at ff reaches only about 4.5 GHz below the pump's compliance. At ss
+       the same ramp passes the compliance by up to 13 mV at the ends of the supply.
+     - medium
+     - Not mended: a faster band once the supply has fallen needs a band move while locked,
+       which is not built; four cells were run (design note on the equalizers behind PMOS
+       limiters).
+     - Rows ``ramp_freezes`` (9 at ff) and ``droop_cases`` (2 at ss and ff) of bench
+       ``blocks`` in the ``.ci/run`` of commit 8a2295a; both stand in ``signoff/pending``.

@@ -31,7 +31,7 @@ The cell of attempt 2 is built: it meets ring_fall and follows the transistors a
 
 ## The built cell with 0.80 fF of fixed load
 
-The fixed load went from 1.12 to 0.80 fF so that band 1 holds 5.0 GHz at ss with doubled wire loads (design note on doubled wire loads), and the filter's supply share went from a half to an eighth (design note on the filter's supply share). Run alone on the working tree of this change, each at one corner, on 2026-12-25:
+The fixed load went from 1.12 to 0.80 fF so that band 1 holds 5.0 GHz at ss with doubled wire loads (design note on doubled wire loads), and the filter's supply share went from a half to an eighth (design note on the filter's droop share). Run alone on the working tree of this change, each at one corner, on 2026-12-25:
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -45,3 +45,7 @@ The fixed load went from 1.12 to 0.80 fF so that band 1 holds 5.0 GHz at ss with
 | tracking_ratio (bench droop) | 1.223 | 1.073 | 1.443 |
 
 Bench blocks at ff met every row of the specification that it gives, and droop_freeze_cycles (2), droop_overclock (0.334%) and droop_recovery (0.263 µs), but the voltage-scaling ramp still counted 9 freezes and losses of lock, with the model's vctrl driven to 0.86 V, and droop_cases 2. At the drooped supply the pump's compliance ends at 0.61 V, and band 17 at ff gains about 2.6 GHz/V there, so holding 5.0 GHz at 0.665 V would take vctrl near 0.7 V: the band's fine span above its lock point, not the loop, sets the miss. The resistor cell left 22% or more above every lock point at ff; the limited pairs give the ring a smaller gain at the top of the window at ff (0.71/V at 5.0 GHz against 1.04/V at tt), because the ring's own drive grows faster there than the limiters' current.
+
+### Why the ramp at ff is out of the band's reach
+
+The ring decks of the filter-share study (band 17 at ff, 31 points from 0.20 to 0.50 V at 0.735 V and at 0.6615 V, cell with 1.12 fF; design note on the filter's droop share) put band 17 at 4.47 GHz at 0.50 V on the drooped supply, rising by about 1.7 GHz/V there. Holding 5.0 GHz at 0.665 V would take vctrl past vdd, and the pump's compliance at that supply ends near 0.61 V. Both calibrations of the ramp case choose band 17 at 0.735 V, so no loop on that band can follow the ramp down: the case needs a faster band once the supply has fallen, which only a new search gives. At tt and ss the same ramp freezes nothing, though at ss (.ci/run of commit 8a2295a) vctrl passes the pump's compliance by up to 13 mV at the ends of the supply, which droop_cases counts. The ring would need about 18% of fine span above every lock point at ff, besides the band step below it, against the 12% to 16% that it has; the resistor-capped ring had 22% or more because its top pair's current did not saturate. A band move while locked, as a voltage-scaling clock needs, belongs with the stored-code change of channel, which also corrects a band that the supply has moved; it is not built.
