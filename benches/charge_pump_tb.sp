@@ -84,7 +84,7 @@ alter vup dc = $&supply
 alter vupb dc = 0
 alter vdn dc = $&supply
 alter vdnb dc = 0
-dc vhold $&hold 0 -0.01
+dc vhold $&hold 0 -0.005
 let inet = i(vhold)
 wrdata both_low.dat inet
 

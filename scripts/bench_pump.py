@@ -258,7 +258,7 @@ def pump_sweep(folder, header, netlist, code=NOMINAL_CODE, pulses=1):
     folder = pathlib.Path(folder)
     up_low = waveform.read_table(folder / "up_low.dat", ["v-sweep", "iup"])
     up_high = waveform.read_table(folder / "up_high.dat", ["v-sweep", "iup"])
-    both_low = waveform.read_table(folder / "both_low.dat", ["v-sweep", "inet"])
+    both_low = on_grid(waveform.read_table(folder / "both_low.dat", ["v-sweep", "inet"]), up_low["v-sweep"])
     both_high = waveform.read_table(folder / "both_high.dat", ["v-sweep", "inet"])
     if not (np.allclose(up_low["v-sweep"], both_low["v-sweep"]) and np.allclose(up_high["v-sweep"], both_high["v-sweep"])):
         raise MeasureError("pump sweeps differ in vctrl")
@@ -268,6 +268,17 @@ def pump_sweep(folder, header, netlist, code=NOMINAL_CODE, pulses=1):
     if np.any(np.diff(vctrl) <= 0):
         raise MeasureError("pump sweep is not an increasing vctrl")
     return figures, vctrl, i_up, i_dn
+
+
+def on_grid(table, grid):
+    """The rows of a finer sweep that lie on a coarser sweep's points. The deck steps the
+    sweep with both switches on below vhold at half the UP sweep's step, because at ss,
+    0.6 V and -40 C a 10 mV step leaves the down side's next point out of Newton's reach."""
+    swept = np.asarray(table["v-sweep"], dtype=float)
+    keep = np.array([np.any(np.isclose(v, grid, rtol=0, atol=1e-6)) for v in swept], dtype=bool)
+    if np.count_nonzero(keep) != len(grid):
+        raise MeasureError(f"finer sweep holds {np.count_nonzero(keep)} of the {len(grid)} points of the coarser one")
+    return {name: np.asarray(column, dtype=float)[keep] for name, column in table.items()}
 
 
 def joined(low, high):
