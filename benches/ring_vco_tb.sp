@@ -4,12 +4,13 @@
 
 .param band=15 en=1
 .param band_mask=0
-.param period_fast=160p period_slow=1000p lead_cycles=20 point_cycles=7 cycle_steps=50
+.param lead_cycles=20 point_cycles=7 cycle_steps=50
 .include params.spice
 
 * POINTS
-* vctrl_count and vctrl_0, vctrl_1, ... as .csparam lines, written by scripts/bench_ring.py into
-* the run folder; benches/ring_vco_points.spice holds one point for a run of the deck alone.
+* vctrl_count and vctrl_0, vctrl_1, ..., and period_K, the expected period of each band K that
+* runs, as .csparam lines, written by scripts/bench_ring.py into the run folder from its probe;
+* benches/ring_vco_points.spice holds one point of band 15 for a run of the deck alone.
 .include ring_vco_points.spice
 
 * KLU factors the matrix with the same steps as Sparse 1.3: a 19-point sweep of band 15 at tt
@@ -20,8 +21,6 @@
 .csparam band={band}
 .csparam enable={en}
 .csparam band_mask={band_mask}
-.csparam period_fast={period_fast}
-.csparam period_slow={period_slow}
 .csparam lead_cycles={lead_cycles}
 .csparam point_cycles={point_cycles}
 .csparam cycle_steps={cycle_steps}
@@ -74,11 +73,11 @@ Rbuf_n vdd_load buf_dn {1.5k*rscale}
 * from the parked state, most of it in the first 20, while a small step of vctrl settles within
 * half a nanosecond, so every point is read on a settled ring. Each point takes point_cycles
 * periods: a ramp of half a period, one and a half to settle, four measured cycles and one
-* spare. The expected period is the band's at vctrl = 0, its slowest, so four cycles fit at
-* every point of a rising curve. Against 40 periods of lead-in and three of settling, band 8 at
-* tt and band 0 at ff over the model's grid read within 0.04% and 0.07% (lowest at the bottom of
-* the window, where the lead-in's speed-up has not quite ended) for 22% less CPU time (design
-* note on CI time with the staircase deck).
+* spare. The expected period is the band's own at vctrl = 0, its slowest, so four cycles fit at
+* every point of a rising curve and end before the next point's ramp. Against 40 periods of
+* lead-in and three of settling, band 8 at tt and band 0 at ff over the model's grid read within
+* 0.04% and 0.07% (lowest at the bottom of the window, where the lead-in's speed-up has not
+* quite ended) for 22% less CPU time (design note on CI time with the staircase deck).
 let index = 0
 let code = 0
 let count = vctrl_count
@@ -104,7 +103,7 @@ while code < 32
     alter vband0 dc = $&level0
 
     * STAIRCASE FROM THE EXPECTED PERIOD
-    let period = period_fast * (period_slow / period_fast)^(code / 31)
+    let period = period_$&code
     let tmax = period / cycle_steps
     let tfirst = 20p + lead_cycles * period
     let slot = point_cycles * period

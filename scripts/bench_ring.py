@@ -49,13 +49,21 @@ POINTS_FILE = "ring_vco_points.spice"  # the deck includes it
 START_DECK = "benches/ring_start_tb.sp"
 
 # EXPECTED PERIODS
-# The decks size their runs in cycles of the longest periods of band 0 and band 31, so a ring
-# slower than these by more than a fifth gives too few edges and the run fails. A probe of
-# both bands at vctrl = 0, the slow end of every band, measures them at the run's own corner.
-# The probe itself is sized for a ring twice as slow as any corner's, with a finer step.
-PROBE_PERIODS = ("500p", "3000p")
+# The decks size their runs in cycles of each band's longest period, at vctrl = 0, so a ring
+# slower than that gives too few edges at the last point, and reads that run into the next
+# point's ramp at the others. A probe of bands 0 and 31 measures both ends at the run's own
+# corner; the probe itself is sized for a ring twice as slow as any corner's, with a finer
+# step. The bands between are not a geometric series of the two ends: the switched capacitors
+# are binary, and at ss band 7 ran 19% slower than that series (make crossings on commit
+# d6d8ea7), so a second probe sized from the ends measures every fourth band, and the deck's
+# period of each band is interpolated geometrically between the probed ones, within 1.7% of
+# the ring at the ss and ff points of those crossings.
+PROBE_PERIODS = (500e-12, 3000e-12)
 PROBE_STEPS = 200  # band 0 at ff starts near 15 GHz, so 2.5 ps steps of the 500 ps period
 PROBE_LEAD = 4  # cycles before the read: the unsettled ring is slower, so its period errs long
+SHAPE_BANDS = (4, 8, 12, 16, 20, 24, 28)
+SHAPE_MARGIN = 0.30  # over the ends' geometric series, which band 7 exceeds by 19% at ss
+SHAPE_STEPS = 50
 PERIOD_MARGIN = 0.05
 
 START_THRESHOLD = 0.6
@@ -236,43 +244,58 @@ def start_verdict(case, vdd):
 
 # RUNS
 
-def deck_periods(band0_ghz, band31_ghz, margin=PERIOD_MARGIN):
-    """Deck periods of band 0 and band 31, in seconds, from their slowest frequencies."""
-    periods = []
-    for freq in (band0_ghz, band31_ghz):
-        if not np.isfinite(freq) or freq <= 0:
-            raise BenchError(f"probed frequency of {freq} GHz")
-        periods.append(f"{(1 + margin) / (freq * 1e9):.4e}")
-    return tuple(periods)
+def deck_periods(codes, freqs, margin=PERIOD_MARGIN):
+    """Deck period in seconds of every band, from the probed bands' slowest frequencies in GHz,
+    geometric between neighbouring probed bands, with the margin."""
+    codes = [int(code) for code in codes]
+    freqs = np.asarray(freqs, dtype=float)
+    if len(codes) != freqs.size or sorted(set(codes)) != codes or codes[0] != 0 or codes[-1] != BAND_COUNT - 1:
+        raise BenchError(f"probed bands {codes} do not run in order from 0 to {BAND_COUNT - 1}")
+    if not np.all(np.isfinite(freqs)) or np.any(freqs <= 0):
+        raise BenchError(f"probed frequencies of {freqs.tolist()} GHz")
+    logs = np.interp(np.arange(BAND_COUNT), codes, np.log(1 / (freqs * 1e9)))
+    return [float((1 + margin) * np.exp(value)) for value in logs]
 
 
-def points_text(vctrls):
-    """The deck's points, as the .csparam lines of ring_vco_points.spice."""
+def geometric_periods(fast, slow, codes):
+    """Periods of the given bands on the geometric series from band 0's to band 31's."""
+    return {int(code): fast * (slow / fast) ** (int(code) / (BAND_COUNT - 1)) for code in codes}
+
+
+def points_text(vctrls, periods):
+    """The deck's points and each band's expected period, as the .csparam lines of
+    ring_vco_points.spice."""
     vctrls = [float(vctrl) for vctrl in vctrls]
     if not vctrls or not all(np.isfinite(vctrls)):
         raise BenchError("the ring deck needs one finite vctrl or more")
+    if not periods or not all(np.isfinite(float(p)) and float(p) > 0 for p in periods.values()):
+        raise BenchError("the ring deck needs a positive period for each band")
     lines = [f".csparam vctrl_count={len(vctrls)}"]
     lines += [f".csparam vctrl_{k}={vctrl:.6f}" for k, vctrl in enumerate(vctrls)]
+    lines += [f".csparam period_{code}={float(periods[code]):.4e}" for code in sorted(periods)]
     return "\n".join(lines) + "\n"
 
 
-def deck_job(folder, params, vctrls):
-    """A (deck, folder, params) job of the ring deck, its points written into the folder."""
-    (pathlib.Path(folder) / POINTS_FILE).write_text(points_text(vctrls))
+def deck_job(folder, params, vctrls, periods):
+    """A (deck, folder, params) job of the ring deck, its points and periods written into the
+    folder."""
+    (pathlib.Path(folder) / POINTS_FILE).write_text(points_text(vctrls, periods))
     return RING_DECK, folder, params
 
 
-def run_deck(folder, params, vctrls):
+def run_deck(folder, params, vctrls, periods):
     """Figures of one staircase of the ring deck over vctrls."""
-    return spicerun.run(*deck_job(folder, params, vctrls))[0]
+    return spicerun.run(*deck_job(folder, params, vctrls, periods))[0]
 
 
-def probe(folder, header, netlist, bands, vctrl):
-    """Frequency in GHz of each band at one vctrl, from one short run sized for a slow ring."""
+def probe(folder, header, netlist, bands, vctrl, periods=None, steps=PROBE_STEPS):
+    """Frequency in GHz of each band at one vctrl, from one short run sized for a slow ring
+    unless periods are given."""
     spicerun.prepare(folder, header, netlist)
-    params = {"band_mask": band_mask(bands), "period_fast": PROBE_PERIODS[0],
-              "period_slow": PROBE_PERIODS[1], "cycle_steps": PROBE_STEPS, "lead_cycles": PROBE_LEAD}
-    figures = run_deck(folder, params, [vctrl])
+    if periods is None:
+        periods = geometric_periods(*PROBE_PERIODS, bands)
+    params = {"band_mask": band_mask(bands), "cycle_steps": steps, "lead_cycles": PROBE_LEAD}
+    figures = run_deck(folder, params, [vctrl], {int(band): periods[int(band)] for band in bands})
     return assemble(records_from_figures(figures), list(bands), [vctrl])[:, 0]
 
 
@@ -281,13 +304,19 @@ _PROBING = threading.Lock()
 
 
 def expected_periods(base, header, netlist):
-    """Expected periods at the header's corner, probed once for each header and netlist, also
-    when several sweeps start at once."""
+    """Expected period of every band at the header's corner, probed once for each header and
+    netlist, also when several sweeps start at once."""
     key = (header, netlist)
     with _PROBING:
         if key not in _PROBED:
-            slowest = probe(pathlib.Path(base) / "probe", header, netlist, [0, BAND_COUNT - 1], 0.0)
-            _PROBED[key] = deck_periods(*slowest)
+            ends = [0, BAND_COUNT - 1]
+            slowest = probe(pathlib.Path(base) / "probe", header, netlist, ends, 0.0)
+            series = geometric_periods(1 / (slowest[0] * 1e9), 1 / (slowest[1] * 1e9), SHAPE_BANDS)
+            sized = {code: (1 + SHAPE_MARGIN) * period for code, period in series.items()}
+            shape = probe(pathlib.Path(base) / "probe_shape", header, netlist, SHAPE_BANDS, 0.0,
+                          periods=sized, steps=SHAPE_STEPS)
+            codes = [0, *SHAPE_BANDS, BAND_COUNT - 1]
+            _PROBED[key] = deck_periods(codes, [slowest[0], *shape, slowest[1]])
         return _PROBED[key]
 
 
@@ -308,7 +337,7 @@ def sweep(base, header, netlist, corner, bands, vctrls, name="bands", processes=
         raise BenchError("no vctrl asked for")
     if len(set(vctrls)) != len(vctrls):
         raise BenchError("a vctrl is asked for twice")
-    fast, slow = expected_periods(base, header, netlist)
+    periods = expected_periods(base, header, netlist)
 
     jobs = []
     runs = processes or PROCESSES
@@ -316,8 +345,8 @@ def sweep(base, header, netlist, corner, bands, vctrls, name="bands", processes=
     for g, group in enumerate(group for group in groups if group):
         folder = pathlib.Path(base) / f"{name}_{g}"
         spicerun.prepare(folder, header, netlist)
-        params = {"band_mask": band_mask(group), "period_fast": fast, "period_slow": slow}
-        jobs.append(deck_job(folder, params, vctrls))
+        params = {"band_mask": band_mask(group)}
+        jobs.append(deck_job(folder, params, vctrls, {band: periods[band] for band in group}))
     records = []
     for figures in _run_jobs(jobs, processes):
         records += records_from_figures(figures)
@@ -332,9 +361,10 @@ def band_table(base, header, netlist, corner, bands, vctrls):
 def start_cases(base, header, netlist, corner):
     vdd = spicerun.supply_voltage(header)
     low, high = window(vdd)
-    fast, slow = expected_periods(base, header, netlist)
+    periods = expected_periods(base, header, netlist)
     folder = spicerun.prepare(pathlib.Path(base) / "start", header, netlist)
-    params = {"vctrl_low": low, "vctrl_high": high, "period_fast": fast, "period_slow": slow}
+    params = {"vctrl_low": low, "vctrl_high": high,
+              "period_fast": f"{periods[0]:.4e}", "period_slow": f"{periods[BAND_COUNT - 1]:.4e}"}
     figures = _run_jobs([(START_DECK, folder, params)])[0]
     return records_from_figures(figures, fields=(
         "band", "vctrl", "en_high", "imbalance",

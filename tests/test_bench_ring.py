@@ -174,18 +174,31 @@ def test_band_mask():
 # EXPECTED PERIODS
 
 def test_deck_periods_from_the_probe():
-    fast, slow = bench_ring.deck_periods(6.25, 1.0, margin=0.05)
-    assert float(fast) == pytest.approx(168e-12, rel=1e-4)
-    assert float(slow) == pytest.approx(1.05e-9, rel=1e-4)
-    slow, fast = bench_ring.deck_periods(1.0, 6.25, margin=0.05)
-    assert float(fast) == pytest.approx(168e-12, rel=1e-4)
-    assert float(slow) == pytest.approx(1.05e-9, rel=1e-4)
+    periods = bench_ring.deck_periods([0, 31], [6.25, 1.0], margin=0.05)
+    assert len(periods) == 32
+    assert periods[0] == pytest.approx(168e-12, rel=1e-4)
+    assert periods[31] == pytest.approx(1.05e-9, rel=1e-4)
+    assert periods[0] < periods[15] < periods[31]
+
+
+def test_deck_periods_follow_a_probed_band_between_the_ends():
+    # Band 8 probed 19% slower than the ends' geometric series is met, not the series.
+    series = bench_ring.geometric_periods(1 / 6.25e9, 1 / 1.0e9, [8])[8]
+    periods = bench_ring.deck_periods([0, 8, 31], [6.25, 1 / (1.19 * series * 1e9), 1.0], margin=0.05)
+    assert periods[8] == pytest.approx(1.05 * 1.19 * series, rel=1e-6)
+    assert periods[7] > periods[0] * (periods[8] / periods[0]) ** (7 / 8) * 0.999
 
 
 @pytest.mark.parametrize("freqs", [(0.0, 1.0), (6.0, -1.0), (np.nan, 1.0), (6.0, np.inf)])
 def test_deck_periods_of_a_dead_probe_fail(freqs):
     with pytest.raises(BenchError):
-        bench_ring.deck_periods(*freqs)
+        bench_ring.deck_periods([0, 31], freqs)
+
+
+@pytest.mark.parametrize("codes", [[0, 30], [1, 31], [0, 16, 8, 31], [0, 8, 8, 31]])
+def test_deck_periods_need_the_ends_in_order(codes):
+    with pytest.raises(BenchError):
+        bench_ring.deck_periods(codes, [5.0] * len(codes))
 
 
 def test_search_bands_follow_the_search_to_its_neighbours():
@@ -208,15 +221,22 @@ def test_search_bands_at_the_ends(target, expected):
 # STAIRCASE POINTS
 
 def test_points_text_lists_every_point_in_order():
-    text = bench_ring.points_text([0.0, 0.35, 0.7])
+    text = bench_ring.points_text([0.0, 0.35, 0.7], {9: 2.5e-10, 3: 2e-10})
     assert text.splitlines() == [".csparam vctrl_count=3", ".csparam vctrl_0=0.000000",
-                                 ".csparam vctrl_1=0.350000", ".csparam vctrl_2=0.700000"]
+                                 ".csparam vctrl_1=0.350000", ".csparam vctrl_2=0.700000",
+                                 ".csparam period_3=2.0000e-10", ".csparam period_9=2.5000e-10"]
 
 
 @pytest.mark.parametrize("vctrls", [[], [0.1, float("nan")]])
 def test_points_text_refuses_no_point_or_a_missing_one(vctrls):
     with pytest.raises(BenchError):
-        bench_ring.points_text(vctrls)
+        bench_ring.points_text(vctrls, {0: 2e-10})
+
+
+@pytest.mark.parametrize("periods", [{}, {0: 0.0}, {0: float("nan")}])
+def test_points_text_refuses_a_band_without_a_period(periods):
+    with pytest.raises(BenchError):
+        bench_ring.points_text([0.35], periods)
 
 
 # MONOTONIC CURVE
