@@ -97,6 +97,11 @@ Hw_n3 phase_rate w7 Vc_n3 {h_n3}
 .nodeset v(xring.xs2.eqs_p)={vdd/2} v(xring.xs2.eqs_n)={vdd/2} v(xring.xs2.eql_p)={vdd/2} v(xring.xs2.eql_n)={vdd/2} v(xring.xs2.eqr_p)={vdd/2} v(xring.xs2.eqr_n)={vdd/2}
 .nodeset v(xring.xs3.eqs_p)={vdd/2} v(xring.xs3.eqs_n)={vdd/2} v(xring.xs3.eql_p)={vdd/2} v(xring.xs3.eql_n)={vdd/2} v(xring.xs3.eqr_p)={vdd/2} v(xring.xs3.eqr_n)={vdd/2}
 .nodeset v(xring.xs4.eqs_p)={vdd/2} v(xring.xs4.eqs_n)={vdd/2} v(xring.xs4.eql_p)={vdd/2} v(xring.xs4.eql_n)={vdd/2} v(xring.xs4.eqr_p)={vdd/2} v(xring.xs4.eqr_n)={vdd/2}
+* vctrl and en start at their sources' values: at ff, 0.665 V and -40 C (make crossings on
+* commit d6d8ea7) band 15 at 0.329 V was accepted with vctrl at -15 kV, the equalizers' inner
+* nodes at -7 kV and 15 A through Rvctrl; with these two it ran through, and the other 127
+* frozen points at four ss and ff points of those crossings moved by 14 uV or less.
+.nodeset v(vctrl)={vctrl} v(en)={vdd}
 
 .control
 set wr_singlescale

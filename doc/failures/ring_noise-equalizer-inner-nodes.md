@@ -9,3 +9,9 @@ At a frozen point the eight stage outputs are held by sources, and each equalize
 ## Fix
 
 The deck sets a nodeset at mid-rail on the 24 inner nodes (three pairs, two sides, four stages). With it the same point, band 9 at 0.33 V at tt, ran through: 4.733 GHz, -80.16 dBc/Hz at 1 MHz. The check of every node against the rails stays, so a point that still lands outside them fails the bench.
+
+## At ff, 0.665 V and -40 °C
+
+In `make crossings` on commit d6d8ea7, bench blocks at ff, 0.665 V and -40 °C stopped on the same check: point 10 (band 15, 0.329 V) put vctrl at -15.5 kV, with 15.5 A through the deck's 1 kΩ Rvctrl, every equalizer's inner node near -7.3 kV and its drain node inside the device near -1 V. The nodesets on the inner nodes were in place; the node that ran away was vctrl itself, which only its source resistor holds.
+
+The deck now also sets a nodeset on vctrl at its source's value and on en at vdd. The deck of that point, run alone with ngspice in a copy of its folder with `noise_runs = 0`, then put every node between the rails. The same change on all 32 frozen points at ss, 0.665 V, 125 °C, at ss, 0.735 V, -40 °C, at ff, 0.665 V, 125 °C and at ff, 0.665 V, -40 °C (128 decks) left every other operating point within 14 µV of the one without it.
