@@ -102,6 +102,11 @@ Hw_n3 phase_rate w7 Vc_n3 {h_n3}
 * nodes at -7 kV and 15 A through Rvctrl; with these two it ran through, and the other 127
 * frozen points at four ss and ff points of those crossings moved by 14 uV or less.
 .nodeset v(vctrl)={vctrl} v(en)={vdd}
+* At ss, 0.665 V and -40 C (make crossings on commit bf82fb5) points 8 and 28 still ran away,
+* vctrl to -5.8 kV and the devices' thermal nodes to -2.7 kV, from Newton's first iterations.
+* noopiter starts the operating point with gmin stepping: both points then lay between the
+* rails, and 86 other frozen points at three ss points of those crossings moved by 38 uV or less.
+.option noopiter
 
 .control
 set wr_singlescale

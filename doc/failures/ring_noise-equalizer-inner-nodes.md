@@ -15,3 +15,9 @@ The deck sets a nodeset at mid-rail on the 24 inner nodes (three pairs, two side
 In `make crossings` on commit d6d8ea7, bench blocks at ff, 0.665 V and -40 °C stopped on the same check: point 10 (band 15, 0.329 V) put vctrl at -15.5 kV, with 15.5 A through the deck's 1 kΩ Rvctrl, every equalizer's inner node near -7.3 kV and its drain node inside the device near -1 V. The nodesets on the inner nodes were in place; the node that ran away was vctrl itself, which only its source resistor holds.
 
 The deck now also sets a nodeset on vctrl at its source's value and on en at vdd. The deck of that point, run alone with ngspice in a copy of its folder with `noise_runs = 0`, then put every node between the rails. The same change on all 32 frozen points at ss, 0.665 V, 125 °C, at ss, 0.735 V, -40 °C, at ff, 0.665 V, 125 °C and at ff, 0.665 V, -40 °C (128 decks) left every other operating point within 14 µV of the one without it.
+
+## At ss, 0.665 V and -40 °C
+
+In `make crossings` on commit bf82fb5, bench blocks at ss, 0.665 V and -40 °C stopped on the check again, with the nodesets on vctrl and en in place: point 8 (band 4, 0.297 V) put vctrl at -5.8 kV and the devices' thermal nodes near -2.7 kV, and point 28 ran away as well. A nodeset is only Newton's first guess, and Newton's first iterations left it.
+
+The deck now sets `.option noopiter`, so the operating point starts with gmin stepping in place of plain Newton. Run alone with ngspice in copies of their folders with `noise_runs = 0`, both points then put every node between the rails, and so did point 10 at ff, 0.665 V and -40 °C without the nodesets. The 86 other frozen points of that run at ss, 0.665 V, -40 °C, at ss, 0.665 V, 125 °C and at ss, 0.735 V, -40 °C moved by 38 µV or less.
