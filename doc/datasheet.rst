@@ -1453,70 +1453,68 @@ the passives against the transistors.
      - -40
      - 1.2, 1.1
 
-The crossings below were run on the ring whose equalizers sat behind ideal resistors.
-``make crossings`` has not run on the equalizers behind PMOS limiters, whose change replaced
-that cell: every figure of this section, and the generated table, describes the resistor
-cell, and the points stand in ``signoff/pending`` under ``crossings-limiter-cell`` until
-they are run again. On the new cell, 17-point sweeps of the ring alone at ss with fast
-passives and at ff with slow passives rose to vdd and kept their corners' shape (design
-note on the equalizers behind PMOS limiters); the supply table's decks at ss, 0.5985 V and
--40 °C, which stopped in the last crossings, ran through alone; and the ff corner itself
-misses the voltage-scaling ramp (section on the fine tuning), which the cold, low-supply ff
-point is expected to miss as well.
-
 Each such row is judged at every point against its limit in ``signoff/pll.limits.toml`` or
 ``signoff/pll.toml``. The script writes a table of the rows, the other printed figures, the
 failed runs, the missed rows and the CPU time of each point to ``table.rst`` in its run
-folder (``build/run/crossings``).
+folder (``build/run/crossings``). The points ss_0v665_125 and ff_0v735_m40 are the ss and
+ff corners themselves.
 
-``make crossings`` ran on commit d933d25 on 2026-12-23 and 24, on commit 35866a8 on
-2026-12-24, and on commit 1e8c5c3 on 2026-12-25, the present circuits, whose ring and buffer
-dummies are fixed capacitors, with bench margin added, alone on the machine, with three
-group runs at once and two workers each. The last run took 1.13 hours and 8.80 CPU hours,
-and it failed and missed at the same points and rows as the run of commit 35866a8. Every bench ran whole at every
-point, its noise benches, the model and its droop cases included. The script now leaves
-out the rows with every wire load doubled, which belong to the wire-load study, where the
-run of commit d933d25 judged ``end_channels_inner_wire2`` at each point's own wire load. The
-points ss_0v665_125 and ff_0v735_m40 are the ss and ff corners themselves. The generated
-table below, of commit 1e8c5c3, holds every row, every other printed figure, the failed runs
-and the missed rows. Bench margin met ``phase_margin_lock`` (56.4 to 59.6°) and
-``loop_bw_lock`` (7.84 to 11.81 MHz) at every point.
+``make crossings`` ran on commit bf82fb5 on 2026-12-25, on the ring whose equalizers sit
+behind PMOS limiters, with four group runs at once and two workers each, in 1.29 hours and
+9.66 CPU hours, with bench blocks at ss, 0.665 V and -40 °C run again beside it for part
+of that time (below). The first generated table below is that run's. Every bench ran whole at every point but bench blocks at three: at ss, 0.665 V and -40 °C,
+at ss with fast passives and at ff with slow passives it stopped in the ring noise bench,
+whose frozen operating points (points 8 and 28, 29 and 3) ran away past the deck's nodesets
+to kilovolts; the figures that it had printed before are in the table.
 
-Bench blocks failed at ss, 0.665 V and -40 °C: its supply table's ring deck at 0.9 of that
-supply held too few cycles for its measure ("edge_last out of interval"), so the droop job
-stopped there and that point has no droop figures. The deck sizes its run from the ring's
-speed scaled with the supply, and the cold ring at the low supply is slower than that. The
-other figures of the point were printed and meet their rows. The droop rows miss at two
-points: at ff, 0.665 V and -40 °C ``ramp_freezes`` reads 2 and ``droop_cases`` 2, and at ff
-with slow passives ``ramp_freezes`` reads 6, against 0 for each. Neither has been traced
-yet. All three stand in ``signoff/pending``.
+The second generated table is bench blocks alone at ss, 0.665 V and -40 °C on commit
+74fa080, whose ring noise deck starts each operating point with gmin stepping
+(``scripts/crossings.py --point ss_0v665_m40 --group blocks``). It ran through in 0.36 hours and
+0.52 CPU hours: the jitter estimate there is 2.52 ps, and every other figure of its rows
+reads as in the first table. At the two passive crossings the decks of
+the failed points, run alone with gmin stepping in copies of their folders, put every node
+between the rails, and 222 other frozen points of seven points moved by 113 µV or less; bench
+blocks was not run whole again there (``crossing-noise-passives`` in ``signoff/pending``).
 
-``loop_bw_low`` misses at ff with slow passives in every run (6.779 MHz on commit 1e8c5c3), where the model's channel
-sweep gives a least crossover of 6.74 MHz against 7 MHz, with a phase margin of 52.9° in the
-run of commit d933d25. The lock
-points there reach down to 0.217 V, near the bottom of the control window, where the ring's
-gain is 1.76 GHz/V by the ring deck and 1.98 GHz/V in the model (``ring_gain_error_pct``
-of 12.5%), so the transistors' crossover there is likely lower still. It stands in
-``signoff/pending`` as ``crossing-ff-slow-passives``, with the curve shape below as its
-cause. In the run of commit d933d25 the PFD's reset pulse lay between 42.4 and 54.4 ps at
-every point, and the pump's and PFD's benches found their operating points at every point,
-the slow-passive one included.
+The run before, on commit d6d8ea7 (1.27 hours, 9.95 CPU hours), stopped bench blocks at two
+points: at ss, 0.665 V and -40 °C in the ring gain check, whose deck sized bands 5 and 7 from
+a geometric series of the end bands' periods, and at ff, 0.665 V and -40 °C in the ring
+noise bench, on a frozen point accepted with vctrl at -15 kV (design notes on the ring deck's
+expected periods and on the ring noise bench's equalizer nodes). Both are mended on commit
+bf82fb5. In that run the pump deck and the supply table ran through at ss, 0.665 V and
+-40 °C, where the crossings on the resistor cell had stopped (design note on the pump deck at
+the cold drooped supply).
 
-The ring's tuning curve changes shape across the passive crossings, because its equalizers
-sit behind ideal resistors that spread against the transistors. With fast passives at ss,
-band 4, the band of 5 GHz there, peaks at 6.09 GHz near 0.54 V and falls 14% towards vdd,
-the gain linearity figure is 194% and the local gain at 5 GHz is 8.3 GHz/V. With slow
-passives at ff the gain at 5 GHz is 3.55 GHz/V, and band 15 rises by only 2.6% over the
-lowest 0.23 V of its sweep. The gain trim reads the chord between the outer taps, so such a
-curve moves the bandwidth. Three attempts replaced the resistors with device caps, so that
-the equalizers' current follows the ring's own devices. They made the curve keep its shape
-at both crossings, but folded the band that holds 5 GHz at ff by 0.35% near vdd, lowered
-Kvco there to 2.9 GHz/V and stalled the ring bench's probe at ff, so none was adopted
-(design notes on the curve shape at the crossings and on the equalizer caps). These
-crossings stand in ``signoff/pending`` as ``ring-curve-crossings``.
+Every row of the specification and every own row but four is met at all ten points:
+``ring_fall`` at 0.080% at most (ff, 0.665 V, -40 °C, band 0 near vdd), so no band folds;
+the jitter estimate at 3.29 ps at most where it ran; ``loop_bw_high`` at 12.58 MHz at most;
+settling at 1.74 µs at most; and bench margin's ``phase_margin_lock`` (54.9 to 59.5°) and
+``loop_bw_lock`` (8.0 to 12.1 MHz). With slow passives at ff the least crossover is now
+8.44 MHz, where the resistor cell gave 6.74 MHz. The gain linearity figure lies between
+7.9% and 11.8% and Kvco at 5 GHz between 3.59 and 5.33 GHz/V. The misses:
 
-The buffer bench ran up to the ring's top rate at each point's own conditions. Its clk_out
-departure is at most 1.40% (fast passives) and its divider-output departure at most 0.28%.
+- ``trim_gain_error`` at all ten points, 12.9% to 24.8% (worst at ss, 0.665 V, -40 °C,
+  channel 9, band 5, 0.337 V), against 10%, as at the corners (section on the fine tuning).
+- ``ramp_freezes`` at every ff point (2 to 13), at ss, 0.735 V, -40 °C (8) and at ss,
+  0.665 V, -40 °C (2, on commit 74fa080), and ``droop_cases`` (2) at every point but ss with
+  fast passives: the voltage-scaling ramp drives vctrl into a rail where the band's fine
+  span is short of the ring's speed change over the ramp, as at the corners.
+- ``loop_bw_low`` (4.28 MHz) and ``phase_margin`` (47.7°) at ff, 0.665 V and -40 °C, both in
+  the model's neighbour case of channel 10: the chosen band's neighbour on the far side of
+  the target, band 16, locks at 0.499 V, above the window's top of 0.465 V, where the ring
+  gains 1.14 GHz/V and the pump code stands at its top, 31. The band step of the cold
+  ring at the low supply is wide against its window there; the neighbour case of channel 0
+  locks band 23 at 0.221 V, at 1.16 GHz/V (6.44 MHz in the run of commit d6d8ea7). No
+  attempt has been made on it; it stands in ``signoff/pending`` as
+  ``crossing-ff-cold-low-neighbour``.
+
+Before the equalizers were put behind PMOS limiters they sat behind ideal resistors, which
+spread against the transistors: on that cell (``make crossings`` on commit d933d25) the gain
+linearity figure was 194% with fast passives at ss, where band 4 peaked at 6.09 GHz near
+0.54 V and fell 14% towards vdd, and with slow passives at ff the gain at 5 GHz was
+3.55 GHz/V and the model's least crossover 6.74 MHz against 7 MHz. Three attempts with device
+caps in place of the resistors folded the band of 5 GHz at ff by 0.35% and were not adopted
+(design notes on the curve shape at the crossings and on the equalizer caps).
 
 .. include:: crossings.rst
 
@@ -1719,6 +1717,16 @@ the order runs at the bench's priority; the others run at the lowest, on idle co
 every run before them has stalled. Bench loop prints
 ``deck_stalls`` and the lock run's ``step_limit_ps``.
 
+``.ci/run`` on a clean clone of commit bf82fb5, with an empty HOME, took 2873 s (47 minutes
+54 s) on this 8-core machine, with nothing else run beside it, and ended SIGNOFF OPEN with
+every failed item listed in ``signoff/pending``. Its spec check took 2340 s and its fault
+check 510 s; 20606 s of CPU in all. The spec check again ended with bench loop at ff, at
+2340 s: its lock run stopped at 4 ps after 109.8 ns with "timestep too small" on clk_out, and
+the 3.7 ps run was kept. Against the run of commit 8a2295a below, this one adds the pump
+deck's finer both-on sweep, the ring deck's second probe (the design notes on the pump deck at
+the cold drooped supply and on the ring deck's expected periods) and the ring noise deck's
+nodesets on vctrl and en.
+
 ``.ci/run`` on a clean clone of commit 8a2295a, with an empty HOME, took 2839 s (47 minutes
 19 s) on this 8-core machine, with nothing else run beside it, and ended SIGNOFF OPEN. That
 is under the 3264 s of the last run before the equalizers behind PMOS limiters, but over the
@@ -1776,28 +1784,32 @@ Sign-off
 --------
 
 The project's sign-off is ``signoff run signoff/pll.toml``, which ``make check`` and
-``.ci/run`` call, and only SIGNOFF PASS is signed off. The ``.ci/run`` of commit 8a2295a,
-whose circuits are the ones built, ended SIGNOFF OPEN: its spec check passed 40 of 43 items,
-every row of the specification among them, and its fault check caught all four planted
-faults. It missed ``trim_gain_error`` at every corner, ``ramp_freezes`` at ff and
-``droop_cases`` at ss and ff, each listed in ``signoff/pending`` under its sign-off key. The
+``.ci/run`` call, and only SIGNOFF PASS is signed off. The ``.ci/run`` of commit bf82fb5,
+whose circuits are the ones built, ended SIGNOFF OPEN, as did that of commit 8a2295a: its
+spec check passed 40 of 43 items, every row of the specification among them, and its fault
+check caught all four planted faults. It missed ``trim_gain_error`` at every corner,
+``ramp_freezes`` at ff and ``droop_cases`` at ss and ff, each listed in ``signoff/pending``
+under its sign-off key. The
 release runs before, on commits 1e8c5c3, f17eac3 and 108e65f, ended SIGNOFF PASS on the
 resistor-capped ring, which met every row then judged.
 
 Known misses
 ------------
 
-These stand in ``signoff/pending``, from the ``.ci/run`` of commit 8a2295a unless named.
+These stand in ``signoff/pending``, from the ``.ci/run`` of commit bf82fb5 unless named.
 
-- ``trim_gain_error``: the trim's gain lies 15.5% to 19.6% off the ring's local gain at the
-  lock points, against 10% (section on the fine tuning).
+- ``trim_gain_error``: the trim's gain lies 14.5% to 19.8% off the ring's local gain at the
+  lock points, against 10% (section on the fine tuning), and 12.9% to 24.8% at the ten
+  points of the ranges (section on the crossings).
 - ``ramp_freezes`` at ff and ``droop_cases`` at ss and ff: the voltage-scaling ramp to
-  0.665 V freezes 9 times on band 17 at ff, and at ss it pushes vctrl past the pump's
-  compliance at both ends of the supply (section on the fine tuning).
-- The model's local ring gain lies 4.3% to 5.7% off the ring deck's, against the plan's 3%.
-- ``.ci/run`` took 2839 s, over the plan's 40 minutes.
-- ``make crossings`` has not run on the equalizers behind PMOS limiters; the crossings'
-  misses listed there are of the resistor cell (section on the crossings).
+  0.665 V freezes 10 times on band 17 at ff, and at ss it pushes vctrl past the pump's
+  compliance at both ends of the supply (section on the fine tuning). At the crossings the
+  ramp freezes at every ff point and at ss, 0.735 V and 0.665 V, -40 °C.
+- At ff, 0.665 V and -40 °C the model's least crossover is 4.28 MHz and its least phase
+  margin 47.7°, against 7 MHz and 50°, in the sweep's neighbour case of channel 10, whose
+  band locks above the window (section on the crossings).
+- The model's local ring gain lies 4.1% to 5.6% off the ring deck's, against the plan's 3%.
+- ``.ci/run`` took 2873 s, over the plan's 40 minutes.
 - The bias generator draws 0.41 mW at tt, mostly in the vset string, which must settle C1.
 - The transistor droop run is made outside CI, and ``signoff/pll.toml`` has no row
   droop_tt_overclock (section on droop tracking).

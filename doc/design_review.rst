@@ -290,10 +290,11 @@ crossings and from the bench runs that followed them.
      - medium
      - Three attempts with device caps in place of the resistors made the curve follow
        the transistors at both crossings, but folded the 5 GHz band at ff by 0.35% and
-       lowered Kvco there to 2.9 GHz/V, so they were not adopted.
-     - ``make crossings`` on commit d933d25; listed in ``signoff/pending`` as
-       ``ring-curve-crossings``, and the least crossover of 6.74 MHz that follows at ff
-       with slow passives as ``crossing-ff-slow-passives``.
+       lowered Kvco there to 2.9 GHz/V, so they were not adopted. The equalizers now sit
+       behind PMOS limiters, and no resistor sets their current (F1).
+     - ``make crossings`` on commit bf82fb5: gain linearity 7.9% to 11.8% and least
+       crossover with slow passives at ff 8.44 MHz against 7 MHz; row ``ring_fall`` met at
+       all ten points (F1).
    * - N4
      - The doubled ring's Kvco at the ff lock point fell from 4.1 to 3.7 GHz/V, and the
        least crossover at ff fell to 6.78 MHz with the trim constant at 186.
@@ -608,8 +609,8 @@ from the plan's review of the trim's count budget.
        which the ring's frequency peaks (a quarter of its supply current in mS at every
        corner). No resistor sets the equalizer current.
      - Row ``ring_fall`` of bench ``ring`` at every corner, over the bands of all eleven
-       channels and bands 0, 15 and 31, and 17-point sweeps at both passive crossings run
-       alone (``make crossings`` not yet run on the cell); the logic bench's case
+       channels and bands 0, 15 and 31, and at all ten points of ``make crossings`` on
+       commit bf82fb5 (0.080% at most); the logic bench's case
        "vctrl pushed to vdd, relock" for a loop that reaches the top anyway (design note on
        the equalizers behind PMOS limiters).
    * - F2
@@ -622,9 +623,10 @@ from the plan's review of the trim's count budget.
      - Not mended. Three recorded attempts (three limited pairs, long bare equalizers, one
        limited pair beside a bare one) left the gain within 18% to 24% of the chord at the
        lock points, or flat to 8% to 22% at a gain that saturates the pump code; the built
-       cell with 0.80 fF reads 15.5% to 19.6% (``.ci/run`` of commit 8a2295a).
+       cell with 0.80 fF reads 14.5% to 19.8% (``.ci/run`` of commit bf82fb5).
      - Row ``trim_gain_error`` of bench ``ring`` at every corner, from the deck's gain over
-       10 mV either side of each channel's lock point; it stands in ``signoff/pending``.
+       10 mV either side of each channel's lock point, and at the ten points of ``make
+       crossings`` on commit bf82fb5 (12.9% to 24.8%); it stands in ``signoff/pending``.
    * - F3
      - The ring deck read four cycles inside the ring's start-up settling, 0.4% to 0.9% low
        and in steps of 0.13% where its window moved by a cycle, which fed the gain figures
@@ -643,9 +645,10 @@ from the plan's review of the trim's count budget.
      - The supply table sizes each supply's decks from a probe at that supply; the divider
        deck feeds those inputs through 1 kΩ, as the core deck does, with the counter held
        cleared.
-     - The supply table's decks of bands 3 and 4 at ss, 0.5985 V and -40 °C, and bench
-       ``divider`` at ss, 0.735 V and -40 °C, each run alone on this change; ``make
-       crossings`` has not run on it (``signoff/pending``, ``crossings-limiter-cell``).
+     - Bench blocks' supply table and bench divider at all ten points of ``make
+       crossings`` on commit bf82fb5, the supply table at ss, 0.665 V and -40 °C with the
+       pump deck's finer both-on sweep (design note on the pump deck at the cold drooped
+       supply).
    * - F5
      - With the equalizers behind PMOS limiters the top of every band is slower, and with a
        1.12 fF fixed load and every wire load doubled at ss band 0 held 5.0 GHz, so that
@@ -669,5 +672,35 @@ from the plan's review of the trim's count budget.
      - Not mended: a faster band once the supply has fallen needs a band move while locked,
        which is not built; four cells were run (design note on the equalizers behind PMOS
        limiters).
-     - Rows ``ramp_freezes`` (9 at ff) and ``droop_cases`` (2 at ss and ff) of bench
-       ``blocks`` in the ``.ci/run`` of commit 8a2295a; both stand in ``signoff/pending``.
+     - Rows ``ramp_freezes`` (10 at ff) and ``droop_cases`` (2 at ss and ff) of bench
+       ``blocks`` in the ``.ci/run`` of commit bf82fb5, and at the points of ``make
+       crossings`` on that commit (``ramp_freezes`` 2 to 13 at every ff point and at two ss
+       points, ``droop_cases`` 2 at nine points); both stand in ``signoff/pending``.
+   * - F7
+     - At ff, 0.665 V and -40 °C the ring's band step is wide against its window: in the
+       model's neighbour case of channel 10, band 16 locks at 0.499 V, above the window's
+       top of 0.465 V, where the ring gains 1.14 GHz/V and the pump code stands at 31, so
+       the crossover is 4.28 MHz and the phase margin 47.7°; the neighbour case of
+       channel 0 locks band 23 at 0.221 V, at 1.16 GHz/V and 6.44 MHz.
+     - high
+     - Not mended; no attempt recorded. It shares its cause with F6, the fine span left
+       around the lock points at the cold low-supply ff ring.
+     - Rows ``loop_bw_low`` and ``phase_margin`` of bench ``blocks`` at that point of
+       ``make crossings`` on commit bf82fb5; listed in ``signoff/pending`` as
+       ``crossing-ff-cold-low-neighbour``.
+   * - F8
+     - The ring deck sized every band from a geometric series of band 0's and band 31's
+       periods, which the binary bands exceed by up to 19% at ss, so a mid band's reads
+       ran into the next point's ramp and its last point ran out of edges (bench blocks'
+       ring gain check at ss, 0.665 V, -40 °C in ``make crossings`` on commit d6d8ea7).
+       At ff, 0.665 V, -40 °C the ring noise deck accepted a frozen point with vctrl at
+       -15 kV.
+     - medium
+     - A second probe measures every fourth band, and each band's period is interpolated
+       between probed bands; the noise deck sets nodesets on vctrl and en.
+     - Every ring figure of benches ``ring``, ``bands``, ``blocks`` and ``loop`` (the
+       trim's gain error at ss moved from 15.5% to 14.5% in the ``.ci/run`` of commit
+       bf82fb5); bench blocks in ``make crossings`` on that commit, and again at ss,
+       0.665 V, -40 °C on commit 74fa080, whose noise deck starts each operating point
+       with gmin stepping (design notes on the ring deck's expected periods and on the ring
+       noise bench's equalizer nodes; ``crossing-noise-passives`` in ``signoff/pending``).
