@@ -1464,7 +1464,7 @@ behind PMOS limiters, with four group runs at once and two workers each, in 1.29
 9.66 CPU hours, with bench blocks at ss, 0.665 V and -40 °C run again beside it for part
 of that time (below). The first generated table below is that run's. Every bench ran whole at every point but bench blocks at three: at ss, 0.665 V and -40 °C,
 at ss with fast passives and at ff with slow passives it stopped in the ring noise bench,
-whose frozen operating points (points 8 and 28, 29 and 3) ran away past the deck's nodesets
+whose frozen operating points (points 8 and 28, point 29 and point 3) ran away past the deck's nodesets
 to kilovolts; the figures that it had printed before are in the table.
 
 The second generated table is bench blocks alone at ss, 0.665 V and -40 °C on commit
@@ -1485,7 +1485,7 @@ bf82fb5. In that run the pump deck and the supply table ran through at ss, 0.665
 -40 °C, where the crossings on the resistor cell had stopped (design note on the pump deck at
 the cold drooped supply).
 
-Every row of the specification and every own row but four is met at all ten points:
+Every row of the specification and every own row but five is met at all ten points:
 ``ring_fall`` at 0.080% at most (ff, 0.665 V, -40 °C, band 0 near vdd), so no band folds;
 the jitter estimate at 3.29 ps at most where it ran; ``loop_bw_high`` at 12.58 MHz at most;
 settling at 1.74 µs at most; and bench margin's ``phase_margin_lock`` (54.9 to 59.5°) and
@@ -1502,9 +1502,9 @@ settling at 1.74 µs at most; and bench margin's ``phase_margin_lock`` (54.9 to 
 - ``loop_bw_low`` (4.28 MHz) and ``phase_margin`` (47.7°) at ff, 0.665 V and -40 °C, both in
   the model's neighbour case of channel 10: the chosen band's neighbour on the far side of
   the target, band 16, locks at 0.499 V, above the window's top of 0.465 V, where the ring
-  gains 1.14 GHz/V and the pump code stands at its top, 31. The band step of the cold
+  gains 1.13 GHz/V and the pump code stands at its top, 31. The band step of the cold
   ring at the low supply is wide against its window there; the neighbour case of channel 0
-  locks band 23 at 0.221 V, at 1.16 GHz/V (6.44 MHz in the run of commit d6d8ea7). No
+  locks band 23 at 0.221 V, at 1.16 GHz/V and 6.59 MHz. No
   attempt has been made on it; it stands in ``signoff/pending`` as
   ``crossing-ff-cold-low-neighbour``.
 
@@ -1717,6 +1717,14 @@ the order runs at the bench's priority; the others run at the lowest, on idle co
 every run before them has stalled. Bench loop prints
 ``deck_stalls`` and the lock run's ``step_limit_ps``.
 
+``.ci/run`` on a clean clone of commit 06b6c60, with an empty HOME, took 2771 s (46 minutes
+11 s) on this 8-core machine, with nothing else run beside it, and ended SIGNOFF OPEN with
+every failed item listed in ``signoff/pending``; its spec check took 2300 s and its fault
+check 456 s, 20077 s of CPU in all, and bench loop at ff ended the spec check after the
+same stall at 4 ps, 109.8 ns into the lock run, on clk_out. Against the run of commit
+bf82fb5 it adds only the ring noise deck's gmin stepping, and it printed the same figures but for CPU times;
+the README table and the bench figures are from it.
+
 ``.ci/run`` on a clean clone of commit bf82fb5, with an empty HOME, took 2873 s (47 minutes
 54 s) on this 8-core machine, with nothing else run beside it, and ended SIGNOFF OPEN with
 every failed item listed in ``signoff/pending``. Its spec check took 2340 s and its fault
@@ -1784,8 +1792,9 @@ Sign-off
 --------
 
 The project's sign-off is ``signoff run signoff/pll.toml``, which ``make check`` and
-``.ci/run`` call, and only SIGNOFF PASS is signed off. The ``.ci/run`` of commit bf82fb5,
-whose circuits are the ones built, ended SIGNOFF OPEN, as did that of commit 8a2295a: its
+``.ci/run`` call, and only SIGNOFF PASS is signed off. The ``.ci/run`` of commit 06b6c60,
+whose circuits are the ones built, ended SIGNOFF OPEN, as did those of commits bf82fb5 and
+8a2295a: its
 spec check passed 40 of 43 items, every row of the specification among them, and its fault
 check caught all four planted faults. It missed ``trim_gain_error`` at every corner,
 ``ramp_freezes`` at ff and ``droop_cases`` at ss and ff, each listed in ``signoff/pending``
@@ -1796,7 +1805,8 @@ resistor-capped ring, which met every row then judged.
 Known misses
 ------------
 
-These stand in ``signoff/pending``, from the ``.ci/run`` of commit bf82fb5 unless named.
+These stand in ``signoff/pending``, from the ``.ci/run`` of commit bf82fb5 unless named; the
+``.ci/run`` of commit 06b6c60 printed the same figures but for CPU times.
 
 - ``trim_gain_error``: the trim's gain lies 14.5% to 19.8% off the ring's local gain at the
   lock points, against 10% (section on the fine tuning), and 12.9% to 24.8% at the ten
@@ -1809,7 +1819,7 @@ These stand in ``signoff/pending``, from the ``.ci/run`` of commit bf82fb5 unles
   margin 47.7°, against 7 MHz and 50°, in the sweep's neighbour case of channel 10, whose
   band locks above the window (section on the crossings).
 - The model's local ring gain lies 4.1% to 5.6% off the ring deck's, against the plan's 3%.
-- ``.ci/run`` took 2873 s, over the plan's 40 minutes.
+- ``.ci/run`` took 2771 s on commit 06b6c60, over the plan's 40 minutes.
 - The bias generator draws 0.41 mW at tt, mostly in the vset string, which must settle C1.
 - The transistor droop run is made outside CI, and ``signoff/pll.toml`` has no row
   droop_tt_overclock (section on droop tracking).

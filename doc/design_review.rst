@@ -679,9 +679,10 @@ from the plan's review of the trim's count budget.
    * - F7
      - At ff, 0.665 V and -40 °C the ring's band step is wide against its window: in the
        model's neighbour case of channel 10, band 16 locks at 0.499 V, above the window's
-       top of 0.465 V, where the ring gains 1.14 GHz/V and the pump code stands at 31, so
+       top of 0.465 V, where the ring gains 1.13 GHz/V and the pump code stands at 31, so
        the crossover is 4.28 MHz and the phase margin 47.7°; the neighbour case of
-       channel 0 locks band 23 at 0.221 V, at 1.16 GHz/V and 6.44 MHz.
+       channel 0 locks band 23 at 0.221 V, at 1.16 GHz/V and 6.59 MHz (``make crossings``
+       on commit bf82fb5).
      - high
      - Not mended; no attempt recorded. It shares its cause with F6, the fine span left
        around the lock points at the cold low-supply ff ring.
