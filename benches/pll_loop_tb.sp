@@ -22,7 +22,7 @@ Vss vss 0 0
 Cload clk_out vss 10f
 
 * REFERENCE
-* The first rising edge crosses mid-supply at t_ref, which bench loop places a preset lead
+* The first rising edge crosses mid-supply at t_ref, which bench loop places a preset advance
 * ahead of the first divider edge after release.
 Vref ref_src 0 pulse(0 {vdd} {t_ref-10p} 20p 20p {ref_period/2-20p} {ref_period})
 Rref ref_src ref_clk 200

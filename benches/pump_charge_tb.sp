@@ -126,10 +126,10 @@ foreach dt 5 10 20 50 100
   let charge_fc = charge*1e15
   let next_fc = charge_next*1e15
   let share = charge/(iup*offset*1e-12)
-  echo "offset_ps_lead_$dt = $&offset"
-  echo "charge_fc_lead_$dt = $&charge_fc"
-  echo "next_fc_lead_$dt = $&next_fc"
-  echo "share_lead_$dt = $&share"
+  echo "offset_ps_early_$dt = $&offset"
+  echo "charge_fc_early_$dt = $&charge_fc"
+  echo "next_fc_early_$dt = $&next_fc"
+  echo "share_early_$dt = $&share"
 
   let begin = begin+8e-9
   let finish = begin+4e-9
@@ -142,10 +142,10 @@ foreach dt 5 10 20 50 100
   let charge_fc = charge*1e15
   let next_fc = charge_next*1e15
   let share = charge/(iup*offset*1e-12)
-  echo "offset_ps_lag_$dt = $&offset"
-  echo "charge_fc_lag_$dt = $&charge_fc"
-  echo "next_fc_lag_$dt = $&next_fc"
-  echo "share_lag_$dt = $&share"
+  echo "offset_ps_late_$dt = $&offset"
+  echo "charge_fc_late_$dt = $&charge_fc"
+  echo "next_fc_late_$dt = $&next_fc"
+  echo "share_late_$dt = $&share"
   let k = k+4
 end
 .endc

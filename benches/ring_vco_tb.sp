@@ -4,7 +4,7 @@
 
 .param band=15 en=1
 .param band_mask=0
-.param lead_cycles=20 point_cycles=7 cycle_steps=50
+.param runin_cycles=20 point_cycles=7 cycle_steps=50
 .include params.spice
 
 * POINTS
@@ -21,7 +21,7 @@
 .csparam band={band}
 .csparam enable={en}
 .csparam band_mask={band_mask}
-.csparam lead_cycles={lead_cycles}
+.csparam runin_cycles={runin_cycles}
 .csparam point_cycles={point_cycles}
 .csparam cycle_steps={cycle_steps}
 .csparam vdd={vdd}
@@ -68,15 +68,15 @@ Rbuf_n vdd_load buf_dn {1.5k*rscale}
 
 .control
 * ONE STAIRCASE A BAND
-* Each band runs once, with vctrl held at its first point for lead_cycles expected periods and
+* Each band runs once, with vctrl held at its first point for runin_cycles expected periods and
 * then stepped through the points. The ring speeds up by about 0.6% over its first 40 cycles
 * from the parked state, most of it in the first 20, while a small step of vctrl settles within
 * half a nanosecond, so every point is read on a settled ring. Each point takes point_cycles
 * periods: a ramp of half a period, one and a half to settle, four measured cycles and one
 * spare. The expected period is the band's own at vctrl = 0, its slowest, so four cycles fit at
 * every point of a rising curve and end before the next point's ramp. Against 40 periods of
-* lead-in and three of settling, band 8 at tt and band 0 at ff over the model's grid read within
-* 0.04% and 0.07% (lowest at the bottom of the window, where the lead-in's speed-up has not
+* run-in and three of settling, band 8 at tt and band 0 at ff over the model's grid read within
+* 0.04% and 0.07% (lowest at the bottom of the window, where the run-in's speed-up has not
 * quite ended) for 22% less CPU time (design note on CI time with the staircase deck).
 let index = 0
 let code = 0
@@ -105,7 +105,7 @@ while code < 32
     * STAIRCASE FROM THE EXPECTED PERIOD
     let period = period_$&code
     let tmax = period / cycle_steps
-    let tfirst = 20p + lead_cycles * period
+    let tfirst = 20p + runin_cycles * period
     let slot = point_cycles * period
     let tstop = tfirst + (count - 1) * slot + (point_cycles - settle_cycles) * period
     * vctrl holds each point from the end of the last one's spare period, ramps to the next

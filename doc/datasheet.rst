@@ -893,7 +893,7 @@ below the conductance at which the ring's frequency peaks and then falls (about 
 of the ring's supply current in mS). No resistor sets the equalizer current, and at the
 crossings of transistors against passives the curves take their corners' shape. The ring
 deck reads each point on a settled ring, as one staircase a band after 20 expected periods
-of lead-in and two of settling a point (design notes on the equalizers behind PMOS limiters,
+of run-in and two of settling a point (design notes on the equalizers behind PMOS limiters,
 on the deck's settling window and on CI time).
 
 Bench ring sweeps the bands that the search keeps for the eleven channels, and bands 0, 15
@@ -1746,9 +1746,9 @@ run, started at once, was kept. Bench ring took 549 to 593 s of CPU a corner, be
 
 The run of commit 3c46107, which brought the equalizers behind PMOS limiters and the
 staircase ring deck, took 3447 s (25266 s of CPU), and that of commit f78085d 3573 s. Every
-ring deck then ran 40 expected periods of lead-in and three of settling a point, so bench
+ring deck then ran 40 expected periods of run-in and three of settling a point, so bench
 ring took 788 to 863 s of CPU a corner against about 215 s before it. The deck now runs 20
-periods of lead-in and two of settling a point, with the same four measured cycles; band 8
+periods of run-in and two of settling a point, with the same four measured cycles; band 8
 at tt and band 0 at ff over the model's grid read within 0.04% and 0.07% of the longer run
 for 22% less CPU time, and a sweep of two points, such as the window ends, runs about 32
 expected periods against 53 (design note on CI over its time).

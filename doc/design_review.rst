@@ -633,7 +633,7 @@ from the plan's review of the trim's count budget.
        and the model's ring table.
      - medium
      - One staircase transient a band, each point read after 20 expected periods of
-       lead-in and two of settling (40 and three at first; the shorter run reads within
+       run-in and two of settling (40 and three at first; the shorter run reads within
        0.04% at tt and 0.07% at ff for 22% less CPU time).
      - Every ring figure of benches ``ring``, ``bands``, ``blocks`` and ``loop``; the dense
        sweeps of the design note on the equalizers.

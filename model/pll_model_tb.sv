@@ -12,7 +12,7 @@ module pll_model_tb
   localparam int  CHANNELS     = 11;
   localparam int  N_BASE       = 10;      // N of channel 0
   localparam int  START_LIMIT  = 16;      // reference cycles from reset to bias_en
-  localparam int  STEP_LEAD    = 2;       // reference periods from ring start to the first reference edge
+  localparam int  STEP_OFFSET    = 2;       // reference periods from ring start to the first reference edge
 
   localparam logic [3:0] ADDR_CHANNEL    = 4'd0;
   localparam logic [3:0] ADDR_CONTROL    = 4'd1;
@@ -258,7 +258,7 @@ module pll_model_tb
   endtask
 
   // PHASE STEP
-  // The reference is placed STEP_LEAD periods after the ring starts, and the divider is
+  // The reference is placed STEP_OFFSET periods after the ring starts, and the divider is
   // released so that its first edge comes phase0_s after the first reference edge.
   real step_ref_times[$];
   real step_div_times[$];
@@ -290,7 +290,7 @@ module pll_model_tb
     step_enable = 1'b1;
     wait (step.ring_vco.frequency > 0.0);
 
-    first_ref = $realtime + STEP_LEAD / ref_hz;
+    first_ref = $realtime + STEP_OFFSET / ref_hz;
     release_time = first_ref + phase0 - buffer_delay_s
                  - divider_first_cycles[0] * n / FIRST_EDGE_RATIO / step.ring_vco.frequency;
     if (release_time < $realtime)

@@ -60,7 +60,7 @@ START_DECK = "benches/ring_start_tb.sp"
 # the ring at the ss and ff points of those crossings.
 PROBE_PERIODS = (500e-12, 3000e-12)
 PROBE_STEPS = 200  # band 0 at ff starts near 15 GHz, so 2.5 ps steps of the 500 ps period
-PROBE_LEAD = 4  # cycles before the read: the unsettled ring is slower, so its period errs long
+PROBE_RUNIN = 4  # cycles before the read: the unsettled ring is slower, so its period errs long
 SHAPE_BANDS = (4, 8, 12, 16, 20, 24, 28)
 SHAPE_MARGIN = 0.30  # over the ends' geometric series, which band 7 exceeds by 19% at ss
 SHAPE_STEPS = 50
@@ -294,7 +294,7 @@ def probe(folder, header, netlist, bands, vctrl, periods=None, steps=PROBE_STEPS
     spicerun.prepare(folder, header, netlist)
     if periods is None:
         periods = geometric_periods(*PROBE_PERIODS, bands)
-    params = {"band_mask": band_mask(bands), "cycle_steps": steps, "lead_cycles": PROBE_LEAD}
+    params = {"band_mask": band_mask(bands), "cycle_steps": steps, "runin_cycles": PROBE_RUNIN}
     figures = run_deck(folder, params, [vctrl], {int(band): periods[int(band)] for band in bands})
     return assemble(records_from_figures(figures), list(bands), [vctrl])[:, 0]
 

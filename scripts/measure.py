@@ -33,7 +33,7 @@ TARGET_HZ = 5.0e9
 REF_HZ = 250e6
 DIVIDE = 20
 CHANNEL = DIVIDE - 10
-PRESET_LEAD = 100e-12
+PRESET_ADVANCE = 100e-12
 PRESET_PROBE = 0.01  # below the model's frequency, where the core ran at tt, ss and ff
 PRESET_PROBES = 2
 LAST_CYCLES = 20
@@ -364,8 +364,8 @@ def note_stall(base, name, limit, error, text):
     (base / f"{name}.stalled_{float(limit) * 1e12:g}ps.log").write_text(text)
 
 
-def free_running(base, params, vdd, release, lead=4e-9):
-    """Output frequency of the core running free, fitted from lead ahead of release up to the
+def free_running(base, params, vdd, release, ahead=4e-9):
+    """Output frequency of the core running free, fitted from `ahead` seconds before release up to the
     first divider edge after it, and that edge.
 
     The reference is parked beyond the end of the run and the pump stays enabled, so up to the
@@ -381,7 +381,7 @@ def free_running(base, params, vdd, release, lead=4e-9):
     if divided.size == 0:
         raise waveform.WaveformError("no divider edge after release in the free-running run")
     edges = waveform.crossings(table["time"], table["v(clk_out)"], vdd / 2)
-    return loop_figures.fitted_frequency(edges, release - lead, divided[0]), divided[0]
+    return loop_figures.fitted_frequency(edges, release - ahead, divided[0]), divided[0]
 
 
 def correct_preset(base, header, netlist, params, vdd, release, kvco, tolerance=20e-6, runs=5):
@@ -630,7 +630,7 @@ def loop(corner, stop, workers, timed=False, calibration_only=False, overrides=N
     params = {
         "band_code": band, "icp_code": code, "p_code": DIVIDE // 2, "s_bit": DIVIDE % 2,
         "vpre": f"{vpre:.5f}", "pbias_pre": f"{figures['pbias_v'] - vdd:.5f}", "t_release": f"{release:.4e}",
-        "t_ref": f"{release + DIVIDE / TARGET_HZ - PRESET_LEAD:.4e}", "t_stop": f"{stop:.4e}",
+        "t_ref": f"{release + DIVIDE / TARGET_HZ - PRESET_ADVANCE:.4e}", "t_stop": f"{stop:.4e}",
     }
     _, c1_share, c2_share = model_params.filter_supply_share(netlist, header)
     params.update({"c1_kick": f"{c1_share * vdd:.5f}", "c2_kick": f"{c2_share * vdd:.5f}"})
@@ -640,13 +640,13 @@ def loop(corner, stop, workers, timed=False, calibration_only=False, overrides=N
     # calibration's counts do in the product. The prescaler runs free through the divider's
     # reset, so the first divider edge depends on the ring's phase at release; the run that
     # ends the search, whose history up to release is the lock run's, gives that edge, and the reference is
-    # placed ahead of it by the preset lead.
+    # placed ahead of it by the preset advance.
     if not timed:
         points, measured, first_divided = correct_preset(base, header, netlist, params, vdd, release, kvco)
         figures["preset_error_ppm"] = (points[0][1] / TARGET_HZ - 1) * 1e6
         figures["preset_residual_ppm"] = (measured / TARGET_HZ - 1) * 1e6
         figures["preset_runs"] = len(points)
-        params["t_ref"] = f"{first_divided - PRESET_LEAD:.5e}"
+        params["t_ref"] = f"{first_divided - PRESET_ADVANCE:.5e}"
         vpre = float(params["vpre"])
     figures["vpre_v"] = vpre
     if droop_run == "only":

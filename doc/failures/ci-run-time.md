@@ -230,21 +230,21 @@ The spec check is again bound by the ff lock run, 1837 s from its first start, o
 
 ## On the equalizers behind PMOS limiters
 
-`.ci/run` on a clean clone of commit 3c46107 took 3447 s (spec check 2908 s, fault check 525 s, 25266 s of CPU), over the 3264 s of the last run recorded before it. Bench ring took 788 to 863 s of CPU a corner against about 215 s: every ring deck runs 40 expected periods of lead-in and three of settling a point, and the bench sweeps the bands of all eleven channels over 19 points and reads the gain either side of each lock point. The ff lock run again stopped at 4 ps after 45.8 ns and ran through on a retry. Not cut yet; it stands in `signoff/pending` as `ci-time`.
+`.ci/run` on a clean clone of commit 3c46107 took 3447 s (spec check 2908 s, fault check 525 s, 25266 s of CPU), over the 3264 s of the last run recorded before it. Bench ring took 788 to 863 s of CPU a corner against about 215 s: every ring deck runs 40 expected periods of run-in and three of settling a point, and the bench sweeps the bands of all eleven channels over 19 points and reads the gain either side of each lock point. The ff lock run again stopped at 4 ps after 45.8 ns and ran through on a retry. Not cut yet; it stands in `signoff/pending` as `ci-time`.
 
 ## The staircase deck cut
 
-Bench ring's CPU time had grown with the staircase deck, whose every band ran 40 expected periods of lead-in and each point eight periods (half a period of ramp, two and a half to settle, four measured cycles, one spare). Runs of band 8 at tt and band 0 at ff over the model's grid (19 points), each alone on the working tree of this change, compared the deck's run lengths against a run at 100 steps a period:
+Bench ring's CPU time had grown with the staircase deck, whose every band ran 40 expected periods of run-in and each point eight periods (half a period of ramp, two and a half to settle, four measured cycles, one spare). Runs of band 8 at tt and band 0 at ff over the model's grid (19 points), each alone on the working tree of this change, compared the deck's run lengths against a run at 100 steps a period:
 
 | Deck | CPU, tt band 8 (s) | Scatter against 100 steps a period | Worst gain error in the window |
 |---|---|---|---|
-| 40 periods of lead-in, 3 of settling (as it was) | 25.7 | 0.039% | 0.99% |
-| 20 of lead-in, 3 of settling | 22.4 | 0.034% | 1.27% |
-| 40 of lead-in, 2 measured cycles | 19.8 | 0.039% | 2.46% |
+| 40 periods of run-in, 3 of settling (as it was) | 25.7 | 0.039% | 0.99% |
+| 20 of run-in, 3 of settling | 22.4 | 0.034% | 1.27% |
+| 40 of run-in, 2 measured cycles | 19.8 | 0.039% | 2.46% |
 | 35 steps a period | 18.7 | 0.091% | 2.08% |
-| 20 of lead-in, 2 of settling, 4 measured cycles | 20.0 | 0.033% | 1.74% |
-| 20 of lead-in, 2 of settling, 2 measured cycles | 16.0 | 0.032% | 1.90% |
+| 20 of run-in, 2 of settling, 4 measured cycles | 20.0 | 0.033% | 1.74% |
+| 20 of run-in, 2 of settling, 2 measured cycles | 16.0 | 0.032% | 1.90% |
 
-At ff band 0 the kept deck (20 of lead-in, 2 of settling, 4 measured cycles) read within 0.07% of the old one, lowest at the bottom of the window where the lead-in's speed-up has not quite ended, for 20.9 against 26.6 s. Fewer steps a period doubled the scatter, and two measured cycles doubled the gain error, so both stay. A sweep of two points, such as the window ends, now runs about 32 expected periods against 53.
+At ff band 0 the kept deck (20 of run-in, 2 of settling, 4 measured cycles) read within 0.07% of the old one, lowest at the bottom of the window where the run-in's speed-up has not quite ended, for 20.9 against 26.6 s. Fewer steps a period doubled the scatter, and two measured cycles doubled the gain error, so both stay. A sweep of two points, such as the window ends, now runs about 32 expected periods against 53.
 
 `.ci/run` on a clean clone of commit 8a2295a, with an empty HOME, took 2839 s (spec check 2315 s, fault check 507 s, 20683 s of CPU) and ended SIGNOFF OPEN. Bench ring took 549 to 593 s of CPU a corner against 788 to 863 s in the run of commit 3c46107. The spec check ended with bench loop at ff, whose lock run stopped at 4 ps after 81.8 ns on clk_out, with no warning before it, and ran through at 3.7 ps.

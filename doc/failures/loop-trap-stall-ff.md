@@ -62,7 +62,7 @@ With ngdebug, ngspice reports the solution as NaN at every step size down to 5e-
 
 ## Second fix
 
-A loop deck run that stops on a timestep abort is run again at 3.9 ps, and then at 3.8 ps. Any other failure, or an abort at all three limits, fails the bench. The log of each stalled run is kept beside the deck. Bench loop prints `deck_stalls`, the number of runs that were repeated, and `step_limit_ps`, the lock run's limit. The lock run starts at the limit of the last free-running run, whose history it shares. If it then has to move to another limit, its first divider edge can shift from the free-running run's by a fraction of a picosecond, against the 100 ps lead of the reference.
+A loop deck run that stops on a timestep abort is run again at 3.9 ps, and then at 3.8 ps. Any other failure, or an abort at all three limits, fails the bench. The log of each stalled run is kept beside the deck. Bench loop prints `deck_stalls`, the number of runs that were repeated, and `step_limit_ps`, the lock run's limit. The lock run starts at the limit of the last free-running run, whose history it shares. If it then has to move to another limit, its first divider edge can shift from the free-running run's by a fraction of a picosecond, against the reference's 100 ps advance.
 
 In the bench loop run at ff on 2026-12-22, with the bias preset and trim constant of that day (band 17, pump code 21), the lock run stopped at 105.8 ns at 4 ps. It ran through at 3.9 ps in 66,276 steps, and the bench took 46 minutes against 29 at tt. The runs at tt and ss did not stall. Since about one ff lock run in two has stalled, the loop bench's time-out was raised to 150 minutes, which leaves room for two repeated lock runs.
 

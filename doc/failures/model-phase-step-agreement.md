@@ -12,7 +12,7 @@ Bench loop compares the model's response to the 100 ps phase step of the transis
 
 ## What the runs show
 
-- The transistor run loses 7.8 ps in its first reference cycle, where the model gains 17 ps back. Over that cycle vctrl falls by 2.4 mV after the first PFD event, although the reference leads by 100 ps, and the ring runs 2000 ppm slow. The next events raise vctrl as expected. The model has no cause for such a first event, so its response runs about one cycle ahead.
+- The transistor run loses 7.8 ps in its first reference cycle, where the model gains 17 ps back. Over that cycle vctrl falls by 2.4 mV after the first PFD event, although the reference is 100 ps early, and the ring runs 2000 ppm slow. The next events raise vctrl as expected. The model has no cause for such a first event, so its response runs about one cycle ahead.
 - After the first cycle the transistor loop is the more damped one. Its overshoot is 6% of the step against the model's 10.6%.
 - The model's undershoot lies just outside the 10% band, so its settling time jumps from about 28 ns to 59 ns. The settling figure is ill-conditioned for a response whose overshoot is near the band.
 - The model's ring gain at the lock point is 5.37 GHz/V from a monotone cubic through the seven table points, while the ring bench's fine sweep of band 7 (17 points) gives 4.86 GHz/V there. The curve has an inflection near the middle tap, which the coarse grid misses.
@@ -73,9 +73,9 @@ With the ring doubled for noise and the trim constant at 196, the .ci/run of com
 
 ## Attempt 5: charge per picosecond of PFD and pump
 
-The deck benches/pump_charge_tb.sp drives the PFD through two kit-sized inverters and feeds the pump's reference from the bias generator, as in the product, with the buffer tail's diode on ibias. Vctrl sits on 1 pF behind 100 ohm from a source at the lock point (0.37 V at tt, 0.3516 V at ss and 0.3352 V at ff), and the pump code is 16. Ref rises every 4 ns. In every other period div lags or leads it by 5, 10, 20, 50 or 100 ps, and each such period is followed by one at zero offset. The charge of a period is the integral of the source current over 4 ns from 1 ns ahead of its ref edge. Icp is measured in the same deck, with up held on alone for 12 ns and read over its last 4 ns, and dn is read the same way over its last 1 ns of 2.5 ns. The runs use trap with a fixed step limit of 0.5 ps (238,584 points).
+The deck benches/pump_charge_tb.sp drives the PFD through two kit-sized inverters and feeds the pump's reference from the bias generator, as in the product, with the buffer tail's diode on ibias. Vctrl sits on 1 pF behind 100 ohm from a source at the lock point (0.37 V at tt, 0.3516 V at ss and 0.3352 V at ff), and the pump code is 16. Ref rises every 4 ns. In every other period div trails or precedes it by 5, 10, 20, 50 or 100 ps, and each such period is followed by one at zero offset. The charge of a period is the integral of the source current over 4 ns from 1 ns ahead of its ref edge. Icp is measured in the same deck, with up held on alone for 12 ns and read over its last 4 ns, and dn is read the same way over its last 1 ns of 2.5 ns. The runs use trap with a fixed step limit of 0.5 ps (238,584 points).
 
-Each corner was run once on the circuits of commit 92a4285, on 2026-12-23, with `build/venv/bin/python scripts/spicerun.py benches/pump_charge_tb.sp --corner X --folder build/pump_charge/X`, with X set to tt, ss and ff. The runs took 478 s at tt, 449 s at ss and 474 s at ff. The charge was fitted as Q = Icp (g dt + q0) by least squares over the ten offsets of 5 to 100 ps each way. The share is Q / (Icp dt), given for the reference leading and lagging:
+Each corner was run once on the circuits of commit 92a4285, on 2026-12-23, with `build/venv/bin/python scripts/spicerun.py benches/pump_charge_tb.sp --corner X --folder build/pump_charge/X`, with X set to tt, ss and ff. The runs took 478 s at tt, 449 s at ss and 474 s at ff. The charge was fitted as Q = Icp (g dt + q0) by least squares over the ten offsets of 5 to 100 ps each way. The share is Q / (Icp dt), given for the reference early and late:
 
 | Corner | Icp, up / dn (µA) | g | q0 (ps) | Share at 5 ps | Share at 20 ps | Share at 100 ps |
 |---|---|---|---|---|---|---|
@@ -88,7 +88,7 @@ The residuals of the fit are under 0.8 ps at every corner. Over 5 to 20 ps alone
 ### What attempt 5 shows
 
 - The charge per picosecond of phase error is within 2% of Icp at every corner, and within 4% on pulses of 20 ps or less. The charge per event of the PFD and pump does not account for the first-pulse shares of 0.64 at ss and 1.46 at ff.
-- The spread of the short-pulse shares between lead and lag comes from q0, a net down charge at zero offset, which moves only the static phase. With q0 taken off, the shares at 5 ps lie between 0.97 and 1.12.
+- The spread of the short-pulse shares between early and late offsets comes from q0, a net down charge at zero offset, which moves only the static phase. With q0 taken off, the shares at 5 ps lie between 0.97 and 1.12.
 - The zero-offset period after each event carries at most 0.015 fC more than a plain zero-offset period, 0.2% of a 100 ps event, so the dump node's settling is negligible here.
 - The pump current itself differs from the model's. The model's pump table comes from the pump bench, which feeds an ideal 10 µA reference and gives 50.10, 50.28 and 50.09 µA at code 16 (the figures of the .ci/run of commit 5a36966). The bias generator's reference is vdd/2 over a resistor that spreads with rscale, and the bias bench gives 10.17, 8.13 and 13.3 µA. The pump current with that reference is 1.018, 0.818 and 1.325 times the model's at tt, ss and ff.
 - The Icp of the first-pulse table above is the model's current. Against the product's current the shares become 0.93 at tt, 0.78 at ss and 1.10 at ff. This bench does not explain that remainder.
@@ -136,7 +136,7 @@ The ff run stalled four times in its free-running runs, at 4 and 3.9 ps, and its
 | tt | 27.8 | 113.5 | 53.4 | 2.5%, 17.9%, 10.1% | 17.9% |
 | ss | 30.0 | 111.5 | 53.4 | 0.3%, 19.2%, 14.7% | 19.2% |
 
-The old figure of the same ss run was 119.3%. At tt and ss both times to peak are within 0.1 ns of those of the .ci/run of commit 996baeb. At ff the transistors peak at 49.6 ns against 56.0 ns in that run, on a peak whose two top cycles differ by 0.07 ps. The model still leads by 14% at tt and 15% at ss.
+The old figure of the same ss run was 119.3%. At tt and ss both times to peak are within 0.1 ns of those of the .ci/run of commit 996baeb. At ff the transistors peak at 49.6 ns against 56.0 ns in that run, on a peak whose two top cycles differ by 0.07 ps. The model is still ahead by 14% at tt and 15% at ss.
 
 ## Attempt 8: the ring's local gain at the lock points
 

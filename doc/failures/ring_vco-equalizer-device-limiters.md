@@ -1,6 +1,6 @@
 # Ring VCO: equalizers behind PMOS limiters, and the trim's gain against the local gain
 
-The equalizer pairs sat behind ideal resistors (62.5, 75 and 25 kΩ times rscale), which alone set the equalizer current over most of the window and spread ±20% against the transistors. Every figure below comes from the ring deck as one staircase a band (one transient, 40 expected periods of lead-in, then each point settled for three periods and read over four cycles), run through scripts/bench_ring.py outside the repository on the working tree of this change, unless a bench run is named.
+The equalizer pairs sat behind ideal resistors (62.5, 75 and 25 kΩ times rscale), which alone set the equalizer current over most of the window and spread ±20% against the transistors. Every figure below comes from the ring deck as one staircase a band (one transient, 40 expected periods of run-in, then each point settled for three periods and read over four cycles), run through scripts/bench_ring.py outside the repository on the working tree of this change, unless a bench run is named.
 
 ## What the resistor cell did
 
@@ -20,7 +20,7 @@ A copy of the ring with the equalizers replaced by one ideal conductance G betwe
 
 ## The trim's gain against the local gain
 
-A dense staircase of band 17 at tt in 5 mV steps from 0.25 to 0.42 V, read upwards with 40 and with 120 periods of lead-in (the same gain at each step within 0.07 GHz/V) and downwards (within 0.17 GHz/V): it swings from 1.87 GHz/V at 0.27 V to 2.80 GHz/V at 0.33 V and 2.05 GHz/V at 0.36 V against a chord of 2.32 GHz/V. The swing is the ring's own, the sum of three staggered onsets, each sharp where its equalizer meets its limiter. The 17-point sweep at 44 mV steps, from which the three-point slope first stood in for the local gain, smooths it away; the deck's gain over 10 mV either side of each lock point does not. Bench ring with the local gain from those points: trim_gain_error 23.6% at tt (channel 1, band 17, 0.279 V), 18.8% at ss (channel 6, band 4, 0.321 V) and 20.3% at ff (channel 0, band 28, 0.355 V), against 10%, with the two counts of slip inside.
+A dense staircase of band 17 at tt in 5 mV steps from 0.25 to 0.42 V, read upwards with 40 and with 120 periods of run-in (the same gain at each step within 0.07 GHz/V) and downwards (within 0.17 GHz/V): it swings from 1.87 GHz/V at 0.27 V to 2.80 GHz/V at 0.33 V and 2.05 GHz/V at 0.36 V against a chord of 2.32 GHz/V. The swing is the ring's own, the sum of three staggered onsets, each sharp where its equalizer meets its limiter. The 17-point sweep at 44 mV steps, from which the three-point slope first stood in for the local gain, smooths it away; the deck's gain over 10 mV either side of each lock point does not. Bench ring with the local gain from those points: trim_gain_error 23.6% at tt (channel 1, band 17, 0.279 V), 18.8% at ss (channel 6, band 4, 0.321 V) and 20.3% at ff (channel 0, band 28, 0.355 V), against 10%, with the two counts of slip inside.
 
 Two other shapes were tried on the dense staircase of one band a corner (bands 17, 7 and 22 at tt, ss and ff, gain over 10 mV against the chord, from 0.1 V below to 0.07 V above the middle tap):
 

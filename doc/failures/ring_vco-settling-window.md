@@ -15,4 +15,4 @@ The same deficit, of 0.4% to 0.9%, is the likely reason that the model's band cu
 
 ## Fix
 
-The deck now runs one transient a band: vctrl holds its first point for 40 expected periods, then steps through the points in a staircase (half a period of ramp, two and a half to settle, four measured cycles and one spare). Bench ring, bench blocks' ring table, the ring gain check, the supply table and the droop bench all read settled cycles through it. Band 6 at tt with the resistor cell read 0.2% to 0.4% higher than from the separate runs. A dense sweep of band 17 at tt on the cell with PMOS limiters, in 5 mV steps, gives the same gain at each step within 0.07 GHz/V (3%) with 40 or 120 periods of lead-in, and within 0.17 GHz/V (7%) read downwards (design note on the equalizers behind PMOS limiters). A 17-point sweep of one band costs about as much as the 17 separate runs did; a sweep of two points costs 56 expected periods against 20, so bench ring's CPU time rose from about 215 s to 788 to 863 s a corner in the `.ci/run` of commit 3c46107, with the fine sweeps now covering the bands of all eleven channels and the deck's gain read over 10 mV either side of each lock point.
+The deck now runs one transient a band: vctrl holds its first point for 40 expected periods, then steps through the points in a staircase (half a period of ramp, two and a half to settle, four measured cycles and one spare). Bench ring, bench blocks' ring table, the ring gain check, the supply table and the droop bench all read settled cycles through it. Band 6 at tt with the resistor cell read 0.2% to 0.4% higher than from the separate runs. A dense sweep of band 17 at tt on the cell with PMOS limiters, in 5 mV steps, gives the same gain at each step within 0.07 GHz/V (3%) with 40 or 120 periods of run-in, and within 0.17 GHz/V (7%) read downwards (design note on the equalizers behind PMOS limiters). A 17-point sweep of one band costs about as much as the 17 separate runs did; a sweep of two points costs 56 expected periods against 20, so bench ring's CPU time rose from about 215 s to 788 to 863 s a corner in the `.ci/run` of commit 3c46107, with the fine sweeps now covering the bands of all eleven channels and the deck's gain read over 10 mV either side of each lock point.
