@@ -21,3 +21,7 @@ The deck now also sets a nodeset on vctrl at its source's value and on en at vdd
 In `make crossings` on commit bf82fb5, bench blocks at ss, 0.665 V and -40 °C stopped on the check again, with the nodesets on vctrl and en in place: point 8 (band 4, 0.297 V) put vctrl at -5.8 kV and the devices' thermal nodes near -2.7 kV, and point 28 ran away as well. A nodeset is only Newton's first guess, and Newton's first iterations left it.
 
 The deck now sets `.option noopiter`, so the operating point starts with gmin stepping in place of plain Newton. Run alone with ngspice in copies of their folders with `noise_runs = 0`, both points then put every node between the rails, and so did point 10 at ff, 0.665 V and -40 °C without the nodesets. The 86 other frozen points of that run at ss, 0.665 V, -40 °C, at ss, 0.665 V, 125 °C and at ss, 0.735 V, -40 °C moved by 38 µV or less.
+
+In the same `make crossings` run, bench blocks also stopped in the ring noise bench at ss with fast passives (point 29) and at ff with slow passives (point 3). Their decks, run alone with gmin stepping in copies of their folders, put every node between the rails, and 222 other frozen points of seven points of that run moved by 113 µV or less. Bench blocks has not been run whole again at those two points.
+
+With gmin stepping in place, point 10 at ff, 0.665 V, -40 °C also ran through without the nodesets on vctrl and en, so those nodesets may no longer be needed. Neither they nor the older nodesets on the inner nodes have been taken out, since the 318 frozen points would need to be run again without them.
