@@ -6,6 +6,7 @@ import threading
 
 import numpy as np
 
+import bench_window
 import model_params
 import spicerun
 
@@ -65,6 +66,10 @@ SHAPE_BANDS = (4, 8, 12, 16, 20, 24, 28)
 SHAPE_MARGIN = 0.30  # over the ends' geometric series, which band 7 exceeds by 19% at ss
 SHAPE_STEPS = 50
 PERIOD_MARGIN = 0.05
+
+# BETWEEN THE THRESHOLDS
+WINDOW_POINTS = 11
+SUPPLY_ENDS = (0.665, 0.735)
 
 START_THRESHOLD = 0.6
 START_SETTLED = 0.10
@@ -562,6 +567,79 @@ def local_gains(base, header, netlist, locks):
                   / (2 * LOCAL_STEP)) for band, vctrl in locks]
 
 
+# BETWEEN THE THRESHOLDS
+def window_fractions():
+    """v_lo and v_hi as fractions of vdd, from the window comparators' own subcircuit."""
+    design = bench_window.fractions(spicerun.cells_text([bench_window.CELL]))
+    return design["low_fraction"], design["high_fraction"]
+
+
+def window_gain_error(vctrls, freqs):
+    """Worst secant gain between neighbouring points against the chord of the end points, in
+    percent, and the vctrl at the middle of that secant."""
+    vctrls = np.asarray(vctrls, dtype=float)
+    freqs = np.asarray(freqs, dtype=float)
+    if vctrls.size < 3 or vctrls.shape != freqs.shape or np.any(np.diff(vctrls) <= 0):
+        raise BenchError("the window's gain needs an increasing vctrl sweep of three points or more")
+    if not np.all(np.isfinite(freqs)) or np.any(freqs <= 0):
+        raise BenchError("the window's sweep holds a missing or non-positive frequency")
+    chord = (freqs[-1] - freqs[0]) / (vctrls[-1] - vctrls[0])
+    if chord <= 0:
+        raise BenchError("band does not tune between the thresholds")
+    errors = 100.0 * np.abs(np.diff(freqs) / np.diff(vctrls) / chord - 1.0)
+    k = int(np.argmax(errors))
+    return float(errors[k]), float(0.5 * (vctrls[k] + vctrls[k + 1]))
+
+
+def span_margins(bands, ends):
+    """Each band's span between the thresholds less the larger of its neighbouring steps, in
+    percent, in band-code order."""
+    codes, steps, spans = steps_and_spans(bands, ends)
+    larger = np.maximum(np.r_[steps[0], steps], np.r_[steps, steps[-1]])
+    return codes, spans - larger
+
+
+def window_at_supply(base, header, netlist, corner, supply, fractions):
+    """Gain error and span margin between the thresholds with the supply moved: every band at the
+    thresholds and the middle tap, then WINDOW_POINTS points over the bands that the search keeps
+    for the eleven channels at that supply and the bands of FINE_BANDS."""
+    moved = spicerun.header_at(header, supply)
+    low, high = (round(fraction * supply, 6) for fraction in fractions)
+    bands = list(range(BAND_COUNT))
+    points = [low, round(supply / 2, 6), high]
+    table = assemble(sweep(base, moved, netlist, corner, bands, points, name="ends"), bands, points)
+    codes, margins = span_margins(bands, table[:, [0, 2]])
+    k = int(np.argmin(margins))
+    figures = {"span_margin_pct": float(margins[k]), "span_margin_band": float(codes[k])}
+
+    kept = sorted({search_band(table[:, 1], divide) for _, divide, _ in channel_targets()} | set(FINE_BANDS))
+    even = [round(low + (high - low) * k / (WINDOW_POINTS - 1), 6) for k in range(WINDOW_POINTS)]
+    rows = assemble(sweep(base, moved, netlist, corner, kept, even, name="gain"), kept, even)
+    errors = [window_gain_error(even, row) for row in rows]
+    k = int(np.argmax([error for error, _ in errors]))
+    figures.update({"gain_error_pct": errors[k][0], "gain_error_band": float(kept[k]),
+                    "gain_error_vctrl_v": errors[k][1], "bands": float(len(kept))})
+    return figures
+
+
+def window_between_thresholds(base, header, netlist, corner, fractions=None):
+    """The worst gain error and span margin between the thresholds over both ends of the supply
+    range, each supply in a folder of its own, both at once."""
+    fractions = fractions or window_fractions()
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(SUPPLY_ENDS)) as pool:
+        results = dict(zip(SUPPLY_ENDS, pool.map(
+            lambda supply: window_at_supply(pathlib.Path(base) / f"supply_{supply:g}", header, netlist, corner,
+                                            supply, fractions), SUPPLY_ENDS)))
+    figures = {"window_low_fraction": fractions[0], "window_high_fraction": fractions[1]}
+    for key, pick, name in (("gain_error_pct", max, "window_gain_error"), ("span_margin_pct", min, "window_span_margin")):
+        supply = pick(results, key=lambda s: results[s][key])
+        figures[f"{name}_pct"] = results[supply][key]
+        figures[f"{name}_supply_v"] = supply
+        figures[f"{name}_band"] = results[supply][key.replace("_pct", "_band")]
+    figures["window_gain_error_vctrl_v"] = results[figures["window_gain_error_supply_v"]]["gain_error_vctrl_v"]
+    return figures
+
+
 def measure_bands(base, header, netlist, corner):
     """The window ends alone, for the rows that need no more of the ring."""
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -638,6 +716,9 @@ def measure(base, header, netlist, corner):
         figures[f"{name}_band"] = float(channel_bands[channel])
         figures[f"{name}_vctrl_v"] = trims[channel]["vlock_v"]
     figures["trim_counts_min"] = min(trim["trim_counts"] for trim in trims.values())
+
+    # BETWEEN THE THRESHOLDS, AT BOTH ENDS OF THE SUPPLY RANGE
+    figures.update(window_between_thresholds(base, header, netlist, corner))
 
     # START-UP
     cases = start_cases(base, header, netlist, corner)

@@ -1,6 +1,5 @@
 import concurrent.futures
 import pathlib
-import re
 import resource
 
 import numpy as np
@@ -13,23 +12,8 @@ import spicerun
 
 PROCESSES = 3
 
-VDD_LINE = re.compile(r"^([ \t]*\.param[ \t]+vdd[ \t]*=[ \t]*)(\S+)[ \t]*$", re.IGNORECASE | re.MULTILINE)
-
-
 class MeasureError(ValueError):
     pass
-
-
-# SUPPLY
-def header_at(header, supply):
-    """The header with its vdd moved to supply."""
-    found = VDD_LINE.findall(header)
-    if len(found) != 1:
-        raise MeasureError(f"header sets vdd {len(found)} times, not once")
-    supply = float(supply)
-    if not np.isfinite(supply) or supply <= 0:
-        raise MeasureError(f"supply of {supply} V")
-    return VDD_LINE.sub(lambda m: f"{m.group(1)}{supply:.6g}", header)
 
 
 # RUNS
@@ -76,17 +60,17 @@ def measure(base, header, netlist, band):
     vctrls = [round(v, 6) for v in model_params.supply_vctrls(vdd)]
     bands = model_params.supply_bands(band)
     low = model_params.SUPPLY_LOW * vdd
-    low_header = header_at(header, low)
+    low_header = spicerun.header_at(header, low)
 
     # PFD AND PUMP DROOPED, RINGS AND DETECTOR AT EVERY SUPPLY
     # The PFD deck is the longest run, so it starts first.
     with concurrent.futures.ThreadPoolExecutor(max_workers=PROCESSES) as pool:
         pfd = pool.submit(drooped_pfd_run, base, low_header, netlist)
         pump = pool.submit(drooped_pump_run, base / "pump", low_header, netlist)
-        rings = [[pool.submit(ring_run, base / f"ring_{band}_{k}", header_at(header, supply), netlist, band, vctrls)
+        rings = [[pool.submit(ring_run, base / f"ring_{band}_{k}", spicerun.header_at(header, supply), netlist, band, vctrls)
                   for k, supply in enumerate(supplies)]
                  for band in bands]
-        delays = [pool.submit(t_late_run, base / f"detector_{k}", header_at(header, supply), netlist)
+        delays = [pool.submit(t_late_run, base / f"detector_{k}", spicerun.header_at(header, supply), netlist)
                   for k, supply in enumerate(supplies)]
         table = np.array([[job.result() for job in row] for row in rings])
         t_late = [job.result() for job in delays]

@@ -19,6 +19,7 @@ import bench_droop
 import bench_pump
 import bench_ring
 import bench_supply
+import bench_window
 import jitter
 import loop_figures
 import model_params
@@ -179,8 +180,12 @@ def droop_group(base, header, netlist, corner):
     return bench_droop.measure(base / "bench_droop", header, netlist, corner)
 
 
+def window_group(base, header, netlist, corner):
+    return bench_window.measure(base / "bench_window", header, netlist, corner)
+
+
 GROUPS = {"ring": ring_group, "bands": bands_group, "buffer": buffer_group, "divider": divider_group,
-          "pump": pump_group, "droop": droop_group}
+          "pump": pump_group, "droop": droop_group, "window": window_group}
 
 
 def group(name, corner, overrides=None, folder=None):

@@ -15,6 +15,7 @@ INPUTS = {
     "loop_filter": ["vdd", "vss", "vset", "hold"],
     "bias_gen": ["vdd", "vss", "en", "sel1", "sel0"],
     "droop_det": ["vdd", "vss", "ref", "up"],
+    "vctrl_window": ["vdd", "vss", "en", "vctrl"],
 }
 
 

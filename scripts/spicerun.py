@@ -13,7 +13,7 @@ OSDI = PDK_ROOT / "asap7/models/osdi/bsimcmg.osdi"
 # LEAF CELLS, IN SIGNOFF ORDER
 LEAF_CELLS = [
     "ring_vco", "cml2cmos", "prescaler23", "divider", "cal_counter",
-    "pfd", "charge_pump", "loop_filter", "bias_gen", "droop_det",
+    "pfd", "charge_pump", "loop_filter", "bias_gen", "droop_det", "vctrl_window",
 ]
 
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s|$)")
@@ -62,6 +62,20 @@ def header_text(corner_name, overrides=None):
     ]
     lines += [f".param {key}={value}" for key, value in params.items()]
     return "\n".join(lines) + "\n"
+
+
+VDD_LINE = re.compile(r"^([ \t]*\.param[ \t]+vdd[ \t]*=[ \t]*)(\S+)[ \t]*$", re.IGNORECASE | re.MULTILINE)
+
+
+def header_at(header, supply):
+    """The header with its vdd moved to supply."""
+    found = VDD_LINE.findall(header)
+    if len(found) != 1:
+        raise SpiceError(f"header sets vdd {len(found)} times, not once")
+    supply = float(supply)
+    if not supply > 0 or supply == float("inf"):
+        raise SpiceError(f"supply of {supply} V")
+    return VDD_LINE.sub(lambda m: f"{m.group(1)}{supply:.6g}", header)
 
 
 def supply_voltage(header):

@@ -309,3 +309,48 @@ def test_a_constant_set_twice_or_not_at_all_fails(tmp_path, monkeypatch):
         bench_ring.rtl_constant("rtl/twice.sv", "W")
     with pytest.raises(BenchError):
         bench_ring.rtl_constant("rtl/twice.sv", "V")
+
+
+def test_window_gain_error_of_a_straight_band_is_nil():
+    error, _ = bench_ring.window_gain_error([0.2, 0.25, 0.3, 0.35], [4.0, 4.1, 4.2, 4.3])
+    assert error == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("freqs, where", [([5.0, 6.3, 7.2, 8.1, 9.0], 0.5), ([5.0, 5.9, 6.8, 7.7, 9.0], 3.5)])
+def test_window_gain_error_finds_the_worst_secant_either_way(freqs, where):
+    error, vctrl = bench_ring.window_gain_error([0.0, 1.0, 2.0, 3.0, 4.0], freqs)
+    assert error == pytest.approx(30.0)
+    assert vctrl == pytest.approx(where)
+
+
+def test_window_gain_error_of_a_secant_twice_the_chord():
+    error, vctrl = bench_ring.window_gain_error([0.0, 1.0, 2.0], [1.0, 1.0, 3.0])
+    assert error == pytest.approx(100.0)
+    assert vctrl == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("vctrls, freqs", [
+    ([0.2, 0.3, 0.4], [4.3, 4.2, 4.1]),
+    ([0.2, 0.3, 0.4], [4.1, float("nan"), 4.3]),
+    ([0.2, 0.4, 0.3], [4.1, 4.2, 4.3]),
+    ([0.2, 0.3], [4.1, 4.2]),
+    ([0.2, 0.3, 0.4], [4.1, 4.2]),
+])
+def test_window_gain_error_of_a_falling_or_garbled_sweep_fails(vctrls, freqs):
+    with pytest.raises(BenchError):
+        bench_ring.window_gain_error(vctrls, freqs)
+
+
+def test_span_margins_take_the_larger_neighbouring_step():
+    ends = np.array([[10.0, 12.0], [9.0, 11.0], [8.0, 10.0], [7.0, 9.0]])
+    codes, margins = bench_ring.span_margins([0, 1, 2, 3], ends)
+    assert list(codes) == [0, 1, 2, 3]
+    assert margins == pytest.approx([10.3814, 11.5676, 13.0554, 16.6268], abs=1e-3)
+    codes, shuffled = bench_ring.span_margins([2, 0, 3, 1], ends[[2, 0, 3, 1]])
+    assert list(codes) == [0, 1, 2, 3]
+    assert shuffled == pytest.approx(margins)
+
+
+def test_window_fractions_are_the_circuit_s():
+    low, high = bench_ring.window_fractions()
+    assert 0.2 / 0.665 <= low < high <= 0.698
