@@ -4,9 +4,13 @@ Charge pump bench: currents against vctrl, leakage and output noise
 .param code=16 iref_ua=10 vhold=0.35 pulses=1
 .include params.spice
 * A 1 Tohm shunt on every node keeps gmin stepping clear of singular steps, at under 1 pA.
-* Operating points go straight to gmin stepping, because a plain Newton start from zero left
-* some mismatch seeds in a state that no stepping recovered from.
-.option rshunt=1e12 noopiter
+.option rshunt=1e12
+* start.spice, which the script writes, sets how the operating points start. The first start
+* goes straight to gmin stepping, because a plain Newton start from zero left some mismatch
+* seeds in a state that no stepping recovered from. A run that stops is made again with plain
+* Newton ahead of the stepping. The start sits in a file, because reset drops an option set in
+* the control block.
+.include start.spice
 .csparam supply={vdd}
 .csparam hold={vhold}
 .csparam pulses_on={pulses}

@@ -5,7 +5,7 @@
 .param band=7 vctrl=0.371
 .param v_out_p=0 v_out_n=0 v_p1=0 v_n1=0 v_p2=0 v_n2=0 v_p3=0 v_n3=0
 .param h_out_p=0 h_out_n=0 h_p1=0 h_n1=0 h_p2=0 h_n2=0 h_p3=0 h_n3=0
-.param noise_start=1k noise_stop=10g noise_points=10 probe_freq=1g noise_runs=1
+.param noise_start=1k noise_stop=10g noise_points=10 probe_freq=1g noise_runs=1 op_start=0
 .include params.spice
 
 .csparam noise_start={noise_start}
@@ -13,6 +13,7 @@
 .csparam noise_points={noise_points}
 .csparam probe_freq={probe_freq}
 .csparam noise_runs={noise_runs}
+.csparam op_start={op_start}
 
 * SUPPLIES
 Vring vdd_ring 0 {vdd}
@@ -112,6 +113,14 @@ Hw_n3 phase_rate w7 Vc_n3 {h_n3}
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
+
+* SECOND START
+* With op_start = 1 every operating point goes to source stepping in place of gmin stepping.
+* The script runs a frozen point again this way when its first operating point lies off the
+* rails, since each start has left some frozen point at kilovolts that the other solved.
+if op_start > 0
+  option gminsteps=0
+end
 op
 wrdata op_nodes.dat all
 let supply_current = -i(vring)

@@ -20,6 +20,12 @@ SWEEP_CYCLES = (1, 2, 3, 4, 5, 6, 7)
 HELD_CYCLE = 8  # ref edge with no div edge, then rst
 RST_CLEAR_LIMIT = 1e-9
 
+# OPERATING POINT STARTS
+# The pump deck includes one of these as start.spice, the next one only when the last stopped.
+OP_STARTS = (".option noopiter\n", "* plain Newton ahead of gmin stepping\n")
+START_FILE = "start.spice"
+SWEEP_FILES = ("up_low.dat", "up_high.dat", "both_low.dat", "both_high.dat")
+
 # MISMATCH
 SEEDS = range(1, 17)
 SIGMA_ONE_FIN = 0.015
@@ -246,16 +252,36 @@ def mismatch_netlist(netlist, subcircuit, seed, sigma=SIGMA_ONE_FIN):
 
 
 # RUNS
+def started(folder, run, starts=OP_STARTS):
+    """What run() gives with the first start that does not stop, written to the folder's start
+    file, and the index of that start."""
+    for index, text in enumerate(starts):
+        (pathlib.Path(folder) / START_FILE).write_text(text)
+        try:
+            return run(), index
+        except spicerun.SpiceError:
+            if index + 1 == len(starts):
+                raise
+    raise MeasureError("no start of the operating point to try")
+
+
 def pump_sweep(folder, header, netlist, code=NOMINAL_CODE, pulses=1):
     """The deck's printed figures, which hold the reference current it mirrored
     (pump_iref_ua), and its up and down currents over vctrl."""
     spicerun.prepare(folder, header, netlist)
-    figures, _ = spicerun.run("benches/charge_pump_tb.sp", folder, {"code": code, "pulses": pulses})
+    folder = pathlib.Path(folder)
+
+    def run():
+        for name in SWEEP_FILES:
+            (folder / name).unlink(missing_ok=True)
+        return spicerun.run("benches/charge_pump_tb.sp", folder, {"code": code, "pulses": pulses})[0]
+
+    figures, start = started(folder, run)
+    figures["pump_op_start"] = start
     if "pump_iref_ua" not in figures:
         raise MeasureError("pump bench printed no pump_iref_ua")
     if not finite(figures["pump_iref_ua"], "pump_iref_ua") > 0:
         raise MeasureError(f"pump bench mirrored {figures['pump_iref_ua']} uA")
-    folder = pathlib.Path(folder)
     up_low = waveform.read_table(folder / "up_low.dat", ["v-sweep", "iup"])
     up_high = waveform.read_table(folder / "up_high.dat", ["v-sweep", "iup"])
     both_low = on_grid(waveform.read_table(folder / "both_low.dat", ["v-sweep", "inet"]), up_low["v-sweep"])
@@ -335,15 +361,17 @@ def pulse_figures(printed, vctrl, i_up, i_dn, low, mid, high):
 
 
 def seed_sweeps(base, header, netlist, vctrl):
-    """Up and down currents of each mismatch seed over the nominal sweep's vctrl."""
-    sweeps = []
+    """Up and down currents of each mismatch seed over the nominal sweep's vctrl, and how many
+    seeds ran with the second start."""
+    sweeps, second = [], 0
     for seed in SEEDS:
         varied = mismatch_netlist(netlist, "charge_pump", seed)
-        _, seed_vctrl, i_up, i_dn = pump_sweep(pathlib.Path(f"{base}_seed{seed}"), header, varied, pulses=0)
+        printed, seed_vctrl, i_up, i_dn = pump_sweep(pathlib.Path(f"{base}_seed{seed}"), header, varied, pulses=0)
         if not np.allclose(seed_vctrl, vctrl):
             raise MeasureError(f"seed {seed} sweep differs in vctrl")
         sweeps.append((i_up, i_dn))
-    return sweeps
+        second += printed["pump_op_start"] > 0
+    return sweeps, second
 
 
 def seed_errors(sweeps, vctrl, reset_width, i_leak, nominal, low, high):
@@ -377,7 +405,7 @@ def measure_corner(base_folder, header, netlist, seeds=True):
     with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
         pfd = pool.submit(pfd_run, base, header, netlist)
         printed, vctrl, i_up, i_dn = pump_sweep(base / "pump", header, netlist)
-        sweeps = seed_sweeps(base / "pump", header, netlist, vctrl) if seeds else []
+        sweeps, second = seed_sweeps(base / "pump", header, netlist, vctrl) if seeds else ([], 0)
         vdd, pfd_printed = pfd.result()
 
     # PFD
@@ -410,6 +438,7 @@ def measure_corner(base_folder, header, netlist, seeds=True):
     inside = (vctrl >= low - 1e-9) & (vctrl <= high + 1e-9)
     figures["spe_nominal_ps"] = worst(static_phase_error(
         reset_width, i_up[inside], i_dn[inside], i_leak[inside]))[1] * 1e12
+    figures["pump_second_starts"] = float(second + (printed["pump_op_start"] > 0))
     if not seeds:
         return figures
 
@@ -432,7 +461,7 @@ def measure_other_temperature(base_folder, header, netlist):
     with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
         pfd = pool.submit(pfd_run, base, header, netlist)
         printed, vctrl, i_up, i_dn = pump_sweep(base / "pump_other", moved, netlist)
-        sweeps = seed_sweeps(base / "pump_other", moved, netlist, vctrl)
+        sweeps, second = seed_sweeps(base / "pump_other", moved, netlist, vctrl)
         vdd, pfd_printed = pfd.result()
     reset_width = pfd_printed["pfd_reset_ps"] * 1e-12
     nominal = PUMP_UNIT * (NOMINAL_CODE + 9)
@@ -450,6 +479,7 @@ def measure_other_temperature(base_folder, header, netlist):
     figures["spe_other_temp_ps"] = spe * 1e12
     figures["spe_other_temp_seed"] = SEEDS[seed_index]
     figures["icp_mismatch_seed_other_temp_pct"] = worst(mismatches)[1]
+    figures["pump_second_starts_other_temp"] = float(second + (printed["pump_op_start"] > 0))
     return figures
 
 

@@ -39,6 +39,7 @@ SUM_NODE = "phase_rate"
 DERIVED = {f"i_{node}" for node in NODES} | {f"w{k}" for k in range(1, 8)} | {SUM_NODE}
 OP_FILE = "op_nodes.dat"
 RAIL_MARGIN = 0.1       # V beyond either rail that a node of the operating point may sit
+OP_STARTS = 2           # the deck's op_start: gmin stepping, then source stepping
 RESOLVED = 1e-3         # share of the PSD that each fitted part must reach somewhere in the band
 REPORT_OFFSET = 1e6
 
@@ -179,6 +180,23 @@ def check_operating_point(path, vdd, margin=RAIL_MARGIN):
     if "out_p" not in names or not checked:
         raise NoiseError(f"{path}: operating point lists no stage output")
     return checked
+
+
+def sound_start(run, path, vdd, starts=OP_STARTS):
+    """Figures of the first start whose operating point, written to path, lies between the
+    rails, and that start. run(start) runs the deck with the start given."""
+    path = pathlib.Path(path)
+    for start in range(starts):
+        path.unlink(missing_ok=True)
+        figures = run(start)
+        try:
+            check_operating_point(path, vdd)
+        except NoiseError as error:
+            if start + 1 == starts:
+                raise NoiseError(f"{error}, at the last of {starts} starts") from None
+            continue
+        return figures, start
+    raise NoiseError("no start of the operating point to try")
 
 
 def read_parts(path):
@@ -403,9 +421,9 @@ def parked_capacitance(folder, header, netlist, band, vctrl):
     spicerun.prepare(folder, header, netlist)
     params = {"band": band, "vctrl": vctrl, "noise_runs": 0}
     params.update({f"v_{node}": value for node, value in parked.items()})
-    figures, _ = spicerun.run(NOISE_DECK, folder, params)
+    figures, _ = sound_start(lambda start: spicerun.run(NOISE_DECK, folder, {**params, "op_start": start})[0],
+                             pathlib.Path(folder) / OP_FILE, vdd)
     check_figures(figures, ("node_cap_out_p",), NOISE_DECK)
-    check_operating_point(pathlib.Path(folder) / OP_FILE, vdd)
     if not figures["node_cap_out_p"] > 0:
         raise NoiseError(f"out_p shows a capacitance of {figures['node_cap_out_p']:.3g} F")
     return figures["node_cap_out_p"]
@@ -418,16 +436,16 @@ def noise_point(folder, header, netlist, band, vctrl, voltages, gains):
     for row, node in enumerate(NODES):
         params[f"v_{node}"] = f"{voltages[node]:.9g}"
         params[f"h_{node}"] = f"{gains[row]:.9g}"
-    figures, _ = spicerun.run(NOISE_DECK, folder, params)
+    folder = pathlib.Path(folder)
+    figures, start = sound_start(lambda start: spicerun.run(NOISE_DECK, folder, {**params, "op_start": start})[0],
+                                 folder / OP_FILE, spicerun.supply_voltage(header))
     check_figures(figures, ("node_cap_out_p", "noise_done"), NOISE_DECK)
     if figures["noise_done"] != 1:
         raise NoiseError(f"{NOISE_DECK} ran no noise analysis")
-    folder = pathlib.Path(folder)
-    check_operating_point(folder / OP_FILE, spicerun.supply_voltage(header))
     outputs = [f"i_{node}" for node in NODES] + [SUM_NODE]
     spectra = {name: read_spectrum(folder / f"noise_{name}.dat") for name in outputs}
     parts = {name: read_parts(folder / f"parts_{name}.dat") for name in outputs}
-    return figures["node_cap_out_p"], spectra, parts
+    return figures["node_cap_out_p"], spectra, parts, start
 
 
 def cpu_seconds():
@@ -492,7 +510,7 @@ def measure(folder, header, netlist, band, vctrl, inner=False):
     white, flicker, slopes, misfits = np.zeros(shape), np.zeros(shape), [], []
     sum_white, sum_flicker, sum_top = (np.zeros(FROZEN_POINTS) for _ in range(3))
     amplitudes, sums = {}, {}
-    for j, (_, spectra, parts) in enumerate(results):
+    for j, (_, spectra, parts, _) in enumerate(results):
         for row, node in enumerate(NODES):
             frequency, psd = spectra[f"i_{node}"]
             white[row, j], flicker[row, j], misfit = fit_psd(frequency, psd, carrier)
@@ -507,7 +525,7 @@ def measure(folder, header, netlist, band, vctrl, inner=False):
         for device, amplitude in parts[SUM_NODE].items():
             sums.setdefault(device, np.zeros(FROZEN_POINTS))[j] = amplitude
     parts_flicker = sum(amplitude ** 2 for amplitude in amplitudes.values())
-    node_cap = float(np.mean([cap for cap, _, _ in results]))
+    node_cap = float(np.mean([cap for cap, *_ in results]))
 
     # PHASE NOISE
     a_white_nodes, a_flicker_nodes = phase_noise(gains, white, flicker)
@@ -531,6 +549,7 @@ def measure(folder, header, netlist, band, vctrl, inner=False):
     figures["ring_flicker_parts_err_pct"] = 100 * float(np.max(np.abs(parts_flicker / flicker - 1)))
     figures["ring_flicker_sign_err_pct"] = 100 * sign_misfit
     figures["ring_noise_points"] = float(FROZEN_POINTS)
+    figures["ring_noise_second_starts"] = float(sum(start > 0 for *_, start in results))
 
     figures["ring_noise_cpu_s"] = cpu_seconds() - before
     return figures

@@ -272,3 +272,39 @@ def test_pulse_figures_missing_or_garbled_fails(change):
 def test_pfd_deck_goes_straight_to_gmin_stepping():
     deck = (spicerun.ROOT / "benches/pfd_tb.sp").read_text()
     assert re.search(r"^\.options?\b[^\n]*\bnoopiter\b", deck, re.IGNORECASE | re.MULTILINE)
+
+
+def test_pump_deck_takes_its_start_from_the_start_file():
+    deck = (spicerun.ROOT / "benches/charge_pump_tb.sp").read_text()
+    assert re.search(rf"^\.include\s+{bench_pump.START_FILE}\s*$", deck, re.IGNORECASE | re.MULTILINE)
+    assert not re.search(r"^\.options?\b[^\n]*\bnoopiter\b", deck, re.IGNORECASE | re.MULTILINE)
+    assert "noopiter" in bench_pump.OP_STARTS[0] and "noopiter" not in bench_pump.OP_STARTS[1]
+
+
+# OPERATING POINT STARTS
+def starts_that_stop(folder, stops):
+    """A run stand-in that stops on the starts given and records the start file it saw."""
+    seen = []
+
+    def run():
+        seen.append((folder / bench_pump.START_FILE).read_text())
+        if len(seen) - 1 in stops:
+            raise spicerun.SpiceError("ngspice: Error: Transient op failed, timestep too small")
+        return {"pump_iref_ua": 10.0 + len(seen)}
+    return run, seen
+
+
+@pytest.mark.parametrize("stops, start", [((), 0), ((0,), 1)])
+def test_first_start_that_runs_is_taken(tmp_path, stops, start):
+    run, seen = starts_that_stop(tmp_path, stops)
+    figures, index = bench_pump.started(tmp_path, run)
+    assert index == start
+    assert seen == list(bench_pump.OP_STARTS[:start + 1])
+    assert figures["pump_iref_ua"] == 11.0 + start
+
+
+def test_every_start_stopping_fails(tmp_path):
+    run, seen = starts_that_stop(tmp_path, (0, 1))
+    with pytest.raises(spicerun.SpiceError):
+        bench_pump.started(tmp_path, run)
+    assert seen == list(bench_pump.OP_STARTS)

@@ -1,5 +1,6 @@
 import math
 import pathlib
+import re
 
 import numpy as np
 import pytest
@@ -454,6 +455,49 @@ def test_scaled_output_under_another_name_fails(tmp_path):
 def test_missing_operating_point_fails(tmp_path):
     with pytest.raises(NoiseError):
         ring_noise.check_operating_point(tmp_path / ring_noise.OP_FILE, 0.665)
+
+
+def test_noise_deck_second_start_goes_to_source_stepping():
+    deck = (ring_noise.spicerun.ROOT / ring_noise.NOISE_DECK).read_text()
+    assert re.search(r"^\.options?\b[^\n]*\bnoopiter\b", deck, re.IGNORECASE | re.MULTILINE)
+    assert re.search(r"^\s*if op_start > 0\s*\n\s*option gminsteps=0\s*\n\s*end\s*\n\s*op\s*$", deck,
+                     re.IGNORECASE | re.MULTILINE)
+
+
+# OPERATING POINT STARTS
+
+def starts_writing(path, tables):
+    """A deck stand-in that writes the table of each start in turn, or nothing for None."""
+    calls = []
+
+    def run(start):
+        calls.append(start)
+        if tables[start] is not None:
+            path.write_text(tables[start])
+        return {"node_cap_out_p": 1e-15 * (start + 1)}
+    return run, calls
+
+
+@pytest.mark.parametrize("first_sound", [True, False])
+def test_first_start_between_the_rails_is_taken(tmp_path, first_sound):
+    sound = (CASES / "ring_noise_op.dat").read_text()
+    broken = sound.replace("9.7991371408e-02", "-2.3035652247e+03")
+    path = tmp_path / ring_noise.OP_FILE
+    run, calls = starts_writing(path, [sound, broken] if first_sound else [broken, sound])
+    figures, start = ring_noise.sound_start(run, path, 0.665)
+    assert calls == ([0] if first_sound else [0, 1])
+    assert start == calls[-1]
+    assert figures["node_cap_out_p"] == pytest.approx(1e-15 * (start + 1))
+
+
+@pytest.mark.parametrize("second", ["broken", None])
+def test_no_start_between_the_rails_fails(tmp_path, second):
+    broken = (CASES / "ring_noise_op.dat").read_text().replace("9.7991371408e-02", "-2.3035652247e+03")
+    path = tmp_path / ring_noise.OP_FILE
+    run, calls = starts_writing(path, [broken, broken if second else None])
+    with pytest.raises(NoiseError):
+        ring_noise.sound_start(run, path, 0.665)
+    assert calls == [0, 1]
 
 
 def test_deck_without_its_figures_fails():
