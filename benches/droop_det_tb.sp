@@ -4,8 +4,11 @@ Droop detector bench: late and late_long against the divider's lag behind the re
 .param iref_ua=10 vhold={vdd/2} cycles=2 step_max=2p
 .param lag_0=0 lag_1=0 lag_2=0 lag_3=0 lag_4=0 lag_5=0 lag_6=0 lag_7=0 lag_8=0 lag_9=0 lag_10=0 lag_11=0 lag_12=0 lag_13=0 lag_14=0 lag_15=0 lag_16=0 lag_17=0 lag_18=0 lag_19=0
 .include params.spice
-* The operating point goes straight to gmin stepping, as in the PFD bench.
-.option noopiter
+* start.spice, which the script writes, sets how the operating point starts: first straight to
+* gmin stepping, as in the PFD bench, and only after a stop with plain Newton ahead of it, as in
+* the pump bench. At ff, 0.632 V, -40 C with slow passives the first start stopped with the long
+* tap placed.
+.include start.spice
 .csparam supply={vdd}
 .csparam cycles={cycles}
 .csparam step_max={step_max}

@@ -57,6 +57,13 @@ during its run, so it drives them as static levels through 1 kΩ.
    * - cnt9..cnt0
      - out
      - calibration count of fvco/2 edges
+   * - late, late_long
+     - out
+     - the droop detector's short and long taps, high while UP stays high past their delay
+   * - above, below
+     - out
+     - vctrl above v_hi or below v_lo, from the window comparators, which run while
+       ring_en is high
 
 Control logic
 -------------
@@ -330,6 +337,20 @@ whose delay tracks the logic spreads by three from ff at its supply to ss 10% be
 with the passives' spread on the load, so a t_late long enough for 20 ps of margin at ff
 is 622 ps at ss at the drooped supply. A longer t_late delays the freeze, which the
 model's freeze-latency row will judge.
+
+The detector has a second output, ``late_long``, for the band hand-over in lock, which is
+not built yet. Its flop samples UP behind an RC delay of two sections (31.5 kΩ times rscale
+and 10 fF times cscale each) between slvt inverters, because a chain that tracks the
+logic spreads by 3.9 from ff to ss drooped, against the 2.1 that its bounds allow. The
+tap must lie above the lag that the pull-in from one fine tap of frequency error reaches,
+taken as the plan's 275 ps at every corner, and below the lag that a 10% droop adds in one
+reference period with vctrl held, the ring's fall times 4 ns. Row ``droop_long_tap_margin``
+holds its least distance to either bound, at the corner's supply and 10% below it, to
+20 ps or more. Bench droop alone on the circuits of commit e3937c8 gave the tap's threshold
+lag as 445, 606 and 311 ps at tt, ss and ff, with bounds of 275 to 732, 644 and 759 ps,
+and margins of 168.6, 37.9 and 34.8 ps (design note on the long tap). At ss the 275 ps
+allowance may be low: a linear-loop estimate puts a one-tap pull-in there near 500 ps,
+which the hand-over's model cases must print.
 
 Droop cases around the model
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -946,6 +967,51 @@ to 0.86 V in the model). At ss the same ramp freezes nothing, but vctrl runs 13 
 2 mV above the pump's compliance at the ends of the supply, and ``droop_cases`` misses at ss
 and ff. The resistor cell left 22% or more above every lock point. Both rows stand in
 ``signoff/pending`` (design note on the equalizers behind PMOS limiters).
+
+Window comparators
+~~~~~~~~~~~~~~~~~~
+
+Two continuous-time comparators (``circuits/vctrl_window.sp``) watch vctrl for the band
+hand-over in lock. ``above`` rises while vctrl lies above v_hi = 0.67 vdd and ``below``
+while it lies below v_lo = 0.31 vdd, so v_lo is 0.206 V at 0.665 V and v_hi 0.49 V at
+0.735 V. The thresholds come from the block's own string of 3.6 MΩ times rscale, whose
+ratio does not spread, and the fractions stand once, on the subcircuit line, where bench
+window, bench ring and the tuning plot read them. ``above`` has an NMOS input pair and
+``below`` a PMOS pair, 32 fins each with 32-fin mirrors, for an offset σ of 5.3 mV. vctrl
+drives the mirror's diode side, so its drain barely moves and only its gate charge reaches
+the filter. The bias is a unit current near 50 nA at tt from a 10 MΩ resistor, and en low
+turns every branch off with both outputs low.
+
+Bench window ramps vctrl at 5 mV/µs through the filter's series resistor onto C2, at both
+ends of the supply, nominal and over 16 mismatch seeds. At a quarter of that slope no
+threshold moved by more than 0.56 mV. Bench window alone on the circuits of commit e3937c8:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - ``window_threshold_error`` (mV, limit 25)
+     - 16.9
+     - 16.8
+     - 16.8
+   * - ``window_current`` (µA, limit 2)
+     - 0.94
+     - 0.79
+     - 1.22
+   * - Largest step on vctrl as an output toggles (µV)
+     - 0.72
+     - 0.24
+     - 1.24
+
+The deck can stop on a NaN device evaluation at a fast output edge, which no integration
+setting cured, so the script tries eight step limits from 2 ns down before a case fails,
+and the deck never switches en or ramps the supply with the block on (design note on the
+window bench stopped at an output edge). A deck of the block alone with the loop deck's supply
+ramp, ring_en edge and 4 ps step limit ran through its start at tt, ss and ff on commit
+e3937c8, with both outputs low and vctrl at 0.35 V.
 
 PFD reset
 ~~~~~~~~~

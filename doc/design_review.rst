@@ -705,3 +705,50 @@ from the plan's review of the trim's count budget.
        0.665 V, -40 °C on commit 74fa080, whose noise deck starts each operating point
        with gmin stepping (design notes on the ring deck's expected periods and on the ring
        noise bench's equalizer nodes; ``crossing-noise-passives`` in ``signoff/pending``).
+
+Review of the band hand-over in lock
+------------------------------------
+
+These cases came from the plan's section on holding lock over the supply range, worked
+through before the hand-over was built. The rest of that round's findings (H1 to H3 and H5
+to H8) concern the hand-over's sequence and get their rows with the logic that they shape.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 8 42 40
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H4
+     - A high threshold at 0.68 of vdd lies at 0.45 to 0.50 V, where the ring's S-curve at
+       ff gains about 0.38/V against a trimmed chord of 0.7 to 1.1/V. The voltage-scaling
+       ramp's lag there exceeds the 118 ps that sets late, so the loop freezes before a
+       hand-over starts, and the crossover with the trimmed pump code falls to 3.4 to
+       7.0 MHz.
+     - high
+     - The thresholds are fixed fractions of vdd (0.31 and 0.67) made by the window
+       comparators' own string, with v_lo at 0.20 V or above and v_hi 50 mV inside the
+       pump's compliance at ss and 0.665 V. The curve between them is to be straight to
+       within 10% of its chord. Not met yet: the built ring's gain lies 27.6% to 40.9% off
+       its chord between the thresholds, and two redesigns of the equalizer drive (ten
+       staggered limited pairs, and gates on device-shifted copies of vctrl) came nearer on
+       single bands but broke ``ring_fall`` (design notes on the staggered onsets and on
+       the shifted taps).
+     - Row ``window_gain_error`` of bench ``ring`` at every corner and both ends of the
+       supply, listed in ``signoff/pending``; rows ``window_threshold_error`` and
+       ``window_current`` of bench ``window`` for the comparators. The model's crossover
+       and phase margin at the thresholds come with the hand-over.
+   * - H9
+     - At 0.735 V the window between the thresholds is 41 mV narrower than the control
+       window in which the overlap rule was checked, so a landing can sit only 0.8% to
+       2.7% inside it and hand back on a reversal of 11 to 19 mV.
+     - medium
+     - Every band's span between the thresholds is held to its larger neighbouring step
+       plus 6%, at both ends of the supply.
+     - Row ``window_span_margin`` of bench ``ring`` at every corner and at 0.665 and
+       0.735 V: least margin 11.3% at tt, 13.3% at ss and 7.5% at ff, each at 0.665 V in
+       band 16 (bench ring alone on commit e3937c8 at tt, its window sweeps alone at ss and
+       ff).

@@ -5,6 +5,7 @@ import resource
 
 import numpy as np
 
+import bench_pump
 import bench_ring
 import model_params
 import spicerun
@@ -219,7 +220,7 @@ def detector_run(folder, header, netlist, lags):
     spicerun.prepare(folder, header, netlist)
     params = {"cycles": len(schedule)}
     params.update({f"lag_{k}": f"{lag:.3f}e-12" for k, lag in enumerate(schedule)})
-    figures, _ = spicerun.run(DETECTOR_DECK, folder, params)
+    (figures, _), _ = bench_pump.started(folder, lambda: spicerun.run(DETECTOR_DECK, folder, params))
     if "supply_v" not in figures:
         raise MeasureError("detector deck printed no supply_v")
     records = cycle_records(figures, finite(figures["supply_v"], "supply_v"))

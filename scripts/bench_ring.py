@@ -568,12 +568,6 @@ def local_gains(base, header, netlist, locks):
 
 
 # BETWEEN THE THRESHOLDS
-def window_fractions():
-    """v_lo and v_hi as fractions of vdd, from the window comparators' own subcircuit."""
-    design = bench_window.fractions(spicerun.cells_text([bench_window.CELL]))
-    return design["low_fraction"], design["high_fraction"]
-
-
 def window_gain_error(vctrls, freqs):
     """Worst secant gain between neighbouring points against the chord of the end points, in
     percent, and the vctrl at the middle of that secant."""
@@ -622,10 +616,12 @@ def window_at_supply(base, header, netlist, corner, supply, fractions):
     return figures
 
 
-def window_between_thresholds(base, header, netlist, corner, fractions=None):
-    """The worst gain error and span margin between the thresholds over both ends of the supply
-    range, each supply in a folder of its own, both at once."""
-    fractions = fractions or window_fractions()
+def window_between_thresholds(base, header, netlist, corner):
+    """The worst gain error and span margin between the thresholds, which the window comparators'
+    subcircuit in the netlist sets, over both ends of the supply range, each supply in a folder
+    of its own, both at once."""
+    design = bench_window.fractions(netlist)
+    fractions = design["low_fraction"], design["high_fraction"]
     with concurrent.futures.ThreadPoolExecutor(max_workers=len(SUPPLY_ENDS)) as pool:
         results = dict(zip(SUPPLY_ENDS, pool.map(
             lambda supply: window_at_supply(pathlib.Path(base) / f"supply_{supply:g}", header, netlist, corner,

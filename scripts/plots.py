@@ -63,6 +63,7 @@ def droop_transient(folder=None):
 
 def tuning_curves(corner):
     import bench_ring
+    import bench_window
     header, netlist, corner = spicerun.environment(corner)
     vdd = spicerun.corners()[corner]["vdd"]
     vctrls = np.linspace(0.0, vdd, 17)  # the grid of bench ring's fine sweeps
@@ -73,6 +74,11 @@ def tuning_curves(corner):
     for band, row in zip(bands, table):
         axis.plot(vctrls, row, "o-", markersize=3, label=f"band {band}")
     axis.axvspan(0.2, vdd - 0.2, color="0.9")
+    design = bench_window.fractions(netlist)
+    for name, label in (("low_fraction", "v_lo"), ("high_fraction", "v_hi")):
+        axis.axvline(design[name] * vdd, color="0.3", linestyle="--", linewidth=0.8)
+        axis.annotate(label, (design[name] * vdd, 0.98), xycoords=("data", "axes fraction"), fontsize=7,
+                      ha="center", va="top", backgroundcolor="white")
     axis.axhspan(2.5, 5.0, color="0.95")
     axis.set_xlabel("vctrl (V)")
     axis.set_ylabel("frequency (GHz)")

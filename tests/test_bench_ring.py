@@ -349,8 +349,3 @@ def test_span_margins_take_the_larger_neighbouring_step():
     codes, shuffled = bench_ring.span_margins([2, 0, 3, 1], ends[[2, 0, 3, 1]])
     assert list(codes) == [0, 1, 2, 3]
     assert shuffled == pytest.approx(margins)
-
-
-def test_window_fractions_are_the_circuit_s():
-    low, high = bench_ring.window_fractions()
-    assert 0.2 / 0.665 <= low < high <= 0.698

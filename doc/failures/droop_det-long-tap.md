@@ -62,3 +62,7 @@ The tap moves by 1.3 to 1.6% with the 10% droop, against 20 to 22% for late's ch
 - Neither the static phase error nor the ramp's lag is added to the pull-in allowance. Adding both (85 ps) would need a threshold lag that spreads by less than 1.64 from ff to ss, against 1.96 for this tap.
 - The delay spreads with rscale times cscale. At a crossing of ss devices with fast passives the tap is expected to sit nearest its low bound. `make crossings` was not run.
 - pll_core still instances droop_det with five nodes, so the core's port check fails until late_long is wired in. The cost of the 35 extra devices in the loop deck was not measured.
+
+## Stop at ff, 0.632 V, -40 C with slow passives
+
+Bench blocks at ff, 0.665 V, -40 C with resistors 20% and capacitors 10% high, run alone on commit cdbe956, stopped in its supply table: the detector deck at 0.632 V (0.95 of that supply) found no operating point, with gmin and source stepping failing and "trouble with node ref". The same deck with plain Newton ahead of gmin stepping ran through (t_late 320.5 ps, long tap 691.6 ps). The deck now takes its start from start.spice, as the pump deck does: first straight to gmin stepping as before, and plain Newton only after a stop. At the ff corner the first start runs, with t_late 208.2 ps as before.
