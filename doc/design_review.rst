@@ -734,9 +734,10 @@ to H8) concern the hand-over's sequence and get their rows with the logic that t
        pump's compliance at ss and 0.665 V. The curve between them is to be straight to
        within 10% of its chord. Not met yet: the built ring's gain lies 27.6% to 40.9% off
        its chord between the thresholds, and two redesigns of the equalizer drive (ten
-       staggered limited pairs, and gates on device-shifted copies of vctrl) came nearer on
-       single bands but broke ``ring_fall`` (design notes on the staggered onsets and on
-       the shifted taps).
+       staggered limited pairs, and gates on device-shifted copies of vctrl) came nearer
+       (8.3% to 14.7% on four bands with the shifted taps) but missed 10% on some bands,
+       and the staggered pairs broke ``ring_fall`` (design notes on the staggered onsets and
+       on the shifted taps).
      - Row ``window_gain_error`` of bench ``ring`` at every corner and both ends of the
        supply, listed in ``signoff/pending``; rows ``window_threshold_error`` and
        ``window_current`` of bench ``window`` for the comparators. The model's crossover
