@@ -1,14 +1,11 @@
-Droop detector bench: late and late_long against the divider's lag behind the reference, with the PFD loaded by the pump
+Droop detector bench: late against the divider's lag behind the reference, with the PFD loaded by the pump
 .include header.spice
 .include cells.spice
 .param iref_ua=10 vhold={vdd/2} cycles=2 step_max=2p
 .param lag_0=0 lag_1=0 lag_2=0 lag_3=0 lag_4=0 lag_5=0 lag_6=0 lag_7=0 lag_8=0 lag_9=0 lag_10=0 lag_11=0 lag_12=0 lag_13=0 lag_14=0 lag_15=0 lag_16=0 lag_17=0 lag_18=0 lag_19=0
 .include params.spice
-* start.spice, which the script writes, sets how the operating point starts: first straight to
-* gmin stepping, as in the PFD bench, and only after a stop with plain Newton ahead of it, as in
-* the pump bench. At ff, 0.632 V, -40 C with slow passives the first start stopped with the long
-* tap placed.
-.include start.spice
+* The operating point goes straight to gmin stepping, as in the PFD bench.
+.option noopiter
 .csparam supply={vdd}
 .csparam cycles={cycles}
 .csparam step_max={step_max}
@@ -47,9 +44,8 @@ Xrst rstsrc rst vdd driver
 
 * PFD AND DETECTOR
 Xpfd vdd 0 ref div rst up upb dn dnb pfd
-Xdet vdd 0 ref up late late_long droop_det
+Xdet vdd 0 ref up late droop_det
 Xlogic late late_b vdd driver
-Xlogic_long late_long late_long_b vdd driver
 
 * PUMP LOAD
 Iref vdd iref {iref_ua*1u}
@@ -72,8 +68,8 @@ let tstop = 1.3e-9 + 4e-9*cycles
 tran 1p $&tstop 0 $&step_max
 
 * EVERY CYCLE
-* Each tap is read where the logic reads it, at the next ref edge, and must have held a rail
-* from 300 ps after its flop's clock up to there.
+* Late is read where the logic reads it, at the next ref edge, and must have held a rail
+* from 300 ps after the flop's clock up to there.
 let half = supply/2
 let k = 0
 while k < cycles
@@ -87,22 +83,14 @@ while k < cycles
   let held = clk_rise + 0.3e-9
   meas tran late_low min v(late) from=$&held to=$&ref_next
   meas tran late_high max v(late) from=$&held to=$&ref_next
-  meas tran long_rise when v(xdet.clk_long)=$&half rise=1 td=$&start
-  let held_long = long_rise + 0.3e-9
-  meas tran late_long_low min v(late_long) from=$&held_long to=$&ref_next
-  meas tran late_long_high max v(late_long) from=$&held_long to=$&ref_next
   let lag = (div_rise - ref_rise)*1e12
   let fall = (up_fall - ref_rise)*1e12
   let delay = (clk_rise - ref_rise)*1e12
-  let delay_long = (long_rise - ref_rise)*1e12
   echo "lag_ps_$&k = $&lag"
   echo "up_fall_ps_$&k = $&fall"
   echo "t_late_ps_$&k = $&delay"
   echo "late_low_v_$&k = $&late_low"
   echo "late_high_v_$&k = $&late_high"
-  echo "t_late_long_ps_$&k = $&delay_long"
-  echo "late_long_low_v_$&k = $&late_long_low"
-  echo "late_long_high_v_$&k = $&late_long_high"
   let k = k + 1
 end
 echo "supply_v = $&supply"

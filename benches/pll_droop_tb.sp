@@ -120,7 +120,7 @@ Rdivrst divrst_src div_rst 200
 * CORE
 Xcore vdd vss ref_clk clk_out div_clk
 + band4 band3 band2 band1 band0 icp4 icp3 icp2 icp1 icp0 p3 p2 p1 p0 s
-+ hold sel1 sel0 cal div_rst cp_en cnt_en cnt_clr bias_en ring_en late late_long above below
++ hold sel1 sel0 cal div_rst cp_en cnt_en cnt_clr bias_en ring_en late
 + cnt9 cnt8 cnt7 cnt6 cnt5 cnt4 cnt3 cnt2 cnt1 cnt0 pll_core
 
 * PRESET

@@ -1,6 +1,6 @@
 .subckt pll_core vdd vss ref_clk clk_out div_clk
 + band4 band3 band2 band1 band0 icp4 icp3 icp2 icp1 icp0 p3 p2 p1 p0 s
-+ hold sel1 sel0 cal div_rst cp_en cnt_en cnt_clr bias_en ring_en late late_long above below
++ hold sel1 sel0 cal div_rst cp_en cnt_en cnt_clr bias_en ring_en late
 + cnt9 cnt8 cnt7 cnt6 cnt5 cnt4 cnt3 cnt2 cnt1 cnt0
 
 * BIAS
@@ -21,9 +21,5 @@ Xcp vdd vss up upb dn dnb iref icp4 icp3 icp2 icp1 icp0 cp_en vctrl charge_pump
 Xlf vdd vss vctrl vset hold loop_filter
 
 * DROOP DETECTOR
-Xdet vdd vss ref_clk up late late_long droop_det
-
-* VCTRL WINDOW
-* On with the ring, so the comparators have settled long before the loop first locks.
-Xwin vdd vss ring_en vctrl above below vctrl_window
+Xdet vdd vss ref_clk up late droop_det
 .ends pll_core

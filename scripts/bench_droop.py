@@ -5,7 +5,6 @@ import resource
 
 import numpy as np
 
-import bench_pump
 import bench_ring
 import model_params
 import spicerun
@@ -24,15 +23,6 @@ TARGET_GHZ = 5.0
 PHASE_ERROR_ALLOWANCE_PS = 40.0
 RAMP_LAG_ALLOWANCE_PS = 45.0
 
-# LONG TAP BOUNDS
-# The long tap must stay low through the pull-in from one fine tap of frequency error and rise
-# within one reference period of a 10% droop. The pull-in's lag is a loop figure, so it is taken
-# at the top of the 245 to 275 ps that the architecture gives (section Holding lock over the
-# supply range) at every corner. The droop's lag is the ring's relative fall times the period, as
-# there. The divider's edge truly lags by fall/(1 - fall) periods, so this bound is the stricter.
-PULL_IN_ALLOWANCE_PS = 275.0
-REFERENCE_PERIOD_PS = 4000.0
-
 # LAG SCHEDULE
 # Every cycle costs about 10 s of CPU, so the lag is stepped only where the threshold can lie.
 # The first run reads the aligned cycle alone. The second steps the lag around the threshold
@@ -48,7 +38,6 @@ PAST_T_LATE_PS = 100
 DECK_CYCLES = 20
 LAG_LIMIT_PS = 900  # div's falling edge must stay clear of ref's
 RAIL_SHARE = 0.1
-TAPS = {"late": "", "late_long": "long_"}  # output and its run folders' prefix
 
 # RING
 TUNE_POINTS = 9
@@ -96,8 +85,7 @@ def late_bit(low, high, vdd):
 
 
 def cycle_records(figures, vdd):
-    """One record a read cycle, from the indexed lines that the detector deck prints, with the
-    delay and reading of every tap."""
+    """One record a read cycle, from the indexed lines that the detector deck prints."""
     if "cycles" not in figures:
         raise MeasureError("detector deck printed no cycle count")
     count = figures["cycles"]
@@ -106,19 +94,14 @@ def cycle_records(figures, vdd):
     records = []
     for k in range(int(count)):
         values = {}
-        names = ["lag_ps", "up_fall_ps"]
-        for tap in TAPS:
-            names += [f"t_{tap}_ps", f"{tap}_low_v", f"{tap}_high_v"]
-        for name in names:
+        for name in ("lag_ps", "up_fall_ps", "t_late_ps", "late_low_v", "late_high_v"):
             key = f"{name}_{k}"
             if key not in figures:
                 raise MeasureError(f"detector deck printed no {key}")
             values[name] = finite(figures[key], key)
-        record = {"lag_ps": values["lag_ps"], "up_fall_ps": values["up_fall_ps"]}
-        for tap in TAPS:
-            record[f"t_{tap}_ps"] = values[f"t_{tap}_ps"]
-            record[tap] = late_bit(values[f"{tap}_low_v"], values[f"{tap}_high_v"], vdd)
-        records.append(record)
+        records.append({"lag_ps": values["lag_ps"], "up_fall_ps": values["up_fall_ps"],
+                        "t_late_ps": values["t_late_ps"],
+                        "late": late_bit(values["late_low_v"], values["late_high_v"], vdd)})
     return records
 
 
@@ -163,28 +146,6 @@ def margin(threshold_ps):
     return threshold_ps - PHASE_ERROR_ALLOWANCE_PS - RAMP_LAG_ALLOWANCE_PS
 
 
-def droop_lag(ring_fall_share, period=REFERENCE_PERIOD_PS):
-    """Lag in ps that the ring's relative fall adds in one reference period."""
-    if not 0 < finite(ring_fall_share, "ring fall") < 1:
-        raise MeasureError(f"ring fall of {ring_fall_share} is not a share between 0 and 1")
-    return ring_fall_share * period
-
-
-def long_tap_margin(thresholds, low, high):
-    """Least distance of the long tap's threshold lags to either bound, with the supply and the
-    bound where it lies. A threshold outside the bounds gives a negative margin."""
-    if not thresholds:
-        raise MeasureError("no threshold of the long tap")
-    if not finite(high, "high bound") > finite(low, "low bound"):
-        raise MeasureError(f"bounds of {low} and {high} ps leave no room")
-    distances = {}
-    for supply, threshold in thresholds.items():
-        distances[(supply, "low")] = finite(threshold, supply) - low
-        distances[(supply, "high")] = high - threshold
-    (supply, bound), value = least(distances)
-    return value, supply, bound
-
-
 def least(values):
     """Name and value of the smallest entry of a mapping. Equal entries keep the first."""
     if not values:
@@ -220,7 +181,7 @@ def detector_run(folder, header, netlist, lags):
     spicerun.prepare(folder, header, netlist)
     params = {"cycles": len(schedule)}
     params.update({f"lag_{k}": f"{lag:.3f}e-12" for k, lag in enumerate(schedule)})
-    (figures, _), _ = bench_pump.started(folder, lambda: spicerun.run(DETECTOR_DECK, folder, params))
+    figures, _ = spicerun.run(DETECTOR_DECK, folder, params)
     if "supply_v" not in figures:
         raise MeasureError("detector deck printed no supply_v")
     records = cycle_records(figures, finite(figures["supply_v"], "supply_v"))
@@ -236,38 +197,28 @@ def window_lags(t_late, up_fall, guess=SETUP_GUESS_PS, count=WINDOW_LAGS, step=W
     return [lag for lag in lags if lag > 0]
 
 
-def tap_threshold(base, header, netlist, tap, aligned):
-    """Threshold lag of one tap, and the reading at the tap's delay plus PAST_T_LATE_PS."""
-    prefix = TAPS[tap]
-    delay = aligned[f"t_{tap}_ps"]
-
-    # WINDOW AND PAST THE TAP'S DELAY
-    lags = window_lags(delay, aligned["up_fall_ps"])
-    past_lag = min(delay + PAST_T_LATE_PS, LAG_LIMIT_PS)
-    records = detector_run(base / f"{prefix}window", header, netlist, lags + [past_lag])
-    readings = [aligned] + records
-
-    # NARROWING
-    for run in range(NARROWING_RUNS + 1):
-        below, above = bracket([r["lag_ps"] for r in readings], [r[tap] for r in readings])
-        if above - below <= RESOLUTION_PS or run == NARROWING_RUNS:
-            break
-        readings += detector_run(base / f"{prefix}narrow{run + 1}", header, netlist, interior_lags(below, above))
-    return threshold_lag([r["lag_ps"] for r in readings], [r[tap] for r in readings]), records[-1]
-
-
 def detector(base, header, netlist):
-    """Delays, UP's fall in lock and threshold lags of both taps at the header's supply."""
+    """Delay, UP's fall in lock and threshold lag at the header's supply."""
     base = pathlib.Path(base)
 
     # ALIGNED EDGES
     aligned = detector_run(base / "aligned", header, netlist, [0.0])[0]
-    for tap in TAPS:
-        if aligned[tap] != 0:
-            raise MeasureError(f"{tap} reads 1 with the edges aligned")
+    if aligned["late"] != 0:
+        raise MeasureError("late reads 1 with the edges aligned")
 
-    threshold, past = tap_threshold(base, header, netlist, "late", aligned)
-    long_threshold, long_past = tap_threshold(base, header, netlist, "late_long", aligned)
+    # WINDOW AND PAST THE CHAIN'S DELAY
+    lags = window_lags(aligned["t_late_ps"], aligned["up_fall_ps"])
+    records = detector_run(base / "window", header, netlist, lags + [aligned["t_late_ps"] + PAST_T_LATE_PS])
+    past = records[-1]
+    readings = [aligned] + records
+
+    # NARROWING
+    for run in range(NARROWING_RUNS + 1):
+        below, above = bracket([r["lag_ps"] for r in readings], [r["late"] for r in readings])
+        if above - below <= RESOLUTION_PS or run == NARROWING_RUNS:
+            break
+        readings += detector_run(base / f"narrow{run + 1}", header, netlist, interior_lags(below, above))
+    threshold = threshold_lag([r["lag_ps"] for r in readings], [r["late"] for r in readings])
     return {
         "t_late_ps": aligned["t_late_ps"],
         "up_fall_lock_ps": aligned["up_fall_ps"],
@@ -276,11 +227,6 @@ def detector(base, header, netlist):
         "late_zero_lag": float(aligned["late"]),
         "late_past_t_late": float(past["late"]),
         "past_t_late_lag_ps": past["lag_ps"],
-        "t_late_long_ps": aligned["t_late_long_ps"],
-        "threshold_lag_long_ps": long_threshold,
-        "late_long_zero_lag": float(aligned["late_long"]),
-        "late_long_past_t_late_long": float(long_past["late_long"]),
-        "past_t_late_long_lag_ps": long_past["lag_ps"],
     }
 
 
@@ -393,15 +339,6 @@ def measure(base, header, netlist, corner):
     figures["tracking_ratio"] = ratio
     figures["ring_fall_pct"] = ring_share * 100
     figures["fo4_speed_fall_pct"] = chain_share * 100
-
-    # LONG TAP
-    low, high = PULL_IN_ALLOWANCE_PS, droop_lag(ring_share)
-    figures["long_tap_low_bound_ps"] = low
-    figures["long_tap_high_bound_ps"] = high
-    value, supply, bound = long_tap_margin({s: detected[s]["threshold_lag_long_ps"] for s in detected}, low, high)
-    figures["long_tap_margin_ps"] = value
-    figures["long_tap_margin_drooped"] = 1.0 if supply == "drooped" else 0.0
-    figures["long_tap_margin_high"] = 1.0 if bound == "high" else 0.0
 
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["droop_cpu_s"] = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
