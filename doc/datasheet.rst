@@ -57,13 +57,9 @@ during its run, so it drives them as static levels through 1 kΩ.
    * - cnt9..cnt0
      - out
      - calibration count of fvco/2 edges
-   * - late, late_long
+   * - late
      - out
-     - the droop detector's short and long taps, high while UP stays high past their delay
-   * - above, below
-     - out
-     - vctrl above v_hi or below v_lo, from the window comparators, which run while
-       ring_en is high
+     - the droop detector, high while UP stays high past t_late
 
 Control logic
 -------------
@@ -338,19 +334,15 @@ with the passives' spread on the load, so a t_late long enough for 20 ps of marg
 is 622 ps at ss at the drooped supply. A longer t_late delays the freeze, which the
 model's freeze-latency row will judge.
 
-The detector has a second output, ``late_long``, for the band hand-over in lock, which is
-not built yet. Its flop samples UP behind an RC delay of two sections (31.5 kΩ times rscale
-and 10 fF times cscale each) between slvt inverters, because a chain that tracks the
-logic spreads by 3.9 from ff to ss drooped, against the 2.1 that its bounds allow. The
-tap must lie above the lag that the pull-in from one fine tap of frequency error reaches,
-taken as the plan's 275 ps at every corner, and below the lag that a 10% droop adds in one
-reference period with vctrl held, the ring's fall times 4 ns. Row ``droop_long_tap_margin``
-holds its least distance to either bound, at the corner's supply and 10% below it, to
-20 ps or more. Bench droop alone on the circuits of commit e3937c8 gave the tap's threshold
-lag as 445, 606 and 311 ps at tt, ss and ff, with bounds of 275 to 732, 644 and 759 ps,
-and margins of 168.6, 37.9 and 34.8 ps (design note on the long tap). At ss the 275 ps
-allowance may be low: a linear-loop estimate puts a one-tap pull-in there near 500 ps,
-which the hand-over's model cases must print.
+A second, long tap for the band hand-over in lock (``late_long``) was built and judged in
+the ``.ci/run`` of commit ec867b4: an RC delay of two sections (31.5 kΩ times rscale and
+10 fF times cscale) between slvt inverters, whose threshold lag of 445, 606 and 311 ps at
+tt, ss and ff lay 168.6, 37.9 and 34.8 ps inside its bounds (the plan's 275 ps of pull-in
+from one fine tap, and the lag that a 10% droop adds in one reference period with vctrl
+held). In that run the lock run at ff stalled at every step limit with the tap and the
+window comparators in the core, so the core and ``circuits/droop_det.sp`` went back to the
+single tap, and the long tap waits for the hand-over (design notes on the long tap and on
+the loop run stalled at ff).
 
 Droop cases around the model
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1009,9 +1001,10 @@ threshold moved by more than 0.56 mV. Bench window alone on the circuits of comm
 The deck can stop on a NaN device evaluation at a fast output edge, which no integration
 setting cured, so the script tries eight step limits from 2 ns down before a case fails,
 and the deck never switches en or ramps the supply with the block on (design note on the
-window bench stopped at an output edge). A deck of the block alone with the loop deck's supply
-ramp, ring_en edge and 4 ps step limit ran through its start at tt, ss and ff on commit
-e3937c8, with both outputs low and vctrl at 0.35 V.
+window bench stopped at an output edge). The block is a leaf with its own bench and is not
+placed in ``pll_core`` yet: placed there, enabled with ring_en, it ran through its start
+alone but the whole core's lock run at ff stalled at every step limit (design note on the
+loop run stalled at ff).
 
 PFD reset
 ~~~~~~~~~

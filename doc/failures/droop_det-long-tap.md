@@ -63,6 +63,10 @@ The tap moves by 1.3 to 1.6% with the 10% droop, against 20 to 22% for late's ch
 - The delay spreads with rscale times cscale. At a crossing of ss devices with fast passives the tap is expected to sit nearest its low bound. `make crossings` was not run.
 - pll_core still instances droop_det with five nodes, so the core's port check fails until late_long is wired in. The cost of the 35 extra devices in the loop deck was not measured.
 
-## Stop at ff, 0.632 V, -40 C with slow passives
+## Stop at ff, 0.632 V, -40 C with slow passives (fix taken out with the tap)
 
-Bench blocks at ff, 0.665 V, -40 C with resistors 20% and capacitors 10% high, run alone on commit cdbe956, stopped in its supply table: the detector deck at 0.632 V (0.95 of that supply) found no operating point, with gmin and source stepping failing and "trouble with node ref". The same deck with plain Newton ahead of gmin stepping ran through (t_late 320.5 ps, long tap 691.6 ps). The deck now takes its start from start.spice, as the pump deck does: first straight to gmin stepping as before, and plain Newton only after a stop. At the ff corner the first start runs, with t_late 208.2 ps as before.
+Bench blocks at ff, 0.665 V, -40 C with resistors 20% and capacitors 10% high, run alone on commit cdbe956, stopped in its supply table: the detector deck at 0.632 V (0.95 of that supply) found no operating point, with gmin and source stepping failing and "trouble with node ref". The same deck with plain Newton ahead of gmin stepping ran through (t_late 320.5 ps, long tap 691.6 ps). The deck then took its start from start.spice, as the pump deck does: first straight to gmin stepping as before, and plain Newton only after a stop. At the ff corner the first start ran, with t_late 208.2 ps as before. That change went out with the tap (below), and the single-tap deck is the one of commit 4de36f0.
+
+## Taken out of the core
+
+The tap was built into droop_det and placed in pll_core with the window comparators (commit e3937c8). The .ci/run of commit ec867b4 judged it at every corner: droop_long_tap_margin 168.6 ps at tt, 37.9 ps at ss and 34.8 ps at ff, against 20 ps, with every other droop row as before (detect margin 134.5, 292.2 and 32.4 ps, tracking ratio 1.223, 1.073 and 1.444). The same run's lock run at ff stalled at all four step limits (design note on the loop run stalled at ff), so the core went back to the single-tap detector of commit 4de36f0, and circuits/droop_det.sp with it. The tap's design above stands, to be placed with the hand-over once the lock run at ff no longer stalls on a changed deck.

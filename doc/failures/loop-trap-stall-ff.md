@@ -111,3 +111,9 @@ The limits stay 4, 3.7, 3.9 and 3.8 ps in that order of preference, but a stall 
 In bench loop at ff on commit 46f2c6a, run alone on an idle machine on 2026-12-25 (`build/venv/bin/python scripts/measure.py loop --corner ff`), the calibration gave band 17, pump code 18 and preset 0.289777 V, as on commit 54acaa6, and the lock run stopped at 4 ps at 45.8418 ns after the warning on `n.xcore.xdiv.xcount0.nmn_qn#t`. The runs at 3.7, 3.9 and 3.8 ps then started together. The 3.7 ps run stopped at 21.8418 ns on ref_clk, as before, and the 3.9 ps run ran through and was kept, so the bench printed `deck_stalls` = 2 and `step_limit_ps` = 3.9, with a frequency error of 0.219 ppm and a phase error of 8.34 ps. The bench took 2050 s of wall time, and nothing waited on the 3.7 ps stall.
 
 In the `.ci/run` of commit 46f2c6a the ff lock run took the same course, and the 3.8 ps run, which would have been kept only had the 3.9 ps run stalled, took a core at the bench's priority for 1384 s. The retries after the first still in the order now run at the lowest priority and are raised only when every run before them has stalled (design note on CI over its time).
+
+## Every limit stalled with two more blocks in the core
+
+In the `.ci/run` of commit ec867b4 the core also held the window comparators (33 devices on vctrl, enabled with ring_en) and the droop detector's long tap (35 devices on ref_clk and UP). Bench loop at ff calibrated to band 17, pump code 22 and preset 0.296826 V, and the lock run stopped at every limit: at 4 ps at 49.84 ns, at 3.7 ps at 18.17 ns, at 3.9 ps at 26.17 ns and at 3.8 ps at 94.17 ns, each with "timestep too small" on clk_out after singular-matrix warnings on internal nodes of the ring, the pump, the divider or the PFD (`n.xcore.xvco.xs1.nll_p#t`, `n.xcore.xcp.npuc1#t`, `n.xcore.xdiv.nmn_d3e#t`, `xcore.dn`), none in the new blocks. The same decks with `.option rshunt=1e12` stopped at 18.17 ns (3.7 ps, as without it) and 46.17 ns (4 ps), run alone on the deck and parameters of that run; the 3.8 and 3.9 ps runs with it had passed 57 ns when they were stopped. A deck of the window comparators alone, with the loop deck's supply ramp, ring_en edge and 4 ps limit, ran through its start at tt, ss and ff.
+
+So a change of the deck moves the stalls rather than causing them: the set of limits that ran through the deck of commit 4de36f0 (stalling at 4 ps at 109.8 ns and running at 3.7 ps, in the runs of commits bf82fb5 and 06b6c60) did not run through this one. The core went back to the deck of commit 4de36f0, and the two blocks wait outside it until the stall itself is cured, which the note's earlier sections place on the Newton iterates of fast events at ff and -40 °C.
