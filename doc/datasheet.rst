@@ -911,8 +911,11 @@ on the deck's settling window and on CI time).
 
 Bench ring sweeps the bands that the search keeps for the eleven channels, and bands 0, 15
 and 31, over 17 points from 0 to vdd and the trim's two taps, and reads the deck's gain
-over 10 mV either side of each channel's lock point. The figures below come from bench ring
-in the ``.ci/run`` of commit 8a2295a on a clean clone (2026-12-25), whose ring is the one built.
+over 10 mV either side of each channel's lock point. It also moves the supply to 0.665 and
+0.735 V, runs every band at the window comparators' thresholds (0.31 and 0.67 of vdd) and
+the middle tap, and runs the bands that the search keeps there over 11 points between the
+thresholds. The figures below come from bench ring in the ``.ci/run`` of commit 0c289b8 on
+a clean clone (2026-12-26), whose ring is the one built.
 
 .. list-table::
    :header-rows: 1
@@ -924,41 +927,42 @@ in the ``.ci/run`` of commit 8a2295a on a clean clone (2026-12-25), whose ring i
    * - Largest fall between neighbouring points, ``ring_fall`` (%, limit 0.1)
      - -0.0028
      - -0.0465
-     - 0.0008
-   * - Gain at the 5.0 GHz lock point (GHz/V)
-     - 5.21
-     - 5.03
-     - 3.57
+     - 0.0013
    * - Trim's gain against the local gain, ``trim_gain_error`` (%, limit 10)
-     - 18.8
-     - 15.5
-     - 19.6
-   * - Least span left below a lock point, to vctrl = 0 (%)
-     - 10.1
-     - 11.6
-     - 6.0
-   * - Least span left above a lock point, to vctrl = vdd (%)
-     - 14.4
-     - 16.1
-     - 12.4
-   * - Gain linearity on the 17-point sweep, the plan's figure (%)
-     - 5.0
-     - 8.2
-     - 8.8
+     - 18.7
+     - 14.5
+     - 19.8
+   * - Gain between the thresholds against its chord, ``window_gain_error`` (%, limit 10)
+     - 27.6
+     - 31.1
+     - 40.9
+   * - Span between the thresholds less the larger neighbouring step,
+       ``window_span_margin`` (%, limit 6)
+     - 11.3
+     - 13.3
+     - 7.5
 
 Every band swept rises from vctrl = 0 to vdd at every corner (a negative fall is the least
-rise). The trim's gain misses its 10%: the ring's gain swings by about ±20% within 60 mV,
-the sum of the three pairs' onsets, and the 17-point sweep smooths that to the plan's
-linearity figure. The row stands in ``signoff/pending`` with its attempts. The span figures
-are what the loop has on each side of its lock point before vctrl reaches a rail. At a
-fixed vctrl the ring falls 18% to 19% at ff for a 10% droop (bench droop in the same CI run,
-with vctrl held: 18.96%), and on the drooped supply band 17 at ff reaches only about 4.5 GHz
-at 0.5 V, so the voltage-scaling ramp from 0.735 to 0.665 V needs a faster band once the
-supply has fallen: ``ramp_freezes`` misses at ff (9 freezes and losses of lock, vctrl driven
-to 0.86 V in the model). At ss the same ramp freezes nothing, but vctrl runs 13 mV below and
-2 mV above the pump's compliance at the ends of the supply, and ``droop_cases`` misses at ss
-and ff. The resistor cell left 22% or more above every lock point. Both rows stand in
-``signoff/pending`` (design note on the equalizers behind PMOS limiters).
+rise). The gain misses both of its rows: the ring's gain swings by about ±20% within
+60 mV, the sum of the three pairs' onsets, and the worst case between the thresholds lies
+at the ends of the window, in band 0 near v_hi at tt and ss (0.434 V at 0.665 V) and in
+band 31 near v_lo at ff (0.218 V at 0.665 V), where the onsets lie about 28 mV higher. Both
+rows stand in ``signoff/pending`` with their attempts. Two redesigns of the equalizer drive
+were run and not built. Ten limited pairs with onsets about 30 mV apart brought band 17 to
+8.8% to 14.3% but left the fast bands at 23.8% to 39.2% and fell 2.26% at ff past the
+ring's peak. Ten lvt pairs on device-shifted copies of vctrl met ``ring_fall`` in their
+18th form and read 8.3% to 14.7% on four bands, with 12.8% of trim error at ss, 5.9% of
+span margin at ff and 0.665 V, and the taps' noise about a fifth of the ring's (design
+notes on the staggered onsets and on the shifted taps). Every band's span between the
+thresholds covers its larger neighbouring step with 7.5% or more to spare, least in band 16
+at ff and 0.665 V.
+
+At a fixed vctrl the ring falls 18% to 19% at ff for a 10% droop, and on the drooped supply
+band 17 at ff reaches only about 4.5 GHz at 0.5 V, so the voltage-scaling ramp from 0.735 to
+0.665 V needs a faster band once the supply has fallen: ``ramp_freezes`` misses at ff (10
+freezes and losses of lock, vctrl driven to 0.88 V in the model), and ``droop_cases`` at ss
+and ff, where vctrl passes the pump's compliance. Both stand in ``signoff/pending`` until
+the band hand-over in lock is built (design note on the equalizers behind PMOS limiters).
 
 Window comparators
 ~~~~~~~~~~~~~~~~~~
@@ -1776,6 +1780,18 @@ the order runs at the bench's priority; the others run at the lowest, on idle co
 every run before them has stalled. Bench loop prints
 ``deck_stalls`` and the lock run's ``step_limit_ps``.
 
+``.ci/run`` on a clean clone of commit 0c289b8, with an empty HOME, took 3366 s (56 minutes
+6 s) on this 8-core machine, with nothing else run beside it, and ended SIGNOFF OPEN with
+every failed item listed in ``signoff/pending``: its spec check passed 43 of 47 items in
+2864 s and its fault check caught all four faults in 486 s. Against the run of commit
+06b6c60 it adds bench window (34 cases a corner) and bench ring's sweeps between the
+window's thresholds at both ends of the supply range, which took bench ring from about 600
+to 1269 to 1363 s of CPU a corner. Bench loop at ff stalled at 4 ps at 109.8 ns and kept its
+3.7 ps run, as before. The run of commit ec867b4, with the window comparators and the
+droop detector's long tap in the core, was stopped in its fault check after bench loop at ff
+had stalled at every step limit (design note on the loop run stalled at ff). The landing
+run of commit 4de36f0 took 2540 s and exited 0; its output was not kept.
+
 ``.ci/run`` on a clean clone of commit 06b6c60, with an empty HOME, took 2771 s (46 minutes
 11 s) on this 8-core machine, with nothing else run beside it, and ended SIGNOFF OPEN with
 every failed item listed in ``signoff/pending``; its spec check took 2300 s and its fault
@@ -1851,11 +1867,12 @@ Sign-off
 --------
 
 The project's sign-off is ``signoff run signoff/pll.toml``, which ``make check`` and
-``.ci/run`` call, and only SIGNOFF PASS is signed off. The ``.ci/run`` of commit 06b6c60,
-whose circuits are the ones built, ended SIGNOFF OPEN, as did those of commits bf82fb5 and
-8a2295a: its
-spec check passed 40 of 43 items, every row of the specification among them, and its fault
-check caught all four planted faults. It missed ``trim_gain_error`` at every corner,
+``.ci/run`` call, and only SIGNOFF PASS is signed off. The ``.ci/run`` of commit 0c289b8,
+whose circuits are the ones built, ended SIGNOFF OPEN, as did those of commits 06b6c60,
+bf82fb5 and 8a2295a: its
+spec check passed 43 of 47 items, every row of the specification among them, and its fault
+check caught all four planted faults. It missed ``trim_gain_error`` and
+``window_gain_error`` at every corner,
 ``ramp_freezes`` at ff and ``droop_cases`` at ss and ff, each listed in ``signoff/pending``
 under its sign-off key. The
 release runs before, on commits 1e8c5c3, f17eac3 and 108e65f, ended SIGNOFF PASS on the
@@ -1865,11 +1882,17 @@ Known misses
 ------------
 
 These stand in ``signoff/pending``, from the ``.ci/run`` of commit bf82fb5 unless named; the
-``.ci/run`` of commit 06b6c60 printed the same figures but for CPU times.
+``.ci/run`` of commits 06b6c60 and 0c289b8 printed the same figures for the rows they share.
 
 - ``trim_gain_error``: the trim's gain lies 14.5% to 19.8% off the ring's local gain at the
   lock points, against 10% (section on the fine tuning), and 12.9% to 24.8% at the ten
   points of the ranges (section on the crossings).
+- ``window_gain_error``: the ring's gain between the window comparators' thresholds lies
+  27.6% to 40.9% off its chord, against 10%, in the ``.ci/run`` of commit 0c289b8 (section on
+  the fine tuning).
+- The window comparators and the droop detector's long tap are built and meet their rows,
+  but are not placed in ``pll_core``, because with both placed the lock run at ff stalled
+  at every step limit (section on the window comparators).
 - ``ramp_freezes`` at ff and ``droop_cases`` at ss and ff: the voltage-scaling ramp to
   0.665 V freezes 10 times on band 17 at ff, and at ss it pushes vctrl past the pump's
   compliance at both ends of the supply (section on the fine tuning). At the crossings the
@@ -1878,7 +1901,8 @@ These stand in ``signoff/pending``, from the ``.ci/run`` of commit bf82fb5 unles
   margin 47.7°, against 7 MHz and 50°, in the sweep's neighbour case of channel 10, whose
   band locks above the window (section on the crossings).
 - The model's local ring gain lies 4.1% to 5.6% off the ring deck's, against the plan's 3%.
-- ``.ci/run`` took 2771 s on commit 06b6c60, over the plan's 40 minutes.
+- ``.ci/run`` took 3366 s on commit 0c289b8, over the 2771 s of commit 06b6c60 and the
+  plan's 40 minutes.
 - The bias generator draws 0.41 mW at tt, mostly in the vset string, which must settle C1.
 - The transistor droop run is made outside CI, and ``signoff/pll.toml`` has no row
   droop_tt_overclock (section on droop tracking).
