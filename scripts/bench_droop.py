@@ -1,6 +1,5 @@
 import concurrent.futures
 import pathlib
-import re
 import resource
 
 import numpy as np
@@ -44,9 +43,6 @@ TUNE_POINTS = 9
 TUNE_TOLERANCE = 0.0025
 TUNE_RUNS = 3
 
-VDD_LINE = re.compile(r"^([ \t]*\.param[ \t]+vdd[ \t]*=[ \t]*)(\S+)[ \t]*$", re.IGNORECASE | re.MULTILINE)
-
-
 class MeasureError(ValueError):
     pass
 
@@ -61,17 +57,13 @@ def finite(value, name):
 # SUPPLY
 def drooped(header, share=DROOP_SHARE):
     """The header's supply times share, and the header moved there."""
-    found = VDD_LINE.findall(header)
-    if len(found) != 1:
-        raise MeasureError(f"header sets vdd {len(found)} times, not once")
+    if not 0 < share < 1:
+        raise MeasureError(f"cannot droop by {share}")
     try:
-        vdd = float(found[0][1])
-    except ValueError:
-        raise MeasureError(f"header vdd {found[0][1]!r} is not a number") from None
-    if not np.isfinite(vdd) or vdd <= 0 or not 0 < share < 1:
-        raise MeasureError(f"cannot droop vdd {vdd} by {share}")
-    low = vdd * share
-    return low, VDD_LINE.sub(lambda m: f"{m.group(1)}{low:.6g}", header)
+        low = spicerun.supply_voltage(header) * share
+        return low, spicerun.header_at(header, low)
+    except spicerun.SpiceError as error:
+        raise MeasureError(str(error)) from None
 
 
 # DETECTOR FIGURES
