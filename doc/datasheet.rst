@@ -83,7 +83,8 @@ synchronous release.
    * - 1
      - CONTROL
      - read, write
-     - [0] relock_en, [1] band_force, [2] icp_force, [3] droop_en
+     - [0] relock_en, [1] band_force, [2] icp_force, [3] droop_en, all four clear after
+       reset
    * - 2
      - STATUS
      - read, write 1 to clear
@@ -166,6 +167,14 @@ which is longer than the 200 cycles between slips at a lasting 0.5% error. Once 
 running difference of two clears locked and sets lock_lost, and with relock_en the
 channel is calibrated again. The divided-clock count is sampled on the falling reference
 edge, because a locked divider's edges sit on the rising one.
+
+A calibration picks the band for the die temperature of that moment, and one band's fine
+span does not cover the whole temperature range. At the typical corner the band that a
+calibration at 25 °C picks for 5.0 GHz no longer reaches the channel at -40 °C, and the
+loop loses lock. relock_en is clear after reset. Set it, so that a loss of lock calibrates
+the channel again, or write the channel again after a large change of temperature. The
+benches calibrate and lock at one temperature each, and none moves the temperature with
+band and code held.
 
 Droop tracking
 ~~~~~~~~~~~~~~
@@ -1436,10 +1445,15 @@ Mismatch
 
 Mismatch is a loop over 16 fixed seeds inside the block benches, with BSIM-CMG's delvtrand
 and a sigma of 15 mV for one fin, scaled by one over the square root of the fin count.
-Bench blocks seeds the pump and the bias generator at the corner, bench pump seeds them at
-the other end of the temperature range, and bench buffer seeds the buffer at the ring's top
-rate at its corner. The figures below are from the ``.ci/run`` of commit 996baeb, in which
-one bench blocks ran all of these and seeded the buffer at 10.3 GHz:
+Bench blocks seeds the charge pump alone at the corner, fed by an ideal reference, and
+takes the static phase error as the PFD's reset pulse times the DC up-down mismatch, plus
+leakage; bench pump does the same at the other end of the temperature range. The mismatch
+of what the pump does while it switches, and that of the PFD and the bias generator, is not
+in the figure, and can make the offset several times larger. Rows ``static_phase_error``
+and ``static_phase_error_other_temp`` count the DC current mismatch of the seeded pump
+only. Bench buffer seeds the buffer at the ring's top rate at its corner. The figures below
+are from the ``.ci/run`` of commit 996baeb, in which one bench blocks ran all of these and
+seeded the buffer at 10.3 GHz:
 
 .. list-table::
    :header-rows: 1
@@ -1454,12 +1468,12 @@ one bench blocks ran all of these and seeded the buffer at 10.3 GHz:
      - 6.2
      - 8.2
      -
-   * - Static phase error, worst seed (ps)
+   * - Static phase error from the seeded pump's DC mismatch, worst seed (ps)
      - 3.3
      - 4.3
      - 3.2
      - ≤ 40
-   * - Static phase error at the other temperature (ps)
+   * - The same at the other temperature (ps)
      - 4.2
      - 5.6
      - 2.4
@@ -1881,8 +1895,9 @@ resistor-capped ring, which met every row then judged.
 Known misses
 ------------
 
-These stand in ``signoff/pending``, from the ``.ci/run`` of commit bf82fb5 unless named; the
-``.ci/run`` of commits 06b6c60 and 0c289b8 printed the same figures for the rows they share.
+All but the last stand in ``signoff/pending``, from the ``.ci/run`` of commit bf82fb5 unless
+named; the ``.ci/run`` of commits 06b6c60 and 0c289b8 printed the same figures for the rows
+they share. The last is a limit of use, which no row of the specification sets.
 
 - ``trim_gain_error``: the trim's gain lies 14.5% to 19.8% off the ring's local gain at the
   lock points, against 10% (section on the fine tuning), and 12.9% to 24.8% at the ten
@@ -1906,6 +1921,10 @@ These stand in ``signoff/pending``, from the ``.ci/run`` of commit bf82fb5 unles
 - The bias generator draws 0.41 mW at tt, mostly in the vset string, which must settle C1.
 - The transistor droop run is made outside CI, and ``signoff/pll.toml`` has no row
   droop_tt_overclock (section on droop tracking).
+- A calibration holds its channel over a limited change of temperature only: at the typical
+  corner the band picked at 25 °C for 5.0 GHz does not reach it at -40 °C, and relock_en,
+  clear after reset, must be set for a loss of lock to calibrate again (section on the
+  control logic).
 
 The prescaler runs free through the divider's reset, so the first divider edge comes 18.3
 to 20.1 ring cycles after release at N = 20, not exactly N. The divider bench measures that
