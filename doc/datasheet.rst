@@ -1446,14 +1446,14 @@ Mismatch
 Mismatch is a loop over 16 fixed seeds inside the block benches, with BSIM-CMG's delvtrand
 and a sigma of 15 mV for one fin, scaled by one over the square root of the fin count.
 Bench blocks seeds the charge pump alone at the corner, fed by an ideal reference, and
-takes the static phase error as the PFD's reset pulse times the DC up-down mismatch, plus
-leakage; bench pump does the same at the other end of the temperature range. The mismatch
-of what the pump does while it switches, and that of the PFD and the bias generator, is not
-in the figure, and can make the offset several times larger. Rows ``static_phase_error``
-and ``static_phase_error_other_temp`` count the DC current mismatch of the seeded pump
-only. Bench buffer seeds the buffer at the ring's top rate at its corner. The figures below
-are from the ``.ci/run`` of commit 996baeb, in which one bench blocks ran all of these and
-seeded the buffer at 10.3 GHz:
+takes row ``static_phase_error`` as the PFD's reset pulse times the DC up-down mismatch,
+plus leakage; bench pump does the same for ``static_phase_error_other_temp`` at the other
+end of the temperature range. So both rows count the DC current mismatch of the seeded pump
+only. The mismatch of what the pump does while it switches, and that of the PFD and the
+bias generator, is not in them, can make the offset several times larger, and is measured
+by no bench. Bench buffer seeds the buffer at the ring's top rate at its corner. The
+figures below are from the ``.ci/run`` of commit 996baeb, in which one bench blocks ran all
+of these and seeded the buffer at 10.3 GHz:
 
 .. list-table::
    :header-rows: 1
